@@ -1,0 +1,42 @@
+# Builds, tests and long sweeps of the three-segment modulator driver
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+
+.PHONY: all setup test build channel lane bench signoff plots clean
+
+all: build test
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Every generated source is made again from its generator and must equal the
+# committed copy.
+build:
+	mkdir -p build
+	$(PYTHON) -m model.channel --write build/channel.sp
+	cmp build/channel.sp benches/channel.sp
+
+# channel netlist, generated from the scikit-rf model
+channel:
+	$(PYTHON) -m model.channel --write benches/channel.sp
+
+# one bench at one corner, e.g. make bench BENCH=pi CORNER=ss
+bench:
+	$(SIGNOFF) sim signoff/lane.toml $(BENCH) --corner $(CORNER)
+
+lane: setup
+	$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER)
+
+signoff:
+	$(SIGNOFF) run signoff/lane.toml
+
+plots:
+	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) scripts/plot_eyes.py build/signoff/lane.sim.lane/spec/lane/tt doc/plots/eyes_tt.png
+
+clean:
+	rm -rf build

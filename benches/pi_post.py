@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Interpolator figures from the waveforms that benches/pi.sp writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import piphase  # noqa: E402
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        phases, duties = piphase.measure_wave(folder / "pi_sweep.txt")
+    except ValueError as error:
+        print(f"pi_post: {error}", file=sys.stderr)
+        return 1
+    if any(duty is None for duty in duties):
+        print("pi_post: no full ckpi period for some codes", file=sys.stderr)
+        return 1
+
+    print("phases_ps: " + " ".join(f"{phase:.1f}" for phase in phases))
+    print("duty_by_code_pct: " + " ".join(f"{duty:.1f}" for duty in duties))
+
+    # INL against a line of exactly 25 ps per code with its offset fitted,
+    # circular, so that the 32 codes cover the 800 ps period
+    print(f"inl_deg = {piphase.inl_deg(phases):.3f}")
+    print(f"span4_ps = {np.max(np.abs(piphase.span_errors_ps(phases, 4))):.2f}")
+    print(f"span8_ps = {np.max(np.abs(piphase.span_errors_ps(phases, 8))):.2f}")
+    print(f"dnl_ps = {np.max(np.abs(piphase.span_errors_ps(phases, 1))):.2f}")
+    print(f"duty_pct = {np.max(np.abs(np.asarray(duties) - 50.0)):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Behavioural model and measurements of the modulator driver lane."""

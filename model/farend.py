@@ -1,0 +1,462 @@
+"""Far-end sampler and lane measurements on ngspice waveforms."""
+
+import math
+import warnings
+
+import numpy as np
+
+# search settings
+COARSE_STEPS = 16
+FINE_STEPS = 100
+MATCH_RATE = 0.25
+LOCAL_SEARCH_UI = 16
+
+
+# waveform files
+
+def load_waves(path):
+    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of column name to numpy array, the scale (time) first.
+    """
+    try:
+        with open(path) as handle:
+            header_line = 0
+            for line in handle:
+                header_line += 1
+                names = line.split()
+                if names:
+                    break
+            else:
+                raise ValueError(f"{path}: empty waveform file")
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read waveform file {path}: {error}") from error
+
+    if any(_is_number(name) for name in names):
+        raise ValueError(f"{path}: first line is not a header of vector names")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated column name in header")
+
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", UserWarning)
+        try:
+            data = np.loadtxt(path, skiprows=header_line, comments=None, ndmin=2)
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from error
+    if data.shape[0] == 0:
+        raise ValueError(f"{path}: header but no data")
+    if data.shape[1] != len(names):
+        raise ValueError(f"{path}: {data.shape[1]} values a row for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path}: scale column {names[0]} decreases")
+    return {name: data[:, column].copy() for column, name in enumerate(names)}
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# input checks
+
+def _column(waves, name):
+    if name not in waves:
+        raise ValueError(f"no column {name!r} in waveforms")
+    return np.asarray(waves[name], dtype=float)
+
+
+def _field(record, key):
+    try:
+        return record[key]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"missing {key!r}") from error
+
+
+def _number(record, key, positive=False):
+    try:
+        value = float(_field(record, key))
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{key!r} is not a number") from error
+    if not math.isfinite(value) or (positive and value <= 0):
+        raise ValueError(f"{key!r} out of range: {value}")
+    return value
+
+
+def _bits(values):
+    bits = np.asarray(values)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a non-empty list of 0 and 1")
+    return bits.astype(bool)
+
+
+def _windows(parts, name):
+    windows = []
+    for part in parts:
+        if _field(part, "name") not in ("main", "post"):
+            raise ValueError(f"unknown part {part['name']!r}")
+        if part["name"] == name:
+            t0, t1 = _number(part, "t0"), _number(part, "t1")
+            if not t0 < t1:
+                raise ValueError(f"part {name} ends before it starts")
+            windows.append((t0, t1))
+    if not windows:
+        raise ValueError(f"no {name} part")
+    return windows
+
+
+# sampling
+
+def _inside(instants, ui, windows, time):
+    """True where the whole UI around an instant lies in a window and in the record."""
+    low, high = instants - ui / 2, instants + ui / 2
+    inside = np.zeros(instants.shape, dtype=bool)
+    for t0, t1 in windows:
+        inside |= (low >= t0) & (high <= t1)
+    return inside & (low >= time[0]) & (high <= time[-1])
+
+
+def _compared(reference, ui, count, windows, time, start_bits):
+    instants = reference + np.arange(count) * ui
+    mask = _inside(instants, ui, windows, time)
+    mask[:start_bits] = False
+    return instants, mask
+
+
+def _openings(samples, bits):
+    """Errors and inner opening over the correctly decided bits, row by row."""
+    right = (samples > 0) == bits
+    errors = np.count_nonzero(~right, axis=-1)
+    low = np.where(right & bits, samples, np.inf).min(axis=-1)
+    high = np.where(right & ~bits, samples, -np.inf).max(axis=-1)
+    return errors, low - high
+
+
+def _centre_shift(time, v, instants, bits, ui):
+    """Shift, searched over +-ui, that puts the instants in the middle of the eye."""
+    shifts = np.linspace(-ui, ui, 2 * FINE_STEPS + 1)
+    samples = np.interp(instants[None, :] + shifts[:, None], time, v)
+    errors, opening = _openings(samples, bits[None, :])
+    fewest = errors == errors.min()
+    best = int(np.argmax(np.where(fewest, opening, -np.inf)))
+    if not np.isfinite(opening[best]):
+        raise ValueError("no open eye: every sample of one level is in error")
+
+    # Take the middle of the error-free phase range, not the peak of the
+    # inner opening. With a post tap of either sign the opening can peak
+    # near the end of the bit, on the next edge.
+    first = last = best
+    while first > 0 and fewest[first - 1]:
+        first -= 1
+    while last < len(shifts) - 1 and fewest[last + 1]:
+        last += 1
+    return (shifts[first] + shifts[last]) / 2
+
+
+def _align(time, v, sent, ui, windows, start_bits, near=None):
+    """Sampling instant of sent[0] on v, so that sent[j] sits at that plus j UI.
+
+    Without `near` every latency is tried, and of equal matches the earliest
+    is taken. With `near`, only latencies within LOCAL_SEARCH_UI of it, and
+    the closest of equal matches.
+    """
+    origin = time[0]
+    grid_count = int((time[-1] - origin) / ui) + 1
+    count = len(sent)
+    winners = []
+
+    for step in range(COARSE_STEPS):
+        phase = origin + step * ui / COARSE_STEPS
+        grid = phase + np.arange(grid_count) * ui
+        index = np.flatnonzero(_inside(grid, ui, windows, time))
+        if index.size == 0:
+            continue
+        samples = np.interp(grid[index], time, v)
+
+        if near is None:
+            offsets = np.arange(grid_count)
+        else:
+            centre = int(round((near - phase) / ui))
+            offsets = np.arange(centre - LOCAL_SEARCH_UI, centre + LOCAL_SEARCH_UI + 1)
+
+        bit_index = index[None, :] - offsets[:, None]
+        valid = (bit_index >= start_bits) & (bit_index < count)
+        expected = sent[np.clip(bit_index, 0, count - 1)]
+        right = valid & ((samples[None, :] > 0) == expected)
+        compared = np.count_nonzero(valid, axis=1)
+        errors = compared - np.count_nonzero(right, axis=1)
+        low = np.where(right & expected, samples[None, :], np.inf).min(axis=1)
+        high = np.where(right & ~expected, samples[None, :], -np.inf).max(axis=1)
+        references = phase + offsets * ui
+        preference = references if near is None else np.abs(references - near)
+        candidates = [(compared[row], errors[row], low[row] - high[row], preference[row],
+                       references[row]) for row in np.flatnonzero(compared)]
+        if not candidates:
+            continue
+
+        # A wrong offset gets about half the bits wrong, so every offset under
+        # a quarter wrong is a match, and the match comparing most bits wins.
+        # Going by rate alone would let a latency one pattern period late hide
+        # an error by pushing it into the start bits. Offsets comparing under
+        # half the bits are dropped, because a few bits can match by chance.
+        most = max(candidate[0] for candidate in candidates)
+        candidates = [c for c in candidates if 2 * c[0] >= most]
+        matches = [c for c in candidates if c[1] < MATCH_RATE * c[0]]
+        if matches:
+            winners.append(min(matches, key=lambda c: (-c[0], c[1], -c[2], c[3])))
+        else:
+            winners.append(min(candidates, key=lambda c: (c[1] / c[0], -c[2], c[3])))
+
+    if not winners:
+        raise ValueError("no bit falls inside the part windows")
+    reference = min(winners, key=lambda c: (c[1] / c[0], -c[2], c[3]))[4]
+
+    instants, mask = _compared(reference, ui, count, windows, time, start_bits)
+    shift = _centre_shift(time, v, instants[mask], sent[mask], ui)
+    return reference + shift
+
+
+def _crossing(time, v, low, high, rising):
+    """Zero crossing of v between two instants in one direction, nearest their middle."""
+    first, last = np.searchsorted(time, [low, high], side="right")
+    t = np.concatenate(([low], time[first:last], [high]))
+    y = np.concatenate(([np.interp(low, time, v)], v[first:last], [np.interp(high, time, v)]))
+    above = y > 0
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    if index.size == 0:
+        return None
+    t0, t1, y0, y1 = t[index], t[index + 1], y[index], y[index + 1]
+    crossings = t0 - y0 * (t1 - t0) / (y1 - y0)
+    return crossings[np.argmin(np.abs(crossings - (low + high) / 2))]
+
+
+def _runs(bits):
+    """Maximal runs of like bits as (start, length)."""
+    edges = np.flatnonzero(bits[1:] != bits[:-1]) + 1
+    starts = np.concatenate(([0], edges))
+    ends = np.concatenate((edges, [len(bits)]))
+    return list(zip(starts.tolist(), (ends - starts).tolist()))
+
+
+# figures
+
+def level_mismatches(waves, checks, threshold):
+    """Count of logic levels that differ from the expected ones.
+
+    Each check names a column, a time and the expected level (0 or 1); a
+    sample above threshold reads 1.
+    """
+    time = _column(waves, "time")
+    if not checks:
+        raise ValueError("no level checks listed")
+    mismatches = 0
+    for check in checks:
+        values = _column(waves, _field(check, "column"))
+        instant = _number(check, "time")
+        if not time[0] <= instant <= time[-1]:
+            raise ValueError(f"level check at {instant:g} s is outside the record")
+        expected = _field(check, "level")
+        if expected not in (0, 1):
+            raise ValueError(f"expected level must be 0 or 1, not {expected!r}")
+        mismatches += int((np.interp(instant, time, values) > threshold) != bool(expected))
+    return mismatches
+
+
+def mean_power_mw(waves, supplies, windows):
+    """Time-averaged power delivered by the supplies over the windows, in mW.
+
+    ngspice gives a source's current as flowing into its positive node, so a
+    supply that delivers power shows a negative current.
+    """
+    time = _column(waves, "time")
+    if not supplies:
+        raise ValueError("no supplies listed")
+    power = np.zeros_like(time)
+    for supply in supplies:
+        current = _column(waves, _field(supply, "current"))
+        power += _number(supply, "volts") * -current
+
+    energy = duration = 0.0
+    for t0, t1 in windows:
+        if t0 < time[0] or t1 > time[-1]:
+            raise ValueError(f"power window {t0:g} to {t1:g} s is outside the record")
+        inside = (time > t0) & (time < t1)
+        if not ((time >= t0) & (time <= t1)).any():
+            raise ValueError(f"no samples in power window {t0:g} to {t1:g} s")
+        t = np.concatenate(([t0], time[inside], [t1]))
+        p = np.interp(t, time, power)
+        energy += np.sum((p[1:] + p[:-1]) * np.diff(t)) / 2
+        duration += t1 - t0
+    return energy / duration * 1e3
+
+
+def _lane_inputs(waves, meta):
+    ui = _number(meta, "ui", positive=True)
+    optical_delay = _number(meta, "optical_delay")
+    sent = _bits(_field(meta, "sent"))
+    start_bits = int(_number(meta, "start_bits"))
+    if start_bits < 0:
+        raise ValueError("start_bits must not be negative")
+    parts = _field(meta, "parts")
+    main = _windows(parts, "main")
+    post = _windows(parts, "post")
+
+    time = _column(waves, "time")
+    if time.size < 2 or time[-1] <= time[0] or np.any(np.diff(time) < 0):
+        raise ValueError("time column must rise over the record")
+    pairs = _field(meta, "electrodes")
+    if len(pairs) < 2:
+        raise ValueError("need at least two electrodes")
+    electrodes = [_column(waves, p) - _column(waves, n) for p, n in pairs]
+    return ui, optical_delay, sent, start_bits, main, post, time, electrodes
+
+
+def _own_references(time, electrodes, sent, ui, windows, start_bits, reference, optical_delay):
+    # Launch, swing and eye need each electrode on its own eye. Electrodes 2
+    # and 3 are aligned near their nominal delay, because a PRBS repeats and a
+    # free search could lock them a whole pattern period away.
+    own = [reference]
+    for k in range(1, len(electrodes)):
+        own.append(_align(time, electrodes[k], sent, ui, windows, start_bits,
+                          near=reference + k * optical_delay))
+    return own
+
+
+def eye_references(waves, meta):
+    """Differential waveform of each electrode and the instant of sent[0] on its own eye.
+
+    Bit j of electrode k sits at references[k] + j * ui, on the same alignment
+    that analyse_lane uses for swing, launch and eye height.
+    """
+    ui, optical_delay, sent, start_bits, main, post, time, electrodes = _lane_inputs(waves, meta)
+    reference = _align(time, electrodes[0], sent, ui, main + post, start_bits)
+    own = _own_references(time, electrodes, sent, ui, main + post, start_bits, reference,
+                          optical_delay)
+    return time, electrodes, own
+
+
+def analyse_lane(waves, meta):
+    """Bit check, swing, launch error, power and eye height of a lane run."""
+    ui, optical_delay, sent, start_bits, main, post, time, electrodes = _lane_inputs(waves, meta)
+    every = main + post
+    count = len(sent)
+
+    # bit check
+    reference = _align(time, electrodes[0], sent, ui, every, start_bits)
+    errors, bits = [], []
+    for k, v in enumerate(electrodes):
+        delay = k * optical_delay
+        instants, mask = _compared(reference + delay, ui, count, every, time, start_bits)
+        for name, windows in (("main", main), ("post", post)):
+            if not _compared(reference + delay, ui, count, windows, time, start_bits)[1].any():
+                raise ValueError(f"electrode {k + 1} has no bit to compare in the {name} part")
+        decided = np.interp(instants[mask], time, v) > 0
+        errors.append(int(np.count_nonzero(decided != sent[mask])))
+        bits.append(int(np.count_nonzero(mask)))
+
+    own = _own_references(time, electrodes, sent, ui, every, start_bits, reference, optical_delay)
+    main_sets = [_compared(own[k], ui, count, main, time, start_bits)
+                 for k in range(len(electrodes))]
+
+    # swing
+    swings = []
+    for k, v in enumerate(electrodes):
+        instants, mask = main_sets[k]
+        ones_low, zeros_high = np.inf, -np.inf
+        for start, length in _runs(sent):
+            if length < 4 or not mask[start:start + length].all():
+                continue
+            level = np.interp(instants[start + length - 1], time, v)
+            if sent[start]:
+                ones_low = min(ones_low, level)
+            else:
+                zeros_high = max(zeros_high, level)
+        if not (np.isfinite(ones_low) and np.isfinite(zeros_high)):
+            raise ValueError(f"electrode {k + 1} has no run of four ones and four zeros in the main part")
+        swings.append(ones_low - zeros_high)
+
+    # launch error
+    instants_1, mask_1 = main_sets[0]
+    launch = []
+    for k in range(1, len(electrodes)):
+        instants_k, mask_k = main_sets[k]
+        delays = {True: [], False: []}
+        for j in range(1, count):
+            if sent[j] == sent[j - 1] or not (mask_1[j - 1] and mask_1[j] and mask_k[j - 1] and mask_k[j]):
+                continue
+            rising = bool(sent[j])
+            first = _crossing(time, electrodes[0], instants_1[j - 1], instants_1[j], rising)
+            other = _crossing(time, electrodes[k], instants_k[j - 1], instants_k[j], rising)
+            if first is not None and other is not None:
+                delays[rising].append(other - first - k * optical_delay)
+        for rising in (True, False):
+            if not delays[rising]:
+                edge = "rising" if rising else "falling"
+                raise ValueError(f"electrode {k + 1} has no {edge} crossing in the main part")
+            launch.append(float(np.mean(delays[rising])) / ui)
+
+    # eye height
+    shifts = np.linspace(-ui / 2, ui / 2, FINE_STEPS + 1)
+    eyes = []
+    for k, v in enumerate(electrodes):
+        instants, mask = main_sets[k]
+        samples = np.interp(instants[mask][None, :] + shifts[:, None], time, v)
+        expected = sent[mask][None, :]
+        opening = (np.where(expected, samples, np.inf).min(axis=1)
+                   - np.where(~expected, samples, -np.inf).max(axis=1))
+        eyes.append(float(opening.max()))
+        if not np.isfinite(eyes[-1]):
+            raise ValueError(f"electrode {k + 1} lacks ones or zeros in the main part")
+
+    return {
+        "bits": min(bits),
+        "errors": sum(errors),
+        "errors_by_electrode": errors,
+        "swing_vppd": float(min(swings)),
+        "launch_error_ui": max(abs(value) for value in launch),
+        "launch_by_edge_ui": launch,
+        "power_mw": float(mean_power_mw(waves, _field(meta, "supplies"), post)),
+        "eye_height_v": eyes,
+    }
+
+
+def deemphasis_db(t, v, bits, ui, t_first):
+    """De-emphasis of each run of three or more like bits on a differential waveform.
+
+    Returns (ones_db, zeros_db), each 20 log10 of the first bit of a run over
+    its second, sampled at bit centres. Runs that do not follow a transition
+    inside `bits` are left out.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    bits = _bits(bits)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("t and v must be equal one-dimensional arrays")
+    if not ui > 0:
+        raise ValueError(f"ui must be positive, got {ui}")
+    instants = t_first + np.arange(len(bits)) * ui
+    if instants[0] - ui / 2 < t[0] or instants[-1] + ui / 2 > t[-1]:
+        raise ValueError("bits run outside the waveform")
+
+    instants = instants + _centre_shift(t, v, instants, bits, ui)
+    levels = np.interp(instants, t, v)
+
+    ones_db, zeros_db = [], []
+    for start, length in _runs(bits)[1:]:
+        if length < 3:
+            continue
+        sign = 1.0 if bits[start] else -1.0
+        first, second = sign * levels[start], sign * levels[start + 1]
+        if first <= 0 or second <= 0:
+            raise ValueError(f"bit {start} or {start + 1} sampled on the wrong side of zero")
+        (ones_db if bits[start] else zeros_db).append(20 * math.log10(first / second))
+    if not ones_db or not zeros_db:
+        raise ValueError("need a run of three ones and a run of three zeros after a transition")
+    return ones_db, zeros_db

@@ -1,0 +1,191 @@
+"""Interpolator phase against code, read from the waveforms of the pi bench."""
+
+from pathlib import Path
+
+import numpy as np
+
+PERIOD_PS = 800.0
+CODES = 32
+STEP_PS = PERIOD_PS / CODES
+QUADRANT_CODES = 8
+
+# The first edges after a code change are dropped, because the mixing node
+# still carries the previous code's waveform for about one period.
+SETTLE_EDGES = 2
+
+QUADRANT_PINS = [f"piq{index}" for index in range(4)]
+WEIGHT_PINS = [f"pit{index}" for index in range(QUADRANT_CODES - 1)]
+CONTROL_PINS = QUADRANT_PINS + WEIGHT_PINS
+
+
+def code_levels(code):
+    """Levels (0 or 1) of piq0..3 and pit0..6 for a code from 0 to 31."""
+    if not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise ValueError(f"code must be an integer from 0 to {CODES - 1}, not {code!r}")
+    quadrant, weight = divmod(int(code), QUADRANT_CODES)
+    levels = {pin: int(index == quadrant) for index, pin in enumerate(QUADRANT_PINS)}
+    levels.update({pin: int(index < weight) for index, pin in enumerate(WEIGHT_PINS)})
+    return levels
+
+
+def code_from_levels(levels):
+    """Code for a set of pin levels, or None when they are not one-hot and thermometer."""
+    quadrant = [levels[pin] for pin in QUADRANT_PINS]
+    weight = [levels[pin] for pin in WEIGHT_PINS]
+    if sum(quadrant) != 1:
+        return None
+    count = sum(weight)
+    if weight != [1] * count + [0] * (len(weight) - count):
+        return None
+    return QUADRANT_CODES * quadrant.index(1) + count
+
+
+def wrap_ps(value, centre=0.0):
+    """Wrap a time in ps into one period centred on centre."""
+    return (np.asarray(value, dtype=float) - centre + PERIOD_PS / 2) % PERIOD_PS \
+        - PERIOD_PS / 2 + centre
+
+
+def read_wave(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no wave file at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header:
+            raise ValueError(f"{path}: empty wave file")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise ValueError(f"{path}: unreadable data ({error})") from None
+    if not header or data.size == 0:
+        raise ValueError(f"{path}: empty wave file")
+    if data.shape[1] != len(header):
+        raise ValueError(f"{path}: {len(header)} names but {data.shape[1]} columns")
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+             for name in (word.lower() for word in header)]
+    columns = dict(zip(names, data.T))
+    needed = ["time", "ci", "ckpi"] + CONTROL_PINS
+    missing = [name for name in needed if name not in columns]
+    if missing:
+        raise ValueError(f"{path}: missing columns {', '.join(missing)}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(columns["time"]) <= 0):
+        raise ValueError(f"{path}: time is not increasing or values are not finite")
+    return columns
+
+
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level, linearly interpolated."""
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def circular_mean_ps(values):
+    values = np.asarray(values, dtype=float)
+    return float(np.mean(wrap_ps(values, values[0])) % PERIOD_PS)
+
+
+def measure_wave(path):
+    """Phase in ps (0 to 800) and ckpi duty cycle in % for each of the 32 codes."""
+    columns = read_wave(path)
+    time = columns["time"] * 1e12
+    supply = np.max(columns["ci"])
+    if supply - np.min(columns["ci"]) < 0.5 * supply:
+        raise ValueError(f"{path}: ci does not swing")
+
+    ci_rises = crossings(time, columns["ci"], supply / 2)
+    ckpi = columns["ckpi"]
+    ckpi_level = (np.max(ckpi) + np.min(ckpi)) / 2
+    rises = crossings(time, ckpi, ckpi_level)
+    falls = crossings(time, ckpi, ckpi_level, rising=False)
+    if len(ci_rises) < 2 or len(rises) < 2 or np.max(ckpi) - np.min(ckpi) < 0.5 * supply:
+        raise ValueError(f"{path}: ckpi or ci has no edges")
+
+    # code at each ckpi rising edge, None while a control pin is between levels
+    codes = []
+    for edge in rises:
+        levels = {}
+        for pin in CONTROL_PINS:
+            value = np.interp(edge, time, columns[pin])
+            if value > 0.8 * supply:
+                levels[pin] = 1
+            elif value < 0.2 * supply:
+                levels[pin] = 0
+            else:
+                break
+        codes.append(code_from_levels(levels) if len(levels) == len(CONTROL_PINS) else None)
+
+    # runs of edges with one code, the settling edges dropped
+    phases, duties = {}, {}
+    start = 0
+    while start < len(rises):
+        stop = start
+        while stop < len(rises) and codes[stop] == codes[start]:
+            stop += 1
+        code = codes[start]
+        if code is not None and stop - start > SETTLE_EDGES:
+            kept = range(start + SETTLE_EDGES, stop)
+            phase_list, duty_list = [], []
+            for index in kept:
+                earlier = ci_rises[ci_rises <= rises[index]]
+                if len(earlier) == 0:
+                    continue
+                phase_list.append(rises[index] - earlier[-1])
+                fall = falls[falls > rises[index]]
+                if index + 1 < stop and len(fall) and fall[0] < rises[index + 1]:
+                    period = rises[index + 1] - rises[index]
+                    duty_list.append(100.0 * (fall[0] - rises[index]) / period)
+            if phase_list:
+                phases[code] = circular_mean_ps(phase_list)
+                duties[code] = float(np.mean(duty_list)) if duty_list else None
+        start = stop
+
+    missing = [code for code in range(CODES) if code not in phases]
+    if missing:
+        raise ValueError(f"{path}: no settled ckpi edge for codes {missing}")
+    return [phases[code] for code in range(CODES)], [duties[code] for code in range(CODES)]
+
+
+def phases_from_wave(path):
+    """The 32 phases in ps of the ckpi rising edge after the ci rising edge."""
+    return measure_wave(path)[0]
+
+
+def _check_phases(phases):
+    phases = np.asarray(phases, dtype=float)
+    if phases.shape != (CODES,) or not np.all(np.isfinite(phases)):
+        raise ValueError(f"expected {CODES} finite phases")
+    return phases
+
+
+def inl_errors_ps(phases):
+    """Deviation of each code's phase from a line of exactly 25 ps per code.
+
+    The line's offset is the circular mean of the residuals, so the 32 codes
+    span exactly one 800 ps period and code 31 is followed by code 0.
+    """
+    phases = _check_phases(phases)
+    residual = wrap_ps(phases - STEP_PS * np.arange(CODES))
+    residual = wrap_ps(residual, residual[0])
+    return residual - np.mean(residual)
+
+
+def inl_deg(phases):
+    """Worst INL magnitude in degrees of the 800 ps period."""
+    return float(np.max(np.abs(inl_errors_ps(phases))) * 360.0 / PERIOD_PS)
+
+
+def span_errors_ps(phases, span):
+    """Error of the phase step from code c to code c + span, circular, for every c."""
+    phases = _check_phases(phases)
+    if not isinstance(span, (int, np.integer)) or not 0 < span < CODES:
+        raise ValueError(f"span must be an integer from 1 to {CODES - 1}")
+    ideal = STEP_PS * span
+    step = wrap_ps(np.roll(phases, -span) - phases, ideal)
+    return step - ideal

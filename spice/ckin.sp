@@ -1,0 +1,45 @@
+* Clock input buffers, four phases to divider, serialiser and three segments
+.subckt ckin_inv a y vddc vss wn=1 wp=2
+XMP y a vddc vddc sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMN y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends ckin_inv
+
+.subckt ckin_buf a y vddc vss
+Xfirst a mid vddc vss ckin_inv wn=1.5 wp=3
+Xsecond mid y vddc vss ckin_inv wn=4 wp=8 $ 50 fF of wire and next stage with edges near 55 ps
+.ends ckin_buf
+
+.subckt ckin cki ckq ckib ckqb ckd cks ci1 cq1 cib1 cqb1 ci2 cq2 cib2 cqb2 ci3 cq3 cib3 cqb3 vddc vss
+
+* divider and serialiser
+Xckd cki ckd vddc vss ckin_buf
+Xcks cki cks vddc vss ckin_buf
+
+* segment 1
+Xci1 cki ci1 vddc vss ckin_buf
+Xcq1 ckq cq1 vddc vss ckin_buf
+Xcib1 ckib cib1 vddc vss ckin_buf
+Xcqb1 ckqb cqb1 vddc vss ckin_buf
+
+* segment 2
+Xci2 cki ci2 vddc vss ckin_buf
+Xcq2 ckq cq2 vddc vss ckin_buf
+Xcib2 ckib cib2 vddc vss ckin_buf
+Xcqb2 ckqb cqb2 vddc vss ckin_buf
+
+* segment 3
+Xci3 cki ci3 vddc vss ckin_buf
+Xcq3 ckq cq3 vddc vss ckin_buf
+Xcib3 ckib cib3 vddc vss ckin_buf
+Xcqb3 ckqb cqb3 vddc vss ckin_buf
+
+* input load balance
+* CKI feeds five buffers and the other phases three, so each of those gets two dummy
+* first stages. Equal pin loads keep the four phases 200 ps apart behind the 50 ohm sources.
+Xdq1 ckq dummyq1 vddc vss ckin_inv wn=1.5 wp=3
+Xdq2 ckq dummyq2 vddc vss ckin_inv wn=1.5 wp=3
+Xdib1 ckib dummyib1 vddc vss ckin_inv wn=1.5 wp=3
+Xdib2 ckib dummyib2 vddc vss ckin_inv wn=1.5 wp=3
+Xdqb1 ckqb dummyqb1 vddc vss ckin_inv wn=1.5 wp=3
+Xdqb2 ckqb dummyqb2 vddc vss ckin_inv wn=1.5 wp=3
+.ends ckin

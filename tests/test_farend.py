@@ -1,0 +1,374 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.farend import analyse_lane, deemphasis_db, level_mismatches, load_waves, mean_power_mw
+from model.prbs import prbs7
+
+UI = 400e-12
+OPTICAL = 100e-12
+STEP = 2e-12
+RAMP = 50e-12
+START = 7.3 * UI
+MAIN = (START + 60.375 * UI, START + 200.375 * UI)
+POST = (MAIN[1], START + 340.375 * UI)
+RECORD = START + 360 * UI
+CASES = Path(__file__).parent / "cases"
+
+
+# synthetic NRZ
+
+def nrz(time, bits, start, amplitude=0.5, post=0.0, post_delay=1, post_from=0,
+        rise_shift=0.0, fall_shift=0.0):
+    """Differential NRZ with linear edges, bit i from start + i*UI.
+
+    The post tap is a fraction of the amplitude, positive for de-emphasis, and
+    applies from bit post_from. Rise and fall shifts move the data edges,
+    never the steps between de-emphasised levels.
+    """
+    sign = 2.0 * np.asarray(bits) - 1
+    delayed = np.concatenate((np.full(post_delay, sign[0]), sign[:-post_delay]))
+    tap = np.where(np.arange(len(sign)) >= post_from, post, 0.0)
+    levels = amplitude * ((1 - abs(tap)) * sign - tap * delayed)
+
+    knots_t, knots_v = [time[0]], [levels[0]]
+    for i in range(1, len(levels)):
+        if levels[i] == levels[i - 1]:
+            continue
+        edge = start + i * UI
+        if sign[i] > sign[i - 1]:
+            edge += rise_shift
+        elif sign[i] < sign[i - 1]:
+            edge += fall_shift
+        knots_t += [edge - RAMP / 2, edge + RAMP / 2]
+        knots_v += [levels[i - 1], levels[i]]
+    knots_t.append(time[-1])
+    knots_v.append(levels[-1])
+    return np.interp(time, knots_t, knots_v)
+
+
+def lane(sent=None, shifts=(0, 0, 0), amplitudes=(0.5, 0.5, 0.5), flips=((), (), ()),
+         rise=(0, 0, 0), fall=(0, 0, 0), vdda_ma=(-10.0, -20.0), vddc_ma=-5.0):
+    """Waveforms and meta of a three-electrode run with a main and a post part."""
+    if sent is None:
+        sent = prbs7(400)
+    time = np.arange(0, RECORD, STEP)
+    post_from = int(round((POST[0] - START) / UI))
+    waves = {"time": time}
+    for k in range(3):
+        bits = np.array(sent, dtype=int)
+        for j in flips[k]:
+            bits[j] ^= 1
+        v = nrz(time, bits, START + k * OPTICAL + shifts[k], amplitudes[k],
+                post=6 / 16, post_from=post_from, rise_shift=rise[k], fall_shift=fall[k])
+        common = 0.9 + 0.1 * k
+        waves[f"v(e{k + 1}p)"] = common + v / 2
+        waves[f"v(e{k + 1}n)"] = common - v / 2
+    waves["i(vdda)"] = np.where(time < POST[0], vdda_ma[0], vdda_ma[1]) * 1e-3
+    waves["i(vddc)"] = np.full_like(time, vddc_ma * 1e-3)
+    meta = {
+        "ui": UI,
+        "optical_delay": OPTICAL,
+        "sent": [int(bit) for bit in sent],
+        "electrodes": [[f"v(e{k}p)", f"v(e{k}n)"] for k in (1, 2, 3)],
+        "parts": [{"name": "main", "t0": MAIN[0], "t1": MAIN[1]},
+                  {"name": "post", "t0": POST[0], "t1": POST[1]}],
+        "supplies": [{"current": "i(vdda)", "volts": 1.8},
+                     {"current": "i(vddc)", "volts": 1.8}],
+        "start_bits": 40,
+    }
+    return waves, meta
+
+
+def expected_bits(k, count=400, start_bits=40, windows=(MAIN, POST)):
+    """Bits whose UI, centred on the nominal bit, lies inside a part window."""
+    total = 0
+    for j in range(start_bits, count):
+        low = START + k * OPTICAL + j * UI
+        high = low + UI
+        if any(t0 <= low and high <= t1 for t0, t1 in windows):
+            total += 1
+    return total
+
+
+# bit check
+
+def test_clean_lane():
+    figures = analyse_lane(*lane())
+    assert figures["errors"] == 0
+    assert figures["errors_by_electrode"] == [0, 0, 0]
+    assert figures["bits"] == min(expected_bits(k) for k in range(3)) == 278
+    assert figures["eye_height_v"] == pytest.approx([1.0, 1.0, 1.0], abs=1e-3)
+
+
+@pytest.mark.parametrize("first, last, fewest", [(60.1, 200.6, 0), (59.9, 200.4, 2)])
+def test_bits_least_of_three(first, last, fewest):
+    waves, meta = lane()
+    main = (START + first * UI, START + last * UI)
+    meta["parts"][0] = {"name": "main", "t0": main[0], "t1": main[1]}
+    counts = [expected_bits(k, windows=(main, POST)) for k in range(3)]
+    assert counts.index(min(counts)) == fewest and counts.count(min(counts)) == 1
+    figures = analyse_lane(waves, meta)
+    assert figures["bits"] == min(counts)
+    assert figures["errors"] == 0
+
+
+def test_latency_longer_than_a_pattern_period():
+    random_bits = np.random.default_rng(5).integers(0, 2, 700)
+    waves, meta = lane(sent=random_bits)
+    meta["sent"] = [int(bit) for bit in random_bits[130:530]]
+    meta["start_bits"] = 5
+    figures = analyse_lane(waves, meta)
+    assert figures["errors"] == 0
+    assert figures["bits"] == min(expected_bits(k, 530, 135) for k in range(3))
+    assert figures["launch_error_ui"] < 1e-3
+
+
+@pytest.mark.parametrize("late", [0, 1, 2])
+def test_electrode_one_ui_late_shows_errors(late):
+    shifts = [0, 0, 0]
+    shifts[late] = UI
+    figures = analyse_lane(*lane(shifts=shifts))
+    errors = figures["errors_by_electrode"]
+    wrong = [1, 2] if late == 0 else [late]
+    for k in range(3):
+        if k in wrong:
+            assert 0.3 * figures["bits"] < errors[k] < 0.7 * figures["bits"]
+        else:
+            assert errors[k] == 0
+    assert figures["launch_error_ui"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("electrode", [0, 1, 2])
+def test_single_bit_error_counted_once(electrode):
+    flips = [(), (), ()]
+    flips[electrode] = (123,)
+    figures = analyse_lane(*lane(flips=flips))
+    assert figures["errors"] == 1
+    assert figures["errors_by_electrode"][electrode] == 1
+
+
+def test_error_in_start_bits_not_counted():
+    figures = analyse_lane(*lane(flips=((20,), (), ())))
+    assert figures["errors"] == 0
+
+
+# launch error
+
+@pytest.mark.parametrize("shift_2, shift_3, expected", [
+    (-10e-12, 30e-12, [-0.025, -0.025, 0.075, 0.075]),
+    (30e-12, -10e-12, [0.075, 0.075, -0.025, -0.025]),
+    (10e-12, -30e-12, [0.025, 0.025, -0.075, -0.075]),
+])
+def test_launch_offsets(shift_2, shift_3, expected):
+    figures = analyse_lane(*lane(shifts=(0, shift_2, shift_3)))
+    assert figures["launch_by_edge_ui"] == pytest.approx(expected, abs=1e-3)
+    assert figures["launch_error_ui"] == pytest.approx(0.075, abs=1e-3)
+    assert figures["errors"] == 0
+
+
+@pytest.mark.parametrize("rise, fall", [(30e-12, -10e-12), (-10e-12, 30e-12)])
+def test_launch_rising_against_falling(rise, fall):
+    figures = analyse_lane(*lane(rise=(0, rise, 0), fall=(0, fall, 0)))
+    assert figures["launch_by_edge_ui"] == pytest.approx(
+        [rise / UI, fall / UI, 0, 0], abs=1e-3)
+    assert figures["launch_error_ui"] == pytest.approx(0.075, abs=1e-3)
+
+
+def test_launch_relative_to_electrode_one():
+    figures = analyse_lane(*lane(shifts=(20e-12, 20e-12, 20e-12)))
+    assert figures["launch_error_ui"] < 1e-3
+
+
+# swing
+
+def test_swing_scales_with_amplitude():
+    assert analyse_lane(*lane())["swing_vppd"] == pytest.approx(1.0, rel=1e-3)
+    small = lane(amplitudes=(0.25, 0.25, 0.25))
+    assert analyse_lane(*small)["swing_vppd"] == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("amplitudes", [(0.5, 0.4, 0.45), (0.5, 0.45, 0.4), (0.4, 0.5, 0.45)])
+def test_swing_least_of_three(amplitudes):
+    figures = analyse_lane(*lane(amplitudes=amplitudes))
+    assert figures["swing_vppd"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["eye_height_v"] == pytest.approx([2 * a for a in amplitudes], abs=1e-3)
+
+
+def test_swing_needs_a_run_of_four():
+    sent = np.tile([0, 0, 1, 1, 1, 0, 1], 60)[:400]
+    with pytest.raises(ValueError, match="run of four"):
+        analyse_lane(*lane(sent=sent))
+
+
+# power
+
+def test_power_in_post_part():
+    assert analyse_lane(*lane())["power_mw"] == pytest.approx(1.8 * 20 + 1.8 * 5, rel=1e-3)
+
+
+def test_power_sign_of_absorbed_current():
+    figures = analyse_lane(*lane(vdda_ma=(-10.0, -20.0), vddc_ma=5.0))
+    assert figures["power_mw"] == pytest.approx(1.8 * 20 - 1.8 * 5, rel=1e-3)
+
+
+def test_power_is_time_weighted():
+    time = np.concatenate((np.linspace(0, 1e-9, 1001), [2e-9, 3e-9, 4e-9]))
+    waves = {"time": time, "i(vdd)": -10e-3 * time / 4e-9}
+    supplies = [{"current": "i(vdd)", "volts": 1.8}]
+    assert mean_power_mw(waves, supplies, [(0, 4e-9)]) == pytest.approx(9.0)
+    assert mean_power_mw(waves, supplies, [(1e-9, 3e-9)]) == pytest.approx(9.0)
+    assert mean_power_mw(waves, supplies, [(0, 1e-9), (3e-9, 4e-9)]) == pytest.approx(9.0)
+    with pytest.raises(ValueError, match="no samples"):
+        mean_power_mw(waves, supplies, [(2.2e-9, 2.4e-9)])
+    with pytest.raises(ValueError, match="outside"):
+        mean_power_mw(waves, supplies, [(3e-9, 5e-9)])
+    with pytest.raises(ValueError):
+        mean_power_mw(waves, [{"current": "i(vdda)", "volts": 1.8}], [(0, 4e-9)])
+
+
+# bad lane input
+
+def test_missing_column_raises():
+    waves, meta = lane()
+    del waves["v(e2n)"]
+    with pytest.raises(ValueError, match="v\\(e2n\\)"):
+        analyse_lane(waves, meta)
+
+
+@pytest.mark.parametrize("key", ["ui", "sent", "parts", "supplies", "start_bits", "electrodes"])
+def test_missing_meta_raises(key):
+    waves, meta = lane()
+    del meta[key]
+    with pytest.raises(ValueError):
+        analyse_lane(waves, meta)
+
+
+def test_part_outside_record_raises():
+    waves, meta = lane()
+    meta["parts"][1] = {"name": "post", "t0": RECORD + 1e-9, "t1": RECORD + 5e-9}
+    with pytest.raises(ValueError):
+        analyse_lane(waves, meta)
+
+
+def test_flat_electrode_raises():
+    waves, meta = lane()
+    waves["v(e3p)"] = waves["v(e3n)"].copy()
+    with pytest.raises(ValueError):
+        analyse_lane(waves, meta)
+
+
+# de-emphasis
+
+RUNS = [4, 3, 5, 4, 3, 6, 3, 4, 5, 3, 3, 4]
+
+
+def deemphasis_wave(post, post_delay=1, offset=0.3 * UI):
+    bits = np.concatenate([np.full(length, i % 2) for i, length in enumerate(RUNS)])
+    start = 2 * UI
+    time = np.arange(0, start + (len(bits) + 2) * UI, STEP)
+    v = nrz(time, bits, start, amplitude=0.4, post=post, post_delay=post_delay)
+    return time, v, bits, start + UI / 2 + offset
+
+
+def test_deemphasis_six_sixteenths():
+    time, v, bits, t_first = deemphasis_wave(6 / 16)
+    ones, zeros = deemphasis_db(time, v, bits, UI, t_first)
+    assert len(ones) == 6 and len(zeros) == 5
+    assert ones + zeros == pytest.approx([20 * math.log10(4)] * 11, abs=0.01)
+
+
+def test_deemphasis_two_ui_late_reads_zero():
+    time, v, bits, t_first = deemphasis_wave(6 / 16, post_delay=2, offset=-0.3 * UI)
+    ones, zeros = deemphasis_db(time, v, bits, UI, t_first)
+    assert ones + zeros == pytest.approx([0.0] * 11, abs=0.01)
+
+
+def test_deemphasis_inverted_tap_reads_negative():
+    time, v, bits, t_first = deemphasis_wave(-6 / 16)
+    ones, zeros = deemphasis_db(time, v, bits, UI, t_first)
+    assert ones + zeros == pytest.approx([-20 * math.log10(4)] * 11, abs=0.01)
+
+
+def test_deemphasis_needs_runs_after_transitions():
+    time, v, bits, t_first = deemphasis_wave(6 / 16)
+    with pytest.raises(ValueError):
+        deemphasis_db(time, v, np.ones_like(bits), UI, t_first)
+    alternating = np.tile([0, 0, 1, 1], len(bits) // 4)
+    with pytest.raises(ValueError):
+        deemphasis_db(time, v, alternating, UI, t_first)
+    with pytest.raises(ValueError):
+        deemphasis_db(time, v, bits, UI, t_first + 10 * UI)
+
+
+# wave files
+
+def test_load_ngspice_file():
+    waves = load_waves(CASES / "wrdata_small.txt")
+    assert list(waves) == ["time", "v(p)", "v(n)", "i(vdd)"]
+    assert len(waves["time"]) == 30
+    assert waves["v(p)"][0] == 1.8
+    assert waves["v(n)"][1] == pytest.approx(3.99201597e-06)
+    assert waves["time"][-1] == pytest.approx(1.95e-10)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\n\n",
+    "time v(a)\n",
+    "time v(a)\n0 1\n1e-12 2 3\n",
+    "time v(a)\n0 1\n1e-12 volts\n",
+    "time v(a) v(b)\n0 1\n1e-12 2\n",
+    "0 1\n1e-12 2\n",
+    "time v(a) v(a)\n0 1 1\n",
+    "time v(a)\n0 1\n1e-12 nan\n",
+    "time v(a)\n1e-12 1\n0 2\n",
+])
+def test_garbled_file_raises(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        load_waves(path)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(ValueError):
+        load_waves(tmp_path / "absent.txt")
+
+
+# level checks
+
+def _flop_waves():
+    time = np.array([0.0, 1e-9, 1.1e-9, 3e-9])
+    return {"time": time, "v(bb_1)": np.array([0.0, 0.0, 1.8, 1.8])}
+
+
+def test_level_checks_read_both_levels():
+    checks = [{"column": "v(bb_1)", "time": 0.5e-9, "level": 0},
+              {"column": "v(bb_1)", "time": 2e-9, "level": 1}]
+    assert level_mismatches(_flop_waves(), checks, 0.9) == 0
+
+
+def test_level_checks_count_each_mismatch():
+    checks = [{"column": "v(bb_1)", "time": 0.5e-9, "level": 1},
+              {"column": "v(bb_1)", "time": 2e-9, "level": 1},
+              {"column": "v(bb_1)", "time": 2.5e-9, "level": 0}]
+    assert level_mismatches(_flop_waves(), checks, 0.9) == 2
+
+
+@pytest.mark.parametrize("check", [
+    {"column": "v(bb_2)", "time": 1e-9, "level": 0},
+    {"column": "v(bb_1)", "time": 5e-9, "level": 0},
+    {"column": "v(bb_1)", "time": 1e-9, "level": 2},
+    {"column": "v(bb_1)", "level": 0},
+])
+def test_level_checks_refuse_bad_input(check):
+    with pytest.raises(ValueError):
+        level_mismatches(_flop_waves(), [check], 0.9)
+
+
+def test_level_checks_need_a_check():
+    with pytest.raises(ValueError):
+        level_mismatches(_flop_waves(), [], 0.9)

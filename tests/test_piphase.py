@@ -1,0 +1,154 @@
+"""Tests of the interpolator phase measurement."""
+
+import numpy as np
+import pytest
+
+from model import piphase
+
+IDEAL = [(37.0 + 25.0 * code) % 800.0 for code in range(32)]
+
+
+def test_code_levels():
+    assert piphase.code_levels(0) == {"piq0": 1, "piq1": 0, "piq2": 0, "piq3": 0,
+                                      "pit0": 0, "pit1": 0, "pit2": 0, "pit3": 0,
+                                      "pit4": 0, "pit5": 0, "pit6": 0}
+    levels = piphase.code_levels(19)
+    assert [levels[f"piq{i}"] for i in range(4)] == [0, 0, 1, 0]
+    assert [levels[f"pit{i}"] for i in range(7)] == [1, 1, 1, 0, 0, 0, 0]
+    levels = piphase.code_levels(31)
+    assert [levels[f"piq{i}"] for i in range(4)] == [0, 0, 0, 1]
+    assert [levels[f"pit{i}"] for i in range(7)] == [1] * 7
+    for code in range(32):
+        assert piphase.code_from_levels(piphase.code_levels(code)) == code
+    for bad in (-1, 32, 2.0):
+        with pytest.raises(ValueError):
+            piphase.code_levels(bad)
+
+
+def test_inl_ideal_is_zero():
+    assert piphase.inl_deg(IDEAL) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_inl_one_code_late():
+    # One code 20 ps late: the fitted offset moves by 20/32 ps, so the error
+    # left at that code is 19.375 ps, or 8.71875 degrees of 800 ps.
+    for code in (0, 13, 31):
+        phases = list(IDEAL)
+        phases[code] = (phases[code] + 20.0) % 800.0
+        assert piphase.inl_deg(phases) == pytest.approx(8.71875)
+        errors = piphase.inl_errors_ps(phases)
+        assert errors[code] == pytest.approx(19.375)
+        phases[code] = (IDEAL[code] - 20.0) % 800.0
+        assert piphase.inl_errors_ps(phases)[code] == pytest.approx(-19.375)
+
+
+def test_inl_across_the_wrap():
+    shifted = [(phase + 790.0) % 800.0 for phase in IDEAL]
+    assert piphase.inl_deg(shifted) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_span_errors_worst_first_and_last():
+    # code 0 late by 7 ps and code 31 early by 9 ps: the worst span is the last
+    phases = list(IDEAL)
+    phases[0] = (phases[0] + 7.0) % 800.0
+    phases[31] = (phases[31] - 9.0) % 800.0
+    errors = piphase.span_errors_ps(phases, 4)
+    assert errors[0] == pytest.approx(-7.0)
+    assert errors[31] == pytest.approx(9.0)
+    assert np.max(np.abs(errors)) == pytest.approx(9.0)
+    assert np.max(np.abs(piphase.span_errors_ps(phases, 1))) == pytest.approx(16.0)
+
+    # the other order: code 0 early by 9 ps, code 31 late by 7 ps, worst first
+    phases = list(IDEAL)
+    phases[0] = (phases[0] - 9.0) % 800.0
+    phases[31] = (phases[31] + 7.0) % 800.0
+    errors = piphase.span_errors_ps(phases, 8)
+    assert errors[0] == pytest.approx(9.0)
+    assert errors[31] == pytest.approx(-7.0)
+    assert np.max(np.abs(errors)) == pytest.approx(9.0)
+
+
+def test_span_rejects_bad_input():
+    with pytest.raises(ValueError):
+        piphase.span_errors_ps(IDEAL, 0)
+    with pytest.raises(ValueError):
+        piphase.span_errors_ps(IDEAL[:31], 4)
+
+
+def write_wave(path, phase_of_code, hold_periods=5, high_fraction=0.5, skip=None):
+    """A wrdata-like file with ideal ramps: ci, ckpi and the control pins."""
+    period, edge, supply = 800e-12, 20e-12, 1.8
+    names = ["ci", "ckpi", "ckpib"] + piphase.CONTROL_PINS
+    times, rows = [], []
+    step = 5e-12
+    total = 32 * hold_periods
+    for index in range(int(total * period / step)):
+        time = index * step
+        cycle = int(time // period)
+        code = min(cycle // hold_periods, 31)
+        levels = piphase.code_levels(code)
+
+        def square(delay, fraction):
+            phase = (time - delay) % period
+            high = fraction * period
+            if phase < edge:
+                return supply * phase / edge
+            if phase < high:
+                return supply
+            if phase < high + edge:
+                return supply * (1 - (phase - high) / edge)
+            return 0.0
+
+        ci = square(100e-12, 0.5)
+        if skip is not None and code == skip:
+            ckpi = 0.0
+        else:
+            ckpi = square(100e-12 + phase_of_code[code] * 1e-12 - edge / 2 + edge / 2,
+                          high_fraction)
+        row = [ci, ckpi, supply - ckpi] + [supply * levels[name] for name in piphase.CONTROL_PINS]
+        times.append(time)
+        rows.append(row)
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(f"v({name})" for name in names) + "\n")
+        for time, row in zip(times, rows):
+            handle.write(f" {time:.8e} " + " ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_wave_with_known_edges(tmp_path):
+    wanted = [(100.0 + 23.0 * code + (7.0 if code == 5 else 0.0)) % 800.0 for code in range(32)]
+    path = tmp_path / "pi_sweep.txt"
+    write_wave(path, wanted, high_fraction=0.45)
+    phases, duties = piphase.measure_wave(path)
+    assert np.allclose(piphase.wrap_ps(np.array(phases) - wanted), 0.0, atol=0.5)
+    assert all(0.0 <= phase < 800.0 for phase in phases)
+    assert np.allclose(duties, 45.0, atol=0.2)
+    assert piphase.phases_from_wave(path) == pytest.approx(phases)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        piphase.phases_from_wave(tmp_path / "absent.txt")
+
+
+def test_empty_file(tmp_path):
+    path = tmp_path / "pi_sweep.txt"
+    path.write_text("")
+    with pytest.raises(ValueError):
+        piphase.phases_from_wave(path)
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "pi_sweep.txt"
+    path.write_text(" time v(ci) v(ckpi)\n 0 0 oops\n 1e-12 1.8 0\n")
+    with pytest.raises(ValueError):
+        piphase.phases_from_wave(path)
+    path.write_text(" time v(ci)\n 0 0\n 1e-12 1.8\n")
+    with pytest.raises(ValueError):
+        piphase.phases_from_wave(path)
+
+
+def test_code_without_edge(tmp_path):
+    path = tmp_path / "pi_sweep.txt"
+    write_wave(path, IDEAL, hold_periods=4, skip=17)
+    with pytest.raises(ValueError, match="17"):
+        piphase.phases_from_wave(path)

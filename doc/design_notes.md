@@ -1,0 +1,67 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix that was kept.
+
+## Clock input, divider and serialiser
+
+**Serialiser sampled on the falling edge.** The sequence was wrong at 800 ps. A three-inverter clock buffer in `ser10` and `div5` made the internal clock the complement of CK. The buffer is now two stages.
+
+**LD high for two periods at ss and 600 ps.** The NOR3 in `div5` was fed from the flops' slave storage nodes and settled too late. It now takes buffered complements, with a NAND2 feeding an inverted LD flop and one output stage.
+
+**t_ser too long.** A single-stage output driver on the output flop's slave node gave 310 ps at tt. Three output stages and a larger output flop and clock buffer brought it to 274 ps.
+
+**Missed word load at ss and 500 ps.** Enlarging the output flop's master made it miss setup at the load edge. Its two mux transmission gates were widened to 1 um.
+
+**Loop scan limited by t_ser.** Sampling SE and SO just before the next edge made the period scan fail once t_ser passed the period, so it measured the output delay and not the loops. The samples are now taken half a period after the 800 ps latency.
+
+**Comparison in the deck's control block.** Every sample mismatched because `>` in a `let` line is output redirection in ngspice. The deck uses `gt` and `lt`.
+
+## Interpolator and bias
+
+**Bias could not carry 50 uA.** A 1/1 PMOS left the cascode node near 0.1 V and the NMOS diode needed 1.05 V. The devices were widened to 4/0.5 (NMOS), 10/0.5 (PMOS) and 2/0.5 (cascode bias).
+
+**Starved muxes too weak.** With the starving devices inside the tri-state muxes, the series switches limited the current and the edges stayed slow and lopsided. Selection is now a plain tri-state mux followed by its own starved inverter.
+
+**Duty cycle wandered from 38% to 81%.** A purely current-starved node integrates any mismatch between its P and N currents, so its level drifts. A weak plain inverter beside each starved stage pulls the node to the rail, and the P starving width was trimmed to 12.5 um.
+
+**INL near 10 degrees on the first cut.** With fast edges the phase curve was S-shaped within each quadrant. Slower input ramps and the weak inverters bring the error within a quadrant to about 6 ps at tt.
+
+**Time step too small at 31.3 ns.** A 4 ps maximum step stopped the `pi` deck. The deck now runs with no maximum step.
+
+## Retiming, muxes and bang-bang flop
+
+**Mux slow and lopsided.** The first `mux2` took 170 to 190 ps, with 20 to 25 ps between main and its complement, from a weak buffer and a slow high through the pass gates. Larger gates, a ratioed buffer and stronger retime output inverters bring the mismatch under 1 ps at tt and 7.5 ps at ff.
+
+**Flop outputs too slow at ss.** CK to `my` reached 200 ps and CK fall to `mx` 250 ps. Stronger forward and clock inverters, and feeding the `mx` and `px` latches the complement of the bit (one stage fewer), give 170 and 199 ps.
+
+**bbpd offset of -45 ps at tt.** The decision came late. Doubling the tail and input pair to 4 um brings it to -35 ps.
+
+**`py` complement swapped.** The first netlist had `py` and `pyb` the wrong way round. It was found by tracing polarity before simulation.
+
+## Driver and pad
+
+**Subcircuit multiplier ignored.** ngspice 45 ignores `m` on an instance whose devices sit in a nested subcircuit, so the ten-slice instance counted as one slice. The slice passes a `slices` parameter down and sets it as `m` on every device.
+
+**Transient stalled in femtosecond steps.** The kit diodes' near-zero series resistance against the channel's T line stalled the driver deck at ff, and at tt with a 2 ps step. The pad diodes take `rs_int=0`, as the kit's own ESD diode wrappers do.
+
+**Output resistance too high.** The first sizing gave 57 and 52 ohm at tt. A wider output PMOS and a shorter poly resistor give 52 and 50 ohm.
+
+## Channel
+
+**Fitted line could not be passive RLC alone.** The loss comes with several radians of extra phase by 20 GHz, which a ladder of R, L and C does not follow. The fitted function is written with linear controlled sources.
+
+**Dielectric term not causal.** Removing the dielectric's DC delay made the group delay negative at high frequency. A wideband Debye (Djordjevic-Svensson) form replaced it.
+
+**Skin term hard to fit.** A pure square root down to DC needed many poles. The skin term now starts at 50 MHz, and six poles give -53 dB rms error.
+
+## Far-end sampler
+
+**Alignment by error rate hid an error.** The sampler locked one pattern period late, which pushed an injected error into the start bits. Every offset with under a quarter of its bits wrong now counts as a match, and the match comparing the most bits wins.
+
+**Eye-peak phase wrong with an inverted post tap.** The peak of the inner opening sat at the end of the bit and read -5.9 dB instead of -12.04 dB. The phase is now the middle of the error-free range.
+
+## Lane
+
+**Lane transient 30 s per simulated ns.** The first deck ran `.tran 2p`, which caps the step at 2 ps in ngspice, and saved every node. The kit's device subcircuits expand to 12,900 equations for 1,860 transistors, so every step is dear. The deck runs `.tran 10p` and saves only the electrode inputs, supply currents and bang-bang outputs, which gives about 11 s per simulated ns at tt.
+
+**Lane deck stalled in its first nanosecond.** The run before the pad diodes took `rs_int=0` made no progress, for the cause given under the driver.
