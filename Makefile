@@ -34,9 +34,12 @@ lane: setup
 signoff:
 	$(SIGNOFF) run signoff/lane.toml
 
+# eyes from the last typical lane run, of make lane by default
+EYES_RUN ?= build/signoff/lane.sim.lane/spec/lane/tt
+
 plots:
 	$(PYTHON) scripts/plot_channel.py
-	$(PYTHON) scripts/plot_eyes.py build/signoff/lane.sim.lane/spec/lane/tt doc/plots/eyes_tt.png
+	$(PYTHON) scripts/plot_eyes.py $(EYES_RUN) doc/plots/eyes_tt.png
 
 clean:
 	rm -rf build

@@ -48,16 +48,25 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
              "set ngbehavior=hsa"]
 
 
-def run_ngspice(deck, folder):
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    log = folder / (deck.stem + ".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                              stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or "fatal" in text.lower() or "simulation interrupted" in text.lower():
-        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
-    return text
+def run_ngspice(*decks):
+    """Runs the decks side by side, one single-threaded ngspice each, in the decks' folder."""
+    running = []
+    for deck in decks:
+        (deck.parent / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        log = deck.with_suffix(".log")
+        handle = open(log, "w")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        running.append((deck, log, handle, process))
+    failed = []
+    for deck, log, handle, process in running:
+        code = process.wait()
+        handle.close()
+        text = log.read_text(errors="replace").lower()
+        if code != 0 or "fatal" in text or "simulation interrupted" in text:
+            failed.append(f"ngspice failed on {deck}, see {log}")
+    if failed:
+        raise RuntimeError("; ".join(failed))
 
 
 def deck_head(title, header, netlist):
@@ -110,8 +119,8 @@ def logic_side(vdd):
     return lines
 
 
-def lane_instance(schedule, post_on_at, vdd):
-    """The lane and its controls: codes follow the schedule, the post tap steps on at post_on_at."""
+def lane_instance(schedule, post_level, vdd):
+    """The lane and its controls: codes follow the schedule, the post tap is 0 or 1 throughout."""
     pins = ["cki ckq ckib ckqb iref rst_div",
             " ".join(f"d{bit}" for bit in range(10)) + " ckw"]
     sources = []
@@ -122,9 +131,8 @@ def lane_instance(schedule, post_on_at, vdd):
             initial = piphase.code_levels(schedule[0][1][seg - 1])[name]
             sources.append(pwl(f"{name}_{seg}", f"{name}_{seg}", step_points(steps, initial, vdd)))
         for i in range(6):
-            on = 1 if i < POST_SLICES else 0
-            sources.append(pwl(f"post{i}_{seg}", f"post{i}_{seg}",
-                               step_points([(post_on_at, on)], 0, vdd)))
+            on = post_level if i < POST_SLICES else 0
+            sources.append(f"Vpost{i}_{seg} post{i}_{seg} 0 {vdd * on}")
         sources.append(f"Ven_{seg} en_{seg} 0 {vdd}")
         controls = names + [f"post{i}" for i in range(6)] + ["en"]
         pins.append(" ".join(f"{name}_{seg}" for name in controls))
@@ -139,16 +147,25 @@ def find_codes(header, netlist, folder):
     deck = folder / "pi_sweep.sp"
     deck.write_text("\n".join(["* interpolator sweep for the lane",
                                f".include {header}", f".include {netlist}"] + body[1:]) + "\n")
-    run_ngspice(deck, folder)
+    run_ngspice(deck)
     phases = piphase.phases_from_wave(folder / "pi_sweep.txt")
-    codes = []
-    for seg in (1, 2, 3):
-        target = (CENTRE_PS + (seg - 2) * OPTICAL_DELAY * 1e12) % 800.0
-        codes.append(nearest_code(phases, target))
-    return phases, codes, nearest_code(phases, 0.0)
+    return phases, launch_codes(phases), nearest_code(phases, 0.0)
+
+
+def launch_codes(phases):
+    """Codes of segments 1 to 3 for launches 100 ps apart around CENTRE_PS.
+
+    Segment 1 goes nearest its target, and segments 2 and 3 nearest 100 and
+    200 ps after the phase that segment 1 really got, so that the launch error
+    relative to segment 1 is at most half a local step.
+    """
+    first = nearest_code(phases, CENTRE_PS - OPTICAL_DELAY * 1e12)
+    return [first] + [nearest_code(phases, phases[first] + seg * OPTICAL_DELAY * 1e12)
+                      for seg in (1, 2)]
 
 
 def nearest_code(phases, target_ps):
+    """Code whose phase is nearest the target, measured round the 800 ps circle."""
     error = (np.asarray(phases) - target_ps + 400.0) % 800.0 - 400.0
     return int(np.argmin(np.abs(error)))
 
@@ -167,12 +184,12 @@ def word_clock_edges(header, netlist, folder, vdd):
                  "ci_3", "cq_3", "cib_3", "cqb_3"):
         lines.append(f"Cl{node} {node} 0 60f")
     lines += logic_side(vdd)
-    lines += [f"Vd dsrc 0 0"] + [f"Rd{bit} dsrc dsrc{bit} 1k" for bit in range(10)]
+    lines += ["Vd dsrc 0 0"] + [f"Rd{bit} dsrc dsrc{bit} 1k" for bit in range(10)]
     lines += [".tran 10p 16n", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata ckw_timing.txt v(ckl) v(ckw) v(ld) v(ckd)", ".endc", ".end"]
     deck = folder / "ckw_timing.sp"
     deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, folder)
+    run_ngspice(deck)
     waves = farend.load_waves(folder / "ckw_timing.txt")
     time, ckl = waves["time"], waves["v(ckl)"]
     high = ckl > vdd / 2
@@ -187,6 +204,24 @@ def word_clock_edges(header, netlist, folder, vdd):
     return edges[0]
 
 
+def lane_deck(folder, name, header, netlist, vdd, schedule, post_level, data_sources, stop):
+    saved = ("v(elp_1) v(eln_1) v(elp_2) v(eln_2) v(elp_3) v(eln_3) i(vvddc) i(vvdda)"
+             " v(bb_1) v(bb_2) v(bb_3)")
+    lines = deck_head(f"* lane at one corner, {name} part", header, netlist)
+    lines += ["* supplies", f"Vvddc vddc 0 {vdd}", f"Vvdda vdda 0 {vdd}", ""]
+    lines += clock_sources(vdd, CLOCK_DELAY)
+    lines += ["* reference current and divider reset", "Iref 0 iref 50u",
+              pwl("rst", "rst_div", step_points([(RESET_RELEASE, 0)], 1, vdd)), ""]
+    lines += logic_side(vdd) + data_sources + [""]
+    lines += lane_instance(schedule, post_level, vdd) + [""]
+    lines += ["* channels"] + [f"Xch{k} padp_{k} padn_{k} elp_{k} eln_{k} channel" for k in (1, 2, 3)]
+    lines += ["", f".save {saved}", f".tran 10p {stop + 2 * UI:.6e}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata {name}_waves.txt {saved}", ".endc", ".end"]
+    deck = folder / f"lane_{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -199,68 +234,68 @@ def main():
 
     # Word 0 waits on the flops' inputs for the first word clock edge; each later
     # word changes half a word period after the edge before its own.
-    words = -(-(START_BITS + 2 * (CHECKED_BITS + GUARD_BITS) + 20) // 10)
+    words = -(-(START_BITS + CHECKED_BITS + 2 * GUARD_BITS + 20) // 10)
     bits = prbs.prbs7(10 * words)
     data_sources = ["* word data"]
     for bit in range(10):
         levels = [(first_edge + (w - 0.5) * WORD_PERIOD, bits[10 * w + bit]) for w in range(1, words)]
         data_sources.append(pwl(f"dsrc{bit}", f"dsrc{bit}", step_points(levels, bits[bit], vdd)))
 
-    # The first bit leaves the pads about 4.5 ns after the first word clock edge;
-    # the sampler finds the exact latency, so the windows only need a few UI of guard.
+    # The main tap alone and the largest post setting run as two decks side by
+    # side, each with its own start. The first bit leaves the pads about 4.5 ns
+    # after the first word clock edge; the sampler finds the exact latency, so
+    # the window only needs a few UI of guard.
     first_bit = first_edge + 4.5e-9
-    post_on = first_bit + (START_BITS + CHECKED_BITS + GUARD_BITS) * UI
-    post_start = post_on + GUARD_BITS * UI
-    stop = post_start + (CHECKED_BITS + GUARD_BITS) * UI
-    parts = [{"name": "main", "t0": first_bit - 2e-9, "t1": post_on},
-             {"name": "post", "t0": post_start, "t1": stop}]
+    stop = first_bit + (START_BITS + CHECKED_BITS + GUARD_BITS) * UI
+    window = {"t0": first_bit - 2e-9, "t1": stop}
 
-    low = [(e - BANG_CODES) % 32 for e in [edge] * 3]
-    high = [(e + BANG_CODES) % 32 for e in [edge] * 3]
+    low = [(edge - BANG_CODES) % 32] * 3
+    high = [(edge + BANG_CODES) % 32] * 3
     schedule = [(0.0, low), (BANG_LOW_UNTIL, high), (BANG_HIGH_UNTIL, codes)]
     bang_checks = []
     for seg in (1, 2, 3):
         bang_checks.append({"column": f"v(bb_{seg})", "time": BANG_LOW_UNTIL - BANG_READ_BEFORE, "level": 0})
         bang_checks.append({"column": f"v(bb_{seg})", "time": BANG_HIGH_UNTIL - BANG_READ_BEFORE, "level": 1})
 
-    saved = ("v(elp_1) v(eln_1) v(elp_2) v(eln_2) v(elp_3) v(eln_3) i(vvddc) i(vvdda)"
-             " v(bb_1) v(bb_2) v(bb_3)")
-    lines = deck_head("* lane at one corner", header, netlist)
-    lines += ["* supplies", f"Vvddc vddc 0 {vdd}", f"Vvdda vdda 0 {vdd}", ""]
-    lines += clock_sources(vdd, CLOCK_DELAY)
-    lines += ["* reference current and divider reset", "Iref 0 iref 50u",
-              pwl("rst", "rst_div", step_points([(RESET_RELEASE, 0)], 1, vdd)), ""]
-    lines += logic_side(vdd) + data_sources + [""]
-    lines += lane_instance(schedule, post_on, vdd) + [""]
-    lines += ["* channels"] + [f"Xch{k} padp_{k} padn_{k} elp_{k} eln_{k} channel" for k in (1, 2, 3)]
-    lines += ["", f".save {saved}", f".tran 10p {stop + 2 * UI:.6e}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", f"wrdata lane_waves.txt {saved}", ".endc", ".end"]
-    deck = folder / "lane.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, folder)
+    decks = [lane_deck(folder, name, header, netlist, vdd, schedule, level, data_sources, stop)
+             for name, level in (("main", 0), ("post", 1))]
+    run_ngspice(*decks)
 
-    meta = {"ui": UI, "optical_delay": OPTICAL_DELAY, "sent": [int(b) for b in bits],
-            "electrodes": [["v(elp_1)", "v(eln_1)"], ["v(elp_2)", "v(eln_2)"], ["v(elp_3)", "v(eln_3)"]],
-            "parts": parts,
-            "supplies": [{"current": "i(vvddc)", "volts": vdd}, {"current": "i(vvdda)", "volts": vdd}],
-            "start_bits": START_BITS, "codes": codes, "edge_code": edge, "bang_checks": bang_checks,
-            "phases_ps": [float(p) for p in phases],
-            "corner": os.environ.get("SIGNOFF_CORNER", "")}
-    (folder / "lane_meta.json").write_text(json.dumps(meta))
-    waves = farend.load_waves(folder / "lane_waves.txt")
-    figures = farend.analyse_lane(waves, meta)
-    bang_errors = farend.level_mismatches(waves, bang_checks, vdd / 2)
+    figures = {}
+    bang_errors = 0
+    bits_by_electrode = np.zeros(3, dtype=int)
+    errors = 0
+    for name in ("main", "post"):
+        meta = {"ui": UI, "optical_delay": OPTICAL_DELAY, "sent": [int(b) for b in bits],
+                "electrodes": [["v(elp_1)", "v(eln_1)"], ["v(elp_2)", "v(eln_2)"],
+                               ["v(elp_3)", "v(eln_3)"]],
+                "parts": [dict(name=name, **window)],
+                "supplies": [{"current": "i(vvddc)", "volts": vdd},
+                             {"current": "i(vvdda)", "volts": vdd}],
+                "start_bits": START_BITS, "codes": codes, "edge_code": edge,
+                "bang_checks": bang_checks, "phases_ps": [float(p) for p in phases],
+                "corner": os.environ.get("SIGNOFF_CORNER", "")}
+        (folder / f"{name}_meta.json").write_text(json.dumps(meta))
+        waves = farend.load_waves(folder / f"{name}_waves.txt")
+        part = farend.analyse_lane(waves, meta)
+        bang_errors += farend.level_mismatches(waves, bang_checks, vdd / 2)
+        bits_by_electrode += part["bits_by_electrode"]
+        errors += part["errors"]
+        figures.update({key: value for key, value in part.items()
+                        if key not in ("bits", "bits_by_electrode", "errors", "errors_by_electrode")})
 
     for seg, code in enumerate(codes, start=1):
         print(f"code_{seg} = {code}")
     print(f"edge_code = {edge}")
-    print(f"bits = {figures['bits']}")
-    print(f"errors = {figures['errors'] + bang_errors}")
+    print(f"bits = {int(bits_by_electrode.min())}")
+    print(f"errors = {errors + bang_errors}")
     print(f"bang_bang_errors = {bang_errors}")
     for name in ("swing_vppd", "launch_error_ui", "power_mw"):
         print(f"{name} = {figures[name]:.4g}")
     for seg, height in enumerate(figures["eye_height_v"], start=1):
         print(f"eye_height_{seg}_v = {height:.4g}")
+    for seg, skew in enumerate(figures["odd_even_skew_s"], start=1):
+        print(f"odd_even_skew_{seg}_ps = {skew * 1e12:.1f}")
 
 
 if __name__ == "__main__":

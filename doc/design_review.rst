@@ -89,9 +89,12 @@ the part it needs is not built yet (those parts stand in ``signoff/pending``).
        the codes as static controls and never reads the transistor ``bb_k``, and every target is
        400 ps off on silicon.
      - Training on silicon
-     - Read the transistor ``bb_k`` in the lane at e_k - 2 and e_k + 2, where it must read 0 then
-       1, and count a mismatch as an error.
-     - Not built yet: the lane has no trained edge code until training exists.
+     - Before its data, the lane sets every segment three codes below and then three above its
+       edge code and reads the transistor ``bb_k``, which must be 0 and then 1. Three codes
+       rather than two, because the flop's own offset is -26 to -44 ps over the corners. A
+       mismatch counts in ``lane.errors``.
+     - Project row ``bang_bang_read`` and the PRBS rows of the ``lane`` bench at every corner.
+       Until training exists, the edge code comes from the interpolator sweep.
    * - S2
      - One mismatch sample shared by all three segments cancels offsets, skew and quantisation,
        so the ``launch_mismatch`` row would show only the span error.

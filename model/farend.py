@@ -94,7 +94,7 @@ def _bits(values):
     return bits.astype(bool)
 
 
-def _windows(parts, name):
+def _windows(parts, name, required=True):
     windows = []
     for part in parts:
         if _field(part, "name") not in ("main", "post"):
@@ -104,7 +104,7 @@ def _windows(parts, name):
             if not t0 < t1:
                 raise ValueError(f"part {name} ends before it starts")
             windows.append((t0, t1))
-    if not windows:
+    if required and not windows:
         raise ValueError(f"no {name} part")
     return windows
 
@@ -305,8 +305,10 @@ def _lane_inputs(waves, meta):
     if start_bits < 0:
         raise ValueError("start_bits must not be negative")
     parts = _field(meta, "parts")
-    main = _windows(parts, "main")
-    post = _windows(parts, "post")
+    main = _windows(parts, "main", required=False)
+    post = _windows(parts, "post", required=False)
+    if not (main or post):
+        raise ValueError("no main or post part")
 
     time = _column(waves, "time")
     if time.size < 2 or time[-1] <= time[0] or np.any(np.diff(time) < 0):
@@ -343,7 +345,12 @@ def eye_references(waves, meta):
 
 
 def analyse_lane(waves, meta):
-    """Bit check, swing, launch error, power and eye height of a lane run."""
+    """Bit check, swing, launch error, power and eye height of a lane run.
+
+    Every part present has its bits checked. Swing, launch error and eye
+    height need a main part and are left out of the result without one;
+    power needs a post part likewise.
+    """
     ui, optical_delay, sent, start_bits, main, post, time, electrodes = _lane_inputs(waves, meta)
     every = main + post
     count = len(sent)
@@ -355,11 +362,22 @@ def analyse_lane(waves, meta):
         delay = k * optical_delay
         instants, mask = _compared(reference + delay, ui, count, every, time, start_bits)
         for name, windows in (("main", main), ("post", post)):
-            if not _compared(reference + delay, ui, count, windows, time, start_bits)[1].any():
+            if windows and not _compared(reference + delay, ui, count, windows, time, start_bits)[1].any():
                 raise ValueError(f"electrode {k + 1} has no bit to compare in the {name} part")
         decided = np.interp(instants[mask], time, v) > 0
         errors.append(int(np.count_nonzero(decided != sent[mask])))
         bits.append(int(np.count_nonzero(mask)))
+
+    figures = {
+        "bits": min(bits),
+        "bits_by_electrode": bits,
+        "errors": sum(errors),
+        "errors_by_electrode": errors,
+    }
+    if post:
+        figures["power_mw"] = float(mean_power_mw(waves, _field(meta, "supplies"), post))
+    if not main:
+        return figures
 
     own = _own_references(time, electrodes, sent, ui, every, start_bits, reference, optical_delay)
     main_sets = [_compared(own[k], ui, count, main, time, start_bits)
@@ -402,6 +420,26 @@ def analyse_lane(waves, meta):
                 raise ValueError(f"electrode {k + 1} has no {edge} crossing in the main part")
             launch.append(float(np.mean(delays[rising])) / ui)
 
+    # Odd bits leave on the other edge of the half-rate clock, so a duty error
+    # shows as odd-bit crossings shifted against even-bit ones. Rising and
+    # falling edges are compared apart, so that a rise-fall offset does not
+    # leak in through the pattern's unequal counts.
+    skews = []
+    for k, v in enumerate(electrodes):
+        instants, mask = main_sets[k]
+        shifts_by = {(parity, rising): [] for parity in (0, 1) for rising in (False, True)}
+        for j in range(1, count):
+            if sent[j] == sent[j - 1] or not (mask[j - 1] and mask[j]):
+                continue
+            rising = bool(sent[j])
+            crossing = _crossing(time, v, instants[j - 1], instants[j], rising)
+            if crossing is not None:
+                shifts_by[(j % 2, rising)].append(crossing - (instants[j - 1] + instants[j]) / 2)
+        if not all(shifts_by.values()):
+            raise ValueError(f"electrode {k + 1} lacks odd or even transitions of one direction")
+        skews.append(float(np.mean([np.mean(shifts_by[(1, rising)]) - np.mean(shifts_by[(0, rising)])
+                                    for rising in (False, True)])))
+
     # eye height
     shifts = np.linspace(-ui / 2, ui / 2, FINE_STEPS + 1)
     eyes = []
@@ -415,16 +453,14 @@ def analyse_lane(waves, meta):
         if not np.isfinite(eyes[-1]):
             raise ValueError(f"electrode {k + 1} lacks ones or zeros in the main part")
 
-    return {
-        "bits": min(bits),
-        "errors": sum(errors),
-        "errors_by_electrode": errors,
+    figures.update({
         "swing_vppd": float(min(swings)),
         "launch_error_ui": max(abs(value) for value in launch),
         "launch_by_edge_ui": launch,
-        "power_mw": float(mean_power_mw(waves, _field(meta, "supplies"), post)),
+        "odd_even_skew_s": skews,
         "eye_height_v": eyes,
-    }
+    })
+    return figures
 
 
 def deemphasis_db(t, v, bits, ui, t_first):

@@ -1,8 +1,8 @@
 """Interpolator phase against code, read from the waveforms of the pi bench."""
 
-from pathlib import Path
-
 import numpy as np
+
+from model import farend
 
 PERIOD_PS = 800.0
 CODES = 32
@@ -47,31 +47,16 @@ def wrap_ps(value, centre=0.0):
 
 
 def read_wave(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no wave file at {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header:
-            raise ValueError(f"{path}: empty wave file")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise ValueError(f"{path}: unreadable data ({error})") from None
-    if not header or data.size == 0:
-        raise ValueError(f"{path}: empty wave file")
-    if data.shape[1] != len(header):
-        raise ValueError(f"{path}: {len(header)} names but {data.shape[1]} columns")
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-             for name in (word.lower() for word in header)]
-    columns = dict(zip(names, data.T))
+    """Columns of a wrdata file, with v(...) names taken down to the node name."""
+    waves = farend.load_waves(path)
+    columns = {name.lower()[2:-1] if name.lower().startswith("v(") and name.endswith(")")
+               else name.lower(): values for name, values in waves.items()}
     needed = ["time", "ci", "ckpi"] + CONTROL_PINS
     missing = [name for name in needed if name not in columns]
     if missing:
         raise ValueError(f"{path}: missing columns {', '.join(missing)}")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(columns["time"]) <= 0):
-        raise ValueError(f"{path}: time is not increasing or values are not finite")
+    if np.any(np.diff(columns["time"]) <= 0):
+        raise ValueError(f"{path}: time is not increasing")
     return columns
 
 

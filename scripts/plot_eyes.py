@@ -21,8 +21,8 @@ def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plot_eyes.py RUN_FOLDER OUTPUT.png")
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
-    meta = json.loads((folder / "lane_meta.json").read_text())
-    waves = farend.load_waves(folder / "lane_waves.txt")
+    meta = json.loads((folder / "main_meta.json").read_text())
+    waves = farend.load_waves(folder / "main_waves.txt")
     time, electrodes, references = farend.eye_references(waves, meta)
     ui = meta["ui"]
     main_part = [part for part in meta["parts"] if part["name"] == "main"][0]

@@ -60,7 +60,7 @@ def test_fit_pulse_matches_inverse_fft_of_line():
     assert np.abs(undelayed - reference).max() > 5 * PULSE_TOL
 
 
-def test_line_pulse_helper_matches_closed_form():
+def test_line_pulse_matches_closed_form():
     t, line = channel.line_pulse(UI, DT, "line", span_ui=8)
     fitted = channel.fit().pulse(t - channel.DELAY, UI)
     assert np.abs(line - fitted).max() <= PULSE_TOL

@@ -21,7 +21,7 @@ CASES = Path(__file__).parent / "cases"
 # synthetic NRZ
 
 def nrz(time, bits, start, amplitude=0.5, post=0.0, post_delay=1, post_from=0,
-        rise_shift=0.0, fall_shift=0.0):
+        rise_shift=0.0, fall_shift=0.0, odd_shift=0.0):
     """Differential NRZ with linear edges, bit i from start + i*UI.
 
     The post tap is a fraction of the amplitude, positive for de-emphasis, and
@@ -42,6 +42,8 @@ def nrz(time, bits, start, amplitude=0.5, post=0.0, post_delay=1, post_from=0,
             edge += rise_shift
         elif sign[i] < sign[i - 1]:
             edge += fall_shift
+        if i % 2:
+            edge += odd_shift
         knots_t += [edge - RAMP / 2, edge + RAMP / 2]
         knots_v += [levels[i - 1], levels[i]]
     knots_t.append(time[-1])
@@ -50,7 +52,7 @@ def nrz(time, bits, start, amplitude=0.5, post=0.0, post_delay=1, post_from=0,
 
 
 def lane(sent=None, shifts=(0, 0, 0), amplitudes=(0.5, 0.5, 0.5), flips=((), (), ()),
-         rise=(0, 0, 0), fall=(0, 0, 0), vdda_ma=(-10.0, -20.0), vddc_ma=-5.0):
+         rise=(0, 0, 0), fall=(0, 0, 0), vdda_ma=(-10.0, -20.0), vddc_ma=-5.0, odd=(0, 0, 0)):
     """Waveforms and meta of a three-electrode run with a main and a post part."""
     if sent is None:
         sent = prbs7(400)
@@ -62,7 +64,8 @@ def lane(sent=None, shifts=(0, 0, 0), amplitudes=(0.5, 0.5, 0.5), flips=((), (),
         for j in flips[k]:
             bits[j] ^= 1
         v = nrz(time, bits, START + k * OPTICAL + shifts[k], amplitudes[k],
-                post=6 / 16, post_from=post_from, rise_shift=rise[k], fall_shift=fall[k])
+                post=6 / 16, post_from=post_from, rise_shift=rise[k], fall_shift=fall[k],
+                odd_shift=odd[k])
         common = 0.9 + 0.1 * k
         waves[f"v(e{k + 1}p)"] = common + v / 2
         waves[f"v(e{k + 1}n)"] = common - v / 2
@@ -372,3 +375,43 @@ def test_level_checks_refuse_bad_input(check):
 def test_level_checks_need_a_check():
     with pytest.raises(ValueError):
         level_mismatches(_flop_waves(), [], 0.9)
+
+
+# runs with one part
+
+def test_main_part_alone_has_no_power():
+    waves, meta = lane()
+    meta["parts"] = [meta["parts"][0]]
+    figures = analyse_lane(waves, meta)
+    assert "power_mw" not in figures
+    assert figures["errors"] == 0
+    assert figures["bits_by_electrode"] == [expected_bits(k, windows=(MAIN,)) for k in range(3)]
+    assert figures["swing_vppd"] > 0
+
+
+def test_post_part_alone_has_power_and_no_swing():
+    waves, meta = lane()
+    meta["parts"] = [meta["parts"][1]]
+    figures = analyse_lane(waves, meta)
+    assert figures["power_mw"] == pytest.approx(1.8 * (20.0 + 5.0), rel=1e-3)
+    assert figures["bits_by_electrode"] == [expected_bits(k, windows=(POST,)) for k in range(3)]
+    assert "swing_vppd" not in figures and "launch_error_ui" not in figures
+
+
+def test_no_part_raises():
+    waves, meta = lane()
+    meta["parts"] = []
+    with pytest.raises(ValueError):
+        analyse_lane(waves, meta)
+
+
+# odd against even crossings
+
+def test_odd_even_skew_per_electrode():
+    figures = analyse_lane(*lane(odd=(0.0, -20e-12, 35e-12)))
+    assert figures["odd_even_skew_s"] == pytest.approx([0.0, -20e-12, 35e-12], abs=1.5e-12)
+
+
+def test_odd_even_skew_is_not_a_launch_error_of_rising_against_falling():
+    figures = analyse_lane(*lane(rise=(0, 0, 20e-12)))
+    assert figures["odd_even_skew_s"] == pytest.approx([0.0, 0.0, 0.0], abs=1.5e-12)

@@ -65,3 +65,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 **Lane transient 30 s per simulated ns.** The first deck ran `.tran 2p`, which caps the step at 2 ps in ngspice, and saved every node. The kit's device subcircuits expand to 12,900 equations for 1,860 transistors, so every step is dear. The deck runs `.tran 10p` and saves only the electrode inputs, supply currents and bang-bang outputs, which gives about 11 s per simulated ns at tt.
 
 **Lane deck stalled in its first nanosecond.** The run before the pad diodes took `rs_int=0` made no progress, for the cause given under the driver.
+
+**Power window past the end of the record.** The deck's stop time was written with four digits, so the record could end a few ps before the power window and the measurement refused it. The transient now runs two UI past the last window.
+
+**Lane longer than the CI budget.** One deck carrying the post-off and the largest-post bits took 42 minutes of wall time in a whole sign-off. The two settings now run as two decks side by side, each with its own 40-bit start, which brings the whole sign-off to 28 minutes on 8 cores.
