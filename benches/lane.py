@@ -141,13 +141,17 @@ def lane_instance(schedule, post_level, vdd):
     return lines + ["* controls"] + sources
 
 
-def find_codes(header, netlist, folder):
-    """Phase against code from the pi bench deck; the codes for launches 0, 100 and 200 ps apart, and the edge code."""
+def pi_sweep_deck(header, netlist, folder):
+    """The pi bench deck at this corner, for the phase of every code."""
     body = (ROOT / "benches/pi.sp").read_text().splitlines()
     deck = folder / "pi_sweep.sp"
     deck.write_text("\n".join(["* interpolator sweep for the lane",
                                f".include {header}", f".include {netlist}"] + body[1:]) + "\n")
-    run_ngspice(deck)
+    return deck
+
+
+def find_codes(folder):
+    """Phase against code from the sweep; the codes for launches 100 and 200 ps apart, and the edge code."""
     phases = piphase.phases_from_wave(folder / "pi_sweep.txt")
     return phases, launch_codes(phases), nearest_code(phases, 0.0)
 
@@ -170,8 +174,8 @@ def nearest_code(phases, target_ps):
     return int(np.argmin(np.abs(error)))
 
 
-def word_clock_edges(header, netlist, folder, vdd):
-    """Rising edges of the word clock at the flops, from a short run of ckin and div5."""
+def word_clock_deck(header, netlist, folder, vdd):
+    """A short run of ckin and div5 with the kit clock tree and word flops."""
     lines = deck_head("* word clock timing", header, netlist)
     lines += clock_sources(vdd, CLOCK_DELAY)
     lines += ["* divider", pwl("rst", "rst_div", step_points([(RESET_RELEASE, 0)], 1, vdd)),
@@ -189,7 +193,11 @@ def word_clock_edges(header, netlist, folder, vdd):
               "wrdata ckw_timing.txt v(ckl) v(ckw) v(ld) v(ckd)", ".endc", ".end"]
     deck = folder / "ckw_timing.sp"
     deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck)
+    return deck
+
+
+def word_clock_edge(folder, vdd):
+    """First rising edge of the word clock at the flops after reset."""
     waves = farend.load_waves(folder / "ckw_timing.txt")
     time, ckl = waves["time"], waves["v(ckl)"]
     high = ckl > vdd / 2
@@ -229,8 +237,9 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     folder.mkdir(parents=True, exist_ok=True)
 
-    phases, codes, edge = find_codes(header, netlist, folder)
-    first_edge = word_clock_edges(header, netlist, folder, vdd)
+    run_ngspice(pi_sweep_deck(header, netlist, folder), word_clock_deck(header, netlist, folder, vdd))
+    phases, codes, edge = find_codes(folder)
+    first_edge = word_clock_edge(folder, vdd)
 
     # Word 0 waits on the flops' inputs for the first word clock edge; each later
     # word changes half a word period after the edge before its own.

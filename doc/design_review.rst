@@ -99,16 +99,18 @@ the part it needs is not built yet (those parts stand in ``signoff/pending``).
      - One mismatch sample shared by all three segments cancels offsets, skew and quantisation,
        so the ``launch_mismatch`` row would show only the span error.
      - Launch rows with mismatch
-     - Each seed simulates ``pi``, ``bbpd``, the clock branch and the output path separately for
-       every segment, and the launch budget gains a term for mismatch between interpolators.
+     - Planned with the model bench: each seed simulates ``pi``, ``bbpd``, the clock branch and the
+       output path separately for every segment, and the launch budget gains a term for mismatch
+       between interpolators.
      - Not built yet (the model bench).
    * - S3
      - Rows meant for the extracted interpolator could be met by its schematic.
      - Extracted rows
      - A ``pi`` layout with its own configuration of kind analog, whose extracted netlist the lane
        includes.
-     - Until the layout exists, the sign-off tool holds the schematic to the extracted rows and
-       keeps them open, and ``signoff/pending`` lists them.
+     - Not built yet. A configuration of kind models judges these rows on the schematic, so until
+       the layout exists they are met on the schematic only, which ``signoff/pending`` states
+       under ``pi_layout``.
    * - S4
      - A post tap of the wrong polarity reads -12 dB, which a magnitude prints as 12 dB and passes.
      - De-emphasis rows

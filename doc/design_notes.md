@@ -68,4 +68,4 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Power window past the end of the record.** The deck's stop time was written with four digits, so the record could end a few ps before the power window and the measurement refused it. The transient now runs two UI past the last window.
 
-**Lane longer than the CI budget.** One deck carrying the post-off and the largest-post bits took 42 minutes of wall time in a whole sign-off. The two settings now run as two decks side by side, each with its own 40-bit start, which brings the whole sign-off to 28 minutes on 8 cores.
+**Lane longer than the CI budget.** One deck carrying the post-off and the largest-post bits took 42 minutes of wall time in a whole sign-off. The two settings now run as two decks side by side, each with its own 40-bit start, which brings the whole sign-off to about 30 minutes on 8 cores. The interpolator sweep and the word clock run that come first also run side by side.
