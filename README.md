@@ -29,7 +29,7 @@ Every block is a transistor-level SPICE subcircuit on the SKY130 PDK and is simu
 
 ## Results
 
-All figures below come from transistor-level simulation of the schematics (no block is drawn yet) in one whole `signoff run signoff/lane.toml` of this revision on 2026-12-20, 28 minutes on 8 cores. The lane's codes come from a sweep of the transistor interpolator at each corner, not from training, which is not built yet.
+All figures below come from transistor-level simulation of the schematics (no block is drawn yet), in the whole `signoff run signoff/lane.toml` that `.ci/run` makes on a clean clone of this revision (2026-12-20, about 30 minutes on 8 cores). The ngspice runs are deterministic, and two such runs gave the same figures. The lane's codes come from a sweep of the transistor interpolator at each corner, not from training, which is not built yet.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ All figures below come from transistor-level simulation of the schematics (no bl
 
 The lane checks 266 bits at each electrode input at each corner, 133 with the post tap off and 133 at the largest post setting. That proves the data path, not a low error rate. The eyes at typical are in `doc/plots/eyes_tt.png` and the channel's loss in `doc/plots/channel_loss.png`.
 
-Odd bits leave on CKPI's other edge, so the interpolator's duty error moves them against the even bits. The lane prints this as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings, rising and falling taken apart). On the waveforms of the run above it reads -4.6, -20.3 and -7.8 ps at tt, 13.6, 3.7 and 13.3 ps at ss, and -50.9, -18.1 and -49.2 ps at ff, for electrodes 1, 2 and 3. The launch row averages all transitions and stays well within its limit, but the differences between segments, up to 33 ps at ff, exceed the 5 ps of duty error between segments that the launch budget allows. This stands open in `signoff/pending`.
+Odd bits leave on CKPI's other edge, so the interpolator's duty error moves them against the even bits. The lane prints this as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings, rising and falling taken apart). In the run above it reads -4.6, -20.3 and -7.8 ps at tt, 13.6, 3.7 and 13.3 ps at ss, and -50.9, -18.1 and -49.2 ps at ff, for electrodes 1, 2 and 3. The launch row averages all transitions and stays well within its limit, but the differences between segments, up to 33 ps at ff, exceed the 5 ps of duty error between segments that the launch budget allows. This stands open in `signoff/pending`.
 
 Every row that is still open, and every part of the specification not built yet, is listed in `signoff/pending`.
 
