@@ -400,20 +400,27 @@ def analyse_lane(waves, meta):
             raise ValueError(f"electrode {k + 1} has no run of four ones and four zeros in the main part")
         swings.append(ones_low - zeros_high)
 
+    # Crossings of every sent transition inside the main part, once for each
+    # electrode, for launch error and odd-even skew alike.
+    crossings = []
+    for k, v in enumerate(electrodes):
+        instants, mask = main_sets[k]
+        found = {}
+        for j in range(1, count):
+            if sent[j] == sent[j - 1] or not (mask[j - 1] and mask[j]):
+                continue
+            crossing = _crossing(time, v, instants[j - 1], instants[j], bool(sent[j]))
+            if crossing is not None:
+                found[j] = crossing
+        crossings.append(found)
+
     # launch error
-    instants_1, mask_1 = main_sets[0]
     launch = []
     for k in range(1, len(electrodes)):
-        instants_k, mask_k = main_sets[k]
         delays = {True: [], False: []}
-        for j in range(1, count):
-            if sent[j] == sent[j - 1] or not (mask_1[j - 1] and mask_1[j] and mask_k[j - 1] and mask_k[j]):
-                continue
-            rising = bool(sent[j])
-            first = _crossing(time, electrodes[0], instants_1[j - 1], instants_1[j], rising)
-            other = _crossing(time, electrodes[k], instants_k[j - 1], instants_k[j], rising)
-            if first is not None and other is not None:
-                delays[rising].append(other - first - k * optical_delay)
+        for j, other in crossings[k].items():
+            if j in crossings[0]:
+                delays[bool(sent[j])].append(other - crossings[0][j] - k * optical_delay)
         for rising in (True, False):
             if not delays[rising]:
                 edge = "rising" if rising else "falling"
@@ -425,16 +432,11 @@ def analyse_lane(waves, meta):
     # falling edges are compared apart, so that a rise-fall offset does not
     # leak in through the pattern's unequal counts.
     skews = []
-    for k, v in enumerate(electrodes):
-        instants, mask = main_sets[k]
+    for k in range(len(electrodes)):
+        instants = main_sets[k][0]
         shifts_by = {(parity, rising): [] for parity in (0, 1) for rising in (False, True)}
-        for j in range(1, count):
-            if sent[j] == sent[j - 1] or not (mask[j - 1] and mask[j]):
-                continue
-            rising = bool(sent[j])
-            crossing = _crossing(time, v, instants[j - 1], instants[j], rising)
-            if crossing is not None:
-                shifts_by[(j % 2, rising)].append(crossing - (instants[j - 1] + instants[j]) / 2)
+        for j, crossing in crossings[k].items():
+            shifts_by[(j % 2, bool(sent[j]))].append(crossing - (instants[j - 1] + instants[j]) / 2)
         if not all(shifts_by.values()):
             raise ValueError(f"electrode {k + 1} lacks odd or even transitions of one direction")
         skews.append(float(np.mean([np.mean(shifts_by[(1, rising)]) - np.mean(shifts_by[(0, rising)])
