@@ -3,11 +3,21 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all setup test build channel lane bench signoff plots clean
+.PHONY: all system setup test build channel lane bench signoff plots clean
 
 all: build test
 
-setup:
+# Debian packages, installed only where the command is missing
+SYSTEM_TOOLS = ngspice:ngspice iverilog:iverilog
+
+system:
+	@for pair in $(SYSTEM_TOOLS); do \
+	  tool=$${pair%%:*}; package=$${pair#*:}; \
+	  command -v $$tool >/dev/null 2>&1 || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $$missing; fi
+
+setup: system
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 test: setup
