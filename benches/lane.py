@@ -3,7 +3,6 @@
 
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import farend, piphase, prbs  # noqa: E402
+from model import blocks, eye, farend, logicsim, piphase  # noqa: E402
 
 UI = 400e-12
 PERIOD = 2 * UI
@@ -20,21 +19,16 @@ WORD_PERIOD = 5 * PERIOD
 OPTICAL_DELAY = 100e-12
 EDGE = 50e-12
 
-# Phase of the middle segment's CKPI rising edge after CKI: the middle of the
-# retiming window common to ss and ff, from t_ser(ss) + setup(ss) = 366 ps to
-# 800 ps + t_ser_min(ff) - hold(ff) = 1000 ps (ser10 and retime benches).
-CENTRE_PS = 680.0
-
 START_BITS = 40
 CHECKED_BITS = 127
 GUARD_BITS = 6
-POST_SLICES = 6
 CLOCK_DELAY = 0.5e-9
 RESET_RELEASE = 2e-9
 
-# Bang-bang check before the data: every segment sits BANG_CODES below its edge
-# code, then BANG_CODES above it, and its transistor flop must read 0, then 1.
-# Three codes (75 ps) clear the flop's own offset of 26 to 44 ps with margin.
+# Bang-bang check, in a short deck of its own: every segment sits BANG_CODES
+# below its trained edge code, then BANG_CODES above it, and its transistor
+# flop must read 0, then 1. Three codes (75 ps) clear the flop's own offset of
+# 26 to 44 ps with margin.
 BANG_CODES = 3
 BANG_LOW_UNTIL = 8e-9
 BANG_HIGH_UNTIL = 14e-9
@@ -44,29 +38,10 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa"]
+CONTROL_PINS = piphase.CONTROL_PINS + [f"post{i}" for i in range(6)] + ["en"]
 
-
-def run_ngspice(*decks):
-    """Runs the decks side by side, one single-threaded ngspice each, in the decks' folder."""
-    running = []
-    for deck in decks:
-        (deck.parent / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-        log = deck.with_suffix(".log")
-        handle = open(log, "w")
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                   stdout=handle, stderr=subprocess.STDOUT)
-        running.append((deck, log, handle, process))
-    failed = []
-    for deck, log, handle, process in running:
-        code = process.wait()
-        handle.close()
-        text = log.read_text(errors="replace").lower()
-        if code != 0 or "fatal" in text or "simulation interrupted" in text:
-            failed.append(f"ngspice failed on {deck}, see {log}")
-    if failed:
-        raise RuntimeError("; ".join(failed))
+# solver of the lane decks
+SOLVER = ".options klu"
 
 
 def deck_head(title, header, netlist):
@@ -119,59 +94,40 @@ def logic_side(vdd):
     return lines
 
 
-def lane_instance(schedule, post_level, vdd):
-    """The lane and its controls: codes follow the schedule, the post tap is 0 or 1 throughout."""
+def lane_instance(schedule, vdd):
+    """The lane and its control pins, each pin taking the recorded levels in turn.
+
+    schedule is a list of (time, pins) with pins as the logic drove them
+    (piq0_1, pit3_2, post5_3, en_1 and so on, each 0 or 1).
+    """
     pins = ["cki ckq ckib ckqb iref rst_div",
             " ".join(f"d{bit}" for bit in range(10)) + " ckw"]
     sources = []
-    names = piphase.CONTROL_PINS
     for seg in (1, 2, 3):
+        names = [f"{name}_{seg}" for name in CONTROL_PINS]
         for name in names:
-            steps = [(time, piphase.code_levels(codes[seg - 1])[name]) for time, codes in schedule[1:]]
-            initial = piphase.code_levels(schedule[0][1][seg - 1])[name]
-            sources.append(pwl(f"{name}_{seg}", f"{name}_{seg}", step_points(steps, initial, vdd)))
-        for i in range(6):
-            on = post_level if i < POST_SLICES else 0
-            sources.append(f"Vpost{i}_{seg} post{i}_{seg} 0 {vdd * on}")
-        sources.append(f"Ven_{seg} en_{seg} 0 {vdd}")
-        controls = names + [f"post{i}" for i in range(6)] + ["en"]
-        pins.append(" ".join(f"{name}_{seg}" for name in controls))
+            levels = [(time, record[name]) for time, record in schedule]
+            sources.append(pwl(name, name, step_points(levels[1:], levels[0][1], vdd)))
+        pins.append(" ".join(names))
     pins.append("bb_1 bb_2 bb_3 padp_1 padn_1 padp_2 padn_2 padp_3 padn_3 vddc vdda 0")
     lines = ["* lane", "Xlane " + pins[0]] + ["+ " + p for p in pins[1:]] + ["+ lane", ""]
-    return lines + ["* controls"] + sources
+    return lines + ["* control pins, as the logic drove them"] + sources
 
 
-def pi_sweep_deck(header, netlist, folder):
-    """The pi bench deck at this corner, for the phase of every code."""
-    body = (ROOT / "benches/pi.sp").read_text().splitlines()
-    deck = folder / "pi_sweep.sp"
-    deck.write_text("\n".join(["* interpolator sweep for the lane",
-                               f".include {header}", f".include {netlist}"] + body[1:]) + "\n")
-    return deck
+def word_sources(words, first_edge, vdd):
+    """Data of the ten word flops: word 0 waits for the first word clock edge,
+    and each later word changes half a word period after the edge before its own."""
+    lines = ["* gearbox words"]
+    for bit in range(10):
+        levels = [(first_edge + (w - 0.5) * WORD_PERIOD, (words[w] >> bit) & 1)
+                  for w in range(1, len(words))]
+        lines.append(pwl(f"dsrc{bit}", f"dsrc{bit}", step_points(levels, (words[0] >> bit) & 1, vdd)))
+    return lines
 
 
-def find_codes(folder):
-    """Phase against code from the sweep; the codes for launches 100 and 200 ps apart, and the edge code."""
-    phases = piphase.phases_from_wave(folder / "pi_sweep.txt")
-    return phases, launch_codes(phases), nearest_code(phases, 0.0)
-
-
-def launch_codes(phases):
-    """Codes of segments 1 to 3 for launches 100 ps apart around CENTRE_PS.
-
-    Segment 1 goes nearest its target, and segments 2 and 3 nearest 100 and
-    200 ps after the phase that segment 1 really got, so that the launch error
-    relative to segment 1 is at most half a local step.
-    """
-    first = nearest_code(phases, CENTRE_PS - OPTICAL_DELAY * 1e12)
-    return [first] + [nearest_code(phases, phases[first] + seg * OPTICAL_DELAY * 1e12)
-                      for seg in (1, 2)]
-
-
-def nearest_code(phases, target_ps):
-    """Code whose phase is nearest the target, measured round the 800 ps circle."""
-    error = (np.asarray(phases) - target_ps + 400.0) % 800.0 - 400.0
-    return int(np.argmin(np.abs(error)))
+def sent_bits(words):
+    """Serial bits of 10-bit words, d[0] of each word first."""
+    return [(word >> bit) & 1 for word in words for bit in range(10)]
 
 
 def word_clock_deck(header, netlist, folder, vdd):
@@ -212,22 +168,64 @@ def word_clock_edge(folder, vdd):
     return edges[0]
 
 
-def lane_deck(folder, name, header, netlist, vdd, schedule, post_level, data_sources, stop):
+def lane_deck(folder, name, header, netlist, vdd, schedule, data_sources, stop):
     saved = ("v(elp_1) v(eln_1) v(elp_2) v(eln_2) v(elp_3) v(eln_3) i(vvddc) i(vvdda)"
              " v(bb_1) v(bb_2) v(bb_3)")
     lines = deck_head(f"* lane at one corner, {name} part", header, netlist)
+    lines += [SOLVER, ""]
     lines += ["* supplies", f"Vvddc vddc 0 {vdd}", f"Vvdda vdda 0 {vdd}", ""]
     lines += clock_sources(vdd, CLOCK_DELAY)
     lines += ["* reference current and divider reset", "Iref 0 iref 50u",
               pwl("rst", "rst_div", step_points([(RESET_RELEASE, 0)], 1, vdd)), ""]
     lines += logic_side(vdd) + data_sources + [""]
-    lines += lane_instance(schedule, post_level, vdd) + [""]
+    lines += lane_instance(schedule, vdd) + [""]
     lines += ["* channels"] + [f"Xch{k} padp_{k} padn_{k} elp_{k} eln_{k} channel" for k in (1, 2, 3)]
-    lines += ["", f".save {saved}", f".tran 10p {stop + 2 * UI:.6e}", ".control", "set wr_singlescale",
+    lines += ["", f".save {saved}", f".tran 10p {stop:.6e}", ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata {name}_waves.txt {saved}", ".endc", ".end"]
     deck = folder / f"lane_{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def front_part(folder, header, netlist, vdd):
+    """The model's block decks at this corner and the word clock run, side by side."""
+    decks = [blocks.interpolator_deck(folder, header, netlist, vdd),
+             blocks.bang_bang_deck(folder, header, netlist, vdd),
+             blocks.path_deck(folder, header, netlist, vdd),
+             word_clock_deck(header, netlist, folder, vdd)]
+    blocks.run_decks(decks, jobs=len(decks))
+    curves = blocks.read_interpolator(folder / "interpolator.txt", vdd)
+    offsets = blocks.read_bang_bang(folder / "bang_bang.txt", vdd)
+    paths = blocks.read_path(folder / "path.txt", vdd)
+    return curves, offsets, paths, word_clock_edge(folder, vdd)
+
+
+def recorded_codes(pins):
+    """Codes read back from the recorded pins; a pattern that is not one-hot and thermometer fails."""
+    codes = []
+    for seg in (1, 2, 3):
+        levels = {name: pins[f"{name}_{seg}"] for name in piphase.CONTROL_PINS}
+        code = piphase.code_from_levels(levels)
+        if code is None:
+            raise ValueError(f"segment {seg} pins are not one-hot and thermometer: {levels}")
+        codes.append(code)
+    return codes
+
+
+def rtl_check_mismatches(decided, sent, folder):
+    """Difference between the RTL checker's count and the sampler's over the bits the checker saw.
+
+    The bits of each electrode go through the logic's PRBS7 checker, which
+    takes whole 20-bit words, so the sampler's errors are counted over the
+    same bits.
+    """
+    index, bits = decided["index"], decided["bits"]
+    if index != list(range(index[0], index[0] + len(index))):
+        raise ValueError("the compared bits of one part must be contiguous for the checker")
+    result = logicsim.check_bits(bits, folder)
+    checked = result["bits_checked"]
+    sampler = sum(int(bit != sent[j]) for j, bit in zip(index[:checked], bits[:checked]))
+    return abs(int(result["errors"]) - sampler)
 
 
 def main():
@@ -235,76 +233,93 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
     folder.mkdir(parents=True, exist_ok=True)
 
-    run_ngspice(pi_sweep_deck(header, netlist, folder), word_clock_deck(header, netlist, folder, vdd))
-    phases, codes, edge = find_codes(folder)
-    first_edge = word_clock_edge(folder, vdd)
-
-    # Word 0 waits on the flops' inputs for the first word clock edge; each later
-    # word changes half a word period after the edge before its own.
+    # front part: the model at this corner, and training on it with the real logic
+    curves, offsets, paths, first_edge = front_part(folder, header, netlist, vdd)
+    segments = [eye.segment_parameters(curve, offset) for curve, offset in zip(curves, offsets)]
     words = -(-(START_BITS + CHECKED_BITS + 2 * GUARD_BITS + 20) // 10)
-    bits = prbs.prbs7(10 * words)
-    data_sources = ["* word data"]
-    for bit in range(10):
-        levels = [(first_edge + (w - 0.5) * WORD_PERIOD, bits[10 * w + bit]) for w in range(1, words)]
-        data_sources.append(pwl(f"dsrc{bit}", f"dsrc{bit}", step_points(levels, bits[bit], vdd)))
+    record = logicsim.lane_record(segments, folder / "logic", seed=seed, words=words,
+                                  bang_codes=BANG_CODES)
+    (folder / "logic_record.json").write_text(json.dumps(record))
+    trained = record["train"]
+    codes = recorded_codes(record["main"]["pins"])
 
-    # The main tap alone and the largest post setting run as two decks side by
-    # side, each with its own start. The first bit leaves the pads about 4.5 ns
-    # after the first word clock edge; the sampler finds the exact latency, so
-    # the window only needs a few UI of guard.
+    # The first bit leaves the pads about 4.5 ns after the first word clock
+    # edge; the sampler finds the exact latency, so the window only needs a
+    # few UI of guard.
     first_bit = first_edge + 4.5e-9
     stop = first_bit + (START_BITS + CHECKED_BITS + GUARD_BITS) * UI
     window = {"t0": first_bit - 2e-9, "t1": stop}
 
-    low = [(edge - BANG_CODES) % 32] * 3
-    high = [(edge + BANG_CODES) % 32] * 3
-    schedule = [(0.0, low), (BANG_LOW_UNTIL, high), (BANG_HIGH_UNTIL, codes)]
+    bang_schedule = [(0.0, record["bang_low"]["pins"]), (BANG_LOW_UNTIL, record["bang_high"]["pins"])]
+    idle_words = ["* word data, steady", "Vd dsrc 0 0"] + [f"Rd{bit} dsrc dsrc{bit} 1k" for bit in range(10)]
+    decks = [lane_deck(folder, "bang", header, netlist, vdd, bang_schedule, idle_words, BANG_HIGH_UNTIL)]
+    for name in ("main", "post"):
+        part = record[name]
+        decks.append(lane_deck(folder, name, header, netlist, vdd, [(0.0, part["pins"])],
+                               word_sources(part["words"], first_edge, vdd), stop + 2 * UI))
+    blocks.run_decks(decks, jobs=len(decks))
+
+    # bang-bang reads either side of the trained edge
     bang_checks = []
     for seg in (1, 2, 3):
         bang_checks.append({"column": f"v(bb_{seg})", "time": BANG_LOW_UNTIL - BANG_READ_BEFORE, "level": 0})
         bang_checks.append({"column": f"v(bb_{seg})", "time": BANG_HIGH_UNTIL - BANG_READ_BEFORE, "level": 1})
-
-    decks = [lane_deck(folder, name, header, netlist, vdd, schedule, level, data_sources, stop)
-             for name, level in (("main", 0), ("post", 1))]
-    run_ngspice(*decks)
+    bang_errors = farend.level_mismatches(farend.load_waves(folder / "bang_waves.txt"), bang_checks, vdd / 2)
 
     figures = {}
-    bang_errors = 0
     bits_by_electrode = np.zeros(3, dtype=int)
-    errors = 0
+    errors = checker_mismatches = 0
     for name in ("main", "post"):
-        meta = {"ui": UI, "optical_delay": OPTICAL_DELAY, "sent": [int(b) for b in bits],
+        sent = sent_bits(record[name]["words"])
+        meta = {"ui": UI, "optical_delay": OPTICAL_DELAY, "sent": sent,
                 "electrodes": [["v(elp_1)", "v(eln_1)"], ["v(elp_2)", "v(eln_2)"],
                                ["v(elp_3)", "v(eln_3)"]],
                 "parts": [dict(name=name, **window)],
                 "supplies": [{"current": "i(vvddc)", "volts": vdd},
                              {"current": "i(vvdda)", "volts": vdd}],
-                "start_bits": START_BITS, "codes": codes, "edge_code": edge,
-                "bang_checks": bang_checks, "phases_ps": [float(p) for p in phases],
+                "start_bits": START_BITS, "codes": codes, "edge_codes": trained["edges"],
                 "corner": os.environ.get("SIGNOFF_CORNER", "")}
         (folder / f"{name}_meta.json").write_text(json.dumps(meta))
-        waves = farend.load_waves(folder / f"{name}_waves.txt")
-        part = farend.analyse_lane(waves, meta)
-        bang_errors += farend.level_mismatches(waves, bang_checks, vdd / 2)
+        part = farend.analyse_lane(farend.load_waves(folder / f"{name}_waves.txt"), meta)
         bits_by_electrode += part["bits_by_electrode"]
         errors += part["errors"]
+        for k, decided in enumerate(part["decided_by_electrode"], start=1):
+            checker_mismatches += rtl_check_mismatches(decided, sent, folder / f"check_{name}_{k}")
         figures.update({key: value for key, value in part.items()
-                        if key not in ("bits", "bits_by_electrode", "errors", "errors_by_electrode")})
+                        if key not in ("bits", "bits_by_electrode", "errors", "errors_by_electrode",
+                                       "decided_by_electrode")})
 
-    for seg, code in enumerate(codes, start=1):
-        print(f"code_{seg} = {code}")
-    print(f"edge_code = {edge}")
+    # the model against the transistors, on the trained codes
+    model_eyes = [eye.electrode_eye(curve, path, code) for curve, path, code in zip(curves, paths, codes)]
+    eye_errors = [abs(model - lane) / lane * 100 for model, lane in zip(model_eyes, figures["eye_height_v"])]
+    model_launch = eye.launch_errors_ps([eye.launch_times_ps(curve, path, code)
+                                         for curve, path, code in zip(curves, paths, codes)])
+    lane_launch = dict(zip([(k, name) for k in (2, 3) for name in eye.CLASSES],
+                           np.asarray(figures["launch_by_class_ui"]) * UI * 1e12))
+    launch_model_ps = max(abs(model_launch[key] - lane_launch[key]) for key in lane_launch)
+
+    for seg in (1, 2, 3):
+        print(f"edge_code_{seg} = {trained['edges'][seg - 1]}")
+        print(f"code_{seg} = {codes[seg - 1]}")
+    print(f"train_us = {trained['train_us']:.3f}")
     print(f"bits = {int(bits_by_electrode.min())}")
-    print(f"errors = {errors + bang_errors}")
+    print(f"errors = {errors + bang_errors + checker_mismatches}")
     print(f"bang_bang_errors = {bang_errors}")
+    print(f"checker_mismatches = {checker_mismatches}")
     for name in ("swing_vppd", "launch_error_ui", "power_mw"):
         print(f"{name} = {figures[name]:.4g}")
-    for seg, height in enumerate(figures["eye_height_v"], start=1):
-        print(f"eye_height_{seg}_v = {height:.4g}")
-    for seg, skew in enumerate(figures["odd_even_skew_s"], start=1):
-        print(f"odd_even_skew_{seg}_ps = {skew * 1e12:.1f}")
+    print(f"eye_error_pct = {max(eye_errors):.2f}")
+    print(f"launch_model_ps = {launch_model_ps:.2f}")
+    for seg in (1, 2, 3):
+        print(f"eye_height_{seg}_v = {figures['eye_height_v'][seg - 1]:.4g}")
+        print(f"model_eye_height_{seg}_v = {model_eyes[seg - 1]:.4g}")
+        print(f"odd_even_skew_{seg}_ps = {figures['odd_even_skew_s'][seg - 1] * 1e12:.1f}")
+    for (k, name), value in sorted(lane_launch.items()):
+        print(f"launch_{k}_{name}_ps = {value:.1f}")
+        print(f"model_launch_{k}_{name}_ps = {model_launch[(k, name)]:.1f}")
 
 
 if __name__ == "__main__":

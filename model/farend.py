@@ -11,6 +11,11 @@ FINE_STEPS = 100
 MATCH_RATE = 0.25
 LOCAL_SEARCH_UI = 16
 
+# Launch classes in the order of launch_by_class_ui, which repeats them for
+# segment 2, then 3. Odd bits leave on CKPI's rising edge and even bits on
+# its falling edge, so the interpolator's duty error moves the even classes.
+LAUNCH_CLASSES = (("odd", "rising"), ("odd", "falling"), ("even", "rising"), ("even", "falling"))
+
 
 # waveform files
 
@@ -350,6 +355,12 @@ def analyse_lane(waves, meta):
     Every part present has its bits checked. Swing, launch error and eye
     height need a main part and are left out of the result without one;
     power needs a post part likewise.
+
+    Launch error of segment k is the crossing of a bit on electrode k less
+    the crossing of the same bit on electrode 1 less (k - 1) optical delays,
+    averaged within each class of LAUNCH_CLASSES. `launch_by_class_ui` holds
+    the class means of segment 2, then of segment 3, in that order, and
+    `launch_error_ui` is the largest magnitude among them.
     """
     ui, optical_delay, sent, start_bits, main, post, time, electrodes = _lane_inputs(waves, meta)
     every = main + post
@@ -357,7 +368,7 @@ def analyse_lane(waves, meta):
 
     # bit check
     reference = _align(time, electrodes[0], sent, ui, every, start_bits)
-    errors, bits = [], []
+    errors, bits, decisions = [], [], []
     for k, v in enumerate(electrodes):
         delay = k * optical_delay
         instants, mask = _compared(reference + delay, ui, count, every, time, start_bits)
@@ -367,12 +378,14 @@ def analyse_lane(waves, meta):
         decided = np.interp(instants[mask], time, v) > 0
         errors.append(int(np.count_nonzero(decided != sent[mask])))
         bits.append(int(np.count_nonzero(mask)))
+        decisions.append({"index": np.flatnonzero(mask).tolist(), "bits": decided.astype(int).tolist()})
 
     figures = {
         "bits": min(bits),
         "bits_by_electrode": bits,
         "errors": sum(errors),
         "errors_by_electrode": errors,
+        "decided_by_electrode": decisions,
     }
     if post:
         figures["power_mw"] = float(mean_power_mw(waves, _field(meta, "supplies"), post))
@@ -417,15 +430,16 @@ def analyse_lane(waves, meta):
     # launch error
     launch = []
     for k in range(1, len(electrodes)):
-        delays = {True: [], False: []}
+        delays = {launch_class: [] for launch_class in LAUNCH_CLASSES}
         for j, other in crossings[k].items():
             if j in crossings[0]:
-                delays[bool(sent[j])].append(other - crossings[0][j] - k * optical_delay)
-        for rising in (True, False):
-            if not delays[rising]:
-                edge = "rising" if rising else "falling"
-                raise ValueError(f"electrode {k + 1} has no {edge} crossing in the main part")
-            launch.append(float(np.mean(delays[rising])) / ui)
+                launch_class = ("odd" if j % 2 else "even", "rising" if sent[j] else "falling")
+                delays[launch_class].append(other - crossings[0][j] - k * optical_delay)
+        for parity, direction in LAUNCH_CLASSES:
+            if not delays[(parity, direction)]:
+                raise ValueError(f"electrode {k + 1} has no {parity} {direction} crossing "
+                                 "in the main part shared with electrode 1")
+            launch.append(float(np.mean(delays[(parity, direction)])) / ui)
 
     # Odd bits leave on the other edge of the half-rate clock, so a duty error
     # shows as odd-bit crossings shifted against even-bit ones. Rising and
@@ -458,7 +472,7 @@ def analyse_lane(waves, meta):
     figures.update({
         "swing_vppd": float(min(swings)),
         "launch_error_ui": max(abs(value) for value in launch),
-        "launch_by_edge_ui": launch,
+        "launch_by_class_ui": launch,
         "odd_even_skew_s": skews,
         "eye_height_v": eyes,
     })

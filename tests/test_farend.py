@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.farend import analyse_lane, deemphasis_db, level_mismatches, load_waves, mean_power_mw
+from model.farend import (LAUNCH_CLASSES, analyse_lane, deemphasis_db, level_mismatches, load_waves,
+                          mean_power_mw)
 from model.prbs import prbs7
 
 UI = 400e-12
@@ -96,6 +97,15 @@ def expected_bits(k, count=400, start_bits=40, windows=(MAIN, POST)):
     return total
 
 
+def expected_first_bit(k, start_bits=40, windows=(MAIN, POST)):
+    """First bit whose UI lies inside a part window."""
+    for j in range(start_bits, 400):
+        low = START + k * OPTICAL + j * UI
+        if any(t0 <= low and low + UI <= t1 for t0, t1 in windows):
+            return j
+    raise ValueError("no bit inside the windows")
+
+
 # bit check
 
 def test_clean_lane():
@@ -153,6 +163,17 @@ def test_single_bit_error_counted_once(electrode):
     assert figures["errors_by_electrode"][electrode] == 1
 
 
+def test_decided_bits_follow_the_sent_bits_with_the_flip():
+    waves, meta = lane(flips=((), (123,), ()))
+    figures = analyse_lane(waves, meta)
+    sent = meta["sent"]
+    for k, decided in enumerate(figures["decided_by_electrode"]):
+        assert len(decided["bits"]) == len(decided["index"]) == figures["bits_by_electrode"][k]
+        assert decided["index"][0] == expected_first_bit(k)
+        wrong = [j for j, bit in zip(decided["index"], decided["bits"]) if bit != sent[j]]
+        assert wrong == ([123] if k == 1 else [])
+
+
 def test_error_in_start_bits_not_counted():
     figures = analyse_lane(*lane(flips=((20,), (), ())))
     assert figures["errors"] == 0
@@ -160,14 +181,28 @@ def test_error_in_start_bits_not_counted():
 
 # launch error
 
+def class_values(rise=(0, 0, 0), fall=(0, 0, 0), odd=(0, 0, 0), shifts=(0, 0, 0)):
+    """Launch of each class of segments 2 and 3 that the nrz edges put there, in UI."""
+    def edge(k, parity, direction):
+        own = shifts[k] + (rise[k] if direction == "rising" else fall[k])
+        return own + (odd[k] if parity == "odd" else 0)
+    return [(edge(k, parity, direction) - edge(0, parity, direction)) / UI
+            for k in (1, 2) for parity, direction in LAUNCH_CLASSES]
+
+
+def test_launch_class_order():
+    assert LAUNCH_CLASSES == (("odd", "rising"), ("odd", "falling"),
+                              ("even", "rising"), ("even", "falling"))
+
+
 @pytest.mark.parametrize("shift_2, shift_3, expected", [
-    (-10e-12, 30e-12, [-0.025, -0.025, 0.075, 0.075]),
-    (30e-12, -10e-12, [0.075, 0.075, -0.025, -0.025]),
-    (10e-12, -30e-12, [0.025, 0.025, -0.075, -0.075]),
+    (-10e-12, 30e-12, [-0.025] * 4 + [0.075] * 4),
+    (30e-12, -10e-12, [0.075] * 4 + [-0.025] * 4),
+    (10e-12, -30e-12, [0.025] * 4 + [-0.075] * 4),
 ])
 def test_launch_offsets(shift_2, shift_3, expected):
     figures = analyse_lane(*lane(shifts=(0, shift_2, shift_3)))
-    assert figures["launch_by_edge_ui"] == pytest.approx(expected, abs=1e-3)
+    assert figures["launch_by_class_ui"] == pytest.approx(expected, abs=1e-3)
     assert figures["launch_error_ui"] == pytest.approx(0.075, abs=1e-3)
     assert figures["errors"] == 0
 
@@ -175,9 +210,62 @@ def test_launch_offsets(shift_2, shift_3, expected):
 @pytest.mark.parametrize("rise, fall", [(30e-12, -10e-12), (-10e-12, 30e-12)])
 def test_launch_rising_against_falling(rise, fall):
     figures = analyse_lane(*lane(rise=(0, rise, 0), fall=(0, fall, 0)))
-    assert figures["launch_by_edge_ui"] == pytest.approx(
-        [rise / UI, fall / UI, 0, 0], abs=1e-3)
+    assert figures["launch_by_class_ui"] == pytest.approx(
+        [rise / UI, fall / UI] * 2 + [0] * 4, abs=1e-3)
     assert figures["launch_error_ui"] == pytest.approx(0.075, abs=1e-3)
+
+
+@pytest.mark.parametrize("shift, odd, worst", [
+    (0, -20e-12, 0.05),
+    (30e-12, -20e-12, 0.075),
+    (-10e-12, 30e-12, 0.05),
+    (10e-12, -40e-12, 0.075),
+])
+def test_launch_odd_against_even(shift, odd, worst):
+    figures = analyse_lane(*lane(shifts=(0, 0, shift), odd=(0, 0, odd)))
+    expected = class_values(shifts=(0, 0, shift), odd=(0, 0, odd))
+    assert expected[:4] == [0] * 4
+    assert figures["launch_by_class_ui"] == pytest.approx(expected, abs=1e-3)
+    assert figures["launch_error_ui"] == pytest.approx(worst, abs=1e-3)
+    assert max(abs(value) for value in expected) == pytest.approx(worst)
+
+
+def test_launch_duty_error_on_electrode_one():
+    # Electrode 1's odd bits late by 24 ps put every odd class of both
+    # segments 0.06 UI early, and a mean over both parities would read half.
+    figures = analyse_lane(*lane(odd=(24e-12, 0, 0)))
+    assert figures["launch_by_class_ui"] == pytest.approx([-0.06, -0.06, 0, 0] * 2, abs=1e-3)
+    assert figures["launch_error_ui"] == pytest.approx(0.06, abs=1e-3)
+
+
+@pytest.mark.parametrize("edges, worst_class", [
+    (dict(rise=(0, 12e-12, -4e-12), fall=(0, -6e-12, 8e-12), odd=(0, 10e-12, 0)), 0),
+    (dict(rise=(0, 12e-12, -4e-12), fall=(0, -6e-12, 8e-12), odd=(0, -10e-12, 0)), 1),
+    (dict(rise=(0, 4e-12, -12e-12), fall=(0, 6e-12, 3e-12), odd=(0, 0, 5e-12)), 6),
+    (dict(rise=(0, 4e-12, 2e-12), fall=(0, 6e-12, -24e-12), odd=(0, 0, 9e-12)), 7),
+    (dict(rise=(0, 4e-12, 2e-12), fall=(0, 6e-12, -24e-12), odd=(0, 0, -9e-12)), 5),
+])
+def test_launch_worst_of_eight_classes(edges, worst_class):
+    figures = analyse_lane(*lane(**edges))
+    expected = class_values(**edges)
+    magnitudes = [abs(value) for value in expected]
+    assert magnitudes.index(max(magnitudes)) == worst_class
+    assert sorted(magnitudes)[-2] < 0.8 * max(magnitudes)
+    assert figures["launch_by_class_ui"] == pytest.approx(expected, abs=1e-3)
+    assert figures["launch_error_ui"] == pytest.approx(max(magnitudes), abs=1e-3)
+
+
+def test_launch_missing_class_raises():
+    # Ones runs start on even bits only, so no odd bit rises.
+    runs = [4, 4, 4, 5, 5]
+    period = np.concatenate([np.full(length, i % 2) for i, length in enumerate(runs)])
+    sent = np.tile(period, 400 // len(period) + 1)[:400]
+    rising = np.flatnonzero(sent[1:] > sent[:-1]) + 1
+    falling = np.flatnonzero(sent[1:] < sent[:-1]) + 1
+    assert np.all(rising % 2 == 0)
+    assert np.any(falling % 2 == 1) and np.any(falling % 2 == 0)
+    with pytest.raises(ValueError, match="electrode 2 has no odd rising crossing"):
+        analyse_lane(*lane(sent=sent))
 
 
 def test_launch_relative_to_electrode_one():
