@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had only the specification and the plan.
-Each fault below was shown with a failing case. R1 to R9 came from the first review and S1 to S4
-from a second reading. The last column names the test or run that covers the fault, or says that
-the part it needs is not built yet (those parts stand in ``signoff/pending``).
+Each fault below was shown with a failing case. R1 to R9 came from the first review, S1 to S4
+from a second reading, and T1 to T5 from a review of the plan for the logic, the model, the drawn
+interpolator and the flow, made with the built netlists in hand. The last column names the test or
+run that covers the fault, or says that the part it needs is not built yet (those parts stand in
+``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -21,9 +23,11 @@ the part it needs is not built yet (those parts stand in ``signoff/pending``).
      - Blocks the launch rows
      - Quantisation budgeted as a full step, a 10 ps goal on the 4- and 8-code span error, random
        terms as a root sum of squares, duty error between segments held to 5 ps (52 ps in all).
-     - ``lane.launch_error_ui`` at every corner from rising and falling crossings of the same bits
-       (``model/farend.py``); ``span4_ps`` and ``span8_ps`` printed by the ``pi`` bench.
-       The ``launch_mismatch`` row and the model case of two edges 1 ps apart are not built yet.
+     - ``lane.launch_error_ui`` at every corner, the worst over segment, bit parity and direction
+       of the crossings of the same bits (``model/farend.py``, ``tests/test_farend.py``);
+       ``span4_ps`` and ``span8_ps`` printed by the ``pi`` bench; the ``launch_mismatch`` row of
+       the ``model`` bench over five seeds; the model case of two edges 1 ps apart across a code
+       boundary with opposite duty errors in ``tests/test_eye.py``.
    * - R2
      - The CKI edge inside the dither at code 0 was read at both ends of the sweep, so a healthy
        segment failed in about a quarter of trainings, and a spurious pair near the falling edge
@@ -31,7 +35,9 @@ the part it needs is not built yet (those parts stand in ``signoff/pending``).
      - Training
      - One sweep from 0 to 31 searched circularly, with exactly one 0-to-1 and one 1-to-0 pair
        12 to 20 codes apart.
-     - Not built yet (the training sequencer and its bench).
+     - ``logic`` bench cases ``dither`` (edges at codes 0, 13 and 22 with jitter), ``wrap``,
+       ``spurious``, ``distance`` and ``stuck`` (``benches/logic.py``); the model's flop has
+       random jitter (``model/bangbang.py``).
    * - R3
      - At ss one segment retimes the previous pair and lags one UI, while a sampler that aligns
        each electrode on its own counts no error and launch error reads near zero.
@@ -54,8 +60,9 @@ the part it needs is not built yet (those parts stand in ``signoff/pending``).
      - Release risk
      - ``d[0]`` is sent first, SE carries the even bits, and the lane's word flops are fed the
        gearbox words of the run that trained the codes.
-     - The lane sends PRBS7 with ``d[0]`` first through kit flops. The gearbox and its words are
-       not built yet.
+     - The lane's word flops carry the gearbox words recorded in the Icarus run that trained the
+       codes (``model/logicsim.py`` ``lane_record``), and the PRBS rows at every corner check them;
+       the ``logic`` bench case ``gearbox`` checks the order.
    * - R6
      - A post tap two UI late gave 16, 16, 4, 4 units after a step, which a transition-over-steady
        figure reads as 12 dB.
@@ -76,8 +83,10 @@ the part it needs is not built yet (those parts stand in ``signoff/pending``).
      - False pass and false fail
      - Worst-of figures print magnitudes where the limit is a magnitude, ``train_us`` is printed
        only for a clean training, and ``stuck_flagged`` is 1 only for exactly the stuck segment.
-     - ``tests/test_farend.py`` with unequal launch errors in both orders and rising against
-       falling in both orders. The training cases are not built yet.
+     - ``tests/test_farend.py`` with unequal launch errors in both orders over segment, parity
+       and direction; ``benches/model.py`` prints ``train_us`` only for a clean training and
+       ``stuck_flagged`` only for exactly the stuck segment, and the ``logic`` bench cases
+       ``watchdog`` and ``stuck`` check the sequencer's side.
    * - R9
      - With six slices inverted the output stages draw 12.9 mA on PRBS7, not the 9 mA of the
        first budget, so the total was near 158 mW.
@@ -89,20 +98,20 @@ the part it needs is not built yet (those parts stand in ``signoff/pending``).
        the codes as static controls and never reads the transistor ``bb_k``, and every target is
        400 ps off on silicon.
      - Training on silicon
-     - Before its data, the lane sets every segment three codes below and then three above its
+     - In a short deck of its own, the lane sets every segment three codes below and then three above its
        edge code and reads the transistor ``bb_k``, which must be 0 and then 1. Three codes
        rather than two, because the flop's own offset is -26 to -44 ps over the corners. A
        mismatch counts in ``lane.errors``.
      - Project row ``bang_bang_read`` and the PRBS rows of the ``lane`` bench at every corner.
-       Until training exists, the edge code comes from the interpolator sweep.
+       The edge code is the one that training found on the model, so the check ties the model's
+       flop to the transistor flop in the lane.
    * - S2
      - One mismatch sample shared by all three segments cancels offsets, skew and quantisation,
        so the ``launch_mismatch`` row would show only the span error.
      - Launch rows with mismatch
-     - Planned with the model bench: each seed simulates ``pi``, ``bbpd``, the clock branch and the
-       output path separately for every segment, and the launch budget gains a term for mismatch
-       between interpolators.
-     - Not built yet (the model bench).
+     - The model bench's decks hold three instances of every block a segment owns (interpolator
+       on its real load, bang-bang flop, output path), so each seed differs between segments.
+     - ``launch_mismatch`` row (``model`` bench, five seeds, ``model/blocks.py``).
    * - S3
      - Rows meant for the extracted interpolator could be met by its schematic.
      - Extracted rows
@@ -118,3 +127,44 @@ the part it needs is not built yet (those parts stand in ``signoff/pending``).
        keeps its sign. Magnitudes are used only for ``deemph_off_db``, launch error and eye error.
      - ``tests/test_farend.py`` reads an inverted tap as -12 dB; ``benches/driver_post.py`` prints
        the signed minimum.
+   * - T1
+     - The lane turned each trained code into pin levels with its own Python and the post pins
+       were DC sources, so a thermometer decoded one step off (77 ps of launch error) or a POST
+       decoded as binary (2.5 dB) passed every row.
+     - Launch and de-emphasis on silicon
+     - The Icarus run records ``piq``, ``pit``, ``post`` and ``en`` with the gearbox words, the
+       lane drives its pins from that record, and the model and the lane read codes back from
+       the pins and refuse a pattern that is not one-hot and thermometer.
+     - The lane's PRBS and launch rows on the recorded pins; the ``logic`` bench case ``pins``
+       (every code and POST value); ``tests/test_lane.py`` and ``tests/test_bangbang.py`` refuse
+       garbled pins; the planted fault ``thermometer_off_by_one`` fails ``logic_bench``.
+   * - T2
+     - With independent instances the interpolator term appears twice in the launch budget
+       (62 ps against 60), and the first centre put the targets 9, 5 and 1 codes from the edge.
+     - Launch rows
+     - The centre offset is 28 codes, so the targets are the edge code less 8, less 4 and the
+       edge code itself, and the goal on each interpolator's span error is 8 ps.
+     - ``launch`` row on trained codes at every corner; ``launch_mismatch`` with three instances
+       a seed; ``span4_ps`` and ``span8_ps`` of the ``pi`` bench.
+   * - T3
+     - Three corners of two lane decks took 168 CPU minutes, and full interpolator sweeps in the
+       model at three corners and five seeds would have passed 240 CPU minutes on 8 cores.
+     - CI time
+     - The model takes its curves from one deck of three instances with two periods a code, and
+       the lane runs the same deck generators. The lane decks use KLU, which halved their CPU time
+       with every figure unchanged, and the bang-bang check has a short deck of its own.
+     - The time of the whole ``.ci/run`` in the README.
+   * - T4
+     - Training takes 15.4 us whatever the flops do, and reaching 40 us needs at least 49 votes,
+       which a 5-bit field cannot hold, so the watchdog was dead logic.
+     - Training
+     - The votes field of ``TRAIN`` is 6 bits.
+     - ``logic`` bench case ``watchdog``: 63 votes, training stops at 40 us with ``timeout`` set
+       and ``train_done`` clear.
+   * - T5
+     - ``mux2`` gives ``main = ckpi ? mx : my``, so odd bits leave on CKPI's rising edge and even
+       bits on its falling edge, while the documents said the reverse.
+     - Documents
+     - The README and the review say that odd bits leave on the rising edge, which training
+       aligns, and even bits on the falling edge.
+     - None beyond the per-parity launch figure.
