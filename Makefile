@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all system setup test build channel lane bench signoff plots clean
+.PHONY: all system setup test build channel lane bench signoff plots clean crossed
 
 all: build test
 
@@ -50,6 +50,18 @@ EYES_RUN ?= build/signoff/lane.sim.lane/spec/lane/tt
 plots:
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eyes.py $(EYES_RUN) doc/plots/eyes_tt.png
+
+# short benches at the crossed corners, each in its own folder under build/crossed
+crossed:
+	$(PYTHON) -m pytest -q tests/test_crossed_table.py
+	mkdir -p build/crossed
+	for corner in ss_cold ff_hot_low_vdd ss_rc_low ff_rc_high; do \
+		rm -f build/crossed/$$corner.rc; \
+		OMP_NUM_THREADS=1 $(SIGNOFF) sim sweeps/crossed.toml ser10 retime pi driver rl --corner $$corner \
+			--samples 0 -j 2 --out build/crossed/$$corner > build/crossed/$$corner.log 2>&1; \
+		echo $$? > build/crossed/$$corner.rc; \
+	done
+	$(PYTHON) scripts/crossed_table.py sweeps/crossed.toml build/crossed doc/crossed_corners.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,73 @@
+# Crossed corners
+
+The lane is signed off at three corners: tt (1.8 V, 27 C), ss (1.71 V, 95 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The specification allows any supply from 1.71 to 1.89 V and any temperature from -40 to 95 C, so slow transistors can also meet the cold end, and fast transistors can meet the hot end at low supply. The kit's resistor and capacitor corner can also fall against the transistor corner. We run each block's shortest testbench once at four such crossings, outside CI. The crossings are `ss_cold` (ss transistors at -40 C), `ff_hot_low_vdd` (ff transistors at 1.71 V and 95 C), `ss_rc_low` (ss transistors with resistors and capacitors low) and `ff_rc_high` (ff transistors with resistors and capacitors high). Each keeps the rest of its sign-off corner, and the results table lists them in full.
+
+## Running
+
+`make crossed` runs the tests of the table script, then one `signoff sim` per corner on the benches `ser10`, `retime`, `pi`, `driver` and `rl`, with `--samples 0 -j 2` and its own folder `build/crossed/CORNER`. The configuration `sweeps/crossed.toml` includes `signoff/lane.toml`, so the benches, cells and rows are the ones CI runs, and only the four corners are its own. `scripts/crossed_table.py` then reads each folder's `spec/values.csv` for the figures that have a row, and the bench logs for the others, and rewrites the results below. The target takes about 18 minutes on two cores.
+
+Every figure is from transistor-level simulation of the schematics in ngspice. No block is drawn yet, and mismatch is left out, so each bench runs once at each corner.
+
+| Bench | Cells | Figures |
+|---|---|---|
+| `ser10` | `ckin`, `div5`, `ser10` | latest and earliest output delay (t_ser), loop slack |
+| `retime` | `retime`, `mux2` | setup, hold, clock to mux output |
+| `pi` | `pi`, `bias` | INL, 4- and 8-code span errors, DNL, duty error |
+| `driver` | `retime`, `mux2`, `sst`, `pad`, channel | de-emphasis with the post tap off and at six slices |
+| `rl` | `sst`, `pad` | S11 at each pad up to 1.25 GHz |
+
+The bang-bang flop (`bbpd`) has no short bench of its own yet. Its reads are checked only inside the `lane` bench, which is not run here, so the crossings do not cover it.
+
+A figure is "met" or "missed" against the project's row or the specification's limit. The return loss limit is set at typical and the INL limit at the slow corner, and the crossings are held to the same numbers. A figure without a row is marked "no row" and is shown for comparison. Note that `signoff sim` exits with 1 when a row is missed, so that exit alone does not fail a corner. A figure is marked "failed" when it is missing or unreadable, when signoff kept no row values for its bench, or when the corner was not run or exited non-zero with nothing missed. The target then exits non-zero after writing the table.
+
+## Results
+
+<!-- crossed table start -->
+Schematic runs finished 2026-12-21 01:24 UTC at revision 23883a1.
+
+| Corner | Process, supply, temperature, passives | signoff exit |
+|---|---|---|
+| `ss_cold` | ss, 1.71 V, -40 C, res high, cap high | 1 |
+| `ff_hot_low_vdd` | ff, 1.71 V, 95 C, res low, cap low | 0 |
+| `ss_rc_low` | ss, 1.71 V, 95 C, res low, cap low | 0 |
+| `ff_rc_high` | ff, 1.89 V, -40 C, res high, cap high | 0 |
+
+| Bench | Figure | Row and limit | `ss_cold` | `ff_hot_low_vdd` | `ss_rc_low` | `ff_rc_high` |
+|---|---|---|---|---|---|---|
+| `ser10` | `t_ser_ps` | none | 347.97, no row | 266.692, no row | 348.147, no row | 208.535, no row |
+| `ser10` | `t_ser_min_ps` | none | 326.174, no row | 251.49, no row | 328.41, no row | 195.34, no row |
+| `ser10` | `loop_slack_ps` | ser10_slack: at least 150 | 250, met | 400, met | 300, met | 400, met |
+| `retime` | `setup_ps` | retime_window: at most 50 | 17.887, met | 14.868, met | 17.952, met | 9.398, met |
+| `retime` | `hold_ps` | retime_hold: at least -100 and at most 50 | -4.789, met | -1.741, met | -3.264, met | -4.899, met |
+| `retime` | `clk_to_mux_ps` | none | 188.759, no row | 139.736, no row | 184.693, no row | 115.484, no row |
+| `pi` | `inl_deg` | pi_inl: at most 9 | 12.542, missed | 2.423, met | 2.412, met | 4.873, met |
+| `pi` | `span4_ps` | none | 39.77, no row | 6.12, no row | 10.45, no row | 15.35, no row |
+| `pi` | `span8_ps` | none | 9.02, no row | 0.58, no row | 2.4, no row | 0.33, no row |
+| `pi` | `dnl_ps` | none | 25.41, no row | 6.5, no row | 7.17, no row | 11.24, no row |
+| `pi` | `duty_pct` | none | 22.72, no row | 6.44, no row | 4.16, no row | 6.89, no row |
+| `driver` | `deemph_off_db` | deemph_off: at most 0.2 | 0.011, met | 0, met | 0.002, met | 0.005, met |
+| `driver` | `deemph_max_db` | deemph_max: at least 6 | 11.992, met | 11.975, met | 11.925, met | 12.024, met |
+| `rl` | `s11_db` | s11: at most -10 | -20.9051, met | -26.1702, met | -26.5533, met | -23.2769, met |
+| `bbpd` | no short bench | none | not run | not run | not run | not run |
+<!-- crossed table end -->
+
+## Interpolator at slow and cold
+
+At `ss_cold` the interpolator misses its INL limit, and its span errors and duty error grow several times over. Every other figure at every crossing meets its row. For comparison, the same benches were run at the sign-off corners with the same cells (`signoff sim signoff/lane.toml ser10 retime pi driver rl --corner tt,ss,ff --samples 0 -j 2`):
+
+| `pi` figure | tt | ss | ff | `ss_cold` |
+|---|---|---|---|---|
+| `inl_deg` | 4.40 | 2.41 | 4.87 | 12.54 |
+| `span4_ps` | 12.98 | 10.45 | 15.35 | 39.77 |
+| `dnl_ps` | 9.03 | 7.17 | 11.24 | 25.41 |
+| `duty_pct` | 2.52 | 4.16 | 6.89 | 22.72 |
+
+The cause is the balance of pull-up and pull-down in the mixing units of `pi`. With one unit's output held at mid-supply at ss and 1.71 V, its pull-down carries 95 uA and its pull-up 59 uA at -40 C, against 74 and 73 uA at 95 C. While early and late units fight over the mix node, the stronger pull-down wins, so the rising edge of CKPI follows the early phase and the falling edge follows the late one. Within a quadrant the rising-edge steps grow from 12 to 38 ps, where 25 ps is ideal, and the falling-edge steps shrink from 25 to 7 ps, so the duty moves with the code from 62% to 73%. These step figures come from the `ss_cold` deck of the `pi` bench, rerun with each code held static for five periods.
+
+The slope current does not set this. With the 50 uA reference scaled from 30 to 70 uA in the same deck, the halfway code stays at 35% to 36% of the quadrant (50% is ideal), so no change to `bias` can mend it. By the same currents, a pull-up widened 1.6 times to balance the units at -40 C would be 1.6 times too strong at 95 C, so the mixing units or the mixing scheme of `pi` need a redesign. That is left open, and `pi` is unchanged.
+
+## Other crossings
+
+At `ff_hot_low_vdd` the serialiser is slower than at ff (t_ser 267 ps against 209 ps) but far from the ss value of 348 ps, and the retiming window common to ss and ff does not narrow. At `ss_cold` t_ser and the retiming setup stay within a fraction of a picosecond of their ss values, and the loop slack drops from 300 to 250 ps against its row of 150 ps.
+
+Only `sst` and `pad` contain kit resistors and capacitors, so `ser10`, `retime` and `pi` give exactly their ss and ff figures at `ss_rc_low` and `ff_rc_high`. The driver moves. Low resistors at ss improve S11 from -19.5 dB to -26.6 dB, high resistors at ff improve it from -18.9 dB to -23.3 dB, and de-emphasis at six slices stays between 11.9 and 12.1 dB.
