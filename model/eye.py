@@ -1,0 +1,309 @@
+"""Statistical eye and launch times of the three segments from their block simulations."""
+
+import math
+
+import numpy as np
+
+from model import prbs
+
+UI_PS = 400.0
+PERIOD_PS = 2 * UI_PS
+OPTICAL_DELAY_PS = 100.0
+CLASSES = ("odd_rising", "odd_falling", "even_rising", "even_falling")
+
+# Rising CKPI edges are placed in the period of the retiming window, so codes
+# on either side of the CKI edge compare the same bits. The cut lies midway
+# through the part of the period where no corner retimes safely (200 to 366 ps
+# after the CKI edge at the segment).
+RETIME_CUT_PS = 283.0
+
+# Random jitter of every clock edge, from the bench's clock and the CMOS clock
+# chain together. ngspice devices are silent in transient, so this figure is
+# assumed, not simulated.
+JITTER_RMS_PS = 2.0
+
+# Thermal noise of the 50 ohm differential source impedance at the electrode
+# input, over the noise bandwidth of the simulated step.
+BOLTZMANN = 1.380649e-23
+SOURCE_OHMS = 50.0
+
+# Bits of PRBS7 ahead of the period that is judged, so that every judged bit
+# has its full history.
+LEAD_BITS = 16
+
+
+# step and pulse
+
+def step_value(path, tau_ps):
+    """Step response S at tau ps after its zero crossing: 0 before the record, its last value after."""
+    step = np.asarray(path["step_v"], dtype=float)
+    start, dt = float(path["step_start_ps"]), float(path["step_dt_ps"])
+    grid = start + dt * np.arange(len(step))
+    return np.interp(tau_ps, grid, step, left=0.0, right=step[-1])
+
+
+def pulse_response(path, tau_ps, width_ps=UI_PS):
+    """Single-bit response p(tau) = S(tau) - S(tau - width) of one segment."""
+    return step_value(path, tau_ps) - step_value(path, np.asarray(tau_ps) - width_ps)
+
+
+def rise_time_ps(path):
+    """10 to 90 % rise time of the step response."""
+    step = np.asarray(path["step_v"], dtype=float)
+    grid = float(path["step_start_ps"]) + float(path["step_dt_ps"]) * np.arange(len(step))
+    final = step[-1]
+    if not final > 0:
+        raise ValueError("step response does not rise")
+    low = grid[np.nonzero(step >= 0.1 * final)[0][0]]
+    high = grid[np.nonzero(step >= 0.9 * final)[0][0]]
+    return float(high - low)
+
+
+# launch times
+
+def bit_class(bits, n):
+    """Parity of bit n and the direction of its transition, as in CLASSES. Bit -1 counts as 0."""
+    previous = bits[n - 1] if n > 0 else 0
+    parity = "odd" if n % 2 else "even"
+    return f"{parity}_{'rising' if bits[n] >= previous else 'falling'}"
+
+
+def transition_times(bits, launches_ps, delay_ps):
+    """Instant of the zero crossing at the start of every bit and one after the last.
+
+    A bit's crossing is its launch edge plus the path delay of its class.
+    Where a bit repeats the one before, no crossing happens and the instant
+    only needs to be the same in both bits' pulses.
+    """
+    bits = np.asarray(bits)
+    launches = np.asarray(launches_ps, dtype=float)
+    if launches.shape != (len(bits) + 1,):
+        raise ValueError("need one launch instant for every bit and one after the last")
+    missing = [name for name in CLASSES if name not in delay_ps]
+    if missing:
+        raise ValueError(f"path delay missing for {', '.join(missing)}")
+    mean_delay = float(np.mean([delay_ps[name] for name in CLASSES]))
+    times = launches + mean_delay
+    for n in range(len(bits)):
+        if n == 0 or bits[n] != bits[n - 1]:
+            times[n] = launches[n] + delay_ps[bit_class(bits, n)]
+    return times
+
+
+def segment_launches(rise_ps, fall_ps, ci_ps, count):
+    """Launch edges of `count` bits (and one more) of a segment, in ps.
+
+    Pair i is retimed on a rising CKPI edge R + 800 i. Its even bit leaves on
+    the next falling edge and its odd bit on the next rising edge.
+    """
+    rising = ci_ps + RETIME_CUT_PS + (rise_ps - ci_ps - RETIME_CUT_PS) % PERIOD_PS
+    falling = rising + (fall_ps - rise_ps) % PERIOD_PS
+    n = np.arange(count + 1)
+    return np.where(n % 2 == 0, falling + (n // 2) * PERIOD_PS, rising + (n // 2 + 1) * PERIOD_PS)
+
+
+def launch_times_ps(curve, path, code):
+    """Launch of each class for a code: the interpolator edge plus the path delay.
+
+    Odd bits leave on CKPI's rising edge and even bits on its falling edge.
+    """
+    edges = segment_launches(curve["rise_ps"][code], curve["fall_ps"][code], curve["ci_ps"], 1)
+    falling, rising = edges[0], edges[1] - PERIOD_PS
+    delay = path["delay_ps"]
+    return {name: (rising if name.startswith("odd") else falling) + delay[name] for name in CLASSES}
+
+
+def launch_errors_ps(launches):
+    """Launch error of segments 2 and 3 against segment 1, by segment and class, in ps.
+
+    error = (launch_k - launch_1) - (k - 1) * 100 ps
+    """
+    if len(launches) < 2:
+        raise ValueError("need at least two segments")
+    errors = {}
+    for k, launch in enumerate(launches[1:], start=2):
+        for name in CLASSES:
+            errors[(k, name)] = launch[name] - launches[0][name] - (k - 1) * OPTICAL_DELAY_PS
+    return errors
+
+
+def launch_error_ui(launches):
+    """Worst launch error magnitude in UI over segment, parity and direction, and where it is."""
+    errors = launch_errors_ps(launches)
+    where = max(errors, key=lambda key: abs(errors[key]))
+    return abs(errors[where]) / UI_PS, where
+
+
+# waveform and eye
+
+def judged_bits():
+    """One period of PRBS7 after LEAD_BITS of lead, and the slice that is judged."""
+    bits = prbs.prbs7(LEAD_BITS + prbs.PERIOD + 2)
+    return bits, slice(LEAD_BITS, LEAD_BITS + prbs.PERIOD)
+
+
+def superpose(path, bits, crossings_ps, instants_ps):
+    """Electrode voltage at the instants by superposition of single-bit responses.
+
+    v(t) = v_low + sum_n b_n [S(t - c_n) - S(t - c_(n+1))]
+
+    where c_n is the crossing that starts bit n. Bits before the first are zeros.
+    """
+    bits = np.asarray(bits, dtype=float)
+    crossings = np.asarray(crossings_ps, dtype=float)
+    if crossings.shape != (len(bits) + 1,):
+        raise ValueError("need a crossing at the start of every bit and one after the last")
+    instants = np.asarray(instants_ps, dtype=float)
+    v = np.full(instants.shape, float(path["low_v"]))
+    for n in np.nonzero(bits)[0]:
+        v += step_value(path, instants - crossings[n]) - step_value(path, instants - crossings[n + 1])
+    return v
+
+
+def waveform(path, bits, launches_ps, dt_ps=1.0):
+    """Dense electrode waveform over the bits, with its time grid in ps."""
+    crossings = transition_times(bits, launches_ps, path["delay_ps"])
+    time = np.arange(crossings[0] - UI_PS, crossings[-1] + UI_PS, dt_ps)
+    return time, superpose(path, bits, crossings, time)
+
+
+def inner_eye(time_ps, v, bits, judged, first_centre_ps, dt_ps=1.0):
+    """Inner eye opening at the best phase, and that phase's first instant.
+
+    Every judged bit j is sampled at t0 + (j - first) * UI, with t0 scanned
+    over one UI around first_centre_ps. The opening is the lowest one less
+    the highest zero.
+    """
+    bits = np.asarray(bits)
+    index = np.arange(len(bits))[judged]
+    ones = bits[index] == 1
+    if ones.all() or not ones.any():
+        raise ValueError("the judged bits need ones and zeros")
+    starts = first_centre_ps + np.arange(-UI_PS / 2, UI_PS / 2 + dt_ps / 2, dt_ps)
+    instants = starts[:, None] + (index - index[0])[None, :] * UI_PS
+    samples = np.interp(instants, time_ps, v)
+    opening = np.where(ones, samples, np.inf).min(axis=1) - np.where(ones, -np.inf, samples).max(axis=1)
+    best = int(np.argmax(opening))
+    return float(opening[best]), float(starts[best])
+
+
+def electrode_wave(curve, path, code):
+    """One segment's electrode waveform over PRBS7 at a code, with the judged bits and a first centre."""
+    bits, judged = judged_bits()
+    launches = segment_launches(curve["rise_ps"][code], curve["fall_ps"][code], curve["ci_ps"], len(bits))
+    time, v = waveform(path, bits, launches)
+    centre = launches[judged.start] + np.mean(list(path["delay_ps"].values())) + UI_PS / 2
+    return time, v, bits, judged, centre
+
+
+def electrode_eye(curve, path, code):
+    """Eye height in V at one electrode input over one period of PRBS7, no noise."""
+    return inner_eye(*electrode_wave(curve, path, code))[0]
+
+
+def optical_eye(curves, paths, codes):
+    """Eye of the three electrode voltages summed along the light, in V.
+
+    Light that passes segment 1 at t meets segment k at t + (k - 1) * 100 ps,
+    so the modulation it carries is the sum of v_k(t + (k - 1) * 100 ps).
+    """
+    bits, judged = judged_bits()
+    total = centre = time = None
+    for k, (curve, path, code) in enumerate(zip(curves, paths, codes)):
+        launches = segment_launches(curve["rise_ps"][code], curve["fall_ps"][code], curve["ci_ps"], len(bits))
+        if k == 0:
+            time = np.arange(launches[0], launches[-1] + UI_PS, 1.0)
+            centre = launches[judged.start] + np.mean(list(path["delay_ps"].values())) + UI_PS / 2
+            total = np.zeros(time.shape)
+        crossings = transition_times(bits, launches, path["delay_ps"])
+        total += superpose(path, bits, crossings, time + k * OPTICAL_DELAY_PS)
+    return inner_eye(time, total, bits, judged, centre)[0]
+
+
+# BER estimate
+
+def noise_rms_v(path, kelvin):
+    """Thermal noise of the source impedance over the step's noise bandwidth.
+
+    The bandwidth of a single pole with the step's 10 to 90 % rise time,
+    times pi/2 for its noise bandwidth.
+    """
+    bandwidth = math.pi / 2 * 0.35 / (rise_time_ps(path) * 1e-12)
+    return math.sqrt(4 * BOLTZMANN * kelvin * SOURCE_OHMS * bandwidth)
+
+
+def log10_q(x):
+    """log10 of the Gaussian tail Q(x), accurate far into the tail."""
+    x = float(x)
+    if x < 30.0:
+        return math.log10(0.5 * math.erfc(x / math.sqrt(2)))
+    series = 1 - 1 / x**2 + 3 / x**4
+    return (-x * x / 2 - math.log(x * math.sqrt(2 * math.pi)) + math.log(series)) / math.log(10)
+
+
+def ber_log10(time_ps, v, bits, judged, centre_ps, jitter_ps, noise_v, dt_ps=1.0):
+    """log10 of the bit error rate estimate at the best phase.
+
+    Each judged bit is sampled at t0 + delta with delta Gaussian of
+    jitter_ps, and noise_v of Gaussian noise is added. The rate is the mean
+    over bits and jitter of Q(margin / noise).
+    """
+    if not (jitter_ps > 0 and noise_v > 0):
+        raise ValueError("jitter and noise must be positive")
+    bits = np.asarray(bits)
+    index = np.arange(len(bits))[judged]
+    signs = np.where(bits[index] == 1, 1.0, -1.0)
+    deltas = np.arange(-6 * jitter_ps, 6 * jitter_ps + dt_ps / 2, dt_ps)
+    weights = np.exp(-0.5 * (deltas / jitter_ps) ** 2)
+    weights /= weights.sum()
+    log_q = np.vectorize(log10_q)
+
+    # the sum of tiny rates is taken in the log domain
+    rates = []
+    for start in centre_ps + np.arange(-UI_PS / 2, UI_PS / 2 + dt_ps / 2, 4 * dt_ps):
+        instants = start + (index - index[0]) * UI_PS
+        samples = np.interp(instants[None, :] + deltas[:, None], time_ps, v)
+        terms = log_q(signs[None, :] * samples / noise_v) + np.log10(weights)[:, None]
+        peak = terms.max()
+        rates.append(peak + math.log10(np.sum(10 ** (terms - peak)) / len(index)))
+    return float(min(rates))
+
+
+def electrode_ber_log10(curve, path, code, kelvin, jitter_ps=JITTER_RMS_PS):
+    """BER estimate at one electrode input, with the launching edge's jitter and thermal noise."""
+    time, v, bits, judged, centre = electrode_wave(curve, path, code)
+    return ber_log10(time, v, bits, judged, centre, jitter_ps, noise_rms_v(path, kelvin))
+
+
+# bang-bang flop parameters
+
+def segment_parameters(curve, offset_ps, jitter_ps=math.sqrt(2) * JITTER_RMS_PS, stuck=None):
+    """Parameters of one segment's bang-bang flop for the training model.
+
+    The jitter between CKPI and the local CKI is that of two independent edges.
+    """
+    rise = [float(value) for value in curve["rise_ps"]]
+    fall = [float(value) for value in curve["fall_ps"]]
+    if len(rise) != 32 or len(fall) != 32:
+        raise ValueError("need 32 rising and 32 falling phases")
+    if stuck not in (None, 0, 1):
+        raise ValueError(f"stuck must be None, 0 or 1, not {stuck!r}")
+    return {"rise_ps": rise, "fall_ps": fall, "ci_ps": float(curve["ci_ps"]),
+            "offset_ps": float(offset_ps), "jitter_ps": float(jitter_ps), "stuck": stuck}
+
+
+def expected_edge(segment):
+    """Code of the noiseless 0-to-1 pair of the flop model, or None where there is not exactly one."""
+    x = (np.asarray(segment["rise_ps"]) - segment["ci_ps"] - segment["offset_ps"]) % PERIOD_PS
+    reads = (x < UI_PS).astype(int)
+    pairs = [code for code in range(len(reads)) if reads[code - 1] == 0 and reads[code] == 1]
+    return pairs[0] if len(pairs) == 1 else None
+
+
+def flop_disagreements(segment, reads):
+    """Codes at which the transistor flop's reads differ from the noiseless flop model."""
+    x = (np.asarray(segment["rise_ps"]) - segment["ci_ps"] - segment["offset_ps"]) % PERIOD_PS
+    reads = np.asarray(reads)
+    if reads.shape != x.shape or not np.all((reads == 0) | (reads == 1)):
+        raise ValueError("need one 0 or 1 read for every code")
+    return int(np.count_nonzero((x < UI_PS).astype(int) != reads))

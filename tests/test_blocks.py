@@ -1,0 +1,344 @@
+"""Block decks behind the model and the readers of their waveforms."""
+
+import re
+
+import numpy as np
+import pytest
+
+from model import blocks, eye, piphase
+
+VDD = 1.8
+BASE = blocks.CLOCK_START + blocks.EDGE / 2
+PS = 1e-12
+
+
+# synthetic waveforms
+
+def square(rises, falls, ramp=20e-12, high=VDD, initial=0.0):
+    """Corner points of a wave that rises and falls through half supply at the given instants."""
+    edges = sorted([(t, high) for t in rises] + [(t, 0.0) for t in falls])
+    points, level = [(0.0, initial)], initial
+    for t, new in edges:
+        points += [(t - ramp / 2, level), (t + ramp / 2, new)]
+        level = new
+    return points
+
+
+def write_waves(path, columns, stop, step=None):
+    """wrdata file of corner-point columns sampled on their union of corners, or on a fixed step."""
+    if step is None:
+        grid = sorted({0.0, stop} | {t for points in columns.values() for t, _ in points if 0 <= t <= stop})
+        time = np.asarray(grid)
+    else:
+        time = np.arange(0.0, stop, step)
+    data = [time]
+    for points in columns.values():
+        if callable(points):
+            data.append(points(time))
+        else:
+            t, v = zip(*points)
+            data.append(np.interp(time, t, v))
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + list(columns)) + "\n")
+        np.savetxt(handle, np.column_stack(data), fmt="%.9e")
+
+
+def interpolator_waves(path, phases, duty_ps=10.0, ci_ps=85.0, reads=None):
+    """CKPI, CI and the flop of three segments over the interpolator deck's code schedule.
+
+    Edges within 0.9 of a period of a code change are 12 ps late, and code 0
+    is off by 30 and then 8 ps for two edges after the enable.
+    """
+    stop = blocks.code_slot(31)[1] + 0.2e-9
+    columns = {}
+    for k in blocks.SEGMENTS:
+        shift = 5.0 * (k - 1)
+        rises, falls, bang = [], [], [(0.0, 0.0)]
+        for code in range(32):
+            start, end = blocks.code_slot(code)
+            rise_ps = phases[code] + shift
+            times = [BASE + (rise_ps + 800 * m) * PS for m in range(-2, 200)]
+            times = [t for t in times if start <= t < end and t > blocks.EN_RISE + blocks.EDGE / 2]
+            downs = [t + (400 + duty_ps) * PS for t in times]
+            if code == 0:
+                errors = [30.0, 8.0] + [0.0] * (len(times) - 2)
+                times = [t + error * PS for t, error in zip(times, errors)]
+                downs = [t + error * PS for t, error in zip(downs, errors)]
+            else:
+                times = [t + 12 * PS * (t < start + 0.9 * blocks.PERIOD) for t in times]
+                downs = [t + 12 * PS * (t < start + 0.9 * blocks.PERIOD) for t in downs]
+            rises += times
+            falls += downs
+            level = VDD * (reads[code] if reads else 0)
+            bang += [(times[-1] + 100 * PS, bang[-1][1]), (times[-1] + 120 * PS, level)]
+        columns[f"v(ci_{k})"] = square([BASE + (ci_ps + 800 * m) * PS for m in range(90)],
+                                       [BASE + (ci_ps + 400 + 800 * m) * PS for m in range(90)])
+        columns[f"v(ckpi_{k})"] = square(rises, falls)
+        columns[f"v(bb_{k})"] = bang
+    write_waves(path, columns, stop)
+    return stop
+
+
+# decks
+
+def decks(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    return [function(tmp_path, header, netlist, VDD).read_text()
+            for function in (blocks.interpolator_deck, blocks.bang_bang_deck, blocks.path_deck)], header, netlist
+
+
+def pwl_level(deck, name, time):
+    match = re.search(rf"^V{name} \S+ 0 PWL\(([^)]*)\)", deck, re.M)
+    assert match, f"no PWL source V{name}"
+    values = [float(x) for x in match.group(1).split()]
+    return float(np.interp(time, values[0::2], values[1::2]))
+
+
+def test_decks_include_the_corner_and_every_block(tmp_path):
+    (interpolator, bang_bang, path), header, netlist = decks(tmp_path)
+    for deck in (interpolator, bang_bang, path):
+        lines = deck.splitlines()
+        assert lines[0].startswith("* ")
+        assert lines[1] == f".include {header}" and lines[2] == f".include {netlist}"
+        assert ".tran 10p" in deck and ".end" in lines[-1]
+        for k in blocks.SEGMENTS:
+            assert re.search(rf"^Xretime_{k} se so ckpi_{k} ckpib_{k} ", deck, re.M)
+            assert len(re.findall(rf"^X\w+_{k} \S+ \S+ ckpi_{k} ckpib_{k} \S+ vddc 0 mux2$", deck, re.M)) == 4
+            assert re.search(rf"^Xbbpd_{k} \S+ \S+ ckpi_{k} bb_{k} vddc 0 bbpd$", deck, re.M)
+    for k in blocks.SEGMENTS:
+        assert re.search(rf"^Xpi_{k} ci_{k} cq_{k} cib_{k} cqb_{k} .* en ib_{k} ckpi_{k} ckpib_{k} vddc 0 pi$",
+                         interpolator, re.M)
+        assert re.search(rf"^Xbbpd_{k} ci_{k} cib_{k} ckpi_{k}", bang_bang, re.M)
+        assert re.search(rf"^Xsst_{k} main_{k} mainb_{k} post_{k} postb_{k} low low low low low low en ", path, re.M)
+        assert re.search(rf"^Xch_{k} padp_{k} padn_{k} elp_{k} eln_{k} channel$", path, re.M)
+    assert len(re.findall(r"^X\w+ .* ckin$", interpolator, re.M)) == 1
+    assert len(re.findall(r"^X\w+ .* bias$", interpolator, re.M)) == 1
+    assert "channel.sp" in path
+    for deck in (interpolator, bang_bang):
+        assert re.search(r"^Rcki cki_src cki 50$", deck, re.M)
+
+
+def test_interpolator_deck_holds_every_code(tmp_path):
+    (interpolator, _, _), _, _ = decks(tmp_path)
+    for code in range(32):
+        start, end = blocks.code_slot(code)
+        hold = 6 if code % 8 == 0 and code else 2
+        if code:
+            assert end - start == pytest.approx(hold * blocks.PERIOD)
+        levels = piphase.code_levels(code)
+        for pin in piphase.CONTROL_PINS:
+            assert pwl_level(interpolator, pin, (start + end) / 2) == pytest.approx(VDD * levels[pin])
+    assert pwl_level(interpolator, "en", blocks.EN_RISE - 1e-12) == 0
+    assert pwl_level(interpolator, "en", blocks.EN_RISE + blocks.EDGE) == VDD
+
+
+def test_path_deck_retimes_the_pattern_in_pairs(tmp_path):
+    (_, _, path), _, _ = decks(tmp_path)
+    for pair in range(len(blocks.PATTERN) // 2):
+        sample = blocks.pair_edge(pair)
+        assert pwl_level(path, "se", sample) == VDD * blocks.PATTERN[2 * pair]
+        assert pwl_level(path, "so", sample) == VDD * blocks.PATTERN[2 * pair + 1]
+    bits = blocks.PATTERN
+    found = {eye.bit_class(bits, j) for j in range(blocks.MEASURED_FROM + 1, len(bits)) if bits[j] != bits[j - 1]}
+    assert found == set(eye.CLASSES)
+
+
+# interpolator reader
+
+def test_interpolator_curves_of_known_phases(tmp_path):
+    phases = [(100.0 + 25.0 * code + (3.0 if code % 8 == 4 else 0.0)) % 800 for code in range(32)]
+    reads = [int(8 <= code < 24) for code in range(32)]
+    interpolator_waves(tmp_path / "interpolator.txt", phases, duty_ps=10.0, ci_ps=85.0, reads=reads)
+    curves = blocks.read_interpolator(tmp_path / "interpolator.txt", VDD)
+    for k, curve in enumerate(curves):
+        shift = 5.0 * k
+        assert curve["rise_ps"] == pytest.approx([(p + shift) % 800 for p in phases], abs=0.05)
+        assert curve["fall_ps"] == pytest.approx([(p + shift + 410.0) % 800 for p in phases], abs=0.05)
+        assert curve["ci_ps"] == pytest.approx(85.0, abs=0.05)
+        assert curve["bang"] == reads
+
+    # code 0 is settled from the third edge after the enable
+    en_mid = blocks.EN_RISE + blocks.EDGE / 2
+    first = BASE + 100.0 * PS
+    while first <= en_mid:
+        first += blocks.PERIOD
+    assert curves[0]["wake_ps"] == pytest.approx((first + 2 * blocks.PERIOD - en_mid) / PS, abs=0.05)
+
+
+def test_interpolator_record_that_stops_early_fails(tmp_path):
+    phases = [(100.0 + 25.0 * code) % 800 for code in range(32)]
+    stop = interpolator_waves(tmp_path / "full.txt", phases)
+    lines = (tmp_path / "full.txt").read_text().splitlines()
+    times = np.array([float(line.split()[0]) for line in lines[1:]])
+    keep = int(np.searchsorted(times, stop - 2e-9))
+    (tmp_path / "short.txt").write_text("\n".join(lines[:keep + 1]) + "\n")
+    with pytest.raises(ValueError):
+        blocks.read_interpolator(tmp_path / "short.txt", VDD)
+
+
+# bang-bang reader
+
+@pytest.mark.parametrize("offset", [-30.5, 10.5])
+def test_offset_from_reads_of_a_sliding_clock(offset):
+    phases = -100.0 + 4.0 * np.arange(40)
+    reads = (phases > offset).astype(int)
+    low = phases[reads == 0][-1]
+    assert blocks.offset_from_reads(phases, reads) == pytest.approx(low + 2.0)
+    assert abs(blocks.offset_from_reads(phases, reads) - offset) <= 2.0
+
+
+@pytest.mark.parametrize("reads", [
+    [1] * 20 + [0] * 20,
+    [0] * 10 + [1] * 5 + [0] * 5 + [1] * 20,
+    [0] * 40,
+    [0] * 2 + [1] * 38,
+    [0] * 38 + [1] * 2,
+    [0] * 20 + [2] * 20,
+])
+def test_offset_from_bad_reads_fails(reads):
+    with pytest.raises(ValueError):
+        blocks.offset_from_reads(-100.0 + 4.0 * np.arange(40), reads)
+
+
+def test_offset_from_unordered_phases_fails():
+    phases = -100.0 + 4.0 * np.arange(40)
+    phases[5] = phases[4]
+    with pytest.raises(ValueError):
+        blocks.offset_from_reads(phases, [0] * 20 + [1] * 20)
+
+
+def test_bang_bang_offsets_of_a_sliding_clock(tmp_path):
+    ci_ps, offsets = 85.0, (-30.5, -20.5, -41.5)
+    cycles = range(1, 45)
+    columns = {}
+    for k, offset in zip(blocks.SEGMENTS, offsets):
+        rises = [BASE + (ci_ps - 100.0 + 4.0 * m + 800 * m) * PS for m in cycles]
+        bang = [(0.0, 0.0)]
+        for m, t in zip(cycles, rises):
+            level = VDD * (-100.0 + 4.0 * m > offset)
+            bang += [(t + 100 * PS, bang[-1][1]), (t + 120 * PS, level)]
+        columns[f"v(ci_{k})"] = square([BASE + (ci_ps + 800 * m) * PS for m in range(50)],
+                                       [BASE + (ci_ps + 400 + 800 * m) * PS for m in range(50)])
+        columns[f"v(ckpi_{k})"] = square(rises, [t + 400 * PS for t in rises])
+        columns[f"v(bb_{k})"] = bang
+    write_waves(tmp_path / "bang_bang.txt", columns, BASE + 46 * blocks.PERIOD)
+    found = blocks.read_bang_bang(tmp_path / "bang_bang.txt", VDD)
+    assert found == pytest.approx([-30.0, -22.0, -42.0], abs=0.05)
+
+
+# output path reader
+
+def test_launch_edges_follow_the_retiming():
+    rises = np.array([1000.0, 1800.0, 2600.0, 3400.0])
+    falls = rises + 410.0
+    assert blocks.launch_edges(rises, falls, 5).tolist() == [1410.0, 1800.0, 2210.0, 2600.0, 3010.0]
+    with pytest.raises(ValueError):
+        blocks.launch_edges(rises, falls, 8)
+
+
+DELAYS = {"odd_rising": 300.0, "odd_falling": 310.0, "even_rising": 320.0, "even_falling": 330.0}
+
+
+def path_waves(path, awake_after_ps=500.0):
+    """CKPI and electrodes of three segments, each step an 80 ps ramp at its class delay.
+
+    Segment k's delays are DELAYS plus 5 (k - 1) ps. Each driver is parked
+    (0 V) until awake_after_ps after the enable.
+    """
+    bits = np.asarray(blocks.PATTERN)
+    rises = np.array([blocks.pair_edge(i) + 80 * PS for i in range(-1, len(bits) // 2 + 3)])
+    falls = rises + 410 * PS
+    launches = blocks.launch_edges(rises[rises > blocks.pair_edge(0) - blocks.UI], falls, len(bits))
+    on = blocks.PATH_EN_RISE + blocks.EDGE / 2 + awake_after_ps * PS
+    columns = {}
+    for k in blocks.SEGMENTS:
+        crossings = [(j, launches[j] + (DELAYS[eye.bit_class(bits, j)] + 5.0 * (k - 1)) * PS)
+                     for j in range(1, len(bits)) if bits[j] != bits[j - 1]]
+
+        def differential(t, crossings=crossings):
+            v = np.full(t.shape, -0.9)
+            for j, at in crossings:
+                v += (1.8 if bits[j] else -1.8) * np.clip((t - at + 40 * PS) / (80 * PS), 0, 1)
+            return np.where(t > on, v, 0.0)
+
+        columns[f"v(ckpi_{k})"] = square(rises, falls)
+        columns[f"v(elp_{k})"] = lambda t, f=differential: f(t) / 2
+        columns[f"v(eln_{k})"] = lambda t, f=differential: -f(t) / 2
+    stop = blocks.pair_edge(len(bits) // 2) + (blocks.STEP_SPAN_UI + 2) * blocks.UI
+    write_waves(path, columns, stop, step=1 * PS)
+    centres = launches + (np.mean(list(DELAYS.values())) * PS + blocks.UI / 2)
+    return centres, on
+
+
+def test_path_delays_steps_and_wake_of_known_waves(tmp_path):
+    centres, on = path_waves(tmp_path / "path.txt")
+    results = blocks.read_path(tmp_path / "path.txt", VDD)
+    for k, result in enumerate(results):
+        assert result["delay_ps"] == pytest.approx({name: value + 5.0 * k for name, value in DELAYS.items()},
+                                                   abs=0.3)
+        assert result["low_v"] == pytest.approx(-0.9, abs=1e-3)
+        assert result["high_v"] == pytest.approx(0.9, abs=1e-3)
+        assert eye.step_value(result, [-100.0, -20.0, 0.0, 20.0, 300.0]) == pytest.approx(
+            [0.0, 0.45, 0.9, 1.35, 1.8], abs=0.01)
+        assert result["fit_error_v"] < 0.01
+        first = centres[(centres > on)][0]
+        expected = (first + 5.0 * k * PS - blocks.PATH_EN_RISE - blocks.EDGE / 2) / PS
+        assert result["driver_wake_ps"] == pytest.approx(expected, abs=1.0)
+
+
+def test_path_with_a_driver_that_never_wakes_fails(tmp_path):
+    path_waves(tmp_path / "path.txt", awake_after_ps=30000.0)
+    with pytest.raises(ValueError):
+        blocks.read_path(tmp_path / "path.txt", VDD)
+
+
+# missing or garbled input
+
+def test_missing_column_fails(tmp_path):
+    write_waves(tmp_path / "bang_bang.txt", {"v(ci_1)": [(0.0, 0.0), (1e-9, VDD)]}, 2e-9)
+    with pytest.raises(ValueError, match="missing columns"):
+        blocks.read_bang_bang(tmp_path / "bang_bang.txt", VDD)
+
+
+def test_garbled_or_absent_file_fails(tmp_path):
+    (tmp_path / "path.txt").write_text("time v(ckpi_1)\n0 0\n1e-9 nonsense\n")
+    with pytest.raises(ValueError):
+        blocks.read_path(tmp_path / "path.txt", VDD)
+    with pytest.raises(ValueError):
+        blocks.read_interpolator(tmp_path / "absent.txt", VDD)
+
+
+def test_clock_that_does_not_swing_fails(tmp_path):
+    columns = {f"v({node}_{k})": [(0.0, 0.1), (1e-9, 0.2)] for k in blocks.SEGMENTS
+               for node in ("ci", "ckpi", "bb")}
+    write_waves(tmp_path / "bang_bang.txt", columns, 2e-9)
+    with pytest.raises(ValueError, match="does not swing"):
+        blocks.read_bang_bang(tmp_path / "bang_bang.txt", VDD)
+
+
+def test_supply_setting(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert blocks.vdd_from_environment() == pytest.approx(1.71)
+    for value in ("", "fast", "18"):
+        monkeypatch.setenv("SIGNOFF_VDD", value)
+        with pytest.raises(ValueError):
+            blocks.vdd_from_environment()
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(ValueError):
+        blocks.vdd_from_environment()
+
+
+# running ngspice
+
+def test_run_decks_reports_cpu_and_failures(tmp_path):
+    good = tmp_path / "good" / "good.sp"
+    bad = tmp_path / "bad" / "bad.sp"
+    for deck in (good, bad):
+        deck.parent.mkdir()
+    run = ".tran 1n 10n\n.control\nrun\n.endc\n.end\n"
+    good.write_text("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n" + run)
+    bad.write_text("* unknown cell\nV1 a 0 1\nX1 a 0 nosuchcell\n" + run)
+    cpu = blocks.run_decks([good])
+    assert set(cpu) == {"good"} and cpu["good"] >= 0
+    with pytest.raises(RuntimeError, match="bad.sp"):
+        blocks.run_decks([good, bad])

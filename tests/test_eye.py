@@ -1,0 +1,343 @@
+"""Statistical eye, launch times and flop parameters of the model."""
+
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import eye
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+
+DELAYS = {name: 0.0 for name in eye.CLASSES}
+
+
+def ramp_path(main, post, low=-0.5, delay=None):
+    """A step rising to `main` in the first 100 ps, then by `post` one UI later.
+
+    Its single-bit response is `main` from 100 to 400 ps and `post` from 500
+    to 800 ps, so the eye at the best phase is main - |post|.
+    """
+    grid = np.arange(-100.0, 1200.0, 1.0)
+    step = np.interp(grid, [0, 100, 400, 500], [0, main, main, main + post])
+    return {"step_v": step.tolist(), "step_start_ps": -100.0, "step_dt_ps": 1.0, "low_v": low,
+            "high_v": low + main + post, "delay_ps": dict(delay or DELAYS)}
+
+
+def ideal_curve(start_ps=0.0, duty_ps=0.0, ci_ps=0.0):
+    rise = [(start_ps + 25.0 * code) % 800 for code in range(32)]
+    return {"rise_ps": rise, "fall_ps": [(value + 400 + duty_ps) % 800 for value in rise], "ci_ps": ci_ps}
+
+
+def uniform_eye(path):
+    bits, judged = eye.judged_bits()
+    launches = 400.0 * np.arange(len(bits) + 1)
+    time, v = eye.waveform(path, bits, launches)
+    return eye.inner_eye(time, v, bits, judged, launches[judged.start] + 200.0)
+
+
+# pulse response and eye
+
+def test_pulse_response_has_the_cursors_of_the_step():
+    path = ramp_path(1.0, 0.25)
+    assert eye.pulse_response(path, 250.0) == pytest.approx(1.0)
+    assert eye.pulse_response(path, 650.0) == pytest.approx(0.25)
+    assert eye.pulse_response(path, 1050.0) == pytest.approx(0.0)
+    assert eye.pulse_response(path, -50.0) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("post", [0.25, -0.25, 0.0])
+def test_known_pulse_gives_known_eye(post):
+    height, _ = uniform_eye(ramp_path(1.0, post))
+    assert height == pytest.approx(1.0 - abs(post), abs=1e-6)
+
+
+def test_eye_scales_with_the_pulse():
+    small, _ = uniform_eye(ramp_path(0.5, 0.1))
+    large, _ = uniform_eye(ramp_path(1.0, 0.2))
+    assert small == pytest.approx(0.4, abs=1e-6)
+    assert large == pytest.approx(0.8, abs=1e-6)
+
+
+def test_best_phase_is_on_the_flat_top():
+    _, start = uniform_eye(ramp_path(1.0, 0.25))
+    bits, judged = eye.judged_bits()
+    offset = (start - 400.0 * judged.start) % 400.0
+    assert 100.0 <= offset <= 400.0
+
+
+def test_superposition_gives_the_levels_of_long_runs():
+    path = ramp_path(1.0, 0.25, low=-0.6)
+    bits = np.array([0, 0, 1, 1, 1, 1, 0, 0, 0])
+    crossings = 400.0 * np.arange(len(bits) + 1)
+    v = eye.superpose(path, bits, crossings, [300.0, 1100.0, 1500.0, 2300.0, 2700.0, 3500.0])
+    assert v == pytest.approx([-0.6, 0.4, 0.65, 0.65, -0.35, -0.6])
+
+
+def test_class_delays_move_only_their_own_crossings():
+    delay = {"odd_rising": 10.0, "odd_falling": 20.0, "even_rising": 30.0, "even_falling": 40.0}
+    bits = np.array([0, 1, 1, 0, 1, 0, 0])
+    launches = 400.0 * np.arange(len(bits) + 1)
+    times = eye.transition_times(bits, launches, delay)
+    assert times[1] == pytest.approx(400 + 10)
+    assert times[3] == pytest.approx(1200 + 20)
+    assert times[4] == pytest.approx(1600 + 30)
+    assert times[5] == pytest.approx(2000 + 20)
+
+
+@pytest.mark.parametrize("duty, height", [(0.0, 1.0), (20.0, 0.9), (40.0, 0.8), (-40.0, 0.8)])
+def test_duty_error_closes_the_eye(duty, height):
+    # With a 400 ps linear step every bit is a triangle, and moving the even
+    # bits' launches by d takes d / 200 off the eye at the best phase.
+    step = np.interp(np.arange(-300.0, 600.0), [-200, 200], [0, 1.0])
+    path = {"step_v": step.tolist(), "step_start_ps": -300.0, "step_dt_ps": 1.0, "low_v": -0.5,
+            "high_v": 0.5, "delay_ps": dict(DELAYS)}
+    assert eye.electrode_eye(ideal_curve(duty_ps=duty), path, 20) == pytest.approx(height, abs=2e-3)
+
+
+def test_optical_eye_adds_aligned_segments():
+    # Triangle bits, as in the duty test. Aligned along the light the three
+    # add to 3. Segment 3 half a UI late adds nothing at the best phase.
+    step = np.interp(np.arange(-300.0, 600.0), [-200, 200], [0, 1.0])
+    path = {"step_v": step.tolist(), "step_start_ps": -300.0, "step_dt_ps": 1.0, "low_v": -0.5,
+            "high_v": 0.5, "delay_ps": dict(DELAYS)}
+    # code 24 rises 600 ps after the CKI edge, then 700 and 800 ps
+    curves = [ideal_curve(start_ps=100.0 * k) for k in range(3)]
+    assert eye.electrode_eye(curves[0], path, 24) == pytest.approx(1.0, abs=2e-3)
+    assert eye.optical_eye(curves, [path] * 3, [24, 24, 24]) == pytest.approx(3.0, abs=5e-3)
+
+    late = curves[:2] + [ideal_curve(start_ps=400.0)]
+    assert eye.optical_eye(late, [path] * 3, [24, 24, 24]) == pytest.approx(2.0, abs=5e-3)
+
+
+# launch
+
+def test_two_edges_one_ps_apart_across_a_code_boundary_with_opposite_duty_errors():
+    # The CKI edges of segments 1 and 2 are 1 ps apart and straddle the phase
+    # of code 10, so training finds 10 and 11 and the odd launches come 125 ps
+    # apart. Duty errors of -10 and +10 ps add 20 ps to the even bits.
+    segments = [eye.segment_parameters({"bang": [], **ideal_curve(duty_ps=duty, ci_ps=ci)}, 0.0)
+                for duty, ci in ((-10.0, 249.5), (10.0, 250.5))]
+    edges = [eye.expected_edge(segment) for segment in segments]
+    assert edges == [10, 11]
+    codes = [(edge + 28 + 4 * (k - 2)) % 32 for k, edge in enumerate(edges, start=1)]
+    assert codes == [2, 7]
+
+    path = {"delay_ps": {name: 370.0 for name in eye.CLASSES}}
+    launches = [eye.launch_times_ps(segment, path, code) for segment, code in zip(segments, codes)]
+    errors = eye.launch_errors_ps(launches)
+    assert errors[(2, "odd_rising")] == pytest.approx(25.0)
+    assert errors[(2, "even_falling")] == pytest.approx(45.0)
+    worst, where = eye.launch_error_ui(launches)
+    assert worst == pytest.approx(45.0 / 400.0)
+    assert where[1].startswith("even")
+
+
+def test_launch_keeps_the_same_bits_across_the_cki_edge():
+    # segment 1 rises 20 ps before its CKI edge would wrap, segment 2 80 ps after
+    first = {"rise_ps": [780.0] * 32, "fall_ps": [380.0] * 32, "ci_ps": 100.0}
+    second = {"rise_ps": [80.0] * 32, "fall_ps": [480.0] * 32, "ci_ps": 100.0}
+    path = {"delay_ps": dict(DELAYS)}
+    launches = [eye.launch_times_ps(curve, path, 0) for curve in (first, second)]
+    assert eye.launch_errors_ps(launches)[(2, "odd_rising")] == pytest.approx(0.0)
+    assert eye.launch_errors_ps(launches)[(2, "even_rising")] == pytest.approx(0.0)
+
+
+def make_launches(errors):
+    """Launch dicts whose errors against segment 1 are given by segment and class."""
+    launches = [{name: 1000.0 for name in eye.CLASSES}]
+    for k in (2, 3):
+        launches.append({name: 1000.0 + 100.0 * (k - 1) + errors.get((k, name), 0.0)
+                         for name in eye.CLASSES})
+    return launches
+
+
+@pytest.mark.parametrize("errors, where", [
+    ({(2, "odd_rising"): 30.0, (3, "odd_rising"): 10.0}, (2, "odd_rising")),
+    ({(2, "odd_rising"): 10.0, (3, "odd_rising"): 30.0}, (3, "odd_rising")),
+    ({(2, "odd_rising"): 10.0, (2, "even_rising"): -30.0}, (2, "even_rising")),
+    ({(2, "odd_rising"): -30.0, (2, "even_rising"): 10.0}, (2, "odd_rising")),
+    ({(3, "even_rising"): 12.0, (3, "even_falling"): 24.0}, (3, "even_falling")),
+    ({(3, "even_rising"): 24.0, (3, "even_falling"): 12.0}, (3, "even_rising")),
+])
+def test_worst_launch_error_in_both_orders(errors, where):
+    worst, found = eye.launch_error_ui(make_launches(errors))
+    assert found == where
+    assert worst == pytest.approx(30.0 / 400.0 if "odd" in where[1] or where[0] == 2 else 24.0 / 400.0)
+
+
+def test_launch_error_of_a_path_delay_difference():
+    curve = ideal_curve()
+    slow = {name: 300.0 for name in eye.CLASSES}
+    slow["odd_falling"] = 340.0
+    fast = {name: 300.0 for name in eye.CLASSES}
+    shifted = ideal_curve(start_ps=100.0)
+    launches = [eye.launch_times_ps(curve, {"delay_ps": fast}, 4),
+                eye.launch_times_ps(shifted, {"delay_ps": slow}, 4)]
+    worst, where = eye.launch_error_ui(launches)
+    assert worst == pytest.approx(0.1)
+    assert where == (2, "odd_falling")
+
+
+# BER estimate
+
+def test_log10_q_is_continuous_and_right():
+    assert eye.log10_q(0.0) == pytest.approx(math.log10(0.5))
+    assert eye.log10_q(5.0) == pytest.approx(math.log10(2.8665157e-7), abs=1e-6)
+    assert eye.log10_q(30.0) == pytest.approx(-197.3092, abs=1e-3)
+    assert eye.log10_q(29.9999) == pytest.approx(eye.log10_q(30.0), abs=2e-3)
+    assert eye.log10_q(40.0) == pytest.approx(-349.45, abs=0.02)
+
+
+def test_ber_of_a_flat_eye_is_the_gaussian_tail():
+    step = np.interp(np.arange(-100.0, 600.0), [-5, 5], [0, 1.0])
+    path = {"step_v": step.tolist(), "step_start_ps": -100.0, "step_dt_ps": 1.0, "low_v": -0.5,
+            "high_v": 0.5, "delay_ps": dict(DELAYS)}
+    bits, judged = eye.judged_bits()
+    launches = 400.0 * np.arange(len(bits) + 1)
+    time, v = eye.waveform(path, bits, launches)
+    centre = launches[judged.start] + 200.0
+    assert eye.ber_log10(time, v, bits, judged, centre, 2.0, 0.1) == pytest.approx(eye.log10_q(5.0), abs=0.01)
+    assert eye.ber_log10(time, v, bits, judged, centre, 2.0, 0.05) == pytest.approx(eye.log10_q(10.0), abs=0.01)
+
+
+def test_jitter_raises_the_ber_of_a_narrow_eye():
+    # a triangle eye: the jitter moves samples off its peak
+    step = np.interp(np.arange(-300.0, 600.0), [-200, 200], [0, 1.0])
+    path = {"step_v": step.tolist(), "step_start_ps": -300.0, "step_dt_ps": 1.0, "low_v": -0.5,
+            "high_v": 0.5, "delay_ps": dict(DELAYS)}
+    bits, judged = eye.judged_bits()
+    launches = 400.0 * np.arange(len(bits) + 1)
+    time, v = eye.waveform(path, bits, launches)
+    centre = launches[judged.start] + 200.0
+    quiet = eye.ber_log10(time, v, bits, judged, centre, 1.0, 0.05)
+    shaky = eye.ber_log10(time, v, bits, judged, centre, 40.0, 0.05)
+    assert shaky > quiet + 1
+
+
+def test_noise_of_the_source_over_the_step_bandwidth():
+    step = np.interp(np.arange(-100.0, 600.0), [0, 100], [0, 1.0])
+    path = {"step_v": step.tolist(), "step_start_ps": -100.0, "step_dt_ps": 1.0}
+    assert eye.rise_time_ps(path) == pytest.approx(80.0, abs=1.0)
+    bandwidth = math.pi / 2 * 0.35 / 80e-12
+    assert eye.noise_rms_v(path, 300.0) == pytest.approx(
+        math.sqrt(4 * 1.380649e-23 * 300.0 * 50.0 * bandwidth), rel=0.02)
+
+
+# flop parameters
+
+def test_segment_parameters_for_the_flop_model():
+    curve = ideal_curve(ci_ps=90.0)
+    segment = eye.segment_parameters(curve, -30.0)
+    assert segment["jitter_ps"] == pytest.approx(math.sqrt(2) * eye.JITTER_RMS_PS)
+    assert segment["stuck"] is None
+    assert eye.expected_edge(segment) == 3
+    assert eye.flop_disagreements(segment, [int(3 <= code < 19) for code in range(32)]) == 0
+    assert eye.flop_disagreements(segment, [int(4 <= code < 19) for code in range(32)]) == 1
+
+
+# garbled input
+
+def test_garbled_input_fails():
+    path = ramp_path(1.0, 0.0)
+    bits = np.array([0, 1, 0])
+    with pytest.raises(ValueError):
+        eye.transition_times(bits, [0.0, 400.0, 800.0], DELAYS)
+    with pytest.raises(ValueError):
+        eye.transition_times(bits, [0.0, 400.0, 800.0, 1200.0], {"odd_rising": 1.0})
+    with pytest.raises(ValueError):
+        eye.superpose(path, bits, [0.0, 400.0], [100.0])
+    with pytest.raises(ValueError):
+        eye.inner_eye(np.arange(2000.0), np.zeros(2000), np.ones(5, dtype=int), slice(0, 5), 200.0)
+    with pytest.raises(ValueError):
+        eye.ber_log10(np.arange(2000.0), np.zeros(2000), bits, slice(0, 3), 200.0, 2.0, 0.0)
+    with pytest.raises(ValueError):
+        eye.segment_parameters({"rise_ps": [0.0] * 31, "fall_ps": [0.0] * 32, "ci_ps": 0.0}, 0.0)
+    with pytest.raises(ValueError):
+        eye.segment_parameters(ideal_curve(), 0.0, stuck=2)
+    with pytest.raises(ValueError):
+        eye.flop_disagreements(eye.segment_parameters(ideal_curve(), 0.0), [0, 1, 2] + [0] * 29)
+    with pytest.raises(ValueError):
+        eye.rise_time_ps({"step_v": [0.0, -1.0], "step_start_ps": 0.0, "step_dt_ps": 1.0})
+    with pytest.raises(ValueError):
+        eye.launch_errors_ps([{name: 0.0 for name in eye.CLASSES}])
+
+
+# bench figures
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", BENCH)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def training(done=True, timeout=False, fail=(False, False, False), edges=(8, 8, 8), busy=False):
+    return {"done": done, "timeout": timeout, "fail": list(fail), "edges": list(edges), "busy": busy}
+
+
+def test_only_a_clean_training_counts():
+    bench = load_bench()
+    assert bench.trained_cleanly(training())
+    assert not bench.trained_cleanly(training(timeout=True))
+    assert not bench.trained_cleanly(training(done=False, timeout=True))
+    assert not bench.trained_cleanly(training(fail=(False, True, False), edges=(8, None, 8)))
+
+
+@pytest.mark.parametrize("result, flagged", [
+    (training(fail=(False, True, False), edges=(8, None, 8)), 1),
+    (training(fail=(True, False, False), edges=(None, 8, 8)), 0),
+    (training(fail=(False, False, True), edges=(8, 8, None)), 0),
+    (training(fail=(False, True, True), edges=(8, None, None)), 0),
+    (training(fail=(False, False, False)), 0),
+    (training(fail=(False, True, False), edges=(8, None, 8), timeout=True), 0),
+    (training(fail=(False, True, False), edges=(8, None, 8), busy=True), 0),
+    (training(fail=(False, True, False), edges=(9, None, 8)), 0),
+    (training(fail=(False, True, False), edges=(8, None, None)), 0),
+])
+def test_stuck_flagged_only_for_exactly_the_stuck_segment(result, flagged):
+    bench = load_bench()
+    assert bench.stuck_flagged(result, training(), 1) == flagged
+
+
+def test_wake_takes_the_slower_of_data_and_driver():
+    bench = load_bench()
+    curve = {"rise_ps": [100.0] * 32, "fall_ps": [500.0] * 32, "wake_ps": 1000.0}
+    path = {"delay_ps": {"odd_rising": 300.0, "odd_falling": 300.0, "even_rising": 360.0,
+                         "even_falling": 370.0}, "driver_wake_ps": 500.0}
+    # 1000 ps to a settled edge, 400 ps to the falling edge, 370 ps of path, half a UI
+    assert bench.wake_ns(8.0, curve, path, 3) == pytest.approx(8.0 + 1.97)
+    path["driver_wake_ps"] = 2500.0
+    assert bench.wake_ns(8.0, curve, path, 3) == pytest.approx(8.0 + 2.5)
+
+
+def run_bench(tmp_path, **settings):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(settings)
+    return subprocess.run([sys.executable, str(BENCH)], env=environment, cwd=tmp_path,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_bench_without_its_settings_fails(tmp_path):
+    assert run_bench(tmp_path).returncode != 0
+    missing = run_bench(tmp_path, SIGNOFF_HEADER=str(tmp_path / "none.spice"),
+                        SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_DIR=str(tmp_path),
+                        SIGNOFF_TEMP="27", SIGNOFF_VDD="1.8")
+    assert missing.returncode != 0
+    assert "no file" in missing.stderr
+
+
+def test_bench_with_a_garbled_netlist_fails(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* empty corner\n")
+    netlist.write_text("* no cells here\n.subckt pi a b\nR1 a b\n.ends\n")
+    result = run_bench(tmp_path, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_TEMP="27", SIGNOFF_VDD="1.8")
+    assert result.returncode == 1
+    assert "ngspice failed" in result.stderr
+    assert " = " not in result.stdout

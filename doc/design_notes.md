@@ -69,3 +69,17 @@ Each entry is a failure met while designing, with its cause and the fix that was
 **Power window past the end of the record.** The deck's stop time was written with four digits, so the record could end a few ps before the power window and the measurement refused it. The transient now runs two UI past the last window.
 
 **Lane longer than the CI budget.** One deck carrying the post-off and the largest-post bits took 42 minutes of wall time in a whole sign-off. The two settings now run as two decks side by side, each with its own 40-bit start, which brings the whole sign-off to about 30 minutes on 8 cores. The interpolator sweep and the word clock run that come first also run side by side.
+
+## Logic
+
+**Top level did not compile in Icarus.** The error checker's instance was named `checker`, which is a SystemVerilog keyword, so Icarus stopped with a syntax error at the instance. The instance is now `error_checker`.
+
+**Icarus warned on every PRBS7 and decoder process.** Icarus cannot narrow the sensitivity of an `always_comb` block that reads constant bit selects such as `state[6] ^ state[5]` or `code[4:3]`, and printed a "sorry" line for each one. The feedback is now the reduction XOR of the state masked with the taps, and the decoders use shifts and masks, so each process reads whole vectors and the build is clean.
+
+## Model
+
+**Quadrant codes read up to 17 ps off.** The first interpolator deck held every code for two periods and read code 8 at 87.9 ps after the CKI source edge at tt, where a ten-period hold settles at 70.7 ps. Codes 16 and 24 were 3.5 and 17 ps off in the same way. After a change of quadrant the interpolator needs four to five periods to settle, against one period for a step inside a quadrant. Codes 0, 8, 16 and 24 are now held for six periods and the others for two, which puts every rising edge within 0.5 ps and every falling edge within 0.9 ps of a hold of four periods or more, and makes the deck 63 ns long.
+
+**KLU stopped at the operating point.** With `.options klu` the interpolator deck failed with "Transient op failed, timestep too small". The block decks keep ngspice's default solver.
+
+**Model bench too slow.** The first three block decks cost 608 CPU s at tt, before the longer quadrant holds. The step at the electrode input settles within about 1.5 UI, because it is the near end of a matched line, so the output path pattern was cut from 80 to 42 bits with runs of four and five. The sliding clock of the bang-bang deck now moves 4 ps a period instead of 3. The interpolator deck stays the largest part, with three interpolators and their real CKPI loads for 63 ns, and a whole run now costs 540 to 770 CPU s a corner (about 300 to 410 s of it in the interpolator deck), depending on the corner and on the load of the machine.
