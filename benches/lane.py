@@ -17,13 +17,13 @@ UI = 400e-12
 PERIOD = 2 * UI
 WORD_PERIOD = 5 * PERIOD
 OPTICAL_DELAY = 100e-12
-EDGE = 50e-12
 
 START_BITS = 40
 CHECKED_BITS = 127
 GUARD_BITS = 6
 CLOCK_DELAY = 0.5e-9
 RESET_RELEASE = 2e-9
+CONTROL_EDGE = 100e-12
 
 # Bang-bang check, in a short deck of its own: every segment sits BANG_CODES
 # below its trained edge code, then BANG_CODES above it, and its transistor
@@ -55,32 +55,6 @@ def deck_head(title, header, netlist):
             ""]
 
 
-def clock_sources(vdd, delay):
-    lines = ["* clocks, through 50 ohm"]
-    for name, phase in (("cki", 0), ("ckq", 1), ("ckib", 2), ("ckqb", 3)):
-        start = delay + phase * PERIOD / 4
-        lines.append(f"V{name} {name}_src 0 PULSE(0 {vdd} {start:.4e} {EDGE:.1e} {EDGE:.1e} "
-                     f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})")
-        lines.append(f"R{name} {name}_src {name} 50")
-    return lines
-
-
-def pwl(name, node, points):
-    text = " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
-    return f"V{name} {node} 0 PWL({text})"
-
-
-def step_points(times_levels, initial, vdd, edge=100e-12):
-    """PWL corners for a level sequence that changes at the given times."""
-    points = [(0.0, initial * vdd)]
-    level = initial
-    for time, new in times_levels:
-        if new != level:
-            points += [(time, level * vdd), (time + edge, new * vdd)]
-            level = new
-    return points
-
-
 def logic_side(vdd):
     """Kit clock buffers standing for the logic's clock tree, and ten kit flops on d."""
     lines = ["* logic side: kit clock tree and word flops",
@@ -107,7 +81,7 @@ def lane_instance(schedule, vdd):
         names = [f"{name}_{seg}" for name in CONTROL_PINS]
         for name in names:
             levels = [(time, record[name]) for time, record in schedule]
-            sources.append(pwl(name, name, step_points(levels[1:], levels[0][1], vdd)))
+            sources.append(blocks.levels_pwl(name, name, levels, vdd, edge=CONTROL_EDGE))
         pins.append(" ".join(names))
     pins.append("bb_1 bb_2 bb_3 padp_1 padn_1 padp_2 padn_2 padp_3 padn_3 vddc vdda 0")
     lines = ["* lane", "Xlane " + pins[0]] + ["+ " + p for p in pins[1:]] + ["+ lane", ""]
@@ -121,7 +95,8 @@ def word_sources(words, first_edge, vdd):
     for bit in range(10):
         levels = [(first_edge + (w - 0.5) * WORD_PERIOD, (words[w] >> bit) & 1)
                   for w in range(1, len(words))]
-        lines.append(pwl(f"dsrc{bit}", f"dsrc{bit}", step_points(levels, (words[0] >> bit) & 1, vdd)))
+        lines.append(blocks.levels_pwl(f"dsrc{bit}", f"dsrc{bit}", [(0.0, (words[0] >> bit) & 1)] + levels,
+                                       vdd, edge=CONTROL_EDGE))
     return lines
 
 
@@ -133,8 +108,8 @@ def sent_bits(words):
 def word_clock_deck(header, netlist, folder, vdd):
     """A short run of ckin and div5 with the kit clock tree and word flops."""
     lines = deck_head("* word clock timing", header, netlist)
-    lines += clock_sources(vdd, CLOCK_DELAY)
-    lines += ["* divider", pwl("rst", "rst_div", step_points([(RESET_RELEASE, 0)], 1, vdd)),
+    lines += blocks.clock_sources(vdd, CLOCK_DELAY)
+    lines += ["* divider", blocks.levels_pwl("rst", "rst_div", [(0.0, 1), (RESET_RELEASE, 0)], vdd, edge=CONTROL_EDGE),
               f"Vvddc vddc 0 {vdd}",
               "Xckin cki ckq ckib ckqb ckd cks ci_1 cq_1 cib_1 cqb_1 ci_2 cq_2 cib_2 cqb_2",
               "+ ci_3 cq_3 cib_3 cqb_3 vddc 0 ckin",
@@ -174,9 +149,9 @@ def lane_deck(folder, name, header, netlist, vdd, schedule, data_sources, stop):
     lines = deck_head(f"* lane at one corner, {name} part", header, netlist)
     lines += [SOLVER, ""]
     lines += ["* supplies", f"Vvddc vddc 0 {vdd}", f"Vvdda vdda 0 {vdd}", ""]
-    lines += clock_sources(vdd, CLOCK_DELAY)
+    lines += blocks.clock_sources(vdd, CLOCK_DELAY)
     lines += ["* reference current and divider reset", "Iref 0 iref 50u",
-              pwl("rst", "rst_div", step_points([(RESET_RELEASE, 0)], 1, vdd)), ""]
+              blocks.levels_pwl("rst", "rst_div", [(0.0, 1), (RESET_RELEASE, 0)], vdd, edge=CONTROL_EDGE), ""]
     lines += logic_side(vdd) + data_sources + [""]
     lines += lane_instance(schedule, vdd) + [""]
     lines += ["* channels"] + [f"Xch{k} padp_{k} padn_{k} elp_{k} eln_{k} channel" for k in (1, 2, 3)]

@@ -115,12 +115,12 @@ def _head(title, header, netlist, extra=()):
     return lines + [""]
 
 
-def _pwl(name, node, points):
+def pwl(name, node, points):
     text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
     return f"V{name} {node} 0 PWL({text})"
 
 
-def _levels_pwl(name, node, changes, vdd, edge=EDGE):
+def levels_pwl(name, node, changes, vdd, edge=EDGE):
     """PWL of a 0/1 level that takes each (time, level) of changes in turn."""
     level = changes[0][1]
     points = [(0.0, level * vdd)]
@@ -128,14 +128,14 @@ def _levels_pwl(name, node, changes, vdd, edge=EDGE):
         if new != level:
             points += [(time, level * vdd), (time + edge, new * vdd)]
             level = new
-    return _pwl(name, node, points)
+    return pwl(name, node, points)
 
 
-def _clock_sources(vdd):
+def clock_sources(vdd, start=CLOCK_START):
     lines = ["* clocks, through 50 ohm"]
     for name, quarter in (("cki", 0), ("ckq", 1), ("ckib", 2), ("ckqb", 3)):
-        start = CLOCK_START + quarter * PERIOD / 4
-        lines.append(f"V{name} {name}_src 0 PULSE(0 {vdd} {start:.4e} {EDGE:.1e} {EDGE:.1e} "
+        edge = start + quarter * PERIOD / 4
+        lines.append(f"V{name} {name}_src 0 PULSE(0 {vdd} {edge:.4e} {EDGE:.1e} {EDGE:.1e} "
                      f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})")
         lines.append(f"R{name} {name}_src {name} 50")
     return lines
@@ -215,15 +215,15 @@ def interpolator_deck(folder, header, netlist, vdd):
     stop = code_slot(CODES - 1)[1]
     lines = _head("* interpolator curves of three segments", header, netlist)
     lines += ["* supply", f"Vvddc vddc 0 {vdd}", ""]
-    lines += _clock_sources(vdd) + [""] + _clock_input() + [""]
+    lines += clock_sources(vdd) + [""] + _clock_input() + [""]
     lines += ["* bias", "Iref 0 iref 50u", "Xbias iref ib_1 ib_2 ib_3 vddc 0 bias"]
     lines += [f"Cwib_{k} ib_{k} 0 20f" for k in SEGMENTS] + [""]
 
     lines += ["* codes and enable"]
     for pin in piphase.CONTROL_PINS:
         changes = [(code_slot(code)[0], piphase.code_levels(code)[pin]) for code in range(CODES)]
-        lines.append(_levels_pwl(pin, pin, changes, vdd))
-    lines.append(_levels_pwl("en", "en", [(0.0, 0), (EN_RISE, 1)], vdd))
+        lines.append(levels_pwl(pin, pin, changes, vdd))
+    lines.append(levels_pwl("en", "en", [(0.0, 0), (EN_RISE, 1)], vdd))
     lines += [""]
 
     pins = " ".join(piphase.CONTROL_PINS)
@@ -332,7 +332,7 @@ def bang_bang_deck(folder, header, netlist, vdd):
     stop = slide_time(SLIDE_CYCLES) + PERIOD / 2
     lines = _head("* bang-bang flop offsets of three segments", header, netlist)
     lines += ["* supply", f"Vvddc vddc 0 {vdd}", ""]
-    lines += _clock_sources(vdd) + [""] + _clock_input() + [""]
+    lines += clock_sources(vdd) + [""] + _clock_input() + [""]
     lines += ["* sliding CKPI",
               f"Vslide slide_src 0 PULSE(0 {vdd} {start:.6e} {EDGE:.1e} {EDGE:.1e} "
               f"{period / 2 - EDGE:.6e} {period:.6e})",
@@ -427,11 +427,11 @@ def path_deck(folder, header, netlist, vdd):
     lines += ["* retiming data, through 50 ohm"]
     even = [(0.0, PATTERN[0])] + [(pair_edge(i) - UI - EDGE / 2, PATTERN[2 * i]) for i in range(pairs)]
     odd = [(0.0, PATTERN[1])] + [(pair_edge(i) - UI - EDGE / 2, PATTERN[2 * i + 1]) for i in range(pairs)]
-    lines += [_levels_pwl("se", "se_src", even, vdd), "Rse se_src se 50",
-              _levels_pwl("so", "so_src", odd, vdd), "Rso so_src so 50",
+    lines += [levels_pwl("se", "se_src", even, vdd), "Rse se_src se 50",
+              levels_pwl("so", "so_src", odd, vdd), "Rso so_src so 50",
               "Cwse se 0 100f", "Cwso so 0 100f", ""]
 
-    lines += ["* controls", _levels_pwl("en", "en", [(0.0, 0), (PATH_EN_RISE, 1)], vdd),
+    lines += ["* controls", levels_pwl("en", "en", [(0.0, 0), (PATH_EN_RISE, 1)], vdd),
               "Vlow low 0 0", f"Vhigh high 0 {vdd}", ""]
 
     for k in SEGMENTS:
