@@ -57,7 +57,7 @@ crossed:
 	mkdir -p build/crossed
 	for corner in ss_cold ff_hot_low_vdd ss_rc_low ff_rc_high; do \
 		rm -f build/crossed/$$corner.rc; \
-		OMP_NUM_THREADS=1 $(SIGNOFF) sim sweeps/crossed.toml ser10 retime pi driver rl --corner $$corner \
+		OMP_NUM_THREADS=1 $(SIGNOFF) sim sweeps/crossed.toml ser10 retime pi driver rl model --corner $$corner \
 			--samples 0 -j 2 --out build/crossed/$$corner > build/crossed/$$corner.log 2>&1; \
 		echo $$? > build/crossed/$$corner.rc; \
 	done

@@ -19,6 +19,8 @@ FIGURES = {
     "pi": ["inl_deg", "span4_ps", "span8_ps", "dnl_ps", "duty_pct"],
     "driver": ["deemph_off_db", "deemph_max_db"],
     "rl": ["s11_db"],
+    "model": ["offset_1_ps", "offset_2_ps", "offset_3_ps", "train_us", "stuck_flagged",
+              "launch_error_ui"],
 }
 
 START = "<!-- crossed table start -->"
@@ -102,7 +104,7 @@ def read_values(path, corner):
 def read_printed(folder):
     """Figures printed by a bench run and its post script, by name."""
     printed = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if not path.is_file():
             continue
@@ -245,8 +247,6 @@ def table(config, runs):
             failed += sum(verdict == "failed" for _, verdict, _ in cells)
             lines.append(f"| `{bench}` | `{name}` | {limit} | "
                          + " | ".join(format_cell(*cell) for cell in cells) + " |")
-    lines.append("| `bbpd` | no short bench | none | "
-                 + " | ".join("not run" for _ in corners) + " |")
     return "\n".join(lines), failed
 
 

@@ -45,6 +45,8 @@ PRINTED = {
     "pi": "inl_deg = 12.5\nspan4_ps = 39.8\nspan8_ps = 9.0\ndnl_ps = 25.4\nduty_pct = 22.7\n",
     "driver": "deemph_off_db = 0.011\ndeemph_max_db = 11.99\n",
     "rl": "s11_db = -20.9\n",
+    "model": "offset_1_ps = -30.8\noffset_2_ps = -31.0\noffset_3_ps = -30.5\ntrain_us = 15.41\n"
+             "stuck_flagged = 1\nlaunch_error_ui = 0.0607\n",
 }
 
 
@@ -63,7 +65,7 @@ def write_run(runs, slack="250", setup="17.9", code=0):
     for bench, text in PRINTED.items():
         folder = spec / bench / CORNER
         folder.mkdir(parents=True)
-        name = "post.log" if bench in ("pi", "driver") else "run.log"
+        name = {"pi": "post.log", "driver": "post.log", "model": "command.log"}.get(bench, "run.log")
         (folder / name).write_text("Using SPARSE 1.3\n" + text)
     (spec / "values.csv").write_text(
         "row,where,value,unit,netlist\n"
@@ -184,7 +186,7 @@ def test_document_section_replaced_and_failures_counted(project, tmp_path):
     assert "stale table" not in text and text.endswith("After.\n")
     assert "| `rl` | `s11_db` | none | none, failed (not printed) |" in text
     assert "| `ser10` | `loop_slack_ps` | slack: at least 150 | 250, met |" in text
-    assert "| `bbpd` | no short bench | none | not run |" in text
+    assert "| `model` | `offset_2_ps` | none | -31, no row |" in text
 
 
 def test_document_without_markers_is_refused(project, tmp_path):

@@ -4,7 +4,7 @@ The lane is signed off at three corners: tt (1.8 V, 27 C), ss (1.71 V, 95 C, res
 
 ## Running
 
-`make crossed` runs the tests of the table script, then one `signoff sim` per corner on the benches `ser10`, `retime`, `pi`, `driver` and `rl`, with `--samples 0 -j 2` and its own folder `build/crossed/CORNER`. The configuration `sweeps/crossed.toml` includes `signoff/lane.toml`, so the benches, cells and rows are the ones CI runs, and only the four corners are its own. `scripts/crossed_table.py` then reads each folder's `spec/values.csv` for the figures that have a row, and the bench logs for the others, and rewrites the results below. The target takes about 18 minutes on two cores.
+`make crossed` runs the tests of the table script, then one `signoff sim` per corner on the benches `ser10`, `retime`, `pi`, `driver`, `rl` and `model`, with `--samples 0 -j 2` and its own folder `build/crossed/CORNER`. The configuration `sweeps/crossed.toml` includes `signoff/lane.toml`, so the benches, cells and rows are the ones CI runs, and only the four corners are its own. `scripts/crossed_table.py` then reads each folder's `spec/values.csv` for the figures that have a row, and the bench logs for the others, and rewrites the results below. The target takes about 18 minutes on two cores.
 
 Every figure is from transistor-level simulation of the schematics in ngspice. No block is drawn yet, and mismatch is left out, so each bench runs once at each corner.
 
@@ -15,8 +15,9 @@ Every figure is from transistor-level simulation of the schematics in ngspice. N
 | `pi` | `pi`, `bias` | INL, 4- and 8-code span errors, DNL, duty error |
 | `driver` | `retime`, `mux2`, `sst`, `pad`, channel | de-emphasis with the post tap off and at six slices |
 | `rl` | `sst`, `pad` | S11 at each pad up to 1.25 GHz |
+| `model` | every cell, three instances of each segment's blocks | bang-bang offsets, training time, stuck flag, launch error (model) |
 
-The bang-bang flop (`bbpd`) has no short bench of its own yet. Its reads are checked only inside the `lane` bench, which is not run here, so the crossings do not cover it.
+The bang-bang flops (`bbpd`) are covered by the `model` bench, whose block decks hold three flops with a clock sliding past CKI (their offsets), three interpolators on their real loads and three output paths, and which then trains the RTL on the model built from them. Its figures here come from the model, with parameters from transistor simulation at the crossing.
 
 A figure is "met" or "missed" against the project's row or the specification's limit. The return loss limit is set at typical and the INL limit at the slow corner, and the crossings are held to the same numbers. A figure without a row is marked "no row" and is shown for comparison. Note that `signoff sim` exits with 1 when a row is missed, so that exit alone does not fail a corner. A figure is marked "failed" when it is missing or unreadable, when signoff kept no row values for its bench, or when the corner was not run or exited non-zero with nothing missed. The target then exits non-zero after writing the table.
 

@@ -28,6 +28,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Time step too small at 31.3 ns.** A 4 ps maximum step stopped the `pi` deck. The deck now runs with no maximum step.
 
+**INL of 12.5 degrees at ss and -40 C.** The crossed-corner run (`make crossed`, slow transistors at 1.71 V and -40 C) gave 12.54 degrees against the 9 degree limit, with 4-code span errors of 40 ps and a duty error of 23%. In the cold the mixing units' pull-down outgrows their pull-up (95 against 59 uA at mid-supply), so CKPI's rising edge follows the early phase and its falling edge the late one. The bias cannot mend it, because a reference from 30 to 70 uA leaves the halfway code at 35% of the quadrant. Widening the pull-up to balance the cold end would unbalance the hot end by the same ratio, so the fix belongs to the redesign of the mixing stage that comes with the drawn interpolator. It stays open in `signoff/pending`.
+
 ## Retiming, muxes and bang-bang flop
 
 **Mux slow and lopsided.** The first `mux2` took 170 to 190 ps, with 20 to 25 ps between main and its complement, from a weak buffer and a slow high through the pass gates. Larger gates, a ratioed buffer and stronger retime output inverters bring the mismatch under 1 ps at tt and 7.5 ps at ff.
@@ -69,6 +71,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 **Power window past the end of the record.** The deck's stop time was written with four digits, so the record could end a few ps before the power window and the measurement refused it. The transient now runs two UI past the last window.
 
 **Lane longer than the CI budget.** One deck carrying the post-off and the largest-post bits took 42 minutes of wall time in a whole sign-off. The two settings now run as two decks side by side, each with its own 40-bit start, which brings the whole sign-off to about 30 minutes on 8 cores. The interpolator sweep and the word clock run that come first also run side by side.
+
+**Lane decks at 19 CPU s per simulated ns.** After the bang-bang check, the typical `lane_main` deck cost 19.2 CPU s a simulated ns with ngspice's default SPARSE solver. With `.options klu` it cost 9.0, with the same accepted time points, electrode waveforms within 0.03 mV after 14 ns and every figure unchanged. The lane decks now use KLU. The bang-bang check moved to a short deck of its own that runs beside the data decks, with the codes that training recorded.
 
 ## Logic
 
