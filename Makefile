@@ -44,12 +44,17 @@ lane: setup
 signoff:
 	$(SIGNOFF) run signoff/lane.toml
 
-# eyes from the last typical lane run, of make lane by default
-EYES_RUN ?= build/signoff/lane.sim.lane/spec/lane/tt
+# eyes of each corner and the training trace, from the runs of a whole sign-off
+# (make signoff or .ci/run)
+LANE_RUNS ?= build/signoff/lane/spec/lane
+MODEL_RUNS ?= build/signoff/lane/spec/model
 
 plots:
 	$(PYTHON) scripts/plot_channel.py
-	$(PYTHON) scripts/plot_eyes.py $(EYES_RUN) doc/plots/eyes_tt.png
+	for corner in tt ss ff; do \
+		$(PYTHON) scripts/plot_eyes.py $(LANE_RUNS)/$$corner doc/plots/eyes_$$corner.png || exit 1; \
+	done
+	$(PYTHON) scripts/plot_training.py $(MODEL_RUNS)/tt doc/plots/training_tt.png
 
 # short benches at the crossed corners, each in its own folder under build/crossed
 crossed:

@@ -18,7 +18,9 @@ PERIOD = 2 * UI
 WORD_PERIOD = 5 * PERIOD
 OPTICAL_DELAY = 100e-12
 
-START_BITS = 40
+# The data decks start on the trained codes, so only the serialiser's contents
+# from before reset come out ahead of bit 0; eight bits clear them with margin.
+START_BITS = 8
 CHECKED_BITS = 127
 GUARD_BITS = 6
 CLOCK_DELAY = 0.5e-9

@@ -1,15 +1,16 @@
 # Three-segment NRZ modulator driver
 
-This IP drives the three segments of a travelling-wave modulator electrode at 2.5 Gb/s NRZ, in SKY130 at 1.8 V. A 20-bit word comes in at 125 MHz and leaves on three pairs of electrode pads. Every segment has its own phase interpolator, so each launch can be placed in 25 ps steps, and the launches are set 100 ps apart, the optical delay between segments, so the three electrical waves follow the light down the device. Clocking is half rate: the bench supplies 1.25 GHz quadrature clocks and a 50 uA reference current.
+This IP drives the three segments of a travelling-wave modulator electrode at 2.5 Gb/s NRZ, in SKY130 at 1.8 V. A 20-bit word comes in at 125 MHz and leaves on three pairs of electrode pads. Every segment has its own phase interpolator, so each launch can be placed in 25 ps steps. A training sequencer in the logic finds where each segment's bang-bang flop sees the CKI edge and sets the launches 100 ps apart, the optical delay between segments, so the three electrical waves follow the light down the device. Clocking is half rate: the bench supplies 1.25 GHz quadrature clocks and a 50 uA reference current.
 
-Every block is a transistor-level SPICE subcircuit on the SKY130 PDK and is simulated in ngspice 45. The channel of each segment (pad, 1 nH bond wire, 50 ohm per side electrode line with 4 dB of loss at 1.25 GHz and its termination) is our own scikit-rf model.
+Every analog block is a transistor-level SPICE subcircuit on the SKY130 PDK, simulated in ngspice 45. The logic is synthesisable SystemVerilog, run in Icarus under cocotb. The channel of each segment (pad, 1 nH bond wire, 50 ohm per side electrode line with 4 dB of loss at 1.25 GHz and its termination) is our own scikit-rf model, and the statistical eye and training model are Python in `model/`.
 
 ```
- d[9:0] from the logic                                 per segment k = 1..3
- ──> ser10 ──SE, SO (1.25 Gb/s each)──┬──> retime ──> mux2 (main, post) ──> sst ──> pad ──> bond wire ──> electrode k
-       ^ LD, CKI                      │       ^ CKPIk                           ^ post_k
-   div5 <── CKI                       │       pi <── I, Q, IB, QB, code k, bias
-   ckin <── I, Q, IB, QB (bench)      └──> bbpd (CKI against CKPIk) ──> bb_k
+ tx_word[19:0] @125 MHz                                per segment k = 1..3
+ ──> tx_logic ──d[9:0] @250 MHz──> ser10 ──SE, SO (1.25 Gb/s each)──┬──> retime ──> mux2 (main, post) ──> sst ──> pad ──> bond wire ──> electrode k
+      ^   ^ ckw                     ^ LD, CKI                        │       ^ CKPIk                           ^ post_k
+      │   └──────────── div5 <── CKI                                 │       pi <── I, Q, IB, QB, code k, bias
+      │                 ckin <── I, Q, IB, QB (bench)                └──> bbpd (CKI against CKPIk) ──> bb_k
+      └── regs, train_seq, prbs7_gen, gearbox, prbs7_chk <── bb_k, far-end sampler (bench)
 ```
 
 | Cell | File | Function |
@@ -27,34 +28,93 @@ Every block is a transistor-level SPICE subcircuit on the SKY130 PDK and is simu
 
 `spice/segment.sp` and `spice/lane.sp` connect the cells and hold the estimated wire loads. Every branch of a clock and of SE and SO to a segment has the same length and load.
 
+`spice/segment.sp` and `spice/lane.sp` connect the cells and hold the estimated wire loads. Every branch of a clock and of SE and SO to a segment has the same length and load.
+
+| Logic module | File | Function |
+|---|---|---|
+| `tx_logic` | `rtl/tx_logic.sv` | top level; makes the 125 MHz logic clock as CKW divided by two |
+| `regs` | `rtl/regs.sv` | register block below |
+| `prbs7_gen` | `rtl/prbs7_gen.sv` | PRBS7 (x^7 + x^6 + 1), 20 bits a cycle, bit 0 first |
+| `gearbox` | `rtl/gearbox.sv` | 20 bits at 125 MHz to 10 at 250 MHz, `word[9:0]` first, `d[0]` sent first |
+| `prbs7_chk` | `rtl/prbs7_chk.sv` | locks on seven received bits, then counts every wrong bit once |
+| `bb_sync` | `rtl/bb_sync.sv` | two-flop synchroniser for each `bb_k` |
+| `pi_decode` | `rtl/pi_decode.sv` | code to a one-hot quadrant `piq_k[3:0]` and a thermometer weight `pit_k[6:0]`, as `spice/pi.sp` reads them |
+| `post_decode` | `rtl/post_decode.sv` | POST value to the thermometer `post_k[5:0]` of the slices that `spice/sst.sp` inverts |
+| `train_seq` | `rtl/train_seq.sv` | sweep, vote, edge search and targets, with a 40 us watchdog |
+
+## Registers
+
+Registers are 16 bits wide, written and read on the 125 MHz logic clock.
+
+| Address | Register | Fields | Reset |
+|---|---|---|---|
+| 0 | `CTRL` | bit 0 `train_start` (pulse), bit 1 `prbs_en`, bit 2 `idle`, bit 3 `chk_clear` (pulse) | 0 |
+| 1 | `STATUS` | bit 0 `train_busy`, bit 1 `train_done`, bits 4:2 `fail[2:0]`, bit 5 `timeout` (read only) | 0 |
+| 2 to 4 | `CODE1` to `CODE3` | interpolator code, 0 to 31, written by training or by hand | 0 |
+| 5 to 7 | `POST1` to `POST3` | inverted post-tap slices, 0 to 6 (a larger write stores 6) | 0 |
+| 8 | `TRAIN` | bits 4:0 centre offset, bits 8:5 spacing, bits 14:9 votes | 28, 4, 16 |
+| 9 | `BB` | synchronised `bb[2:0]` (read only) | |
+| 10 | `ERRORS` | checker errors, saturating, cleared by `chk_clear` (read only) | 0 |
+
+`en_k` is the complement of `idle`. In idle CKPIk is gated and every slice of both pads is parked low, so each pad stays back-terminated and the codes are held.
+
+## Training
+
+A write of `train_start` sweeps each segment in turn through codes 0 to 31. After each step the sequencer waits 4 logic cycles and takes `votes` synchronised samples of `bb_k`. The majority is 1 when more than half the votes are 1. The 32 majorities are searched circularly, and the edge code e_k is the code of the one 0-to-1 pair, which marks the CKI rising edge at that segment. A segment fails (`fail[k-1]`) unless there is exactly one 0-to-1 pair and one 1-to-0 pair, 12 to 20 codes apart. The target is t_k = e_k + centre + spacing (k - 2) mod 32, which with the reset values puts segments 1, 2 and 3 at 600, 700 and 800 ps after the CKI edge, inside the retiming window common to ss and ff (366 to 1000 ps). Training takes 32 x 20 x 8 ns = 5.1 us a segment, 15.4 us for three, and a watchdog ends it with `timeout` after 40 us.
+
+Odd bits leave on CKPI's rising edge, which training aligns, and even bits on its falling edge (`mux2` gives main = ckpi ? mx : my). The interpolator's duty error therefore moves the even bits, which the launch figure takes into account.
+
+## Model
+
+The model takes its parameters from three block decks simulated at the corner (`model/blocks.py`), each with three independent instances, so a mismatch sample differs between segments:
+
+| Deck | Cells | Parameters |
+|---|---|---|
+| interpolator | `ckin`, `bias`, three `pi` on their real CKPI loads, three `bbpd` | CKPI rising and falling edge per code, local CKI edge, settling after the enable |
+| bang-bang | `ckin`, three `bbpd` with a CKPI that slides 4 ps a period past CKI | offset of each flop |
+| output path | three of `retime`, four `mux2`, `sst`, pads and channel, post tap off | step response at each electrode input, delay from the CKPI edge per bit parity and direction, wake of the driver |
+
+`model/eye.py` builds each electrode's waveform by superposing the step response over one period of PRBS7 at the launch edges of its code, and takes the inner eye opening at the best phase with no noise, the same figure the far-end sampler takes from the transistors. The optical eye sums the three segments with their optical delays. The launch of each segment is its interpolator edge plus its path delay, for each bit parity and direction. `model/bangbang.py` turns the interpolator curve, the local CKI edge and the flop's offset into the probability that the flop reads 1 at a code, with 2 ps rms of random jitter on each clock edge (2.8 ps between the two). That jitter is an assumption, because ngspice's devices are silent in transient. The model's error rate adds the thermal noise of the 50 ohm source over the step's bandwidth (about 76 uV) and is an estimate only.
+
+The training itself is the RTL. `model/logicsim.py` runs `tx_logic` in Icarus under cocotb, with each `bb_k` drawn from the model at the code that the pins select. The model reads the code back from the `piq` and `pit` pins and refuses a pattern that is not one-hot and thermometer. The same run records the pins and the gearbox words that the transistor lane is driven from.
+
 ## Results
 
-All figures below come from transistor-level simulation of the schematics (no block is drawn yet), in the whole `signoff run signoff/lane.toml` that `.ci/run` makes on a clean clone of this revision (2026-12-20, about 30 minutes on 8 cores). The ngspice runs are deterministic, and two such runs gave the same figures. The lane's codes come from a sweep of the transistor interpolator at each corner, not from training, which is not built yet.
+The figures below come from the whole `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of this revision on 2026-12-21 (RUNTIME on 8 cores). The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Schematic means transistor-level simulation of the hand-written netlists with estimated wire loads; no block is drawn yet. Model means the Python model with parameters from block simulations of the schematics at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, three electrode inputs | 0 | 0 | 0 | 0 | schematic, `lane` |
 | PRBS7 bits compared at each electrode input | 266 | 266 | 266 | at least 127 | schematic, `lane` |
-| Bang-bang reads wrong at three codes either side of the edge | 0 | 0 | 0 | 0 (project row) | schematic, `lane` |
+| RTL checker against the far-end sampler, differences | 0 | 0 | 0 | counted as errors | schematic and RTL, `lane` |
+| Bang-bang reads wrong three codes either side of the trained edge | 0 | 0 | 0 | 0 (project row) | schematic, `lane` |
 | Swing on a run of like bits, main tap only (Vppd) | 1.79 | 1.56 | 2.06 | at least 0.8 at ss | schematic, `lane` |
-| Launch error relative to segment 1 (UI) | 0.012 | 0.044 | 0.048 | at most 0.15 | schematic, `lane` |
-| Power at the largest post setting (mW) | 98.4 | 80.9 | 121.9 | at most 230 at tt | schematic, `lane` |
-| Codes of segments 1, 2, 3 (edge code) | 31, 3, 7 (8) | 26, 30, 2 (3) | 5, 9, 13 (13) | | schematic, `lane` |
+| Launch error after training, worst over segment, parity and direction (UI) | 0.059 | 0.057 | 0.089 | at most 0.15 | schematic, `lane` |
+| Power at the largest post setting (mW) | 98.4 | 81.1 | 121.9 | at most 230 at tt | schematic, `lane` |
+| Eye height at the electrode inputs, least (V) | 1.79 | 1.56 | 2.06 | | schematic, `lane` |
+| Model against transistors on eye height (%) | 0.01 | 0 | 0.05 | at most 20 | model and schematic, `lane` |
+| Model against transistors on launch (ps) | 0.73 | 0.27 | 0.66 | at most 10 (project row) | model and schematic, `lane` |
+| Edge code, trained codes of segments 1, 2, 3 | 8; 0, 4, 8 | 2; 26, 30, 2 | 13; 5, 9, 13 | | model and RTL, `lane` |
+| Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
+| Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
+| Launch error after training (UI) | 0.061 | 0.057 | 0.088 | at most 0.15 | model, `model` |
+| Launch error with mismatch, five seeds at tt (UI) | 0.062 to 0.076 | | | at most 0.15 | model, `model` |
+| Wake from idle with held codes (us) | 0.010 | 0.011 | 0.009 | 1 (stretch) | model and RTL, `model` |
 | De-emphasis, post tap off (dB) | 0.003 | 0.001 | 0.007 | at most 0.2 | schematic, `driver` |
 | De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |
 | S11 at each pad to 1.25 GHz (dB) | -26.5 | | | at most -10 at tt | schematic, `rl` |
 | Interpolator INL (degrees) | | 2.41 | | at most 9 at ss, extracted | schematic, `pi` |
 | Interpolator INL with mismatch, five seeds (degrees) | 5.3 to 7.8 | | | at most 9 | schematic, `pi` |
-| Interpolator 4-code span error (ps) | 16 to 25 with mismatch | 10.5 | | 10 (goal) | schematic, `pi` |
-| Serialiser t_ser, latest output (ps) | 274 | 348 | 209 | | schematic, `ser10` |
-| Serialiser and divider loop slack (ps) | at least 400 | 300 | at least 400 | at least 150 (project row) | schematic, `ser10` |
-| Retiming setup, hold (ps) | 12.5, -4.1 | 18.0, -3.3 | 9.4, -4.9 | setup at most 50 (project row) | schematic, `retime` |
-| Model against transistors on eye height | | | | at most 20% | not built |
-| Training time, stuck segment flagged, launch with mismatch | | | | 40 us, 1, 0.15 UI | not built |
+| Interpolator 4-code span error (ps) | 13.0 | 10.5 | 15.4 | 8 (goal) | schematic, `pi` |
+| Serialiser and divider loop slack (ps) | 400 | 300 | 400 | at least 150 (project row) | schematic, `ser10` |
+| Retiming setup, hold (ps) | 12.5, -4.1 | 18.0, -3.3 | 9.4, -4.9 | setup at most 50, hold -100 to 50 (project rows) | schematic, `retime` |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL, `logic` |
 
-The lane checks 266 bits at each electrode input at each corner, 133 with the post tap off and 133 at the largest post setting. That proves the data path, not a low error rate. The eyes at typical are in `doc/plots/eyes_tt.png` and the channel's loss in `doc/plots/channel_loss.png`.
+Each lane deck checks 133 bits of PRBS7 at every electrode input after 8 start bits, one deck with the post tap off and one at the largest post setting, so 266 bits a corner. That proves the data path, not a low error rate. The model's error-rate estimate, with the jitter and noise given under Model, is far below anything a simulation could count. The eye at an electrode input is nearly the whole swing, because it is the near end of a matched line, so the eye agreement says little about timing. The launch agreement compares the model's launch of segments 2 and 3 against segment 1 with the transistors', class by class.
 
-Odd bits leave on CKPI's other edge, so the interpolator's duty error moves them against the even bits. The lane prints this as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings, rising and falling taken apart). In the run above it reads -4.6, -20.3 and -7.8 ps at tt, 13.6, 3.7 and 13.3 ps at ss, and -50.9, -18.1 and -49.2 ps at ff, for electrodes 1, 2 and 3. The launch row averages all transitions and stays well within its limit, but the differences between segments, up to 33 ps at ff, exceed the 5 ps of duty error between segments that the launch budget allows. This stands open in `signoff/pending`.
+The worst launch class at every corner is segment 2 on even bits. The interpolator's duty error moves the even bits against the odd ones, and the lane prints this as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 15.7, -24.2 and 13.2 ps at tt, 13.6, 3.7 and 13.3 ps at ss, and -50.9, -18.1 and -49.2 ps at ff, for electrodes 1, 2 and 3. The difference between segments, up to 33 ps at ff, exceeds the 5 ps that the launch budget allows, although the launch row holds. This stands open in `signoff/pending`, as does the interpolator's INL of 12.5 degrees at slow transistors and -40 C found in the crossed corners (`doc/crossed_corners.md`).
+
+Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and the fourth quadrant's late phase taken from CQ in the interpolator (the model bench's `train_time` must fail).
 
 Every row that is still open, and every part of the specification not built yet, is listed in `signoff/pending`.
 
@@ -62,28 +122,30 @@ Every row that is still open, and every part of the specification not built yet,
 
 The project needs the `signoff` command, the sign-off tool of this flow. It is not part of this repository. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which is not a sign-off.
 
-On a fresh machine with ngspice, the SKY130 PDK (`$PDK_ROOT`) and `signoff`, two commands do all the set-up:
+On a fresh machine with the SKY130 PDK (`$PDK_ROOT`) and `signoff`, two commands do all the set-up. Each installs the Debian packages it needs (ngspice and Icarus Verilog, where they are missing) and the Python packages.
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages and runs the whole transistor lane at typical (about 25 minutes on two cores) |
-| `make test` | installs the Python packages and runs the tests |
+| `make lane` | runs the whole transistor lane at typical, with its block decks and training (about 20 minutes on four cores) |
+| `make test` | runs the tests |
 
-Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make build` makes the generated channel netlist again and compares it with the committed one, `make signoff` runs the whole sign-off (every bench at every corner, about 30 minutes on 8 cores), and `make plots` redraws the plots in `doc/plots/` from the model and from the last typical lane run. `.ci/run` runs the tests, the build and the whole sign-off, and prints the open items.
+Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make build` makes the generated channel netlist again and compares it with the committed one, `make signoff` runs the whole sign-off (every bench at every corner and the planted faults), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the whole sign-off, and prints the open items.
 
-The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest (`requirements.txt`).
+The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`).
 
 ## Benches
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| `lane` | `benches/lane.py` | the interpolator sweep at the corner, the word clock timing, then the whole lane with PRBS7 through ten kit flip-flops, pads and channels, as two decks side by side (post tap off, largest post setting) | `bits`, `errors`, `bang_bang_errors`, `swing_vppd`, `launch_error_ui`, `power_mw`, codes, eye heights, odd-even skews |
+| `lane` | `benches/lane.py` | the model's block decks and the word clock run, training of the RTL on the model, then a short bang-bang deck and the whole lane with the recorded pins and gearbox words through ten kit flip-flops, pads and channels, as two decks side by side (post tap off, largest post setting) | `bits`, `errors`, `bang_bang_errors`, `swing_vppd`, `launch_error_ui`, `power_mw`, `eye_error_pct`, `launch_model_ps`, codes, eye heights, odd-even skews |
+| `model` | `benches/model.py` | the block decks, the model, training of the RTL on it, a training with one flop stuck, and wake | `train_us`, `stuck_flagged`, `launch_error_ui`, `wake_us`, offsets, path delays, eye heights |
+| `logic` | `benches/logic.py` | the RTL in Icarus around the bang-bang model: training cases, watchdog, pins, gearbox, registers, PRBS7 | `failures`, `reset_unknown` |
 | `pi` | `benches/pi.sp` | the interpolator through its 32 codes | `inl_deg`, `span4_ps`, `span8_ps`, `dnl_ps`, `duty_pct` |
 | `ser10` | `benches/ser10.sp` | clock input, divider and serialiser with a period scan | `t_ser_ps`, `t_ser_min_ps`, `loop_slack_ps` |
 | `retime` | `benches/retime.sp` | retiming flops with the data edge swept against CKPI | `setup_ps`, `hold_ps`, `clk_to_mux_ps` |
 | `driver` | `benches/driver.sp` | retime, muxes, SST, pads and channel, post tap off and at six slices | `deemph_off_db`, `deemph_max_db` |
 | `rl` | `benches/rl.sp` | ac at each pad, data high, data low and idle | `s11_db` |
 
-The lane bench finds its codes from a sweep of the transistor interpolator at the corner. Segment 1 goes to the code nearest 580 ps after CKI, and segments 2 and 3 to the codes nearest 100 and 200 ps after the phase that segment 1 got, so the middle segment sits near 680 ps, the middle of the retiming window common to ss and ff (from t_ser at ss plus setup, 366 ps, to 800 ps plus t_ser at ff less hold, 1000 ps). Before the data starts, each segment is set three codes below and then three above its edge code (the code nearest the CKI rising edge), and its transistor bang-bang flop must read 0 and then 1. A mismatch counts as an error. The far-end sampler (`model/farend.py`) aligns once on electrode 1 and checks electrodes 2 and 3 at the same bit index, 100 and 200 ps later, so a segment one UI off shows as errors. The post tap off and the largest post setting run as two decks side by side, each with its own start. In each, the first 40 bits are not checked and at least 127 are checked after them. Swing, launch error and eye height come from the first deck and power from the second.
+The lane bench runs the same block decks as the model bench, and trains the RTL on the model in Icarus (`model/logicsim.py`). That run then writes CODEk to three codes below and three above each edge code, sets the trained codes with POST 0 and PRBS7 on, and then POST 6. It records the pins that the logic drives at each step and the gearbox words. A short deck holds the lower codes, then the upper ones, and each transistor bang-bang flop must read 0 and then 1. A mismatch counts as an error. The two data decks drive the code, post and enable pins from the record, and the word flops carry the recorded words. The far-end sampler (`model/farend.py`) aligns once on electrode 1 and checks electrodes 2 and 3 at the same bit index, 100 and 200 ps later, so a segment one UI off shows as errors. Its decisions at each electrode also go through the RTL checker, and a difference between the two counts adds to the errors. Swing, launch error and eye height come from the post-off deck and power from the other. The lane decks use KLU (`.options klu`), which halved their CPU time with every figure unchanged; the block decks keep the default solver, because KLU fails their operating point.
 
 A transistor run proves no low error rate: the lane compares a few hundred bits, and ngspice's devices have no noise in transient.

@@ -72,7 +72,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Lane longer than the CI budget.** One deck carrying the post-off and the largest-post bits took 42 minutes of wall time in a whole sign-off. The two settings now run as two decks side by side, each with its own 40-bit start, which brings the whole sign-off to about 30 minutes on 8 cores. The interpolator sweep and the word clock run that come first also run side by side.
 
-**Lane decks at 19 CPU s per simulated ns.** After the bang-bang check, the typical `lane_main` deck cost 19.2 CPU s a simulated ns with ngspice's default SPARSE solver. With `.options klu` it cost 9.0, with the same accepted time points, electrode waveforms within 0.03 mV after 14 ns and every figure unchanged. The lane decks now use KLU. The bang-bang check moved to a short deck of its own that runs beside the data decks, with the codes that training recorded.
+**Lane decks at 19 CPU s per simulated ns.** After the bang-bang check, the typical `lane_main` deck cost 19.2 CPU s a simulated ns with ngspice's default SPARSE solver. With `.options klu` it cost 9.0, with the same accepted time points, electrode waveforms within 0.03 mV after 14 ns and every figure unchanged. The lane decks now use KLU. The bang-bang check moved to a short deck of its own that runs beside the data decks, with the codes that training recorded. With the data decks on the trained codes from the start, only the serialiser's contents from before reset come out ahead of bit 0, and the start bits went from 40 to 8. At tt, ss and ff the figures from the same waveforms with 4 start bits match those with 40 within 0.5%.
 
 ## Logic
 
