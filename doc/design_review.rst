@@ -84,7 +84,7 @@ run that covers the fault, or says that the part it needs is not built yet (thos
      - Worst-of figures print magnitudes where the limit is a magnitude, ``train_us`` is printed
        only for a clean training, and ``stuck_flagged`` is 1 only for exactly the stuck segment.
      - ``tests/test_farend.py`` with unequal launch errors in both orders over segment, parity
-       and direction; ``benches/model.py`` prints ``train_us`` only for a clean training and
+       and direction; ``benches/model_bench.py`` prints ``train_us`` only for a clean training and
        ``stuck_flagged`` only for exactly the stuck segment, and the ``logic`` bench cases
        ``watchdog`` and ``stuck`` check the sequencer's side.
    * - R9

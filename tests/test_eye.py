@@ -12,7 +12,7 @@ import pytest
 
 from model import eye
 
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "model_bench.py"
 
 DELAYS = {name: 0.0 for name in eye.CLASSES}
 
