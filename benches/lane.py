@@ -146,8 +146,8 @@ def word_clock_edge(folder, vdd):
 
 
 def lane_deck(folder, name, header, netlist, vdd, schedule, data_sources, stop):
-    saved = ("v(elp_1) v(eln_1) v(elp_2) v(eln_2) v(elp_3) v(eln_3) i(vvddc) i(vvdda)"
-             " v(bb_1) v(bb_2) v(bb_3)")
+    saved = ["v(elp_1)", "v(eln_1)", "v(elp_2)", "v(eln_2)", "v(elp_3)", "v(eln_3)", "i(vvddc)",
+             "i(vvdda)", "v(bb_1)", "v(bb_2)", "v(bb_3)"]
     lines = deck_head(f"* lane at one corner, {name} part", header, netlist)
     lines += [SOLVER, ""]
     lines += ["* supplies", f"Vvddc vddc 0 {vdd}", f"Vvdda vdda 0 {vdd}", ""]
@@ -157,8 +157,7 @@ def lane_deck(folder, name, header, netlist, vdd, schedule, data_sources, stop):
     lines += logic_side(vdd) + data_sources + [""]
     lines += lane_instance(schedule, vdd) + [""]
     lines += ["* channels"] + [f"Xch{k} padp_{k} padn_{k} elp_{k} eln_{k} channel" for k in (1, 2, 3)]
-    lines += ["", f".save {saved}", f".tran 10p {stop:.6e}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", f"wrdata {name}_waves.txt {saved}", ".endc", ".end"]
+    lines += [""] + blocks.transient(stop, saved, f"{name}_waves.txt")
     deck = folder / f"lane_{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -166,15 +165,9 @@ def lane_deck(folder, name, header, netlist, vdd, schedule, data_sources, stop):
 
 def front_part(folder, header, netlist, vdd):
     """The model's block decks at this corner and the word clock run, side by side."""
-    decks = [blocks.interpolator_deck(folder, header, netlist, vdd),
-             blocks.bang_bang_deck(folder, header, netlist, vdd),
-             blocks.path_deck(folder, header, netlist, vdd),
-             word_clock_deck(header, netlist, folder, vdd)]
-    blocks.run_decks(decks, jobs=len(decks))
-    curves = blocks.read_interpolator(folder / "interpolator.txt", vdd)
-    offsets = blocks.read_bang_bang(folder / "bang_bang.txt", vdd)
-    paths = blocks.read_path(folder / "path.txt", vdd)
-    return curves, offsets, paths, word_clock_edge(folder, vdd)
+    word_clock = word_clock_deck(header, netlist, folder, vdd)
+    front = blocks.simulate(folder, header, netlist, vdd, jobs=4, extra=[word_clock])
+    return front["curves"], front["offsets_ps"], front["paths"], word_clock_edge(folder, vdd)
 
 
 def recorded_codes(pins):

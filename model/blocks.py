@@ -186,7 +186,7 @@ def _clock_buffer(k, source, source_b):
             f"Xkeepb{s} ckpib{s} ckpi{s} vddc 0 pi_inv wn=0.42 wp=1"]
 
 
-def _tran(stop, saved, data):
+def transient(stop, saved, data):
     return ["* measure", f".save {' '.join(saved)}", f".tran 10p {stop:.6e}", ".control",
             "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data} {' '.join(saved)}",
             ".endc", ".end"]
@@ -234,7 +234,7 @@ def interpolator_deck(folder, header, netlist, vdd):
     lines += _static_data(vdd) + [""]
 
     saved = [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "bb")]
-    lines += _tran(stop, saved, "interpolator.txt")
+    lines += transient(stop, saved, "interpolator.txt")
     deck = Path(folder) / "interpolator.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -344,7 +344,7 @@ def bang_bang_deck(folder, header, netlist, vdd):
     lines += _static_data(vdd) + [""]
 
     saved = [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "bb")]
-    lines += _tran(stop, saved, "bang_bang.txt")
+    lines += transient(stop, saved, "bang_bang.txt")
     deck = Path(folder) / "bang_bang.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -446,7 +446,7 @@ def path_deck(folder, header, netlist, vdd):
                   f"Xch{s} padp{s} padn{s} elp{s} eln{s} channel", ""]
 
     saved = [f"v({node}_{k})" for k in SEGMENTS for node in ("ckpi", "elp", "eln")]
-    lines += _tran(stop, saved, "path.txt")
+    lines += transient(stop, saved, "path.txt")
     deck = Path(folder) / "path.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -577,9 +577,10 @@ def read_path(path, vdd):
     return results
 
 
-def simulate(folder, header, netlist, vdd, jobs=3):
+def simulate(folder, header, netlist, vdd, jobs=3, extra=()):
     """Writes and runs the three block decks, and reads them.
 
+    Decks already written can ride along in extra and run in the same batch.
     Returns curves, offsets_ps and paths, one entry a segment, with the CPU
     seconds of each deck.
     """
@@ -587,7 +588,7 @@ def simulate(folder, header, netlist, vdd, jobs=3):
     folder.mkdir(parents=True, exist_ok=True)
     decks = [interpolator_deck(folder, header, netlist, vdd), bang_bang_deck(folder, header, netlist, vdd),
              path_deck(folder, header, netlist, vdd)]
-    cpu = run_decks(decks, jobs)
+    cpu = run_decks(decks + list(extra), jobs)
     return {"curves": read_interpolator(folder / "interpolator.txt", vdd),
             "offsets_ps": read_bang_bang(folder / "bang_bang.txt", vdd),
             "paths": read_path(folder / "path.txt", vdd),
