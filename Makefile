@@ -41,8 +41,9 @@ bench:
 lane: setup
 	$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER)
 
+# four benches at a time, for the memory of the lane decks (see .ci/run)
 signoff:
-	$(SIGNOFF) run signoff/lane.toml
+	$(SIGNOFF) run -j 4 signoff/lane.toml
 
 # eyes of each corner and the training trace, from the runs of a whole sign-off
 # (make signoff or .ci/run)

@@ -44,6 +44,7 @@ CONTROL_PINS = piphase.CONTROL_PINS + [f"post{i}" for i in range(6)] + ["en"]
 
 # solver of the lane decks
 SOLVER = ".options klu"
+LANE_JOBS = 2
 
 
 def deck_head(title, header, netlist):
@@ -225,12 +226,16 @@ def main():
 
     bang_schedule = [(0.0, record["bang_low"]["pins"]), (BANG_LOW_UNTIL, record["bang_high"]["pins"])]
     idle_words = ["* word data, steady", "Vd dsrc 0 0"] + [f"Rd{bit} dsrc dsrc{bit} 1k" for bit in range(10)]
-    decks = [lane_deck(folder, "bang", header, netlist, vdd, bang_schedule, idle_words, BANG_HIGH_UNTIL)]
+    decks = []
     for name in ("main", "post"):
         part = record[name]
         decks.append(lane_deck(folder, name, header, netlist, vdd, [(0.0, part["pins"])],
                                word_sources(part["words"], first_edge, vdd), stop + 2 * UI))
-    blocks.run_decks(decks, jobs=len(decks))
+    decks.append(lane_deck(folder, "bang", header, netlist, vdd, bang_schedule, idle_words, BANG_HIGH_UNTIL))
+
+    # A lane deck holds about 2 GB once the kit's models are expanded, so at
+    # most two run at once; the short bang-bang deck follows the first to end.
+    blocks.run_decks(decks, jobs=LANE_JOBS)
 
     # bang-bang reads either side of the trained edge
     bang_checks = []

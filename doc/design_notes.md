@@ -74,6 +74,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Lane decks at 19 CPU s per simulated ns.** After the bang-bang check, the typical `lane_main` deck cost 19.2 CPU s a simulated ns with ngspice's default SPARSE solver. With `.options klu` it cost 9.0, with the same accepted time points, electrode waveforms within 0.03 mV after 14 ns and every figure unchanged. The lane decks now use KLU. The bang-bang check moved to a short deck of its own that runs beside the data decks, with the codes that training recorded. With the data decks on the trained codes from the start, only the serialiser's contents from before reset come out ahead of bit 0, and the start bits went from 40 to 8. At tt, ss and ff the figures from the same waveforms with 4 start bits match those with 40 within 0.5%.
 
+**Lane decks killed for memory in a whole sign-off.** In the first whole run the kernel ended two of the ff lane's decks (exit -9, out of memory). A lane deck holds about 2 GB once the kit's models are expanded, whatever its length, and three corners of three lane decks beside the model benches passed the machine's 24 GB. The lane now runs at most two of its decks at once, the short bang-bang deck after the first to finish, and the sign-off runs four benches at a time (`signoff run -j 4`), which still keeps the eight cores busy.
+
 ## Logic
 
 **Top level did not compile in Icarus.** The error checker's instance was named `checker`, which is a SystemVerilog keyword, so Icarus stopped with a syntax error at the instance. The instance is now `error_checker`.
