@@ -17,7 +17,7 @@ Every figure is from transistor-level simulation of the schematics in ngspice. N
 | `rl` | `sst`, `pad` | S11 at each pad up to 1.25 GHz |
 | `model` | every cell, three instances of each segment's blocks | bang-bang offsets, training time, stuck flag, launch error (model) |
 
-The bang-bang flops (`bbpd`) are covered by the `model` bench, whose block decks hold three flops with a clock sliding past CKI (their offsets), three interpolators on their real loads and three output paths, and which then trains the RTL on the model built from them. Its figures here come from the model, with parameters from transistor simulation at the crossing.
+The bang-bang flops (`bbpd`) are covered by the `model` bench, whose block decks hold three flops with a clock sliding past CKI (their offsets), three interpolators on their real loads and three output paths, and which then trains the RTL on the model built from them. Its figures come from the model, with parameters from transistor simulation at the crossing. The model bench joined the target after the run recorded below, so the table does not hold it yet, and the bang-bang flops have not been run at the crossings. This stands open in `signoff/pending`.
 
 A figure is "met" or "missed" against the project's row or the specification's limit. The return loss limit is set at typical and the INL limit at the slow corner, and the crossings are held to the same numbers. A figure without a row is marked "no row" and is shown for comparison. Note that `signoff sim` exits with 1 when a row is missed, so that exit alone does not fail a corner. A figure is marked "failed" when it is missing or unreadable, when signoff kept no row values for its bench, or when the corner was not run or exited non-zero with nothing missed. The target then exits non-zero after writing the table.
 
