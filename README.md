@@ -126,10 +126,10 @@ On a fresh machine with the SKY130 PDK (`$PDK_ROOT`) and `signoff`, two commands
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the whole transistor lane at typical, with its block decks and training (about 20 minutes on four cores) |
+| `make lane` | runs the whole transistor lane at typical, with its block decks and training (about 25 minutes on four cores) |
 | `make test` | runs the tests |
 
-Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make build` makes the generated channel netlist again and compares it with the committed one, `make signoff` runs the whole sign-off (every bench at every corner and the planted faults), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the whole sign-off, and prints the open items.
+Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make build` makes the generated channel netlist again and compares it with the committed one, `make signoff` runs the whole sign-off (every bench at every corner and the planted faults, four benches at a time because a lane deck holds about 2 GB of memory), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the whole sign-off, and prints the open items.
 
 The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`).
 
@@ -146,6 +146,6 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (
 | `driver` | `benches/driver.sp` | retime, muxes, SST, pads and channel, post tap off and at six slices | `deemph_off_db`, `deemph_max_db` |
 | `rl` | `benches/rl.sp` | ac at each pad, data high, data low and idle | `s11_db` |
 
-The lane bench runs the same block decks as the model bench, and trains the RTL on the model in Icarus (`model/logicsim.py`). That run then writes CODEk to three codes below and three above each edge code, sets the trained codes with POST 0 and PRBS7 on, and then POST 6. It records the pins that the logic drives at each step and the gearbox words. A short deck holds the lower codes, then the upper ones, and each transistor bang-bang flop must read 0 and then 1. A mismatch counts as an error. The two data decks drive the code, post and enable pins from the record, and the word flops carry the recorded words. The far-end sampler (`model/farend.py`) aligns once on electrode 1 and checks electrodes 2 and 3 at the same bit index, 100 and 200 ps later, so a segment one UI off shows as errors. Its decisions at each electrode also go through the RTL checker, and a difference between the two counts adds to the errors. Swing, launch error and eye height come from the post-off deck and power from the other. The lane decks use KLU (`.options klu`), which halved their CPU time with every figure unchanged; the block decks keep the default solver, because KLU fails their operating point.
+The lane bench runs the same block decks as the model bench, and trains the RTL on the model in Icarus (`model/logicsim.py`). That run then writes CODEk to three codes below and three above each edge code, sets the trained codes with POST 0 and PRBS7 on, and then POST 6. It records the pins that the logic drives at each step and the gearbox words. A short deck of the whole lane holds the lower codes, then the upper ones, and each transistor bang-bang flop must read 0 and then 1. It runs after the first of the two data decks ends, so that no more than two lane decks are in memory at once. A mismatch counts as an error. The two data decks drive the code, post and enable pins from the record, and the word flops carry the recorded words. The far-end sampler (`model/farend.py`) aligns once on electrode 1 and checks electrodes 2 and 3 at the same bit index, 100 and 200 ps later, so a segment one UI off shows as errors. Its decisions at each electrode also go through the RTL checker, and a difference between the two counts adds to the errors. Swing, launch error and eye height come from the post-off deck and power from the other. The lane decks use KLU (`.options klu`), which halved their CPU time with every figure unchanged; the block decks keep the default solver, because KLU fails their operating point.
 
 A transistor run proves no low error rate: the lane compares a few hundred bits, and ngspice's devices have no noise in transient.
