@@ -80,7 +80,7 @@ The training itself is the RTL. `model/logicsim.py` runs `tx_logic` in Icarus un
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of this revision on 2026-12-21 (RUNTIME on 8 cores). The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Schematic means transistor-level simulation of the hand-written netlists with estimated wire loads; no block is drawn yet. Model means the Python model with parameters from block simulations of the schematics at that corner.
+The figures below come from the whole `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of this revision on 2026-12-21 (66 minutes on 8 cores: 1 minute of tests and build, 44 minutes for the benches at every corner and 22 minutes for the three planted faults). That is over the 30 minutes that CI aims at, because the model bench costs 9 to 13 CPU minutes a corner and runs at three corners and five seeds, and the lane decks' memory holds the sign-off to four benches at a time. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Schematic means transistor-level simulation of the hand-written netlists with estimated wire loads; no block is drawn yet. Model means the Python model with parameters from block simulations of the schematics at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -89,11 +89,11 @@ The figures below come from the whole `signoff run signoff/lane.toml` that `.ci/
 | RTL checker against the far-end sampler, differences | 0 | 0 | 0 | counted as errors | schematic and RTL, `lane` |
 | Bang-bang reads wrong three codes either side of the trained edge | 0 | 0 | 0 | 0 (project row) | schematic, `lane` |
 | Swing on a run of like bits, main tap only (Vppd) | 1.79 | 1.56 | 2.06 | at least 0.8 at ss | schematic, `lane` |
-| Launch error after training, worst over segment, parity and direction (UI) | 0.059 | 0.057 | 0.089 | at most 0.15 | schematic, `lane` |
-| Power at the largest post setting (mW) | 98.4 | 81.1 | 121.9 | at most 230 at tt | schematic, `lane` |
+| Launch error after training, worst over segment, parity and direction (UI) | 0.059 | 0.056 | 0.089 | at most 0.15 | schematic, `lane` |
+| Power at the largest post setting (mW) | 98.6 | 81.2 | 121.9 | at most 230 at tt | schematic, `lane` |
 | Eye height at the electrode inputs, least (V) | 1.79 | 1.56 | 2.06 | | schematic, `lane` |
-| Model against transistors on eye height (%) | 0.01 | 0 | 0.05 | at most 20 | model and schematic, `lane` |
-| Model against transistors on launch (ps) | 0.73 | 0.27 | 0.66 | at most 10 (project row) | model and schematic, `lane` |
+| Model against transistors on eye height (%) | 0.01 | 0.00 | 0.04 | at most 20 | model and schematic, `lane` |
+| Model against transistors on launch (ps) | 0.80 | 0.28 | 0.68 | at most 10 (project row) | model and schematic, `lane` |
 | Edge code, trained codes of segments 1, 2, 3 | 8; 0, 4, 8 | 2; 26, 30, 2 | 13; 5, 9, 13 | | model and RTL, `lane` |
 | Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
 | Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
@@ -105,14 +105,16 @@ The figures below come from the whole `signoff run signoff/lane.toml` that `.ci/
 | S11 at each pad to 1.25 GHz (dB) | -26.5 | | | at most -10 at tt | schematic, `rl` |
 | Interpolator INL (degrees) | | 2.41 | | at most 9 at ss, extracted | schematic, `pi` |
 | Interpolator INL with mismatch, five seeds (degrees) | 5.3 to 7.8 | | | at most 9 | schematic, `pi` |
-| Interpolator 4-code span error (ps) | 13.0 | 10.5 | 15.4 | 8 (goal) | schematic, `pi` |
+| Interpolator 4-code span error (ps) | 16.0 to 24.7 with mismatch | 10.5 | | 8 (goal) | schematic, `pi` |
 | Serialiser and divider loop slack (ps) | 400 | 300 | 400 | at least 150 (project row) | schematic, `ser10` |
 | Retiming setup, hold (ps) | 12.5, -4.1 | 18.0, -3.3 | 9.4, -4.9 | setup at most 50, hold -100 to 50 (project rows) | schematic, `retime` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL, `logic` |
 
 Each lane deck checks 133 bits of PRBS7 at every electrode input after 8 start bits, one deck with the post tap off and one at the largest post setting, so 266 bits a corner. That proves the data path, not a low error rate. The model's error-rate estimate, with the jitter and noise given under Model, is far below anything a simulation could count. The eye at an electrode input is nearly the whole swing, because it is the near end of a matched line, so the eye agreement says little about timing. The launch agreement compares the model's launch of segments 2 and 3 against segment 1 with the transistors', class by class.
 
-The worst launch class at every corner is segment 2 on even bits. The interpolator's duty error moves the even bits against the odd ones, and the lane prints this as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 15.7, -24.2 and 13.2 ps at tt, 13.6, 3.7 and 13.3 ps at ss, and -50.9, -18.1 and -49.2 ps at ff, for electrodes 1, 2 and 3. The difference between segments, up to 33 ps at ff, exceeds the 5 ps that the launch budget allows, although the launch row holds. This stands open in `signoff/pending`, as does the interpolator's INL of 12.5 degrees at slow transistors and -40 C found in the crossed corners (`doc/crossed_corners.md`).
+The eyes of this run at the three corners are in `doc/plots/eyes_tt.png`, `eyes_ss.png` and `eyes_ff.png`, the training trace at tt in `doc/plots/training_tt.png` and the channel's loss in `doc/plots/channel_loss.png`, all drawn by `make plots`.
+
+The worst launch class at every corner is segment 2 on even bits. The interpolator's duty error moves the even bits against the odd ones, and the lane prints this as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 15.7, -24.2 and 13.3 ps at tt, 13.2, 3.3 and 12.9 ps at ss, and -50.8, -18.0 and -49.0 ps at ff, for electrodes 1, 2 and 3. The difference between segments, up to 33 ps at ff, exceeds the 5 ps that the launch budget allows, although the launch row holds. This stands open in `signoff/pending`, as does the interpolator's INL of 12.5 degrees at slow transistors and -40 C found in the crossed corners (`doc/crossed_corners.md`).
 
 Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and the second quadrant's late phase taken from CI in the interpolator, which folds the phase curve back (the model bench's `train_stuck` must fail, because the healthy segments no longer train).
 
