@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, eye, farend, logicsim, piphase  # noqa: E402
+from model import bangbang, blocks, eye, farend, logicsim, piphase  # noqa: E402
 
 UI = 400e-12
 PERIOD = 2 * UI
@@ -103,6 +103,11 @@ def word_sources(words, first_edge, vdd):
     return lines
 
 
+def steady_words():
+    """Word flop inputs held low."""
+    return ["Vd dsrc 0 0"] + [f"Rd{bit} dsrc dsrc{bit} 1k" for bit in range(10)]
+
+
 def sent_bits(words):
     """Serial bits of 10-bit words, d[0] of each word first."""
     return [(word >> bit) & 1 for word in words for bit in range(10)]
@@ -122,7 +127,7 @@ def word_clock_deck(header, netlist, folder, vdd):
                  "ci_3", "cq_3", "cib_3", "cqb_3"):
         lines.append(f"Cl{node} {node} 0 60f")
     lines += logic_side(vdd)
-    lines += ["Vd dsrc 0 0"] + [f"Rd{bit} dsrc dsrc{bit} 1k" for bit in range(10)]
+    lines += steady_words()
     lines += [".tran 10p 16n", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata ckw_timing.txt v(ckl) v(ckw) v(ld) v(ckd)", ".endc", ".end"]
     deck = folder / "ckw_timing.sp"
@@ -176,10 +181,10 @@ def recorded_codes(pins):
     codes = []
     for seg in (1, 2, 3):
         levels = {name: pins[f"{name}_{seg}"] for name in piphase.CONTROL_PINS}
-        code = piphase.code_from_levels(levels)
-        if code is None:
-            raise ValueError(f"segment {seg} pins are not one-hot and thermometer: {levels}")
-        codes.append(code)
+        try:
+            codes.append(bangbang.read_code(levels))
+        except bangbang.PinError as error:
+            raise ValueError(f"segment {seg}: {error}") from error
     return codes
 
 
@@ -225,7 +230,7 @@ def main():
     window = {"t0": first_bit - 2e-9, "t1": stop}
 
     bang_schedule = [(0.0, record["bang_low"]["pins"]), (BANG_LOW_UNTIL, record["bang_high"]["pins"])]
-    idle_words = ["* word data, steady", "Vd dsrc 0 0"] + [f"Rd{bit} dsrc dsrc{bit} 1k" for bit in range(10)]
+    idle_words = ["* word data, steady"] + steady_words()
     decks = []
     for name in ("main", "post"):
         part = record[name]
