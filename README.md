@@ -116,7 +116,7 @@ The eyes of this run at the three corners are in `doc/plots/eyes_tt.png`, `eyes_
 
 The worst launch class at every corner is segment 2 on even bits. The interpolator's duty error moves the even bits against the odd ones, and the lane prints this as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 15.7, -24.2 and 13.3 ps at tt, 13.2, 3.3 and 12.9 ps at ss, and -50.8, -18.0 and -49.0 ps at ff, for electrodes 1, 2 and 3. The difference between segments, up to 33 ps at ff, exceeds the 5 ps that the launch budget allows, although the launch row holds. This stands open in `signoff/pending`, as does the interpolator's INL of 12.5 degrees at slow transistors and -40 C found in the crossed corners (`doc/crossed_corners.md`).
 
-Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and the second quadrant's late phase taken from CI in the interpolator, which folds the phase curve back (the model bench's `train_stuck` must fail, because the healthy segments no longer train).
+Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and segment 3's Q clock buffer fed from CKQB in `ckin`, which folds that interpolator's phase curve back in two quadrants (the model bench's `launch_mismatch` must fail, because segment 3 still finds one edge but trains to a code on the folded part of the curve, 1.1 UI off at tt).
 
 Every row that is still open, and every part of the specification not built yet, is listed in `signoff/pending`.
 
