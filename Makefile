@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all system setup test build channel lane bench signoff plots clean crossed
+.PHONY: all system setup test build channel lane bench signoff plots clean crossed layout
 
 all: build test
 
@@ -34,6 +34,11 @@ build:
 channel:
 	$(PYTHON) -m model.channel --write benches/channel.sp
 
+# interpolator layout
+layout:
+	mkdir -p build/gds
+	$${PYTHON_EXE:-python3} layout/pi.py build/gds/pi.gds
+
 # one bench at one corner, e.g. make bench BENCH=pi CORNER=ss
 bench:
 	$(SIGNOFF) sim signoff/lane.toml $(BENCH) --corner $(CORNER)
@@ -44,6 +49,7 @@ lane: setup
 # four benches at a time, for the memory of the lane decks (see .ci/run)
 signoff:
 	$(SIGNOFF) run -j 4 signoff/lane.toml
+	$(SIGNOFF) run -j 4 signoff/pi.toml
 
 # eyes of each corner and the training trace, from the runs of a whole sign-off
 # (make signoff or .ci/run)

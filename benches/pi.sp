@@ -112,6 +112,6 @@ Cckpib ckpib 0 80f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata pi_sweep.txt v(ci) v(ckpi) v(ckpib) v(piq0) v(piq1) v(piq2) v(piq3) v(pit0) v(pit1) v(pit2) v(pit3) v(pit4) v(pit5) v(pit6)
+wrdata pi_sweep.txt v(ci) v(ckpi) v(ckpib) v(vddc) i(Vddc) v(piq0) v(piq1) v(piq2) v(piq3) v(pit0) v(pit1) v(pit2) v(pit3) v(pit4) v(pit5) v(pit6)
 .endc
 .end

@@ -17,6 +17,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         phases, duties = piphase.measure_wave(folder / "pi_sweep.txt")
+        power = piphase.supply_power_mw(folder / "pi_sweep.txt")
     except ValueError as error:
         print(f"pi_post: {error}", file=sys.stderr)
         return 1
@@ -34,6 +35,12 @@ def main():
     print(f"span8_ps = {np.max(np.abs(piphase.span_errors_ps(phases, 8))):.2f}")
     print(f"dnl_ps = {np.max(np.abs(piphase.span_errors_ps(phases, 1))):.2f}")
     print(f"duty_pct = {np.max(np.abs(np.asarray(duties) - 50.0)):.2f}")
+
+    # the spread over the codes is what moves the even bits between segments
+    print(f"duty_range_pct = {piphase.duty_range_pct(duties):.2f}")
+
+    # interpolator and bias block
+    print(f"power_mw = {power:.2f}")
     return 0
 
 

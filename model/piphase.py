@@ -137,6 +137,35 @@ def measure_wave(path):
     return [phases[code] for code in range(CODES)], [duties[code] for code in range(CODES)]
 
 
+def duty_range_pct(duties):
+    """Spread of the ckpi duty cycle over the codes, highest less lowest, in %."""
+    duties = np.asarray(duties, dtype=float)
+    if duties.shape != (CODES,) or not np.all(np.isfinite(duties)):
+        raise ValueError(f"expected {CODES} finite duty cycles")
+    return float(np.max(duties) - np.min(duties))
+
+
+def supply_power_mw(path, skip_fraction=0.1):
+    """Mean power drawn from the vddc source, the first part of the record left out.
+
+    The source's current is negative while it delivers power, as ngspice writes it.
+    """
+    waves = {name.lower(): values for name, values in farend.load_waves(path).items()}
+    missing = [name for name in ("time", "v(vddc)", "i(vddc)") if name not in waves]
+    if missing:
+        raise ValueError(f"{path}: missing columns {', '.join(missing)}")
+    time = waves["time"]
+    kept = time >= time[0] + skip_fraction * (time[-1] - time[0])
+    if np.count_nonzero(kept) < 2:
+        raise ValueError(f"{path}: too short a record for the supply power")
+    power = -waves["v(vddc)"][kept] * waves["i(vddc)"][kept]
+    time = time[kept]
+    mean = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0]))
+    if mean <= 0:
+        raise ValueError(f"{path}: vddc delivers no power ({mean:.3e} W)")
+    return mean * 1e3
+
+
 def phases_from_wave(path):
     """The 32 phases in ps of the ckpi rising edge after the ci rising edge."""
     return measure_wave(path)[0]

@@ -152,3 +152,58 @@ def test_code_without_edge(tmp_path):
     write_wave(path, IDEAL, hold_periods=4, skip=17)
     with pytest.raises(ValueError, match="17"):
         piphase.phases_from_wave(path)
+
+
+def test_duty_range_both_orders():
+    duties = [50.0] * 32
+    duties[3], duties[20] = 47.5, 51.0
+    assert piphase.duty_range_pct(duties) == pytest.approx(3.5)
+    duties[3], duties[20] = 51.0, 47.5
+    assert piphase.duty_range_pct(duties) == pytest.approx(3.5)
+    assert piphase.duty_range_pct([49.4] * 32) == pytest.approx(0.0)
+
+
+def test_duty_range_rejects_bad_input():
+    with pytest.raises(ValueError):
+        piphase.duty_range_pct([50.0] * 31)
+    with pytest.raises(ValueError):
+        piphase.duty_range_pct([50.0] * 31 + [float("nan")])
+
+
+def write_supply(path, current_of_time, supply=1.8, names=("time", "v(vddc)", "i(vddc)")):
+    times = np.linspace(0.0, 10e-9, 1001)
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for time in times:
+            handle.write(f" {time:.8e} {supply:.6e} {current_of_time(time):.6e}\n")
+
+
+def test_supply_power_known_answer(tmp_path):
+    path = tmp_path / "supply.txt"
+    write_supply(path, lambda time: -1e-3)
+    assert piphase.supply_power_mw(path) == pytest.approx(1.8)
+
+    # ngspice keeps the source's own spelling in the header
+    write_supply(path, lambda time: -1e-3, names=("time", "v(vddc)", "i(Vddc)"))
+    assert piphase.supply_power_mw(path) == pytest.approx(1.8)
+
+    # 3 mA during the first tenth is left out, 1 mA after it is kept
+    write_supply(path, lambda time: -3e-3 if time < 0.99e-9 else -1e-3)
+    assert piphase.supply_power_mw(path) == pytest.approx(1.8, rel=1e-3)
+
+    # a current that steps from 1 to 2 mA halfway through the kept part
+    write_supply(path, lambda time: -1e-3 if time < 5.5e-9 else -2e-3)
+    assert piphase.supply_power_mw(path) == pytest.approx(1.8 * 1.5, rel=2e-3)
+
+
+def test_supply_power_rejects_wrong_sign_and_missing_column(tmp_path):
+    path = tmp_path / "supply.txt"
+    write_supply(path, lambda time: 1e-3)
+    with pytest.raises(ValueError, match="no power"):
+        piphase.supply_power_mw(path)
+    write_supply(path, lambda time: -1e-3, names=("time", "v(vddc)", "i(vdda)"))
+    with pytest.raises(ValueError, match="i\\(vddc\\)"):
+        piphase.supply_power_mw(path)
+    path.write_text(" time v(vddc) i(vddc)\n 0 1.8 -1e-3\n 1e-12 1.8 oops\n")
+    with pytest.raises(ValueError):
+        piphase.supply_power_mw(path)

@@ -1,0 +1,626 @@
+"""Layout of the phase interpolator (spice/pi.sp), written to build/gds/pi.gds."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# device sizes, as in spice/pi.sp (um); a device of width W with nf fingers
+# is drawn as nf gates of W / nf
+INV_WN, INV_WP = 0.42, 1.0
+SELECT_WN, SELECT_WP, SELECT_L, SELECT_NF = 3.0, 6.0, 0.15, 2
+MIX_L = 0.25
+MIX_UNITS = [(1.27, 3.17, 2), (1.0, 2.5, 2), (0.74, 1.85, 1), (0.61, 1.53, 1),   # wn, wp, fingers
+             (0.56, 1.41, 1), (0.59, 1.47, 1), (0.71, 1.78, 1), (1.23, 3.07, 2)]
+SHARP_WN, SHARP_WP, SHARP_NF = 2.0, 5.0, 4
+STARVE_P_W, STARVE_P_L, STARVE_P_NF = 12.0, 0.5, 6
+STARVE_N_W, STARVE_N_L, STARVE_N_NF = 40.0, 0.5, 16
+SWITCH_P_W, SWITCH_P_NF = 4.0, 2
+SWITCH_N_W, SWITCH_N_NF = 2.0, 1
+KEEPER_WP, KEEPER_P_L, KEEPER_P_NF, KEEPER_WN, KEEPER_N_L = 3.0, 0.3, 2, 0.42, 0.6
+MIRROR_N_W, MIRROR_N_NF = 4.0, 2
+MIRROR_P_W, MIRROR_P_NF = 10.0, 4
+MIRROR_L = 0.5
+NAND_WN, NAND_WP = 1.5, 1.0
+SET_WN, SET_WP = 1.0, 2.5
+PULL_UP_W, PULL_UP_NF = 3.0, 2
+PULL_DOWN_W = 1.5
+IDLE_W = 0.42
+PRE_WN, PRE_WP, PRE_NF = 1.5, 3.75, 2
+DRIVER_WN, DRIVER_WP, DRIVER_NF = 4.0, 10.0, 4
+LENGTH = 0.15
+
+# layers (GDS layer, datatype)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET2_PIN = (69, 16)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+BOUNDARY = (235, 4)
+
+# row geometry (um)
+CONTACT = 0.17
+SD_MIN = 0.65             # diffusion between two gates
+HALF_PITCH_MIN = 0.4      # keeps pins of neighbouring gates and drains apart
+DIFF_END = 0.145          # outer edge of the diffusion from the last contact's centre
+COLUMN_GAP = 0.6          # between the last and first contact of neighbouring columns
+RAIL = 0.48
+BAND = 0.65               # between the three rows of gate contacts
+BAND_TO_DIFF = 0.335
+TRACK_PITCH = 0.46
+TRACK = 0.14
+BUS_PITCH = 0.6
+BUS = 0.2
+STRAP = 1.2
+
+VDD, VSS = "vddc", "vss"
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.cell = cell
+        self.layers = {}
+        self.layout = layout
+
+    def box(self, layer, x0, y0, x1, y1):
+        if layer not in self.layers:
+            self.layers[layer] = self.layout.layer(*layer)
+        self.cell.shapes(self.layers[layer]).insert(
+            db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def rect(self, layer, x, y, width, height):
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def via1(self, x, y, horizontal=False):
+        self.square(VIA1, x, y, 0.15)
+        wide, narrow = 0.32, 0.26
+        if horizontal:
+            self.rect(MET1, x, y, wide, narrow)
+            self.rect(MET2, x, y, wide, narrow)
+        else:
+            self.rect(MET1, x, y, narrow, wide)
+            self.rect(MET2, x, y, narrow, wide)
+
+    def label(self, net, x, y, width, height):
+        self.rect(MET2_PIN, x, y, width, height)
+        if MET2_LABEL not in self.layers:
+            self.layers[MET2_LABEL] = self.layout.layer(*MET2_LABEL)
+        self.cell.shapes(self.layers[MET2_LABEL]).insert(db.Text(net, db.Trans(um(x), um(y))))
+
+
+# device columns
+# A column is a P strip over an N strip. Each strip lists its gates and the nets
+# between them, left to right. Gates at the same place share one poly line when
+# their nets agree.
+
+def strip(gates, nets, width, length):
+    return {"gates": list(gates), "nets": list(nets), "width": width, "length": length}
+
+
+def alternate(first, second, count):
+    return [first if index % 2 == 0 else second for index in range(count + 1)]
+
+
+def inverter(a, y, wn=INV_WN, wp=INV_WP, length=LENGTH, fingers=1):
+    return {"p": strip([a] * fingers, alternate(VDD, y, fingers), wp / fingers, length),
+            "n": strip([a] * fingers, alternate(VSS, y, fingers), wn / fingers, length)}
+
+
+def tristate(name, a, en, enb, y, wn, wp, length, fingers=1):
+    if fingers == 1:
+        return {"p": strip([a, enb], [VDD, name + "_pa", y], wp, length),
+                "n": strip([a, en], [VSS, name + "_na", y], wn, length)}
+    # two mirrored stacks about a shared source, their middle nodes joined by a bar
+    assert fingers == 2
+    return {"p": strip([enb, a, a, enb], [y, name + "_pa", VDD, name + "_pa", y], wp / 2, length),
+            "n": strip([en, a, a, en], [y, name + "_na", VSS, name + "_na", y], wn / 2, length)}
+
+
+def nand3(name, a, b, c, y, wn=NAND_WN, wp=NAND_WP):
+    return {"p": strip([a, b, c], [VDD, y, VDD, y], wp, LENGTH),
+            "n": strip([a, b, c], [y, name + "_n1", name + "_n2", VSS], wn, LENGTH)}
+
+
+def pmos(drain, gate, source, width, length=LENGTH, fingers=1):
+    return {"p": strip([gate] * fingers, alternate(source, drain, fingers), width / fingers, length), "n": None}
+
+
+def nmos(drain, gate, source, width, length=LENGTH, fingers=1):
+    return {"p": None, "n": strip([gate] * fingers, alternate(source, drain, fingers), width / fingers, length)}
+
+
+class Row:
+    """One row of columns on shared rails, with its wiring channel above."""
+
+    def __init__(self, name, columns, ports, track_order=(), lanes=None):
+        self.name = name
+        self.columns = columns
+        self.ports = set(ports)
+        self.track_order = list(track_order)
+        self.lanes = lanes or {}
+
+    def build(self, layout):
+        cell = layout.create_cell(self.name)
+        draw = Drawing(layout, cell)
+        height_p = max(s["width"] for column in self.columns if (s := column["p"]))
+        height_n = max(s["width"] for column in self.columns if (s := column["n"]))
+
+        # vertical plan
+        y_vss = RAIL / 2
+        y_n_top = 0.8 + height_n
+        y_lower = y_n_top + BAND_TO_DIFF
+        y_middle = y_lower + BAND
+        y_upper = y_middle + BAND
+        y_p_bottom = y_upper + BAND_TO_DIFF
+        y_p_top = y_p_bottom + height_p
+        y_vdd = y_p_top + 0.505
+        y_drains = y_p_bottom + 0.3
+        self.y_vss, self.y_vdd = y_vss, y_vdd
+
+        # horizontal plan
+        cursor = 0.8
+        placed = []
+        for column in self.columns:
+            length = max(s["length"] for s in (column["p"], column["n"]) if s)
+            count = max(len(s["gates"]) for s in (column["p"], column["n"]) if s)
+            for s in (column["p"], column["n"]):
+                if s:
+                    assert s["length"] == length and len(s["gates"]) == count, column
+            half = max(HALF_PITCH_MIN, (length + SD_MIN) / 2)
+            half = round(half * 200) / 200
+            sd_x = [cursor + 2 * half * index for index in range(count + 1)]
+            gate_x = [x + half for x in sd_x[:-1]]
+            placed.append((column, sd_x, gate_x, half, length))
+            cursor = sd_x[-1] + COLUMN_GAP
+        x_left, x_right = 0.0, cursor + 0.2
+        self.width = x_right
+
+        # pins: (net, x, y); wiring of each pin to the channel is added below
+        pins = []
+        terminal_count = {}
+
+        def count(net):
+            terminal_count[net] = terminal_count.get(net, 0) + 1
+
+        for column, sd_x, gate_x, half, length in placed:
+            for s in (column["p"], column["n"]):
+                if s:
+                    for net in s["nets"]:
+                        count(net)
+                    for net in s["gates"]:
+                        count(net)
+                        count(net)
+
+        def needs_pin(net):
+            return net in self.ports or terminal_count.get(net, 0) > 1
+
+        for column, sd_x, gate_x, half, length in placed:
+            p, n = column["p"], column["n"]
+            used_x = set()
+
+            # diffusion, contacts and source straps
+            for s, kind in ((p, "p"), (n, "n")):
+                if not s:
+                    continue
+                width = s["width"]
+                if kind == "p":
+                    y0, y1 = y_p_bottom, y_p_bottom + width
+                else:
+                    y0, y1 = y_n_top - width, y_n_top
+                draw.box(DIFF, sd_x[0] - DIFF_END, y0, sd_x[-1] + DIFF_END, y1)
+                contacts = max(1, int((width - 0.12 + CONTACT) / 0.34 + 1e-9))
+                y_mid = snap((y0 + y1) / 2)
+                contact_y = [y_mid + 0.34 * (k - (contacts - 1) / 2) for k in range(contacts)]
+                li_low = min(contact_y) - 0.165
+                li_high = max(contact_y) + 0.165
+                if li_high - li_low < 0.41:
+                    li_low, li_high = y_mid - 0.205, y_mid + 0.205
+                for x, net in zip(sd_x, s["nets"]):
+                    for y in contact_y:
+                        draw.square(LICON, x, y, CONTACT)
+                    rail = VDD if kind == "p" else VSS
+                    if net == rail:
+                        if kind == "p":
+                            draw.box(LI, x - 0.085, li_low, x + 0.085, y_vdd)
+                        else:
+                            draw.box(LI, x - 0.085, y_vss, x + 0.085, li_high)
+                        continue
+                    assert net not in (VDD, VSS), (self.name, net)
+                    draw.box(LI, x - 0.085, li_low, x + 0.085, li_high)
+                    if not needs_pin(net):
+                        continue
+                    mcons = max(1, int((li_high - li_low - 0.2 - CONTACT) / 0.36 + 1e-9) + 1)
+                    mcon_y = [snap(y_mid + 0.36 * (k - (mcons - 1) / 2)) for k in range(mcons)]
+                    for y in mcon_y:
+                        draw.square(MCON, x, y, CONTACT)
+                    m1_low = min(mcon_y) - 0.145
+                    m1_high = max(mcon_y) + 0.145
+                    if m1_high - m1_low < 0.37:
+                        m1_low, m1_high = y_mid - 0.185, y_mid + 0.185
+                    draw.box(MET1, x - 0.115, m1_low, x + 0.115, m1_high)
+
+            # A node that only joins fingers of this column, with sources alone
+            # between them, is a bar of metal 1 and needs no pin.
+            y_p = snap(y_p_bottom + p["width"] / 2) if p else None
+            y_n = snap(y_n_top - n["width"] / 2) if n else None
+            local = set()
+            for s, rail, y in ((p, VDD, y_p), (n, VSS, y_n)):
+                if not s:
+                    continue
+                for net in set(s["nets"]) - {VDD, VSS}:
+                    places = [index for index, name in enumerate(s["nets"]) if name == net]
+                    between = set(s["nets"][places[0]:places[-1] + 1]) - {net}
+                    if (len(places) > 1 and net not in self.ports and terminal_count[net] == len(places)
+                            and between <= {rail}):
+                        local.add(net)
+                        draw.box(MET1, sd_x[places[0]], y - 0.13, sd_x[places[-1]], y + 0.13)
+
+            # drains shared by P and N: one strip, one pin
+            column_pins = []
+            for index, x in enumerate(sd_x):
+                p_net = p["nets"][index] if p else None
+                n_net = n["nets"][index] if n else None
+                p_pin = p_net is not None and p_net != VDD and needs_pin(p_net) and p_net not in local
+                n_pin = n_net is not None and n_net != VSS and needs_pin(n_net) and n_net not in local
+                if p_pin and n_pin:
+                    assert p_net == n_net, (self.name, index, p_net, n_net)
+                    draw.box(MET1, x - 0.115, y_n, x + 0.115, y_p)
+                    if self.lanes.get(p_net) == "drains":
+                        y_pin = y_drains
+                    else:
+                        y_pin = y_p if p_net in self.lanes else y_n
+                    column_pins.append((p_net, x, y_pin, "both"))
+                elif p_pin:
+                    column_pins.append((p_net, x, y_p, "p"))
+                elif n_pin:
+                    column_pins.append((n_net, x, y_n, "n"))
+
+            # Drains of one net in one column share a single pin, joined by a bar
+            # of metal 1 where only source straps lie between them.
+            for net in dict.fromkeys(pin[0] for pin in column_pins):
+                own = [pin for pin in column_pins if pin[0] == net]
+                ys = {pin[2] for pin in own}
+                if len(own) > 1 and len(ys) == 1:
+                    y = ys.pop()
+                    low, high = own[0][1], own[-1][1]
+                    side = "p" if p and y == snap(y_p_bottom + p["width"] / 2) else "n"
+                    blocked = [pin for pin in column_pins if pin[0] != net and low < pin[1] < high
+                               and pin[3] in (side, "both")]
+                    blocked += [x for x, p_net, n_net in zip(sd_x, p["nets"] if p else [None] * len(sd_x),
+                                                           n["nets"] if n else [None] * len(sd_x))
+                                if low < x < high and (p_net in local or n_net in local)]
+                    if not blocked:
+                        draw.box(MET1, low, y - 0.13, high, y + 0.13)
+                        own = [own[len(own) // 2]]
+                for pin in own:
+                    pins.append(pin[:3])
+                    used_x.add(round(pin[1], 3))
+
+            # gates; neighbouring fingers of one net share a poly bar and one contact
+            keys = [(p["gates"][index] if p else None, n["gates"][index] if n else None)
+                    for index in range(len(gate_x))]
+            skipped = set()
+            start = 0
+            while start < len(keys):
+                end = start
+                while end + 1 < len(keys) and keys[end + 1] == keys[start]:
+                    end += 1
+                p_gate, n_gate = keys[start]
+                if end > start and (p_gate == n_gate or p_gate is None or n_gate is None):
+                    band = y_middle if p_gate == n_gate else (y_upper if n_gate is None else y_lower)
+                    pad = max(0.27, length)
+                    draw.box(POLY, gate_x[start] - pad / 2, band - 0.165, gate_x[end] + pad / 2, band + 0.165)
+                    middle = (start + end + 1) // 2
+                    skipped |= set(range(start, end + 1)) - {middle}
+                start = end + 1
+            for index, x in enumerate(gate_x):
+                p_gate = p["gates"][index] if p else None
+                n_gate = n["gates"][index] if n else None
+                bottom = y_n_top - n["width"] - 0.13 if n else None
+                top = y_p_bottom + p["width"] + 0.13 if p else None
+                contacts = []
+                if p_gate is not None and p_gate == n_gate:
+                    draw.box(POLY, x - length / 2, bottom, x + length / 2, top)
+                    contacts.append((p_gate, y_middle))
+                else:
+                    if p_gate is not None:
+                        draw.box(POLY, x - length / 2, y_upper - 0.165, x + length / 2, top)
+                        contacts.append((p_gate, y_upper))
+                    if n_gate is not None:
+                        draw.box(POLY, x - length / 2, bottom, x + length / 2, y_lower + 0.165)
+                        contacts.append((n_gate, y_lower))
+                if index in skipped:
+                    continue
+                for net, y in contacts:
+                    draw.rect(POLY, x, y, max(0.27, length), 0.33)
+                    draw.square(LICON, x, y, CONTACT)
+                    draw.rect(LI, x, y, 0.17, 0.41)
+                    draw.square(MCON, x, y, CONTACT)
+                    draw.rect(MET1, x, y, 0.26, 0.36)
+                if len(contacts) == 2:
+                    # P and N gates of two nets at one place: the P gate's pin moves
+                    # to a free neighbouring drain position in the upper band
+                    for shifted in (x - half, x + half):
+                        if round(shifted, 3) not in used_x:
+                            break
+                    else:
+                        raise ValueError(f"{self.name}: no room for the gate pin at {x:.3f}")
+                    draw.box(MET1, min(x, shifted) - 0.13, y_upper - 0.13, max(x, shifted) + 0.13, y_upper + 0.13)
+                    pins.append((contacts[0][0], shifted, y_upper))
+                    used_x.add(round(shifted, 3))
+                    pins.append((contacts[1][0], x, y_lower))
+                    used_x.add(round(x, 3))
+                else:
+                    pins.append((contacts[0][0], x, contacts[0][1]))
+                    used_x.add(round(x, 3))
+
+        xs = sorted(round(x, 3) for _, x, _ in pins)
+        for first, second in zip(xs, xs[1:]):
+            assert second - first >= 0.399, (self.name, first, second)
+
+        # implants, well, taps and rails
+        draw.box(NSDM, x_left, y_n_top - height_n - 0.125, x_right, y_n_top + 0.125)
+        draw.box(PSDM, x_left, y_p_bottom - 0.125, x_right, y_p_top + 0.125)
+        draw.box(NPC, x_left, y_lower - 0.185, x_right, y_upper + 0.185)
+        draw.box(NWELL, x_left - 0.3, y_p_bottom - 0.3, x_right + 0.3, y_vdd + 0.45)
+        for y, implant in ((y_vss, PSDM), (y_vdd, NSDM)):
+            draw.box(TAP, x_left + 0.1, y - 0.205, x_right - 0.1, y + 0.205)
+            draw.box(implant, x_left - 0.025, y - 0.33, x_right + 0.025, y + 0.33)
+            draw.box(LI, x_left + 0.1, y - 0.165, x_right - 0.1, y + 0.165)
+            draw.box(MET1, x_left, y - RAIL / 2, x_right, y + RAIL / 2)
+            x = x_left + 0.3
+            while x < x_right - 0.3:
+                draw.square(LICON, x, y, CONTACT)
+                draw.square(MCON, x, y, CONTACT)
+                x += 0.51
+
+        # Nets whose wire load sets the interpolator's edges run on metal 3 lanes
+        # across the row itself, each pin stacked straight up to its lane.
+        for net, place in self.lanes.items():
+            own = [(x, y_pin) for name, x, y_pin in pins if name == net]
+            assert len(own) > 1, (self.name, net)
+            y = {"lower": y_lower, "middle": y_middle, "upper": y_upper, "drains": y_drains}[place]
+            for x, _ in own:
+                for name, x_other, y_other in pins:
+                    crowded = abs(x_other - x) < 0.55 and abs(y_other - y) < 0.485
+                    assert name == net or not crowded, (self.name, net, name, x)
+            xs = [x for x, _ in own]
+            draw.box(MET3, min(xs) - 0.2, y - 0.17, max(xs) + 0.2, y + 0.17)
+            for x, y_pin in own:
+                draw.via1(x, y_pin)
+                assert y_pin == y or abs(y_pin - y) > 0.5, (self.name, net, x)
+                draw.box(MET2, x - 0.07, min(y, y_pin), x + 0.07, max(y, y_pin))
+                draw.square(VIA2, x, y, 0.2)
+                draw.rect(MET2, x, y, 0.28, 0.37)
+
+        # channel: one track for each net, every pin on a vertical to it; nets
+        # grouped in track_order share a track
+        groups = list(self.track_order)
+        placed_nets = {net for group in groups if group for net in group} | set(self.lanes)
+        groups += [(net,) for net in sorted({net for net, _, _ in pins} - placed_nets)]
+        y_channel = y_vdd + RAIL / 2 + 0.6
+        self.tracks = {}
+        for index, group in enumerate(groups):
+            y = y_channel + index * TRACK_PITCH
+            spans = []
+            for net in group:
+                xs = [x for name, x, _ in pins if name == net]
+                if not xs:
+                    continue
+                self.tracks[net] = y
+                low, high = min(xs), max(xs)
+                if net in self.ports:
+                    low = x_left
+                if net in (VDD, VSS):
+                    high = x_right
+                for other_low, other_high in spans:
+                    assert high + 0.16 < other_low - 0.3 or low - 0.16 > other_high + 0.3, (self.name, group)
+                spans.append((low - 0.16, high + 0.16))
+                draw.box(MET1, low - 0.16, y - TRACK / 2, high + 0.16, y + TRACK / 2)
+                for name, x, y_pin in pins:
+                    if name == net:
+                        draw.via1(x, y_pin)
+                        draw.box(MET2, x - 0.07, y_pin, x + 0.07, y)
+                        draw.via1(x, y, horizontal=True)
+        self.height = y_channel + len(groups) * TRACK_PITCH + 0.6
+        self.cell = cell
+        return cell
+
+
+# rows
+
+def core_row():
+    def select(phase, index, source):
+        return tristate(f"{phase}{index}", source, f"piq{index}", f"piq{index}b", f"{phase}_select",
+                        SELECT_WN, SELECT_WP, SELECT_L, SELECT_NF)
+
+    def sources(phase):
+        return [pmos(f"{phase}_top", "pbias", VDD, STARVE_P_W, STARVE_P_L, STARVE_P_NF),
+                nmos(f"{phase}_bottom", "nbias", VSS, STARVE_N_W, STARVE_N_L, STARVE_N_NF)]
+
+    def slope(phase):
+        return [pmos(phase, f"{phase}_select", f"{phase}_top", SWITCH_P_W, LENGTH, SWITCH_P_NF),
+                nmos(phase, f"{phase}_select", f"{phase}_bottom", SWITCH_N_W, LENGTH, SWITCH_N_NF),
+                pmos(phase, f"{phase}_select", VDD, KEEPER_WP, KEEPER_P_L, KEEPER_P_NF),
+                nmos(phase, f"{phase}_select", VSS, KEEPER_WN, KEEPER_N_L)]
+
+    def mixing(phase, unit):
+        if phase == "early":
+            on, off = (f"pit{unit}b", f"pit{unit}") if unit < 7 else (VDD, VSS)
+        else:
+            on, off = (f"pit{unit}", f"pit{unit}b") if unit < 7 else (VSS, VDD)
+        wn, wp, fingers = MIX_UNITS[unit]
+        return tristate(f"mix_{phase}{unit}", phase, on, off, "mix", wn, wp, MIX_L, fingers)
+
+    # The late half mirrors the early half about the sharpening inverter, so both
+    # phases see the same wiring, and each phase's net spans only its own half.
+    # The wide current sources sit at the ends, out of the way of the select,
+    # ramp and mixing nets.
+    early = sources("early")
+    early += [select("early", index, f"p{index}") for index in range(4)]
+    early += slope("early")
+    early += [mixing("early", unit) for unit in range(8)]
+    late = sources("late")
+    late += [select("late", index, f"p{(index + 1) % 4}") for index in range(4)]
+    late += slope("late")
+    late += [mixing("late", unit) for unit in range(8)]
+    columns = early + [inverter("mix", "out", SHARP_WN, SHARP_WP, fingers=SHARP_NF)] + late[::-1]
+
+    ports = ([f"p{index}" for index in range(4)] + [f"piq{index}" for index in range(4)]
+             + [f"piq{index}b" for index in range(4)] + [f"pit{index}" for index in range(7)]
+             + [f"pit{index}b" for index in range(7)] + ["pbias", "nbias", "out", VDD, VSS])
+    # each clock between two static nets, so no phase couples to another
+    tracks = [("early_top", "late_top"), ("early_bottom", "late_bottom"), ("piq0b",)]
+    for index in range(4):
+        tracks += [(f"p{index}",), (f"piq{index}",)]
+    lanes = {"early": "middle", "late": "middle", "mix": "drains", "early_select": "upper", "late_select": "upper"}
+    return Row("pi_core", columns, ports, tracks, lanes)
+
+
+def control_row():
+    columns = [nmos("ibias", "ibias", VSS, MIRROR_N_W, MIRROR_L, MIRROR_N_NF),
+               nmos("pbias", "ibias", VSS, MIRROR_N_W, MIRROR_L, MIRROR_N_NF),
+               pmos("pbias", "pbias", VDD, MIRROR_P_W, MIRROR_L, MIRROR_P_NF)]
+    for name in [f"piq{index}" for index in range(4)] + [f"pit{index}" for index in range(7)] + ["en"]:
+        columns.append(inverter(name, name + "b"))
+    ports = ([f"piq{index}" for index in range(4)] + [f"piq{index}b" for index in range(4)]
+             + [f"pit{index}" for index in range(7)] + [f"pit{index}b" for index in range(7)]
+             + ["en", "enb", "ibias", "pbias", VDD, VSS])
+    return Row("pi_control", columns, ports)
+
+
+def output_row():
+    def pulse(side):
+        return [inverter(f"out{side}", f"d1{side}"),
+                inverter(f"d1{side}", f"d2{side}"),
+                inverter(f"d2{side}", f"d3{side}"),
+                nand3(f"gate{side}", f"out{side}", f"d3{side}", "en", f"set{side}_n"),
+                inverter(f"set{side}_n", f"set{side}", SET_WN, SET_WP)]
+
+    # Each pulse generator sits right beside the two pull devices it drives, so
+    # the short set pulses see little wire, and the B side mirrors the A side.
+    columns = [inverter("ckpi", "ckpib"),
+               inverter("pre", "ckpi", DRIVER_WN, DRIVER_WP, fingers=DRIVER_NF),
+               inverter("hold", "pre", PRE_WN, PRE_WP, fingers=PRE_NF),
+               pmos("hold", VDD, VDD, IDLE_W),
+               nmos("hold", "enb", VSS, IDLE_W)]
+    columns += pulse("a")
+    columns += [pmos("hold", "seta_n", VDD, PULL_UP_W, LENGTH, PULL_UP_NF),
+                nmos("holdb", "seta", VSS, PULL_DOWN_W),
+                inverter("hold", "holdb"),
+                inverter("holdb", "hold"),
+                nmos("hold", "setb", VSS, PULL_DOWN_W),
+                pmos("holdb", "setb_n", VDD, PULL_UP_W, LENGTH, PULL_UP_NF)]
+    columns += pulse("b")[::-1]
+    columns += [nmos("holdb", VSS, VSS, IDLE_W),
+                pmos("holdb", "en", VDD, IDLE_W),
+                inverter("holdb", "preb", PRE_WN, PRE_WP, fingers=PRE_NF),
+                inverter("preb", "ckpib", DRIVER_WN, DRIVER_WP, fingers=DRIVER_NF),
+                inverter("ckpib", "ckpi")]
+    ports = ["outa", "outb", "en", "enb", "ckpi", "ckpib", VDD, VSS]
+    lanes = {"seta_n": "upper", "setb_n": "upper", "seta": "lower", "setb": "lower"}
+    return Row("pi_output", columns, ports, lanes=lanes)
+
+
+# top level
+
+CORE_A = {"p0": "ci", "p1": "cq", "p2": "cib", "p3": "cqb", "nbias": "ibias", "out": "outa"}
+CORE_B = {"p0": "cib", "p1": "cqb", "p2": "ci", "p3": "cq", "nbias": "ibias", "out": "outb"}
+PORTS = ["ci", "cq", "cib", "cqb", "piq0", "piq1", "piq2", "piq3", "pit0", "pit1", "pit2", "pit3",
+         "pit4", "pit5", "pit6", "en", "ibias", "ckpi", "ckpib", VDD, VSS]
+
+
+def build(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("pi")
+    draw = Drawing(layout, top)
+
+    control, core, output = control_row(), core_row(), output_row()
+    for row in (control, core, output):
+        row.build(layout)
+
+    # rows bottom to top: control, core A, output, core B, so both core outputs
+    # reach the output stage over the same length
+    placements = []
+    y = 0.0
+    for row, names in ((control, {}), (core, CORE_A), (output, {}), (core, CORE_B)):
+        top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(0, um(y))))
+        placements.append((row, names, y))
+        y += row.height + 1.0
+    height = y - 1.0
+
+    # buses on the left: one vertical line for each net that leaves a row
+    bus_nets = ["outa", "outb", "piq0b", "ci", "piq0", "cq", "piq1", "cib", "piq2", "cqb", "piq3"]
+    for row, names, _ in placements:
+        for net in row.tracks:
+            name = names.get(net, net)
+            if net in row.ports and name not in (VDD, VSS) and name not in bus_nets:
+                bus_nets.append(name)
+    bus_x = {name: -1.0 - index * BUS_PITCH for index, name in enumerate(bus_nets)}
+    reach = {name: [] for name in bus_nets}
+    for row, names, y0 in placements:
+        for net, y_track in row.tracks.items():
+            name = names.get(net, net)
+            if name in bus_x:
+                x = bus_x[name]
+                draw.box(MET1, x - 0.16, y0 + y_track - TRACK / 2, 0.0, y0 + y_track + TRACK / 2)
+                draw.via1(x, y0 + y_track, horizontal=True)
+                reach[name].append(y0 + y_track)
+    for name, ys in reach.items():
+        x = bus_x[name]
+        low, high = min(ys) - 0.5, max(ys) + 0.5
+        draw.box(MET2, x - BUS / 2, low, x + BUS / 2, high)
+        if name in PORTS:
+            draw.label(name, x, low + 0.3, BUS, 0.4)
+
+    # supply straps on the right
+    width = max(row.width for row, _, _ in placements)
+    strap_x = {VDD: width + 1.0, VSS: width + 1.0 + STRAP + 1.0}
+    for net, x in strap_x.items():
+        draw.box(MET2, x - STRAP / 2, -0.5, x + STRAP / 2, height + 0.5)
+        draw.label(net, x, -0.2, STRAP, 0.4)
+    for row, names, y0 in placements:
+        for net, y_rail in ((VDD, row.y_vdd), (VSS, row.y_vss)):
+            x = strap_x[net]
+            draw.box(MET1, row.width, y0 + y_rail - RAIL / 2, x + STRAP / 2, y0 + y_rail + RAIL / 2)
+            for offset in (-0.32, 0.0, 0.32):
+                draw.square(VIA1, x + offset, y0 + y_rail, 0.15)
+        for net in (VDD, VSS):
+            if net in row.tracks:
+                x = strap_x[net]
+                y_track = y0 + row.tracks[net]
+                draw.box(MET1, row.width, y_track - TRACK / 2, x + 0.16, y_track + TRACK / 2)
+                draw.via1(x, y_track, horizontal=True)
+
+    draw.box(BOUNDARY, min(bus_x.values()) - 0.5, -0.5, strap_x[VSS] + STRAP / 2 + 0.5, height + 0.5)
+
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pi.gds")
