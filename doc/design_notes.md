@@ -30,6 +30,10 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **INL of 12.5 degrees at ss and -40 C.** The crossed-corner run (`make crossed`, slow transistors at 1.71 V and -40 C) gave 12.54 degrees against the 9 degree limit, with 4-code span errors of 40 ps and a duty error of 23%. In the cold the mixing units' pull-down outgrows their pull-up (95 against 59 uA at mid-supply), so CKPI's rising edge follows the early phase and its falling edge the late one. The bias cannot mend it, because a reference from 30 to 70 uA leaves the halfway code at 35% of the quadrant. Widening the pull-up to balance the cold end would unbalance the hot end by the same ratio, so the fix belongs to the redesign of the mixing stage that comes with the drawn interpolator. It stays open in `signoff/pending`.
 
+**CKPI duty moved with the code.** With one mixer, CKPI's rising edge came from the mix node's pull-down mixing and its falling edge from the pull-up mixing, so the duty read 43.7 to 51.7% over the codes. Even bits leave on CKPI's falling edge, so the odd-even skew of the three electrodes differed by up to 33 ps at ff. The interpolator now has two identical mixers, the second on IB, QB, I and Q, and takes only the rising edge of each. A short pulse at each rising edge sets or resets a pulse-driven output pair, so CKPI rises on mixer A and falls on mixer B. The lane's odd-even skews at tt are now 3.8, 5.1 and 1.7 ps (schematic).
+
+**Drawn interpolator stuck at ss.** The first extracted netlist at ss gave no settled CKPI edge for any code. The output row between the two mixers puts about 25 fF of wire on each mixer output, and the sharpening inverter (1/2.5) turned the slow mix ramp into a triangle that fell only to 0.45 V, so mixer B's pulse never fired and the output pair held its state. More slope current made it worse (the output fell only to 0.62 V at a 75 uA reference). The sharpening inverter is now 2/5, and a 12 ns deck of the extracted netlist at ss then toggled on every edge once code 0 had settled. The whole 32-code sweep at ss still found no settled CKPI edge for 11 codes. There mixer B's output is low for only about 200 ps of the period, less than the three inverter delays after which its edge pulse can fire again, so pulses are lost and the output pair holds. This is still open, so the lane simulates the schematic, where the same sweep settles at every code. Earlier in the drawing, the set-pulse nets on the routing channel (10 to 13 fF) also stopped the output pair from flipping, so they now run on short lanes inside the output row (about 3.4 fF).
+
 ## Retiming, muxes and bang-bang flop
 
 **Mux slow and lopsided.** The first `mux2` took 170 to 190 ps, with 20 to 25 ps between main and its complement, from a weak buffer and a slow high through the pass gates. Larger gates, a ratioed buffer and stronger retime output inverters bring the mismatch under 1 ps at tt and 7.5 ps at ff.
