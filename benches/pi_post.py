@@ -16,7 +16,7 @@ from model import piphase  # noqa: E402
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        phases, duties = piphase.measure_wave(folder / "pi_sweep.txt")
+        phases, duties, missed = piphase.measure_wave(folder / "pi_sweep.txt")
         power = piphase.supply_power_mw(folder / "pi_sweep.txt")
     except ValueError as error:
         print(f"pi_post: {error}", file=sys.stderr)
@@ -38,6 +38,9 @@ def main():
 
     # the spread over the codes is what moves the even bits between segments
     print(f"duty_range_pct = {piphase.duty_range_pct(duties):.2f}")
+
+    # ckpi pulses lost, at a quadrant change for example
+    print(f"missed_edges = {missed}")
 
     # interpolator and bias block
     print(f"power_mw = {power:.2f}")

@@ -13,6 +13,9 @@ QUADRANT_CODES = 8
 # still carries the previous code's waveform for about one period.
 SETTLE_EDGES = 2
 
+# A gap this long between ckpi rising edges counts as missed edges.
+MISSED_GAP_PS = 1.5 * PERIOD_PS
+
 QUADRANT_PINS = [f"piq{index}" for index in range(4)]
 WEIGHT_PINS = [f"pit{index}" for index in range(QUADRANT_CODES - 1)]
 CONTROL_PINS = QUADRANT_PINS + WEIGHT_PINS
@@ -76,8 +79,16 @@ def circular_mean_ps(values):
     return float(np.mean(wrap_ps(values, values[0])) % PERIOD_PS)
 
 
+def missed_edges(rises):
+    """Number of ckpi rising edges missing between the first and the last one."""
+    gaps = np.diff(np.asarray(rises, dtype=float))
+    long_gaps = gaps[gaps > MISSED_GAP_PS]
+    return int(np.sum(np.round(long_gaps / PERIOD_PS) - 1))
+
+
 def measure_wave(path):
-    """Phase in ps (0 to 800) and ckpi duty cycle in % for each of the 32 codes."""
+    """Phase in ps (0 to 800) and ckpi duty cycle in % for each of the 32 codes,
+    and the number of ckpi edges missed anywhere in the record."""
     columns = read_wave(path)
     time = columns["time"] * 1e12
     supply = np.max(columns["ci"])
@@ -123,7 +134,8 @@ def measure_wave(path):
                     continue
                 phase_list.append(rises[index] - earlier[-1])
                 fall = falls[falls > rises[index]]
-                if index + 1 < stop and len(fall) and fall[0] < rises[index + 1]:
+                if index + 1 < stop and len(fall) and fall[0] < rises[index + 1] \
+                        and rises[index + 1] - rises[index] < MISSED_GAP_PS:
                     period = rises[index + 1] - rises[index]
                     duty_list.append(100.0 * (fall[0] - rises[index]) / period)
             if phase_list:
@@ -134,7 +146,8 @@ def measure_wave(path):
     missing = [code for code in range(CODES) if code not in phases]
     if missing:
         raise ValueError(f"{path}: no settled ckpi edge for codes {missing}")
-    return [phases[code] for code in range(CODES)], [duties[code] for code in range(CODES)]
+    return ([phases[code] for code in range(CODES)], [duties[code] for code in range(CODES)],
+            missed_edges(rises))
 
 
 def duty_range_pct(duties):

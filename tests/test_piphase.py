@@ -75,8 +75,11 @@ def test_span_rejects_bad_input():
         piphase.span_errors_ps(IDEAL[:31], 4)
 
 
-def write_wave(path, phase_of_code, hold_periods=5, high_fraction=0.5, skip=None):
-    """A wrdata-like file with ideal ramps: ci, ckpi and the control pins."""
+def write_wave(path, phase_of_code, hold_periods=5, high_fraction=0.5, skip=None, drop=()):
+    """A wrdata-like file with ideal ramps: ci, ckpi and the control pins.
+
+    Pulses of ckpi whose index (counted from the clock start) is in drop are left out.
+    """
     period, edge, supply = 800e-12, 20e-12, 1.8
     names = ["ci", "ckpi", "ckpib"] + piphase.CONTROL_PINS
     times, rows = [], []
@@ -100,7 +103,8 @@ def write_wave(path, phase_of_code, hold_periods=5, high_fraction=0.5, skip=None
             return 0.0
 
         ci = square(100e-12, 0.5)
-        if skip is not None and code == skip:
+        delay = 100e-12 + phase_of_code[code] * 1e-12
+        if skip is not None and code == skip or int((time - delay) // period) in drop:
             ckpi = 0.0
         else:
             ckpi = square(100e-12 + phase_of_code[code] * 1e-12 - edge / 2 + edge / 2,
@@ -118,7 +122,8 @@ def test_wave_with_known_edges(tmp_path):
     wanted = [(100.0 + 23.0 * code + (7.0 if code == 5 else 0.0)) % 800.0 for code in range(32)]
     path = tmp_path / "pi_sweep.txt"
     write_wave(path, wanted, high_fraction=0.45)
-    phases, duties = piphase.measure_wave(path)
+    phases, duties, missed = piphase.measure_wave(path)
+    assert missed == 0
     assert np.allclose(piphase.wrap_ps(np.array(phases) - wanted), 0.0, atol=0.5)
     assert all(0.0 <= phase < 800.0 for phase in phases)
     assert np.allclose(duties, 45.0, atol=0.2)
@@ -207,3 +212,28 @@ def test_supply_power_rejects_wrong_sign_and_missing_column(tmp_path):
     path.write_text(" time v(vddc) i(vddc)\n 0 1.8 -1e-3\n 1e-12 1.8 oops\n")
     with pytest.raises(ValueError):
         piphase.supply_power_mw(path)
+
+
+def test_missed_pulses(tmp_path):
+    # Pulse 45 is the first of code 9, inside the settling time, and pulse 102
+    # is the third of code 20, after it. Both are counted, and neither moves
+    # a phase or a duty cycle.
+    wanted = [(100.0 + 23.0 * code) % 800.0 for code in range(32)]
+    path = tmp_path / "pi_sweep.txt"
+    write_wave(path, wanted, high_fraction=0.45, drop={45, 102})
+    phases, duties, missed = piphase.measure_wave(path)
+    assert missed == 2
+    assert np.allclose(piphase.wrap_ps(np.array(phases) - wanted), 0.0, atol=0.5)
+    assert np.allclose(duties, 45.0, atol=0.2)
+
+    # two pulses in a row
+    write_wave(path, wanted, high_fraction=0.45, drop={103, 104})
+    assert piphase.measure_wave(path)[2] == 2
+
+
+def test_missed_edges_known_answer():
+    rises = [0.0, 800.0, 1600.0, 2400.0]
+    assert piphase.missed_edges(rises) == 0
+    assert piphase.missed_edges([0.0, 800.0, 2400.0, 3200.0]) == 1
+    assert piphase.missed_edges([0.0, 3200.0, 4000.0]) == 3
+    assert piphase.missed_edges([0.0, 790.0, 1605.0]) == 0
