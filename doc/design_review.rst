@@ -117,9 +117,11 @@ run that covers the fault, or says that the part it needs is not built yet (thos
      - Extracted rows
      - A ``pi`` layout with its own configuration of kind analog, whose extracted netlist the lane
        includes.
-     - Not built yet. A configuration of kind models judges these rows on the schematic, so until
-       the layout exists they are met on the schematic only, which ``signoff/pending`` states
-       under ``pi_layout``.
+     - Partly built. ``layout/pi.py`` draws the interpolator, and ``signoff/pi.toml`` (kind analog)
+       passes DRC and LVS and runs ``inl_extracted`` on the extracted netlist at ss, where CKPI
+       loses edges at 11 of 32 codes, so that row is pending. ``signoff/lane.toml`` has no layout
+       key for ``pi`` yet, so ``pi_inl``, ``pi_inl_mismatch``, ``pi_inl_mismatch_ss`` and the PRBS
+       rows are met on the schematic only, which ``signoff/pending`` states under ``pi_layout``.
    * - S4
      - A post tap of the wrong polarity reads -12 dB, which a magnitude prints as 12 dB and passes.
      - De-emphasis rows

@@ -19,7 +19,7 @@ Every analog block is a transistor-level SPICE subcircuit on the SKY130 PDK, sim
 | `div5` | `spice/div5.sp` | divides CKI by five into the 250 MHz word clock and the load strobe |
 | `ser10` | `spice/ser10.sp` | 10:2 shift register, `d[0]` first, SE with the even bits and SO with the odd bits |
 | `bias` | `spice/bias.sp` | cascoded mirrors from the 50 uA reference to the three interpolators |
-| `pi` | `spice/pi.sp` | 32-step interpolator: quadrant select, eight-unit weighted mixing, gated output buffer |
+| `pi` | `spice/pi.sp` | 32-step interpolator: two matched mixers (quadrant select, slope control, eight weighted units), edge pulses and a pulse-driven output pair |
 | `retime` | `spice/retime.sp` | samples SE and SO on CKPI and makes the main and one-UI post streams |
 | `mux2` | `spice/mux2.sp` | 2:1 mux selected by CKPI, four a segment |
 | `sst` | `spice/sst.sp` | 16 source-series-terminated slices a side, six of which can carry the inverted post tap |
@@ -62,7 +62,7 @@ Registers are 16 bits wide, written and read on the 125 MHz logic clock.
 
 A write of `train_start` sweeps each segment in turn through codes 0 to 31. After each step the sequencer waits 4 logic cycles and takes `votes` synchronised samples of `bb_k`. The majority is 1 when more than half the votes are 1. The 32 majorities are searched circularly, and the edge code e_k is the code of the one 0-to-1 pair, which marks the CKI rising edge at that segment. A segment fails (`fail[k-1]`) unless there is exactly one 0-to-1 pair and one 1-to-0 pair, 12 to 20 codes apart. The target is t_k = e_k + centre + spacing (k - 2) mod 32, which with the reset values puts segments 1, 2 and 3 at 600, 700 and 800 ps after the CKI edge, inside the retiming window common to ss and ff (366 to 1000 ps). Training takes 32 x 20 x 8 ns = 5.1 us a segment, 15.4 us for three, and a watchdog ends it with `timeout` after 40 us.
 
-Odd bits leave on CKPI's rising edge, which training aligns, and even bits on its falling edge (`mux2` gives main = ckpi ? mx : my). The interpolator's duty error therefore moves the even bits, which the launch figure takes into account.
+Odd bits leave on CKPI's rising edge, which training aligns, and even bits on its falling edge (`mux2` gives main = ckpi ? mx : my). The interpolator takes that falling edge from a second, matched mixer, so the even bits follow the code as the odd ones do.
 
 ## Model
 
@@ -77,6 +77,14 @@ The model takes its parameters from three block decks simulated at the corner (`
 `model/eye.py` builds each electrode's waveform by superposing the step response over one period of PRBS7 at the launch edges of its code, and takes the inner eye opening at the best phase with no noise, the same figure the far-end sampler takes from the transistors. The optical eye sums the three segments with their optical delays. The launch of each segment is its interpolator edge plus its path delay, for each bit parity and direction. `model/bangbang.py` turns the interpolator curve, the local CKI edge and the flop's offset into the probability that the flop reads 1 at a code, with 2 ps rms of random jitter on each clock edge (2.8 ps between the two). That jitter is an assumption, because ngspice's devices are silent in transient. The model's error rate adds the thermal noise of the 50 ohm source over the step's bandwidth (about 76 uV) and is an estimate only.
 
 The training itself is the RTL. `model/logicsim.py` runs `tx_logic` in Icarus under cocotb, with each `bb_k` drawn from the model at the code that the pins select. The model reads the code back from the `piq` and `pit` pins and refuses a pattern that is not one-hot and thermometer. The same run records the pins and the gearbox words that the transistor lane is driven from.
+
+## Interpolator
+
+Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, and mixer B on IB, QB, I and Q, so at every code mixer B's output is mixer A's half a period later. Within a mixer, the quadrant select picks an early and a late phase, two slope stages turn them into ramps, and eight tri-state units share the mix node, seven of them switched from early to late by the thermometer weight. The units are graded in width, because early and late units fight while only one phase has risen, which would otherwise shrink the first and last steps of each quadrant. Only the rising edge of each mixer is used. A short pulse at that edge drives a pair of output nodes held by weak keepers, so CKPI rises on mixer A and falls on mixer B, and its duty no longer depends on how either mixer shares its rising and falling edges.
+
+The interpolator is drawn by `layout/pi.py`, a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
+
+The extracted interpolator is not in the lane yet. At ss its mixer outputs carry about 25 fF of drawn wire, and mixer B's output stays low for less than the edge pulse needs to re-arm, so CKPI loses edges at 11 of the 32 codes. The lane therefore still simulates the interpolator's schematic, and this stands open in `signoff/pending`.
 
 ## Results
 
@@ -131,7 +139,7 @@ On a fresh machine with the SKY130 PDK (`$PDK_ROOT`) and `signoff`, two commands
 | `make lane` | runs the whole transistor lane at typical, with its block decks and training (about 25 minutes on four cores) |
 | `make test` | runs the tests |
 
-Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make build` makes the generated channel netlist again and compares it with the committed one, `make signoff` runs the whole sign-off (every bench at every corner and the planted faults, four benches at a time because a lane deck holds about 2 GB of memory), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the whole sign-off, and prints the open items.
+Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, four benches at a time because a lane deck holds about 2 GB of memory), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of each configuration in `signoff/`, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
 
 The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`).
 
