@@ -82,13 +82,13 @@ The training itself is the RTL. `model/logicsim.py` runs `tx_logic` in Icarus un
 
 Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, and mixer B on IB, QB, I and Q, so at every code mixer B's output is mixer A's half a period later. Within a mixer, the quadrant select picks an early and a late phase, two slope stages turn them into ramps, and eight tri-state units share the mix node, seven of them switched from early to late by the thermometer weight. The units are graded in width, because early and late units fight while only one phase has risen, which would otherwise shrink the first and last steps of each quadrant. Only the rising edge of each mixer is used. A short pulse at that edge drives a pair of output nodes held by weak keepers, so CKPI rises on mixer A and falls on mixer B, and its duty no longer depends on how either mixer shares its rising and falling edges.
 
-The interpolator is drawn by `layout/pi.py`, a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
+The interpolator is drawn by `layout/pi.py` (16631 um2, 299 devices), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. On a clean clone of this revision `signoff run signoff/pi.toml` passed DRC, LVS and pex, caught the planted slip and ended SIGNOFF OPEN in 27 minutes, with `inl_extracted` open. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
 
 The extracted interpolator is not in the lane yet. At ss its mixer outputs carry about 25 fF of drawn wire, and mixer B's output stays low for less than the edge pulse needs to re-arm, so CKPI loses edges at 11 of the 32 codes. The lane therefore still simulates the interpolator's schematic, and this stands open in `signoff/pending`.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of this revision on 2026-12-21 (66 minutes on 8 cores: 1 minute of tests and build, 44 minutes for the benches at every corner and 22 minutes for the three planted faults). That is over the 30 minutes that CI aims at, because the model bench costs 9 to 13 CPU minutes a corner and runs at three corners and five seeds, and the lane decks' memory holds the sign-off to four benches at a time. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Schematic means transistor-level simulation of the hand-written netlists with estimated wire loads; no block is drawn yet. Model means the Python model with parameters from block simulations of the schematics at that corner.
+The figures below come from the benches of `signoff run signoff/lane.toml` in a `.ci/run` on a clean clone of commit ca4169d on 2026-12-21, which differs from this revision in documents, open items and one added figure of the `pi` bench. That run was stopped by the end of the working day before its planted faults and `signoff/pi.toml` had run, so its verdict and its time are not given here. The `ser10` and `retime` rows, whose circuits did not change, are from the previous whole run. The previous whole run, before the two-core interpolator, took 66 minutes on 8 cores, over the 30 minutes that CI aims at, because the model bench costs 9 to 13 CPU minutes a corner at three corners and five seeds, and the lane decks' memory holds the sign-off to four benches at a time. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Schematic means transistor-level simulation of the hand-written netlists with estimated wire loads. The interpolator is drawn, but the lane still simulates its schematic (see Interpolator). Model means the Python model with parameters from block simulations of the schematics at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -97,23 +97,23 @@ The figures below come from the whole `signoff run signoff/lane.toml` that `.ci/
 | RTL checker against the far-end sampler, differences | 0 | 0 | 0 | counted as errors | schematic and RTL, `lane` |
 | Bang-bang reads wrong three codes either side of the trained edge | 0 | 0 | 0 | 0 (project row) | schematic, `lane` |
 | Swing on a run of like bits, main tap only (Vppd) | 1.79 | 1.56 | 2.06 | at least 0.8 at ss | schematic, `lane` |
-| Launch error after training, worst over segment, parity and direction (UI) | 0.059 | 0.056 | 0.089 | at most 0.15 | schematic, `lane` |
-| Power at the largest post setting (mW) | 98.6 | 81.2 | 121.9 | at most 230 at tt | schematic, `lane` |
+| Launch error after training, worst over segment, parity and direction (UI) | 0.012 | 0.043 | 0.013 | at most 0.15 | schematic, `lane` |
+| Power at the largest post setting (mW) | 106.1 | 87.7 | 130.4 | at most 230 at tt | schematic, `lane` |
 | Eye height at the electrode inputs, least (V) | 1.79 | 1.56 | 2.06 | | schematic, `lane` |
-| Model against transistors on eye height (%) | 0.01 | 0.00 | 0.04 | at most 20 | model and schematic, `lane` |
-| Model against transistors on launch (ps) | 0.80 | 0.28 | 0.68 | at most 10 (project row) | model and schematic, `lane` |
-| Edge code, trained codes of segments 1, 2, 3 | 8; 0, 4, 8 | 2; 26, 30, 2 | 13; 5, 9, 13 | | model and RTL, `lane` |
+| Model against transistors on eye height (%) | 0.01 | 0.00 | 0.02 | at most 20 | model and schematic, `lane` |
+| Model against transistors on launch (ps) | 0.57 | 2.79 | 1.11 | at most 10 (project row) | model and schematic, `lane` |
+| Edge code, trained codes of segments 1, 2, 3 | 7; 31, 3, 7 | 0; 24, 28, 0 | 13; 5, 9, 13 | | model and RTL, `lane` |
 | Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
 | Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
-| Launch error after training (UI) | 0.061 | 0.057 | 0.088 | at most 0.15 | model, `model` |
-| Launch error with mismatch, five seeds at tt (UI) | 0.062 to 0.076 | | | at most 0.15 | model, `model` |
-| Wake from idle with held codes (us) | 0.010 | 0.011 | 0.009 | 1 (stretch) | model and RTL, `model` |
+| Launch error after training (UI) | 0.012 | 0.042 | 0.012 | at most 0.15 | model, `model` |
+| Launch error with mismatch, five seeds at tt (UI) | 0.069 to 0.089, four seeds (the fifth had not finished) | | | at most 0.15 | model, `model` |
+| Wake from idle with held codes (us) | 0.010 | 0.010 | 0.009 | 1 (stretch) | model and RTL, `model` |
 | De-emphasis, post tap off (dB) | 0.003 | 0.001 | 0.007 | at most 0.2 | schematic, `driver` |
 | De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |
 | S11 at each pad to 1.25 GHz (dB) | -26.5 | | | at most -10 at tt | schematic, `rl` |
-| Interpolator INL (degrees) | | 2.41 | | at most 9 at ss, extracted | schematic, `pi` |
-| Interpolator INL with mismatch, five seeds (degrees) | 5.3 to 7.8 | | | at most 9 | schematic, `pi` |
-| Interpolator 4-code span error (ps) | 16.0 to 24.7 with mismatch | 10.5 | | 8 (goal) | schematic, `pi` |
+| Interpolator INL (degrees) | | 3.54 | | at most 9 at ss, extracted | schematic, `pi`; the extracted netlist is open |
+| Interpolator INL with mismatch, five seeds (degrees) | 1.86 to 2.75 | 2.94 to 5.85 (a development run, sharpening inverter at 1/2.5) | | at most 9 | schematic, `pi` |
+| Interpolator 4-code span error (ps) | 5.3 to 9.7 with mismatch | 12.1 | | 8 (goal) | schematic, `pi` |
 | Serialiser and divider loop slack (ps) | 400 | 300 | 400 | at least 150 (project row) | schematic, `ser10` |
 | Retiming setup, hold (ps) | 12.5, -4.1 | 18.0, -3.3 | 9.4, -4.9 | setup at most 50, hold -100 to 50 (project rows) | schematic, `retime` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL, `logic` |
@@ -122,7 +122,7 @@ Each lane deck checks 133 bits of PRBS7 at every electrode input after 8 start b
 
 The eyes of this run at the three corners are in `doc/plots/eyes_tt.png`, `eyes_ss.png` and `eyes_ff.png`, the training trace at tt in `doc/plots/training_tt.png` and the channel's loss in `doc/plots/channel_loss.png`, all drawn by `make plots`.
 
-The worst launch class at every corner is segment 2 on even bits. The interpolator's duty error moves the even bits against the odd ones, and the lane prints this as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 15.7, -24.2 and 13.3 ps at tt, 13.2, 3.3 and 12.9 ps at ss, and -50.8, -18.0 and -49.0 ps at ff, for electrodes 1, 2 and 3. The difference between segments, up to 33 ps at ff, exceeds the 5 ps that the launch budget allows, although the launch row holds. This stands open in `signoff/pending`, as does the interpolator's INL of 12.5 degrees at slow transistors and -40 C found in the crossed corners (`doc/crossed_corners.md`).
+Even bits leave on CKPI's falling edge, which now comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 4.4, 4.5 and 1.6 ps at tt, 1.1, 3.8 and 3.3 ps at ss, and 2.4, 2.1 and 1.2 ps at ff, for electrodes 1, 2 and 3, so the segments differ by at most 2.9 ps against the 5 ps of the launch budget. With one interpolator, before, they differed by up to 33 ps at ff. With device mismatch the duty still moves with the code, by up to 2.1% (17 ps) in one of five seeds at ss in the `pi` bench, and the lane has no mismatch run.
 
 Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and segment 3's Q clock buffer fed from CKQB in `ckin`, which folds that interpolator's phase curve back in two quadrants (the model bench's `launch_mismatch` must fail, because segment 3 still finds one edge but trains to a code on the folded part of the curve, 1.1 UI off at tt).
 
