@@ -34,7 +34,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Drawn interpolator stuck at ss.** The first extracted netlist at ss gave no settled CKPI edge for any code. The output row between the two mixers puts about 25 fF of wire on each mixer output, and the sharpening inverter (1/2.5) turned the slow mix ramp into a triangle that fell only to 0.45 V, so mixer B's pulse never fired and the output pair held its state. More slope current made it worse (the output fell only to 0.62 V at a 75 uA reference). The sharpening inverter is now 2/5, and a 12 ns deck of the extracted netlist at ss then toggled on every edge once code 0 had settled. The whole 32-code sweep at ss still found no settled CKPI edge for 11 codes. There mixer B's output is low for only about 200 ps of the period, less than the three inverter delays after which its edge pulse can fire again, so pulses are lost and the output pair holds. This is still open, so the lane simulates the schematic, where the same sweep settles at every code. Earlier in the drawing, the set-pulse nets on the routing channel (10 to 13 fF) also stopped the output pair from flipping, so they now run on short lanes inside the output row (about 3.4 fF).
 
-**Extracted interpolator loses pulses.** The attempts on the extracted netlist at ss, each with a 12 to 40 ns deck of the first codes unless it says otherwise, were: a 75 and a 100 uA reference instead of 50 uA (the mixer output then fell only to 0.62 and 0.73 V, worse than before); the sharpening inverter at 2/5 and 3/5 times its width (both toggle at code 0, and the whole sweep with 2/5 still loses 11 codes); and the edge pulse re-armed after one inverter instead of three (no CKPI edge at all, because the shorter pulse cannot flip the output pair). At tt the extracted sweep loses pulses at the quadrant changes instead. The bias lines run past piq3 (19 fF of coupling), the mixer outputs (about 6 fF each) and the enable, so a quadrant change kicks pbias from 0.61 to 0.51 V for about four periods. The layout needs the bias lines shielded or moved, and the circuit needs more margin with the drawn loads in the loop. At ss and -40 C the extracted mix node reaches only 1.05 V, and 1.6 or 2 times the slope current made that worse.
+**Extracted interpolator loses pulses.** The attempts on the extracted netlist at ss, each with a 12 to 40 ns deck of the first codes unless it says otherwise, were: a 75 and a 100 uA reference instead of 50 uA (the mixer output then fell only to 0.62 and 0.73 V, worse than before); the sharpening inverter at twice and three times its width, 2/5 and 3/7.5 (both toggle at code 0, and the whole sweep with 2/5 still loses 11 codes); and the edge pulse re-armed after one inverter instead of three (no CKPI edge at all, because the shorter pulse cannot flip the output pair). At tt the extracted sweep loses pulses at the quadrant changes instead. The bias lines run past piq3 (19 fF of coupling), the mixer outputs (about 6 fF each) and the enable, so a quadrant change kicks pbias from 0.61 to 0.51 V for about four periods. The layout needs the bias lines shielded or moved, and the circuit needs more margin with the drawn loads in the loop. At ss and -40 C the extracted mix node reaches only 1.05 V, and 1.6 or 2 times the slope current made that worse.
 
 **Linearity of the two-core interpolator.** The first cut, the old core sizes in two cores, fixed the duty but read 3.96 to 8.37 degrees and 4-code span errors of 14 to 35 ps over five mismatch seeds at tt. The P/N ratio of the mixing units only moved the error from one end of a quadrant to the other, because early and late units fight while only one phase has risen. A ramp carried by the bias mirror alone tilted the curve opposite ways at ss and ff, because the units follow the process and the mirror does not. The mixing units are now graded in width (widest at the ends of a quadrant) at L = 0.25, the quadrant selects are 3/6, and a plain 3/0.3 pfet beside each starved stage carries most of the rising ramp, so the ramp follows the process as the units do. On the schematic the INL is 1.7, 3.7 and 4.5 degrees at tt, ss and ff, 2.9 to 5.9 degrees over five seeds at ss, and 3.9 degrees at ss and -40 C, where it was 12.5.
 
