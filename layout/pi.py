@@ -82,10 +82,13 @@ class Drawing:
         self.layers = {}
         self.layout = layout
 
-    def box(self, layer, x0, y0, x1, y1):
+    def shapes(self, layer):
         if layer not in self.layers:
             self.layers[layer] = self.layout.layer(*layer)
-        self.cell.shapes(self.layers[layer]).insert(
+        return self.cell.shapes(self.layers[layer])
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.shapes(layer).insert(
             db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
 
     def square(self, layer, x, y, size):
@@ -106,9 +109,7 @@ class Drawing:
 
     def label(self, net, x, y, width, height):
         self.rect(MET2_PIN, x, y, width, height)
-        if MET2_LABEL not in self.layers:
-            self.layers[MET2_LABEL] = self.layout.layer(*MET2_LABEL)
-        self.cell.shapes(self.layers[MET2_LABEL]).insert(db.Text(net, db.Trans(um(x), um(y))))
+        self.shapes(MET2_LABEL).insert(db.Text(net, db.Trans(um(x), um(y))))
 
 
 # device columns
@@ -306,7 +307,7 @@ class Row:
                 if len(own) > 1 and len(ys) == 1:
                     y = ys.pop()
                     low, high = own[0][1], own[-1][1]
-                    side = "p" if p and y == snap(y_p_bottom + p["width"] / 2) else "n"
+                    side = "p" if p and y == y_p else "n"
                     blocked = [pin for pin in column_pins if pin[0] != net and low < pin[1] < high
                                and pin[3] in (side, "both")]
                     blocked += [x for x, p_net, n_net in zip(sd_x, p["nets"] if p else [None] * len(sd_x),
@@ -479,14 +480,11 @@ def core_row():
     # phases see the same wiring, and each phase's net spans only its own half.
     # The wide current sources sit at the ends, out of the way of the select,
     # ramp and mixing nets.
-    early = sources("early")
-    early += [select("early", index, f"p{index}") for index in range(4)]
-    early += slope("early")
-    early += [mixing("early", unit) for unit in range(8)]
-    late = sources("late")
-    late += [select("late", index, f"p{(index + 1) % 4}") for index in range(4)]
-    late += slope("late")
-    late += [mixing("late", unit) for unit in range(8)]
+    def half(phase, shift):
+        return (sources(phase) + [select(phase, index, f"p{(index + shift) % 4}") for index in range(4)]
+                + slope(phase) + [mixing(phase, unit) for unit in range(8)])
+
+    early, late = half("early", 0), half("late", 1)
     columns = early + [inverter("mix", "out", SHARP_WN, SHARP_WP, fingers=SHARP_NF)] + late[::-1]
 
     ports = ([f"p{index}" for index in range(4)] + [f"piq{index}" for index in range(4)]
