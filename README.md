@@ -112,7 +112,7 @@ The figures below come from the benches of `signoff run signoff/lane.toml` in a 
 | De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |
 | S11 at each pad to 1.25 GHz (dB) | -26.5 | | | at most -10 at tt | schematic, `rl` |
 | Interpolator INL (degrees) | | 3.54 | | at most 9 at ss, extracted | schematic, `pi`; the extracted netlist is open |
-| Interpolator INL with mismatch, five seeds (degrees) | 1.86 to 2.75 | 2.94 to 5.85 (a development run, sharpening inverter at 1/2.5) | | at most 9 | schematic, `pi` |
+| Interpolator INL with mismatch, five seeds (degrees) | 1.86 to 2.75 | 3.07 to 5.76 (signoff sim of pi at ss, five seeds, after that run) | | at most 9 | schematic, `pi` |
 | Interpolator 4-code span error (ps) | 5.3 to 9.7 with mismatch | 12.1 | | 8 (goal) | schematic, `pi` |
 | Serialiser and divider loop slack (ps) | 400 | 300 | 400 | at least 150 (project row) | schematic, `ser10` |
 | Retiming setup, hold (ps) | 12.5, -4.1 | 18.0, -3.3 | 9.4, -4.9 | setup at most 50, hold -100 to 50 (project rows) | schematic, `retime` |
