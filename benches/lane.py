@@ -23,6 +23,10 @@ OPTICAL_DELAY = 100e-12
 START_BITS = 8
 CHECKED_BITS = 127
 GUARD_BITS = 6
+
+# The post-tap part only sets the power row, and 40 bits of PRBS7 hold its
+# mean transition density, so it stops well before the main part.
+POST_CHECKED_BITS = 40
 CLOCK_DELAY = 0.5e-9
 RESET_RELEASE = 2e-9
 CONTROL_EDGE = 100e-12
@@ -42,8 +46,6 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 
 CONTROL_PINS = piphase.CONTROL_PINS + [f"post{i}" for i in range(6)] + ["en"]
 
-# solver of the lane decks
-SOLVER = ".options klu"
 LANE_JOBS = 2
 
 
@@ -55,6 +57,7 @@ def deck_head(title, header, netlist):
             f".include {ROOT / 'spice/lane.sp'}",
             f".include {ROOT / 'benches/channel.sp'}",
             f".include {KIT_CELLS}",
+            blocks.SOLVER,
             ""]
 
 
@@ -108,6 +111,12 @@ def steady_words():
     return ["Vd dsrc 0 0"] + [f"Rd{bit} dsrc dsrc{bit} 1k" for bit in range(10)]
 
 
+def word_count(checked_bits):
+    """Gearbox words that cover the checked bits, their lead and guard, and
+    two words of latency."""
+    return -(-(START_BITS + checked_bits + 2 * GUARD_BITS + 20) // 10)
+
+
 def sent_bits(words):
     """Serial bits of 10-bit words, d[0] of each word first."""
     return [(word >> bit) & 1 for word in words for bit in range(10)]
@@ -155,7 +164,6 @@ def lane_deck(folder, name, header, netlist, vdd, schedule, data_sources, stop):
     saved = ["v(elp_1)", "v(eln_1)", "v(elp_2)", "v(eln_2)", "v(elp_3)", "v(eln_3)", "i(vvddc)",
              "i(vvdda)", "v(bb_1)", "v(bb_2)", "v(bb_3)"]
     lines = deck_head(f"* lane at one corner, {name} part", header, netlist)
-    lines += [SOLVER, ""]
     lines += ["* supplies", f"Vvddc vddc 0 {vdd}", f"Vvdda vdda 0 {vdd}", ""]
     lines += blocks.clock_sources(vdd, CLOCK_DELAY)
     lines += ["* reference current and divider reset", "Iref 0 iref 50u",
@@ -215,8 +223,7 @@ def main():
     # front part: the model at this corner, and training on it with the real logic
     curves, offsets, paths, first_edge = front_part(folder, header, netlist, vdd)
     segments = [eye.segment_parameters(curve, offset) for curve, offset in zip(curves, offsets)]
-    words = -(-(START_BITS + CHECKED_BITS + 2 * GUARD_BITS + 20) // 10)
-    record = logicsim.lane_record(segments, folder / "logic", seed=seed, words=words,
+    record = logicsim.lane_record(segments, folder / "logic", seed=seed, words=word_count(CHECKED_BITS),
                                   bang_codes=BANG_CODES)
     (folder / "logic_record.json").write_text(json.dumps(record))
     trained = record["train"]
@@ -226,16 +233,19 @@ def main():
     # edge; the sampler finds the exact latency, so the window only needs a
     # few UI of guard.
     first_bit = first_edge + 4.5e-9
-    stop = first_bit + (START_BITS + CHECKED_BITS + GUARD_BITS) * UI
-    window = {"t0": first_bit - 2e-9, "t1": stop}
+    checked = {"main": CHECKED_BITS, "post": POST_CHECKED_BITS}
+    part_words, windows = {}, {}
+    for name, count in checked.items():
+        part_words[name] = record[name]["words"][:word_count(count)]
+        windows[name] = {"t0": first_bit - 2e-9, "t1": first_bit + (START_BITS + count + GUARD_BITS) * UI}
 
     bang_schedule = [(0.0, record["bang_low"]["pins"]), (BANG_LOW_UNTIL, record["bang_high"]["pins"])]
     idle_words = ["* word data, steady"] + steady_words()
     decks = []
     for name in ("main", "post"):
-        part = record[name]
-        decks.append(lane_deck(folder, name, header, netlist, vdd, [(0.0, part["pins"])],
-                               word_sources(part["words"], first_edge, vdd), stop + 2 * UI))
+        decks.append(lane_deck(folder, name, header, netlist, vdd, [(0.0, record[name]["pins"])],
+                               word_sources(part_words[name], first_edge, vdd),
+                               windows[name]["t1"] + 2 * UI))
     decks.append(lane_deck(folder, "bang", header, netlist, vdd, bang_schedule, idle_words, BANG_HIGH_UNTIL))
 
     # A lane deck holds about 2 GB once the kit's models are expanded, so at
@@ -253,11 +263,11 @@ def main():
     bits_by_electrode = np.zeros(3, dtype=int)
     errors = checker_mismatches = 0
     for name in ("main", "post"):
-        sent = sent_bits(record[name]["words"])
+        sent = sent_bits(part_words[name])
         meta = {"ui": UI, "optical_delay": OPTICAL_DELAY, "sent": sent,
                 "electrodes": [["v(elp_1)", "v(eln_1)"], ["v(elp_2)", "v(eln_2)"],
                                ["v(elp_3)", "v(eln_3)"]],
-                "parts": [dict(name=name, **window)],
+                "parts": [dict(name=name, **windows[name])],
                 "supplies": [{"current": "i(vvddc)", "volts": vdd},
                              {"current": "i(vvdda)", "volts": vdd}],
                 "start_bits": START_BITS, "codes": codes, "edge_codes": trained["edges"],

@@ -21,6 +21,11 @@ SEGMENTS = (1, 2, 3)
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa"]
 
+# KLU runs these decks about 1.5 times faster than ngspice's default solver.
+# A latch may then start in its other state, so every reader skips the
+# first clocks after reset or enable.
+SOLVER = ".options klu"
+
 # The bench's CKI source crosses half supply at CLOCK_START + EDGE / 2 and
 # every period after, and every phase in ps is taken from those instants.
 CLOCK_START = 200e-12
@@ -112,7 +117,7 @@ def run_decks(decks, jobs=3):
 def _head(title, header, netlist, extra=()):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / path}" for path in extra]
-    return lines + [""]
+    return lines + [SOLVER, ""]
 
 
 def pwl(name, node, points):
