@@ -132,6 +132,8 @@ def main():
             print_figure(f"model_edge_{k}", predicted)
         print_figure(f"offset_{k}_ps", offsets[k - 1])
         print_figure(f"ci_{k}_ps", curve["ci_ps"])
+        print_figure(f"ci_rise_{k}_ps", curve["ci_rise_ps"])
+        print_figure(f"ci_fall_{k}_ps", curve["ci_fall_ps"])
         print_figure(f"flop_disagree_{k}", eye.flop_disagreements(segment, curve["bang"]))
         for name in eye.CLASSES:
             print_figure(f"path_{name}_{k}_ps", path["delay_ps"][name])

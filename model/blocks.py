@@ -89,7 +89,9 @@ def run_decks(decks, jobs=3):
             log = open(deck.with_suffix(".log"), "w")
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
                                        stdout=log, stderr=subprocess.STDOUT)
-            running[process.pid] = (deck, log)
+            # Keep the Popen object: once dropped, a later Popen reaps the
+            # finished child itself and wait4 gets ECHILD.
+            running[process.pid] = (deck, log, process)
         finished = []
         for pid in running:
             done, status, usage = os.wait4(pid, os.WNOHANG)
@@ -99,11 +101,12 @@ def run_decks(decks, jobs=3):
             time.sleep(0.2)
             continue
         for pid, status, usage in finished:
-            deck, log = running.pop(pid)
+            deck, log, process = running.pop(pid)
             log.close()
             cpu[deck.stem] = usage.ru_utime + usage.ru_stime
             text = deck.with_suffix(".log").read_text(errors="replace").lower()
             code = os.waitstatus_to_exitcode(status)
+            process.returncode = code
             if code != 0 or "fatal" in text or "simulation interrupted" in text \
                     or "timestep too small" in text:
                 failed.append(f"ngspice failed on {deck} (exit {code}), see {deck.with_suffix('.log')}")
@@ -314,7 +317,10 @@ def read_interpolator(path, vdd):
         if first >= len(woken) - 1:
             raise ValueError(f"{path}: segment {k} interpolator has not settled after the enable")
 
+        steady = time > CLOCK_START + 2 * PERIOD
         curves.append({"rise_ps": rise_ps, "fall_ps": fall_ps, "ci_ps": float(ci_ps),
+                       "ci_rise_ps": piphase.transition_ps(time[steady], ci[steady], vdd),
+                       "ci_fall_ps": piphase.transition_ps(time[steady], ci[steady], vdd, rising=False),
                        "bang": bang, "wake_ps": float((woken[first] - en_mid) * 1e12)})
     return curves
 

@@ -74,6 +74,26 @@ def crossings(time, values, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def transition_ps(time, values, vdd, rising=True):
+    """Median 20 to 80% transition time in ps of the rising or falling edges."""
+    low, high = 0.2 * vdd, 0.8 * vdd
+    if rising:
+        starts, ends = crossings(time, values, low), crossings(time, values, high)
+    else:
+        starts, ends = crossings(time, values, high, rising=False), crossings(time, values, low, rising=False)
+
+    # each edge ends before the next one starts
+    widths = []
+    for index, start in enumerate(starts):
+        following = ends[ends > start]
+        limit = starts[index + 1] if index + 1 < len(starts) else np.inf
+        if len(following) and following[0] < limit:
+            widths.append(following[0] - start)
+    if not widths:
+        raise ValueError("no whole transition between 20 and 80% of the supply")
+    return float(np.median(widths) * 1e12)
+
+
 def circular_mean_ps(values):
     values = np.asarray(values, dtype=float)
     return float(np.mean(wrap_ps(values, values[0])) % PERIOD_PS)

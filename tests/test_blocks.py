@@ -155,6 +155,8 @@ def test_interpolator_curves_of_known_phases(tmp_path):
         assert curve["rise_ps"] == pytest.approx([(p + shift) % 800 for p in phases], abs=0.05)
         assert curve["fall_ps"] == pytest.approx([(p + shift + 410.0) % 800 for p in phases], abs=0.05)
         assert curve["ci_ps"] == pytest.approx(85.0, abs=0.05)
+        assert curve["ci_rise_ps"] == pytest.approx(12.0, abs=0.2)
+        assert curve["ci_fall_ps"] == pytest.approx(12.0, abs=0.2)
         assert curve["bang"] == reads
 
     # code 0 is settled from the third edge after the enable

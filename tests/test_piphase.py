@@ -5,6 +5,7 @@ import pytest
 
 from model import piphase
 
+VDD = 1.8
 IDEAL = [(37.0 + 25.0 * code) % 800.0 for code in range(32)]
 
 
@@ -237,3 +238,32 @@ def test_missed_edges_known_answer():
     assert piphase.missed_edges([0.0, 800.0, 2400.0, 3200.0]) == 1
     assert piphase.missed_edges([0.0, 3200.0, 4000.0]) == 3
     assert piphase.missed_edges([0.0, 790.0, 1605.0]) == 0
+
+
+def trapezoid(rise_ps, fall_ps, periods=6):
+    """A 1.25 GHz clock with linear edges of the given full widths."""
+    points = [(0.0, 0.0)]
+    for m in range(periods):
+        start = (100.0 + 800.0 * m) * 1e-12
+        points += [(start, 0.0), (start + rise_ps * 1e-12, VDD),
+                   (start + 400e-12, VDD), (start + (400.0 + fall_ps) * 1e-12, 0.0)]
+    time = np.arange(0.0, periods * 800e-12, 0.5e-12)
+    t, v = zip(*points)
+    return time, np.interp(time, t, v)
+
+
+def test_transition_known_answer_both_orders():
+    time, values = trapezoid(100.0, 40.0)
+    assert piphase.transition_ps(time, values, VDD) == pytest.approx(60.0, abs=0.5)
+    assert piphase.transition_ps(time, values, VDD, rising=False) == pytest.approx(24.0, abs=0.5)
+    time, values = trapezoid(40.0, 100.0)
+    assert piphase.transition_ps(time, values, VDD) == pytest.approx(24.0, abs=0.5)
+    assert piphase.transition_ps(time, values, VDD, rising=False) == pytest.approx(60.0, abs=0.5)
+
+
+def test_transition_without_swing_fails():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    with pytest.raises(ValueError):
+        piphase.transition_ps(time, np.full_like(time, 0.5 * VDD), VDD)
+    with pytest.raises(ValueError):
+        piphase.transition_ps(time, 0.5 * VDD + 0.1 * np.sin(2e10 * time), VDD)

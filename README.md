@@ -124,7 +124,7 @@ The eyes of this run at the three corners are in `doc/plots/eyes_tt.png`, `eyes_
 
 Even bits leave on CKPI's falling edge, which now comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 4.4, 4.5 and 1.6 ps at tt, 1.1, 3.8 and 3.3 ps at ss, and 2.4, 2.1 and 1.2 ps at ff, for electrodes 1, 2 and 3, so the segments differ by at most 2.9 ps against the 5 ps of the launch budget. With one interpolator, before, they differed by up to 33 ps at ff. With device mismatch the duty still moves with the code, by up to 2.1% (17 ps) in one of five seeds at ss in the `pi` bench, and the lane has no mismatch run.
 
-Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and segment 3's Q clock buffer fed from CKQB in `ckin`, which folds that interpolator's phase curve back in two quadrants (the model bench's `launch_mismatch` must fail, because segment 3 still finds one edge but trains to a code on the folded part of the curve, 1.1 UI off at tt).
+Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and segment 3's Q and QB clock buffers fed from each other's clock in `ckin`, which turns that interpolator's phase curve backwards (the model bench's `launch_trained_tt` must fail, because segment 3 still trains to a code but launches 1.02 UI off at tt). The fault runs one model bench at tt only, because a planted fault reruns its row at every corner and seed it has.
 
 Every row that is still open, and every part of the specification not built yet, is listed in `signoff/pending`.
 

@@ -96,4 +96,6 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **KLU stopped at the operating point.** With `.options klu` the interpolator deck failed with "Transient op failed, timestep too small". The block decks keep ngspice's default solver.
 
+**Block runner lost a finished deck.** The test of a garbled netlist failed with "No child processes" instead of naming the failed ngspice run. The runner dropped each `Popen` object after starting it, so the next `Popen` reaped an ngspice that had already ended and `wait4` found no child. The runner now keeps every `Popen` until its own `wait4` has read it.
+
 **Model bench too slow.** The first three block decks cost 608 CPU s at tt, before the longer quadrant holds. The step at the electrode input settles within about 1.5 UI, because it is the near end of a matched line, so the output path pattern was cut from 80 to 42 bits with runs of four and five. The sliding clock of the bang-bang deck now moves 4 ps a period instead of 3. The interpolator deck stays the largest part, with three interpolators and their real CKPI loads for 63 ns, and a whole run now costs 540 to 770 CPU s a corner (about 300 to 410 s of it in the interpolator deck), depending on the corner and on the load of the machine.
