@@ -24,11 +24,10 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every generated source is made again from its generator and must equal the
-# committed copy.
+# committed copy, value by value within the fit's rounding.
 build:
 	mkdir -p build
-	$(PYTHON) -m model.channel --write build/channel.sp
-	cmp build/channel.sp benches/channel.sp
+	$(PYTHON) -m model.channel --write build/channel.sp --compare benches/channel.sp
 
 # channel netlist, generated from the scikit-rf model
 channel:

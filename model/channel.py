@@ -323,9 +323,45 @@ def write_netlist(path):
     Path(path).write_text(netlist())
 
 
+# Rounding of the fit moves the last digits between numpy and scipy releases.
+MATCH_TOLERANCE = 1e-4
+
+
+def _number(token):
+    try:
+        return float(token)
+    except ValueError:
+        return None
+
+
+def netlist_differences(made, committed, tolerance=MATCH_TOLERANCE):
+    """Lines where two netlists differ in a word or by more than tolerance in a value."""
+    made_lines, committed_lines = made.splitlines(), committed.splitlines()
+    if len(made_lines) != len(committed_lines):
+        return [f"{len(made_lines)} lines against {len(committed_lines)}"]
+    differences = []
+    for number, (left, right) in enumerate(zip(made_lines, committed_lines), start=1):
+        if left.startswith("*") and right.startswith("*"):
+            same = left == right
+        else:
+            left_words, right_words = left.split(), right.split()
+            same = len(left_words) == len(right_words)
+            for a, b in zip(left_words, right_words):
+                x, y = _number(a), _number(b)
+                if x is None or y is None:
+                    same = same and a == b
+                else:
+                    same = same and abs(x - y) <= tolerance * max(abs(x), abs(y))
+        if not same:
+            differences.append(f"line {number}: {left!r} against {right!r}")
+    return differences
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the electrode line and write its netlist.")
     parser.add_argument("--write", metavar="PATH", help="netlist to write, e.g. benches/channel.sp")
+    parser.add_argument("--compare", metavar="PATH",
+                        help="committed netlist that the fit must give again, value by value")
     args = parser.parse_args(argv)
     fitted = fit()
     print(f"fit order {fitted.order}, rms error {fitted.rms_error:.2e}, "
@@ -334,6 +370,13 @@ def main(argv=None):
     if args.write:
         write_netlist(args.write)
         print(f"wrote {args.write}")
+    if args.compare:
+        differences = netlist_differences(netlist(), Path(args.compare).read_text())
+        for line in differences:
+            print(line)
+        if differences:
+            raise SystemExit(f"{args.compare} differs from the fit in {len(differences)} places")
+        print(f"{args.compare} matches the fit within {MATCH_TOLERANCE:g}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -158,3 +159,41 @@ def test_ngspice_pulse_matches_model(tmp_path):
     for node, column in (("electrode", 1), ("far", 3)):
         model_t, model_v = channel.pulse_response(UI, DT, node, "line", span_ui=24, rise=50e-12)
         assert np.abs(data[:, column] - np.interp(t, model_t, model_v)).max() <= 5e-3
+
+
+# committed netlist against the fit
+
+COMMITTED = "* generated\n.subckt channel_loss pa pb\nra sa 0 50\ngda 0 sa pb 0 4.3379391e-05\n.ends\n"
+
+
+def test_rounding_matches_and_a_changed_value_does_not():
+    text = COMMITTED
+    assert channel.netlist_differences(text, text) == []
+    assert channel.netlist_differences(text.replace("4.3379391e-05", "4.3379587e-05"), text) == []
+    for changed in (text.replace("4.3379391e-05", "8.6758782e-05"), text.replace("ra sa 0 50", "ra sa 0 25"),
+                    text.replace("4.3379391e-05", "-4.3379391e-05"), text.replace("gda 0 sa pb", "gda 0 sb pb")):
+        assert len(channel.netlist_differences(changed, text)) == 1
+        assert len(channel.netlist_differences(text, changed)) == 1
+
+
+def test_missing_or_garbled_netlist_differs():
+    text = COMMITTED
+    assert channel.netlist_differences(text, "\n".join(text.splitlines()[:-1]))
+    assert channel.netlist_differences(text, text.replace("4.3379391e-05", "4.33x9391e-05"))
+    assert channel.netlist_differences(text, text.replace("* generated", "* edited"))
+    assert channel.netlist_differences(text, "")
+
+
+def test_committed_netlist_matches_the_fit(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    made = subprocess.run([sys.executable, "-m", "model.channel", "--compare", "benches/channel.sp"],
+                          cwd=root, capture_output=True, text=True)
+    assert made.returncode == 0, made.stdout + made.stderr
+    edited = tmp_path / "channel.sp"
+    edited.write_text((root / "benches/channel.sp").read_text().replace("ra sa 0 50", "ra sa 0 100"))
+    made = subprocess.run([sys.executable, "-m", "model.channel", "--compare", str(edited)],
+                          cwd=root, capture_output=True, text=True)
+    assert made.returncode != 0
+    made = subprocess.run([sys.executable, "-m", "model.channel", "--compare", str(tmp_path / "absent.sp")],
+                          cwd=root, capture_output=True, text=True)
+    assert made.returncode != 0

@@ -64,6 +64,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Skin term hard to fit.** A pure square root down to DC needed many poles. The skin term now starts at 50 MHz, and six poles give -53 dB rms error.
 
+**Regenerated netlist differed in the seventh digit.** After numpy and scipy were installed again at newer releases, `make build` stopped, because `cmp` found the fitted values of the channel netlist changed by about 5 parts in 10^6. The build now compares the regenerated netlist with the committed one word by word and value by value within 1 part in 10^4, which still catches any change to the line or the fit.
+
 ## Far-end sampler
 
 **Alignment by error rate hid an error.** The sampler locked one pattern period late, which pushed an injected error into the start bits. Every offset with under a quarter of its bits wrong now counts as a match, and the match comparing the most bits wins.
