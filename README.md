@@ -82,30 +82,30 @@ The training itself is the RTL. `model/logicsim.py` runs `tx_logic` in Icarus un
 
 Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, and mixer B on IB, QB, I and Q, so at every code mixer B's output is mixer A's half a period later. Within a mixer, the quadrant select picks an early and a late phase, two slope stages turn them into ramps, and eight tri-state units share the mix node, seven of them switched from early to late by the thermometer weight. The units are graded in width, because early and late units fight while only one phase has risen, which would otherwise shrink the first and last steps of each quadrant. Only the rising edge of each mixer is used. A short pulse at that edge drives a pair of output nodes held by weak keepers, so CKPI rises on mixer A and falls on mixer B, and its duty no longer depends on how either mixer shares its rising and falling edges.
 
-The interpolator is drawn by `layout/pi.py` (16631 um2, 299 devices), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. On a clean clone of this revision `signoff run signoff/pi.toml` passed DRC, LVS and pex, caught the planted slip and ended SIGNOFF OPEN in 27 minutes, with `inl_extracted` open. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
+The interpolator is drawn by `layout/pi.py` (16631 um2, 299 devices), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. In the `.ci/run` of commit 6cc02cf, `signoff run signoff/pi.toml` passed DRC, LVS and pex, caught the planted slip and ended SIGNOFF OPEN in 9 minutes, with `inl_extracted` open. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
 
 The extracted interpolator is not in the lane yet. At ss its mixer outputs carry about 25 fF of drawn wire, and mixer B's output stays low for less than the edge pulse needs to re-arm, so CKPI loses edges at 11 of the 32 codes. The lane therefore still simulates the interpolator's schematic, and this stands open in `signoff/pending`.
 
 ## Results
 
-The figures below come from the benches of `signoff run signoff/lane.toml` in a `.ci/run` on a clean clone of commit ca4169d on 2026-12-21, which differs from this revision in documents, open items and one added figure of the `pi` bench. That run was stopped by the end of the working day before its planted faults and `signoff/pi.toml` had run, so its verdict and its time are not given here. The previous whole run, before the two-core interpolator, took 66 minutes on 8 cores, over the 30 minutes that CI aims at, because the model bench costs 9 to 13 CPU minutes a corner at three corners and five seeds, and the lane decks' memory holds the sign-off to four benches at a time. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Schematic means transistor-level simulation of the hand-written netlists with estimated wire loads. The interpolator is drawn, but the lane still simulates its schematic (see Interpolator). Model means the Python model with parameters from block simulations of the schematics at that corner.
+The figures below come from the benches of `signoff run signoff/lane.toml` in a `.ci/run` on a clean clone of commit 6cc02cf on 2026-12-21, with an empty HOME. That run passed 248 tests and ended SIGNOFF OPEN for both configurations, with the flow rows and `inl_extracted` open and the three planted faults of the lane and the layout fault caught. It took 44.5 minutes on 8 cores (200 CPU minutes), over the 30 minutes that CI aims at, with three of the cores busy with other simulations for the whole run. The spec stage of the lane took 40 minutes and its faults 4, and `signoff/pi.toml` ran beside it in 9 minutes. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Schematic means transistor-level simulation of the hand-written netlists with estimated wire loads. The interpolator is drawn, but the lane still simulates its schematic (see Interpolator). Model means the Python model with parameters from block simulations of the schematics at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, three electrode inputs | 0 | 0 | 0 | 0 | schematic, `lane` |
-| PRBS7 bits compared at each electrode input | 266 | 266 | 266 | at least 127 | schematic, `lane` |
+| PRBS7 bits compared at each electrode input | 179 | 179 | 179 | at least 127 | schematic, `lane` |
 | RTL checker against the far-end sampler, differences | 0 | 0 | 0 | counted as errors | schematic and RTL, `lane` |
 | Bang-bang reads wrong three codes either side of the trained edge | 0 | 0 | 0 | 0 (project row) | schematic, `lane` |
 | Swing on a run of like bits, main tap only (Vppd) | 1.79 | 1.56 | 2.06 | at least 0.8 at ss | schematic, `lane` |
 | Launch error after training, worst over segment, parity and direction (UI) | 0.012 | 0.043 | 0.013 | at most 0.15 | schematic, `lane` |
-| Power at the largest post setting (mW) | 106.1 | 87.7 | 130.4 | at most 230 at tt | schematic, `lane` |
+| Power at the largest post setting (mW) | 106.0 | 87.8 | 130.1 | at most 230 at tt | schematic, `lane` |
 | Eye height at the electrode inputs, least (V) | 1.79 | 1.56 | 2.06 | | schematic, `lane` |
 | Model against transistors on eye height (%) | 0.01 | 0.00 | 0.02 | at most 20 | model and schematic, `lane` |
 | Model against transistors on launch (ps) | 0.57 | 2.79 | 1.11 | at most 10 (project row) | model and schematic, `lane` |
 | Edge code, trained codes of segments 1, 2, 3 | 7; 31, 3, 7 | 0; 24, 28, 0 | 13; 5, 9, 13 | | model and RTL, `lane` |
 | Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
 | Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
-| Launch error after training (UI) | 0.012 | 0.042 | 0.012 | at most 0.15 | model, `model` |
+| Launch error after training (UI) | 0.011 | 0.042 | 0.012 | at most 0.15 | model, `model` |
 | Launch error with mismatch, five seeds at tt (UI) | 0.059 to 0.089 | | | at most 0.15 | model, `model` |
 | Wake from idle with held codes (us) | 0.010 | 0.010 | 0.009 | 1 (stretch) | model and RTL, `model` |
 | De-emphasis, post tap off (dB) | 0.003 | 0.001 | 0.007 | at most 0.2 | schematic, `driver` |
@@ -118,11 +118,11 @@ The figures below come from the benches of `signoff run signoff/lane.toml` in a 
 | Retiming setup, hold (ps) | 12.5, -4.1 | 18.0, -3.3 | 9.4, -4.9 | setup at most 50, hold -100 to 50 (project rows) | schematic, `retime` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL, `logic` |
 
-Each lane deck checks 133 bits of PRBS7 at every electrode input after 8 start bits, one deck with the post tap off and one at the largest post setting, so 266 bits a corner. That proves the data path, not a low error rate. The model's error-rate estimate, with the jitter and noise given under Model, is far below anything a simulation could count. The eye at an electrode input is nearly the whole swing, because it is the near end of a matched line, so the eye agreement says little about timing. The launch agreement compares the model's launch of segments 2 and 3 against segment 1 with the transistors', class by class.
+The lane deck with the post tap off checks 133 bits of PRBS7 at every electrode input after 8 start bits, and the deck at the largest post setting, which is there for the power figure, checks 46, so 179 bits a corner. That proves the data path, not a low error rate. The model's error-rate estimate, with the jitter and noise given under Model, is far below anything a simulation could count. The eye at an electrode input is nearly the whole swing, because it is the near end of a matched line, so the eye agreement says little about timing. The launch agreement compares the model's launch of segments 2 and 3 against segment 1 with the transistors', class by class.
 
 The eyes of this run at the three corners are in `doc/plots/eyes_tt.png`, `eyes_ss.png` and `eyes_ff.png`, the training trace at tt in `doc/plots/training_tt.png` and the channel's loss in `doc/plots/channel_loss.png`, all drawn by `make plots`.
 
-Even bits leave on CKPI's falling edge, which now comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 4.4, 4.5 and 1.6 ps at tt, 1.1, 3.8 and 3.3 ps at ss, and 2.4, 2.1 and 1.2 ps at ff, for electrodes 1, 2 and 3, so the segments differ by at most 2.9 ps against the 5 ps of the launch budget. With one interpolator, before, they differed by up to 33 ps at ff. With device mismatch the duty still moves with the code, by up to 2.1% (17 ps) in one of five seeds at ss in the `pi` bench, and the lane has no mismatch run.
+Even bits leave on CKPI's falling edge, which now comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 4.4, 4.5 and 1.6 ps at tt, 1.2, 3.8 and 3.3 ps at ss, and 2.4, 2.1 and 1.2 ps at ff, for electrodes 1, 2 and 3, so the segments differ by at most 2.9 ps against the 5 ps of the launch budget. With one interpolator, before, they differed by up to 33 ps at ff. With device mismatch the duty still moves with the code, by up to 2.1% (17 ps) in one of five seeds at ss in the `pi` bench, and the lane has no mismatch run.
 
 Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and segment 3's Q and QB clock buffers fed from each other's clock in `ckin`, which turns that interpolator's phase curve backwards (the model bench's `launch_trained_tt` must fail, because segment 3 still trains to a code but launches 1.02 UI off at tt). The fault runs one model bench at tt only, because a planted fault reruns its row at every corner and seed it has.
 
@@ -136,10 +136,10 @@ On a fresh machine with the SKY130 PDK (`$PDK_ROOT`) and `signoff`, two commands
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the whole transistor lane at typical, with its block decks and training (about 25 minutes on four cores) |
+| `make lane` | runs the whole transistor lane at typical, with its block decks and training (about 16 minutes on four cores) |
 | `make test` | runs the tests |
 
-Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, four benches at a time because a lane deck holds about 2 GB of memory), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of each configuration in `signoff/`, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
+Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, four benches at a time because a lane deck holds about 2 GB of memory), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
 
 The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`).
 
@@ -156,6 +156,6 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (
 | `driver` | `benches/driver.sp` | retime, muxes, SST, pads and channel, post tap off and at six slices | `deemph_off_db`, `deemph_max_db` |
 | `rl` | `benches/rl.sp` | ac at each pad, data high, data low and idle | `s11_db` |
 
-The lane bench runs the same block decks as the model bench, and trains the RTL on the model in Icarus (`model/logicsim.py`). That run then writes CODEk to three codes below and three above each edge code, sets the trained codes with POST 0 and PRBS7 on, and then POST 6. It records the pins that the logic drives at each step and the gearbox words. A short deck of the whole lane holds the lower codes, then the upper ones, and each transistor bang-bang flop must read 0 and then 1. It runs after the first of the two data decks ends, so that no more than two lane decks are in memory at once. A mismatch counts as an error. The two data decks drive the code, post and enable pins from the record, and the word flops carry the recorded words. The far-end sampler (`model/farend.py`) aligns once on electrode 1 and checks electrodes 2 and 3 at the same bit index, 100 and 200 ps later, so a segment one UI off shows as errors. Its decisions at each electrode also go through the RTL checker, and a difference between the two counts adds to the errors. Swing, launch error and eye height come from the post-off deck and power from the other. The lane decks use KLU (`.options klu`), which halved their CPU time with every figure unchanged; the block decks keep the default solver, because KLU fails their operating point.
+The lane bench runs the same block decks as the model bench, and trains the RTL on the model in Icarus (`model/logicsim.py`). That run then writes CODEk to three codes below and three above each edge code, sets the trained codes with POST 0 and PRBS7 on, and then POST 6. It records the pins that the logic drives at each step and the gearbox words. A short deck of the whole lane holds the lower codes, then the upper ones, and each transistor bang-bang flop must read 0 and then 1. It runs after the first of the two data decks ends, so that no more than two lane decks are in memory at once. A mismatch counts as an error. The two data decks drive the code, post and enable pins from the record, and the word flops carry the recorded words. The far-end sampler (`model/farend.py`) aligns once on electrode 1 and checks electrodes 2 and 3 at the same bit index, 100 and 200 ps later, so a segment one UI off shows as errors. Its decisions at each electrode also go through the RTL checker, and a difference between the two counts adds to the errors. Swing, launch error and eye height come from the post-off deck and power from the other. The lane decks, the block decks and the `pi` sweep use KLU (`.options klu`), which halved the lane decks' CPU time with every figure unchanged and cut the block decks' by a third. The `pi` sweep also runs at a 5 ps step, where its INL moved by 0.001 degrees.
 
 A transistor run proves no low error rate: the lane compares a few hundred bits, and ngspice's devices have no noise in transient.

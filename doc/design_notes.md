@@ -16,6 +16,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Comparison in the deck's control block.** Every sample mismatched because `>` in a `let` line is output redirection in ngspice. The deck uses `gt` and `lt`.
 
+**Clock branches carry the two-core interpolator.** Each branch of `ckin` was sized for 50 fF and edges near 55 ps, and the two-core interpolator put four quadrant selects on it, about 40 fF more. The model bench now prints the 20 to 80% edges of CKI at each segment. In the `.ci/run` of commit 6cc02cf they were 82, 95 and 69 ps rising and 57, 72 and 44 ps falling at tt, ss and ff, the same at all three segments, and every lane row held, so the buffers were kept.
+
 ## Interpolator and bias
 
 **Bias could not carry 50 uA.** A 1/1 PMOS left the cascode node near 0.1 V and the NMOS diode needed 1.05 V. The devices were widened to 4/0.5 (NMOS), 10/0.5 (PMOS) and 2/0.5 (cascode bias).
@@ -86,6 +88,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Lane decks killed for memory in a whole sign-off.** In the first whole run the kernel ended two of the ff lane's decks (exit -9, out of memory). A lane deck holds about 2 GB once the kit's models are expanded, whatever its length, and three corners of three lane decks beside the model benches passed the machine's 24 GB. The lane now runs at most two of its decks at once, the short bang-bang deck after the first to finish, and the sign-off runs four benches at a time (`signoff run -j 4`), which still keeps the eight cores busy.
 
+**Sign-off past the CI time limit.** A clean-clone `.ci/run` did not finish within two hours, because the lane's spec stage alone took 4652 s. The time went to CPU, about 570 core minutes on 8 cores. The lane's two data decks cost 22 minutes each, the interpolator block deck 15 minutes at each model and lane run, and the `pi` sweep 7 to 11 minutes at each of its 11 runs. A planted fault in the clock input aimed at `launch_mismatch` ran the model bench again at every corner and seed. Four changes brought the whole run to 44.5 minutes (commit 6cc02cf). The block decks and the `pi` sweep use KLU, and the sweep runs at a 5 ps step, which gave the same INL and span error within 0.01 at ss. The deck at the largest post setting checks 46 bits instead of 133, because it is only there for power. The clock-input fault now aims at `launch_trained_tt`, a project row of the model bench at tt alone. Its old form, segment 3's Q buffer fed from CKQB, made the two-core interpolator lose its CKPI edge at code 8, so the model bench stopped instead of missing the row, and a crash is no catch. The fault now swaps that segment's Q and QB buffers, and the bench reads a launch error of 1.02 UI at tt. The configurations are signed off side by side. A 40 ps maximum step was tried and dropped, because it moved crossings by 7 to 8 ps.
+
 ## Logic
 
 **Top level did not compile in Icarus.** The error checker's instance was named `checker`, which is a SystemVerilog keyword, so Icarus stopped with a syntax error at the instance. The instance is now `error_checker`.
@@ -96,7 +100,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Quadrant codes read up to 17 ps off.** The first interpolator deck held every code for two periods and read code 8 at 87.9 ps after the CKI source edge at tt, where a ten-period hold settles at 70.7 ps. Codes 16 and 24 were 3.5 and 17 ps off in the same way. After a change of quadrant the interpolator needs four to five periods to settle, against one period for a step inside a quadrant. Codes 0, 8, 16 and 24 are now held for six periods and the others for two, which puts every rising edge within 0.5 ps and every falling edge within 0.9 ps of a hold of four periods or more, and makes the deck 63 ns long.
 
-**KLU stopped at the operating point.** With `.options klu` the interpolator deck failed with "Transient op failed, timestep too small". The block decks keep ngspice's default solver.
+**KLU stopped at the operating point.** With `.options klu` the interpolator deck of the one-core interpolator failed with "Transient op failed, timestep too small", so the block decks kept ngspice's default solver. The two-core interpolator's decks start under KLU at every corner and seed of the sign-off, and run about 1.5 times faster, so the block decks now use it.
 
 **Block runner lost a finished deck.** The test of a garbled netlist failed with "No child processes" instead of naming the failed ngspice run. The runner dropped each `Popen` object after starting it, so the next `Popen` reaped an ngspice that had already ended and `wait4` found no child. The runner now keeps every `Popen` until its own `wait4` has read it.
 
