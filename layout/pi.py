@@ -21,6 +21,10 @@ KEEPER_WP, KEEPER_P_L, KEEPER_P_NF, KEEPER_WN, KEEPER_N_L = 3.0, 0.3, 2, 0.42, 0
 MIRROR_N_W, MIRROR_N_NF = 4.0, 2
 MIRROR_P_W, MIRROR_P_NF = 10.0, 4
 MIRROR_L = 0.5
+COMPLEMENT_WN, COMPLEMENT_WP, COMPLEMENT_NF = 2.0, 5.0, 2
+DECAP_P_W, DECAP_P_NF, DECAP_N_W, DECAP_N_NF, DECAP_L = 30.0, 12, 16.0, 8, 4.0
+DELAY_OUTER_WN, DELAY_OUTER_WP = 0.6, 2.5
+DELAY_MIDDLE_WN, DELAY_MIDDLE_WP, DELAY_MIDDLE_NF = 2.0, 1.0, 2
 NAND_WN, NAND_WP = 1.5, 1.0
 SET_WN, SET_WP = 1.0, 2.5
 PULL_UP_W, PULL_UP_NF = 3.0, 2
@@ -44,6 +48,8 @@ MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
 MET2_PIN = (69, 16)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -156,12 +162,14 @@ def nmos(drain, gate, source, width, length=LENGTH, fingers=1):
 class Row:
     """One row of columns on shared rails, with its wiring channel above."""
 
-    def __init__(self, name, columns, ports, track_order=(), lanes=None):
+    def __init__(self, name, columns, ports, track_order=(), lanes=None, inner=()):
         self.name = name
         self.columns = columns
         self.ports = set(ports)
         self.track_order = list(track_order)
         self.lanes = lanes or {}
+        # ports reached from above at one of their pins, not from the left edge
+        self.inner = set(inner)
 
     def build(self, layout):
         cell = layout.create_cell(self.name)
@@ -429,14 +437,16 @@ class Row:
             spans = []
             for net in group:
                 xs = [x for name, x, _ in pins if name == net]
-                if not xs:
+                if not xs and net not in (VDD, VSS):
                     continue
                 self.tracks[net] = y
-                low, high = min(xs), max(xs)
-                if net in self.ports:
-                    low = x_left
                 if net in (VDD, VSS):
-                    high = x_right
+                    # supply tracks run the whole row, so they also shield their neighbours
+                    low, high = x_left, x_right
+                else:
+                    low, high = min(xs), max(xs)
+                if net in self.ports and net not in self.inner:
+                    low = x_left
                 for other_low, other_high in spans:
                     assert high + 0.16 < other_low - 0.3 or low - 0.16 > other_high + 0.3, (self.name, group)
                 spans.append((low - 0.16, high + 0.16))
@@ -447,6 +457,7 @@ class Row:
                         draw.box(MET2, x - 0.07, y_pin, x + 0.07, y)
                         draw.via1(x, y, horizontal=True)
         self.height = y_channel + len(groups) * TRACK_PITCH + 0.6
+        self.pin_x = {net: sorted(x for name, x, _ in pins if name == net) for net in self.inner}
         self.cell = cell
         return cell
 
@@ -490,31 +501,38 @@ def core_row():
     ports = ([f"p{index}" for index in range(4)] + [f"piq{index}" for index in range(4)]
              + [f"piq{index}b" for index in range(4)] + [f"pit{index}" for index in range(7)]
              + [f"pit{index}b" for index in range(7)] + ["pbias", "nbias", "out", VDD, VSS])
-    # each clock between two static nets, so no phase couples to another
-    tracks = [("early_top", "late_top"), ("early_bottom", "late_bottom"), ("piq0b",)]
+    # The bias lines lie between supply lines over the whole row, away from the
+    # quadrant selects, and each clock between two static nets, so no phase couples
+    # to another.
+    tracks = [("pbias",), (VDD,), ("nbias",), (VSS,), ("out",), ("early_top", "late_top"),
+              ("early_bottom", "late_bottom"), ("piq0b",)]
     for index in range(4):
         tracks += [(f"p{index}",), (f"piq{index}",)]
     lanes = {"early": "middle", "late": "middle", "mix": "drains", "early_select": "upper", "late_select": "upper"}
-    return Row("pi_core", columns, ports, tracks, lanes)
+    return Row("pi_core", columns, ports, tracks, lanes, inner=["out"])
 
 
 def control_row():
-    columns = [nmos("ibias", "ibias", VSS, MIRROR_N_W, MIRROR_L, MIRROR_N_NF),
+    columns = [nmos(VSS, "ibias", VSS, DECAP_N_W, DECAP_L, DECAP_N_NF),
+               nmos("ibias", "ibias", VSS, MIRROR_N_W, MIRROR_L, MIRROR_N_NF),
                nmos("pbias", "ibias", VSS, MIRROR_N_W, MIRROR_L, MIRROR_N_NF),
-               pmos("pbias", "pbias", VDD, MIRROR_P_W, MIRROR_L, MIRROR_P_NF)]
-    for name in [f"piq{index}" for index in range(4)] + [f"pit{index}" for index in range(7)] + ["en"]:
-        columns.append(inverter(name, name + "b"))
+               pmos("pbias", "pbias", VDD, MIRROR_P_W, MIRROR_L, MIRROR_P_NF),
+               pmos(VDD, "pbias", VDD, DECAP_P_W, DECAP_L, DECAP_P_NF)]
+    for name in [f"piq{index}" for index in range(4)] + [f"pit{index}" for index in range(7)]:
+        columns.append(inverter(name, name + "b", COMPLEMENT_WN, COMPLEMENT_WP, fingers=COMPLEMENT_NF))
+    columns.append(inverter("en", "enb"))
     ports = ([f"piq{index}" for index in range(4)] + [f"piq{index}b" for index in range(4)]
              + [f"pit{index}" for index in range(7)] + [f"pit{index}b" for index in range(7)]
              + ["en", "enb", "ibias", "pbias", VDD, VSS])
-    return Row("pi_control", columns, ports)
+    tracks = [("pbias",), (VDD,), ("ibias",), (VSS,)]
+    return Row("pi_control", columns, ports, tracks)
 
 
 def output_row():
     def pulse(side):
-        return [inverter(f"out{side}", f"d1{side}"),
-                inverter(f"d1{side}", f"d2{side}"),
-                inverter(f"d2{side}", f"d3{side}"),
+        return [inverter(f"out{side}", f"d1{side}", DELAY_OUTER_WN, DELAY_OUTER_WP),
+                inverter(f"d1{side}", f"d2{side}", DELAY_MIDDLE_WN, DELAY_MIDDLE_WP, fingers=DELAY_MIDDLE_NF),
+                inverter(f"d2{side}", f"d3{side}", DELAY_OUTER_WN, DELAY_OUTER_WP),
                 nand3(f"gate{side}", f"out{side}", f"d3{side}", "en", f"set{side}_n"),
                 inverter(f"set{side}_n", f"set{side}", SET_WN, SET_WP)]
 
@@ -540,7 +558,7 @@ def output_row():
                 inverter("ckpib", "ckpi")]
     ports = ["outa", "outb", "en", "enb", "ckpi", "ckpib", VDD, VSS]
     lanes = {"seta_n": "upper", "setb_n": "upper", "seta": "lower", "setb": "lower"}
-    return Row("pi_output", columns, ports, lanes=lanes)
+    return Row("pi_output", columns, ports, lanes=lanes, inner=["outa", "outb"])
 
 
 # top level
@@ -561,60 +579,81 @@ def build(path):
     for row in (control, core, output):
         row.build(layout)
 
-    # rows bottom to top: control, core A, output, core B, so both core outputs
-    # reach the output stage over the same length
+    # Rows bottom to top: control, core A, output, core B. The output row is moved
+    # right until its pulse generators sit beside the sharpening inverters, so each
+    # mixer output reaches its pulse generator on a short metal 4 line.
+    core_out = sum(core.pin_x["out"]) / len(core.pin_x["out"])
+    output_middle = (output.pin_x["outa"][-1] + output.pin_x["outb"][0]) / 2
+    shift = snap(core_out - output_middle)
     placements = []
     y = 0.0
-    for row, names in ((control, {}), (core, CORE_A), (output, {}), (core, CORE_B)):
-        top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(0, um(y))))
-        placements.append((row, names, y))
+    for row, names, x0 in ((control, {}, 0.0), (core, CORE_A, 0.0), (output, {}, shift), (core, CORE_B, 0.0)):
+        top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(um(x0), um(y))))
+        placements.append((row, names, x0, y))
         y += row.height + 1.0
     height = y - 1.0
 
-    # buses on the left: one vertical line for each net that leaves a row
-    bus_nets = ["outa", "outb", "piq0b", "ci", "piq0", "cq", "piq1", "cib", "piq2", "cqb", "piq3"]
-    for row, names, _ in placements:
+    # mixer outputs
+    (_, _, _, y_core_a), (_, _, _, y_output), (_, _, _, y_core_b) = placements[1:]
+    for y_core, net in ((y_core_a, "outa"), (y_core_b, "outb")):
+        y_from = y_core + core.tracks["out"]
+        y_to = y_output + output.tracks[net]
+        x_from = min(core.pin_x["out"], key=lambda x: abs(x - core_out))
+        x_to = min((shift + x for x in output.pin_x[net]), key=lambda x: abs(x - x_from))
+        for x, y_pin in ((x_from, y_from), (x_to, y_to)):
+            draw.rect(MET2, x, y_pin, 0.28, 0.37)
+            draw.square(VIA2, x, y_pin, 0.2)
+            draw.rect(MET3, x, y_pin, 0.5, 0.5)
+            draw.square(VIA3, x, y_pin, 0.2)
+            draw.rect(MET4, x, y_pin, 0.4, 0.4)
+        draw.box(MET4, min(x_from, x_to) - 0.2, y_from - 0.2, max(x_from, x_to) + 0.2, y_from + 0.2)
+        draw.box(MET4, x_to - 0.2, min(y_from, y_to) - 0.2, x_to + 0.2, max(y_from, y_to) + 0.2)
+
+    # Buses on the left, one vertical line for each net that leaves a row. The bias
+    # lines are outermost, each beside a supply line that shields it from the
+    # quadrant selects.
+    bias_nets = [VSS, "ibias", VDD, "pbias"]
+    bus_nets = ["piq0b", "ci", "piq0", "cq", "piq1", "cib", "piq2", "cqb", "piq3"]
+    for row, names, _, _ in placements:
         for net in row.tracks:
             name = names.get(net, net)
-            if net in row.ports and name not in (VDD, VSS) and name not in bus_nets:
+            if net in row.ports and net not in row.inner and name not in bias_nets and name not in bus_nets:
                 bus_nets.append(name)
-    bus_x = {name: -1.0 - index * BUS_PITCH for index, name in enumerate(bus_nets)}
-    reach = {name: [] for name in bus_nets}
-    for row, names, y0 in placements:
-        for net, y_track in row.tracks.items():
-            name = names.get(net, net)
-            if name in bus_x:
-                x = bus_x[name]
-                draw.box(MET1, x - 0.16, y0 + y_track - TRACK / 2, 0.0, y0 + y_track + TRACK / 2)
-                draw.via1(x, y0 + y_track, horizontal=True)
-                reach[name].append(y0 + y_track)
-    for name, ys in reach.items():
-        x = bus_x[name]
+    bus_nets += bias_nets
+    bus_x = [-1.0 - index * BUS_PITCH for index in range(len(bus_nets))]
+    for name, x in zip(bus_nets, bus_x):
+        ys = []
+        for row, names, x0, y0 in placements:
+            for net, y_track in row.tracks.items():
+                if names.get(net, net) == name:
+                    draw.box(MET1, x - 0.16, y0 + y_track - TRACK / 2, x0, y0 + y_track + TRACK / 2)
+                    draw.via1(x, y0 + y_track, horizontal=True)
+                    ys.append(y0 + y_track)
         low, high = min(ys) - 0.5, max(ys) + 0.5
         draw.box(MET2, x - BUS / 2, low, x + BUS / 2, high)
-        if name in PORTS:
+        if name in PORTS and name not in (VDD, VSS):
             draw.label(name, x, low + 0.3, BUS, 0.4)
 
     # supply straps on the right
-    width = max(row.width for row, _, _ in placements)
+    width = max(x0 + row.width for row, _, x0, _ in placements)
     strap_x = {VDD: width + 1.0, VSS: width + 1.0 + STRAP + 1.0}
     for net, x in strap_x.items():
         draw.box(MET2, x - STRAP / 2, -0.5, x + STRAP / 2, height + 0.5)
         draw.label(net, x, -0.2, STRAP, 0.4)
-    for row, names, y0 in placements:
+    for row, names, x0, y0 in placements:
         for net, y_rail in ((VDD, row.y_vdd), (VSS, row.y_vss)):
             x = strap_x[net]
-            draw.box(MET1, row.width, y0 + y_rail - RAIL / 2, x + STRAP / 2, y0 + y_rail + RAIL / 2)
+            draw.box(MET1, x0 + row.width, y0 + y_rail - RAIL / 2, x + STRAP / 2, y0 + y_rail + RAIL / 2)
             for offset in (-0.32, 0.0, 0.32):
                 draw.square(VIA1, x + offset, y0 + y_rail, 0.15)
         for net in (VDD, VSS):
             if net in row.tracks:
                 x = strap_x[net]
                 y_track = y0 + row.tracks[net]
-                draw.box(MET1, row.width, y_track - TRACK / 2, x + 0.16, y_track + TRACK / 2)
+                draw.box(MET1, x0 + row.width, y_track - TRACK / 2, x + 0.16, y_track + TRACK / 2)
                 draw.via1(x, y_track, horizontal=True)
 
-    draw.box(BOUNDARY, min(bus_x.values()) - 0.5, -0.5, strap_x[VSS] + STRAP / 2 + 0.5, height + 0.5)
+    draw.box(BOUNDARY, min(bus_x) - 0.5, -0.5, strap_x[VSS] + STRAP / 2 + 0.5, height + 0.5)
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))

@@ -79,14 +79,17 @@ Xmix_early7 early vddc vss mix vddc vss vddc vss pi_tsinv wn=1.23 wp=3.07 l=0.25
 Xmix_late7 late vss vddc mix vddc vss vddc vss pi_tsinv wn=1.23 wp=3.07 l=0.25
 
 * sharpening
-Xsharp mix out vddc vss pi_inv wn=2 wp=5 $ squares the mix ramp into about 25 fF of wire and the pulse gate at ss
+Xsharp mix out vddc vss pi_inv wn=2 wp=5 $ squares the slow mix ramp at ss
 .ends pi_core
 
 * Edge pulse: low for three inverter delays after each rising edge of a, while en is high.
+* The delay chain is skewed so that it answers a rising a slowly and a falling a fast.
+* The pulse keeps the width that flips the output pair, and the gate re-arms within
+* the short low time of a drawn mixer's output.
 .subckt pi_pulse a en set_n set vddc vss
-Xdelay1 a d1 vddc vss pi_inv wn=0.42 wp=1
-Xdelay2 d1 d2 vddc vss pi_inv wn=0.42 wp=1
-Xdelay3 d2 d3 vddc vss pi_inv wn=0.42 wp=1
+Xdelay1 a d1 vddc vss pi_inv wn=0.6 wp=2.5
+Xdelay2 d1 d2 vddc vss pi_inv wn=2 wp=1
+Xdelay3 d2 d3 vddc vss pi_inv wn=0.6 wp=2.5
 Xgate a d3 en set_n vddc vss pi_nand3 wn=1.5 wp=1
 Xset set_n set vddc vss pi_inv wn=1 wp=2.5
 .ends pi_pulse
@@ -98,18 +101,26 @@ XBN ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.5
 XBM pbias ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBP pbias pbias vddc vddc sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* bias decoupling
+* About 1 pF on pbias and 0.5 pF on ibias, so the little charge that a quadrant
+* change still couples in moves the starving gates by a few mV.
+XCP vddc pbias vddc vddc sky130_fd_pr__pfet_01v8 W=30 L=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XCN vss ibias vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 * control complements
-Xinv_piq0 piq0 piq0b vddc vss pi_inv
-Xinv_piq1 piq1 piq1b vddc vss pi_inv
-Xinv_piq2 piq2 piq2b vddc vss pi_inv
-Xinv_piq3 piq3 piq3b vddc vss pi_inv
-Xinv_pit0 pit0 pit0b vddc vss pi_inv
-Xinv_pit1 pit1 pit1b vddc vss pi_inv
-Xinv_pit2 pit2 pit2b vddc vss pi_inv
-Xinv_pit3 pit3 pit3b vddc vss pi_inv
-Xinv_pit4 pit4 pit4b vddc vss pi_inv
-Xinv_pit5 pit5 pit5b vddc vss pi_inv
-Xinv_pit6 pit6 pit6b vddc vss pi_inv
+* Each complement runs across both mixers on about 90 fF of drawn wire. With a
+* minimum inverter the extracted mixers lost an edge after every code change at ss.
+Xinv_piq0 piq0 piq0b vddc vss pi_inv wn=2 wp=5
+Xinv_piq1 piq1 piq1b vddc vss pi_inv wn=2 wp=5
+Xinv_piq2 piq2 piq2b vddc vss pi_inv wn=2 wp=5
+Xinv_piq3 piq3 piq3b vddc vss pi_inv wn=2 wp=5
+Xinv_pit0 pit0 pit0b vddc vss pi_inv wn=2 wp=5
+Xinv_pit1 pit1 pit1b vddc vss pi_inv wn=2 wp=5
+Xinv_pit2 pit2 pit2b vddc vss pi_inv wn=2 wp=5
+Xinv_pit3 pit3 pit3b vddc vss pi_inv wn=2 wp=5
+Xinv_pit4 pit4 pit4b vddc vss pi_inv wn=2 wp=5
+Xinv_pit5 pit5 pit5b vddc vss pi_inv wn=2 wp=5
+Xinv_pit6 pit6 pit6b vddc vss pi_inv wn=2 wp=5
 Xinv_en en enb vddc vss pi_inv
 
 * mixers

@@ -38,6 +38,15 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Extracted interpolator loses pulses.** The attempts on the extracted netlist at ss, each with a 12 to 40 ns deck of the first codes unless it says otherwise, were: a 75 and a 100 uA reference instead of 50 uA (the mixer output then fell only to 0.62 and 0.73 V, worse than before); the sharpening inverter at twice and three times its width, 2/5 and 3/7.5 (both toggle at code 0, and the whole sweep with 2/5 still loses 11 codes); and the edge pulse re-armed after one inverter instead of three (no CKPI edge at all, because the shorter pulse cannot flip the output pair). At tt the extracted sweep loses pulses at the quadrant changes instead. The bias lines run past piq3 (19 fF of coupling), the mixer outputs (about 6 fF each) and the enable, so a quadrant change kicks pbias from 0.61 to 0.51 V for about four periods. The layout needs the bias lines shielded or moved, and the circuit needs more margin with the drawn loads in the loop. At ss and -40 C the extracted mix node reaches only 1.05 V, and 1.6 or 2 times the slope current made that worse.
 
+**Extracted interpolator, second round.** Each attempt below was judged with the `pi` bench on the extracted netlist (`signoff sim signoff/pi.toml pi`), unless it says otherwise. Hand edits of the extracted netlist, run on a 28 ns deck of the first codes, only pointed the way.
+
+1. The edge pulse's delay chain is now skewed (0.6/2.5, 2/1 and 0.6/2.5, N over P, at L = 0.15), so it answers a falling mixer output fast and a rising one slowly. At ss the gate re-arms in 130 to 140 ps instead of 280 to 310 ps, with the pulse still 320 to 340 ps wide. Long-L weak devices were tried first and never toggled the chain. A 30/4 PMOS capacitor on pbias and a 16/4 NMOS capacitor on ibias, with the bias tracks laid between supply tracks, took the coupling from the control lines and the mixer outputs from up to 25.8 fF to about 1 fF, and a quadrant change now moves pbias by 1.8 mV. Together these left 7 codes without a settled edge at ss (11 before) and one at tt.
+2. The mixer outputs were moved to metal 4 and the output row closer to the pulse generators, taking their wire from 25 to about 10 fF. Codes 8, 16 and 24 still failed at ss, and code 16 at tt.
+3. The control complements (piq0b to pit6b) cross both mixers on 85 to 100 fF of drawn wire, and with minimum inverters the mixers lost an edge after every code change at ss. They are now 2/5. Every code then has an edge at every corner, and tt and ff read 2.44 and 3.17 degrees with no missed edge. At ss a quadrant change into codes 8 and 24 still costs two or three edges, so the bench finds no full period there. On the schematic the INL is 1.77, 3.79 and 4.70 degrees at tt, ss and ff.
+4. Mixing units regraded on the extracted netlist at ss left codes 8 and 24 failing and raised the extracted INL to 5.1 and 6.6 degrees at tt and ff, so the schematic's grading was kept. Quadrant selects of 4.5/9 rescued code 8 only narrowly and raised the INL at tt and ff too. A wider plain PMOS beside the starved stages (1.2 or 1.5 times) lost many edges, and other sharpening inverters (1.68/2.5, 2.5/4, 3/3) gave more INL.
+
+At ss the quadrant selects, the early and late nodes and the mix node no longer reach the rails with the drawn loads (the mix node peaks at 1.2 to 1.5 V, against 1.7 V on the schematic), so each period depends on the one before. The mix node still carries about 24 fF of drawn wire, and removing it from the netlist by hand gave the largest gain, so its wiring is the next thing to shorten.
+
 **Linearity of the two-core interpolator.** The first cut, the old core sizes in two cores, fixed the duty but read 3.96 to 8.37 degrees and 4-code span errors of 14 to 35 ps over five mismatch seeds at tt. The P/N ratio of the mixing units only moved the error from one end of a quadrant to the other, because early and late units fight while only one phase has risen. A ramp carried by the bias mirror alone tilted the curve opposite ways at ss and ff, because the units follow the process and the mirror does not. The mixing units are now graded in width (widest at the ends of a quadrant) at L = 0.25, the quadrant selects are 3/6, and a plain 3/0.3 pfet beside each starved stage carries most of the rising ramp, so the ramp follows the process as the units do. On the schematic the INL is 1.7, 3.7 and 4.5 degrees at tt, ss and ff, 2.9 to 5.9 degrees over five seeds at ss, and 3.9 degrees at ss and -40 C, where it was 12.5.
 
 ## Retiming, muxes and bang-bang flop
