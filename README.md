@@ -88,7 +88,7 @@ The extracted interpolator is not in the lane yet. On its extracted netlist the 
 
 ## Results
 
-The figures below come from the benches of `signoff run signoff/lane.toml` in a `.ci/run` on a clean clone of commit 6cc02cf on 2026-12-21, with an empty HOME. That run passed 248 tests and ended SIGNOFF OPEN for both configurations, with the flow rows and `inl_extracted` open and the three planted faults of the lane and the layout fault caught. It took 44.5 minutes on 8 cores (200 CPU minutes), over the 30 minutes that CI aims at, with three of the cores busy with other simulations for the whole run. The spec stage of the lane took 40 minutes and its faults 4, and `signoff/pi.toml` ran beside it in 9 minutes. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Schematic means transistor-level simulation of the hand-written netlists with estimated wire loads. The interpolator is drawn, but the lane still simulates its schematic (see Interpolator). Model means the Python model with parameters from block simulations of the schematics at that corner.
+The figures below come from the benches of `signoff run signoff/lane.toml` in a `.ci/run` on a clean clone of commit c22f2dc on 2026-12-21, with an empty HOME. That run passed 248 tests and ended SIGNOFF OPEN for both configurations, with the flow rows and `inl_extracted` open and the three planted faults of the lane and the layout fault caught. It took 34.4 minutes on 8 cores (172 CPU minutes), with two of the cores busy with other simulations for much of the run. The spec stage of the lane took 29.5 minutes and its faults 4.5, and `signoff/pi.toml` ran beside it in 6 minutes. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Schematic means transistor-level simulation of the hand-written netlists with estimated wire loads. The interpolator is drawn, but the lane still simulates its schematic (see Interpolator). Model means the Python model with parameters from block simulations of the schematics at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -98,22 +98,23 @@ The figures below come from the benches of `signoff run signoff/lane.toml` in a 
 | Bang-bang reads wrong three codes either side of the trained edge | 0 | 0 | 0 | 0 (project row) | schematic, `lane` |
 | Swing on a run of like bits, main tap only (Vppd) | 1.79 | 1.56 | 2.06 | at least 0.8 at ss | schematic, `lane` |
 | Launch error after training, worst over segment, parity and direction (UI) | 0.012 | 0.043 | 0.013 | at most 0.15 | schematic, `lane` |
-| Power at the largest post setting (mW) | 106.0 | 87.8 | 130.1 | at most 230 at tt | schematic, `lane` |
+| Power at the largest post setting (mW) | 106.3 | 88.0 | 130.4 | at most 230 at tt | schematic, `lane` |
 | Eye height at the electrode inputs, least (V) | 1.79 | 1.56 | 2.06 | | schematic, `lane` |
 | Model against transistors on eye height (%) | 0.01 | 0.00 | 0.02 | at most 20 | model and schematic, `lane` |
-| Model against transistors on launch (ps) | 0.57 | 2.79 | 1.11 | at most 10 (project row) | model and schematic, `lane` |
+| Model against transistors on launch (ps) | 0.72 | 2.35 | 0.76 | at most 10 (project row) | model and schematic, `lane` |
 | Edge code, trained codes of segments 1, 2, 3 | 7; 31, 3, 7 | 0; 24, 28, 0 | 13; 5, 9, 13 | | model and RTL, `lane` |
 | Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
 | Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
-| Launch error after training (UI) | 0.011 | 0.042 | 0.012 | at most 0.15 | model, `model` |
-| Launch error with mismatch, five seeds at tt (UI) | 0.059 to 0.089 | | | at most 0.15 | model, `model` |
-| Wake from idle with held codes (us) | 0.010 | 0.010 | 0.009 | 1 (stretch) | model and RTL, `model` |
+| Launch error after training (UI) | 0.012 | 0.042 | 0.011 | at most 0.15 | model, `model` |
+| Launch error with mismatch, five seeds at tt (UI) | 0.017 to 0.081 | | | at most 0.15 | model, `model` |
+| Wake from idle with held codes (us) | 0.010 | 0.010 | 0.010 | 1 (stretch) | model and RTL, `model` |
 | De-emphasis, post tap off (dB) | 0.003 | 0.001 | 0.007 | at most 0.2 | schematic, `driver` |
 | De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |
 | S11 at each pad to 1.25 GHz (dB) | -26.5 | | | at most -10 at tt | schematic, `rl` |
-| Interpolator INL (degrees) | | 3.54 | | at most 9 at ss, extracted | schematic, `pi`; the extracted netlist is open |
-| Interpolator INL with mismatch, five seeds (degrees) | 1.86 to 2.75 | 3.07 to 5.76 (signoff sim of pi at ss, five seeds, after that run) | | at most 9 | schematic, `pi` |
-| Interpolator 4-code span error (ps) | 5.3 to 9.7 with mismatch | 12.1 | | 8 (goal) | schematic, `pi` |
+| Interpolator INL (degrees) | | 3.79 | | at most 9 at ss, extracted | schematic, `pi` |
+| Interpolator INL on the extracted layout (degrees) | 2.44 | no full period at codes 8 and 24 | 3.17 | at most 9 at ss | extracted, `signoff sim signoff/pi.toml pi` on the same revision, outside that run; open at ss |
+| Interpolator INL with mismatch, five seeds (degrees) | 1.97 to 3.92 | 4.13 to 4.90 | | at most 9 | schematic, `pi` |
+| Interpolator 4-code span error (ps) | 6.6 to 13.1 with mismatch | 12.6; 15.1 to 19.5 with mismatch | | 8 (goal) | schematic, `pi` |
 | Serialiser and divider loop slack (ps) | 400 | 300 | 400 | at least 150 (project row) | schematic, `ser10` |
 | Retiming setup, hold (ps) | 12.5, -4.1 | 18.0, -3.3 | 9.4, -4.9 | setup at most 50, hold -100 to 50 (project rows) | schematic, `retime` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL, `logic` |
@@ -122,7 +123,7 @@ The lane deck with the post tap off checks 133 bits of PRBS7 at every electrode 
 
 The eyes of this run at the three corners are in `doc/plots/eyes_tt.png`, `eyes_ss.png` and `eyes_ff.png`, the training trace at tt in `doc/plots/training_tt.png` and the channel's loss in `doc/plots/channel_loss.png`, all drawn by `make plots`.
 
-Even bits leave on CKPI's falling edge, which now comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 4.4, 4.5 and 1.6 ps at tt, 1.2, 3.8 and 3.3 ps at ss, and 2.4, 2.1 and 1.2 ps at ff, for electrodes 1, 2 and 3, so the segments differ by at most 2.9 ps against the 5 ps of the launch budget. With one interpolator, before, they differed by up to 33 ps at ff. With device mismatch the duty still moves with the code, by up to 2.1% (17 ps) in one of five seeds at ss in the `pi` bench, and the lane has no mismatch run.
+Even bits leave on CKPI's falling edge, which now comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 4.3, 4.2 and 2.0 ps at tt, 1.1, 3.9 and 3.2 ps at ss, and 2.9, 2.0 and 1.1 ps at ff, for electrodes 1, 2 and 3, so the segments differ by at most 2.8 ps against the 5 ps of the launch budget. With one interpolator, before, they differed by up to 33 ps at ff. With device mismatch the duty still moves with the code, by up to 1.6% (12 ps) in one of five seeds at ss in the `pi` bench, and the lane has no mismatch run.
 
 Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and segment 3's Q and QB clock buffers fed from each other's clock in `ckin`, which turns that interpolator's phase curve backwards (the model bench's `launch_trained_tt` must fail, because segment 3 still trains to a code but launches 1.02 UI off at tt). The fault runs one model bench at tt only, because a planted fault reruns its row at every corner and seed it has.
 

@@ -42,7 +42,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 1. The edge pulse's delay chain is now skewed (0.6/2.5, 2/1 and 0.6/2.5, N over P, at L = 0.15), so it answers a falling mixer output fast and a rising one slowly. At ss the gate re-arms in 130 to 140 ps instead of 280 to 310 ps, with the pulse still 320 to 340 ps wide. Long-L weak devices were tried first and never toggled the chain. A 30/4 PMOS capacitor on pbias and a 16/4 NMOS capacitor on ibias, with the bias tracks laid between supply tracks, took the coupling from the control lines and the mixer outputs from up to 25.8 fF to about 1 fF, and a quadrant change now moves pbias by 1.8 mV. Together these left 7 codes without a settled edge at ss (11 before) and one at tt.
 2. The mixer outputs were moved to metal 4 and the output row closer to the pulse generators, taking their wire from 25 to about 10 fF. Codes 8, 16 and 24 still failed at ss, and code 16 at tt.
-3. The control complements (piq0b to pit6b) cross both mixers on 85 to 100 fF of drawn wire, and with minimum inverters the mixers lost an edge after every code change at ss. They are now 2/5. Every code then has an edge at every corner, and tt and ff read 2.44 and 3.17 degrees with no missed edge. At ss a quadrant change into codes 8 and 24 still costs two or three edges, so the bench finds no full period there. On the schematic the INL is 1.77, 3.79 and 4.70 degrees at tt, ss and ff.
+3. The control complements (piq0b to pit6b) cross both mixers on 85 to 100 fF of drawn wire, and with minimum inverters the mixers lost an edge after every code change at ss. They are now 2/5. Every code then has an edge at every corner, and tt and ff read 2.44 and 3.17 degrees with no missed edge. At ss a quadrant change into codes 8 and 24 still costs two or three edges, so the bench finds no full period there. On the schematic the INL is 1.77, 3.79 and 4.70 degrees at tt, ss and ff, and 4.13 to 4.90 degrees over five mismatch seeds at ss in the `.ci/run` of commit c22f2dc.
 4. Mixing units regraded on the extracted netlist at ss left codes 8 and 24 failing and raised the extracted INL to 5.1 and 6.6 degrees at tt and ff, so the schematic's grading was kept. Quadrant selects of 4.5/9 rescued code 8 only narrowly and raised the INL at tt and ff too. A wider plain PMOS beside the starved stages (1.2 or 1.5 times) lost many edges, and other sharpening inverters (1.68/2.5, 2.5/4, 3/3) gave more INL.
 
 At ss the quadrant selects, the early and late nodes and the mix node no longer reach the rails with the drawn loads (the mix node peaks at 1.2 to 1.5 V, against 1.7 V on the schematic), so each period depends on the one before. The mix node still carries about 24 fF of drawn wire, and removing it from the netlist by hand gave the largest gain, so its wiring is the next thing to shorten.
