@@ -118,9 +118,8 @@ run that covers the fault, or says that the part it needs is not built yet (thos
      - A ``pi`` layout with its own configuration of kind analog, whose extracted netlist the lane
        includes.
      - Partly built. ``layout/pi.py`` draws the interpolator, and ``signoff/pi.toml`` (kind analog)
-       passes DRC and LVS and runs ``inl_extracted`` on the extracted netlist at ss, where CKPI
-       loses two or three edges after the quadrant changes into codes 8 and 24, so that row is
-       pending. At tt and ff the extracted netlist reads 2.44 and 3.17 degrees with no missed edge. ``signoff/lane.toml`` has no layout
+       passes DRC and LVS and runs ``inl_extracted`` on the extracted netlist at ss, where it reads
+       5.93 degrees (2.25 and 3.55 at tt and ff, outside CI). ``signoff/lane.toml`` has no layout
        key for ``pi`` yet, so ``pi_inl``, ``pi_inl_mismatch``, ``pi_inl_mismatch_ss`` and the PRBS
        rows are met on the schematic only, which ``signoff/pending`` states under ``pi_layout``.
    * - S4

@@ -10,8 +10,8 @@ import klayout.db as db
 INV_WN, INV_WP = 0.42, 1.0
 SELECT_WN, SELECT_WP, SELECT_L, SELECT_NF = 3.0, 6.0, 0.15, 2
 MIX_L = 0.25
-MIX_UNITS = [(1.27, 3.17, 2), (1.0, 2.5, 2), (0.74, 1.85, 1), (0.61, 1.53, 1),   # wn, wp, fingers
-             (0.56, 1.41, 1), (0.59, 1.47, 1), (0.71, 1.78, 1), (1.23, 3.07, 2)]
+MIX_UNITS = [(1.27, 3.17), (1.0, 2.5), (0.74, 1.85), (0.61, 1.53),   # wn, wp
+             (0.56, 1.41), (0.59, 1.47), (0.71, 1.78), (1.23, 3.07)]
 SHARP_WN, SHARP_WP, SHARP_NF = 2.0, 5.0, 4
 STARVE_P_W, STARVE_P_L, STARVE_P_NF = 12.0, 0.5, 6
 STARVE_N_W, STARVE_N_L, STARVE_N_NF = 40.0, 0.5, 16
@@ -124,7 +124,17 @@ class Drawing:
 # their nets agree.
 
 def strip(gates, nets, width, length):
-    return {"gates": list(gates), "nets": list(nets), "width": width, "length": length}
+    """A strip's width is one number, or one for each gate where neighbouring
+    devices of different widths share a source or drain."""
+    widths = list(width) if isinstance(width, (list, tuple)) else [width] * len(gates)
+    assert len(widths) == len(gates)
+    return {"gates": list(gates), "nets": list(nets), "width": max(widths), "widths": widths, "length": length}
+
+
+def diffusion_widths(s):
+    """Width at each source or drain: the narrower of the two gates beside it."""
+    widths = s["widths"]
+    return [widths[0]] + [min(a, b) for a, b in zip(widths, widths[1:])] + [widths[-1]]
 
 
 def alternate(first, second, count):
@@ -234,20 +244,28 @@ class Row:
             for s, kind in ((p, "p"), (n, "n")):
                 if not s:
                     continue
-                width = s["width"]
-                if kind == "p":
-                    y0, y1 = y_p_bottom, y_p_bottom + width
-                else:
-                    y0, y1 = y_n_top - width, y_n_top
-                draw.box(DIFF, sd_x[0] - DIFF_END, y0, sd_x[-1] + DIFF_END, y1)
-                contacts = max(1, int((width - 0.12 + CONTACT) / 0.34 + 1e-9))
-                y_mid = snap((y0 + y1) / 2)
-                contact_y = [y_mid + 0.34 * (k - (contacts - 1) / 2) for k in range(contacts)]
-                li_low = min(contact_y) - 0.165
-                li_high = max(contact_y) + 0.165
-                if li_high - li_low < 0.41:
-                    li_low, li_high = y_mid - 0.205, y_mid + 0.205
-                for x, net in zip(sd_x, s["nets"]):
+                def extent(width):
+                    if kind == "p":
+                        return y_p_bottom, y_p_bottom + width
+                    return y_n_top - width, y_n_top
+
+                # one box for each run of gates of one width
+                start = 0
+                for index, width in enumerate(s["widths"]):
+                    if index + 1 == len(s["widths"]) or s["widths"][index + 1] != width:
+                        draw.box(DIFF, sd_x[start] - DIFF_END, extent(width)[0],
+                                 sd_x[index + 1] + DIFF_END, extent(width)[1])
+                        start = index + 1
+
+                for x, net, width in zip(sd_x, s["nets"], diffusion_widths(s)):
+                    y0, y1 = extent(width)
+                    contacts = max(1, int((width - 0.12 + CONTACT) / 0.34 + 1e-9))
+                    y_mid = snap((y0 + y1) / 2)
+                    contact_y = [y_mid + 0.34 * (k - (contacts - 1) / 2) for k in range(contacts)]
+                    li_low = min(contact_y) - 0.165
+                    li_high = max(contact_y) + 0.165
+                    if li_high - li_low < 0.41:
+                        li_low, li_high = y_mid - 0.205, y_mid + 0.205
                     for y in contact_y:
                         draw.square(LICON, x, y, CONTACT)
                     rail = VDD if kind == "p" else VSS
@@ -273,10 +291,10 @@ class Row:
 
             # A node that only joins fingers of this column, with sources alone
             # between them, is a bar of metal 1 and needs no pin.
-            y_p = snap(y_p_bottom + p["width"] / 2) if p else None
-            y_n = snap(y_n_top - n["width"] / 2) if n else None
+            p_y = [snap(y_p_bottom + width / 2) for width in diffusion_widths(p)] if p else [None] * len(sd_x)
+            n_y = [snap(y_n_top - width / 2) for width in diffusion_widths(n)] if n else [None] * len(sd_x)
             local = set()
-            for s, rail, y in ((p, VDD, y_p), (n, VSS, y_n)):
+            for s, rail, ys in ((p, VDD, p_y), (n, VSS, n_y)):
                 if not s:
                     continue
                 for net in set(s["nets"]) - {VDD, VSS}:
@@ -285,6 +303,8 @@ class Row:
                     if (len(places) > 1 and net not in self.ports and terminal_count[net] == len(places)
                             and between <= {rail}):
                         local.add(net)
+                        y = ys[places[0]]
+                        assert all(ys[index] == y for index in places), (self.name, net)
                         draw.box(MET1, sd_x[places[0]], y - 0.13, sd_x[places[-1]], y + 0.13)
 
             # drains shared by P and N: one strip, one pin
@@ -294,6 +314,7 @@ class Row:
                 n_net = n["nets"][index] if n else None
                 p_pin = p_net is not None and p_net != VDD and needs_pin(p_net) and p_net not in local
                 n_pin = n_net is not None and n_net != VSS and needs_pin(n_net) and n_net not in local
+                y_p, y_n = p_y[index], n_y[index]
                 if p_pin and n_pin:
                     assert p_net == n_net, (self.name, index, p_net, n_net)
                     draw.box(MET1, x - 0.115, y_n, x + 0.115, y_p)
@@ -308,14 +329,15 @@ class Row:
                     column_pins.append((n_net, x, y_n, "n"))
 
             # Drains of one net in one column share a single pin, joined by a bar
-            # of metal 1 where only source straps lie between them.
+            # of metal 1 where only source straps lie between them. A net on the
+            # drains lane already runs over every drain, so it needs no bar.
             for net in dict.fromkeys(pin[0] for pin in column_pins):
                 own = [pin for pin in column_pins if pin[0] == net]
                 ys = {pin[2] for pin in own}
-                if len(own) > 1 and len(ys) == 1:
+                if len(own) > 1 and len(ys) == 1 and self.lanes.get(net) != "drains":
                     y = ys.pop()
                     low, high = own[0][1], own[-1][1]
-                    side = "p" if p and y == y_p else "n"
+                    side = "p" if p and y == p_y[sd_x.index(own[0][1])] else "n"
                     blocked = [pin for pin in column_pins if pin[0] != net and low < pin[1] < high
                                and pin[3] in (side, "both")]
                     blocked += [x for x, p_net, n_net in zip(sd_x, p["nets"] if p else [None] * len(sd_x),
@@ -348,8 +370,8 @@ class Row:
             for index, x in enumerate(gate_x):
                 p_gate = p["gates"][index] if p else None
                 n_gate = n["gates"][index] if n else None
-                bottom = y_n_top - n["width"] - 0.13 if n else None
-                top = y_p_bottom + p["width"] + 0.13 if p else None
+                bottom = y_n_top - n["widths"][index] - 0.13 if n else None
+                top = y_p_bottom + p["widths"][index] + 0.13 if p else None
                 contacts = []
                 if p_gate is not None and p_gate == n_gate:
                     draw.box(POLY, x - length / 2, bottom, x + length / 2, top)
@@ -479,13 +501,31 @@ def core_row():
                 pmos(phase, f"{phase}_select", VDD, KEEPER_WP, KEEPER_P_L, KEEPER_P_NF),
                 nmos(phase, f"{phase}_select", VSS, KEEPER_WN, KEEPER_N_L)]
 
-    def mixing(phase, unit):
-        if phase == "early":
-            on, off = (f"pit{unit}b", f"pit{unit}") if unit < 7 else (VDD, VSS)
-        else:
-            on, off = (f"pit{unit}", f"pit{unit}b") if unit < 7 else (VSS, VDD)
-        wn, wp, fingers = MIX_UNITS[unit]
-        return tristate(f"mix_{phase}{unit}", phase, on, off, "mix", wn, wp, MIX_L, fingers)
+    # The eight units of one phase form a single strip in which each pair of
+    # units shares its mix drain and neighbouring pairs share a supply, so each
+    # phase puts only four drains on the mix node. Both strips run the same way.
+    def mixing(phase):
+        p_gates, p_nets, p_widths = [], [VDD], []
+        n_gates, n_nets, n_widths = [], [VSS], []
+        for unit, (wn, wp) in enumerate(MIX_UNITS):
+            if phase == "early":
+                on, off = (f"pit{unit}b", f"pit{unit}") if unit < 7 else (VDD, VSS)
+            else:
+                on, off = (f"pit{unit}", f"pit{unit}b") if unit < 7 else (VSS, VDD)
+            name = f"mix_{phase}{unit}"
+            if unit % 2 == 0:
+                p_gates += [phase, off]
+                p_nets += [name + "_pa", "mix"]
+                n_gates += [phase, on]
+                n_nets += [name + "_na", "mix"]
+            else:
+                p_gates += [off, phase]
+                p_nets += [name + "_pa", VDD]
+                n_gates += [on, phase]
+                n_nets += [name + "_na", VSS]
+            p_widths += [wp, wp]
+            n_widths += [wn, wn]
+        return {"p": strip(p_gates, p_nets, p_widths, MIX_L), "n": strip(n_gates, n_nets, n_widths, MIX_L)}
 
     # The late half mirrors the early half about the sharpening inverter, so both
     # phases see the same wiring, and each phase's net spans only its own half.
@@ -493,7 +533,7 @@ def core_row():
     # ramp and mixing nets.
     def half(phase, shift):
         return (sources(phase) + [select(phase, index, f"p{(index + shift) % 4}") for index in range(4)]
-                + slope(phase) + [mixing(phase, unit) for unit in range(8)])
+                + slope(phase) + [mixing(phase)])
 
     early, late = half("early", 0), half("late", 1)
     columns = early + [inverter("mix", "out", SHARP_WN, SHARP_WP, fingers=SHARP_NF)] + late[::-1]

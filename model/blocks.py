@@ -33,9 +33,11 @@ CLOCK_START = 200e-12
 # interpolator deck
 # A change of quadrant takes the interpolator four to five periods to settle,
 # against one period for a step within a quadrant, so codes 0, 8, 16 and 24
-# are held longer. Code 0 holds from the start, with the enable rising at EN_RISE.
+# are held longer. Code 0 holds from the start, with the enable rising at EN_RISE,
+# and the extracted interpolator at ss needs about 2.5 ns from the enable to a
+# settled edge.
 EN_RISE = 0.6e-9
-FIRST_SLOT = 3.8e-9
+FIRST_SLOT = 5.4e-9
 CODE_HOLD = 2
 QUADRANT_HOLD = 6
 SETTLE_TOLERANCE_PS = 5.0
@@ -182,16 +184,19 @@ def _clock_load(k, bang_inputs):
 
 
 def _clock_buffer(k, source, source_b):
-    """CKPI of segment k from a bench clock through 50 ohm and the interpolator's own output stages."""
+    """CKPI of segment k from a bench clock through 50 ohm and inverters sized as the interpolator's output stages.
+
+    The inverters are the clock input's, because an extracted interpolator brings no subcircuit of its own.
+    """
     s = f"_{k}"
     return [f"* CKPI buffer of segment {k}",
             f"Rckpi{s} {source} ckin{s} 50", f"Rckpib{s} {source_b} ckinb{s} 50",
-            f"Xckpre{s} ckin{s} ckmid{s} vddc 0 pi_inv wn=1.5 wp=3.75",
-            f"Xckdrv{s} ckmid{s} ckpi{s} vddc 0 pi_inv wn=4 wp=10",
-            f"Xckpreb{s} ckinb{s} ckmidb{s} vddc 0 pi_inv wn=1.5 wp=3.75",
-            f"Xckdrvb{s} ckmidb{s} ckpib{s} vddc 0 pi_inv wn=4 wp=10",
-            f"Xkeep{s} ckpi{s} ckpib{s} vddc 0 pi_inv wn=0.42 wp=1",
-            f"Xkeepb{s} ckpib{s} ckpi{s} vddc 0 pi_inv wn=0.42 wp=1"]
+            f"Xckpre{s} ckin{s} ckmid{s} vddc 0 ckin_inv wn=1.5 wp=3.75",
+            f"Xckdrv{s} ckmid{s} ckpi{s} vddc 0 ckin_inv wn=4 wp=10",
+            f"Xckpreb{s} ckinb{s} ckmidb{s} vddc 0 ckin_inv wn=1.5 wp=3.75",
+            f"Xckdrvb{s} ckmidb{s} ckpib{s} vddc 0 ckin_inv wn=4 wp=10",
+            f"Xkeep{s} ckpi{s} ckpib{s} vddc 0 ckin_inv wn=0.42 wp=1",
+            f"Xkeepb{s} ckpib{s} ckpi{s} vddc 0 ckin_inv wn=0.42 wp=1"]
 
 
 def transient(stop, saved, data):

@@ -82,9 +82,9 @@ The training itself is the RTL. `model/logicsim.py` runs `tx_logic` in Icarus un
 
 Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, and mixer B on IB, QB, I and Q, so at every code mixer B's output is mixer A's half a period later. Within a mixer, the quadrant select picks an early and a late phase, two slope stages turn them into ramps, and eight tri-state units share the mix node, seven of them switched from early to late by the thermometer weight. The units are graded in width, because early and late units fight while only one phase has risen, which would otherwise shrink the first and last steps of each quadrant. Only the rising edge of each mixer is used. A short pulse at that edge drives a pair of output nodes held by weak keepers, so CKPI rises on mixer A and falls on mixer B, and its duty no longer depends on how either mixer shares its rising and falling edges.
 
-The interpolator is drawn by `layout/pi.py` (16795 um2, 301 devices), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. In the `.ci/run` of commit 6cc02cf, `signoff run signoff/pi.toml` passed DRC, LVS and pex, caught the planted slip and ended SIGNOFF OPEN in 9 minutes, with `inl_extracted` open. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
+The interpolator is drawn by `layout/pi.py` (15047 um2, 301 devices), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. In the `.ci/run` of commit 6cc02cf, `signoff run signoff/pi.toml` passed DRC, LVS and pex, caught the planted slip and ended SIGNOFF OPEN in 9 minutes, with `inl_extracted` open. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
 
-The extracted interpolator is not in the lane yet. On its extracted netlist the `pi` bench reads 2.44 degrees of INL at tt and 3.17 at ff with no missed edge, but at ss a quadrant change into codes 8 and 24 costs two or three CKPI edges, because the drawn loads keep the selects and the mix node off the rails (see the design notes). The lane therefore still simulates the interpolator's schematic, every figure below is from schematics or the model, and this stands open in `signoff/pending`.
+On its extracted netlist the `pi` bench (`signoff sim signoff/pi.toml pi`, outside CI) reads 2.25, 5.93 and 3.55 degrees of INL at tt, ss and ff, and at ss each quadrant change drops one CKPI edge (see the design notes). The extracted interpolator is not in the lane yet. Runs of the lane bench with the layout key added to `signoff/lane.toml`, outside CI, met every lane row at tt and ff and every row but `launch_model` at ss (21.4 ps against 10), and the `pi` bench read up to 12.4 degrees in one of five mismatch seeds at ss on the extracted cell. The lane therefore still simulates the interpolator's schematic, every figure below is from schematics or the model unless it says extracted, and this stands open in `signoff/pending`.
 
 ## Results
 
@@ -112,7 +112,7 @@ The figures below come from the benches of `signoff run signoff/lane.toml` in a 
 | De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |
 | S11 at each pad to 1.25 GHz (dB) | -26.5 | | | at most -10 at tt | schematic, `rl` |
 | Interpolator INL (degrees) | | 3.79 | | at most 9 at ss, extracted | schematic, `pi` |
-| Interpolator INL on the extracted layout (degrees) | 2.44 | no full period at codes 8 and 24 | 3.17 | at most 9 at ss | extracted, `signoff sim signoff/pi.toml pi` on the same revision, outside that run; open at ss |
+| Interpolator INL on the extracted layout (degrees) | 2.25 | 5.93 | 3.55 | at most 9 at ss | extracted, `pi`; ss from `signoff/pi.toml` in that run, tt and ff from `signoff sim` outside it |
 | Interpolator INL with mismatch, five seeds (degrees) | 1.97 to 3.92 | 4.13 to 4.90 | | at most 9 | schematic, `pi` |
 | Interpolator 4-code span error (ps) | 6.6 to 13.1 with mismatch | 12.6; 15.1 to 19.5 with mismatch | | 8 (goal) | schematic, `pi` |
 | Serialiser and divider loop slack (ps) | 400 | 300 | 400 | at least 150 (project row) | schematic, `ser10` |

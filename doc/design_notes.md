@@ -47,6 +47,31 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 At ss the quadrant selects, the early and late nodes and the mix node no longer reach the rails with the drawn loads (the mix node peaks at 1.2 to 1.5 V, against 1.7 V on the schematic), so each period depends on the one before. The mix node still carries about 24 fF of drawn wire, and removing it from the netlist by hand gave the largest gain, so its wiring is the next thing to shorten.
 
+**Mixing units share their drains.** Each of the sixteen mixing units had its own diffusion, so the mix node collected 22 drains, each with a metal 1 strip across the gate bands and a via stack up to its lane. A layout with the lane taken off showed that these strips held about 0.8 fF each, 18 of the 23.7 fF, while moving the lane itself to metal 4 saved only 0.6 fF. The eight units of one phase are now drawn as a single strip. Units 0 and 1, 2 and 3, 4 and 5, and 6 and 7 each share a mix drain, and neighbouring pairs share a supply contact, so each phase puts four drains on the mix node. Where two units of different width meet, the diffusion steps at the shared contact, which takes the contacts of the narrower unit. Units 0, 1 and 7 are drawn with one finger instead of two, and every size is as in `spice/pi.sp`. The cell shrank from 16795 to 15047 um2. In the extracted netlist the mix node went from 23.7 to 13.9 fF (14.1 fF in mixer B), and the early and late nodes from 12.5 to 9.6 fF, because their lanes got shorter too.
+
+The `pi` bench on the extracted netlist (`signoff sim signoff/pi.toml pi --corner C`) now finds a settled edge and a full period at every code at all three corners.
+
+| Corner | INL (degrees) | span4 (ps) | duty error (%) | missed edges |
+|---|---|---|---|---|
+| tt | 2.25 | 8.32 | 2.42 | 0 |
+| ss | 5.93 | 19.01 | 2.40 | 3 |
+| ff | 3.55 | 8.93 | 3.08 | 0 |
+
+A whole `signoff run signoff/pi.toml` on this layout ended SIGNOFF PASS, with `inl_extracted` at 5.928 degrees at ss.
+
+The schematic at ss (`signoff sim signoff/lane.toml pi --corner ss --samples 0`) still reads 3.79 degrees with no missed edge. The three missed edges at ss are one at each quadrant change into codes 8, 16 and 24. At codes 8 and 24 the edge due right at the change is lost, and at code 16 the one a period later. A 40 ns deck of the extracted netlist that writes the inner nodes shows what happens at code 8. The bench changes the code 700 ps after a rising edge of CI, and at ss mixer A's edge is then still on its way, with the mix node at 0.9 V and falling. The new code hands every unit from the late node to the early node, which still carries the reset of the previous quadrant's phase, so the mix node turns back up and outa peaks at 0.84 V, too low for the pulse gate. At tt and ff that edge has already fired when the code changes. Within a code the mix node still peaks near 1.5 V at ss, as before.
+
+Four further attempts on the extracted netlist at ss kept the three missed edges, so all were taken back.
+
+| Change at ss, extracted | INL (degrees) | span4 (ps) | missed edges |
+|---|---|---|---|
+| slope switch 3 instead of 2 (N side, two fingers), for a faster reset of the early and late nodes | 13.27 | 45.43 | 3 |
+| sharpening inverter 1.6/5, two fingers, a higher threshold with less load on the mix node | 5.80 | 18.76 | 3 |
+| sharpening inverter 2/6.5, a higher threshold and a faster outa | 5.38 | 17.49 | 3 |
+| pulse gate NMOS 2.5 instead of 1.5, a lower threshold for outa | 5.98 | 20.08 | 3 |
+
+Before the drains were shared, halving the mix node's wire capacitance by hand in the old netlist gave an edge at every code at ss with 7.74 degrees, which only pointed the way.
+
 **Linearity of the two-core interpolator.** The first cut, the old core sizes in two cores, fixed the duty but read 3.96 to 8.37 degrees and 4-code span errors of 14 to 35 ps over five mismatch seeds at tt. The P/N ratio of the mixing units only moved the error from one end of a quadrant to the other, because early and late units fight while only one phase has risen. A ramp carried by the bias mirror alone tilted the curve opposite ways at ss and ff, because the units follow the process and the mirror does not. The mixing units are now graded in width (widest at the ends of a quadrant) at L = 0.25, the quadrant selects are 3/6, and a plain 3/0.3 pfet beside each starved stage carries most of the rising ramp, so the ramp follows the process as the units do. On the schematic the INL is 1.7, 3.7 and 4.5 degrees at tt, ss and ff, 2.9 to 5.9 degrees over five seeds at ss, and 3.9 degrees at ss and -40 C, where it was 12.5.
 
 ## Retiming, muxes and bang-bang flop
@@ -110,6 +135,10 @@ At ss the quadrant selects, the early and late nodes and the mix node no longer 
 **Quadrant codes read up to 17 ps off.** The first interpolator deck held every code for two periods and read code 8 at 87.9 ps after the CKI source edge at tt, where a ten-period hold settles at 70.7 ps. Codes 16 and 24 were 3.5 and 17 ps off in the same way. After a change of quadrant the interpolator needs four to five periods to settle, against one period for a step inside a quadrant. Codes 0, 8, 16 and 24 are now held for six periods and the others for two, which puts every rising edge within 0.5 ps and every falling edge within 0.9 ps of a hold of four periods or more, and makes the deck 63 ns long.
 
 **KLU stopped at the operating point.** With `.options klu` the interpolator deck of the one-core interpolator failed with "Transient op failed, timestep too small", so the block decks kept ngspice's default solver. The two-core interpolator's decks start under KLU at every corner and seed of the sign-off, and run about 1.5 times faster, so the block decks now use it.
+
+**Block decks stopped on the extracted interpolator.** With the interpolator's layout in the lane, the bang-bang and output-path decks stopped on "unknown subckt pi_inv". Their bench CKPI buffer used the interpolator's inverter subcircuit, which a flat extracted netlist does not define. The buffer now uses the clock input's inverter at the same sizes and length.
+
+**Code 0 held too briefly for the extracted interpolator.** A lane run with the extracted interpolator at ss stopped on "too few CKPI edges after the enable" in the interpolator deck. There the first CKPI edge came 1.7 ns after the enable and the first settled one 2.5 ns after it, while code 0 ended 3.2 ns after the enable. Code 0 now holds until 5.4 ns instead of 3.8 ns. With that change and the layout key in `signoff/lane.toml`, lane runs outside CI (`signoff sim signoff/lane.toml lane --samples 0` at each corner) met every lane row at tt and ff, and at ss every row but `launch_model`, which read 21.4 ps. There the model placed segment 2's even bits 39 ps early against 18 ps on the transistors, at code 15, next to a quadrant change, so the interpolator deck's two periods at that code are likely too short for the extracted cell's falling edge. This is still open, and the lane keeps the schematic.
 
 **Block runner lost a finished deck.** The test of a garbled netlist failed with "No child processes" instead of naming the failed ngspice run. The runner dropped each `Popen` object after starting it, so the next `Popen` reaped an ngspice that had already ended and `wait4` found no child. The runner now keeps every `Popen` until its own `wait4` has read it.
 
