@@ -82,13 +82,13 @@ The training itself is the RTL. `model/logicsim.py` runs `tx_logic` in Icarus un
 
 Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, and mixer B on IB, QB, I and Q, so at every code mixer B's output is mixer A's half a period later. Within a mixer, the quadrant select picks an early and a late phase, two slope stages turn them into ramps, and eight tri-state units share the mix node, seven of them switched from early to late by the thermometer weight. The units are graded in width, because early and late units fight while only one phase has risen, which would otherwise shrink the first and last steps of each quadrant. Only the rising edge of each mixer is used. A short pulse at that edge drives a pair of output nodes held by weak keepers, so CKPI rises on mixer A and falls on mixer B, and its duty no longer depends on how either mixer shares its rising and falling edges.
 
-The interpolator is drawn by `layout/pi.py` (15047 um2, 301 devices), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. In the `.ci/run` of commit 6cc02cf, `signoff run signoff/pi.toml` passed DRC, LVS and pex, caught the planted slip and ended SIGNOFF OPEN in 9 minutes, with `inl_extracted` open. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
+The interpolator is drawn by `layout/pi.py` (15047 um2, 301 devices), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. The eight mixing units of each phase are drawn as one strip with shared drains, which keeps each mix node to about 14 fF of drawn capacitance. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. In the `.ci/run` of commit 84e9a6d, `signoff run signoff/pi.toml` passed DRC, LVS, pex and `inl_extracted` (5.93 degrees at ss on the extracted netlist), caught the planted slip and ended SIGNOFF PASS in 4 minutes. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
 
 On its extracted netlist the `pi` bench (`signoff sim signoff/pi.toml pi`, outside CI) reads 2.25, 5.93 and 3.55 degrees of INL at tt, ss and ff, and at ss each quadrant change drops one CKPI edge (see the design notes). The extracted interpolator is not in the lane yet. Runs of the lane bench with the layout key added to `signoff/lane.toml`, outside CI, met every lane row at tt and ff and every row but `launch_model` at ss (21.4 ps against 10), and the `pi` bench read up to 12.4 degrees in one of five mismatch seeds at ss on the extracted cell. The lane therefore still simulates the interpolator's schematic, every figure below is from schematics or the model unless it says extracted, and this stands open in `signoff/pending`.
 
 ## Results
 
-The figures below come from the benches of `signoff run signoff/lane.toml` in a `.ci/run` on a clean clone of commit c22f2dc on 2026-12-21, with an empty HOME. That run passed 248 tests and ended SIGNOFF OPEN for both configurations, with the flow rows and `inl_extracted` open and the three planted faults of the lane and the layout fault caught. It took 34.4 minutes on 8 cores (172 CPU minutes), with two of the cores busy with other simulations for much of the run. The spec stage of the lane took 29.5 minutes and its faults 4.5, and `signoff/pi.toml` ran beside it in 6 minutes. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Schematic means transistor-level simulation of the hand-written netlists with estimated wire loads. The interpolator is drawn, but the lane still simulates its schematic (see Interpolator). Model means the Python model with parameters from block simulations of the schematics at that corner.
+The figures below come from the benches of `signoff run signoff/lane.toml` in a `.ci/run` on a clean clone of commit 84e9a6d on 2026-12-21, with an empty HOME. That run passed 248 tests. `signoff/lane.toml` ended SIGNOFF OPEN with only the flow rows open, and `signoff/pi.toml` ended SIGNOFF PASS. The three planted faults of the lane and the layout fault were caught. It took 27.4 minutes on 8 cores (150 CPU minutes). The spec stage of the lane took 24.5 minutes and its faults 2.5, and `signoff/pi.toml` ran beside it in 4 minutes. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Schematic means transistor-level simulation of the hand-written netlists with estimated wire loads. The interpolator is drawn, but the lane still simulates its schematic (see Interpolator). Model means the Python model with parameters from block simulations of the schematics at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -101,13 +101,13 @@ The figures below come from the benches of `signoff run signoff/lane.toml` in a 
 | Power at the largest post setting (mW) | 106.3 | 88.0 | 130.4 | at most 230 at tt | schematic, `lane` |
 | Eye height at the electrode inputs, least (V) | 1.79 | 1.56 | 2.06 | | schematic, `lane` |
 | Model against transistors on eye height (%) | 0.01 | 0.00 | 0.02 | at most 20 | model and schematic, `lane` |
-| Model against transistors on launch (ps) | 0.72 | 2.35 | 0.76 | at most 10 (project row) | model and schematic, `lane` |
+| Model against transistors on launch (ps) | 0.54 | 2.02 | 0.74 | at most 10 (project row) | model and schematic, `lane` |
 | Edge code, trained codes of segments 1, 2, 3 | 7; 31, 3, 7 | 0; 24, 28, 0 | 13; 5, 9, 13 | | model and RTL, `lane` |
 | Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
 | Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
 | Launch error after training (UI) | 0.012 | 0.042 | 0.011 | at most 0.15 | model, `model` |
-| Launch error with mismatch, five seeds at tt (UI) | 0.017 to 0.081 | | | at most 0.15 | model, `model` |
-| Wake from idle with held codes (us) | 0.010 | 0.010 | 0.010 | 1 (stretch) | model and RTL, `model` |
+| Launch error with mismatch, five seeds at tt (UI) | 0.018 to 0.081 | | | at most 0.15 | model, `model` |
+| Wake from idle with held codes (us) | 0.010 | 0.010 | 0.009 | 1 (stretch) | model and RTL, `model` |
 | De-emphasis, post tap off (dB) | 0.003 | 0.001 | 0.007 | at most 0.2 | schematic, `driver` |
 | De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |
 | S11 at each pad to 1.25 GHz (dB) | -26.5 | | | at most -10 at tt | schematic, `rl` |
