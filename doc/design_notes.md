@@ -138,7 +138,7 @@ Before the drains were shared, halving the mix node's wire capacitance by hand i
 
 **Block decks stopped on the extracted interpolator.** With the interpolator's layout in the lane, the bang-bang and output-path decks stopped on "unknown subckt pi_inv". Their bench CKPI buffer used the interpolator's inverter subcircuit, which a flat extracted netlist does not define. The buffer now uses the clock input's inverter at the same sizes and length.
 
-**Code 0 held too briefly for the extracted interpolator.** A lane run with the extracted interpolator at ss stopped on "too few CKPI edges after the enable" in the interpolator deck. There the first CKPI edge came 1.7 ns after the enable and the first settled one 2.5 ns after it, while code 0 ended 3.2 ns after the enable. Code 0 now holds until 5.4 ns instead of 3.8 ns. With that change and the layout key in `signoff/lane.toml`, lane runs outside CI (`signoff sim signoff/lane.toml lane --samples 0` at each corner) met every lane row at tt and ff, and at ss every row but `launch_model`, which read 21.4 ps. There the model placed segment 2's even bits 39 ps early against 18 ps on the transistors, at code 15, next to a quadrant change, so the interpolator deck's two periods at that code are likely too short for the extracted cell's falling edge. This is still open, and the lane keeps the schematic.
+**Code 0 held too briefly for the extracted interpolator.** A lane run with the extracted interpolator at ss stopped on "too few CKPI edges after the enable" in the interpolator deck. There the first CKPI edge came 1.7 ns after the enable and the first settled one 2.5 ns after it, while code 0 ended 3.2 ns after the enable. Code 0 now holds until 5.4 ns instead of 3.8 ns. With that change and the layout key in `signoff/lane.toml`, lane runs outside CI (`signoff sim signoff/lane.toml lane --samples 0` at each corner) met every lane row at tt and ff, and at ss every row but `launch_model`, which read 21.4 ps. There the model placed segment 2's even bits 39 ps early against 18 ps on the transistors, at code 15, next to a quadrant change, so the interpolator deck's two periods at that code looked too short for the extracted cell's falling edge. A further lane run at ss outside CI, with each code held for three periods, read 1.32 ps (the model's even bits of segment 2 at -19.1 ps against -17.9 on the transistors) with every other row unchanged, which bears that out. The longer hold makes the interpolator deck about 45% longer, so it is not in the sign-off yet, and the lane keeps the schematic.
 
 **Block runner lost a finished deck.** The test of a garbled netlist failed with "No child processes" instead of naming the failed ngspice run. The runner dropped each `Popen` object after starting it, so the next `Popen` reaped an ngspice that had already ended and `wait4` found no child. The runner now keeps every `Popen` until its own `wait4` has read it.
 
