@@ -305,8 +305,8 @@ def read_interpolator(path, vdd):
             fall_ps.append(float(_phase_ps(fall[-1])))
             bang.append(int(np.interp(rise[-1] + UI, time, bb) > vdd / 2))
 
-        ci_edges = piphase.crossings(time, ci, vdd / 2)
-        ci_edges = ci_edges[ci_edges > CLOCK_START + 2 * PERIOD]
+        steady = time > CLOCK_START + 2 * PERIOD
+        ci_edges = piphase.crossings(time[steady], ci[steady], vdd / 2)
         if len(ci_edges) < 2:
             raise ValueError(f"{path}: segment {k} has no steady CKI edge")
         ci_ps = piphase.circular_mean_ps(_phase_ps(ci_edges))
@@ -322,7 +322,6 @@ def read_interpolator(path, vdd):
         if first >= len(woken) - 1:
             raise ValueError(f"{path}: segment {k} interpolator has not settled after the enable")
 
-        steady = time > CLOCK_START + 2 * PERIOD
         curves.append({"rise_ps": rise_ps, "fall_ps": fall_ps, "ci_ps": float(ci_ps),
                        "ci_rise_ps": piphase.transition_ps(time[steady], ci[steady], vdd),
                        "ci_fall_ps": piphase.transition_ps(time[steady], ci[steady], vdd, rising=False),
