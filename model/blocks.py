@@ -35,10 +35,12 @@ CLOCK_START = 200e-12
 # against one period for a step within a quadrant, so codes 0, 8, 16 and 24
 # are held longer. Code 0 holds from the start, with the enable rising at EN_RISE,
 # and the extracted interpolator at ss needs about 2.5 ns from the enable to a
-# settled edge.
+# settled edge. Other codes hold three periods: with two, the model's launch on
+# the extracted interpolator at ss read 21.4 ps from the transistors' (the
+# launch_model row), and with three 1.3 ps.
 EN_RISE = 0.6e-9
 FIRST_SLOT = 5.4e-9
-CODE_HOLD = 2
+CODE_HOLD = 3
 QUADRANT_HOLD = 6
 SETTLE_TOLERANCE_PS = 5.0
 

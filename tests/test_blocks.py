@@ -122,7 +122,7 @@ def test_interpolator_deck_holds_every_code(tmp_path):
     (interpolator, _, _), _, _ = decks(tmp_path)
     for code in range(32):
         start, end = blocks.code_slot(code)
-        hold = 6 if code % 8 == 0 and code else 2
+        hold = 6 if code % 8 == 0 and code else 3
         if code:
             assert end - start == pytest.approx(hold * blocks.PERIOD)
         levels = piphase.code_levels(code)
