@@ -16,7 +16,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Comparison in the deck's control block.** Every sample mismatched because `>` in a `let` line is output redirection in ngspice. The deck uses `gt` and `lt`.
 
-**Clock branches carry the two-core interpolator.** Each branch of `ckin` was sized for 50 fF and edges near 55 ps, and the two-core interpolator put four quadrant selects on it, about 40 fF more. The model bench now prints the 20 to 80% edges of CKI at each segment. In the `.ci/run` of commit 6cc02cf they were 82, 95 and 69 ps rising and 57, 72 and 44 ps falling at tt, ss and ff, the same at all three segments, and every lane row held, so the buffers were kept.
+**Clock branches carry the two-core interpolator.** Each branch of `ckin` was sized for 50 fF and edges near 55 ps, and the two-core interpolator put four quadrant selects on it, about 40 fF more. The model bench now prints the 20 to 80% edges of CKI at each segment. In the `.ci/run` of commit 6cc02cf they were 82, 95 and 69 ps rising and 57, 72 and 44 ps falling at tt, ss and ff, the same at all three segments, and every lane row held, so the buffers were kept. With the drawn interpolator in the lane (the `.ci/run` of commit 1f335c6) the wiring inside the cell slows them to 134, 156 and 114 ps rising and 88, 113 and 67 ps falling, and every lane row still holds.
 
 ## Interpolator and bias
 
@@ -71,6 +71,23 @@ Four further attempts on the extracted netlist at ss kept the three missed edges
 | pulse gate NMOS 2.5 instead of 1.5, a lower threshold for outa | 5.98 | 20.08 | 3 |
 
 Before the drains were shared, halving the mix node's wire capacitance by hand in the old netlist gave an edge at every code at ss with 7.74 degrees, which only pointed the way.
+
+**One mismatch seed over the INL limit on the extracted cell at ss.** With the lane on the extracted interpolator, `pi_inl_mismatch_ss` read 5.11 to 12.44 degrees over its five seeds (seed 2 over the 9 degree limit), where the schematic reads 4.13 to 4.90. In seed 2 code 8 settles 7 ps before code 7, where nominally it comes 24 ps after. Code 7 takes phase p1 through the late select and the late ramp node, and code 8 takes the same p1 edge through the early select and the early ramp node. A 14 ns deck of the seed's extracted netlist that writes the inner nodes shows the late ramp node crossing half supply 531 ps after the CKI edge and the early one at 509 ps, while their selects fall at 310 and 304 ps. The kit's mismatch term divides by the square root of the instance parameter `mult`, which changes nothing else, so the seed's deck was rerun with each device group's mismatch taken out (one thread a run, the signoff start-up settings).
+
+| Mismatch taken out, seed 2 at ss, extracted | INL (degrees) |
+|---|---|
+| none (the sign-off's figure) | 12.44 |
+| quadrant selects | 9.26 |
+| quadrant selects, clock-gated devices only | 9.52 |
+| quadrant selects, enable-gated devices only | 9.15 |
+| reset switch of each ramp node (2/0.15) | 10.07 |
+| ramp pull-up switch (4/0.15) | 12.37 |
+| starved sources, keepers, mixing units or sharpener, each group alone | 12.24 to 12.62 |
+| selects and both slope switches | 6.71 |
+| selects and both slope switches at half their sigma | 8.19 (seeds 1, 3 and 4 then 6.16, 6.10 and 8.12) |
+| every device | 5.93 |
+
+At ss the extracted ramp nodes swing only 0.04 to 1.48 V, and the reset of the early node (its select rises 561 ps after the CKI edge and the node falls through half supply at 691 ps) comes 25 ps after the mix node's crossing at code 7 (11 ps in seed 2), so the late-heavy codes race the reset. Two trials on the seed's netlist were taken back. Select pull-ups at 0.33, 0.6 or 0.7 times their width left the select node short of the supply, and no CKPI edge came. Reset switches of 2/0.3 and 2/0.5 lost the edge at code 8 or every edge, and 4/0.3 and 4/0.5 moved every crossing by up to 50 ps and left code 8 14 and 4 ps before code 7. The row stays open in `signoff/pending` with these figures.
 
 **Linearity of the two-core interpolator.** The first cut, the old core sizes in two cores, fixed the duty but read 3.96 to 8.37 degrees and 4-code span errors of 14 to 35 ps over five mismatch seeds at tt. The P/N ratio of the mixing units only moved the error from one end of a quadrant to the other, because early and late units fight while only one phase has risen. A ramp carried by the bias mirror alone tilted the curve opposite ways at ss and ff, because the units follow the process and the mirror does not. The mixing units are now graded in width (widest at the ends of a quadrant) at L = 0.25, the quadrant selects are 3/6, and a plain 3/0.3 pfet beside each starved stage carries most of the rising ramp, so the ramp follows the process as the units do. On the schematic the INL is 1.7, 3.7 and 4.5 degrees at tt, ss and ff, 2.9 to 5.9 degrees over five seeds at ss, and 3.9 degrees at ss and -40 C, where it was 12.5.
 
@@ -138,7 +155,7 @@ Before the drains were shared, halving the mix node's wire capacitance by hand i
 
 **Block decks stopped on the extracted interpolator.** With the interpolator's layout in the lane, the bang-bang and output-path decks stopped on "unknown subckt pi_inv". Their bench CKPI buffer used the interpolator's inverter subcircuit, which a flat extracted netlist does not define. The buffer now uses the clock input's inverter at the same sizes and length.
 
-**Code 0 held too briefly for the extracted interpolator.** A lane run with the extracted interpolator at ss stopped on "too few CKPI edges after the enable" in the interpolator deck. There the first CKPI edge came 1.7 ns after the enable and the first settled one 2.5 ns after it, while code 0 ended 3.2 ns after the enable. Code 0 now holds until 5.4 ns instead of 3.8 ns. With that change and the layout key in `signoff/lane.toml`, lane runs outside CI (`signoff sim signoff/lane.toml lane --samples 0` at each corner) met every lane row at tt and ff, and at ss every row but `launch_model`, which read 21.4 ps. There the model placed segment 2's even bits 39 ps early against 18 ps on the transistors, at code 15, next to a quadrant change, so the interpolator deck's two periods at that code looked too short for the extracted cell's falling edge. A further lane run at ss outside CI, with each code held for three periods, read 1.32 ps (the model's even bits of segment 2 at -19.1 ps against -17.9 on the transistors) with every other row unchanged, which bears that out. The longer hold makes the interpolator deck about 45% longer, so it is not in the sign-off yet, and the lane keeps the schematic.
+**Code 0 held too briefly for the extracted interpolator.** A lane run with the extracted interpolator at ss stopped on "too few CKPI edges after the enable" in the interpolator deck. There the first CKPI edge came 1.7 ns after the enable and the first settled one 2.5 ns after it, while code 0 ended 3.2 ns after the enable. Code 0 now holds until 5.4 ns instead of 3.8 ns. With that change and the layout key in `signoff/lane.toml`, lane runs outside CI (`signoff sim signoff/lane.toml lane --samples 0` at each corner) met every lane row at tt and ff, and at ss every row but `launch_model`, which read 21.4 ps. There the model placed segment 2's even bits 39 ps early against 18 ps on the transistors, at code 15, next to a quadrant change, so the interpolator deck's two periods at that code looked too short for the extracted cell's falling edge. A further lane run at ss outside CI, with each code held for three periods, read 1.32 ps (the model's even bits of segment 2 at -19.1 ps against -17.9 on the transistors) with every other row unchanged, which bears that out. The longer hold makes the interpolator deck about 45% longer. Codes other than quadrant codes are now held for three periods, and the lane simulates the extracted interpolator.
 
 **Block runner lost a finished deck.** The test of a garbled netlist failed with "No child processes" instead of naming the failed ngspice run. The runner dropped each `Popen` object after starting it, so the next `Popen` reaped an ngspice that had already ended and `wait4` found no child. The runner now keeps every `Popen` until its own `wait4` has read it.
 
