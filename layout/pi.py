@@ -8,7 +8,10 @@ import klayout.db as db
 # device sizes, as in spice/pi.sp (um); a device of width W with nf fingers
 # is drawn as nf gates of W / nf
 INV_WN, INV_WP = 0.42, 1.0
-SELECT_WN, SELECT_WP, SELECT_L, SELECT_NF = 3.0, 6.0, 0.15, 2
+# quadrant selects: one clocked stack per phase, shared by the two selects that
+# take that phase, and an enable pair for each select
+CLOCK_WN, CLOCK_WP, CLOCK_NF = 6.0, 12.0, 4
+SELECT_EN_WN, SELECT_EN_WP, SELECT_L, SELECT_NF = 6.0, 12.0, 0.15, 2
 MIX_L = 0.25
 MIX_UNITS = [(1.27, 3.17), (1.0, 2.5), (0.74, 1.85), (0.61, 1.53),   # wn, wp
              (0.56, 1.41), (0.59, 1.47), (0.71, 1.78), (1.23, 3.07)]
@@ -161,8 +164,11 @@ def nand3(name, a, b, c, y, wn=NAND_WN, wp=NAND_WP):
             "n": strip([a, b, c], [y, name + "_n1", name + "_n2", VSS], wn, LENGTH)}
 
 
-def pmos(drain, gate, source, width, length=LENGTH, fingers=1):
-    return {"p": strip([gate] * fingers, alternate(source, drain, fingers), width / fingers, length), "n": None}
+def pmos(drain, gate, source, width, length=LENGTH, fingers=1, gate_band="upper"):
+    """gate_band "middle" puts the gate contacts in the middle band, clear of an
+    upper lane that the drain climbs to."""
+    return {"p": strip([gate] * fingers, alternate(source, drain, fingers), width / fingers, length), "n": None,
+            "p_gate_band": gate_band}
 
 
 def nmos(drain, gate, source, width, length=LENGTH, fingers=1):
@@ -378,8 +384,9 @@ class Row:
                     contacts.append((p_gate, y_middle))
                 else:
                     if p_gate is not None:
-                        draw.box(POLY, x - length / 2, y_upper - 0.165, x + length / 2, top)
-                        contacts.append((p_gate, y_upper))
+                        y_gate = y_middle if column.get("p_gate_band") == "middle" and n_gate is None else y_upper
+                        draw.box(POLY, x - length / 2, y_gate - 0.165, x + length / 2, top)
+                        contacts.append((p_gate, y_gate))
                     if n_gate is not None:
                         draw.box(POLY, x - length / 2, bottom, x + length / 2, y_lower + 0.165)
                         contacts.append((n_gate, y_lower))
@@ -487,9 +494,25 @@ class Row:
 # rows
 
 def core_row():
+    # Each phase drives one clocked stack, whose inner nodes ck*_pa and ck*_na are
+    # shared by the two selects that take that phase (early k and late k - 1), so
+    # at a quadrant change both sides of the step pass the same clocked devices.
+    # The stacks sit in the early half and their inner nodes run on the channel
+    # to the late half (about 33 fF each). Each enable device is a column of its
+    # own, so a select's drain is a single contact; the P column takes its gates
+    # in the middle band, clear of the select lane.
+    def clocks():
+        columns = []
+        for index in range(4):
+            columns += [pmos(f"ck{index}_pa", f"p{index}", VDD, CLOCK_WP, SELECT_L, CLOCK_NF),
+                        nmos(f"ck{index}_na", f"p{index}", VSS, CLOCK_WN, SELECT_L, CLOCK_NF)]
+        return columns
+
     def select(phase, index, source):
-        return tristate(f"{phase}{index}", source, f"piq{index}", f"piq{index}b", f"{phase}_select",
-                        SELECT_WN, SELECT_WP, SELECT_L, SELECT_NF)
+        clock = source[1:]
+        return [pmos(f"{phase}_select", f"piq{index}b", f"ck{clock}_pa", SELECT_EN_WP, SELECT_L, SELECT_NF,
+                     gate_band="middle"),
+                nmos(f"{phase}_select", f"piq{index}", f"ck{clock}_na", SELECT_EN_WN, SELECT_L, SELECT_NF)]
 
     def sources(phase):
         return [pmos(f"{phase}_top", "pbias", VDD, STARVE_P_W, STARVE_P_L, STARVE_P_NF),
@@ -532,10 +555,13 @@ def core_row():
     # The wide current sources sit at the ends, out of the way of the select,
     # ramp and mixing nets.
     def half(phase, shift):
-        return (sources(phase) + [select(phase, index, f"p{(index + shift) % 4}") for index in range(4)]
-                + slope(phase) + [mixing(phase)])
+        selects = []
+        for index in range(4):
+            selects += select(phase, index, f"p{(index + shift) % 4}")
+        return sources(phase) + selects + slope(phase) + [mixing(phase)]
 
     early, late = half("early", 0), half("late", 1)
+    early = early[:2] + clocks() + early[2:]
     columns = early + [inverter("mix", "out", SHARP_WN, SHARP_WP, fingers=SHARP_NF)] + late[::-1]
 
     ports = ([f"p{index}" for index in range(4)] + [f"piq{index}" for index in range(4)]

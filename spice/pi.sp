@@ -28,15 +28,36 @@ XNC n2 c vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={wn*0.29} as={wn*0.29}
 + pbias nbias out vddc vss
 
 * early and late phase select
-* Wide, so a select's own mismatch moves its quadrant by little.
-Xearly0 p0 piq0 piq0b early_select vddc vss vddc vss pi_tsinv wn=3 wp=6
-Xearly1 p1 piq1 piq1b early_select vddc vss vddc vss pi_tsinv wn=3 wp=6
-Xearly2 p2 piq2 piq2b early_select vddc vss vddc vss pi_tsinv wn=3 wp=6
-Xearly3 p3 piq3 piq3b early_select vddc vss vddc vss pi_tsinv wn=3 wp=6
-Xlate0 p1 piq0 piq0b late_select vddc vss vddc vss pi_tsinv wn=3 wp=6
-Xlate1 p2 piq1 piq1b late_select vddc vss vddc vss pi_tsinv wn=3 wp=6
-Xlate2 p3 piq2 piq2b late_select vddc vss vddc vss pi_tsinv wn=3 wp=6
-Xlate3 p0 piq3 piq3b late_select vddc vss vddc vss pi_tsinv wn=3 wp=6
+* Each phase drives one clocked stack (12/6, the clock load of the two 6/3 stacks
+* it replaces), whose inner nodes are shared by the two selects that take that
+* phase, early k and late k - 1. Only one of them is enabled at a time, and at a
+* quadrant change both sides of the step pass the same clocked devices, so their
+* mismatch no longer steps the phase there. The enable devices load no clock and
+* are wide (12/6), so their own mismatch moves a quadrant by little.
+XCK0P ck0_pa p0 vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCK0N ck0_na p0 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCK1P ck1_pa p1 vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCK1N ck1_na p1 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCK2P ck2_pa p2 vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCK2N ck2_na p2 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCK3P ck3_pa p3 vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCK3N ck3_na p3 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xearly0P early_select piq0b ck0_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xearly0N early_select piq0 ck0_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xearly1P early_select piq1b ck1_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xearly1N early_select piq1 ck1_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xearly2P early_select piq2b ck2_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xearly2N early_select piq2 ck2_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xearly3P early_select piq3b ck3_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xearly3N early_select piq3 ck3_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xlate0P late_select piq0b ck1_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xlate0N late_select piq0 ck1_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xlate1P late_select piq1b ck2_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xlate1N late_select piq1 ck2_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xlate2P late_select piq2b ck3_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xlate2N late_select piq2 ck3_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xlate3P late_select piq3b ck0_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xlate3N late_select piq3 ck0_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * slope control
 * The plain inverter beside each starved one carries most of the rising current,
