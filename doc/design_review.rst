@@ -119,11 +119,12 @@ run that covers the fault, or says that the part it needs is not built yet (thos
        includes.
      - Built. ``layout/pi.py`` draws the interpolator, and ``signoff/pi.toml`` (kind analog)
        passes DRC and LVS and runs ``inl_extracted`` on the extracted netlist at ss, where it reads
-       5.93 degrees (2.44 and 3.17 at tt and ff, outside CI). ``signoff/lane.toml`` gives ``pi``
+       4.04 degrees (2.07 and 2.88 at tt and ff, outside CI). ``signoff/lane.toml`` gives ``pi``
        its layout key, so the PRBS, launch, power, bang-bang and model rows and ``pi_inl``,
        ``pi_inl_mismatch`` and ``pi_inl_mismatch_ss`` are judged on the extracted netlist. In the
-       ``.ci/run`` of commit 1f335c6 every one of them was met except ``pi_inl_mismatch_ss``, whose
-       seed 2 reads 12.44 degrees and stays open in ``signoff/pending``.
+       ``.ci/run`` of commit 23b89fb every one of them was met, ``pi_inl_mismatch_ss`` with 4.18
+       to 6.35 degrees over its five seeds (one seed read 12.44 before the quadrant selects shared
+       their clocked stacks).
    * - S4
      - A post tap of the wrong polarity reads -12 dB, which a magnitude prints as 12 dB and passes.
      - De-emphasis rows

@@ -80,15 +80,15 @@ The training itself is the RTL. `model/logicsim.py` runs `tx_logic` in Icarus un
 
 ## Interpolator
 
-Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, and mixer B on IB, QB, I and Q, so at every code mixer B's output is mixer A's half a period later. Within a mixer, the quadrant select picks an early and a late phase, two slope stages turn them into ramps, and eight tri-state units share the mix node, seven of them switched from early to late by the thermometer weight. The units are graded in width, because early and late units fight while only one phase has risen, which would otherwise shrink the first and last steps of each quadrant. Only the rising edge of each mixer is used. A short pulse at that edge drives a pair of output nodes held by weak keepers, so CKPI rises on mixer A and falls on mixer B, and its duty no longer depends on how either mixer shares its rising and falling edges.
+Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, and mixer B on IB, QB, I and Q, so at every code mixer B's output is mixer A's half a period later. Within a mixer, the quadrant select picks an early and a late phase, two slope stages turn them into ramps, and eight tri-state units share the mix node, seven of them switched from early to late by the thermometer weight. The units are graded in width, because early and late units fight while only one phase has risen, which would otherwise shrink the first and last steps of each quadrant. Each clock phase drives one clocked stack, shared by the two selects that take that phase (early k and late k - 1), so both sides of a quadrant change pass the same clocked devices and their mismatch does not step the phase there. Only the rising edge of each mixer is used. A short pulse at that edge drives a pair of output nodes held by weak keepers, so CKPI rises on mixer A and falls on mixer B, and its duty no longer depends on how either mixer shares its rising and falling edges.
 
-The interpolator is drawn by `layout/pi.py` (15047 um2, 301 devices), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. The eight mixing units of each phase are drawn as one strip with shared drains, which keeps each mix node to about 14 fF of drawn capacitance. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. In the `.ci/run` of commit 1f335c6, `signoff run signoff/pi.toml` passed DRC, LVS, pex and `inl_extracted` (5.93 degrees at ss on the extracted netlist), caught the planted slip and ended SIGNOFF PASS in 4 minutes. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
+The interpolator is drawn by `layout/pi.py` (21096 um2, 285 devices in LVS), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. The eight mixing units of each phase are drawn as one strip with shared drains, which keeps each mix node to about 14 fF of drawn capacitance. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. In the `.ci/run` of commit 23b89fb, `signoff run signoff/pi.toml` passed DRC, LVS, pex and `inl_extracted` (4.04 degrees at ss on the extracted netlist), caught the planted slip and ended SIGNOFF PASS in 8 minutes. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
 
-The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads. On the extracted netlist the `pi` bench reads 2.44, 5.93 and 3.17 degrees of INL at tt, ss and ff (ss in CI, tt and ff from `signoff sim signoff/pi.toml pi` outside it, at commit 1f335c6), and at ss each quadrant change drops one CKPI edge (see the design notes). Over the five mismatch seeds at ss it reads 5.11 to 12.44 degrees, so seed 2 misses the 9 degree limit of `pi_inl_mismatch_ss`, which stays open in `signoff/pending`. The design notes locate that error in the quadrant selects and the reset of the ramp nodes. At ss, 1.71 V and -40 C the extracted cell gives no settled CKPI edge (`pi_cold` in `signoff/pending`). The drawn CKI wiring inside the cell slows the clock input's edges to 134, 156 and 114 ps rising and 88, 113 and 67 ps falling (20 to 80%) at tt, ss and ff, from 82, 95 and 69 ps rising with the schematic, and every lane row holds with them.
+The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads. On the extracted netlist the `pi` bench reads 2.07, 4.04 and 2.88 degrees of INL at tt, ss and ff (ss in CI, tt and ff from `signoff sim signoff/pi.toml pi` outside it), and at ss each quadrant change drops one CKPI edge (see the design notes). Before the quadrant selects shared their clocked stacks, one of the five mismatch seeds at ss read 12.44 degrees. At ss, 1.71 V and -40 C the extracted cell gives no settled CKPI edge at most codes (`pi_cold` in `signoff/pending`). The drawn CKI wiring inside the cell slows the clock input's edges to 116, 134 and 98 ps rising and 77, 98 and 59 ps falling (20 to 80%) at tt, ss and ff, from 82, 95 and 69 ps rising with the schematic, and every lane row holds with them.
 
 ## Results
 
-The figures below come from the benches of `signoff run signoff/lane.toml` in a `.ci/run` on a clean clone of commit 1f335c6 on 2026-12-21, with an empty HOME. That run passed 248 tests. `signoff/lane.toml` ended SIGNOFF OPEN with the flow rows and `pi_inl_mismatch_ss` open, and `signoff/pi.toml` ended SIGNOFF PASS. The three planted faults of the lane and the layout fault were caught. It took 64.6 minutes on 8 cores (252 CPU minutes), while three other one-thread simulations shared the machine. The spec stage of the lane took 52 minutes and its faults 12.4, and `signoff/pi.toml` ran beside it in 4 minutes. The commit before, with the interpolator's schematic in the lane and two periods a code in the interpolator deck, took 32.8 minutes. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone. Model means the Python model with parameters from block simulations of those same netlists at that corner.
+The figures below come from the benches of `signoff run signoff/lane.toml` in a `.ci/run` on a clean clone of commit 23b89fb on 2026-12-21, with an empty HOME. That run passed 248 tests. `signoff/lane.toml` ended SIGNOFF OPEN with only the flow rows open, and `signoff/pi.toml` ended SIGNOFF PASS. The three planted faults of the lane and the layout fault were caught. It took 57.5 minutes on 8 cores (279 CPU minutes), while other simulations shared the machine for its first quarter of an hour. The spec stage of the lane took 51 minutes and its faults 6, and `signoff/pi.toml` ran beside it in 8 minutes. Before the lane simulated the extracted interpolator, with two periods a code in the interpolator deck, the whole run took 32.8 minutes. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone. Model means the Python model with parameters from block simulations of those same netlists at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -97,23 +97,23 @@ The figures below come from the benches of `signoff run signoff/lane.toml` in a 
 | RTL checker against the far-end sampler, differences | 0 | 0 | 0 | counted as errors | transistors and RTL, `lane` |
 | Bang-bang reads wrong three codes either side of the trained edge | 0 | 0 | 0 | 0 (project row) | transistors, `lane` |
 | Swing on a run of like bits, main tap only (Vppd) | 1.79 | 1.56 | 2.06 | at least 0.8 at ss | transistors, `lane` |
-| Launch error after training, worst over segment, parity and direction (UI) | 0.008 | 0.051 | 0.007 | at most 0.15 | transistors, `lane` |
-| Power at the largest post setting (mW) | 112.5 | 93.2 | 137.5 | at most 230 at tt | transistors, `lane` |
+| Launch error after training, worst over segment, parity and direction (UI) | 0.019 | 0.045 | 0.026 | at most 0.15 | transistors, `lane` |
+| Power at the largest post setting (mW) | 115.3 | 95.6 | 140.2 | at most 230 at tt | transistors, `lane` |
 | Eye height at the electrode inputs, least (V) | 1.79 | 1.56 | 2.06 | | transistors, `lane` |
 | Model against transistors on eye height (%) | 0.01 | 0.00 | 0.02 | at most 20 | model and transistors, `lane` |
-| Model against transistors on launch (ps) | 0.28 | 1.32 | 1.06 | at most 10 (project row) | model and transistors, `lane` |
-| Edge code, trained codes of segments 1, 2, 3 | 30; 22, 26, 30 | 19; 11, 15, 19 | 5; 29, 1, 5 | | model and RTL, `lane` |
+| Model against transistors on launch (ps) | 1.13 | 0.88 | 1.04 | at most 10 (project row) | model and transistors, `lane` |
+| Edge code, trained codes of segments 1, 2, 3 | 30; 22, 26, 30 | 20; 12, 16, 20 | 6; 30, 2, 6 | | model and RTL, `lane` |
 | Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
 | Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
-| Launch error after training (UI) | 0.009 | 0.052 | 0.010 | at most 0.15 | model, `model` |
-| Launch error with mismatch, five seeds at tt (UI) | 0.042 to 0.097 | | | at most 0.15 | model, `model` |
-| Wake from idle with held codes (us) | 0.010 | 0.012 | 0.010 | 1 (stretch) | model and RTL, `model` |
+| Launch error after training (UI) | 0.016 | 0.046 | 0.028 | at most 0.15 | model, `model` |
+| Launch error with mismatch, five seeds at tt (UI) | 0.017 to 0.030 | | | at most 0.15 | model, `model` |
+| Wake from idle with held codes (us) | 0.010 | 0.011 | 0.010 | 1 (stretch) | model and RTL, `model` |
 | De-emphasis, post tap off (dB) | 0.003 | 0.001 | 0.007 | at most 0.2 | schematic, `driver` |
 | De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |
 | S11 at each pad to 1.25 GHz (dB) | -26.5 | | | at most -10 at tt | schematic, `rl` |
-| Interpolator INL on the extracted layout (degrees) | 2.44 | 5.93 | 3.17 | at most 9 at ss | extracted, `pi`; ss from both configurations in that run, tt and ff from `signoff sim` outside it |
-| Interpolator INL with mismatch, five seeds (degrees) | 2.49 to 4.91 | 5.11 to 12.44 (open) | | at most 9 | extracted, `pi` |
-| Interpolator 4-code span error (ps) | 8.8 to 15.6 with mismatch | 19.0; 18.2 to 37.5 with mismatch | | 8 (goal) | extracted, `pi` |
+| Interpolator INL on the extracted layout (degrees) | 2.07 | 4.04 | 2.88 | at most 9 at ss | extracted, `pi`; ss from both configurations in that run, tt and ff from `signoff sim` outside it |
+| Interpolator INL with mismatch, five seeds (degrees) | 1.82 to 3.48 | 4.18 to 6.35 | | at most 9 | extracted, `pi` |
+| Interpolator 4-code span error (ps) | 7.7; 7.2 to 11.2 with mismatch | 15.4; 16.3 to 20.8 with mismatch | 10.5 | 8 (goal) | extracted, `pi`; tt and ff without mismatch from `signoff sim` outside CI |
 | Serialiser and divider loop slack (ps) | 400 | 300 | 400 | at least 150 (project row) | schematic, `ser10` |
 | Retiming setup, hold (ps) | 12.5, -4.1 | 18.0, -3.3 | 9.4, -4.9 | setup at most 50, hold -100 to 50 (project rows) | schematic, `retime` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL, `logic` |
@@ -122,9 +122,9 @@ The lane deck with the post tap off checks 133 bits of PRBS7 at every electrode 
 
 The eyes of this run at the three corners are in `doc/plots/eyes_tt.png`, `eyes_ss.png` and `eyes_ff.png`, the training trace at tt in `doc/plots/training_tt.png` and the channel's loss in `doc/plots/channel_loss.png`, all drawn by `make plots`.
 
-Even bits leave on CKPI's falling edge, which now comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 0.0, 2.1 and 1.8 ps at tt, -2.6, -5.2 and 1.1 ps at ss, and 3.2, 5.1 and 2.3 ps at ff, for electrodes 1, 2 and 3. The segments differ by 2.1 and 2.8 ps at tt and ff, within the 5 ps that the launch budget gives the duty error between segments, but by 6.3 ps at ss, which stays open in `signoff/pending` (`odd_even`). The `pi` bench's duty at the three codes of ss differs by only 0.2% (1.6 ps), so the cause lies outside the interpolator's own duty and has not been found yet. With one interpolator, before, the segments differed by up to 33 ps at ff. With device mismatch the duty still moves with the code, by up to 4.9% (39 ps) over the codes in one of five seeds at ss in the `pi` bench on the extracted cell, and the lane has no mismatch run.
+Even bits leave on CKPI's falling edge, which now comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 0.5, 2.2 and 2.5 ps at tt, -2.7, -3.1 and 0.6 ps at ss, and 3.6, 4.8 and 1.6 ps at ff, for electrodes 1, 2 and 3, so the segments differ by at most 3.7 ps against the 5 ps that the launch budget gives the duty error between segments. Before the quadrant selects shared their clocked stacks they differed by 6.3 ps at ss, and with one interpolator, long before, by up to 33 ps at ff. With device mismatch the duty still moves with the code, by up to 2.5% (20 ps) over the codes in one of five seeds at ss in the `pi` bench on the extracted cell, and the lane has no mismatch run.
 
-Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and segment 3's Q and QB clock buffers fed from each other's clock in `ckin`, which turns that interpolator's phase curve backwards (the model bench's `launch_trained_tt` must fail, because segment 3 still trains to a code but launches 1.10 UI off at tt). The fault runs one model bench at tt only, because a planted fault reruns its row at every corner and seed it has.
+Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and segment 3's Q and QB clock buffers fed from each other's clock in `ckin`, which turns that interpolator's phase curve backwards (the model bench's `launch_trained_tt` must fail, because segment 3 still trains to a code but launches 1.04 UI off at tt). The fault runs one model bench at tt only, because a planted fault reruns its row at every corner and seed it has.
 
 Every row that is still open, and every part of the specification not built yet, is listed in `signoff/pending`.
 

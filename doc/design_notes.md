@@ -16,7 +16,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Comparison in the deck's control block.** Every sample mismatched because `>` in a `let` line is output redirection in ngspice. The deck uses `gt` and `lt`.
 
-**Clock branches carry the two-core interpolator.** Each branch of `ckin` was sized for 50 fF and edges near 55 ps, and the two-core interpolator put four quadrant selects on it, about 40 fF more. The model bench now prints the 20 to 80% edges of CKI at each segment. In the `.ci/run` of commit 6cc02cf they were 82, 95 and 69 ps rising and 57, 72 and 44 ps falling at tt, ss and ff, the same at all three segments, and every lane row held, so the buffers were kept. With the drawn interpolator in the lane (the `.ci/run` of commit 1f335c6) the wiring inside the cell slows them to 134, 156 and 114 ps rising and 88, 113 and 67 ps falling, and every lane row still holds.
+**Clock branches carry the two-core interpolator.** Each branch of `ckin` was sized for 50 fF and edges near 55 ps, and the two-core interpolator put four quadrant selects on it, about 40 fF more. The model bench now prints the 20 to 80% edges of CKI at each segment. In the `.ci/run` of commit 6cc02cf they were 82, 95 and 69 ps rising and 57, 72 and 44 ps falling at tt, ss and ff, the same at all three segments, and every lane row held, so the buffers were kept. With the drawn interpolator in the lane (the `.ci/run` of commit 1f335c6) the wiring inside the cell slowed them to 134, 156 and 114 ps rising and 88, 113 and 67 ps falling, and in that of commit 23b89fb, with the quadrant selects' shared clocked stacks, which put less wire on each clock, they are 116, 134 and 98 ps rising and 77, 98 and 59 ps falling. Every lane row holds with them.
 
 ## Interpolator and bias
 
@@ -87,7 +87,9 @@ Before the drains were shared, halving the mix node's wire capacitance by hand i
 | selects and both slope switches at half their sigma | 8.19 (seeds 1, 3 and 4 then 6.16, 6.10 and 8.12) |
 | every device | 5.93 |
 
-At ss the extracted ramp nodes swing only 0.04 to 1.48 V, and the reset of the early node (its select rises 561 ps after the CKI edge and the node falls through half supply at 691 ps) comes 25 ps after the mix node's crossing at code 7 (11 ps in seed 2), so the late-heavy codes race the reset. Two trials on the seed's netlist were taken back. Select pull-ups at 0.33, 0.6 or 0.7 times their width left the select node short of the supply, and no CKPI edge came. Reset switches of 2/0.3 and 2/0.5 lost the edge at code 8 or every edge, and 4/0.3 and 4/0.5 moved every crossing by up to 50 ps and left code 8 14 and 4 ps before code 7. The row stays open in `signoff/pending` with these figures.
+At ss the extracted ramp nodes swing only 0.04 to 1.48 V, and the reset of the early node (its select rises 561 ps after the CKI edge and the node falls through half supply at 691 ps) comes 25 ps after the mix node's crossing at code 7 (11 ps in seed 2), so the late-heavy codes race the reset. Two trials on the seed's netlist were taken back. Select pull-ups at 0.33, 0.6 or 0.7 times their width left the select node short of the supply, and no CKPI edge came. Reset switches of 2/0.3 and 2/0.5 lost the edge at code 8 or every edge, and 4/0.3 and 4/0.5 moved every crossing by up to 50 ps and left code 8 14 and 4 ps before code 7. The quadrant selects were then rebuilt, as the next note describes.
+
+**Quadrant changes stepped by select mismatch at ss.** On the extracted layout of 1f335c6 the five mismatch seeds at ss read 7.69, 12.44, 7.31, 8.98 and 5.11 degrees against the 9 degree limit. In seed 2 every quadrant change stepped short: -4.9, 13.2, 12.0 and 3.6 ps where 25 is due. A quadrant change hands the phase from the late select of one quadrant to the early select of the next, and both take the same clock phase (Xlate0 and Xearly1 for code 7 to 8). Decks of that extracted netlist, with mult raised on chosen devices so that only their mismatch shrinks, put most of the step in the clocked devices of those two selects, the NMOS above all: with the enable devices at twice their width the step into code 8 read -8.2 ps, and 13.5 ps once the clocked devices of Xlate0 and Xearly1 had no mismatch. Each phase now drives one clocked stack (12/6, the gate area of the two 6/3 stacks it replaces), and the two selects that take that phase share its inner nodes; only one of them is enabled at a time, so both sides of a quadrant change pass the same clocked devices. The enable devices are 12/6, each in a column of its own. On the extracted netlist the INL reads 2.07, 4.04 and 2.88 degrees at tt, ss and ff (`signoff sim signoff/pi.toml pi --corner C`), 4.18 to 6.35 over the five seeds at ss and 1.82 to 3.48 over the five at tt (`signoff sim signoff/lane.toml pi`), with 3 missed edges at ss as before and none at tt and ff. Two other drawings were dropped: wider enable devices alone (tristates of 6/12) put 20 fF of wire on each select instead of 14, and 21 codes had no settled edge at ss; the shared stacks with the enable devices left at 6/3 read 6.50 degrees at ss on a deck of its extracted netlist. The shared inner nodes cross the row on about 33 fF of channel wire each, which costs about 1 mW at ss and 1.2 mW at tt, while each clock net lost about 19 fF of wire, since it now reaches one stack in each mixer. The cell grew from 15047 to 21096 um2.
 
 **Linearity of the two-core interpolator.** The first cut, the old core sizes in two cores, fixed the duty but read 3.96 to 8.37 degrees and 4-code span errors of 14 to 35 ps over five mismatch seeds at tt. The P/N ratio of the mixing units only moved the error from one end of a quadrant to the other, because early and late units fight while only one phase has risen. A ramp carried by the bias mirror alone tilted the curve opposite ways at ss and ff, because the units follow the process and the mirror does not. The mixing units are now graded in width (widest at the ends of a quadrant) at L = 0.25, the quadrant selects are 3/6, and a plain 3/0.3 pfet beside each starved stage carries most of the rising ramp, so the ramp follows the process as the units do. On the schematic the INL is 1.7, 3.7 and 4.5 degrees at tt, ss and ff, 2.9 to 5.9 degrees over five seeds at ss, and 3.9 degrees at ss and -40 C, where it was 12.5.
 
@@ -140,6 +142,8 @@ At ss the extracted ramp nodes swing only 0.04 to 1.48 V, and the reset of the e
 **Lane decks killed for memory in a whole sign-off.** In the first whole run the kernel ended two of the ff lane's decks (exit -9, out of memory). A lane deck holds about 2 GB once the kit's models are expanded, whatever its length, and three corners of three lane decks beside the model benches passed the machine's 24 GB. The lane now runs at most two of its decks at once, the short bang-bang deck after the first to finish, and the sign-off runs four benches at a time (`signoff run -j 4`), which still keeps the eight cores busy.
 
 **Sign-off past the CI time limit.** A clean-clone `.ci/run` did not finish within two hours, because the lane's spec stage alone took 4652 s. The time went to CPU, about 570 core minutes on 8 cores. The lane's two data decks cost 22 minutes each, the interpolator block deck 15 minutes at each model and lane run, and the `pi` sweep 7 to 11 minutes at each of its 11 runs. A planted fault in the clock input aimed at `launch_mismatch` ran the model bench again at every corner and seed. Four changes brought the whole run to 44.5 minutes (commit 6cc02cf). The block decks and the `pi` sweep use KLU, and the sweep runs at a 5 ps step, which gave the same INL and span error within 0.01 at ss. The deck at the largest post setting checks 46 bits instead of 133, because it is only there for power. The clock-input fault now aims at `launch_trained_tt`, a project row of the model bench at tt alone. Its old form, segment 3's Q buffer fed from CKQB, made the two-core interpolator lose its CKPI edge at code 8, so the model bench stopped instead of missing the row, and a crash is no catch. The fault now swaps that segment's Q and QB buffers, and the bench reads a launch error of 1.02 UI at tt. The configurations are signed off side by side. A 40 ps maximum step was tried and dropped, because it moved crossings by 7 to 8 ps.
+
+**Odd-even skew apart between segments at ss.** With the extracted interpolator of commit 1f335c6, the lane at ss read odd-even skews of -2.6, -5.2 and 1.1 ps at electrodes 1, 2 and 3 (codes 11, 15 and 19), 6.3 ps apart against the 5 ps that the launch budget gives the duty error between segments, while the `pi` bench's duty at those codes differed by only 0.2%. With the quadrant selects' shared clocked stacks (the `.ci/run` of commit 23b89fb) the trained codes are 12, 16 and 20 and the skews -2.7, -3.1 and 0.6 ps, 3.7 ps apart. What spread them before was not isolated.
 
 ## Logic
 
