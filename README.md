@@ -88,7 +88,7 @@ The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` giv
 
 ## Results
 
-The figures below come from the benches of `signoff run signoff/lane.toml` in a `.ci/run` on a clean clone of commit 23b89fb on 2026-12-21, with an empty HOME. That run passed 248 tests. `signoff/lane.toml` ended SIGNOFF OPEN with only the flow rows open, and `signoff/pi.toml` ended SIGNOFF PASS. The three planted faults of the lane and the layout fault were caught. It took 57.5 minutes on 8 cores (279 CPU minutes), while other simulations shared the machine for its first quarter of an hour. The spec stage of the lane took 51 minutes and its faults 6, and `signoff/pi.toml` ran beside it in 8 minutes. Before the lane simulated the extracted interpolator, with two periods a code in the interpolator deck, the whole run took 32.8 minutes. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone. Model means the Python model with parameters from block simulations of those same netlists at that corner.
+The figures below come from the benches of `signoff run signoff/lane.toml` in a `.ci/run` on a clean clone of commit 23b89fb on 2026-12-21, with an empty HOME. That run passed 248 tests. `signoff/lane.toml` ended SIGNOFF OPEN with only the flow rows open, and `signoff/pi.toml` ended SIGNOFF PASS. The three planted faults of the lane and the layout fault were caught. It took 57.5 minutes on 8 cores (279 CPU minutes), while other simulations shared the machine for its first quarter of an hour. The spec stage of the lane took 51 minutes and its faults 6, and `signoff/pi.toml` ran beside it in 8 minutes. Before the lane simulated the extracted interpolator, with two periods a code in the interpolator deck, the whole run took 32.8 minutes. A second `.ci/run`, of commit 322f5e8 (which changes only documents, plots, a comment and `signoff/pending`), took 50.8 minutes alone on the machine and gave every figure of the table again except one: the model's launch error at tt with mismatch seed 4 read 0.041 UI, where the first run read 0.017. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone. Model means the Python model with parameters from block simulations of those same netlists at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The figures below come from the benches of `signoff run signoff/lane.toml` in a 
 | Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
 | Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
 | Launch error after training (UI) | 0.016 | 0.046 | 0.028 | at most 0.15 | model, `model` |
-| Launch error with mismatch, five seeds at tt (UI) | 0.017 to 0.030 | | | at most 0.15 | model, `model` |
+| Launch error with mismatch, five seeds at tt (UI) | 0.017 to 0.041 (seed 4 differs between runs, see `signoff/pending`) | | | at most 0.15 | model, `model` |
 | Wake from idle with held codes (us) | 0.010 | 0.011 | 0.010 | 1 (stretch) | model and RTL, `model` |
 | De-emphasis, post tap off (dB) | 0.003 | 0.001 | 0.007 | at most 0.2 | schematic, `driver` |
 | De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |
