@@ -149,16 +149,6 @@ def inverter(a, y, wn=INV_WN, wp=INV_WP, length=LENGTH, fingers=1):
             "n": strip([a] * fingers, alternate(VSS, y, fingers), wn / fingers, length)}
 
 
-def tristate(name, a, en, enb, y, wn, wp, length, fingers=1):
-    if fingers == 1:
-        return {"p": strip([a, enb], [VDD, name + "_pa", y], wp, length),
-                "n": strip([a, en], [VSS, name + "_na", y], wn, length)}
-    # two mirrored stacks about a shared source, their middle nodes joined by a bar
-    assert fingers == 2
-    return {"p": strip([enb, a, a, enb], [y, name + "_pa", VDD, name + "_pa", y], wp / 2, length),
-            "n": strip([en, a, a, en], [y, name + "_na", VSS, name + "_na", y], wn / 2, length)}
-
-
 def nand3(name, a, b, c, y, wn=NAND_WN, wp=NAND_WP):
     return {"p": strip([a, b, c], [VDD, y, VDD, y], wp, LENGTH),
             "n": strip([a, b, c], [y, name + "_n1", name + "_n2", VSS], wn, LENGTH)}
@@ -508,8 +498,7 @@ def core_row():
                         nmos(f"ck{index}_na", f"p{index}", VSS, CLOCK_WN, SELECT_L, CLOCK_NF)]
         return columns
 
-    def select(phase, index, source):
-        clock = source[1:]
+    def select(phase, index, clock):
         return [pmos(f"{phase}_select", f"piq{index}b", f"ck{clock}_pa", SELECT_EN_WP, SELECT_L, SELECT_NF,
                      gate_band="middle"),
                 nmos(f"{phase}_select", f"piq{index}", f"ck{clock}_na", SELECT_EN_WN, SELECT_L, SELECT_NF)]
@@ -557,7 +546,7 @@ def core_row():
     def half(phase, shift):
         selects = []
         for index in range(4):
-            selects += select(phase, index, f"p{(index + shift) % 4}")
+            selects += select(phase, index, (index + shift) % 4)
         return sources(phase) + selects + slope(phase) + [mixing(phase)]
 
     early, late = half("early", 0), half("late", 1)
