@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all system setup test build channel lane bench signoff plots clean crossed layout
+.PHONY: all system setup test build channel lane bench signoff plots clean crossed layout flow
 
 all: build test
 
@@ -37,6 +37,11 @@ channel:
 layout:
 	mkdir -p build/gds
 	$${PYTHON_EXE:-python3} layout/pi.py build/gds/pi.gds
+
+# the logic through the kit's stock OpenROAD flow, timed at its slow and fast
+# corners, in build/flow
+flow:
+	bash flow/run.sh build/flow
 
 # one bench at one corner, e.g. make bench BENCH=pi CORNER=ss
 bench:

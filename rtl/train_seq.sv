@@ -47,8 +47,12 @@ module train_seq (
   logic [31:0] majority;
   logic [12:0] watchdog;
 
-  logic [5:0]  rise_count;
-  logic [5:0]  fall_count;
+  logic [31:0] rises;
+  logic [31:0] falls;
+  logic        rise_any;
+  logic        rise_many;
+  logic        fall_any;
+  logic        fall_many;
   logic [4:0]  edge_code;
   logic [4:0]  fall_code;
   logic [4:0]  pair_distance;
@@ -60,24 +64,28 @@ module train_seq (
   assign ones_total   = 7'(ones) + 7'(bb[segment]);
   assign majority_bit = {ones_total, 1'b0} > {2'b00, votes};
 
-  // circular search of the majorities
+  // Circular search of the majorities. Pairs are flagged, counted only as
+  // none, one or more, and encoded by OR, which is exact where one is flagged,
+  // so the search stays plain logic with no adder chain.
   always_comb begin
-    rise_count = '0;
-    fall_count = '0;
-    edge_code  = '0;
-    fall_code  = '0;
+    rise_any  = 1'b0;
+    rise_many = 1'b0;
+    fall_any  = 1'b0;
+    fall_many = 1'b0;
+    edge_code = '0;
+    fall_code = '0;
     for (int c = 0; c < 32; c++) begin
-      if (!majority[(c + 31) % 32] && majority[c]) begin
-        rise_count += 6'd1;
-        edge_code   = 5'(c);
-      end
-      if (majority[(c + 31) % 32] && !majority[c]) begin
-        fall_count += 6'd1;
-        fall_code   = 5'(c);
-      end
+      rises[c]  = !majority[(c + 31) % 32] && majority[c];
+      falls[c]  = majority[(c + 31) % 32] && !majority[c];
+      rise_many = rise_many || (rise_any && rises[c]);
+      rise_any  = rise_any || rises[c];
+      fall_many = fall_many || (fall_any && falls[c]);
+      fall_any  = fall_any || falls[c];
+      edge_code = edge_code | (rises[c] ? 5'(c) : 5'd0);
+      fall_code = fall_code | (falls[c] ? 5'(c) : 5'd0);
     end
     pair_distance = fall_code - edge_code;
-    segment_pass  = rise_count == 6'd1 && fall_count == 6'd1
+    segment_pass  = rise_any && !rise_many && fall_any && !fall_many
                     && pair_distance >= 5'(PairMin) && pair_distance <= 5'(PairMax);
 
     case (segment)

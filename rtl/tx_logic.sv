@@ -39,6 +39,7 @@ module tx_logic (
 
   logic [1:0]       reset_chain;
   logic             rst_sync_n;
+  logic             word_phase;
 
   logic             train_start;
   logic             prbs_en;
@@ -82,10 +83,17 @@ module tx_logic (
 
   assign rst_sync_n = reset_chain[1];
 
-  // logic clock
+  // logic clock, and a twin flop for the gearbox so that the divider drives
+  // nothing but the clock tree
+  clock_divider logic_clock (
+    .clk         (ckw),
+    .rst_n       (rst_sync_n),
+    .clk_divided (clk_logic)
+  );
+
   always_ff @(posedge ckw or negedge rst_sync_n) begin
-    if (!rst_sync_n) clk_logic <= 1'b0;
-    else             clk_logic <= ~clk_logic;
+    if (!rst_sync_n) word_phase <= 1'b0;
+    else             word_phase <= ~word_phase;
   end
 
   regs registers (
@@ -152,15 +160,18 @@ module tx_logic (
     .word   (prbs_word)
   );
 
-  always_ff @(posedge clk_logic or negedge rst_sync_n) begin
-    if (!rst_sync_n) word <= '0;
-    else             word <= prbs_en ? prbs_word : tx_word;
+  // The word crosses into the word clock at the edge on which the logic clock
+  // rises, so it has a whole logic period from the logic clock's flops while
+  // the gearbox gets it a full word period before taking it.
+  always_ff @(posedge ckw or negedge rst_sync_n) begin
+    if (!rst_sync_n)      word <= '0;
+    else if (!word_phase) word <= prbs_en ? prbs_word : tx_word;
   end
 
   gearbox serialiser_feed (
     .ckw   (ckw),
     .rst_n (rst_sync_n),
-    .phase (clk_logic),
+    .phase (word_phase),
     .word  (word),
     .d     (d)
   );

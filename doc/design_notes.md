@@ -151,6 +151,14 @@ At ss the extracted ramp nodes swing only 0.04 to 1.48 V, and the reset of the e
 
 **Icarus warned on every PRBS7 and decoder process.** Icarus cannot narrow the sensitivity of an `always_comb` block that reads constant bit selects such as `state[6] ^ state[5]` or `code[4:3]`, and printed a "sorry" line for each one. The feedback is now the reduction XOR of the state masked with the taps, and the decoders use shifts and masks, so each process reads whole vectors and the build is clean.
 
+**Word missed setup into the gearbox at the kit's slow corner.** The first routed logic gave -0.98 ns of setup slack at ss_100C_1v60, on the paths from the `word` register (logic clock) into the gearbox (CKW). The logic clock reached its flops 3.2 ns after CKW's edge, through the divider's flop, a data buffer that the placer put on the divider's output because the gearbox's twenty phase inputs hung on the same net, the clock buffer and four levels of tree, while CKW reached the gearbox in 0.5 ns. The crossing had only the 4 ns of one word period. The gearbox now takes its phase from a twin flop of its own, the divider and its clock buffer are the kit's cells, and the `word` register is on CKW, loading only at the CKW edges on which the logic clock rises. Those paths have the whole 8 ns logic period, which the SDC states as a multicycle of two, and the gearbox takes the word a full word period after it loads. The words at `d` and their timing are the same as before.
+
+**PRBS7 checker and training search too slow for 8 ns.** The same run gave -9.76 ns on the checker and -7.59 ns on the training sequencer at the slow corner. Both counted with a chain of additions inside a loop (`+=` per bit), which synthesis mapped to a ripple of the kit's full and half adders at about 1 ns each. The checker is now a pipeline of compare, count and sum, and ERRORS takes a word's errors three logic cycles after it. The search flags each 0-to-1 and 1-to-0 pair, tells none, one or more with plain logic and encodes the single pair by OR. The adders are left to ABC's speed mapping (`ADDER_MAP_FILE` empty). The logic bench reads the same on every case.
+
+**Icarus counted bits wrongly.** A first count used `$countones` on a part select inside an `always_comb` loop, and Icarus gave 16 for an all-zero vector. The count is a plain loop over the bits.
+
+**Hold buffers on the reset.** With both corners loaded in one session, the flow timed the reset's release against the logic clock with slow latency at the fast corner and put sixteen buffers on the reset net. That release comes on a CKW edge at which the divider is still held in reset, so no logic clock edge can pair with it. The SDC now drops only that removal check, and each corner is timed in a session of its own.
+
 ## Model
 
 **Quadrant codes read up to 17 ps off.** The first interpolator deck held every code for two periods and read code 8 at 87.9 ps after the CKI source edge at tt, where a ten-period hold settles at 70.7 ps. Codes 16 and 24 were 3.5 and 17 ps off in the same way. After a change of quadrant the interpolator needs four to five periods to settle, against one period for a step inside a quadrant. Codes 0, 8, 16 and 24 are now held for six periods and the others for two, which puts every rising edge within 0.5 ps and every falling edge within 0.9 ps of a hold of four periods or more, and makes the deck 63 ns long.
