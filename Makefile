@@ -55,7 +55,7 @@ signoff:
 	$(SIGNOFF) run -j 4 signoff/lane.toml
 	$(SIGNOFF) run -j 4 signoff/pi.toml
 
-# eyes of each corner and the training trace, from the runs of a whole sign-off
+# eyes of each corner, the training trace and the bathtub, from the runs of a whole sign-off
 # (make signoff or .ci/run)
 LANE_RUNS ?= build/signoff/lane/spec/lane
 MODEL_RUNS ?= build/signoff/lane/spec/model
@@ -66,6 +66,7 @@ plots:
 		$(PYTHON) scripts/plot_eyes.py $(LANE_RUNS)/$$corner doc/plots/eyes_$$corner.png || exit 1; \
 	done
 	$(PYTHON) scripts/plot_training.py $(MODEL_RUNS)/tt doc/plots/training_tt.png
+	$(PYTHON) scripts/plot_bathtub.py $(MODEL_RUNS)/tt doc/plots/bathtub_tt.png
 
 # short benches at the crossed corners, each in its own folder under build/crossed
 crossed:

@@ -241,38 +241,117 @@ def log10_q(x):
     return (-x * x / 2 - math.log(x * math.sqrt(2 * math.pi)) + math.log(series)) / math.log(10)
 
 
-def ber_log10(time_ps, v, bits, judged, centre_ps, jitter_ps, noise_v, dt_ps=1.0):
-    """log10 of the bit error rate estimate at the best phase.
+def phase_ber_log10(time_ps, v, bits, judged, starts_ps, jitter_ps, noise_v, dt_ps=1.0, sigmas=6.0):
+    """log10 of the bit error rate estimate with the first judged bit sampled at each start.
 
     Each judged bit is sampled at t0 + delta with delta Gaussian of
-    jitter_ps, and noise_v of Gaussian noise is added. The rate is the mean
-    over bits and jitter of Q(margin / noise).
+    jitter_ps, taken out to `sigmas` either side, and noise_v of Gaussian
+    noise is added. The rate is the mean over bits and jitter of
+    Q(margin / noise).
     """
     if not (jitter_ps > 0 and noise_v > 0):
         raise ValueError("jitter and noise must be positive")
+    time_ps, v = np.asarray(time_ps, dtype=float), np.asarray(v, dtype=float)
+    if time_ps.ndim != 1 or time_ps.shape != v.shape or len(time_ps) < 2:
+        raise ValueError("need a waveform of at least two samples with one time for each")
+    if not (np.all(np.isfinite(v)) and np.all(np.diff(time_ps) > 0)):
+        raise ValueError("the waveform must be finite on a rising time grid")
     bits = np.asarray(bits)
     index = np.arange(len(bits))[judged]
+    if len(index) == 0:
+        raise ValueError("no bits to judge")
     signs = np.where(bits[index] == 1, 1.0, -1.0)
-    deltas = np.arange(-6 * jitter_ps, 6 * jitter_ps + dt_ps / 2, dt_ps)
+    deltas = np.arange(-sigmas * jitter_ps, sigmas * jitter_ps + dt_ps / 2, dt_ps)
+    starts = np.atleast_1d(np.asarray(starts_ps, dtype=float))
+    span = (index[-1] - index[0]) * UI_PS
+    if starts.min() + deltas[0] < time_ps[0] or starts.max() + span + deltas[-1] > time_ps[-1]:
+        raise ValueError("sampling instants fall outside the waveform")
     weights = np.exp(-0.5 * (deltas / jitter_ps) ** 2)
     weights /= weights.sum()
     log_q = np.vectorize(log10_q)
 
     # the sum of tiny rates is taken in the log domain
     rates = []
-    for start in centre_ps + np.arange(-UI_PS / 2, UI_PS / 2 + dt_ps / 2, 4 * dt_ps):
+    for start in starts:
         instants = start + (index - index[0]) * UI_PS
         samples = np.interp(instants[None, :] + deltas[:, None], time_ps, v)
         terms = log_q(signs[None, :] * samples / noise_v) + np.log10(weights)[:, None]
         peak = terms.max()
         rates.append(peak + math.log10(np.sum(10 ** (terms - peak)) / len(index)))
-    return float(min(rates))
+    return np.array(rates)
+
+
+def ber_log10(time_ps, v, bits, judged, centre_ps, jitter_ps, noise_v, dt_ps=1.0):
+    """log10 of the bit error rate estimate at the best phase within half a UI of centre_ps."""
+    starts = centre_ps + np.arange(-UI_PS / 2, UI_PS / 2 + dt_ps / 2, 4 * dt_ps)
+    return float(phase_ber_log10(time_ps, v, bits, judged, starts, jitter_ps, noise_v, dt_ps).min())
 
 
 def electrode_ber_log10(curve, path, code, kelvin, jitter_ps=JITTER_RMS_PS):
     """BER estimate at one electrode input, with the launching edge's jitter and thermal noise."""
     time, v, bits, judged, centre = electrode_wave(curve, path, code)
     return ber_log10(time, v, bits, judged, centre, jitter_ps, noise_rms_v(path, kelvin))
+
+
+# bathtub
+
+# The bathtub takes the jitter out to 10 sigma, where ber_log10 stops at 6, so
+# its walls follow the Gaussian tail down to about 1e-23. Below that they drop
+# straight to the noise floor.
+BATHTUB_SIGMAS = 10.0
+
+
+def bathtub_log10(time_ps, v, bits, judged, crossing_ps, jitter_ps, noise_v, dt_ps=1.0, step_ps=None):
+    """Sampling phases across one UI after crossing_ps, and log10 of the BER estimate at each.
+
+    crossing_ps is the nominal start of the first judged bit, so the walls
+    sit near phases 0 and UI_PS.
+    """
+    step = dt_ps if step_ps is None else step_ps
+    if not step > 0:
+        raise ValueError("the phase step must be positive")
+    phases = np.arange(0.0, UI_PS + step / 2, step)
+    rates = phase_ber_log10(time_ps, v, bits, judged, crossing_ps + phases, jitter_ps, noise_v, dt_ps,
+                            BATHTUB_SIGMAS)
+    return phases, rates
+
+
+def electrode_bathtub(curve, path, code, kelvin, jitter_ps=JITTER_RMS_PS, step_ps=1.0):
+    """Bathtub at one electrode input, with the jitter and noise of electrode_ber_log10.
+
+    Phases run from the crossing at the path's mean delay after the launch.
+    """
+    time, v, bits, judged, centre = electrode_wave(curve, path, code)
+    return bathtub_log10(time, v, bits, judged, centre - UI_PS / 2, jitter_ps, noise_rms_v(path, kelvin),
+                         step_ps=step_ps)
+
+
+def bathtub_opening_ps(phases_ps, rates_log10, level_log10=-12.0):
+    """Width in ps of the phases around the lowest rate where the rate is at or below the level.
+
+    The walls are interpolated linearly in log10 between grid points. An eye
+    that never reaches the level has no opening, and one that does not rise
+    above it on both sides of the grid cannot be measured.
+    """
+    phases = np.asarray(phases_ps, dtype=float)
+    rates = np.asarray(rates_log10, dtype=float)
+    if phases.ndim != 1 or phases.shape != rates.shape or len(phases) < 3:
+        raise ValueError("need at least three phases with one rate each")
+    if not (np.all(np.isfinite(rates)) and np.all(np.diff(phases) > 0)):
+        raise ValueError("the rates must be finite on rising phases")
+    best = int(np.argmin(rates))
+    if rates[best] > level_log10:
+        return 0.0
+    above = np.nonzero(rates > level_log10)[0]
+    left, right = above[above < best], above[above > best]
+    if len(left) == 0 or len(right) == 0:
+        raise ValueError("the bathtub does not rise above the level on both sides")
+
+    def wall(outer, inner):
+        fraction = (level_log10 - rates[outer]) / (rates[inner] - rates[outer])
+        return phases[outer] + fraction * (phases[inner] - phases[outer])
+
+    return float(wall(right[0], right[0] - 1) - wall(left[-1], left[-1] + 1))
 
 
 # bang-bang flop parameters

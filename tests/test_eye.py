@@ -241,6 +241,146 @@ def test_segment_parameters_for_the_flop_model():
     assert eye.flop_disagreements(segment, [int(4 <= code < 19) for code in range(32)]) == 1
 
 
+# bathtub
+
+def gaussian_tail(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def clean_nrz(delay=None):
+    """PRBS7 between -0.5 and 0.5 V with 2 ps edges, launched every 400 ps from 0."""
+    step = np.interp(np.arange(-100.0, 600.0), [-1, 1], [0, 1.0])
+    path = {"step_v": step.tolist(), "step_start_ps": -100.0, "step_dt_ps": 1.0, "low_v": -0.5,
+            "high_v": 0.5, "delay_ps": dict(delay or DELAYS)}
+    bits, judged = eye.judged_bits()
+    launches = 400.0 * np.arange(len(bits) + 1)
+    time, v = eye.waveform(path, bits, launches)
+    return time, v, bits, judged, launches[judged.start]
+
+
+def expected_bathtub(phase, jitter, noise, late_rising=0.0):
+    """Rate of the clean wave at a phase from its Q function alone.
+
+    PRBS7 has 64 runs in a period, 32 starting on a rising edge, so a bit is
+    read from its neighbour's level with probability 32/127 times the tail
+    beyond each of its four possible crossings (rising ones late_rising ps
+    late). Everywhere else only the noise can flip it.
+    """
+    floor = gaussian_tail(0.5 / noise)
+    crossings = [late_rising, 0.0, 400.0 + late_rising, 400.0]
+    tails = [gaussian_tail((phase - crossing) / jitter) for crossing in crossings[:2]]
+    tails += [gaussian_tail((crossing - phase) / jitter) for crossing in crossings[2:]]
+    return floor + (1 - 2 * floor) * 32 / 127 * sum(tails)
+
+
+def solve_wall(function, low, high, level):
+    """Phase between low and high where the decreasing or increasing function meets the level."""
+    rising = function(high) > function(low)
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (function(middle) > level) == rising:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def test_prbs7_has_the_edges_the_bathtub_expects():
+    bits, judged = eye.judged_bits()
+    index = np.arange(len(bits))[judged]
+    assert np.count_nonzero((bits[index] == 1) & (bits[index - 1] == 0)) == 32
+    assert np.count_nonzero((bits[index] == 0) & (bits[index - 1] == 1)) == 32
+    assert np.count_nonzero(bits[index] != bits[index + 1]) == 64
+
+
+def test_bathtub_of_a_clean_wave_follows_the_q_function():
+    time, v, bits, judged, crossing = clean_nrz()
+    phases, rates = eye.bathtub_log10(time, v, bits, judged, crossing, 5.0, 0.1, step_ps=5.0)
+    assert phases[0] == 0.0 and phases[-1] == 400.0
+    expected = [math.log10(expected_bathtub(phase, 5.0, 0.1)) for phase in phases]
+    assert rates == pytest.approx(expected, abs=0.06)
+    assert rates[40] == pytest.approx(eye.log10_q(5.0), abs=0.01)
+    assert rates[0] == pytest.approx(math.log10(64 / 127 / 2), abs=0.01)
+    assert rates[-1] == pytest.approx(math.log10(64 / 127 / 2), abs=0.01)
+
+
+def test_bathtub_walls_follow_late_rising_edges():
+    # Rising crossings 30 ps late move the left wall in by 30 ps and leave the
+    # right one, which the falling crossings of the next bit set.
+    delay = {"odd_rising": 30.0, "even_rising": 30.0, "odd_falling": 0.0, "even_falling": 0.0}
+    time, v, bits, judged, crossing = clean_nrz(delay)
+    phases, rates = eye.bathtub_log10(time, v, bits, judged, crossing, 5.0, 0.05, step_ps=5.0)
+    expected = np.array([math.log10(expected_bathtub(phase, 5.0, 0.05, 30.0)) for phase in phases])
+    walls = expected > -18
+    assert rates[walls] == pytest.approx(expected[walls], abs=0.1)
+    assert rates[43] == pytest.approx(eye.log10_q(10.0), abs=0.01)
+
+    def rate(phase):
+        return math.log10(expected_bathtub(phase, 5.0, 0.05, 30.0))
+
+    left, right = solve_wall(rate, 30.0, 200.0, -12.0), solve_wall(rate, 200.0, 400.0, -12.0)
+    assert left == pytest.approx(30.0 + 5.0 * 6.840, abs=0.01)
+    assert eye.bathtub_opening_ps(phases, rates) == pytest.approx(right - left, abs=0.5)
+    assert eye.bathtub_opening_ps(phases, rates, -9.0) == pytest.approx(
+        solve_wall(rate, 200.0, 400.0, -9.0) - solve_wall(rate, 30.0, 200.0, -9.0), abs=0.5)
+
+
+def test_electrode_bathtub_uses_the_jitter_and_noise_of_the_ber_estimate():
+    step = np.interp(np.arange(-100.0, 600.0), [-30, 30], [0, 1.0])
+    path = {"step_v": step.tolist(), "step_start_ps": -100.0, "step_dt_ps": 1.0, "low_v": -0.5,
+            "high_v": 0.5, "delay_ps": dict(DELAYS)}
+    curve = ideal_curve(start_ps=13.0)
+    phases, rates = eye.electrode_bathtub(curve, path, 20, 300.0, step_ps=8.0)
+    assert rates.min() == pytest.approx(eye.electrode_ber_log10(curve, path, 20, 300.0), rel=1e-6)
+    middle = (phases >= 100.0) & (phases <= 300.0)
+    assert rates[middle] == pytest.approx(np.full(np.count_nonzero(middle), rates.min()), rel=1e-6)
+    assert rates[0] == pytest.approx(math.log10(64 / 127 / 2), abs=0.01)
+    assert rates[-1] == pytest.approx(math.log10(64 / 127 / 2), abs=0.01)
+
+    same_phases, shaky = eye.electrode_bathtub(curve, path, 20, 300.0, jitter_ps=6.0, step_ps=8.0)
+    assert np.array_equal(same_phases, phases)
+    assert eye.bathtub_opening_ps(phases, shaky) < eye.bathtub_opening_ps(phases, rates) - 30.0
+
+
+def test_opening_of_known_walls():
+    phases = np.arange(0.0, 401.0)
+    symmetric = -20.0 + 0.1 * np.abs(phases - 200.0)
+    assert eye.bathtub_opening_ps(phases, symmetric) == pytest.approx(160.0)
+    lopsided = np.where(phases < 150.0, -20.0 + 0.1 * (150.0 - phases), -20.0 + 0.2 * (phases - 150.0))
+    assert eye.bathtub_opening_ps(phases, lopsided) == pytest.approx(120.0)
+    assert eye.bathtub_opening_ps(phases, lopsided, -16.0) == pytest.approx(60.0)
+    assert eye.bathtub_opening_ps(phases, lopsided, -25.0) == 0.0
+    with pytest.raises(ValueError):
+        eye.bathtub_opening_ps(phases, lopsided, -1.0)
+
+
+def test_garbled_bathtub_input_fails():
+    time, v, bits, judged, crossing = clean_nrz()
+    with pytest.raises(ValueError):
+        eye.bathtub_log10(np.array([]), np.array([]), bits, judged, crossing, 2.0, 0.1)
+    with pytest.raises(ValueError):
+        eye.bathtub_log10(time, v[:-1], bits, judged, crossing, 2.0, 0.1)
+    garbled = np.where(time > crossing + 1000.0, np.nan, v)
+    with pytest.raises(ValueError):
+        eye.bathtub_log10(time, garbled, bits, judged, crossing, 2.0, 0.1)
+    with pytest.raises(ValueError):
+        eye.bathtub_log10(time, v, bits, judged, time[0] - 400.0, 2.0, 0.1, step_ps=50.0)
+    with pytest.raises(ValueError):
+        eye.bathtub_log10(time, v, bits, judged, crossing + 5000.0, 2.0, 0.1, step_ps=50.0)
+    with pytest.raises(ValueError):
+        eye.bathtub_log10(time, v, bits, slice(5, 5), crossing, 2.0, 0.1, step_ps=50.0)
+    with pytest.raises(ValueError):
+        eye.bathtub_log10(time, v, bits, judged, crossing, 0.0, 0.1, step_ps=50.0)
+    with pytest.raises(ValueError):
+        eye.bathtub_log10(time, v, bits, judged, crossing, 2.0, 0.1, step_ps=0.0)
+    with pytest.raises(ValueError):
+        eye.bathtub_opening_ps([0.0, 1.0, 2.0], [-1.0, -20.0])
+    with pytest.raises(ValueError):
+        eye.bathtub_opening_ps([0.0, 1.0, 2.0], [-1.0, np.nan, -1.0])
+    with pytest.raises(ValueError):
+        eye.bathtub_opening_ps([], [])
+
+
 # garbled input
 
 def test_garbled_input_fails():
