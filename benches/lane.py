@@ -46,6 +46,15 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 
 CONTROL_PINS = piphase.CONTROL_PINS + [f"post{i}" for i in range(6)] + ["en"]
 
+# supply pins of the lane, by block group and rail
+SUPPLIES = [("ckin", "vddc", "vddc_ckin"),
+            ("serialiser", "vddc", "vddc_serialiser"),
+            ("interpolators", "vddc", "vddc_interpolators"),
+            ("retime", "vddc", "vddc_retime"),
+            ("predrivers", "vddc", "vddc_predrivers"),
+            ("outputs", "vdda", "vdda")]
+RAILS = {rail: [group for group, on, _ in SUPPLIES if on == rail] for rail in ("vddc", "vdda")}
+
 LANE_JOBS = 2
 
 
@@ -89,7 +98,8 @@ def lane_instance(schedule, vdd):
             levels = [(time, record[name]) for time, record in schedule]
             sources.append(blocks.levels_pwl(name, name, levels, vdd, edge=CONTROL_EDGE))
         pins.append(" ".join(names))
-    pins.append("bb_1 bb_2 bb_3 padp_1 padn_1 padp_2 padn_2 padp_3 padn_3 vddc vdda 0")
+    pins.append("bb_1 bb_2 bb_3 padp_1 padn_1 padp_2 padn_2 padp_3 padn_3")
+    pins.append(" ".join(pin for _, _, pin in SUPPLIES) + " 0")
     lines = ["* lane", "Xlane " + pins[0]] + ["+ " + p for p in pins[1:]] + ["+ lane", ""]
     return lines + ["* control pins, as the logic drove them"] + sources
 
@@ -160,11 +170,16 @@ def word_clock_edge(folder, vdd):
     return edges[0]
 
 
+def supply_meta(vdd):
+    """Bench supplies of the lane as the far-end analysis takes them."""
+    return [{"current": f"i(v{pin})", "volts": vdd, "group": group} for group, _, pin in SUPPLIES]
+
+
 def lane_deck(folder, name, header, netlist, vdd, schedule, data_sources, stop):
-    saved = ["v(elp_1)", "v(eln_1)", "v(elp_2)", "v(eln_2)", "v(elp_3)", "v(eln_3)", "i(vvddc)",
-             "i(vvdda)", "v(bb_1)", "v(bb_2)", "v(bb_3)"]
+    saved = ["v(elp_1)", "v(eln_1)", "v(elp_2)", "v(eln_2)", "v(elp_3)", "v(eln_3)",
+             "v(bb_1)", "v(bb_2)", "v(bb_3)"] + [supply["current"] for supply in supply_meta(vdd)]
     lines = deck_head(f"* lane at one corner, {name} part", header, netlist)
-    lines += ["* supplies", f"Vvddc vddc 0 {vdd}", f"Vvdda vdda 0 {vdd}", ""]
+    lines += ["* supplies"] + [f"V{pin} {pin} 0 {vdd}" for _, _, pin in SUPPLIES] + [""]
     lines += blocks.clock_sources(vdd, CLOCK_DELAY)
     lines += ["* reference current and divider reset", "Iref 0 iref 50u",
               blocks.levels_pwl("rst", "rst_div", [(0.0, 1), (RESET_RELEASE, 0)], vdd, edge=CONTROL_EDGE), ""]
@@ -268,8 +283,7 @@ def main():
                 "electrodes": [["v(elp_1)", "v(eln_1)"], ["v(elp_2)", "v(eln_2)"],
                                ["v(elp_3)", "v(eln_3)"]],
                 "parts": [dict(name=name, **windows[name])],
-                "supplies": [{"current": "i(vvddc)", "volts": vdd},
-                             {"current": "i(vvdda)", "volts": vdd}],
+                "supplies": supply_meta(vdd), "rails": RAILS,
                 "start_bits": START_BITS, "codes": codes, "edge_codes": trained["edges"],
                 "corner": os.environ.get("SIGNOFF_CORNER", "")}
         (folder / f"{name}_meta.json").write_text(json.dumps(meta))
@@ -301,6 +315,10 @@ def main():
     print(f"checker_mismatches = {checker_mismatches}")
     for name in ("swing_vppd", "launch_error_ui", "power_mw"):
         print(f"{name} = {figures[name]:.4g}")
+    for group, power in figures["power_by_group_mw"].items():
+        print(f"power_{group}_mw = {power:.4g}")
+    for rail, power in figures["power_by_rail_mw"].items():
+        print(f"power_{rail}_mw = {power:.4g}")
     print(f"eye_error_pct = {max(eye_errors):.2f}")
     print(f"launch_model_ps = {launch_model_ps:.2f}")
     for seg in (1, 2, 3):

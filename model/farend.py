@@ -302,6 +302,44 @@ def mean_power_mw(waves, supplies, windows):
     return energy / duration * 1e3
 
 
+def group_power_mw(waves, supplies, windows, rails):
+    """Mean power of each supply group and of each rail over the windows, in mW.
+
+    Every supply names its group, and no group or current may be listed
+    twice. rails maps each rail to a list of groups, and every group must be
+    on exactly one rail. Returns (by group, by rail), in the order listed.
+    """
+    if not supplies:
+        raise ValueError("no supplies listed")
+    groups = [_field(supply, "group") for supply in supplies]
+    if not all(isinstance(group, str) and group for group in groups):
+        raise ValueError("a supply group must be a non-empty name")
+    for name, values in (("group", groups), ("current", [_field(supply, "current") for supply in supplies])):
+        twice = sorted({value for value in values if values.count(value) > 1})
+        if twice:
+            raise ValueError(f"{name} listed twice: {', '.join(map(str, twice))}")
+    by_group = {group: mean_power_mw(waves, [supply], windows) for group, supply in zip(groups, supplies)}
+
+    if not isinstance(rails, dict) or not rails:
+        raise ValueError("no rails listed")
+    on_rails = []
+    for rail, members in rails.items():
+        if not isinstance(members, list) or not members or not all(isinstance(group, str) for group in members):
+            raise ValueError(f"rail {rail!r} needs a list of group names")
+        on_rails += members
+    twice = sorted({group for group in on_rails if on_rails.count(group) > 1})
+    if twice:
+        raise ValueError(f"group on more than one rail or listed twice: {', '.join(twice)}")
+    unknown = [group for group in on_rails if group not in by_group]
+    if unknown:
+        raise ValueError(f"rail lists a group with no supply: {', '.join(unknown)}")
+    missing = [group for group in groups if group not in on_rails]
+    if missing:
+        raise ValueError(f"group on no rail: {', '.join(missing)}")
+    by_rail = {rail: sum(by_group[group] for group in members) for rail, members in rails.items()}
+    return by_group, by_rail
+
+
 def _lane_inputs(waves, meta):
     ui = _number(meta, "ui", positive=True)
     optical_delay = _number(meta, "optical_delay")
@@ -354,7 +392,8 @@ def analyse_lane(waves, meta):
 
     Every part present has its bits checked. Swing, launch error and eye
     height need a main part and are left out of the result without one;
-    power needs a post part likewise.
+    power needs a post part likewise. Power comes as the total over every
+    supply (`power_mw`) and by group and by rail, from group_power_mw.
 
     Launch error of segment k is the crossing of a bit on electrode k less
     the crossing of the same bit on electrode 1 less (k - 1) optical delays,
@@ -388,7 +427,11 @@ def analyse_lane(waves, meta):
         "decided_by_electrode": decisions,
     }
     if post:
-        figures["power_mw"] = float(mean_power_mw(waves, _field(meta, "supplies"), post))
+        supplies = _field(meta, "supplies")
+        figures["power_mw"] = float(mean_power_mw(waves, supplies, post))
+        by_group, by_rail = group_power_mw(waves, supplies, post, _field(meta, "rails"))
+        figures["power_by_group_mw"] = {group: float(value) for group, value in by_group.items()}
+        figures["power_by_rail_mw"] = {rail: float(value) for rail, value in by_rail.items()}
     if not main:
         return figures
 

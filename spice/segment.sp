@@ -1,29 +1,30 @@
 * One segment: interpolator, retiming, muxes, SST driver, pads
 .subckt segment ci cq cib cqb se so ibias
 + piq0 piq1 piq2 piq3 pit0 pit1 pit2 pit3 pit4 pit5 pit6
-+ post0 post1 post2 post3 post4 post5 en bb padp padn vddc vdda vss
++ post0 post1 post2 post3 post4 post5 en bb padp padn
++ vddc_interpolator vddc_retime vddc_predriver vdda vss
 
 * interpolated clock
 Xpi ci cq cib cqb piq0 piq1 piq2 piq3 pit0 pit1 pit2 pit3 pit4 pit5 pit6
-+ en ibias ckpi ckpib vddc vss pi
++ en ibias ckpi ckpib vddc_interpolator vss pi
 
 * retiming and half-rate streams
-Xretime se so ckpi ckpib my myb mx mxb py pyb px pxb vddc vss retime
+Xretime se so ckpi ckpib my myb mx mxb py pyb px pxb vddc_retime vss retime
 
 * full-rate muxes
-Xmain mx my ckpi ckpib main vddc vss mux2
-Xmainb mxb myb ckpi ckpib mainb vddc vss mux2
-Xpost px py ckpi ckpib post vddc vss mux2
-Xpostb pxb pyb ckpi ckpib postb vddc vss mux2
+Xmain mx my ckpi ckpib main vddc_retime vss mux2
+Xmainb mxb myb ckpi ckpib mainb vddc_retime vss mux2
+Xpost px py ckpi ckpib post vddc_retime vss mux2
+Xpostb pxb pyb ckpi ckpib postb vddc_retime vss mux2
 
 * driver and pads
 Xsst main mainb post postb post0 post1 post2 post3 post4 post5 en padp padn
-+ vddc vdda vss sst
++ vddc_predriver vdda vss sst
 Xpadp padp vdda vss pad
 Xpadn padn vdda vss pad
 
 * bang-bang flop on the local CKI
-Xbbpd ci cib ckpi bb vddc vss bbpd
+Xbbpd ci cib ckpi bb vddc_retime vss bbpd
 
 * wire loads
 * CKPI runs about 150 um across retime, four muxes and the flop

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.farend import (LAUNCH_CLASSES, analyse_lane, deemphasis_db, level_mismatches, load_waves,
-                          mean_power_mw)
+from model.farend import (LAUNCH_CLASSES, analyse_lane, deemphasis_db, group_power_mw, level_mismatches,
+                          load_waves, mean_power_mw)
 from model.prbs import prbs7
 
 UI = 400e-12
@@ -79,8 +79,9 @@ def lane(sent=None, shifts=(0, 0, 0), amplitudes=(0.5, 0.5, 0.5), flips=((), (),
         "electrodes": [[f"v(e{k}p)", f"v(e{k}n)"] for k in (1, 2, 3)],
         "parts": [{"name": "main", "t0": MAIN[0], "t1": MAIN[1]},
                   {"name": "post", "t0": POST[0], "t1": POST[1]}],
-        "supplies": [{"current": "i(vdda)", "volts": 1.8},
-                     {"current": "i(vddc)", "volts": 1.8}],
+        "supplies": [{"current": "i(vdda)", "volts": 1.8, "group": "outputs"},
+                     {"current": "i(vddc)", "volts": 1.8, "group": "clocks"}],
+        "rails": {"vddc": ["clocks"], "vdda": ["outputs"]},
         "start_bits": 40,
     }
     return waves, meta
@@ -320,6 +321,70 @@ def test_power_is_time_weighted():
         mean_power_mw(waves, [{"current": "i(vdda)", "volts": 1.8}], [(0, 4e-9)])
 
 
+def test_power_by_group_and_rail_in_post_part():
+    figures = analyse_lane(*lane())
+    assert figures["power_by_group_mw"] == pytest.approx({"outputs": 1.8 * 20, "clocks": 1.8 * 5}, rel=1e-3)
+    assert figures["power_by_rail_mw"] == pytest.approx({"vddc": 1.8 * 5, "vdda": 1.8 * 20}, rel=1e-3)
+    assert sum(figures["power_by_group_mw"].values()) == pytest.approx(figures["power_mw"], rel=1e-12)
+
+
+def test_group_power_sign_of_absorbed_current():
+    figures = analyse_lane(*lane(vdda_ma=(-10.0, -20.0), vddc_ma=5.0))
+    assert figures["power_by_group_mw"]["clocks"] == pytest.approx(-1.8 * 5, rel=1e-3)
+    assert figures["power_by_rail_mw"]["vddc"] == pytest.approx(-1.8 * 5, rel=1e-3)
+
+
+def group_waves():
+    time = np.linspace(0, 4e-9, 401)
+    return {"time": time, "i(va)": np.full_like(time, -2e-3), "i(vb)": np.full_like(time, -4e-3),
+            "i(vc)": -10e-3 * time / 4e-9}
+
+
+GROUPS = [{"current": "i(va)", "volts": 1.8, "group": "clock"},
+          {"current": "i(vb)", "volts": 1.2, "group": "logic"},
+          {"current": "i(vc)", "volts": 1.8, "group": "output"}]
+RAILS = {"vddc": ["clock", "logic"], "vdda": ["output"]}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_group_power_of_known_currents(order):
+    supplies = [GROUPS[i] for i in order]
+    by_group, by_rail = group_power_mw(group_waves(), supplies, [(0, 4e-9)], RAILS)
+    assert by_group == pytest.approx({"clock": 3.6, "logic": 4.8, "output": 9.0}, rel=1e-9)
+    assert list(by_group) == [supplies[i]["group"] for i in range(3)]
+    assert by_rail == pytest.approx({"vddc": 8.4, "vdda": 9.0}, rel=1e-9)
+    assert list(by_rail) == ["vddc", "vdda"]
+
+
+def test_group_power_over_its_own_window():
+    by_group, _ = group_power_mw(group_waves(), GROUPS, [(3e-9, 4e-9)], RAILS)
+    assert by_group["output"] == pytest.approx(1.8 * 8.75, rel=1e-9)
+    assert by_group["clock"] == pytest.approx(3.6, rel=1e-9)
+
+
+@pytest.mark.parametrize("supplies, rails", [
+    (GROUPS + [{"current": "i(va)", "volts": 1.8, "group": "clock"}], RAILS),
+    (GROUPS[:2] + [{"current": "i(vc)", "volts": 1.8, "group": "clock"}], RAILS),
+    (GROUPS[:2] + [{"current": "i(va)", "volts": 1.8, "group": "output"}], RAILS),
+    (GROUPS, {"vddc": ["clock", "logic", "clock"], "vdda": ["output"]}),
+    (GROUPS, {"vddc": ["clock", "logic"], "vdda": ["output", "logic"]}),
+    (GROUPS, {"vddc": ["clock"], "vdda": ["output"]}),
+    (GROUPS[:2], RAILS),
+    (GROUPS, {"vddc": ["clock", "logic"], "vdda": []}),
+    (GROUPS, {"vddc": ["clock", "logic"], "vdda": "output"}),
+    (GROUPS, {}),
+    (GROUPS, ["clock", "logic", "output"]),
+    (GROUPS[:2] + [{"current": "i(vc)", "volts": 1.8}], RAILS),
+    (GROUPS[:2] + [{"current": "i(vc)", "volts": 1.8, "group": ""}], RAILS),
+    (GROUPS[:2] + [{"current": "i(vd)", "volts": 1.8, "group": "output"}], RAILS),
+    (GROUPS[:2] + [{"current": "i(vc)", "volts": "high", "group": "output"}], RAILS),
+    ([], RAILS),
+])
+def test_group_power_refuses_bad_groups(supplies, rails):
+    with pytest.raises(ValueError):
+        group_power_mw(group_waves(), supplies, [(0, 4e-9)], rails)
+
+
 # bad lane input
 
 def test_missing_column_raises():
@@ -329,7 +394,7 @@ def test_missing_column_raises():
         analyse_lane(waves, meta)
 
 
-@pytest.mark.parametrize("key", ["ui", "sent", "parts", "supplies", "start_bits", "electrodes"])
+@pytest.mark.parametrize("key", ["ui", "sent", "parts", "supplies", "rails", "start_bits", "electrodes"])
 def test_missing_meta_raises(key):
     waves, meta = lane()
     del meta[key]

@@ -2,9 +2,10 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from model import piphase, prbs
+from model import farend, piphase, prbs
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
@@ -74,3 +75,117 @@ def test_flip_in_the_checker_lock_bits_shows_as_a_mismatch(tmp_path):
     bits[2] ^= 1
     decided = {"index": list(range(20, 180)), "bits": bits}
     assert lane.rtl_check_mismatches(decided, sent, tmp_path) > 10
+
+
+# supplies
+
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+
+# supply pin of each block instance and the node it must reach
+SUPPLY_NODES = {
+    ("lane", "Xckin"): {"vddc": "vddc_ckin"},
+    ("lane", "Xdiv5"): {"vddc": "vddc_serialiser"},
+    ("lane", "Xser10"): {"vddc": "vddc_serialiser"},
+    ("lane", "Xbias"): {"vddc": "vddc_interpolators"},
+    **{("lane", f"Xseg{k}"): {"vddc_interpolator": "vddc_interpolators", "vddc_retime": "vddc_retime",
+                              "vddc_predriver": "vddc_predrivers", "vdda": "vdda"} for k in (1, 2, 3)},
+    ("segment", "Xpi"): {"vddc": "vddc_interpolator"},
+    ("segment", "Xretime"): {"vddc": "vddc_retime"},
+    **{("segment", name): {"vddc": "vddc_retime"} for name in ("Xmain", "Xmainb", "Xpost", "Xpostb", "Xbbpd")},
+    ("segment", "Xsst"): {"vddc": "vddc_predriver", "vdda": "vdda"},
+    ("segment", "Xpadp"): {"vdda": "vdda"},
+    ("segment", "Xpadn"): {"vdda": "vdda"},
+}
+
+
+def cards(text):
+    """SPICE cards with continuation lines joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+"):
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    return joined
+
+
+def subcircuits():
+    """Ports and instances of every subcircuit in spice/."""
+    found = {}
+    for path in sorted(SPICE.glob("*.sp")):
+        current = None
+        for card in cards(path.read_text()):
+            words = card.split()
+            if words[0].lower() == ".subckt":
+                ports = [word for word in words[2:] if "=" not in word]
+                current = found[words[1]] = {"ports": ports, "instances": []}
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and words[0][0] in "Xx":
+                nodes = [word for word in words[1:] if "=" not in word]
+                current["instances"].append((words[0], nodes[-1], nodes[:-1]))
+    return found
+
+
+def schedule():
+    pins = pins_for([5, 9, 13])
+    pins.update({f"{name}_{seg}": 0 for seg in (1, 2, 3) for name in lane.CONTROL_PINS if name not in pins})
+    return [(0.0, pins)]
+
+
+def test_every_block_draws_from_its_group():
+    found = subcircuits()
+    seen = set()
+    for parent in ("lane", "segment"):
+        for name, cell, nodes in found[parent]["instances"]:
+            ports = found[cell]["ports"]
+            assert len(nodes) == len(ports), name
+            supplies = {port: node for port, node in zip(ports, nodes) if port.startswith("vdd")}
+            assert supplies == SUPPLY_NODES[(parent, name)], name
+            seen.add((parent, name))
+    assert seen == set(SUPPLY_NODES)
+
+
+def test_lane_supply_pins_are_the_bench_supplies():
+    ports = subcircuits()["lane"]["ports"]
+    assert [port for port in ports if port.startswith("vdd")] == [pin for _, _, pin in lane.SUPPLIES]
+    instance = next(card for card in cards("\n".join(lane.lane_instance(schedule(), 1.8)))
+                    if card.startswith("Xlane"))
+    nodes = instance.split()[1:-1]
+    assert len(nodes) == len(ports)
+    assert {port: node for port, node in zip(ports, nodes) if port.startswith("vdd") or port == "vss"} == \
+        {**{pin: pin for _, _, pin in lane.SUPPLIES}, "vss": "0"}
+
+
+def test_lane_deck_drives_and_saves_each_supply(tmp_path):
+    deck = lane.lane_deck(tmp_path, "post", "header.spice", "netlist.spice", 1.7, schedule(),
+                          lane.steady_words(), 20e-9)
+    lines = cards(deck.read_text())
+    sources = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("Vvdd")}
+    assert sources == {f"V{pin}": [pin, "0", "1.7"] for _, _, pin in lane.SUPPLIES}
+    saved = next(line for line in lines if line.startswith(".save")).split()[1:]
+    assert [supply["current"] for supply in lane.supply_meta(1.7)] == \
+        [f"i(v{pin})" for _, _, pin in lane.SUPPLIES]
+    assert set(saved) >= {f"i(v{pin})" for _, _, pin in lane.SUPPLIES}
+    # the logic side stands for the logic, so it has a source of its own
+    logic = [line for line in lines if line.startswith("X") and "sky130_fd_sc_hd" in line]
+    assert len(logic) == 13
+    assert "Vlogic vdl 0 1.7" in lines
+    for line in logic:
+        nodes = line.split()[1:-1]
+        assert nodes.count("vdl") == 2 and not any(node.startswith("vdd") for node in nodes), line
+
+
+def test_groups_add_up_to_the_lane_power():
+    time = np.linspace(0, 10e-9, 101)
+    waves = {"time": time}
+    for number, supply in enumerate(lane.supply_meta(1.8), start=1):
+        waves[supply["current"]] = np.full_like(time, -number * 1e-3)
+    supplies = lane.supply_meta(1.8)
+    by_group, by_rail = farend.group_power_mw(waves, supplies, [(2e-9, 8e-9)], lane.RAILS)
+    assert by_group == pytest.approx({group: 1.8 * number for number, (group, _, _) in
+                                      enumerate(lane.SUPPLIES, start=1)}, rel=1e-9)
+    assert by_rail == pytest.approx({"vddc": 1.8 * 15, "vdda": 1.8 * 6}, rel=1e-9)
+    assert sum(by_rail.values()) == pytest.approx(farend.mean_power_mw(waves, supplies, [(2e-9, 8e-9)]),
+                                                  rel=1e-12)
