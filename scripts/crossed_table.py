@@ -55,13 +55,17 @@ def figure_rows(rows):
     return found
 
 
-def limit_text(row):
+def limit_words(row):
     parts = []
     if "min" in row:
         parts.append(f"at least {row['min']}")
     if "max" in row:
         parts.append(f"at most {row['max']}")
-    return f"{row['name']}: " + " and ".join(parts)
+    return " and ".join(parts)
+
+
+def limit_text(row):
+    return f"{row['name']}: " + limit_words(row)
 
 
 def meets(row, value):

@@ -69,10 +69,10 @@ def _lane_folder(tmp_path, log):
 
 def test_power_table(tmp_path):
     lines = tables.power_table(_lane_folder(tmp_path, (CASES / "command.log").read_text()))
-    assert lines[2] == "| clock input and distribution (`ckin`) | `vddc` | 7.5 | 7.5 | 7.5 |"
+    assert lines[2] == "| clock input and distribution (`ckin`) | `vddc_ckin` | 7.5 | 7.5 | 7.5 |"
     assert lines[7] == "| SST output stages and pads (three segments) | `vdda` | 71.3 | 71.3 | 71.3 |"
-    assert lines[8] == "| all on `vddc` | `vddc` | 44.0 | 44.0 | 44.0 |"
-    assert lines[-1] == "| total (`power_mw`) | both | 115.3 | 115.3 | 115.3 |"
+    assert lines[8] == "| sum | the five `vddc_` pins | 44.0 | 44.0 | 44.0 |"
+    assert lines[-1] == "| total (`power_mw`) | every pin | 115.3 | 115.3 | 115.3 |"
 
 
 def test_power_table_missing_figure_fails(tmp_path):
@@ -96,3 +96,12 @@ def test_tables_replace_only_their_lines():
 def test_every_row_of_the_configurations_has_a_source():
     for row in tables.spec_rows():
         assert row["figure"].split(".")[0] in tables.SOURCES, row["name"]
+
+
+def test_comparison_rows_name_both_sources(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\neye_agreement,tt,0.01,%,configured\n")
+    row = {"name": "eye_agreement", "figure": "lane.eye_error_pct", "max": 20, "unit": "%",
+           "about": "eye", "configuration": "lane"}
+    line = tables.electrical_table([row], {"lane": tables.read_values(values)})[2]
+    assert line.endswith("| model against transistors |")

@@ -28,15 +28,14 @@ Every analog block is a transistor-level SPICE subcircuit on the SKY130 PDK, sim
 
 `spice/segment.sp` and `spice/lane.sp` connect the cells and hold the estimated wire loads. Every branch of a clock and of SE and SO to a segment has the same length and load.
 
-`spice/segment.sp` and `spice/lane.sp` connect the cells and hold the estimated wire loads. Every branch of a clock and of SE and SO to a segment has the same length and load.
-
 | Logic module | File | Function |
 |---|---|---|
 | `tx_logic` | `rtl/tx_logic.sv` | top level; makes the 125 MHz logic clock as CKW divided by two |
+| `clock_divider` | `rtl/clock_divider.sv` | the divide-by-two flop and the clock buffer after it, the kit's cells in synthesis |
 | `regs` | `rtl/regs.sv` | register block below |
 | `prbs7_gen` | `rtl/prbs7_gen.sv` | PRBS7 (x^7 + x^6 + 1), 20 bits a cycle, bit 0 first |
 | `gearbox` | `rtl/gearbox.sv` | 20 bits at 125 MHz to 10 at 250 MHz, `word[9:0]` first, `d[0]` sent first |
-| `prbs7_chk` | `rtl/prbs7_chk.sv` | locks on seven received bits, then counts every wrong bit once |
+| `prbs7_chk` | `rtl/prbs7_chk.sv` | locks on seven received bits, then counts every wrong bit once, three logic cycles after its word |
 | `bb_sync` | `rtl/bb_sync.sv` | two-flop synchroniser for each `bb_k` |
 | `pi_decode` | `rtl/pi_decode.sv` | code to a one-hot quadrant `piq_k[3:0]` and a thermometer weight `pit_k[6:0]`, as `spice/pi.sp` reads them |
 | `post_decode` | `rtl/post_decode.sv` | POST value to the thermometer `post_k[5:0]` of the slices that `spice/sst.sp` inverts |
@@ -86,9 +85,17 @@ The interpolator is drawn by `layout/pi.py` (21096 um2, 285 devices in LVS), a k
 
 The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads. On the extracted netlist the `pi` bench reads 2.07, 4.04 and 2.88 degrees of INL at tt, ss and ff (ss in CI, tt and ff from `signoff sim signoff/pi.toml pi` outside it), and at ss each quadrant change drops one CKPI edge (see the design notes). Before the quadrant selects shared their clocked stacks, one of the five mismatch seeds at ss read 12.44 degrees. At ss, 1.71 V and -40 C the extracted cell gives no settled CKPI edge at most codes (`pi_cold` in `signoff/pending`). The drawn CKI wiring inside the cell slows the clock input's edges to 116, 134 and 98 ps rising and 77, 98 and 59 ps falling (20 to 80%) at tt, ss and ff, from 82, 95 and 69 ps rising with the schematic, and every lane row holds with them.
 
+## Logic implementation
+
+The logic goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, sky130hd) by `flow/run.sh`, with the design settings in `flow/config.mk` and the constraints in `flow/tx_logic.sdc`. The flow repairs the slow and fast corners together (`CORNERS = slow fast`, with `sky130_fd_sc_hd__ss_100C_1v60` and `sky130_fd_sc_hd__ff_n40C_1v95`), and the routed result is then timed with the parasitics that OpenRCX extracts with the platform's rules, one corner a session. With both corners loaded in one session, OpenSTA gives the divided logic clock the slow corner's latency at the fast corner too, so the flow's own final report lists hold and setup misses that no single corner has (for example -0.63 ns of hold at fast on a register write, against the slow corner's 0.98 ns clock-to-output of the divider).
+
+The SDC defines CKW at 4 ns on its port, the logic clock as CKW divided by two on the buffer after the divider's flop, and that clock forwarded on the `clk_logic` port. Every path has a 5% derate, early and late. The word leaves on `d` 0.4 to 2.0 ns after CKW's edge, which leaves the serialiser's load strobe 1.2 ns of setup and hold. The register, word and checker ports each give a quarter of the logic period to the logic outside. The reset and `bb` are asynchronous and keep a 4 ns bound. Two exceptions carry comments: the `word` register loads only at the CKW edges on which the logic clock rises, so paths into it from the logic clock have a multicycle of two, and the reset's release from its synchroniser has no removal check against the logic clock, because the divider is held in reset on that edge.
+
+The `flow` bench runs it and prints the worst setup and hold slack at each corner and the detailed router's violations. A missing report or an unparsed line fails it. In the run of commit 9da2308 (`signoff sim signoff/lane.toml flow`, beside other simulations), the routed logic had 2402 instances and 20080 um2 of cells, setup and hold slack of 0.236 and 0.398 ns at the slow corner and 1.398 and 0.101 ns at the fast one, and no route violation. The bench took 5 minutes on two cores (`FLOW_CORES`, default 2). `make flow` runs the same script into `build/flow`.
+
 ## Results
 
-The figures below come from the benches of `signoff run signoff/lane.toml` in a `.ci/run` on a clean clone of commit 23b89fb on 2026-12-21, with an empty HOME. That run passed 248 tests. `signoff/lane.toml` ended SIGNOFF OPEN with only the flow rows open, and `signoff/pi.toml` ended SIGNOFF PASS. The three planted faults of the lane and the layout fault were caught. It took 57.5 minutes on 8 cores (279 CPU minutes), while other simulations shared the machine for its first quarter of an hour. The spec stage of the lane took 51 minutes and its faults 6, and `signoff/pi.toml` ran beside it in 8 minutes. Before the lane simulated the extracted interpolator, with two periods a code in the interpolator deck, the whole run took 32.8 minutes. A second `.ci/run`, of commit 322f5e8 (which changes only documents, plots, a comment and `signoff/pending`), took 50.8 minutes alone on the machine and gave every figure of the table again except one: the model's launch error at tt with mismatch seed 4 read 0.041 UI, where the first run read 0.017. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone. Model means the Python model with parameters from block simulations of those same netlists at that corner.
+The figures below come from the benches of a `.ci/run` on a clean clone of commit 593b34c on 2026-12-22, with an empty HOME, alone on the machine. That run passed 309 tests, and `signoff run` ended SIGNOFF PASS for both `signoff/lane.toml` and `signoff/pi.toml`. The three planted faults of the lane and the layout fault were caught. It took 44.7 minutes on 8 cores (207 CPU minutes, against the specification's aim of 30 minutes). The lane's configuration took 37.8 minutes for its rows and 6.3 minutes for its faults, and the interpolator's configuration ran beside it in about 4 minutes. On the lane's critical path the three lane benches started together and took 15.3, 16.4 and 20.5 minutes at tt, ss and ff, and the last of the ten `pi` mismatch runs ended 38 minutes into the run. Every transistor figure equals that of the CI run of commit 23b89fb, before the logic went through the flow and the lane's supplies were split by block. The datasheet (`doc/datasheet.md`) gives every row with its limit and source, and the power by block and supply, from this run. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone. Model means the Python model with parameters from block simulations of those same netlists at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -99,6 +106,7 @@ The figures below come from the benches of `signoff run signoff/lane.toml` in a 
 | Swing on a run of like bits, main tap only (Vppd) | 1.79 | 1.56 | 2.06 | at least 0.8 at ss | transistors, `lane` |
 | Launch error after training, worst over segment, parity and direction (UI) | 0.019 | 0.045 | 0.026 | at most 0.15 | transistors, `lane` |
 | Power at the largest post setting (mW) | 115.3 | 95.6 | 140.2 | at most 230 at tt | transistors, `lane` |
+| of which the three output stages, on `vdda` (mW) | 71.3 | 55.5 | 91.2 | | transistors, `lane` |
 | Eye height at the electrode inputs, least (V) | 1.79 | 1.56 | 2.06 | | transistors, `lane` |
 | Model against transistors on eye height (%) | 0.01 | 0.00 | 0.02 | at most 20 | model and transistors, `lane` |
 | Model against transistors on launch (ps) | 1.13 | 0.88 | 1.04 | at most 10 (project row) | model and transistors, `lane` |
@@ -106,7 +114,7 @@ The figures below come from the benches of `signoff run signoff/lane.toml` in a 
 | Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
 | Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
 | Launch error after training (UI) | 0.016 | 0.046 | 0.028 | at most 0.15 | model, `model` |
-| Launch error with mismatch, five seeds at tt (UI) | 0.017 to 0.041 (seed 4 differs between runs, see `signoff/pending`) | | | at most 0.15 | model, `model` |
+| Launch error with mismatch, five seeds at tt (UI) | 0.024 to 0.041 (seed 4 read 0.041 here and 0.017 in an earlier run, see `signoff/pending`) | | | at most 0.15 | model, `model` |
 | Wake from idle with held codes (us) | 0.010 | 0.011 | 0.010 | 1 (stretch) | model and RTL, `model` |
 | De-emphasis, post tap off (dB) | 0.003 | 0.001 | 0.007 | at most 0.2 | schematic, `driver` |
 | De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |
@@ -117,10 +125,15 @@ The figures below come from the benches of `signoff run signoff/lane.toml` in a 
 | Serialiser and divider loop slack (ps) | 400 | 300 | 400 | at least 150 (project row) | schematic, `ser10` |
 | Retiming setup, hold (ps) | 12.5, -4.1 | 18.0, -3.3 | 9.4, -4.9 | setup at most 50, hold -100 to 50 (project rows) | schematic, `retime` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL, `logic` |
+| Setup, hold slack of the routed logic at the kit's slow corner (ns) | 0.236, 0.398 (one run) | | | at least 0 | routed logic, `flow` |
+| Setup, hold slack of the routed logic at the kit's fast corner (ns) | 1.398, 0.101 (one run) | | | at least 0 | routed logic, `flow` |
+| Detailed-route violations of the logic | 0 (one run) | | | 0 | routed logic, `flow` |
 
 The lane deck with the post tap off checks 133 bits of PRBS7 at every electrode input after 8 start bits, and the deck at the largest post setting, which is there for the power figure, checks 46, so 179 bits a corner. That proves the data path, not a low error rate. The model's error-rate estimate, with the jitter and noise given under Model, is far below anything a simulation could count. The eye at an electrode input is nearly the whole swing, because it is the near end of a matched line, so the eye agreement says little about timing. The launch agreement compares the model's launch of segments 2 and 3 against segment 1 with the transistors', class by class.
 
-The eyes of this run at the three corners are in `doc/plots/eyes_tt.png`, `eyes_ss.png` and `eyes_ff.png`, the training trace at tt in `doc/plots/training_tt.png` and the channel's loss in `doc/plots/channel_loss.png`, all drawn by `make plots`.
+The eyes of this run at the three corners are in `doc/plots/eyes_tt.png`, `eyes_ss.png` and `eyes_ff.png`, the training trace at tt in `doc/plots/training_tt.png`, the model's bathtub at tt in `doc/plots/bathtub_tt.png` and the channel's loss in `doc/plots/channel_loss.png`, all drawn by `make plots`. The datasheet's tables are written from the run's folders by `scripts/datasheet_tables.py`.
+
+The lane's supplies are split by block group (`vddc_ckin`, `vddc_serialiser`, `vddc_interpolators`, `vddc_retime`, `vddc_predrivers` and `vdda`), all at the corner's supply, so the deck at the largest post setting prints the power of each group beside the total. At tt the output stages take 71.3 of the 115.3 mW and the interpolators 18.1 mW, and the IP spends 46 pJ a bit.
 
 Even bits leave on CKPI's falling edge, which now comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 0.5, 2.2 and 2.5 ps at tt, -2.7, -3.1 and 0.6 ps at ss, and 3.6, 4.8 and 1.6 ps at ff, for electrodes 1, 2 and 3, so the segments differ by at most 3.7 ps against the 5 ps that the launch budget gives the duty error between segments. Before the quadrant selects shared their clocked stacks they differed by 6.3 ps at ss, and with one interpolator, long before, by up to 33 ps at ff. With device mismatch the duty still moves with the code, by up to 2.5% (20 ps) over the codes in one of five seeds at ss in the `pi` bench on the extracted cell, and the lane has no mismatch run.
 
@@ -139,7 +152,7 @@ On a fresh machine with the SKY130 PDK (`$PDK_ROOT`) and `signoff`, two commands
 | `make lane` | runs the whole transistor lane at typical, with its block decks and training (about 16 minutes on four cores) |
 | `make test` | runs the tests |
 
-Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, four benches at a time because a lane deck holds about 2 GB of memory), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
+Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, four benches at a time because a lane deck holds about 2 GB of memory), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
 
 The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`).
 
@@ -150,6 +163,7 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (
 | `lane` | `benches/lane.py` | the model's block decks and the word clock run, training of the RTL on the model, then a short bang-bang deck and the whole lane with the recorded pins and gearbox words through ten kit flip-flops, pads and channels, as two decks side by side (post tap off, largest post setting) | `bits`, `errors`, `bang_bang_errors`, `swing_vppd`, `launch_error_ui`, `power_mw`, `eye_error_pct`, `launch_model_ps`, codes, eye heights, odd-even skews |
 | `model` | `benches/model_bench.py` | the block decks, the model, training of the RTL on it, a training with one flop stuck, and wake | `train_us`, `stuck_flagged`, `launch_error_ui`, `wake_us`, offsets, path delays, eye heights |
 | `logic` | `benches/logic.py` | the RTL in Icarus around the bang-bang model: training cases, watchdog, pins, gearbox, registers, PRBS7 | `failures`, `reset_unknown` |
+| `flow` | `benches/flow.py` | the logic through the kit's stock OpenROAD flow (`flow/run.sh`), then timed one corner a session | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations` |
 | `pi` | `benches/pi.sp` | the interpolator through its 32 codes | `inl_deg`, `span4_ps`, `span8_ps`, `dnl_ps`, `duty_pct` |
 | `ser10` | `benches/ser10.sp` | clock input, divider and serialiser with a period scan | `t_ser_ps`, `t_ser_min_ps`, `loop_slack_ps` |
 | `retime` | `benches/retime.sp` | retiming flops with the data edge swept against CKPI | `setup_ps`, `hold_ps`, `clk_to_mux_ps` |

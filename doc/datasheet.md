@@ -1,0 +1,199 @@
+# Three-segment NRZ modulator driver
+
+The IP drives the three segments of a travelling-wave modulator electrode at 2.5 Gb/s NRZ, in SKY130 at 1.8 V. A 20-bit word comes in at 125 MHz, is serialised once for all three segments, and leaves on three pairs of electrode pads. Every segment has its own CMOS phase interpolator, so its launch can be placed in 25 ps steps over the whole 800 ps clock period. After reset a training sequencer in the logic finds where each segment's bang-bang flop sees the clock's edge and sets the launches 100 ps apart, the optical delay between segments, so the three electrical waves follow the light down the modulator. Each segment ends in a segmented source-series-terminated driver with a one-UI post tap.
+
+Every analog block is a hand-written transistor-level subcircuit, the interpolator is drawn and extracted, and the logic is synthesisable SystemVerilog that goes through the kit's stock OpenROAD flow. The figures below come from simulation only. Each says whether it comes from the model, the schematics, the extracted interpolator or the routed logic, and which run made it. No silicon has been measured.
+
+## Block diagram
+
+```
+ tx_word[19:0] @125 MHz                                per segment k = 1..3
+ ──> tx_logic ──d[9:0] @250 MHz──> ser10 ──SE, SO (1.25 Gb/s each)──┬──> retime ──> mux2 (main, post) ──> sst ──> pad ──> bond wire ──> electrode k
+      ^   ^ ckw                     ^ LD, CKI                        │       ^ CKPIk                           ^ post_k
+      │   └──────────── div5 <── CKI                                 │       pi <── I, Q, IB, QB, code k, bias
+      │                 ckin <── I, Q, IB, QB                        └──> bbpd (CKI against CKPIk) ──> bb_k
+      └── regs, train_seq, prbs7_gen, gearbox, prbs7_chk <── bb_k, far-end samples
+```
+
+Clocking is half rate. Four 1.25 GHz quadrature clocks (I, Q, IB, QB) come in at `ckin`, which drives matched branches to the divider, the serialiser and each segment. `div5` makes the 250 MHz word clock CKW and the serialiser's load strobe. `ser10` loads the 10-bit word `d` and shifts out two half-rate streams, SE with the even bits and SO with the odd bits, `d[0]` first. In each segment the interpolator makes CKPIk from the four phases at the trained code, the retiming flops take SE and SO on CKPIk, and four 2:1 muxes make the full-rate main and post streams for the driver. Odd bits leave on CKPI's rising edge and even bits on its falling edge. The interpolator takes that falling edge from a second, matched mixer, so both follow the code.
+
+| Block | Function |
+|---|---|
+| `ckin` | receives the four clock phases, drives matched branches to `div5`, `ser10` and the three segments |
+| `div5` | divides CKI by five into CKW and the load strobe |
+| `ser10` | 10:2 shift register, shared by the three segments |
+| `bias` | cascoded mirrors from the 50 uA reference to the three interpolators |
+| `pi` | 32-step interpolator (25 ps a step), two matched mixers and a pulse-driven output pair, drawn |
+| `retime` | samples SE and SO on CKPI, makes the main and one-UI post streams |
+| `mux2` | 2:1 mux selected by CKPI, four a segment |
+| `sst` | 16 source-series-terminated slices a side, about 800 ohm each, six of which can carry the inverted post tap |
+| `bbpd` | sense-amplifier flop that samples the local CKI with CKPI |
+| `pad` | pad metal and ESD diodes, about 200 fF |
+| `tx_logic` | registers, training sequencer, PRBS7 generator and checker, 20 to 10 gearbox, code and post decoders |
+
+## Pins
+
+| Pin | Dir | Function |
+|---|---|---|
+| `cki ckq ckib ckqb` | in | 1.25 GHz quadrature clocks, rail to rail |
+| `iref` | in | 50 uA reference current into the IP |
+| `rst_n` | in | logic reset, asynchronous assertion, released through a two-flop synchroniser on CKW |
+| `rst_div` | in | holds `div5` in its reset state |
+| `tx_word[19:0]` | in | data word on the logic clock, `tx_word[0]` sent first |
+| `clk_logic` | out | 125 MHz logic clock (CKW divided by two) for the logic outside |
+| `reg_write reg_addr[3:0] reg_wdata[15:0]` | in | register write on the logic clock |
+| `reg_rdata[15:0]` | out | register read, combinational from `reg_addr` |
+| `chk_word[19:0] chk_valid` | in | far-end samples into the PRBS7 checker |
+| `padp_k padn_k` | out | electrode pads of segment k |
+| `vddc_ckin vddc_serialiser vddc_interpolators vddc_retime vddc_predrivers` | supply | clocks and logic-level circuits, 1.71 to 1.89 V, one level on five pins so that each block group's power can be measured |
+| `vdda` | supply | SST output stages, 1.71 to 1.89 V |
+| `vss` | supply | ground |
+
+Between the logic and the analog part run `d[9:0]` and `ckw` (the word and its clock), `piq_k[3:0]` and `pit_k[6:0]` (the decoded code of segment k), `post_k[5:0]` (the slices of segment k that carry the post tap), `en_k` (segment k on) and `bb_k` (the bang-bang flop of segment k).
+
+## Registers
+
+Registers are 16 bits wide and written and read on the logic clock.
+
+| Address | Register | Fields | Reset |
+|---|---|---|---|
+| 0 | `CTRL` | bit 0 `train_start` (pulse), bit 1 `prbs_en`, bit 2 `idle`, bit 3 `chk_clear` (pulse) | 0 |
+| 1 | `STATUS` | bit 0 `train_busy`, bit 1 `train_done`, bits 4:2 `fail[2:0]`, bit 5 `timeout` (read only) | 0 |
+| 2 to 4 | `CODE1` to `CODE3` | interpolator code, 0 to 31, written by training or by hand | 0 |
+| 5 to 7 | `POST1` to `POST3` | inverted post-tap slices, 0 to 6 (a larger write stores 6) | 0 |
+| 8 | `TRAIN` | bits 4:0 centre offset, bits 8:5 spacing, bits 14:9 votes | 28, 4, 16 |
+| 9 | `BB` | synchronised `bb[2:0]` (read only) | |
+| 10 | `ERRORS` | checker errors, saturating at 65535, cleared by `chk_clear` (read only) | 0 |
+
+## Operation
+
+**Reset.** Hold `rst_n` low while the clocks run, and release `rst_div` so that `div5` starts CKW. The logic leaves reset two CKW edges after `rst_n` rises, and the logic clock starts on the CKW edge after that. After reset every segment is on (`en_k` high) at code 0 with the post tap off, and the PRBS generator is off, so `tx_word` goes out.
+
+**Training.** A write of `train_start` sweeps each segment in turn through codes 0 to 31. After each step the sequencer waits four logic cycles and takes `votes` synchronised samples of `bb_k`, and the majority is 1 when more than half of them are 1. The 32 majorities are searched circularly. The edge code e_k is the code of the single 0-to-1 pair, which marks the CKI rising edge at that segment, and the segment fails (`fail[k-1]`) unless there is exactly one 0-to-1 pair and one 1-to-0 pair, 12 to 20 codes apart. A passing segment gets the code t_k = e_k + centre + spacing (k - 2) modulo 32. The reset values put segments 1, 2 and 3 at 600, 700 and 800 ps after the CKI edge, inside the retiming window common to the slow and fast corners (366 to 1000 ps), and 100 ps apart. Training takes 32 x 20 x 8 ns = 5.1 us a segment at 16 votes, 15.4 us for three, whether a segment fails or not. `train_busy` is set meanwhile, and `train_done` at the end. A watchdog ends training after 40 us with `timeout` set and `train_done` clear, which only a votes field above 48 can reach. A failed segment keeps its code, and a code can also be written by hand in `CODE1` to `CODE3`.
+
+For example, a segment whose flop reads 1 from code 22 to code 7 has its 0-to-1 pair at e = 22 and its 1-to-0 pair at code 8, 18 codes later, so it passes. Segment 1 then gets 22 + 28 - 4 = 46, that is code 14.
+
+**Data.** With `prbs_en` set, the logic sends PRBS7 (x^7 + x^6 + 1, 20 bits a cycle, bit 0 first) in place of `tx_word`. The checker takes 20-bit words of far-end samples on `chk_word` when `chk_valid` is high, locks on the first seven bits after reset or `chk_clear`, and then counts every wrong bit once. A word's errors reach `ERRORS` three logic cycles after the word.
+
+**Idle and wake.** `idle` gates each segment's CKPI and parks every slice of both pads low, so each pad stays back-terminated at 50 ohm and draws no static current. The codes are held, so clearing `idle` brings the segments back on their trained launches without training again.
+
+**Post tap.** `POSTk` sets how many of the 16 slices on each side carry the inverted post tap, one UI late. With n slices the de-emphasis is 20 log(16 / (16 - 2n)), 12 dB at the largest setting of 6.
+
+## Electrical characteristics
+
+Conditions: tt is typical transistors at 1.8 V and 27 C, ss is slow transistors at 1.71 V and 95 C with resistors and capacitors high, and ff is fast transistors at 1.89 V and -40 C with them low. Rows with samples are run with device mismatch at fixed seeds and show the worst sample and the range. The logic bench and the flow run once, with no transistor corner. The flow's own corners are the kit's Liberty `ss_100C_1v60` (slow) and `ff_n40C_1v95` (fast).
+
+Sources: "transistors" is transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist, "schematic" the hand-written netlists alone, "extracted" the interpolator's extracted netlist alone, and "model" the Python model with parameters from block simulations of those netlists at that corner. "Routed logic" is the logic after the OpenROAD flow, timed with the parasitics that OpenRCX extracts.
+
+<!-- generated by scripts/datasheet_tables.py: electrical -->
+| Row | Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors over the three electrode inputs at typical (transistors) | `prbs_errors_tt` | 0 |  |  | at most 0 bits | transistors, extracted interpolator |
+| PRBS7 bits compared at each electrode input at typical, the least of the three (transistors) | `prbs_bits_tt` | 179 |  |  | at least 127 bits | transistors, extracted interpolator |
+| PRBS7 bit errors at 2.5 Gb/s over the three electrode inputs (transistors, extracted interpolator) | `prbs_errors` | 0 | 0 | 0 | at most 0 bits | transistors, extracted interpolator |
+| PRBS7 bits compared at each electrode input, the least of the three (transistors, extracted interpolator) | `prbs_bits` | 179 | 179 | 179 | at least 127 bits | transistors, extracted interpolator |
+| differential peak-to-peak at each electrode input on a run of like bits, main tap only, the least of the three (transistors) | `swing` |  | 1.564 |  | at least 0.8 V | transistors, extracted interpolator |
+| launch error of segments 2 and 3 from their targets relative to segment 1 after training, on rising and falling crossings of the same bits, the largest magnitude (transistors) | `launch` | 0.0186 | 0.04523 | 0.02564 | at most 0.15 UI | transistors, extracted interpolator |
+| analog and clock supply power of the IP while carrying PRBS7 at the largest post-tap setting (transistors) | `power` | 115.3 |  |  | at most 230 mW | transistors, extracted interpolator |
+| model against transistors on eye height at each electrode input, the largest error | `eye_agreement` | 0.01 | 0 | 0.02 | at most 20 % | model against transistors |
+| post-tap de-emphasis with every slice on the main tap, magnitude (transistors) | `deemph_off` | 0.003 | 0.001 | 0.007 | at most 0.2 dB | schematic |
+| post-tap de-emphasis at the largest post-tap setting (transistors) | `deemph_max` | 12 | 11.97 | 12 | at least 6 dB | schematic |
+| return loss at each pad up to 1.25 GHz, untrimmed, the worst of both pads, both data states and idle (transistors) | `s11` | -26.48 |  |  | at most -10 dB | schematic |
+| interpolator INL in degrees of the 800 ps period (extracted) | `pi_inl` |  | 4.04 |  | at most 9 deg | extracted |
+| interpolator INL with device mismatch, fixed seeds | `pi_inl_mismatch` | 3.482 (1.822 to 3.482, 5 samples) |  |  | at most 9 deg | extracted |
+| training from reset to done (model, blocks simulated at the corner) | `train_time` | 15.41 | 15.41 | 15.41 | at most 40 us | model, blocks simulated |
+| 1 when a segment whose bang-bang flop never changes state is reported failed (model) | `train_stuck` | 1 | 1 | 1 | at least 1 flag | model, blocks simulated |
+| launch error after training with device mismatch, fixed seeds (model, blocks simulated) | `launch_mismatch` | 0.04122 (0.02368 to 0.04122, 5 samples) |  |  | at most 0.15 UI | model, blocks simulated |
+| wake from idle with held codes to error-free data (model) | `wake` | 0.01031 | 0.01147 | 0.01003 | at most 1 us (stretch) | model, blocks simulated |
+| failed checks of the logic's self-checking bench around the model, the case where calibration can't succeed included | `logic_bench` | 0 (one run) |  |  | at most 0 tests | RTL |
+| output bits unknown after reset in Icarus | `logic_reset` | 0 (one run) |  |  | at most 0 bits | RTL |
+| setup slack of the routed logic at the kit's slow corner with a 5% derate | `flow_setup_slow` | 0.2357 (one run) |  |  | at least 0 ns | routed logic |
+| hold slack of the routed logic at the kit's slow corner with a 5% derate | `flow_hold_slow` | 0.3977 (one run) |  |  | at least 0 ns | routed logic |
+| setup slack of the routed logic at the kit's fast corner with a 5% derate | `flow_setup_fast` | 1.398 (one run) |  |  | at least 0 ns | routed logic |
+| hold slack of the routed logic at the kit's fast corner with a 5% derate | `flow_hold_fast` | 0.1005 (one run) |  |  | at least 0 ns | routed logic |
+| detailed-route violations of the routed logic | `flow_route` | 0 (one run) |  |  | at most 0 violations | routed logic |
+| shortest period at which div5 and ser10 still serialise correctly, taken from the 800 ps period (schematic) | `ser10_slack` | 400 | 300 | 400 | at least 150 ps | schematic |
+| setup time of the retiming flops, the worse of the two (schematic) | `retime_window` | 12.5 | 17.95 | 9.398 | at most 50 ps | schematic |
+| hold time of the retiming flops, the worse of the two (schematic) | `retime_hold` | -4.079 | -3.264 | -4.899 | at least -100 and at most 50 ps | schematic |
+| transistor bang-bang flops read 0 three codes below and 1 three codes above the edge code, in the lane (transistors) | `bang_bang_read` | 0 | 0 | 0 | at most 0 reads | transistors, extracted interpolator |
+| model against transistors on the launch of segments 2 and 3 relative to segment 1, worst over parity and direction, on the trained codes | `launch_model` | 1.13 | 0.88 | 1.04 | at most 10 ps | model against transistors |
+| interpolator INL with device mismatch at the slow corner, fixed seeds | `pi_inl_mismatch_ss` |  | 6.351 (4.179 to 6.351, 5 samples) |  | at most 9 deg | extracted |
+| launch error after training at typical without mismatch (model, blocks simulated), the short run that the clock input's fault is aimed at | `launch_trained_tt` | 0.01613 |  |  | at most 0.15 UI | model, blocks simulated |
+| interpolator INL in degrees of the 800 ps period, on the extracted layout | `inl_extracted` |  | 4.04 |  | at most 9 deg | extracted |
+
+Figures from the .ci/run of commit 593b34c on a clean clone, 2026-12-22.
+<!-- end of generated table -->
+
+The lane carries 133 bits of PRBS7 at every electrode input with the post tap off and 46 at the largest post setting, so 179 bits a corner. That proves the data path, not a low error rate, and ngspice's devices have no noise in transient. An error rate comes only from the model (the bathtub below) and is an estimate.
+
+## Power
+
+The lane's deck at the largest post setting (six slices of each side on the post tap) feeds each group of blocks from its own source, at the corner's supply, and the power of each is averaged over the same bits of PRBS7 as the total. At tt the IP takes 115.3 mW to carry 2.5 Gb/s, 46 pJ a bit, and the output stages take 62% of it. The bench's kit flip-flops and clock buffers that stand for the logic are on a supply of their own and are not counted.
+
+<!-- generated by scripts/datasheet_tables.py: power -->
+| Block | Supply | tt (mW) | ss (mW) | ff (mW) |
+|---|---|---|---|---|
+| clock input and distribution (`ckin`) | `vddc_ckin` | 7.5 | 6.8 | 8.3 |
+| serialiser and divider (`ser10`, `div5`) | `vddc_serialiser` | 1.4 | 1.3 | 1.6 |
+| interpolators and bias (three `pi`, `bias`) | `vddc_interpolators` | 18.1 | 15.8 | 20.2 |
+| retiming, muxes and bang-bang flops (three segments) | `vddc_retime` | 4.3 | 4.1 | 4.8 |
+| SST predrivers (three segments) | `vddc_predrivers` | 12.7 | 12.1 | 14.3 |
+| SST output stages and pads (three segments) | `vdda` | 71.3 | 55.5 | 91.2 |
+| sum | the five `vddc_` pins | 44.0 | 40.1 | 49.0 |
+| sum | `vdda` | 71.3 | 55.5 | 91.2 |
+| total (`power_mw`) | every pin | 115.3 | 95.6 | 140.2 |
+
+Figures from the .ci/run of commit 593b34c on a clean clone, 2026-12-22.
+<!-- end of generated table -->
+
+## Logic
+
+| Figure | Value | Source |
+|---|---|---|
+| instances, of which flops | 2402, 275 | routed logic |
+| cell area, core area (um2) | 20080, 42040 | routed logic |
+| setup, hold slack at the slow corner, `ss_100C_1v60` (ns) | 0.236, 0.398 | routed logic |
+| setup, hold slack at the fast corner, `ff_n40C_1v95` (ns) | 1.398, 0.101 | routed logic |
+| detailed-route violations | 0 | routed logic |
+
+These come from the `flow` bench in the same run as the tables above, which took 4.6 minutes on two cores. The slack includes a 5% derate, early and late, on every cell and net.
+
+The logic clock is CKW divided by two in a kit flop, so the logic has two clocks. The word crosses from the logic clock into CKW at the CKW edge on which the logic clock rises, which gives it a whole logic period. Each corner is timed in its own session, because the flow's multi-corner session gives the divided clock the slow corner's latency at the fast corner too.
+
+## Plots
+
+| Plot | What it shows | Drawn by |
+|---|---|---|
+| ![channel loss](plots/channel_loss.png) | loss of the electrode line model and its fit | `scripts/plot_channel.py` |
+| ![eyes at tt](plots/eyes_tt.png) | eyes at the three electrode inputs at tt (transistors) | `scripts/plot_eyes.py` |
+| ![eyes at ss](plots/eyes_ss.png) | the same at ss | `scripts/plot_eyes.py` |
+| ![eyes at ff](plots/eyes_ff.png) | the same at ff | `scripts/plot_eyes.py` |
+| ![bathtub at tt](plots/bathtub_tt.png) | error-rate estimate against sampling phase at each electrode input at tt (model) | `scripts/plot_bathtub.py` |
+| ![training at tt](plots/training_tt.png) | training of the RTL on the model at tt, codes and majorities | `scripts/plot_training.py` |
+| ![interpolator layout](plots/pi_layout.png) | the interpolator's layout, 21096 um2 and 285 devices, DRC and LVS clean in the same run | `scripts/plot_layout.py` |
+
+The bathtub assumes 2 ps rms of random jitter on each clock edge and the thermal noise of the 50 ohm source over the step's bandwidth (76 uV rms at tt). At tt it is 351, 349 and 349 ps wide at 1e-12 at electrodes 1, 2 and 3, of the 400 ps UI. Its error rate is an estimate from the model, far below anything a simulation could count. Every plot of a simulation was drawn by `make plots` from the runs of the `.ci/run` of commit 593b34c, and the channel's loss from the committed channel model.
+
+## Known limits and open items
+
+Every item below is listed in `signoff/pending`, which CI prints, and none is hidden by an eased limit.
+
+**The interpolator stops at slow transistors, 1.71 V and -40 C.** The specification's range is 1.71 to 1.89 V and -40 to 95 C, and the IP must carry data at every point of it. At ss, 1.71 V and -40 C the extracted interpolator has no settled CKPI edge at most codes, because its mix node swings only to about 1.0 to 1.3 V, so the IP does not carry data there. The schematic reads 4.13 degrees of INL at that point. The same cell at tt and -40 C reads 5.24 degrees with one missed edge, and at ff, 1.71 V and 95 C 3.01 degrees with none. Mending it needs the mixing stage redesigned with margin for the drawn loads (`pi_cold`).
+
+**A quadrant change can lose a CKPI edge.** At ss each change of quadrant in the `pi` sweep drops one CKPI edge on the extracted cell. Training waits four logic cycles after each step, and the lane's data decks start on settled codes, but a code must not be rewritten while data flows.
+
+**The interpolator's span errors are over their goal at ss.** The launch budget gives each interpolator 8 ps of error over the 4- and 8-code spans. The extracted cell reads 7.7, 15.4 and 10.5 ps at tt, ss and ff for the 4-code span, and 16.3 to 20.8 ps over five mismatch seeds at ss, so the budget's worst case at ss with mismatch is 62.8 ps against the 60 ps (0.15 UI) limit. The lane's trained launch error meets the limit at every corner (`pi_span`).
+
+**The model's duty differs from the lane's.** The model puts the odd-bit crossings 21 to 24 ps after the even-bit ones at tt, where the transistor lane reads 0.5 to 2.5 ps. The launch rows compare segments 2 and 3 against segment 1, so a skew common to the three segments does not show in them, and the bathtub's left wall may sit about 20 ps too far in (`model_odd_even`).
+
+**Figures that do not repeat.** The model's launch error at tt with mismatch seed 4 read 0.017 UI in one clean-clone run and 0.041 UI in the next, on the same sources (`model_repeat`). Both are within the limit.
+
+**Crossed corners.** The crossings of process, supply, temperature and passives that the range allows (`make crossed`) have been run on the schematics for the short benches, but not with the model bench (`crossed_model`). Their results are in `doc/crossed_corners.md`.
+
+**Short transistor runs.** The lane checks 179 bits of PRBS7 at each electrode input a corner, with no device noise and no mismatch, so it proves the data path, not an error rate. The return loss is simulated at tt only, as the specification sets it.
+
+**The logic's parasitics.** The routed logic is timed with the parasitics that OpenRCX extracts with the flow platform's one set of rules, at both corners.
+
+**CI time.** The clean-clone `.ci/run` of commit 593b34c took 44.7 minutes on 8 cores (207 CPU minutes) against the 30 minutes that the specification aims at.
+
+**Not built yet.** The optical PAM4 mode (two weighted segments, 5 Gb/s) is not built.
