@@ -91,11 +91,11 @@ The logic goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, sky130hd) by
 
 The SDC defines CKW at 4 ns on its port, the logic clock as CKW divided by two on the buffer after the divider's flop, and that clock forwarded on the `clk_logic` port. Every path has a 5% derate, early and late. The word leaves on `d` 0.4 to 2.0 ns after CKW's edge, which leaves the serialiser's load strobe 1.2 ns of setup and hold. The register, word and checker ports each give a quarter of the logic period to the logic outside. The reset and `bb` are asynchronous and keep a 4 ns bound. Two exceptions carry comments: the `word` register loads only at the CKW edges on which the logic clock rises, so paths into it from the logic clock have a multicycle of two, and the reset's release from its synchroniser has no removal check against the logic clock, because the divider is held in reset on that edge.
 
-The `flow` bench runs it and prints the worst setup and hold slack at each corner and the detailed router's violations. A missing report or an unparsed line fails it. In the run of commit 9da2308 (`signoff sim signoff/lane.toml flow`, beside other simulations), the routed logic had 2402 instances and 20080 um2 of cells, setup and hold slack of 0.236 and 0.398 ns at the slow corner and 1.398 and 0.101 ns at the fast one, and no route violation. The bench took 5 minutes on two cores (`FLOW_CORES`, default 2). `make flow` runs the same script into `build/flow`.
+The `flow` bench runs it and prints the worst setup and hold slack at each corner and the detailed router's violations. A missing report or an unparsed line fails it. In the clean-clone `.ci/run` of commit 593b34c the routed logic had 2402 instances (275 flops) and 20080 um2 of cells in a 42040 um2 core, setup and hold slack of 0.236 and 0.398 ns at the slow corner and 1.398 and 0.101 ns at the fast one, and no route violation, the same figures as a run of the flow on its own outside CI. The bench took 4.6 minutes of that run on two cores (`FLOW_CORES`, default 2). `make flow` runs the same script into `build/flow`.
 
 ## Results
 
-The figures below come from the benches of a `.ci/run` on a clean clone of commit 593b34c on 2026-12-22, with an empty HOME, alone on the machine. That run passed 309 tests, and `signoff run` ended SIGNOFF PASS for both `signoff/lane.toml` and `signoff/pi.toml`. The three planted faults of the lane and the layout fault were caught. It took 44.7 minutes on 8 cores (207 CPU minutes, against the specification's aim of 30 minutes). The lane's configuration took 37.8 minutes for its rows and 6.3 minutes for its faults, and the interpolator's configuration ran beside it in about 4 minutes. On the lane's critical path the three lane benches started together and took 15.3, 16.4 and 20.5 minutes at tt, ss and ff, and the last of the ten `pi` mismatch runs ended 38 minutes into the run. Every transistor figure equals that of the CI run of commit 23b89fb, before the logic went through the flow and the lane's supplies were split by block. The datasheet (`doc/datasheet.md`) gives every row with its limit and source, and the power by block and supply, from this run. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone. Model means the Python model with parameters from block simulations of those same netlists at that corner.
+The figures below come from the benches of a `.ci/run` on a clean clone of commit 593b34c on 2026-12-22, with an empty HOME, alone on the machine. That run passed 309 tests, and `signoff run` ended SIGNOFF PASS for both `signoff/lane.toml` and `signoff/pi.toml`. The three planted faults of the lane and the layout fault were caught. It took 44.7 minutes on 8 cores (207 CPU minutes, against the specification's aim of 30 minutes). The lane's configuration took 37.8 minutes for its rows and 6.3 minutes for its faults, and the interpolator's configuration ran beside it in about 4 minutes. On the lane's critical path the three lane benches started together and took 15.3, 16.4 and 20.5 minutes at tt, ss and ff, and the last of the ten `pi` mismatch runs ended 38 minutes into the run. Every transistor figure equals that of the CI run of commit 23b89fb, before the logic went through the flow and the lane's supplies were split by block. A second clean-clone `.ci/run`, of commit 8ba0987 (which adds only the datasheet, plots and scripts that read the run), took 50.1 minutes (226 CPU minutes), ended SIGNOFF PASS for both configurations and gave every figure of the table again except the model's launch error at tt with mismatch seed 1, 0.015 UI against 0.024 UI (see `signoff/pending`). The datasheet (`doc/datasheet.md`) gives every row with its limit and source, and the power by block and supply, from this run. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone. Model means the Python model with parameters from block simulations of those same netlists at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -114,7 +114,7 @@ The figures below come from the benches of a `.ci/run` on a clean clone of commi
 | Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
 | Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
 | Launch error after training (UI) | 0.016 | 0.046 | 0.028 | at most 0.15 | model, `model` |
-| Launch error with mismatch, five seeds at tt (UI) | 0.024 to 0.041 (seed 4 read 0.041 here and 0.017 in an earlier run, see `signoff/pending`) | | | at most 0.15 | model, `model` |
+| Launch error with mismatch, five seeds at tt (UI) | 0.024 to 0.041 (seeds 1 and 4 differ between runs, see `signoff/pending`) | | | at most 0.15 | model, `model` |
 | Wake from idle with held codes (us) | 0.010 | 0.011 | 0.010 | 1 (stretch) | model and RTL, `model` |
 | De-emphasis, post tap off (dB) | 0.003 | 0.001 | 0.007 | at most 0.2 | schematic, `driver` |
 | De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |

@@ -186,7 +186,7 @@ Every item below is listed in `signoff/pending`, which CI prints, and none is hi
 
 **The model's duty differs from the lane's.** The model puts the odd-bit crossings 21 to 24 ps after the even-bit ones at tt, where the transistor lane reads 0.5 to 2.5 ps. The launch rows compare segments 2 and 3 against segment 1, so a skew common to the three segments does not show in them, and the bathtub's left wall may sit about 20 ps too far in (`model_odd_even`).
 
-**Figures that do not repeat.** The model's launch error at tt with mismatch seed 4 read 0.017 UI in one clean-clone run and 0.041 UI in the next, on the same sources (`model_repeat`). Both are within the limit.
+**Figures that do not repeat.** The model's launch error at tt with mismatch differs between clean-clone runs on the same sources: seed 4 has read 0.017 and 0.041 UI, and seed 1 0.024 and 0.015 UI (`model_repeat`). Every value is within the limit.
 
 **Crossed corners.** The crossings of process, supply, temperature and passives that the range allows (`make crossed`) have been run on the schematics for the short benches, but not with the model bench (`crossed_model`). Their results are in `doc/crossed_corners.md`.
 
@@ -194,6 +194,6 @@ Every item below is listed in `signoff/pending`, which CI prints, and none is hi
 
 **The logic's parasitics.** The routed logic is timed with the parasitics that OpenRCX extracts with the flow platform's one set of rules, at both corners.
 
-**CI time.** The clean-clone `.ci/run` of commit 593b34c took 44.7 minutes on 8 cores (207 CPU minutes) against the 30 minutes that the specification aims at.
+**CI time.** The clean-clone `.ci/run` of commit 593b34c took 44.7 minutes on 8 cores (207 CPU minutes), and that of commit 8ba0987 50.1 minutes (226 CPU minutes), against the 30 minutes that the specification aims at.
 
 **Not built yet.** The optical PAM4 mode (two weighted segments, 5 Gb/s) is not built.
