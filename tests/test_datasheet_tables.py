@@ -78,7 +78,7 @@ def test_power_table(tmp_path):
 def test_power_table_missing_figure_fails(tmp_path):
     log = "\n".join(line for line in (CASES / "command.log").read_text().splitlines()
                     if not line.startswith("power_retime_mw"))
-    with pytest.raises(ValueError, match="no power_retime_mw"):
+    with pytest.raises(ValueError, match="power_retime_mw not printed"):
         tables.power_table(_lane_folder(tmp_path, log))
 
 
@@ -105,3 +105,11 @@ def test_comparison_rows_name_both_sources(tmp_path):
            "about": "eye", "configuration": "lane"}
     line = tables.electrical_table([row], {"lane": tables.read_values(values)})[2]
     assert line.endswith("| model against transistors |")
+
+
+def test_power_table_garbled_or_missing_log_fails(tmp_path):
+    log = (CASES / "command.log").read_text().replace("power_predrivers_mw = 12.67", "power_predrivers_mw = nan")
+    with pytest.raises(ValueError, match="power_predrivers_mw unreadable"):
+        tables.power_table(_lane_folder(tmp_path / "garbled", log))
+    with pytest.raises(ValueError, match="no command.log"):
+        tables.power_table(tmp_path / "empty")
