@@ -87,7 +87,7 @@ The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` giv
 
 ## Logic implementation
 
-The logic goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, sky130hd) by `flow/run.sh`, with the design settings in `flow/config.mk` and the constraints in `flow/tx_logic.sdc`. The flow repairs the slow and fast corners together (`CORNERS = slow fast`, with `sky130_fd_sc_hd__ss_100C_1v60` and `sky130_fd_sc_hd__ff_n40C_1v95`), and the routed result is then timed with the parasitics that OpenRCX extracts with the platform's rules, one corner a session. With both corners loaded in one session, OpenSTA gives the divided logic clock the slow corner's latency at the fast corner too, so the flow's own final report lists hold and setup misses that no single corner has (for example -0.63 ns of hold at fast on a register write, against the slow corner's 0.98 ns clock-to-output of the divider).
+The logic goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, sky130hd) by `flow/run.sh`, with the design settings in `flow/config.mk` and the constraints in `flow/tx_logic.sdc`. The flow repairs the slow and fast corners together (`CORNERS = slow fast`, with `sky130_fd_sc_hd__ss_100C_1v60` and `sky130_fd_sc_hd__ff_n40C_1v95`), and the routed result is then timed with the parasitics that OpenRCX extracts with the platform's rules, one corner a session. With both corners loaded in one session, OpenSTA gives the divided logic clock the slow corner's latency at the fast corner too, so the flow's own final report lists hold and setup misses that no single corner has (for example -0.63 ns of hold at fast on a register write, against the slow corner's 0.98 ns clock-to-output of the divider, in the flow's final report of the `flow` bench run with `signoff sim` on the tree of commit 9da2308).
 
 The SDC defines CKW at 4 ns on its port, the logic clock as CKW divided by two on the buffer after the divider's flop, and that clock forwarded on the `clk_logic` port. Every path has a 5% derate, early and late. The word leaves on `d` 0.4 to 2.0 ns after CKW's edge, which leaves the serialiser's load strobe 1.2 ns of setup and hold. The register, word and checker ports each give a quarter of the logic period to the logic outside. The reset and `bb` are asynchronous and keep a 4 ns bound. Two exceptions carry comments: the `word` register loads only at the CKW edges on which the logic clock rises, so paths into it from the logic clock have a multicycle of two, and the reset's release from its synchroniser has no removal check against the logic clock, because the divider is held in reset on that edge.
 
