@@ -82,3 +82,17 @@ crossed:
 
 clean:
 	rm -rf build
+
+# missed edges against the moment the code changes, at ss on the schematic, two
+# runs at a time, each in its own folder under build/pi_phases
+PI_PHASES ?= 0 50 100 150 200 250 300 350 400 450 500 550 600 650 700 750
+.PHONY: pi-phases
+pi-phases:
+	mkdir -p build/pi_phases
+	printf '%s\n' $(PI_PHASES) | xargs -P 2 -I '{}' sh -c \
+		'OMP_NUM_THREADS=1 $(SIGNOFF) sim signoff/lane.toml pi --corner ss --schematic --samples 0 -j 1 \
+			--at change={}p --out build/pi_phases/change_{} > build/pi_phases/change_{}.log 2>&1 || true'
+	@for change in $(PI_PHASES); do \
+		missed=$$(sed -n 's/^missed_edges = //p' build/pi_phases/change_$$change/spec/pi/*/post.log 2>/dev/null); \
+		echo "change = $${change}p missed_edges = $${missed:-none}"; \
+	done | tee build/pi_phases/missed_edges.txt

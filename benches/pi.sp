@@ -1,9 +1,68 @@
-Interpolator bench: phase, INL, span errors and duty over the 32 codes
+Interpolator bench: phase, INL, span errors and duty over the 32 codes, and every quadrant boundary crossed both ways
 
 .param per=800p
 .param edge=50p
 .param start=100p
-.param hold={5*per}
+
+* code sweep
+* The codes go up from 0 to 31 one step at a time, each held for periods, after
+* settle periods of code 0 for the bias. Each quadrant boundary is crossed back
+* down and up again in two short visits of dip periods (8 7 8, 16 15 16 and
+* 24 23 24), and the sweep ends with 31 0 31. The controls switch at change
+* after a ci rising edge, and the downward steps shift later than that, so a
+* second clock phase is tried in every run.
+* With three periods a code, a code whose edge falls on its change kept no
+* settled edge. Codes 8, 16 and 24 are held longer, because the extracted cell
+* at ss loses an edge at a quadrant change and takes about four periods to settle.
+.param change=700p
+.param periods=4
+.param quadrant=6
+.param settle=5
+.param dip=2
+.param shift=400p
+
+* step times
+.param s0={start-per+change+settle*per}
+.param s1={s0+periods*per}
+.param s2={s1+periods*per}
+.param s3={s2+periods*per}
+.param s4={s3+periods*per}
+.param s5={s4+periods*per}
+.param s6={s5+periods*per}
+.param s7={s6+periods*per}
+.param s8={s7+periods*per}
+.param down8={s8+quadrant*per+shift}
+.param back8={s8+(quadrant+dip)*per}
+.param s9={back8+dip*per}
+.param s10={s9+periods*per}
+.param s11={s10+periods*per}
+.param s12={s11+periods*per}
+.param s13={s12+periods*per}
+.param s14={s13+periods*per}
+.param s15={s14+periods*per}
+.param s16={s15+periods*per}
+.param down16={s16+quadrant*per+shift}
+.param back16={s16+(quadrant+dip)*per}
+.param s17={back16+dip*per}
+.param s18={s17+periods*per}
+.param s19={s18+periods*per}
+.param s20={s19+periods*per}
+.param s21={s20+periods*per}
+.param s22={s21+periods*per}
+.param s23={s22+periods*per}
+.param s24={s23+periods*per}
+.param down24={s24+quadrant*per+shift}
+.param back24={s24+(quadrant+dip)*per}
+.param s25={back24+dip*per}
+.param s26={s25+periods*per}
+.param s27={s26+periods*per}
+.param s28={s27+periods*per}
+.param s29={s28+periods*per}
+.param s30={s29+periods*per}
+.param s31={s30+periods*per}
+.param wrap={s31+periods*per}
+.param down0={wrap+dip*per+shift}
+.param stop={wrap+2*dip*per+shift}
 
 * supply
 Vddc vddc 0 {vdd}
@@ -27,75 +86,151 @@ Xbias iref ib1 ib2 ib3 vddc 0 bias
 XD2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* code sweep
-* Code c is applied from (c + 1) slots, so code 0 has two slots to settle the bias.
+* controls
 Vpiq0 piq0 0 PWL(0 {vdd}
-+ {9*hold} {vdd} {9*hold+edge} 0)
++ {s8} {vdd} {s8+edge} 0
++ {down8} 0 {down8+edge} {vdd}
++ {back8} {vdd} {back8+edge} 0
++ {wrap} 0 {wrap+edge} {vdd}
++ {down0} {vdd} {down0+edge} 0)
 Vpiq1 piq1 0 PWL(0 0
-+ {9*hold} 0 {9*hold+edge} {vdd}
-+ {17*hold} {vdd} {17*hold+edge} 0)
++ {s8} 0 {s8+edge} {vdd}
++ {down8} {vdd} {down8+edge} 0
++ {back8} 0 {back8+edge} {vdd}
++ {s16} {vdd} {s16+edge} 0
++ {down16} 0 {down16+edge} {vdd}
++ {back16} {vdd} {back16+edge} 0)
 Vpiq2 piq2 0 PWL(0 0
-+ {17*hold} 0 {17*hold+edge} {vdd}
-+ {25*hold} {vdd} {25*hold+edge} 0)
++ {s16} 0 {s16+edge} {vdd}
++ {down16} {vdd} {down16+edge} 0
++ {back16} 0 {back16+edge} {vdd}
++ {s24} {vdd} {s24+edge} 0
++ {down24} 0 {down24+edge} {vdd}
++ {back24} {vdd} {back24+edge} 0)
 Vpiq3 piq3 0 PWL(0 0
-+ {25*hold} 0 {25*hold+edge} {vdd})
++ {s24} 0 {s24+edge} {vdd}
++ {down24} {vdd} {down24+edge} 0
++ {back24} 0 {back24+edge} {vdd}
++ {wrap} {vdd} {wrap+edge} 0
++ {down0} 0 {down0+edge} {vdd})
 Vpit0 pit0 0 PWL(0 0
-+ {2*hold} 0 {2*hold+edge} {vdd}
-+ {9*hold} {vdd} {9*hold+edge} 0
-+ {10*hold} 0 {10*hold+edge} {vdd}
-+ {17*hold} {vdd} {17*hold+edge} 0
-+ {18*hold} 0 {18*hold+edge} {vdd}
-+ {25*hold} {vdd} {25*hold+edge} 0
-+ {26*hold} 0 {26*hold+edge} {vdd})
++ {s1} 0 {s1+edge} {vdd}
++ {s8} {vdd} {s8+edge} 0
++ {down8} 0 {down8+edge} {vdd}
++ {back8} {vdd} {back8+edge} 0
++ {s9} 0 {s9+edge} {vdd}
++ {s16} {vdd} {s16+edge} 0
++ {down16} 0 {down16+edge} {vdd}
++ {back16} {vdd} {back16+edge} 0
++ {s17} 0 {s17+edge} {vdd}
++ {s24} {vdd} {s24+edge} 0
++ {down24} 0 {down24+edge} {vdd}
++ {back24} {vdd} {back24+edge} 0
++ {s25} 0 {s25+edge} {vdd}
++ {wrap} {vdd} {wrap+edge} 0
++ {down0} 0 {down0+edge} {vdd})
 Vpit1 pit1 0 PWL(0 0
-+ {3*hold} 0 {3*hold+edge} {vdd}
-+ {9*hold} {vdd} {9*hold+edge} 0
-+ {11*hold} 0 {11*hold+edge} {vdd}
-+ {17*hold} {vdd} {17*hold+edge} 0
-+ {19*hold} 0 {19*hold+edge} {vdd}
-+ {25*hold} {vdd} {25*hold+edge} 0
-+ {27*hold} 0 {27*hold+edge} {vdd})
++ {s2} 0 {s2+edge} {vdd}
++ {s8} {vdd} {s8+edge} 0
++ {down8} 0 {down8+edge} {vdd}
++ {back8} {vdd} {back8+edge} 0
++ {s10} 0 {s10+edge} {vdd}
++ {s16} {vdd} {s16+edge} 0
++ {down16} 0 {down16+edge} {vdd}
++ {back16} {vdd} {back16+edge} 0
++ {s18} 0 {s18+edge} {vdd}
++ {s24} {vdd} {s24+edge} 0
++ {down24} 0 {down24+edge} {vdd}
++ {back24} {vdd} {back24+edge} 0
++ {s26} 0 {s26+edge} {vdd}
++ {wrap} {vdd} {wrap+edge} 0
++ {down0} 0 {down0+edge} {vdd})
 Vpit2 pit2 0 PWL(0 0
-+ {4*hold} 0 {4*hold+edge} {vdd}
-+ {9*hold} {vdd} {9*hold+edge} 0
-+ {12*hold} 0 {12*hold+edge} {vdd}
-+ {17*hold} {vdd} {17*hold+edge} 0
-+ {20*hold} 0 {20*hold+edge} {vdd}
-+ {25*hold} {vdd} {25*hold+edge} 0
-+ {28*hold} 0 {28*hold+edge} {vdd})
++ {s3} 0 {s3+edge} {vdd}
++ {s8} {vdd} {s8+edge} 0
++ {down8} 0 {down8+edge} {vdd}
++ {back8} {vdd} {back8+edge} 0
++ {s11} 0 {s11+edge} {vdd}
++ {s16} {vdd} {s16+edge} 0
++ {down16} 0 {down16+edge} {vdd}
++ {back16} {vdd} {back16+edge} 0
++ {s19} 0 {s19+edge} {vdd}
++ {s24} {vdd} {s24+edge} 0
++ {down24} 0 {down24+edge} {vdd}
++ {back24} {vdd} {back24+edge} 0
++ {s27} 0 {s27+edge} {vdd}
++ {wrap} {vdd} {wrap+edge} 0
++ {down0} 0 {down0+edge} {vdd})
 Vpit3 pit3 0 PWL(0 0
-+ {5*hold} 0 {5*hold+edge} {vdd}
-+ {9*hold} {vdd} {9*hold+edge} 0
-+ {13*hold} 0 {13*hold+edge} {vdd}
-+ {17*hold} {vdd} {17*hold+edge} 0
-+ {21*hold} 0 {21*hold+edge} {vdd}
-+ {25*hold} {vdd} {25*hold+edge} 0
-+ {29*hold} 0 {29*hold+edge} {vdd})
++ {s4} 0 {s4+edge} {vdd}
++ {s8} {vdd} {s8+edge} 0
++ {down8} 0 {down8+edge} {vdd}
++ {back8} {vdd} {back8+edge} 0
++ {s12} 0 {s12+edge} {vdd}
++ {s16} {vdd} {s16+edge} 0
++ {down16} 0 {down16+edge} {vdd}
++ {back16} {vdd} {back16+edge} 0
++ {s20} 0 {s20+edge} {vdd}
++ {s24} {vdd} {s24+edge} 0
++ {down24} 0 {down24+edge} {vdd}
++ {back24} {vdd} {back24+edge} 0
++ {s28} 0 {s28+edge} {vdd}
++ {wrap} {vdd} {wrap+edge} 0
++ {down0} 0 {down0+edge} {vdd})
 Vpit4 pit4 0 PWL(0 0
-+ {6*hold} 0 {6*hold+edge} {vdd}
-+ {9*hold} {vdd} {9*hold+edge} 0
-+ {14*hold} 0 {14*hold+edge} {vdd}
-+ {17*hold} {vdd} {17*hold+edge} 0
-+ {22*hold} 0 {22*hold+edge} {vdd}
-+ {25*hold} {vdd} {25*hold+edge} 0
-+ {30*hold} 0 {30*hold+edge} {vdd})
++ {s5} 0 {s5+edge} {vdd}
++ {s8} {vdd} {s8+edge} 0
++ {down8} 0 {down8+edge} {vdd}
++ {back8} {vdd} {back8+edge} 0
++ {s13} 0 {s13+edge} {vdd}
++ {s16} {vdd} {s16+edge} 0
++ {down16} 0 {down16+edge} {vdd}
++ {back16} {vdd} {back16+edge} 0
++ {s21} 0 {s21+edge} {vdd}
++ {s24} {vdd} {s24+edge} 0
++ {down24} 0 {down24+edge} {vdd}
++ {back24} {vdd} {back24+edge} 0
++ {s29} 0 {s29+edge} {vdd}
++ {wrap} {vdd} {wrap+edge} 0
++ {down0} 0 {down0+edge} {vdd})
 Vpit5 pit5 0 PWL(0 0
-+ {7*hold} 0 {7*hold+edge} {vdd}
-+ {9*hold} {vdd} {9*hold+edge} 0
-+ {15*hold} 0 {15*hold+edge} {vdd}
-+ {17*hold} {vdd} {17*hold+edge} 0
-+ {23*hold} 0 {23*hold+edge} {vdd}
-+ {25*hold} {vdd} {25*hold+edge} 0
-+ {31*hold} 0 {31*hold+edge} {vdd})
++ {s6} 0 {s6+edge} {vdd}
++ {s8} {vdd} {s8+edge} 0
++ {down8} 0 {down8+edge} {vdd}
++ {back8} {vdd} {back8+edge} 0
++ {s14} 0 {s14+edge} {vdd}
++ {s16} {vdd} {s16+edge} 0
++ {down16} 0 {down16+edge} {vdd}
++ {back16} {vdd} {back16+edge} 0
++ {s22} 0 {s22+edge} {vdd}
++ {s24} {vdd} {s24+edge} 0
++ {down24} 0 {down24+edge} {vdd}
++ {back24} {vdd} {back24+edge} 0
++ {s30} 0 {s30+edge} {vdd}
++ {wrap} {vdd} {wrap+edge} 0
++ {down0} 0 {down0+edge} {vdd})
 Vpit6 pit6 0 PWL(0 0
-+ {8*hold} 0 {8*hold+edge} {vdd}
-+ {9*hold} {vdd} {9*hold+edge} 0
-+ {16*hold} 0 {16*hold+edge} {vdd}
-+ {17*hold} {vdd} {17*hold+edge} 0
-+ {24*hold} 0 {24*hold+edge} {vdd}
-+ {25*hold} {vdd} {25*hold+edge} 0
-+ {32*hold} 0 {32*hold+edge} {vdd})
-Ven en 0 {vdd}
++ {s7} 0 {s7+edge} {vdd}
++ {s8} {vdd} {s8+edge} 0
++ {down8} 0 {down8+edge} {vdd}
++ {back8} {vdd} {back8+edge} 0
++ {s15} 0 {s15+edge} {vdd}
++ {s16} {vdd} {s16+edge} 0
++ {down16} 0 {down16+edge} {vdd}
++ {back16} {vdd} {back16+edge} 0
++ {s23} 0 {s23+edge} {vdd}
++ {s24} {vdd} {s24+edge} 0
++ {down24} 0 {down24+edge} {vdd}
++ {back24} {vdd} {back24+edge} 0
++ {s31} 0 {s31+edge} {vdd}
++ {wrap} {vdd} {wrap+edge} 0
++ {down0} 0 {down0+edge} {vdd})
+* The code latches are transparent while en is low, so the enable rises after
+* two periods of code 0.
+Ven en 0 PWL(0 0 {start+2*per} 0 {start+2*per+edge} {vdd})
+
+* sweep marker, high once the bias has settled
+Vsweep sweep 0 PWL(0 0 {s0} 0 {s0+edge} {vdd})
 
 * interpolator
 Xpi ci cq cib cqb piq0 piq1 piq2 piq3 pit0 pit1 pit2 pit3 pit4 pit5 pit6 en ib1 ckpi ckpib vddc 0 pi
@@ -109,11 +244,11 @@ Cckpib ckpib 0 80f
 * with 'timestep too small'. KLU and a 5 ps step run the sweep four times faster
 * than the default solver at 2 ps, with every phase within 0.1 ps at ss.
 .options klu
-.tran 5p {33*hold}
+.tran 5p {stop}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata pi_sweep.txt v(ci) v(ckpi) v(ckpib) v(vddc) i(Vddc) v(piq0) v(piq1) v(piq2) v(piq3) v(pit0) v(pit1) v(pit2) v(pit3) v(pit4) v(pit5) v(pit6)
+wrdata pi_sweep.txt v(ci) v(ckpi) v(ckpib) v(vddc) i(Vddc) v(sweep) v(xpi.xcorea.mix) v(xpi.xcoreb.mix) v(piq0) v(piq1) v(piq2) v(piq3) v(pit0) v(pit1) v(pit2) v(pit3) v(pit4) v(pit5) v(pit6)
 .endc
 .end

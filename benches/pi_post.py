@@ -14,15 +14,21 @@ from model import piphase  # noqa: E402
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    wave = Path(os.environ.get("SIGNOFF_DIR", ".")) / "pi_sweep.txt"
+
+    # The missed edges are printed ahead of the rest, so that a sweep of the
+    # change phase still reads them from a run whose codes lost their edges.
     try:
-        phases, duties, missed = piphase.measure_wave(folder / "pi_sweep.txt")
-        power = piphase.supply_power_mw(folder / "pi_sweep.txt")
+        print(f"missed_edges = {piphase.missed_edges_from_wave(wave)}")
+        sweep = piphase.measure_sweep(wave)
+        power = piphase.supply_power_mw(wave)
     except ValueError as error:
         print(f"pi_post: {error}", file=sys.stderr)
         return 1
-    if any(duty is None for duty in duties):
-        print("pi_post: no full ckpi period for some codes", file=sys.stderr)
+    phases, duties = sweep["phases"], sweep["duties"]
+    missing = [code for code, duty in enumerate(duties) if duty is None]
+    if missing:
+        print(f"pi_post: no settled ckpi falling edge for codes {missing}", file=sys.stderr)
         return 1
 
     print("phases_ps: " + " ".join(f"{phase:.1f}" for phase in phases))
@@ -39,8 +45,9 @@ def main():
     # the spread over the codes is what moves the even bits between segments
     print(f"duty_range_pct = {piphase.duty_range_pct(duties):.2f}")
 
-    # ckpi pulses lost, at a quadrant change for example
-    print(f"missed_edges = {missed}")
+    # worst swing of the two mixing nodes over the upward sweep
+    print(f"mix_high_frac = {sweep['mix_high_frac']:.3f}")
+    print(f"mix_low_frac = {sweep['mix_low_frac']:.3f}")
 
     # interpolator and bias block
     print(f"power_mw = {power:.2f}")

@@ -16,6 +16,13 @@ SETTLE_EDGES = 2
 # A gap this long between ckpi rising edges counts as missed edges.
 MISSED_GAP_PS = 1.5 * PERIOD_PS
 
+# A ckpi period further than two steps from the clock period counts as a missed
+# edge. A good interpolator moves by one step at a one-code change.
+PERIOD_WINDOW_PS = 2 * STEP_PS
+
+# mixing nodes of the two cores, as the pi bench names them
+MIX_NODES = ["xpi.xcorea.mix", "xpi.xcoreb.mix"]
+
 QUADRANT_PINS = [f"piq{index}" for index in range(4)]
 WEIGHT_PINS = [f"pit{index}" for index in range(QUADRANT_CODES - 1)]
 CONTROL_PINS = QUADRANT_PINS + WEIGHT_PINS
@@ -49,12 +56,19 @@ def wrap_ps(value, centre=0.0):
         - PERIOD_PS / 2 + centre
 
 
-def read_wave(path):
+def read_wave(path, extra=()):
     """Columns of a wrdata file, with v(...) names taken down to the node name."""
     waves = farend.load_waves(path)
     columns = {name.lower()[2:-1] if name.lower().startswith("v(") and name.endswith(")")
                else name.lower(): values for name, values in waves.items()}
-    needed = ["time", "ci", "ckpi"] + CONTROL_PINS
+    needed = ["time", "ci", "ckpi"] + CONTROL_PINS + list(extra)
+
+    # inner nets of an extracted cell are flat, as in xpi.xcorea_mix
+    for name in needed:
+        top, _, inner = name.partition(".")
+        flat = f"{top}.{inner.replace('.', '_')}"
+        if inner and name not in columns and flat in columns:
+            columns[name] = columns[flat]
     missing = [name for name in needed if name not in columns]
     if missing:
         raise ValueError(f"{path}: missing columns {', '.join(missing)}")
@@ -106,10 +120,90 @@ def missed_edges(rises):
     return int(np.sum(np.round(long_gaps / PERIOD_PS) - 1))
 
 
-def measure_wave(path):
-    """Phase in ps (0 to 800) and ckpi duty cycle in % for each of the 32 codes,
-    and the number of ckpi edges missed anywhere in the record."""
-    columns = read_wave(path)
+def periods_off_window(rises, window_ps=PERIOD_WINDOW_PS):
+    """Number of ckpi periods, rising edge to rising edge, further than window_ps
+    from the clock period.
+
+    A lost pulse leaves one long period and a spurious one splits a period in two
+    short ones, so it counts twice.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or len(rises) < 2 or not np.all(np.isfinite(rises)):
+        raise ValueError("need at least two finite ckpi rising edges")
+    periods = np.diff(rises)
+    if np.any(periods <= 0):
+        raise ValueError("ckpi rising edges are not in order")
+    return int(np.count_nonzero(np.abs(periods - PERIOD_PS) > window_ps))
+
+
+def mix_swing(time, waves, windows, supply):
+    """Lowest top and highest bottom of the waves over the windows, as fractions of
+    the supply.
+
+    Each window should span one clock period, so that it holds a whole cycle of
+    every wave.
+    """
+    time = np.asarray(time, dtype=float)
+    if not supply > 0:
+        raise ValueError(f"supply must be positive, not {supply!r}")
+    if not windows:
+        raise ValueError("no window to take the mix swing over")
+    tops, bottoms = [], []
+    for wave in waves:
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise ValueError("a mix wave does not match the time column")
+        for begin, end in windows:
+            inside = (time > begin) & (time <= end)
+            if np.count_nonzero(inside) < 2:
+                raise ValueError(f"no samples of a mix wave between {begin:.1f} and {end:.1f}")
+            tops.append(np.max(wave[inside]))
+            bottoms.append(np.min(wave[inside]))
+    if not tops:
+        raise ValueError("no mix wave")
+    return float(min(tops) / supply), float(max(bottoms) / supply)
+
+
+def _edge_codes(time, columns, edges, supply):
+    """Code at each edge, None while a control pin is between levels."""
+    codes = []
+    for edge in edges:
+        levels = {}
+        for pin in CONTROL_PINS:
+            value = np.interp(edge, time, columns[pin])
+            if value > 0.8 * supply:
+                levels[pin] = 1
+            elif value < 0.2 * supply:
+                levels[pin] = 0
+            else:
+                break
+        codes.append(code_from_levels(levels) if len(levels) == len(CONTROL_PINS) else None)
+    return codes
+
+
+def _first_settled(codes):
+    """Indices of the settled edges of the first run of each code.
+
+    Edges taken while the controls move belong to no code. The first
+    SETTLE_EDGES edges of a run are dropped even when such an edge comes before
+    them, because that edge was launched on the previous code.
+    """
+    runs = {}
+    start = 0
+    while start < len(codes):
+        code = codes[start]
+        stop = start
+        while stop < len(codes) and codes[stop] == code:
+            stop += 1
+        if code is not None and code not in runs:
+            runs[code] = list(range(start + SETTLE_EDGES, stop))
+        start = stop
+    return runs
+
+
+def _sweep(columns, path, begin=-np.inf):
+    """Edges, and phase and duty cycle of each code's first visit, from the edges
+    after begin (ps)."""
     time = columns["time"] * 1e12
     supply = np.max(columns["ci"])
     if supply - np.min(columns["ci"]) < 0.5 * supply:
@@ -122,52 +216,86 @@ def measure_wave(path):
     falls = crossings(time, ckpi, ckpi_level, rising=False)
     if len(ci_rises) < 2 or len(rises) < 2 or np.max(ckpi) - np.min(ckpi) < 0.5 * supply:
         raise ValueError(f"{path}: ckpi or ci has no edges")
+    rises = rises[rises >= begin]
+    falls = falls[falls >= begin]
 
-    # code at each ckpi rising edge, None while a control pin is between levels
-    codes = []
-    for edge in rises:
-        levels = {}
-        for pin in CONTROL_PINS:
-            value = np.interp(edge, time, columns[pin])
-            if value > 0.8 * supply:
-                levels[pin] = 1
-            elif value < 0.2 * supply:
-                levels[pin] = 0
-            else:
-                break
-        codes.append(code_from_levels(levels) if len(levels) == len(CONTROL_PINS) else None)
-
-    # runs of edges with one code, the settling edges dropped
-    phases, duties = {}, {}
-    start = 0
-    while start < len(rises):
-        stop = start
-        while stop < len(rises) and codes[stop] == codes[start]:
-            stop += 1
-        code = codes[start]
-        if code is not None and stop - start > SETTLE_EDGES:
-            kept = range(start + SETTLE_EDGES, stop)
-            phase_list, duty_list = [], []
-            for index in kept:
-                earlier = ci_rises[ci_rises <= rises[index]]
-                if len(earlier) == 0:
-                    continue
-                phase_list.append(rises[index] - earlier[-1])
-                fall = falls[falls > rises[index]]
-                if index + 1 < stop and len(fall) and fall[0] < rises[index + 1] \
-                        and rises[index + 1] - rises[index] < MISSED_GAP_PS:
-                    period = rises[index + 1] - rises[index]
-                    duty_list.append(100.0 * (fall[0] - rises[index]) / period)
-            if phase_list:
-                phases[code] = circular_mean_ps(phase_list)
-                duties[code] = float(np.mean(duty_list)) if duty_list else None
-        start = stop
+    # Each settled rising edge is measured from the ci rising edge before it, and
+    # its high time runs to the next falling edge if the code still holds there.
+    # The clock period is exact, so the high time is taken over 800 ps.
+    rise_codes = _edge_codes(time, columns, rises, supply)
+    fall_codes = _edge_codes(time, columns, falls, supply)
+    phases, duties, windows = {}, {}, {}
+    for code, kept in _first_settled(rise_codes).items():
+        phase_list, duty_list = [], []
+        for index in kept:
+            earlier = ci_rises[ci_rises <= rises[index]]
+            if len(earlier) == 0:
+                continue
+            phase_list.append(rises[index] - earlier[-1])
+            after = np.nonzero(falls > rises[index])[0]
+            if len(after) == 0:
+                continue
+            fall = after[0]
+            next_rise = rises[index + 1] if index + 1 < len(rises) else np.inf
+            if falls[fall] < next_rise and fall_codes[fall] == code:
+                duty_list.append(100.0 * (falls[fall] - rises[index]) / PERIOD_PS)
+        if phase_list:
+            phases[code] = circular_mean_ps(phase_list)
+            duties[code] = float(np.mean(duty_list)) if duty_list else None
+            windows[code] = [(rises[index] - PERIOD_PS, rises[index]) for index in kept]
 
     missing = [code for code in range(CODES) if code not in phases]
     if missing:
         raise ValueError(f"{path}: no settled ckpi edge for codes {missing}")
-    return ([phases[code] for code in range(CODES)], [duties[code] for code in range(CODES)],
-            missed_edges(rises))
+    return {"time": time, "supply": supply, "rises": rises,
+            "phases": [phases[code] for code in range(CODES)],
+            "duties": [duties[code] for code in range(CODES)],
+            "windows": [windows[code] for code in range(CODES)]}
+
+
+def measure_wave(path):
+    """Phase in ps (0 to 800) and ckpi duty cycle in % for each of the 32 codes,
+    and the number of ckpi edges missed anywhere in the record.
+
+    A code visited more than once is measured on its first visit.
+    """
+    sweep = _sweep(read_wave(path), path)
+    return sweep["phases"], sweep["duties"], missed_edges(sweep["rises"])
+
+
+def _sweep_start(columns, path):
+    """Time in ps at which the sweep marker rises."""
+    time = columns["time"] * 1e12
+    marker = columns["sweep"]
+    supply = np.max(columns["ci"])
+    if marker[0] > 0.5 * supply or np.max(marker) < 0.5 * supply:
+        raise ValueError(f"{path}: the sweep marker does not rise")
+    return float(crossings(time, marker, 0.5 * supply)[0])
+
+
+def missed_edges_from_wave(path):
+    """ckpi periods off the window from the sweep marker on."""
+    columns = read_wave(path, ["sweep"])
+    begin = _sweep_start(columns, path)
+    time = columns["time"] * 1e12
+    ckpi = columns["ckpi"]
+    if np.max(ckpi) - np.min(ckpi) < 0.5 * np.max(columns["ci"]):
+        raise ValueError(f"{path}: ckpi does not swing")
+    rises = crossings(time, ckpi, (np.max(ckpi) + np.min(ckpi)) / 2)
+    return periods_off_window(rises[rises >= begin])
+
+
+def measure_sweep(path):
+    """Figures of the pi bench from the sweep marker on: phase and duty cycle of
+    each code's first visit, ckpi periods off the window and the mix swing."""
+    columns = read_wave(path, ["sweep", "vddc"] + MIX_NODES)
+    sweep = _sweep(columns, path, _sweep_start(columns, path))
+    supply = float(np.median(columns["vddc"]))
+    windows = [window for code_windows in sweep["windows"] for window in code_windows]
+    high, low = mix_swing(sweep["time"], [columns[node] for node in MIX_NODES], windows, supply)
+    return {"phases": sweep["phases"], "duties": sweep["duties"],
+            "missed_edges": periods_off_window(sweep["rises"]),
+            "mix_high_frac": high, "mix_low_frac": low}
 
 
 def duty_range_pct(duties):
