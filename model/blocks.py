@@ -21,6 +21,11 @@ SEGMENTS = (1, 2, 3)
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa"]
 
+# ngspice prints this once it has taken ngbehavior=hsa from .spiceinit. Without
+# it the kit's mismatch draws come out different for the same seed, so a log
+# that lacks it fails the run.
+SETTINGS_NOTE = "compatibility modes selected: hs a"
+
 # KLU runs these decks about 1.5 times faster than ngspice's default solver.
 # A latch may then start in its other state, so every reader skips the
 # first clocks after reset or enable.
@@ -77,8 +82,16 @@ PATTERN, MEASURED_FROM = _pattern()
 
 # running ngspice
 
+def write_settings(folder):
+    """.spiceinit of the block decks in a folder, replaced whole so that no reader sees it half written."""
+    path = Path(folder) / ".spiceinit"
+    spare = path.with_name(f".spiceinit.{os.getpid()}")
+    spare.write_text("\n".join(SPICEINIT) + "\n")
+    os.replace(spare, path)
+
+
 def run_decks(decks, jobs=3):
-    """Runs the decks, at most `jobs` at a time, each in its own folder.
+    """Runs the decks, at most `jobs` at a time, each from the folder it is in.
 
     Returns the CPU seconds of each run by deck name. Raises on any failed run.
     """
@@ -86,10 +99,17 @@ def run_decks(decks, jobs=3):
     running = {}
     cpu = {}
     failed = []
+
+    # Each ngspice reads .spiceinit as it starts, and the decks share a folder,
+    # so we write the file once, before the first start. Rewriting it for the
+    # next deck would leave it empty for a moment while an earlier ngspice may
+    # still be reading it.
+    for folder in dict.fromkeys(deck.parent for deck in waiting):
+        write_settings(folder)
+
     while waiting or running:
         while waiting and len(running) < jobs:
             deck = waiting.pop(0)
-            (deck.parent / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
             log = open(deck.with_suffix(".log"), "w")
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
                                        stdout=log, stderr=subprocess.STDOUT)
@@ -114,6 +134,9 @@ def run_decks(decks, jobs=3):
             if code != 0 or "fatal" in text or "simulation interrupted" in text \
                     or "timestep too small" in text:
                 failed.append(f"ngspice failed on {deck} (exit {code}), see {deck.with_suffix('.log')}")
+            elif SETTINGS_NOTE not in text:
+                failed.append(f"ngspice ran {deck} without the settings of .spiceinit, "
+                              f"see {deck.with_suffix('.log')}")
     if failed:
         raise RuntimeError("; ".join(failed))
     return cpu

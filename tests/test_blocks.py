@@ -1,6 +1,8 @@
 """Block decks behind the model and the readers of their waveforms."""
 
 import re
+import time
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -344,3 +346,37 @@ def test_run_decks_reports_cpu_and_failures(tmp_path):
     assert set(cpu) == {"good"} and cpu["good"] >= 0
     with pytest.raises(RuntimeError, match="bad.sp"):
         blocks.run_decks([good, bad])
+
+
+def test_run_decks_gives_every_deck_its_settings(tmp_path, monkeypatch):
+    # Copies of one deck run together from one folder must print the same
+    # value, at the ten digits of numdgt. The writer stalls between emptying a
+    # file and filling it, as it can on a loaded machine, so an ngspice that
+    # starts meanwhile would read an empty .spiceinit.
+    decks = []
+    for index in range(2):
+        deck = tmp_path / f"divider_{index}.sp"
+        deck.write_text("* divider\nV1 a 0 1\nR1 a b 3k\nR2 b 0 7k\n"
+                        ".control\nop\nprint v(b)\n.endc\n.end\n")
+        decks.append(deck)
+
+    write_text = Path.write_text
+
+    def stalling(path, data, *args, **kwargs):
+        with open(path, "w"):
+            pass
+        time.sleep(0.5)
+        return write_text(path, data, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "write_text", stalling)
+    blocks.run_decks(decks, jobs=len(decks))
+    printed = [re.search(r"v\(b\) = (\S+)", deck.with_suffix(".log").read_text()).group(1) for deck in decks]
+    assert printed == [f"{0.7:.10e}"] * len(decks)
+
+
+def test_run_decks_fails_without_the_settings(tmp_path, monkeypatch):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setattr(blocks, "SPICEINIT", ["set num_threads=1"])
+    with pytest.raises(RuntimeError, match="settings"):
+        blocks.run_decks([deck])
