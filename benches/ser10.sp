@@ -69,6 +69,8 @@ Cso so 0 150f
 * Two words are checked after the load at edge 7. At 800 ps the clock-to-output delays are
 * taken first, and every run then samples each bit half a period after that latest delay.
 .control
+set wr_singlescale
+set wr_vecnames
 set lastpass = 0
 set latency = 0
 foreach period 800 700 650 600 550 500 450 400
@@ -129,6 +131,7 @@ foreach period 800 700 650 600 550 500 450 400
     set tser_max = "$&tser_max"
     set tser_min = "$&tser_min"
     set latency = "$&latest"
+    wrdata ser10_phases.txt v(vddc) v(ci1) v(cq1) v(cib1) v(cqb1) v(ci2) v(cq2) v(cib2) v(cqb2) v(ci3) v(cq3) v(cib3) v(cqb3)
   end
 
   let bit = 0

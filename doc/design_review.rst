@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and the plan.
 Each fault below was shown with a failing case. R1 to R9 came from the first review, S1 to S4
-from a second reading, and T1 to T5 from a review of the plan for the logic, the model, the drawn
-interpolator and the flow, made with the built netlists in hand. The last column names the test or
+from a second reading, T1 to T5 from a review of the plan for the logic, the model, the drawn
+interpolator and the flow, made with the built netlists in hand, and U1 to U4 from a review of the
+operating range, the CI time and the optical PAM4 mode, made with the drawn interpolator in the
+lane. U1 belongs to the PAM4 mode, which is not built yet. The last column names the test or
 run that covers the fault, or says that the part it needs is not built yet (those parts stand in
 ``signoff/pending``).
 
@@ -173,3 +175,40 @@ run that covers the fault, or says that the part it needs is not built yet (thos
      - The README and the review say that odd bits leave on the rising edge, which training
        aligns, and even bits on the falling edge.
      - None beyond the per-parity launch figure.
+   * - U2
+     - At ss the bench changed the code 700 ps after a CI edge. At the step from code 7 to 8
+       mixer A's edge was under way, every unit moved to the early node, which still held the
+       previous quadrant's reset, and the edge turned back. The logic changes codes at a fixed
+       phase of CKI, so some quadrant change falls in that window, training's jump from code 31
+       to the target included.
+     - Codes rewritten under data
+     - The interpolator takes a new code at a safe phase of its own output (code latches inside
+       ``pi``, transparent while the segment is idle). Not built in the drawn cell yet.
+     - The ``pi`` bench steps across every quadrant boundary in both directions, with the
+       downward steps at a second clock phase, and counts every CKPI period outside 800 ps plus
+       or minus two steps (``missed_edges``, ``model/piphase.py``, ``tests/test_piphase.py``);
+       rows ``pi_missed_edges`` at every corner and ``pi_missed_edges_mismatch_ss`` over the
+       five seeds at ss; ``make pi-phases`` steps the change over 16 phases 50 ps apart. The
+       drawn cell misses them (``signoff/pending``).
+   * - U3
+     - The launch budget's 58 ps assumes 8 ps of span error for each interpolator, but the
+       drawn cell reads a 4-code span error of 15.4 ps at ss and 16.3 to 20.8 ps over the five
+       seeds there, so the worst case at ss with mismatch is 62.8 ps against 60. No row caught
+       it.
+     - Launch rows
+     - The 4- and 8-code span errors (at most 8 ps) and the duty's range over the codes (at most
+       0.6% of the period) are rows on the ``pi`` runs that CI already makes. If the drawn cell
+       cannot meet them, the margin comes from another budget term, never from the 0.15 UI limit.
+     - Rows ``pi_span4``, ``pi_span8`` and ``pi_duty_range`` at every corner, and their
+       ``_mismatch_ss`` rows over the five seeds at ss. The misses stand in ``signoff/pending``
+       with their best figures.
+   * - U4
+     - The plan aimed CI at 35 minutes where the specification aims at 30, and about 280 CPU
+       minutes on 8 cores at the packing of the last run cannot fit 30.
+     - CI time
+     - The aim is 30 minutes. The work shrinks, with no row, seed, corner or fault dropped: the
+       ``pi`` deck is shorter, and the clock input's planted fault is caught by a quadrature row
+       on the ``ser10`` bench (under a minute) instead of a model run (about nine).
+     - The README records the wall time and CPU minutes of each clean-clone ``.ci/run``, split
+       by configuration, with the lane's critical path at ss apart; a run over 30 minutes stands
+       in ``signoff/pending`` with that split.

@@ -83,7 +83,7 @@ Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, 
 
 The interpolator is drawn by `layout/pi.py` (21096 um2, 285 devices in LVS), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. The eight mixing units of each phase are drawn as one strip with shared drains, which keeps each mix node to about 14 fF of drawn capacitance. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. In the `.ci/run` of commit 23b89fb, `signoff run signoff/pi.toml` passed DRC, LVS, pex and `inl_extracted` (4.04 degrees at ss on the extracted netlist), caught the planted slip and ended SIGNOFF PASS in 8 minutes. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
 
-The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads. On the extracted netlist the `pi` bench reads 2.07, 4.04 and 2.88 degrees of INL at tt, ss and ff (ss in CI, tt and ff from `signoff sim signoff/pi.toml pi` outside it), and at ss each quadrant change drops one CKPI edge (see the design notes). Before the quadrant selects shared their clocked stacks, one of the five mismatch seeds at ss read 12.44 degrees. At ss, 1.71 V and -40 C the extracted cell gives no settled CKPI edge at most codes (`pi_cold` in `signoff/pending`). The drawn CKI wiring inside the cell slows the clock input's edges to 116, 134 and 98 ps rising and 77, 98 and 59 ps falling (20 to 80%) at tt, ss and ff, from 82, 95 and 69 ps rising with the schematic, and every lane row holds with them.
+The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads. On the extracted netlist the `pi` bench reads 2.07, 4.04 and 2.88 degrees of INL at tt, ss and ff (ss in CI, tt and ff from `signoff sim signoff/pi.toml pi` outside it), and at ss each quadrant change drops one CKPI edge (see the design notes). Before the quadrant selects shared their clocked stacks, one of the five mismatch seeds at ss read 12.44 degrees. At ss, 1.71 V and -40 C the extracted cell gives no settled CKPI edge at 28 of the 32 codes (row `pi_inl_cold` in `signoff/pending`). The `pi` bench steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps: the drawn cell, which takes a new code at once, puts 7, 11 and 7 periods outside at tt, ss and ff (row `pi_missed_edges`). It also prints the mix nodes' swing for their worst code, which on the drawn cell reaches 0.86, 0.82 and 0.90 of the supply at the top and 0.03, 0.09 and 0.00 at the bottom at tt, ss and ff, against the goal of 0.9 and 0.1 (extracted, `signoff sim` of the `pi` bench on the tree of this change). The 4- and 8-code span errors (at most 8 ps) and the duty's range over the codes (at most 0.6% of the period) are rows at every corner and over the five seeds at ss, the launch budget's terms; the drawn cell misses all but the 8-code span at the corners, and `signoff/pending` gives each figure. A steered-current mixer with code latches inside the cell was designed on the schematic and is not drawn (design notes). The drawn CKI wiring inside the cell slows the clock input's edges to 116, 134 and 98 ps rising and 77, 98 and 59 ps falling (20 to 80%) at tt, ss and ff, from 82, 95 and 69 ps rising with the schematic, and every lane row holds with them.
 
 ## Logic implementation
 
@@ -137,7 +137,7 @@ The lane's supplies are split by block group (`vddc_ckin`, `vddc_serialiser`, `v
 
 Even bits leave on CKPI's falling edge, which now comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 0.5, 2.2 and 2.5 ps at tt, -2.7, -3.1 and 0.6 ps at ss, and 3.6, 4.8 and 1.6 ps at ff, for electrodes 1, 2 and 3, so the segments differ by at most 3.7 ps against the 5 ps that the launch budget gives the duty error between segments. Before the quadrant selects shared their clocked stacks they differed by 6.3 ps at ss, and with one interpolator, long before, by up to 33 ps at ff. With device mismatch the duty still moves with the code, by up to 2.5% (20 ps) over the codes in one of five seeds at ss in the `pi` bench on the extracted cell, and the lane has no mismatch run.
 
-Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and segment 3's Q and QB clock buffers fed from each other's clock in `ckin`, which turns that interpolator's phase curve backwards (the model bench's `launch_trained_tt` must fail, because segment 3 still trains to a code but launches 1.04 UI off at tt). The fault runs one model bench at tt only, because a planted fault reruns its row at every corner and seed it has.
+Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and segment 3's Q and QB clock buffers fed from each other's clock in `ckin`, which turns that interpolator's phase curve backwards (the `ser10` bench's `ckin_quadrature` must fail, because that segment's CQ then rises three quarters of a period after CI, 400 ps off). Until this change the clock input's fault was aimed at the model bench's launch row at tt, where segment 3 still trained to a code but launched 1.04 UI off, and it cost about nine minutes of the sign-off; the quadrature row catches it in under a minute a corner.
 
 Every row that is still open, and every part of the specification not built yet, is listed in `signoff/pending`.
 
@@ -164,8 +164,8 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (
 | `model` | `benches/model_bench.py` | the block decks, the model, training of the RTL on it, a training with one flop stuck, and wake | `train_us`, `stuck_flagged`, `launch_error_ui`, `wake_us`, offsets, path delays, eye heights |
 | `logic` | `benches/logic.py` | the RTL in Icarus around the bang-bang model: training cases, watchdog, pins, gearbox, registers, PRBS7 | `failures`, `reset_unknown` |
 | `flow` | `benches/flow.py` | the logic through the kit's stock OpenROAD flow (`flow/run.sh`), then timed one corner a session | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations` |
-| `pi` | `benches/pi.sp` | the interpolator through its 32 codes | `inl_deg`, `span4_ps`, `span8_ps`, `dnl_ps`, `duty_pct` |
-| `ser10` | `benches/ser10.sp` | clock input, divider and serialiser with a period scan | `t_ser_ps`, `t_ser_min_ps`, `loop_slack_ps` |
+| `pi` | `benches/pi.sp` | the interpolator through its 32 codes, crossing every quadrant boundary both ways | `inl_deg`, `span4_ps`, `span8_ps`, `dnl_ps`, `duty_pct`, `duty_range_pct`, `missed_edges` (CKPI periods outside 800 ps plus or minus two steps), `mix_high_frac` and `mix_low_frac` (the mix nodes' swing for their worst code, in parts of the supply) |
+| `ser10` | `benches/ser10.sp` | clock input, divider and serialiser with a period scan | `t_ser_ps`, `t_ser_min_ps`, `loop_slack_ps`, `quadrature_error_ps` (a segment's CQ, CIB or CQB edge against its quarter of the period after CI) |
 | `retime` | `benches/retime.sp` | retiming flops with the data edge swept against CKPI | `setup_ps`, `hold_ps`, `clk_to_mux_ps` |
 | `driver` | `benches/driver.sp` | retime, muxes, SST, pads and channel, post tap off and at six slices | `deemph_off_db`, `deemph_max_db` |
 | `rl` | `benches/rl.sp` | ac at each pad, data high, data low and idle | `s11_db` |

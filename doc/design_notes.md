@@ -93,6 +93,21 @@ At ss the extracted ramp nodes swing only 0.04 to 1.48 V, and the reset of the e
 
 **Linearity of the two-core interpolator.** The first cut, the old core sizes in two cores, fixed the duty but read 3.96 to 8.37 degrees and 4-code span errors of 14 to 35 ps over five mismatch seeds at tt. The P/N ratio of the mixing units only moved the error from one end of a quadrant to the other, because early and late units fight while only one phase has risen. A ramp carried by the bias mirror alone tilted the curve opposite ways at ss and ff, because the units follow the process and the mirror does not. The mixing units are now graded in width (widest at the ends of a quadrant) at L = 0.25, the quadrant selects are 3/6, and a plain 3/0.3 pfet beside each starved stage carries most of the rising ramp, so the ramp follows the process as the units do. On the schematic the INL is 1.7, 3.7 and 4.5 degrees at tt, ss and ff, 2.9 to 5.9 degrees over five seeds at ss, and 3.9 degrees at ss and -40 C, where it was 12.5.
 
+**Quadrant crossings both ways lose edges on the drawn cell.** The `pi` bench used to step the codes upward only, changing them 700 ps after a CI edge, and counted only gaps longer than 1.5 periods. It now crosses every quadrant boundary both ways (0 to 31 with short visits 8 7 8, 16 15 16 and 24 23 24, then 31 0 31, the downward steps 400 ps later in the clock period) and counts every CKPI period outside 800 ps plus or minus two steps. On the drawn cell (`signoff sim signoff/lane.toml pi --corner tt,ss,ff`) that count is 7, 11 and 7 at tt, ss and ff, where the old count read 0, 3 and 0, and 11 in each of the five seeds at ss. The cell takes a new code at once, so a quadrant change that lands while a mixer's edge is under way turns that edge back. The same runs read the mix node's highest level at 0.86, 0.82 and 0.90 of the supply for its worst code at tt, ss and ff, against the goal of 0.9, and its lowest at 0.03, 0.09 and 0.00. At ss and -40 C the cell gives no settled edge at 28 of the 32 codes. These stand in `signoff/pending` as the rows `pi_missed_edges`, `pi_inl_cold`, `pi_span4`, `pi_duty_range` and their `_mismatch_ss` rows.
+
+**Steered-current mixer, first cut on the schematic.** The slow ramps leave too little of the period at ss and -40 C, so we tried a mixer without them. The quadrant selects stay, and sharp early and late gates steer eight mirrored unit currents (25 uA, W/L = 2/1 against a 4/1 diode) into a mix node that a PMOS precharges while both phases are low, so the threshold crossing moves 25 ps for each unit moved to the late phase. A unit's current goes to the early or the late pair by a static switch on its code bit, and each pair is an on device to the mix node and an off device to the supply, so no current source ever turns off and the bias sees no kick. One core alone with ideal clocks (a prototype deck, not the `pi` bench) showed what each piece does:
+
+| Change, one core, ideal clocks | tt INL (degrees) | tt span4 (ps) | ss -40 C INL | ss -40 C span4 |
+|---|---|---|---|---|
+| units switched below their current source, whose drain node floats up while off | steps of 3.5 to 108 ps where 25 are due, the same with the bias held by a source | | | |
+| units steered by a gate each (AOI), whose input load on the phase lines changes with the code | steps of 23.7 to 28.5 ps, 10.1 ps into the next quadrant | | | |
+| static routing to two shared pairs, the last unit split into halves fixed on either pair, half-width dummies, precharge timed with the early pair (mix capacitor W/L 2/1 at tt, 1.5/1 at ss -40 C) | 4.14 | 13.1 | 7.77 | 23.8 |
+| sharpener 1/6 instead of 2/5, for a higher threshold (mix capacitor 3/1) | 3.92 | 12.7 | 6.24 | 23.3 |
+| early pair's on gate at 0.6 of its strength (mix capacitor 2/1) | 2.90 | 10.1 | 4.59 | 16.6 |
+| early pair's on gate at half strength, mix capacitor 1/1 | 2.34 | 7.0 | 4.92 | 16.5 |
+
+The late pair's on device is in triode when the mix node is already low at the late edge, so the late current moves over later than the early one, by about 10 ps at tt and 30 ps at ss and -40 C. The half-strength early gate offsets part of it, and the rest shows as a short step into each quadrant. In the whole cell, with the two cores, per-core code latches transparent while the core's output is high, and a sharpener whose pull-down works only while the pairs conduct, the `pi` bench on the schematic read 17 periods outside the window and 14.3 degrees at tt, and at ss and -40 C the last codes of a quadrant crossed so late in the 600 ps window that the mix node never fell below 0.5 V, the output reached only 1.1 V, and the code latches never opened again. This design is not drawn, and the drawn cell stays in the lane.
+
 ## Retiming, muxes and bang-bang flop
 
 **Mux slow and lopsided.** The first `mux2` took 170 to 190 ps, with 20 to 25 ps between main and its complement, from a weak buffer and a slow high through the pass gates. Larger gates, a ratioed buffer and stronger retime output inverters bring the mismatch under 1 ps at tt and 7.5 ps at ff.
@@ -172,3 +187,9 @@ At ss the extracted ramp nodes swing only 0.04 to 1.48 V, and the reset of the e
 **Block runner lost a finished deck.** The test of a garbled netlist failed with "No child processes" instead of naming the failed ngspice run. The runner dropped each `Popen` object after starting it, so the next `Popen` reaped an ngspice that had already ended and `wait4` found no child. The runner now keeps every `Popen` until its own `wait4` has read it.
 
 **Model bench too slow.** The first three block decks cost 608 CPU s at tt, before the longer quadrant holds. The step at the electrode input settles within about 1.5 UI, because it is the near end of a matched line, so the output path pattern was cut from 80 to 42 bits with runs of four and five. The sliding clock of the bang-bang deck now moves 4 ps a period instead of 3. The interpolator deck stays the largest part, with three interpolators and their real CKPI loads for 63 ns, and a whole run now costs 540 to 770 CPU s a corner (about 300 to 410 s of it in the interpolator deck), depending on the corner and on the load of the machine.
+
+**Launch error with mismatch did not repeat.** At tt with mismatch the model's launch error read 0.041 UI for seed 4 in two clean-clone CI runs and 0.017 UI in a third, and 0.024 and 0.015 UI for seed 1, with the same trained codes (22, 26 and 30) each time. The block runner wrote `.spiceinit` into the shared deck folder again before it started each deck, so an ngspice that was still starting could find the file empty for a moment and run without `ngbehavior=hsa`. Without that setting the kit draws other mismatch for the same seed, while a typical run comes out the same, so only mismatch samples could move. Run outside CI with an empty `.spiceinit` for the interpolator deck alone, the model bench read 0.01695 UI for seed 4 and 0.01477 UI for seed 1, and with the setting 0.04122 and 0.02368 UI, which are the four CI figures. There only the interpolator curves changed, the first of them being the rising phase of segment 1 at code 0 (151.2 ps with the setting, 156.9 ps without). The runner now writes `.spiceinit` once for each folder before the first ngspice starts, replacing the file whole, and fails any run whose log lacks ngspice's note that the hs and a modes are selected. Two runs of `signoff sim signoff/lane.toml model --corner tt --samples 4` after the change wrote identical `blocks.json` and `training.json` for the typical run and every sample, with 0.02368 UI for seed 1 and 0.04122 UI for seed 4.
+
+## Sign-off time
+
+**Clock input's fault took a model run.** The planted swap of segment 3's Q and QB buffers was aimed at the model bench's launch row at tt, which took about nine of the sign-off's minutes after its rows. The `ser10` bench now writes the twelve segment phases at the clock input's outputs, and `benches/ser10_post.py` prints the largest distance of a CQ, CIB or CQB rising edge from its quarter of the period after CI (row `ckin_quadrature`, at most 10 ps). It reads 0.17, 0.07 and 0.07 ps at tt, ss and ff on the schematic and 400 ps with the fault, in under a minute a corner. The model's launch row at tt stays as a row.
