@@ -164,8 +164,11 @@ def word_clock_edge(folder, vdd):
     edges = [t for t in edges if t > RESET_RELEASE]
     if len(edges) < 3:
         raise RuntimeError("the word clock did not start after reset")
+    # The divider's flop leaves reset 195 ps before a CKD edge, and at slow
+    # transistors and -40 C its recovery delays that first edge by about 80 ps,
+    # so the first period alone may be that much short.
     spacing = np.diff(edges)
-    if np.max(np.abs(spacing - WORD_PERIOD)) > 50e-12:
+    if np.max(np.abs(spacing[1:] - WORD_PERIOD)) > 50e-12 or abs(spacing[0] - WORD_PERIOD) > 200e-12:
         raise RuntimeError(f"word clock period is not 4 ns: {spacing}")
     return edges[0]
 

@@ -189,3 +189,27 @@ def test_groups_add_up_to_the_lane_power():
     assert by_rail == pytest.approx({"vddc": 1.8 * 15, "vdda": 1.8 * 6}, rel=1e-9)
     assert sum(by_rail.values()) == pytest.approx(farend.mean_power_mw(waves, supplies, [(2e-9, 8e-9)]),
                                                   rel=1e-12)
+
+
+def _word_clock(folder, rises_ns, vdd=1.8):
+    time = np.arange(0, 20e-9, 10e-12)
+    level = np.zeros_like(time)
+    for rise in rises_ns:
+        level[(time >= rise * 1e-9) & (time < rise * 1e-9 + 2e-9)] = vdd
+    with open(folder / "ckw_timing.txt", "w") as handle:
+        handle.write("time v(ckl) v(ckw) v(ld) v(ckd)\n")
+        for t, v in zip(time, level):
+            handle.write(f"{t:.6e} {v:.4e} {v:.4e} 0 0\n")
+
+
+@pytest.mark.parametrize("rises", [[2.9, 6.9, 10.9, 14.9], [2.98, 6.9, 10.9, 14.9]])
+def test_word_clock_edge_takes_the_first_edge_after_reset(tmp_path, rises):
+    _word_clock(tmp_path, rises)
+    assert lane.word_clock_edge(tmp_path, 1.8) == pytest.approx(rises[0] * 1e-9, abs=20e-12)
+
+
+@pytest.mark.parametrize("rises", [[2.9, 6.9, 10.8, 14.9], [3.2, 6.9, 10.9, 14.9], [2.9, 6.9], [2.9, 8.9, 12.9, 16.9]])
+def test_word_clock_edge_refuses_a_wrong_period(tmp_path, rises):
+    _word_clock(tmp_path, rises)
+    with pytest.raises(RuntimeError):
+        lane.word_clock_edge(tmp_path, 1.8)

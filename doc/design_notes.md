@@ -93,7 +93,7 @@ At ss the extracted ramp nodes swing only 0.04 to 1.48 V, and the reset of the e
 
 **Linearity of the two-core interpolator.** The first cut, the old core sizes in two cores, fixed the duty but read 3.96 to 8.37 degrees and 4-code span errors of 14 to 35 ps over five mismatch seeds at tt. The P/N ratio of the mixing units only moved the error from one end of a quadrant to the other, because early and late units fight while only one phase has risen. A ramp carried by the bias mirror alone tilted the curve opposite ways at ss and ff, because the units follow the process and the mirror does not. The mixing units are now graded in width (widest at the ends of a quadrant) at L = 0.25, the quadrant selects are 3/6, and a plain 3/0.3 pfet beside each starved stage carries most of the rising ramp, so the ramp follows the process as the units do. On the schematic the INL is 1.7, 3.7 and 4.5 degrees at tt, ss and ff, 2.9 to 5.9 degrees over five seeds at ss, and 3.9 degrees at ss and -40 C, where it was 12.5.
 
-**Quadrant crossings both ways lose edges on the drawn cell.** The `pi` bench used to step the codes upward only, changing them 700 ps after a CI edge, and counted only gaps longer than 1.5 periods. It now crosses every quadrant boundary both ways (0 to 31 with short visits 8 7 8, 16 15 16 and 24 23 24, then 31 0 31, the downward steps 400 ps later in the clock period) and counts every CKPI period outside 800 ps plus or minus two steps. On the drawn cell (`signoff sim signoff/lane.toml pi --corner tt,ss,ff`) that count is 7, 11 and 7 at tt, ss and ff, where the old count read 0, 3 and 0, and 11 in each of the five seeds at ss. The cell takes a new code at once, so a quadrant change that lands while a mixer's edge is under way turns that edge back. The same runs read the mix node's highest level at 0.86, 0.82 and 0.90 of the supply for its worst code at tt, ss and ff, against the goal of 0.9, and its lowest at 0.03, 0.09 and 0.00. At ss and -40 C the cell gives no settled edge at 28 of the 32 codes. These stand in `signoff/pending` as the rows `pi_missed_edges`, `pi_inl_cold`, `pi_span4`, `pi_duty_range` and their `_mismatch_ss` rows.
+**Quadrant crossings both ways lose edges on the drawn cell.** The `pi` bench used to step the codes upward only, changing them 700 ps after a CI edge, and counted only gaps longer than 1.5 periods. It now crosses every quadrant boundary both ways (0 to 31 with short visits 8 7 8, 16 15 16 and 24 23 24, then 31 0 31, the downward steps 400 ps later in the clock period) and counts every CKPI period outside 800 ps plus or minus two steps. On the drawn cell (`signoff sim signoff/lane.toml pi --corner tt,ss,ff`) that count is 7, 11 and 7 at tt, ss and ff, where the old count read 0, 3 and 0, and 11 in each of the five seeds at ss. The cell takes a new code at once, so a quadrant change that lands while a mixer's edge is under way turns that edge back. The same runs read the mix node's highest level at 0.86, 0.82 and 0.90 of the supply for its worst code at tt, ss and ff, against the goal of 0.9, and its lowest at 0.03, 0.09 and 0.00. At ss and -40 C the cell gives no settled edge at 28 of the 32 codes. `make pi-phases` moves the code change over 16 phases of the clock period, 50 ps apart, on the schematic at ss: every phase loses edges, 6 to 11 periods outside the window, and at changes 100, 300 and 500 ps after a CI edge code 8 or 24 is still unsettled when measured, so `inl_deg` reads 6.38 degrees against 3.17 at the bench's own 700 ps. The model's interpolator deck, which drives the same extracted cell through `ckin` and changes codes at other instants, finds a settled edge at every code at ss and -40 C (`make crossed`, steps of 22 to 32 ps), so the bench's stimulus and the cell's missing code latch both bear on where it fails; the bench is kept as it is. These stand in `signoff/pending` as the rows `pi_missed_edges`, `pi_inl_cold`, `pi_span4`, `pi_duty_range` and their `_mismatch_ss` rows.
 
 **Steered-current mixer, first cut on the schematic.** The slow ramps leave too little of the period at ss and -40 C, so we tried a mixer without them. The quadrant selects stay, and sharp early and late gates steer eight mirrored unit currents (25 uA, W/L = 2/1 against a 4/1 diode) into a mix node that a PMOS precharges while both phases are low, so the threshold crossing moves 25 ps for each unit moved to the late phase. A unit's current goes to the early or the late pair by a static switch on its code bit, and each pair is an on device to the mix node and an off device to the supply, so no current source ever turns off and the bias sees no kick. One core alone with ideal clocks (a prototype deck, not the `pi` bench) showed what each piece does:
 
