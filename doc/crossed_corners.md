@@ -24,14 +24,14 @@ A figure is "met" or "missed" against the project's row or the specification's l
 ## Results
 
 <!-- crossed table start -->
-Schematic runs finished 2026-12-21 01:24 UTC at revision 23883a1.
+Schematic runs finished 2026-12-22 06:58 UTC at revision dc1a7be.
 
 | Corner | Process, supply, temperature, passives | signoff exit |
 |---|---|---|
 | `ss_cold` | ss, 1.71 V, -40 C, res high, cap high | 1 |
-| `ff_hot_low_vdd` | ff, 1.71 V, 95 C, res low, cap low | 0 |
-| `ss_rc_low` | ss, 1.71 V, 95 C, res low, cap low | 0 |
-| `ff_rc_high` | ff, 1.89 V, -40 C, res high, cap high | 0 |
+| `ff_hot_low_vdd` | ff, 1.71 V, 95 C, res low, cap low | 1 |
+| `ss_rc_low` | ss, 1.71 V, 95 C, res low, cap low | 1 |
+| `ff_rc_high` | ff, 1.89 V, -40 C, res high, cap high | 1 |
 
 | Bench | Figure | Row and limit | `ss_cold` | `ff_hot_low_vdd` | `ss_rc_low` | `ff_rc_high` |
 |---|---|---|---|---|---|---|
@@ -41,15 +41,20 @@ Schematic runs finished 2026-12-21 01:24 UTC at revision 23883a1.
 | `retime` | `setup_ps` | retime_window: at most 50 | 17.887, met | 14.868, met | 17.952, met | 9.398, met |
 | `retime` | `hold_ps` | retime_hold: at least -100 and at most 50 | -4.789, met | -1.741, met | -3.264, met | -4.899, met |
 | `retime` | `clk_to_mux_ps` | none | 188.759, no row | 139.736, no row | 184.693, no row | 115.484, no row |
-| `pi` | `inl_deg` | pi_inl: at most 9 | 12.542, missed | 2.423, met | 2.412, met | 4.873, met |
-| `pi` | `span4_ps` | none | 39.77, no row | 6.12, no row | 10.45, no row | 15.35, no row |
-| `pi` | `span8_ps` | none | 9.02, no row | 0.58, no row | 2.4, no row | 0.33, no row |
-| `pi` | `dnl_ps` | none | 25.41, no row | 6.5, no row | 7.17, no row | 11.24, no row |
-| `pi` | `duty_pct` | none | 22.72, no row | 6.44, no row | 4.16, no row | 6.89, no row |
+| `pi` | `inl_deg` | pi_inl_cold: at most 9, pi_inl: at most 9 | none, failed (no value in values.csv) | none, failed (no value in values.csv) | none, failed (no value in values.csv) | none, failed (no value in values.csv) |
+| `pi` | `span4_ps` | pi_span4: at most 8 | none, failed (no value in values.csv) | 12.28, missed | 15.27, missed | 10.51, missed |
+| `pi` | `span8_ps` | pi_span8: at most 8 | none, failed (no value in values.csv) | 3.72, met | 5.99, met | 2.45, met |
+| `pi` | `dnl_ps` | none | none, failed (not printed) | 5.25, failed (bench has no row values) | 7.41, failed (bench has no row values) | 9, failed (bench has no row values) |
+| `pi` | `duty_pct` | none | none, failed (not printed) | 1.64, failed (bench has no row values) | 2.21, failed (bench has no row values) | 5.12, failed (bench has no row values) |
 | `driver` | `deemph_off_db` | deemph_off: at most 0.2 | 0.011, met | 0, met | 0.002, met | 0.005, met |
 | `driver` | `deemph_max_db` | deemph_max: at least 6 | 11.992, met | 11.975, met | 11.925, met | 12.024, met |
 | `rl` | `s11_db` | s11: at most -10 | -20.9051, met | -26.1702, met | -26.5533, met | -23.2769, met |
-| `bbpd` | no short bench | none | not run | not run | not run | not run |
+| `model` | `offset_1_ps` | none | -36.53, no row | -30.73, no row | -44.57, no row | -21.12, no row |
+| `model` | `offset_2_ps` | none | -36.53, no row | -30.73, no row | -44.57, no row | -21.12, no row |
+| `model` | `offset_3_ps` | none | -36.53, no row | -30.73, no row | -44.57, no row | -21.12, no row |
+| `model` | `train_us` | train_time: at most 40 | 15.41, met | 15.41, met | 15.41, met | 15.41, met |
+| `model` | `stuck_flagged` | train_stuck: at least 1 | 1, met | 1, met | 1, met | 1, met |
+| `model` | `launch_error_ui` | launch_trained_tt: at most 0.15 | 0.01172, met | 0.01625, met | 0.04587, met | 0.02809, met |
 <!-- crossed table end -->
 
 ## Interpolator at slow and cold

@@ -108,6 +108,18 @@ At ss the extracted ramp nodes swing only 0.04 to 1.48 V, and the reset of the e
 
 The late pair's on device is in triode when the mix node is already low at the late edge, so the late current moves over later than the early one, by about 10 ps at tt and 30 ps at ss and -40 C. The half-strength early gate offsets part of it, and the rest shows as a short step into each quadrant. In the whole cell, with the two cores, per-core code latches transparent while the core's output is high, and a sharpener whose pull-down works only while the pairs conduct, the `pi` bench on the schematic read 17 periods outside the window and 14.3 degrees at tt, and at ss and -40 C the last codes of a quadrant crossed so late in the 600 ps window that the mix node never fell below 0.5 V, the output reached only 1.1 V, and the code latches never opened again. This design is not drawn, and the drawn cell stays in the lane.
 
+**Steered-current mixer, second round on the schematic.** The same cell was reworked on the `pi` bench (schematic, `signoff sim signoff/lane.toml pi --schematic`). The pairs' enable became a set-reset gate set by the early select and reset by four extra select pairs on the phase opposite the late one, so the pairs turn off on a falling select edge as fast as they turn on (with the OR of the two phases the precharge at ss and -40 C lasted only about 100 ps). The late pair waits for that enable, so a quadrant step onto a late phase that is already high cannot start a discharge early. The sharpener became a ratioed stage whose pull-down works only while the pairs conduct, because the PMOS-gated stage could not trip above the supply less a PMOS threshold, about 0.6 V at ss and -40 C, in the slow tail of the discharge. The mix capacitor went, and the code latches open for a short pulse after the output rises, because a latch open for the whole high time let a step arriving during the precharge start a discharge early. The cell grew to 562 devices, against 285 drawn.
+
+| Point, schematic | missed_edges | inl_deg | span4_ps | duty_range_pct |
+|---|---|---|---|---|
+| tt | 17 | 3.02 | 12.49 | 0.14 |
+| ss, 1.71 V, -40 C | 17 | 8.31 | 32.32 | 0.19 |
+| ff, 1.89 V, -40 C | 3 | 2.30 | 7.60 | 0.06 |
+| ff, 1.71 V, 95 C | 3 | 3.42 | 14.66 | 0.05 |
+| ss, 1.71 V, 95 C | CKPI does not switch | | | |
+
+Every missed edge is at a quadrant step, where the latched code reaches the selects 150 to 200 ps after the latch opens: a step up from weight 7 lands as the old early phase rises and gives an edge about 200 ps early, and a step down from weight 0 lands after the new early select has fallen while the reset select is low, so no precharge comes and an edge is lost. Latch output inverters of 3/7.5 driven by a minimum inverter broke the latch. At ss and 95 C the reset passes two gates where the set passes one, the precharge lasts about 50 ps, and the mix node never recovers. The late pair still acts about 25 ps later than the early one for the same current at ss and -40 C, which gives the 32 ps span error there. A code latch whose window closes on a fixed phase, a two-stage latch driver, and a reset that acts on the precharge directly are the next steps. This schematic is kept on the branch `pi-redesign`, it is not drawn, and the drawn cell stays in the lane.
+
 ## Retiming, muxes and bang-bang flop
 
 **Mux slow and lopsided.** The first `mux2` took 170 to 190 ps, with 20 to 25 ps between main and its complement, from a weak buffer and a slow high through the pass gates. Larger gates, a ratioed buffer and stronger retime output inverters bring the mismatch under 1 ps at tt and 7.5 ps at ff.
