@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURES = {
     "ser10": ["t_ser_ps", "t_ser_min_ps", "loop_slack_ps"],
     "retime": ["setup_ps", "hold_ps", "clk_to_mux_ps"],
-    "pi": ["inl_deg", "span4_ps", "span8_ps", "dnl_ps", "duty_pct"],
+    "pi": ["inl_deg", "span4_ps", "span8_ps", "dnl_ps", "duty_pct", "duty_range_pct", "missed_edges"],
     "driver": ["deemph_off_db", "deemph_max_db"],
     "rl": ["s11_db"],
     "model": ["offset_1_ps", "offset_2_ps", "offset_3_ps", "train_us", "stuck_flagged",
@@ -46,10 +46,14 @@ def own_corners(path):
 
 
 def figure_rows(rows):
-    """Rows that hold one run of one bench, by figure."""
+    """Rows that hold one run of one bench at the corner's own conditions, by figure.
+
+    A row with `at` is judged on runs at other temperatures or supplies, which
+    signoff records under another place than the corner's name.
+    """
     found = {}
     for row in rows:
-        if row.get("samples") or row.get("stretch"):
+        if row.get("samples") or row.get("stretch") or row.get("at"):
             continue
         found.setdefault(row["figure"], []).append(row)
     return found

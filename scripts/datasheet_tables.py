@@ -88,6 +88,8 @@ def number(value):
 
 def cell(row, found):
     """One corner's entry: the value, or the worst over samples with their range."""
+    if found is None:
+        return "not measured (open)"
     if not found:
         return ""
     worst = max(found) if "max" in row else min(found)
@@ -101,11 +103,26 @@ def limit(row):
     return words + " (stretch)" * bool(row.get("stretch"))
 
 
-def electrical_table(rows, values):
+def open_rows(root=ROOT):
+    """Rows that signoff/pending lists as open, as (configuration, name)."""
+    rows = set()
+    for line in (root / "signoff" / "pending").read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            rows.add((parts[0], parts[2]))
+    return rows
+
+
+def electrical_table(rows, values, pending=frozenset()):
+    """A row with no value fails the table unless signoff/pending lists it, and
+    then its corners read 'not measured'."""
     lines = ["| Row | Figure | tt | ss | ff | Limit | Source |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         found = values[row["configuration"]].get(row["name"])
-        if not found:
+        if not found and (row["configuration"], row["name"]) in pending:
+            found = {corner: None for corner in row.get("corners", CORNERS)}
+        elif not found:
             raise ValueError(f"row {row['name']} has no value in the {row['configuration']} run")
         bench = row["figure"].split(".")[0]
         if bench not in SOURCES:
@@ -179,7 +196,7 @@ def main():
     folder, run, datasheet = Path(sys.argv[1]), sys.argv[2], Path(sys.argv[3])
     values = {name: read_values(folder / name / "spec" / "values.csv") for name in CONFIGURATIONS}
     note = [f"Figures from {run}."]
-    tables = {"electrical": electrical_table(spec_rows(), values) + [""] + note,
+    tables = {"electrical": electrical_table(spec_rows(), values, open_rows()) + [""] + note,
               "power": power_table(folder / "lane") + [""] + note}
     datasheet.write_text(replace_tables(datasheet.read_text(), tables))
 

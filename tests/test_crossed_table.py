@@ -37,12 +37,19 @@ name = "mismatch"
 figure = "retime.setup_ps"
 max = 1
 samples = 5
+
+[[spec]]
+name = "setup_cold"
+figure = "retime.setup_ps"
+max = 1
+at = {temp = -40}
 """
 
 PRINTED = {
     "ser10": "t_ser_ps = 348\nt_ser_min_ps = 326\n",
     "retime": "hold_ps = -4.8\nclk_to_mux_ps = 188.8\n",
-    "pi": "inl_deg = 12.5\nspan4_ps = 39.8\nspan8_ps = 9.0\ndnl_ps = 25.4\nduty_pct = 22.7\n",
+    "pi": "inl_deg = 12.5\nspan4_ps = 39.8\nspan8_ps = 9.0\ndnl_ps = 25.4\nduty_pct = 22.7\n"
+          "duty_range_pct = 1.2\nmissed_edges = 3\n",
     "driver": "deemph_off_db = 0.011\ndeemph_max_db = 11.99\n",
     "rl": "s11_db = -20.9\n",
     "model": "offset_1_ps = -30.8\noffset_2_ps = -31.0\noffset_3_ps = -30.5\ntrain_us = 15.41\n"
@@ -197,3 +204,10 @@ def test_document_without_markers_is_refused(project, tmp_path):
     with pytest.raises(ValueError):
         crossed_table.main(["crossed_table.py", str(project), str(runs), str(document)])
     assert document.read_text() == "# Title\n"
+
+
+def test_rows_at_other_conditions_are_left_to_their_own_runs(project, tmp_path):
+    rows = crossed_table.figure_rows(crossed_table.load_rows(project))
+    assert [row["name"] for row in rows["retime.setup_ps"]] == ["setup"]
+    write_run(tmp_path, setup="17.9")
+    assert cells(project, tmp_path)[("retime", "setup_ps")] == (17.9, "met", None)

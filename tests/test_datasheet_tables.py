@@ -113,3 +113,19 @@ def test_power_table_garbled_or_missing_log_fails(tmp_path):
         tables.power_table(_lane_folder(tmp_path / "garbled", log))
     with pytest.raises(ValueError, match="no command.log"):
         tables.power_table(tmp_path / "empty")
+
+
+def test_open_row_without_a_value_reads_not_measured():
+    rows = ROWS + [{"name": "power", "figure": "lane.power_mw", "max": 230, "corners": ["tt"],
+                    "configuration": "lane"}]
+    lines = tables.electrical_table(rows, _values(), {("lane", "power")})
+    assert lines[-1].startswith("| power | `power` | not measured (open) |  |  |")
+    with pytest.raises(ValueError, match="row power has no value"):
+        tables.electrical_table(rows, _values(), {("pi", "power")})
+
+
+def test_open_rows_are_read_from_the_pending_list(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(
+        "lane:spec:pi_span4  reason\npam4  not built\n\npi:spec:inl  reason\n")
+    assert tables.open_rows(tmp_path) == {("lane", "pi_span4"), ("pi", "inl")}

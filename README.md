@@ -83,7 +83,7 @@ Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, 
 
 The interpolator is drawn by `layout/pi.py` (21096 um2, 285 devices in LVS), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. The eight mixing units of each phase are drawn as one strip with shared drains, which keeps each mix node to about 14 fF of drawn capacitance. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. In the `.ci/run` of commit 23b89fb, `signoff run signoff/pi.toml` passed DRC, LVS, pex and `inl_extracted` (4.04 degrees at ss on the extracted netlist), caught the planted slip and ended SIGNOFF PASS in 8 minutes. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
 
-The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads. On the extracted netlist the `pi` bench reads 2.07, 4.04 and 2.88 degrees of INL at tt, ss and ff (ss in CI, tt and ff from `signoff sim signoff/pi.toml pi` outside it), and at ss each quadrant change drops one CKPI edge (see the design notes). Before the quadrant selects shared their clocked stacks, one of the five mismatch seeds at ss read 12.44 degrees. At ss, 1.71 V and -40 C the extracted cell gives no settled CKPI edge at 28 of the 32 codes (row `pi_inl_cold` in `signoff/pending`). The `pi` bench steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps: the drawn cell, which takes a new code at once, puts 7, 11 and 7 periods outside at tt, ss and ff (row `pi_missed_edges`). It also prints the mix nodes' swing for their worst code, which on the drawn cell reaches 0.86, 0.82 and 0.90 of the supply at the top and 0.03, 0.09 and 0.00 at the bottom at tt, ss and ff, against the goal of 0.9 and 0.1 (extracted, `signoff sim` of the `pi` bench on the tree of this change). The 4- and 8-code span errors (at most 8 ps) and the duty's range over the codes (at most 0.6% of the period) are rows at every corner and over the five seeds at ss, the launch budget's terms; the drawn cell misses all but the 8-code span at the corners, and `signoff/pending` gives each figure. A steered-current mixer with code latches inside the cell was designed on the schematic and is not drawn (design notes). The drawn CKI wiring inside the cell slows the clock input's edges to 116, 134 and 98 ps rising and 77, 98 and 59 ps falling (20 to 80%) at tt, ss and ff, from 82, 95 and 69 ps rising with the schematic, and every lane row holds with them.
+The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads. On the extracted netlist the `pi` bench reads 2.07, 4.04 and 2.88 degrees of INL at tt, ss and ff (ss in CI, tt and ff from `signoff sim signoff/pi.toml pi` outside it), and at ss each quadrant change drops one CKPI edge (see the design notes). Before the quadrant selects shared their clocked stacks, one of the five mismatch seeds at ss read 12.44 degrees. At ss, 1.71 V and -40 C the extracted cell gives no settled CKPI edge at 28 of the 32 codes (row `pi_inl_cold` in `signoff/pending`). The `pi` bench steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps: the drawn cell, which takes a new code at once, puts 7, 11 and 7 periods outside at tt, ss and ff (row `pi_missed_edges`). It also prints the mix nodes' swing for their worst code, which on the drawn cell reaches 0.86, 0.82 and 0.90 of the supply at the top and 0.03, 0.09 and 0.00 at the bottom at tt, ss and ff, against the goal of 0.9 and 0.1 (extracted, `signoff sim` of the `pi` bench on the tree of this change). The 4- and 8-code span errors (at most 8 ps) and the duty's range over the codes (at most 0.6% of the period) are rows at every corner and over the five seeds at ss, the launch budget's terms; the drawn cell misses all but the 8-code span at the corners, and `signoff/pending` gives each figure. A steered-current mixer with code latches inside the cell was designed on the schematic and is not drawn (design notes). The whole lane, whose clock input drives the same cell, still trains and carries 179 bits with no error at ss, 1.71 V and -40 C (one run outside CI, `doc/crossed_corners.md`), with a launch error of 0.015 UI but 27 to 34 ps of odd-even skew. The drawn CKI wiring inside the cell slows the clock input's edges to 116, 134 and 98 ps rising and 77, 98 and 59 ps falling (20 to 80%) at tt, ss and ff, from 82, 95 and 69 ps rising with the schematic, and every lane row holds with them.
 
 ## Logic implementation
 
@@ -95,7 +95,7 @@ The `flow` bench runs it and prints the worst setup and hold slack at each corne
 
 ## Results
 
-The figures below come from the benches of a `.ci/run` on a clean clone of commit 593b34c on 2026-12-22, with an empty HOME, alone on the machine. That run passed 309 tests, and `signoff run` ended SIGNOFF PASS for both `signoff/lane.toml` and `signoff/pi.toml`. The three planted faults of the lane and the layout fault were caught. It took 44.7 minutes on 8 cores (207 CPU minutes, against the specification's aim of 30 minutes). The lane's configuration took 37.8 minutes for its rows and 6.3 minutes for its faults, and the interpolator's configuration ran beside it in about 4 minutes. On the lane's critical path the three lane benches started together and took 15.3, 16.4 and 20.5 minutes at tt, ss and ff, and the last of the ten `pi` mismatch runs ended 38 minutes into the run. Every transistor figure equals that of the CI run of commit 23b89fb, before the logic went through the flow and the lane's supplies were split by block. A second clean-clone `.ci/run`, of commit 8ba0987 (which adds only the datasheet, plots and scripts that read the run), took 50.1 minutes (226 CPU minutes), ended SIGNOFF PASS for both configurations and gave every figure of the table again except the model's launch error at tt with mismatch seed 1, 0.015 UI against 0.024 UI (see `signoff/pending`). The datasheet (`doc/datasheet.md`) gives every row with its limit and source, and the power by block and supply, from this run. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone. Model means the Python model with parameters from block simulations of those same netlists at that corner.
+The latest clean-clone `.ci/run`, of commit 9c09d22 on 2026-12-22 with an empty HOME and alone on the machine, passed 340 tests and exited 0 in 43.2 minutes on 8 cores (203 CPU minutes). `signoff/pi.toml` ended SIGNOFF PASS in 2.8 minutes beside the lane. `signoff/lane.toml` ended SIGNOFF OPEN: every row met except the interpolator rows added in that change, each listed in `signoff/pending`. Its rows took 40.2 minutes and its faults 2.1 minutes (7.2 before the clock input's fault moved to the `ser10` bench), and all four planted faults were caught. On its critical path the lane benches at ss, tt and ff took 17.5, 17.9 and 22.0 minutes from the start, the eight model runs ended 34.7 minutes in, and the last `pi` runs (the five seeds at ss, ss at -40 C, tt and ff) 40.4 minutes in. The model's launch error with mismatch at tt read 0.02368 and 0.04122 UI for seeds 1 and 4, as two runs before it, now that the block decks' settings no longer race (design notes). Every other transistor figure of the table below equals that run's, except the `pi` figures, which come from the new sweep (INL 4.029 degrees at ss). The figures below come from the benches of a `.ci/run` on a clean clone of commit 593b34c on 2026-12-22, with an empty HOME, alone on the machine. That run passed 309 tests, and `signoff run` ended SIGNOFF PASS for both `signoff/lane.toml` and `signoff/pi.toml`. The three planted faults of the lane and the layout fault were caught. It took 44.7 minutes on 8 cores (207 CPU minutes, against the specification's aim of 30 minutes). The lane's configuration took 37.8 minutes for its rows and 6.3 minutes for its faults, and the interpolator's configuration ran beside it in about 4 minutes. On the lane's critical path the three lane benches started together and took 15.3, 16.4 and 20.5 minutes at tt, ss and ff, and the last of the ten `pi` mismatch runs ended 38 minutes into the run. Every transistor figure equals that of the CI run of commit 23b89fb, before the logic went through the flow and the lane's supplies were split by block. A second clean-clone `.ci/run`, of commit 8ba0987 (which adds only the datasheet, plots and scripts that read the run), took 50.1 minutes (226 CPU minutes), ended SIGNOFF PASS for both configurations and gave every figure of the table again except the model's launch error at tt with mismatch seed 1, 0.015 UI against 0.024 UI (see `signoff/pending`). The datasheet (`doc/datasheet.md`) gives every row with its limit and source, and the power by block and supply, from this run. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone. Model means the Python model with parameters from block simulations of those same netlists at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -114,7 +114,7 @@ The figures below come from the benches of a `.ci/run` on a clean clone of commi
 | Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
 | Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
 | Launch error after training (UI) | 0.016 | 0.046 | 0.028 | at most 0.15 | model, `model` |
-| Launch error with mismatch, five seeds at tt (UI) | 0.024 to 0.041 (seeds 1 and 4 differ between runs, see `signoff/pending`) | | | at most 0.15 | model, `model` |
+| Launch error with mismatch, five seeds at tt (UI) | 0.024 to 0.041 | | | at most 0.15 | model, `model` |
 | Wake from idle with held codes (us) | 0.010 | 0.011 | 0.010 | 1 (stretch) | model and RTL, `model` |
 | De-emphasis, post tap off (dB) | 0.003 | 0.001 | 0.007 | at most 0.2 | schematic, `driver` |
 | De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |

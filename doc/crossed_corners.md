@@ -4,27 +4,27 @@ The lane is signed off at three corners: tt (1.8 V, 27 C), ss (1.71 V, 95 C, res
 
 ## Running
 
-`make crossed` runs the tests of the table script, then one `signoff sim` per corner on the benches `ser10`, `retime`, `pi`, `driver`, `rl` and `model`, with `--samples 0 -j 2` and its own folder `build/crossed/CORNER`. The configuration `sweeps/crossed.toml` includes `signoff/lane.toml`, so the benches, cells and rows are the ones CI runs, and only the four corners are its own. `scripts/crossed_table.py` then reads each folder's `spec/values.csv` for the figures that have a row, and the bench logs for the others, and rewrites the results below. The target takes about 18 minutes on two cores.
+`make crossed` runs the tests of the table script, then one `signoff sim` per corner on the benches `ser10`, `retime`, `pi`, `driver`, `rl` and `model`, with `--samples 0 -j 2` and its own folder `build/crossed/CORNER`. The configuration `sweeps/crossed.toml` includes `signoff/lane.toml`, so the benches, cells and rows are the ones CI runs, and only the four corners are its own. `scripts/crossed_table.py` then reads each folder's `spec/values.csv` for the figures that have a row, and the bench logs for the others, and rewrites the results below. The target took 39 minutes on two cores on 2026-12-22, most of it in the model bench.
 
-Every figure is from transistor-level simulation of the schematics in ngspice. No block is drawn yet, and mismatch is left out, so each bench runs once at each corner.
+Every figure is from transistor-level simulation in ngspice, of the schematics and of the interpolator's extracted netlist (the configuration gives `pi` its layout, as CI does). Mismatch is left out, so each bench runs once at each corner, and a row with `at` (such as `pi_inl_cold`) is judged on its own runs, not in this table.
 
 | Bench | Cells | Figures |
 |---|---|---|
 | `ser10` | `ckin`, `div5`, `ser10` | latest and earliest output delay (t_ser), loop slack |
 | `retime` | `retime`, `mux2` | setup, hold, clock to mux output |
-| `pi` | `pi`, `bias` | INL, 4- and 8-code span errors, DNL, duty error |
+| `pi` | `pi` (extracted), `bias` | INL, 4- and 8-code span errors, DNL, duty error and its range over the codes, CKPI periods outside the window |
 | `driver` | `retime`, `mux2`, `sst`, `pad`, channel | de-emphasis with the post tap off and at six slices |
 | `rl` | `sst`, `pad` | S11 at each pad up to 1.25 GHz |
 | `model` | every cell, three instances of each segment's blocks | bang-bang offsets, training time, stuck flag, launch error (model) |
 
-The bang-bang flops (`bbpd`) are covered by the `model` bench, whose block decks hold three flops with a clock sliding past CKI (their offsets), three interpolators on their real loads and three output paths, and which then trains the RTL on the model built from them. Its figures come from the model, with parameters from transistor simulation at the crossing. The model bench joined the target after the run recorded below, so the table does not hold it yet, and the bang-bang flops have not been run at the crossings. This stands open in `signoff/pending`.
+The bang-bang flops (`bbpd`) are covered by the `model` bench, whose block decks hold three flops with a clock sliding past CKI (their offsets), three interpolators on their real loads driven by `ckin`, and three output paths, and which then trains the RTL on the model built from them. Its figures come from the model, with parameters from transistor simulation at the crossing.
 
 A figure is "met" or "missed" against the project's row or the specification's limit. The return loss limit is set at typical and the INL limit at the slow corner, and the crossings are held to the same numbers. A figure without a row is marked "no row" and is shown for comparison. Note that `signoff sim` exits with 1 when a row is missed, so that exit alone does not fail a corner. A figure is marked "failed" when it is missing or unreadable, when signoff kept no row values for its bench, or when the corner was not run or exited non-zero with nothing missed. The target then exits non-zero after writing the table.
 
 ## Results
 
 <!-- crossed table start -->
-Schematic runs finished 2026-12-22 06:58 UTC at revision dc1a7be.
+Schematic runs finished 2026-12-22 06:58 UTC at revision 9c09d22.
 
 | Corner | Process, supply, temperature, passives | signoff exit |
 |---|---|---|
@@ -41,11 +41,13 @@ Schematic runs finished 2026-12-22 06:58 UTC at revision dc1a7be.
 | `retime` | `setup_ps` | retime_window: at most 50 | 17.887, met | 14.868, met | 17.952, met | 9.398, met |
 | `retime` | `hold_ps` | retime_hold: at least -100 and at most 50 | -4.789, met | -1.741, met | -3.264, met | -4.899, met |
 | `retime` | `clk_to_mux_ps` | none | 188.759, no row | 139.736, no row | 184.693, no row | 115.484, no row |
-| `pi` | `inl_deg` | pi_inl_cold: at most 9, pi_inl: at most 9 | none, failed (no value in values.csv) | none, failed (no value in values.csv) | none, failed (no value in values.csv) | none, failed (no value in values.csv) |
+| `pi` | `inl_deg` | pi_inl: at most 9 | none, failed (no value in values.csv) | 2.916, met | 4.029, met | 2.905, met |
 | `pi` | `span4_ps` | pi_span4: at most 8 | none, failed (no value in values.csv) | 12.28, missed | 15.27, missed | 10.51, missed |
 | `pi` | `span8_ps` | pi_span8: at most 8 | none, failed (no value in values.csv) | 3.72, met | 5.99, met | 2.45, met |
-| `pi` | `dnl_ps` | none | none, failed (not printed) | 5.25, failed (bench has no row values) | 7.41, failed (bench has no row values) | 9, failed (bench has no row values) |
-| `pi` | `duty_pct` | none | none, failed (not printed) | 1.64, failed (bench has no row values) | 2.21, failed (bench has no row values) | 5.12, failed (bench has no row values) |
+| `pi` | `dnl_ps` | none | none, failed (not printed) | 5.25, no row | 7.41, no row | 9, no row |
+| `pi` | `duty_pct` | none | none, failed (not printed) | 1.64, no row | 2.21, no row | 5.12, no row |
+| `pi` | `duty_range_pct` | pi_duty_range: at most 0.6 | none, failed (no value in values.csv) | 0.13, met | 0.85, missed | 1.99, missed |
+| `pi` | `missed_edges` | pi_missed_edges: at most 0 | none, failed (no value in values.csv) | 7, missed | 11, missed | 7, missed |
 | `driver` | `deemph_off_db` | deemph_off: at most 0.2 | 0.011, met | 0, met | 0.002, met | 0.005, met |
 | `driver` | `deemph_max_db` | deemph_max: at least 6 | 11.992, met | 11.975, met | 11.925, met | 12.024, met |
 | `rl` | `s11_db` | s11: at most -10 | -20.9051, met | -26.1702, met | -26.5533, met | -23.2769, met |
@@ -59,18 +61,11 @@ Schematic runs finished 2026-12-22 06:58 UTC at revision dc1a7be.
 
 ## Interpolator at slow and cold
 
-At `ss_cold` the interpolator misses its INL limit, and its span errors and duty error grow several times over. Every other figure at every crossing meets its row. For comparison, the same benches were run at the sign-off corners with the same cells (`signoff sim signoff/lane.toml ser10 retime pi driver rl --corner tt,ss,ff --samples 0 -j 2`):
+At `ss_cold` the `pi` bench finds no settled CKPI edge at 28 of the 32 codes on the extracted cell, so every `pi` figure there fails, and at the other crossings the cell misses the span, duty range and missed-edge rows as it does at the sign-off corners. The same cell inside the model bench's interpolator deck, driven through `ckin` and changing codes at other instants, gives a settled edge at every code at `ss_cold`, with steps of 22 to 32 ps, and the model trains and launches within the limit there.
 
-| `pi` figure | tt | ss | ff | `ss_cold` |
-|---|---|---|---|---|
-| `inl_deg` | 4.40 | 2.41 | 4.87 | 12.54 |
-| `span4_ps` | 12.98 | 10.45 | 15.35 | 39.77 |
-| `dnl_ps` | 9.03 | 7.17 | 11.24 | 25.41 |
-| `duty_pct` | 2.52 | 4.16 | 6.89 | 22.72 |
+The whole lane was also run once at `ss_cold` (`signoff sim sweeps/crossed.toml lane --corner ss_cold --samples 0`, tree of commit dc1a7be): training found edge code 23 on every segment and set codes 15, 19 and 23, and the transistor lane then carried 179 PRBS7 bits at each electrode input with no error. The launch error was 0.015 UI, the swing 1.62 V, the power 94.7 mW, the bang-bang flops read right on either side of the edge, and the model agreed with the transistors on launch within 6.7 ps. The odd-even skew was 31.2, 34.1 and 27.1 ps at electrodes 1, 2 and 3, against 3 ps or less at the sign-off corners, because the drawn cell's duty drifts in the cold. So the lane carries data at this crossing with the drawn interpolator, while the interpolator's own rows stay open in `signoff/pending`.
 
-The cause is the balance of pull-up and pull-down in the mixing units of `pi`. With one unit's output held at mid-supply at ss and 1.71 V, its pull-down carries 95 uA and its pull-up 59 uA at -40 C, against 74 and 73 uA at 95 C. While early and late units fight over the mix node, the stronger pull-down wins, so the rising edge of CKPI follows the early phase and the falling edge follows the late one. Within a quadrant the rising-edge steps grow from 12 to 38 ps, where 25 ps is ideal, and the falling-edge steps shrink from 25 to 7 ps, so the duty moves with the code from 62% to 73%. These step figures come from the `ss_cold` deck of the `pi` bench, rerun with each code held static for five periods.
-
-The slope current does not set this. With the 50 uA reference scaled from 30 to 70 uA in the same deck, the halfway code stays at 35% to 36% of the quadrant (50% is ideal), so no change to `bias` can mend it. By the same currents, a pull-up widened 1.6 times to balance the units at -40 C would be 1.6 times too strong at 95 C, so the mixing units or the mixing scheme of `pi` need a redesign. That is left open, and `pi` is unchanged.
+Before the interpolator was drawn, its schematic read 12.54 degrees of INL at `ss_cold`, because in the cold the mixing units' pull-down outgrows their pull-up (95 against 59 uA at mid-supply, against 74 and 73 uA at 95 C), which no bias current can mend. The mixing stage's redesign is in the design notes.
 
 ## Other crossings
 

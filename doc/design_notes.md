@@ -172,6 +172,10 @@ Every missed edge is at a quadrant step, where the latched code reaches the sele
 
 **Odd-even skew apart between segments at ss.** With the extracted interpolator of commit 1f335c6, the lane at ss read odd-even skews of -2.6, -5.2 and 1.1 ps at electrodes 1, 2 and 3 (codes 11, 15 and 19), 6.3 ps apart against the 5 ps that the launch budget gives the duty error between segments, while the `pi` bench's duty at those codes differed by only 0.2%. With the quadrant selects' shared clocked stacks (the `.ci/run` of commit 23b89fb) the trained codes are 12, 16 and 20 and the skews -2.7, -3.1 and 0.6 ps, 3.7 ps apart. What spread them before was not isolated.
 
+**Word clock check failed at ss and -40 C.** The first lane run at slow transistors, 1.71 V and -40 C stopped before training: the word clock's first period after the divider's reset read 3.92 ns. The divider's flop leaves reset 195 ps before a CKD edge, and in the cold its recovery delays that first edge by about 80 ps (370 ps from the CKD edge, against 290 ps for every later one). The check now allows the first period 200 ps and every later one 50 ps, with a test of both.
+
+**Lane at ss, 1.71 V and -40 C.** With that check mended, `signoff sim sweeps/crossed.toml lane --corner ss_cold` on the drawn interpolator trained to codes 15, 19 and 23 and carried 179 PRBS7 bits at each electrode input with no error, a launch error of 0.015 UI and 1.62 V of swing. The odd-even skew was 27 to 34 ps, about ten times that at the sign-off corners, from the drawn cell's duty in the cold. The interpolator's own bench still finds no settled edge at most codes at that point, with its ideal 50 ps clock edges and its code changes 700 ps after a CI edge. The lane run that moves a segment across a quadrant boundary under PRBS7 was not made, because the lane's pins come from an Icarus run that writes codes only before the data starts, and the drawn cell has no code latch to make such a move safe.
+
 ## Logic
 
 **Top level did not compile in Icarus.** The error checker's instance was named `checker`, which is a SystemVerilog keyword, so Icarus stopped with a syntax error at the instance. The instance is now `error_checker`.
