@@ -55,6 +55,11 @@ SUPPLIES = [("ckin", "vddc", "vddc_ckin"),
             ("outputs", "vdda", "vdda")]
 RAILS = {rail: [group for group, on, _ in SUPPLIES if on == rail] for rail in ("vddc", "vdda")}
 
+# Memory sets the deck counts. A lane deck holds 2.8 GB and a quadrant of the
+# interpolator deck 1.7 GB, so the front part's three quadrants at a time
+# (5.3 GB) hold less than the two lane decks after them (5.6 GB). Three lane
+# benches and a model run (3.4 GB) then hold about 20 GB together.
+FRONT_JOBS = 3
 LANE_JOBS = 2
 
 
@@ -198,7 +203,7 @@ def lane_deck(folder, name, header, netlist, vdd, schedule, data_sources, stop):
 def front_part(folder, header, netlist, vdd):
     """The model's block decks at this corner and the word clock run, side by side."""
     word_clock = word_clock_deck(header, netlist, folder, vdd)
-    front = blocks.simulate(folder, header, netlist, vdd, jobs=4, extra=[word_clock])
+    front = blocks.simulate(folder, header, netlist, vdd, FRONT_JOBS, extra=[word_clock])
     return front["curves"], front["offsets_ps"], front["paths"], word_clock_edge(folder, vdd)
 
 
@@ -266,8 +271,7 @@ def main():
                                windows[name]["t1"] + 2 * UI))
     decks.append(lane_deck(folder, "bang", header, netlist, vdd, bang_schedule, idle_words, BANG_HIGH_UNTIL))
 
-    # A lane deck holds about 2 GB once the kit's models are expanded, so at
-    # most two run at once; the short bang-bang deck follows the first to end.
+    # The short bang-bang deck follows the first lane deck to end.
     blocks.run_decks(decks, jobs=LANE_JOBS)
 
     # bang-bang reads either side of the trained edge

@@ -16,6 +16,10 @@ from model import blocks, eye, logicsim  # noqa: E402
 STUCK_SEGMENT = 2
 STUCK_LEVEL = 0
 
+# Two quadrant decks at a time hold about 3.4 GB, which is what a model run has
+# beside three lane benches (see benches/lane.py).
+BLOCK_JOBS = 2
+
 
 def print_figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
@@ -79,7 +83,7 @@ def main():
 
     # block simulations
     print(f"source: model, on block simulations of {netlist} at corner {os.environ.get('SIGNOFF_CORNER', '')}")
-    front = blocks.simulate(folder / "blocks", header, netlist, vdd)
+    front = blocks.simulate(folder / "blocks", header, netlist, vdd, BLOCK_JOBS)
     (folder / "blocks.json").write_text(json.dumps(front, indent=1))
     curves, offsets, paths = front["curves"], front["offsets_ps"], front["paths"]
 

@@ -35,18 +35,23 @@ SOLVER = ".options klu"
 # every period after, and every phase in ps is taken from those instants.
 CLOCK_START = 200e-12
 
-# interpolator deck
-# A change of quadrant takes the interpolator four to five periods to settle,
-# against one period for a step within a quadrant, so codes 0, 8, 16 and 24
-# are held longer. Code 0 holds from the start, with the enable rising at EN_RISE,
-# and the extracted interpolator at ss needs about 2.5 ns from the enable to a
-# settled edge. Other codes hold three periods: with two, the model's launch on
-# the extracted interpolator at ss read 21.4 ps from the transistors' (the
-# launch_model row), and with three 1.3 ps.
+# interpolator decks
+# Each quadrant (codes 8q to 8q + 7) has a deck of its own, so the four run
+# side by side. A deck holds its first code from the start, with the enable
+# rising at EN_RISE, and the extracted interpolator at ss needs about 2.5 ns
+# from the enable to a settled edge. The first code holds six periods past the
+# enable, as long as a change of quadrant once needed. Other codes hold three
+# periods: with two, the model's launch on the extracted interpolator at ss
+# read 21.4 ps from the transistors' (the launch_model row), and with three
+# 1.3 ps.
+# The phase still creeps for several ns after the enable, so at tt each
+# quadrant's first code reads about 1.4 ps early, and the error shrinks with
+# every later code to 0.04 ps at the last. Six more periods on the first code
+# only bring it to 0.6 ps.
+QUADRANTS = CODES // piphase.QUADRANT_CODES
 EN_RISE = 0.6e-9
 FIRST_SLOT = 5.4e-9
 CODE_HOLD = 3
-QUADRANT_HOLD = 6
 SETTLE_TOLERANCE_PS = 5.0
 
 # bang-bang deck
@@ -232,26 +237,28 @@ def transient(stop, saved, data):
 
 # interpolator curves
 
+def quadrant_codes(quadrant):
+    return list(range(quadrant * piphase.QUADRANT_CODES, (quadrant + 1) * piphase.QUADRANT_CODES))
+
+
 def code_slot(code):
-    """Start and end of the time during which the interpolator deck holds a code."""
-    if code == 0:
+    """Start and end of the time during which its quadrant's deck holds a code."""
+    step = code % piphase.QUADRANT_CODES
+    if step == 0:
         return 0.0, FIRST_SLOT
-    start = FIRST_SLOT + sum(hold_periods(c) for c in range(1, code)) * PERIOD
-    return start, start + hold_periods(code) * PERIOD
+    start = FIRST_SLOT + (step - 1) * CODE_HOLD * PERIOD
+    return start, start + CODE_HOLD * PERIOD
 
 
-def hold_periods(code):
-    return QUADRANT_HOLD if code % piphase.QUADRANT_CODES == 0 else CODE_HOLD
+def interpolator_deck(folder, header, netlist, vdd, quadrant):
+    """Three interpolators on their real CKPI loads, stepping through the codes of one quadrant.
 
-
-def interpolator_deck(folder, header, netlist, vdd):
-    """Three interpolators on their real CKPI loads, stepping through every code.
-
-    The enable rises once at EN_RISE with code 0 held, for the wake of the
-    interpolator.
+    The enable rises once at EN_RISE with the quadrant's first code held, for
+    the wake of the interpolator.
     """
-    stop = code_slot(CODES - 1)[1]
-    lines = _head("* interpolator curves of three segments", header, netlist)
+    codes = quadrant_codes(quadrant)
+    stop = code_slot(codes[-1])[1]
+    lines = _head(f"* interpolator curves of three segments, quadrant {quadrant}", header, netlist)
     lines += ["* supply", f"Vvddc vddc 0 {vdd}", ""]
     lines += clock_sources(vdd) + [""] + _clock_input() + [""]
     lines += ["* bias", "Iref 0 iref 50u", "Xbias iref ib_1 ib_2 ib_3 vddc 0 bias"]
@@ -259,7 +266,7 @@ def interpolator_deck(folder, header, netlist, vdd):
 
     lines += ["* codes and enable"]
     for pin in piphase.CONTROL_PINS:
-        changes = [(code_slot(code)[0], piphase.code_levels(code)[pin]) for code in range(CODES)]
+        changes = [(code_slot(code)[0], piphase.code_levels(code)[pin]) for code in codes]
         lines.append(levels_pwl(pin, pin, changes, vdd))
     lines.append(levels_pwl("en", "en", [(0.0, 0), (EN_RISE, 1)], vdd))
     lines += [""]
@@ -272,8 +279,9 @@ def interpolator_deck(folder, header, netlist, vdd):
     lines += _static_data(vdd) + [""]
 
     saved = [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "bb")]
-    lines += transient(stop, saved, "interpolator.txt")
-    deck = Path(folder) / "interpolator.sp"
+    saved += [f"v({pin})" for pin in piphase.QUADRANT_PINS]
+    lines += transient(stop, saved, f"interpolator_{quadrant}.txt")
+    deck = Path(folder) / f"interpolator_{quadrant}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
@@ -299,19 +307,26 @@ def _swings(waves, column, vdd, path):
     return values
 
 
-def read_interpolator(path, vdd):
-    """Per segment: CKPI rising and falling phase per code, local CKI phase,
-    transistor bang-bang reading per code and interpolator settling after the enable.
-
-    Phases are in ps after the bench's CKI source edge, from 0 to 800.
+def read_quadrant(path, quadrant, vdd):
+    """Per segment, what one quadrant's deck shows: CKPI rising and falling
+    phase and transistor bang-bang reading per code, the steady CKI edges, and
+    interpolator settling after the enable.
     """
     columns = ["time"] + [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "bb")]
+    columns += [f"v({pin})" for pin in piphase.QUADRANT_PINS]
     waves = _load(path, columns)
     time = waves["time"]
-    if time[-1] < code_slot(CODES - 1)[1] - 1e-12:
+    codes = quadrant_codes(quadrant)
+    if time[-1] < code_slot(codes[-1])[1] - 1e-12:
         raise ValueError(f"{path}: record ends at {time[-1]:.3e} s, before the last code")
 
-    curves = []
+    # A record taken for another quadrant would join in silently at the wrong codes.
+    for index, pin in enumerate(piphase.QUADRANT_PINS):
+        held = waves[f"v({pin})"] > vdd / 2
+        if np.any(held != (index == quadrant)):
+            raise ValueError(f"{path}: {pin} does not hold quadrant {quadrant} through the record")
+
+    parts = []
     for k in SEGMENTS:
         ckpi = _swings(waves, f"v(ckpi_{k})", vdd, path)
         ci = _swings(waves, f"v(ci_{k})", vdd, path)
@@ -321,7 +336,7 @@ def read_interpolator(path, vdd):
 
         # last edges of each code, a whole period or more after the code changed
         rise_ps, fall_ps, bang = [], [], []
-        for code in range(CODES):
+        for code in codes:
             start, end = code_slot(code)
             rise, fall = rises[rises < end], falls[falls < end]
             if len(rise) == 0 or len(fall) == 0 or min(rise[-1], fall[-1]) < start + 0.95 * PERIOD:
@@ -334,9 +349,8 @@ def read_interpolator(path, vdd):
         ci_edges = piphase.crossings(time[steady], ci[steady], vdd / 2)
         if len(ci_edges) < 2:
             raise ValueError(f"{path}: segment {k} has no steady CKI edge")
-        ci_ps = piphase.circular_mean_ps(_phase_ps(ci_edges))
 
-        # settling after the enable, against the phase code 0 holds at the end of its slot
+        # settling after the enable, against the phase the first code holds at the end of its slot
         en_mid = EN_RISE + EDGE / 2
         woken = rises[(rises > en_mid) & (rises < FIRST_SLOT)]
         if len(woken) < 3:
@@ -347,11 +361,54 @@ def read_interpolator(path, vdd):
         if first >= len(woken) - 1:
             raise ValueError(f"{path}: segment {k} interpolator has not settled after the enable")
 
-        curves.append({"rise_ps": rise_ps, "fall_ps": fall_ps, "ci_ps": float(ci_ps),
-                       "ci_rise_ps": piphase.transition_ps(time[steady], ci[steady], vdd),
-                       "ci_fall_ps": piphase.transition_ps(time[steady], ci[steady], vdd, rising=False),
-                       "bang": bang, "wake_ps": float((woken[first] - en_mid) * 1e12)})
+        parts.append({"rise_ps": rise_ps, "fall_ps": fall_ps, "bang": bang,
+                      "ci_phases_ps": [float(phase) for phase in _phase_ps(ci_edges)],
+                      "ci_rises_ps": piphase.transition_widths_ps(time[steady], ci[steady], vdd),
+                      "ci_falls_ps": piphase.transition_widths_ps(time[steady], ci[steady], vdd, rising=False),
+                      "wake_ps": float((woken[first] - en_mid) * 1e12)})
+    return parts
+
+
+def join_quadrants(quadrants):
+    """Curves of every code from the readings of the four quadrants, in quadrant order.
+
+    The CKI figures pool the edges of every record. The wake stays code 0's,
+    from quadrant 0, while the other quadrants' first codes need only settle
+    within their slot.
+    """
+    if len(quadrants) != QUADRANTS:
+        raise ValueError(f"need {QUADRANTS} quadrants to join, not {len(quadrants)}")
+    curves = []
+    for index in range(len(SEGMENTS)):
+        parts = [quadrant[index] for quadrant in quadrants]
+        for quadrant, part in enumerate(parts):
+            if not len(part["rise_ps"]) == len(part["fall_ps"]) == len(part["bang"]) == piphase.QUADRANT_CODES:
+                raise ValueError(f"segment {SEGMENTS[index]}: quadrant {quadrant} lacks codes")
+        curves.append({"rise_ps": [phase for part in parts for phase in part["rise_ps"]],
+                       "fall_ps": [phase for part in parts for phase in part["fall_ps"]],
+                       "ci_ps": piphase.circular_mean_ps([phase for part in parts for phase in part["ci_phases_ps"]]),
+                       "ci_rise_ps": float(np.median([width for part in parts for width in part["ci_rises_ps"]])),
+                       "ci_fall_ps": float(np.median([width for part in parts for width in part["ci_falls_ps"]])),
+                       "bang": [read for part in parts for read in part["bang"]],
+                       "wake_ps": parts[0]["wake_ps"]})
     return curves
+
+
+def interpolator_records(folder):
+    return [Path(folder) / f"interpolator_{quadrant}.txt" for quadrant in range(QUADRANTS)]
+
+
+def read_interpolator(paths, vdd):
+    """Per segment: CKPI rising and falling phase per code, local CKI phase,
+    transistor bang-bang reading per code and interpolator settling after the enable.
+
+    paths holds the records of quadrants 0 to 3 in turn. Phases are in ps
+    after the bench's CKI source edge, from 0 to 800.
+    """
+    paths = list(paths)
+    if len(paths) != QUADRANTS:
+        raise ValueError(f"need the records of {QUADRANTS} quadrants, not {len(paths)}")
+    return join_quadrants([read_quadrant(path, quadrant, vdd) for quadrant, path in enumerate(paths)])
 
 
 # bang-bang offsets
@@ -617,8 +674,8 @@ def read_path(path, vdd):
     return results
 
 
-def simulate(folder, header, netlist, vdd, jobs=3, extra=()):
-    """Writes and runs the three block decks, and reads them.
+def simulate(folder, header, netlist, vdd, jobs, extra=()):
+    """Writes and runs the block decks, at most `jobs` at a time, and reads them.
 
     Decks already written can ride along in extra and run in the same batch.
     Returns curves, offsets_ps and paths, one entry a segment, with the CPU
@@ -626,10 +683,12 @@ def simulate(folder, header, netlist, vdd, jobs=3, extra=()):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    decks = [interpolator_deck(folder, header, netlist, vdd), bang_bang_deck(folder, header, netlist, vdd),
-             path_deck(folder, header, netlist, vdd)]
+
+    # longest first, so that the short decks fill in behind the quadrants
+    decks = [interpolator_deck(folder, header, netlist, vdd, quadrant) for quadrant in range(QUADRANTS)]
+    decks += [path_deck(folder, header, netlist, vdd), bang_bang_deck(folder, header, netlist, vdd)]
     cpu = run_decks(decks + list(extra), jobs)
-    return {"curves": read_interpolator(folder / "interpolator.txt", vdd),
+    return {"curves": read_interpolator(interpolator_records(folder), vdd),
             "offsets_ps": read_bang_bang(folder / "bang_bang.txt", vdd),
             "paths": read_path(folder / "path.txt", vdd),
             "cpu_s": cpu}

@@ -90,6 +90,11 @@ def crossings(time, values, level, rising=True):
 
 def transition_ps(time, values, vdd, rising=True):
     """Median 20 to 80% transition time in ps of the rising or falling edges."""
+    return float(np.median(transition_widths_ps(time, values, vdd, rising)))
+
+
+def transition_widths_ps(time, values, vdd, rising=True):
+    """20 to 80% transition time in ps of each whole rising or falling edge."""
     low, high = 0.2 * vdd, 0.8 * vdd
     if rising:
         starts, ends = crossings(time, values, low), crossings(time, values, high)
@@ -105,7 +110,7 @@ def transition_ps(time, values, vdd, rising=True):
             widths.append(following[0] - start)
     if not widths:
         raise ValueError("no whole transition between 20 and 80% of the supply")
-    return float(np.median(widths) * 1e12)
+    return [float(width * 1e12) for width in widths]
 
 
 def circular_mean_ps(values):

@@ -45,25 +45,26 @@ def write_waves(path, columns, stop, step=None):
         np.savetxt(handle, np.column_stack(data), fmt="%.9e")
 
 
-def interpolator_waves(path, phases, duty_ps=10.0, ci_ps=85.0, reads=None):
-    """CKPI, CI and the flop of three segments over the interpolator deck's code schedule.
+def quadrant_waves(path, quadrant, phases, duty_ps=10.0, ci_ps=85.0, reads=None, wake_errors=(30.0, 8.0)):
+    """CKPI, CI, the flop and the quadrant pins of three segments over one quadrant deck's code schedule.
 
-    Edges within 0.9 of a period of a code change are 12 ps late, and code 0
-    is off by 30 and then 8 ps for two edges after the enable.
+    Edges within 0.9 of a period of a code change are 12 ps late, and the
+    first code is off by wake_errors for the first edges after the enable.
     """
-    stop = blocks.code_slot(31)[1] + 0.2e-9
+    codes = blocks.quadrant_codes(quadrant)
+    stop = blocks.code_slot(codes[-1])[1] + 0.2e-9
     columns = {}
     for k in blocks.SEGMENTS:
         shift = 5.0 * (k - 1)
         rises, falls, bang = [], [], [(0.0, 0.0)]
-        for code in range(32):
+        for code in codes:
             start, end = blocks.code_slot(code)
             rise_ps = phases[code] + shift
-            times = [BASE + (rise_ps + 800 * m) * PS for m in range(-2, 200)]
+            times = [BASE + (rise_ps + 800 * m) * PS for m in range(-2, 40)]
             times = [t for t in times if start <= t < end and t > blocks.EN_RISE + blocks.EDGE / 2]
             downs = [t + (400 + duty_ps) * PS for t in times]
-            if code == 0:
-                errors = [30.0, 8.0] + [0.0] * (len(times) - 2)
+            if code == codes[0]:
+                errors = list(wake_errors) + [0.0] * (len(times) - len(wake_errors))
                 times = [t + error * PS for t, error in zip(times, errors)]
                 downs = [t + error * PS for t, error in zip(downs, errors)]
             else:
@@ -73,20 +74,37 @@ def interpolator_waves(path, phases, duty_ps=10.0, ci_ps=85.0, reads=None):
             falls += downs
             level = VDD * (reads[code] if reads else 0)
             bang += [(times[-1] + 100 * PS, bang[-1][1]), (times[-1] + 120 * PS, level)]
-        columns[f"v(ci_{k})"] = square([BASE + (ci_ps + 800 * m) * PS for m in range(90)],
-                                       [BASE + (ci_ps + 400 + 800 * m) * PS for m in range(90)])
+        columns[f"v(ci_{k})"] = square([BASE + (ci_ps + 800 * m) * PS for m in range(40)],
+                                       [BASE + (ci_ps + 400 + 800 * m) * PS for m in range(40)])
         columns[f"v(ckpi_{k})"] = square(rises, falls)
         columns[f"v(bb_{k})"] = bang
+    for index, pin in enumerate(piphase.QUADRANT_PINS):
+        level = VDD * (index == quadrant)
+        columns[f"v({pin})"] = [(0.0, level), (stop, level)]
     write_waves(path, columns, stop)
     return stop
+
+
+def interpolator_waves(folder, phases, **options):
+    """Records of the four quadrant decks, named as simulate names them."""
+    paths = blocks.interpolator_records(folder)
+    for quadrant, path in enumerate(paths):
+        quadrant_waves(path, quadrant, phases, **options)
+    return paths
+
+
+PHASES = [(100.0 + 25.0 * code + (3.0 if code % 8 == 4 else 0.0)) % 800 for code in range(32)]
 
 
 # decks
 
 def decks(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    return [function(tmp_path, header, netlist, VDD).read_text()
-            for function in (blocks.interpolator_deck, blocks.bang_bang_deck, blocks.path_deck)], header, netlist
+    interpolators = [blocks.interpolator_deck(tmp_path, header, netlist, VDD, quadrant).read_text()
+                     for quadrant in range(blocks.QUADRANTS)]
+    others = [function(tmp_path, header, netlist, VDD).read_text()
+              for function in (blocks.bang_bang_deck, blocks.path_deck)]
+    return interpolators, others, header, netlist
 
 
 def pwl_level(deck, name, time):
@@ -97,8 +115,8 @@ def pwl_level(deck, name, time):
 
 
 def test_decks_include_the_corner_and_every_block(tmp_path):
-    (interpolator, bang_bang, path), header, netlist = decks(tmp_path)
-    for deck in (interpolator, bang_bang, path):
+    interpolators, (bang_bang, path), header, netlist = decks(tmp_path)
+    for deck in interpolators + [bang_bang, path]:
         lines = deck.splitlines()
         assert lines[0].startswith("* ")
         assert lines[1] == f".include {header}" and lines[2] == f".include {netlist}"
@@ -107,35 +125,45 @@ def test_decks_include_the_corner_and_every_block(tmp_path):
             assert re.search(rf"^Xretime_{k} se so ckpi_{k} ckpib_{k} ", deck, re.M)
             assert len(re.findall(rf"^X\w+_{k} \S+ \S+ ckpi_{k} ckpib_{k} \S+ vddc 0 mux2$", deck, re.M)) == 4
             assert re.search(rf"^Xbbpd_{k} \S+ \S+ ckpi_{k} bb_{k} vddc 0 bbpd$", deck, re.M)
+    for interpolator in interpolators:
+        for k in blocks.SEGMENTS:
+            assert re.search(rf"^Xpi_{k} ci_{k} cq_{k} cib_{k} cqb_{k} .* en ib_{k} ckpi_{k} ckpib_{k} vddc 0 pi$",
+                             interpolator, re.M)
+        assert len(re.findall(r"^X\w+ .* ckin$", interpolator, re.M)) == 1
+        assert len(re.findall(r"^X\w+ .* bias$", interpolator, re.M)) == 1
+        assert re.search(r"^Rcki cki_src cki 50$", interpolator, re.M)
     for k in blocks.SEGMENTS:
-        assert re.search(rf"^Xpi_{k} ci_{k} cq_{k} cib_{k} cqb_{k} .* en ib_{k} ckpi_{k} ckpib_{k} vddc 0 pi$",
-                         interpolator, re.M)
         assert re.search(rf"^Xbbpd_{k} ci_{k} cib_{k} ckpi_{k}", bang_bang, re.M)
         assert re.search(rf"^Xsst_{k} main_{k} mainb_{k} post_{k} postb_{k} low low low low low low en ", path, re.M)
         assert re.search(rf"^Xch_{k} padp_{k} padn_{k} elp_{k} eln_{k} channel$", path, re.M)
-    assert len(re.findall(r"^X\w+ .* ckin$", interpolator, re.M)) == 1
-    assert len(re.findall(r"^X\w+ .* bias$", interpolator, re.M)) == 1
     assert "channel.sp" in path
-    for deck in (interpolator, bang_bang):
-        assert re.search(r"^Rcki cki_src cki 50$", deck, re.M)
+    assert re.search(r"^Rcki cki_src cki 50$", bang_bang, re.M)
 
 
-def test_interpolator_deck_holds_every_code(tmp_path):
-    (interpolator, _, _), _, _ = decks(tmp_path)
-    for code in range(32):
-        start, end = blocks.code_slot(code)
-        hold = 6 if code % 8 == 0 and code else 3
-        if code:
-            assert end - start == pytest.approx(hold * blocks.PERIOD)
-        levels = piphase.code_levels(code)
-        for pin in piphase.CONTROL_PINS:
-            assert pwl_level(interpolator, pin, (start + end) / 2) == pytest.approx(VDD * levels[pin])
-    assert pwl_level(interpolator, "en", blocks.EN_RISE - 1e-12) == 0
-    assert pwl_level(interpolator, "en", blocks.EN_RISE + blocks.EDGE) == VDD
+def test_quadrant_decks_hold_every_code_once(tmp_path):
+    interpolators, _, _, _ = decks(tmp_path)
+    held = []
+    for quadrant, deck in enumerate(interpolators):
+        codes = blocks.quadrant_codes(quadrant)
+        held += codes
+        assert re.search(rf"^wrdata interpolator_{quadrant}.txt .*v\(piq3\)$", deck, re.M)
+        assert re.search(rf"^\.tran 10p {blocks.code_slot(codes[-1])[1]:.6e}$", deck, re.M)
+        for code in codes:
+            start, end = blocks.code_slot(code)
+            if code == codes[0]:
+                assert (start, end) == (0.0, blocks.FIRST_SLOT)
+            else:
+                assert end - start == pytest.approx(3 * blocks.PERIOD)
+            levels = piphase.code_levels(code)
+            for pin in piphase.CONTROL_PINS:
+                assert pwl_level(deck, pin, (start + end) / 2) == pytest.approx(VDD * levels[pin])
+        assert pwl_level(deck, "en", blocks.EN_RISE - 1e-12) == 0
+        assert pwl_level(deck, "en", blocks.EN_RISE + blocks.EDGE) == VDD
+    assert held == list(range(32))
 
 
 def test_path_deck_retimes_the_pattern_in_pairs(tmp_path):
-    (_, _, path), _, _ = decks(tmp_path)
+    _, (_, path), _, _ = decks(tmp_path)
     for pair in range(len(blocks.PATTERN) // 2):
         sample = blocks.pair_edge(pair)
         assert pwl_level(path, "se", sample) == VDD * blocks.PATTERN[2 * pair]
@@ -148,14 +176,13 @@ def test_path_deck_retimes_the_pattern_in_pairs(tmp_path):
 # interpolator reader
 
 def test_interpolator_curves_of_known_phases(tmp_path):
-    phases = [(100.0 + 25.0 * code + (3.0 if code % 8 == 4 else 0.0)) % 800 for code in range(32)]
     reads = [int(8 <= code < 24) for code in range(32)]
-    interpolator_waves(tmp_path / "interpolator.txt", phases, duty_ps=10.0, ci_ps=85.0, reads=reads)
-    curves = blocks.read_interpolator(tmp_path / "interpolator.txt", VDD)
+    paths = interpolator_waves(tmp_path, PHASES, duty_ps=10.0, ci_ps=85.0, reads=reads)
+    curves = blocks.read_interpolator(paths, VDD)
     for k, curve in enumerate(curves):
         shift = 5.0 * k
-        assert curve["rise_ps"] == pytest.approx([(p + shift) % 800 for p in phases], abs=0.05)
-        assert curve["fall_ps"] == pytest.approx([(p + shift + 410.0) % 800 for p in phases], abs=0.05)
+        assert curve["rise_ps"] == pytest.approx([(p + shift) % 800 for p in PHASES], abs=0.05)
+        assert curve["fall_ps"] == pytest.approx([(p + shift + 410.0) % 800 for p in PHASES], abs=0.05)
         assert curve["ci_ps"] == pytest.approx(85.0, abs=0.05)
         assert curve["ci_rise_ps"] == pytest.approx(12.0, abs=0.2)
         assert curve["ci_fall_ps"] == pytest.approx(12.0, abs=0.2)
@@ -169,15 +196,96 @@ def test_interpolator_curves_of_known_phases(tmp_path):
     assert curves[0]["wake_ps"] == pytest.approx((first + 2 * blocks.PERIOD - en_mid) / PS, abs=0.05)
 
 
+def quarter(curve, quadrant, ci_phases_ps, ci_widths_ps, wake_ps):
+    codes = slice(8 * quadrant, 8 * quadrant + 8)
+    return {"rise_ps": curve["rise_ps"][codes], "fall_ps": curve["fall_ps"][codes], "bang": curve["bang"][codes],
+            "ci_phases_ps": ci_phases_ps, "ci_rises_ps": ci_widths_ps, "ci_falls_ps": [w + 1.0 for w in ci_widths_ps],
+            "wake_ps": wake_ps}
+
+
+def test_four_quadrants_join_into_the_whole_curve():
+    whole = {"rise_ps": PHASES, "fall_ps": [(p + 410.0) % 800 for p in PHASES],
+             "bang": [int(13 <= code < 29) for code in range(32)]}
+
+    # The CKI phases straddle 0 ps, and the pooled median of the transition
+    # times (30 ps) differs from the median of each quadrant's median (20 ps).
+    ci_phases = [[799.0, 799.0], [799.5, 799.5], [0.5, 0.5], [1.0, 1.0]]
+    ci_widths = [[10.0, 10.0, 10.0], [10.0, 10.0, 30.0], [30.0, 30.0, 30.0], [30.0, 30.0, 30.0]]
+    wakes = [1359.0, 1500.0, 1600.0, 1700.0]
+    segments = [[quarter(whole, quadrant, ci_phases[quadrant], ci_widths[quadrant], wakes[quadrant])
+                 for _ in blocks.SEGMENTS] for quadrant in range(4)]
+    curves = blocks.join_quadrants(segments)
+
+    assert len(curves) == len(blocks.SEGMENTS)
+    for curve in curves:
+        assert curve["rise_ps"] == whole["rise_ps"]
+        assert curve["fall_ps"] == whole["fall_ps"]
+        assert curve["bang"] == whole["bang"]
+        assert piphase.wrap_ps(curve["ci_ps"]) == pytest.approx(0.0, abs=1e-9)
+        assert curve["ci_rise_ps"] == 30.0
+        assert curve["ci_fall_ps"] == 31.0
+        assert curve["wake_ps"] == 1359.0
+
+
+def test_quadrants_that_do_not_add_up_fail():
+    whole = {"rise_ps": PHASES, "fall_ps": PHASES, "bang": [0] * 32}
+    segments = [[quarter(whole, quadrant, [85.0], [12.0], 1000.0) for _ in blocks.SEGMENTS] for quadrant in range(4)]
+    with pytest.raises(ValueError, match="4 quadrants"):
+        blocks.join_quadrants(segments[:3])
+    segments[2][1]["bang"] = segments[2][1]["bang"][:7]
+    with pytest.raises(ValueError, match="segment 2: quadrant 2 lacks codes"):
+        blocks.join_quadrants(segments)
+
+
 def test_interpolator_record_that_stops_early_fails(tmp_path):
-    phases = [(100.0 + 25.0 * code) % 800 for code in range(32)]
-    stop = interpolator_waves(tmp_path / "full.txt", phases)
-    lines = (tmp_path / "full.txt").read_text().splitlines()
+    paths = interpolator_waves(tmp_path, PHASES)
+    lines = paths[2].read_text().splitlines()
     times = np.array([float(line.split()[0]) for line in lines[1:]])
-    keep = int(np.searchsorted(times, stop - 2e-9))
-    (tmp_path / "short.txt").write_text("\n".join(lines[:keep + 1]) + "\n")
-    with pytest.raises(ValueError):
-        blocks.read_interpolator(tmp_path / "short.txt", VDD)
+    keep = int(np.searchsorted(times, times[-1] - 2e-9))
+    paths[2].write_text("\n".join(lines[:keep + 1]) + "\n")
+    with pytest.raises(ValueError, match="interpolator_2.txt: record ends"):
+        blocks.read_interpolator(paths, VDD)
+
+
+def test_missing_quadrant_fails(tmp_path):
+    paths = interpolator_waves(tmp_path, PHASES)
+    with pytest.raises(ValueError, match="4 quadrants"):
+        blocks.read_interpolator(paths[:3], VDD)
+    paths[3].unlink()
+    with pytest.raises(ValueError, match="interpolator_3.txt"):
+        blocks.read_interpolator(paths, VDD)
+
+
+def test_garbled_quadrant_fails(tmp_path):
+    paths = interpolator_waves(tmp_path, PHASES)
+    lines = paths[1].read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+    paths[1].write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="interpolator_1.txt"):
+        blocks.read_interpolator(paths, VDD)
+
+
+def test_quadrants_out_of_order_fail(tmp_path):
+    paths = interpolator_waves(tmp_path, PHASES)
+    with pytest.raises(ValueError, match="piq1 does not hold quadrant 1"):
+        blocks.read_interpolator([paths[0], paths[2], paths[1], paths[3]], VDD)
+
+
+def test_quadrant_record_without_its_pins_fails(tmp_path):
+    paths = interpolator_waves(tmp_path, PHASES)
+    lines = paths[0].read_text().splitlines()
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if not name.startswith("v(piq")]
+    paths[0].write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in lines) + "\n")
+    with pytest.raises(ValueError, match="missing columns v\\(piq0\\)"):
+        blocks.read_interpolator(paths, VDD)
+
+
+def test_quadrant_that_has_not_settled_after_the_enable_fails(tmp_path):
+    paths = interpolator_waves(tmp_path, PHASES)
+    quadrant_waves(paths[3], 3, PHASES, wake_errors=[40.0, 32.0, 24.0, 16.0, 8.0])
+    with pytest.raises(ValueError, match="interpolator_3.txt: segment 1 interpolator has not settled"):
+        blocks.read_interpolator(paths, VDD)
 
 
 # bang-bang reader
@@ -309,7 +417,7 @@ def test_garbled_or_absent_file_fails(tmp_path):
     with pytest.raises(ValueError):
         blocks.read_path(tmp_path / "path.txt", VDD)
     with pytest.raises(ValueError):
-        blocks.read_interpolator(tmp_path / "absent.txt", VDD)
+        blocks.read_interpolator(blocks.interpolator_records(tmp_path), VDD)
 
 
 def test_clock_that_does_not_swing_fails(tmp_path):

@@ -73,6 +73,8 @@ The model takes its parameters from three block decks simulated at the corner (`
 | bang-bang | `ckin`, three `bbpd` with a CKPI that slides 4 ps a period past CKI | offset of each flop |
 | output path | three of `retime`, four `mux2`, `sst`, pads and channel, post tap off | step response at each electrode input, delay from the CKPI edge per bit parity and direction, wake of the driver |
 
+The interpolator deck runs as four decks side by side, one for each quadrant (codes 8q to 8q + 7), because a single run through all 32 codes was the longest step of the model and of the lane bench. Each starts on its quadrant's first code with the enable rising at 0.6 ns, holds it until 5.4 ns and holds each later code for three periods. The reader joins the four records into one curve of 32 codes, pools the CKI edges of all four, and takes the settling after the enable from code 0. The four decks have the same instances in the same order, so a mismatch sample draws the same devices in each (seed 1 reads the same launch error as before the split, within 0.0001 UI).
+
 `model/eye.py` builds each electrode's waveform by superposing the step response over one period of PRBS7 at the launch edges of its code, and takes the inner eye opening at the best phase with no noise, the same figure the far-end sampler takes from the transistors. The optical eye sums the three segments with their optical delays. The launch of each segment is its interpolator edge plus its path delay, for each bit parity and direction. `model/bangbang.py` turns the interpolator curve, the local CKI edge and the flop's offset into the probability that the flop reads 1 at a code, with 2 ps rms of random jitter on each clock edge (2.8 ps between the two). That jitter is an assumption, because ngspice's devices are silent in transient. The model's error rate adds the thermal noise of the 50 ohm source over the step's bandwidth (about 76 uV) and is an estimate only.
 
 The training itself is the RTL. `model/logicsim.py` runs `tx_logic` in Icarus under cocotb, with each `bb_k` drawn from the model at the code that the pins select. The model reads the code back from the `piq` and `pit` pins and refuses a pattern that is not one-hot and thermometer. The same run records the pins and the gearbox words that the transistor lane is driven from.
@@ -149,7 +151,7 @@ On a fresh machine with the SKY130 PDK (`$PDK_ROOT`) and `signoff`, two commands
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the whole transistor lane at typical, with its block decks and training (about 16 minutes on four cores) |
+| `make lane` | runs the whole transistor lane at typical, with its block decks and training (about 11 minutes on four cores) |
 | `make test` | runs the tests |
 
 Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, four benches at a time because a lane deck holds about 2 GB of memory), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.

@@ -209,3 +209,7 @@ Every missed edge is at a quadrant step, where the latched code reaches the sele
 ## Sign-off time
 
 **Clock input's fault took a model run.** The planted swap of segment 3's Q and QB buffers was aimed at the model bench's launch row at tt, which took about nine of the sign-off's minutes after its rows. The `ser10` bench now writes the twelve segment phases at the clock input's outputs, and `benches/ser10_post.py` prints the largest distance of a CQ, CIB or CQB rising edge from its quarter of the period after CI (row `ckin_quadrature`, at most 10 ps). It reads 0.17, 0.07 and 0.07 ps at tt, ss and ff on the schematic and 400 ps with the fault, in under a minute a corner. The model's launch row at tt stays as a row.
+
+**Interpolator deck split by quadrant.** The model's interpolator deck ran all 32 codes in one ngspice, 87 ns in 318 CPU s at tt, while the path and bang-bang decks took 35 and 19 s. It set the length of every model run (326 s at tt) and of the lane's front part, ahead of the lane decks. It now runs as four decks, one for each quadrant, each starting on the quadrant's first code with the enable rising at 0.6 ns, as code 0 did, and the reader joins the four records into the same 32-code curve. Each quadrant deck holds 1.7 GB, as the whole deck did, and takes 83 to 99 CPU s, of which about 7 s are the netlist and the operating point. The model bench runs two decks at a time and the lane's front part three, so the front part (5.3 GB) never holds more than the two lane decks that follow it (2.8 GB each), and three lane benches and a model run hold about 20 GB, as before. At tt the model run took 214 s instead of 326 s and the lane bench 10.9 minutes, with its front part done in 171 s.
+
+The trained codes and `training.json` came out identical at tt. Codes 8, 16 and 24 read 1.4 to 1.5 ps earlier than in the single deck, and the difference shrinks through each quadrant to 0.04 ps at its last code. The interpolator's phase still creeps up by about 0.15 ps a period at the end of the first code's slot, which code 0 has always shown, while a change of quadrant in the single deck left that slow settling undisturbed. So the model's launch error at tt moved from 0.01613 to 0.01468 UI, and `launch_model` in the lane at tt from 1.13 to 1.79 ps, because segment 2's code 26 reads 0.66 ps earlier. The CKI rise time moved from 116.4 to 115.8 ps, because its median pools edges that fall apart by quadrant (112 to 113 ps in quadrants 0 and 1, 117 ps in 2 and 3). With mismatch seed 1 the model's launch error read 0.02362 UI against 0.02368 in the last CI run, with the same codes, as it should when the four decks draw the same devices. Holding the first code six periods longer brings the error at codes 8 and 24 down only to 0.6 ps, at 30% more time per deck, so the holds stay as they were.
