@@ -96,3 +96,13 @@ pi-phases:
 		missed=$$(sed -n 's/^missed_edges = //p' build/pi_phases/change_$$change/spec/pi/*/post.log 2>/dev/null); \
 		echo "change = $${change}p missed_edges = $${missed:-none}"; \
 	done | tee build/pi_phases/missed_edges.txt
+
+# the lane with one segment's code stepped across a quadrant boundary and back
+# under PRBS7, outside CI
+LANE_STEP_CORNER ?= ss
+.PHONY: lane-step
+lane-step:
+	mkdir -p build/lane_step
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim sweeps/lane_step.toml lane_step --corner $(LANE_STEP_CORNER) --samples 0 \
+		--out build/lane_step/$(LANE_STEP_CORNER) > build/lane_step/$(LANE_STEP_CORNER).log 2>&1; \
+		status=$$?; cat build/lane_step/$(LANE_STEP_CORNER).log; exit $$status

@@ -235,13 +235,16 @@ def rtl_check_mismatches(decided, sent, folder):
     return abs(int(result["errors"]) - sampler)
 
 
-def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+def bench_settings():
+    """Header, netlist, run folder, supply and mismatch seed of this run, as signoff sets them."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
     folder.mkdir(parents=True, exist_ok=True)
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
+            float(os.environ.get("SIGNOFF_VDD", "1.8")), int(os.environ.get("SIGNOFF_SEED", "1") or 1))
+
+
+def main():
+    header, netlist, folder, vdd, seed = bench_settings()
 
     # front part: the model at this corner, and training on it with the real logic
     curves, offsets, paths, first_edge = front_part(folder, header, netlist, vdd)

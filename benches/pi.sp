@@ -12,8 +12,8 @@ Interpolator bench: phase, INL, span errors and duty over the 32 codes, and ever
 * after a ci rising edge, and the downward steps shift later than that, so a
 * second clock phase is tried in every run.
 * With three periods a code, a code whose edge falls on its change kept no
-* settled edge. Codes 8, 16 and 24 are held longer, because the extracted cell
-* at ss loses an edge at a quadrant change and takes about four periods to settle.
+* settled edge. Codes 8, 16 and 24 are held longer, because an earlier cell took
+* about four periods to settle after a quadrant change at ss.
 .param change=700p
 .param periods=4
 .param quadrant=6
@@ -113,120 +113,44 @@ Vpiq3 piq3 0 PWL(0 0
 + {back24} 0 {back24+edge} {vdd}
 + {wrap} {vdd} {wrap+edge} 0
 + {down0} 0 {down0+edge} {vdd})
+* The weight counts up through the even quadrants and down from the top through
+* the odd ones, so it holds across a quadrant boundary.
 Vpit0 pit0 0 PWL(0 0
 + {s1} 0 {s1+edge} {vdd}
-+ {s8} {vdd} {s8+edge} 0
-+ {down8} 0 {down8+edge} {vdd}
-+ {back8} {vdd} {back8+edge} 0
-+ {s9} 0 {s9+edge} {vdd}
-+ {s16} {vdd} {s16+edge} 0
-+ {down16} 0 {down16+edge} {vdd}
-+ {back16} {vdd} {back16+edge} 0
++ {s9} {vdd} {s9+edge} 0
 + {s17} 0 {s17+edge} {vdd}
-+ {s24} {vdd} {s24+edge} 0
-+ {down24} 0 {down24+edge} {vdd}
-+ {back24} {vdd} {back24+edge} 0
-+ {s25} 0 {s25+edge} {vdd}
-+ {wrap} {vdd} {wrap+edge} 0
-+ {down0} 0 {down0+edge} {vdd})
++ {s25} {vdd} {s25+edge} 0)
 Vpit1 pit1 0 PWL(0 0
 + {s2} 0 {s2+edge} {vdd}
-+ {s8} {vdd} {s8+edge} 0
-+ {down8} 0 {down8+edge} {vdd}
-+ {back8} {vdd} {back8+edge} 0
-+ {s10} 0 {s10+edge} {vdd}
-+ {s16} {vdd} {s16+edge} 0
-+ {down16} 0 {down16+edge} {vdd}
-+ {back16} {vdd} {back16+edge} 0
++ {s10} {vdd} {s10+edge} 0
 + {s18} 0 {s18+edge} {vdd}
-+ {s24} {vdd} {s24+edge} 0
-+ {down24} 0 {down24+edge} {vdd}
-+ {back24} {vdd} {back24+edge} 0
-+ {s26} 0 {s26+edge} {vdd}
-+ {wrap} {vdd} {wrap+edge} 0
-+ {down0} 0 {down0+edge} {vdd})
++ {s26} {vdd} {s26+edge} 0)
 Vpit2 pit2 0 PWL(0 0
 + {s3} 0 {s3+edge} {vdd}
-+ {s8} {vdd} {s8+edge} 0
-+ {down8} 0 {down8+edge} {vdd}
-+ {back8} {vdd} {back8+edge} 0
-+ {s11} 0 {s11+edge} {vdd}
-+ {s16} {vdd} {s16+edge} 0
-+ {down16} 0 {down16+edge} {vdd}
-+ {back16} {vdd} {back16+edge} 0
++ {s11} {vdd} {s11+edge} 0
 + {s19} 0 {s19+edge} {vdd}
-+ {s24} {vdd} {s24+edge} 0
-+ {down24} 0 {down24+edge} {vdd}
-+ {back24} {vdd} {back24+edge} 0
-+ {s27} 0 {s27+edge} {vdd}
-+ {wrap} {vdd} {wrap+edge} 0
-+ {down0} 0 {down0+edge} {vdd})
++ {s27} {vdd} {s27+edge} 0)
 Vpit3 pit3 0 PWL(0 0
 + {s4} 0 {s4+edge} {vdd}
-+ {s8} {vdd} {s8+edge} 0
-+ {down8} 0 {down8+edge} {vdd}
-+ {back8} {vdd} {back8+edge} 0
-+ {s12} 0 {s12+edge} {vdd}
-+ {s16} {vdd} {s16+edge} 0
-+ {down16} 0 {down16+edge} {vdd}
-+ {back16} {vdd} {back16+edge} 0
++ {s12} {vdd} {s12+edge} 0
 + {s20} 0 {s20+edge} {vdd}
-+ {s24} {vdd} {s24+edge} 0
-+ {down24} 0 {down24+edge} {vdd}
-+ {back24} {vdd} {back24+edge} 0
-+ {s28} 0 {s28+edge} {vdd}
-+ {wrap} {vdd} {wrap+edge} 0
-+ {down0} 0 {down0+edge} {vdd})
++ {s28} {vdd} {s28+edge} 0)
 Vpit4 pit4 0 PWL(0 0
 + {s5} 0 {s5+edge} {vdd}
-+ {s8} {vdd} {s8+edge} 0
-+ {down8} 0 {down8+edge} {vdd}
-+ {back8} {vdd} {back8+edge} 0
-+ {s13} 0 {s13+edge} {vdd}
-+ {s16} {vdd} {s16+edge} 0
-+ {down16} 0 {down16+edge} {vdd}
-+ {back16} {vdd} {back16+edge} 0
++ {s13} {vdd} {s13+edge} 0
 + {s21} 0 {s21+edge} {vdd}
-+ {s24} {vdd} {s24+edge} 0
-+ {down24} 0 {down24+edge} {vdd}
-+ {back24} {vdd} {back24+edge} 0
-+ {s29} 0 {s29+edge} {vdd}
-+ {wrap} {vdd} {wrap+edge} 0
-+ {down0} 0 {down0+edge} {vdd})
++ {s29} {vdd} {s29+edge} 0)
 Vpit5 pit5 0 PWL(0 0
 + {s6} 0 {s6+edge} {vdd}
-+ {s8} {vdd} {s8+edge} 0
-+ {down8} 0 {down8+edge} {vdd}
-+ {back8} {vdd} {back8+edge} 0
-+ {s14} 0 {s14+edge} {vdd}
-+ {s16} {vdd} {s16+edge} 0
-+ {down16} 0 {down16+edge} {vdd}
-+ {back16} {vdd} {back16+edge} 0
++ {s14} {vdd} {s14+edge} 0
 + {s22} 0 {s22+edge} {vdd}
-+ {s24} {vdd} {s24+edge} 0
-+ {down24} 0 {down24+edge} {vdd}
-+ {back24} {vdd} {back24+edge} 0
-+ {s30} 0 {s30+edge} {vdd}
-+ {wrap} {vdd} {wrap+edge} 0
-+ {down0} 0 {down0+edge} {vdd})
++ {s30} {vdd} {s30+edge} 0)
 Vpit6 pit6 0 PWL(0 0
 + {s7} 0 {s7+edge} {vdd}
-+ {s8} {vdd} {s8+edge} 0
-+ {down8} 0 {down8+edge} {vdd}
-+ {back8} {vdd} {back8+edge} 0
-+ {s15} 0 {s15+edge} {vdd}
-+ {s16} {vdd} {s16+edge} 0
-+ {down16} 0 {down16+edge} {vdd}
-+ {back16} {vdd} {back16+edge} 0
++ {s15} {vdd} {s15+edge} 0
 + {s23} 0 {s23+edge} {vdd}
-+ {s24} {vdd} {s24+edge} 0
-+ {down24} 0 {down24+edge} {vdd}
-+ {back24} {vdd} {back24+edge} 0
-+ {s31} 0 {s31+edge} {vdd}
-+ {wrap} {vdd} {wrap+edge} 0
-+ {down0} 0 {down0+edge} {vdd})
-* The code latches are transparent while en is low, so the enable rises after
-* two periods of code 0.
++ {s31} {vdd} {s31+edge} 0)
+* The enable rises after two periods of code 0.
 Ven en 0 PWL(0 0 {start+2*per} 0 {start+2*per+edge} {vdd})
 
 * sweep marker, high once the bias has settled

@@ -182,14 +182,17 @@ run that covers the fault, or says that the part it needs is not built yet (thos
        phase of CKI, so some quadrant change falls in that window, training's jump from code 31
        to the target included.
      - Codes rewritten under data
-     - The interpolator takes a new code at a safe phase of its own output (code latches inside
-       ``pi``, transparent while the segment is idle). Not built in the drawn cell yet.
+     - Every code step moves exactly one mixing unit. The weight runs from bus x to bus y
+       through the even quadrants and back through the odd ones, so the bus that changes phase
+       at a quadrant step carries no unit, and unit 7 leaves a bus before its phase changes and
+       joins it after. The code latches at a safe phase of the output are not built.
      - The ``pi`` bench steps across every quadrant boundary in both directions, with the
        downward steps at a second clock phase, and counts every CKPI period outside 800 ps plus
        or minus two steps (``missed_edges``, ``model/piphase.py``, ``tests/test_piphase.py``);
        rows ``pi_missed_edges`` at every corner and ``pi_missed_edges_mismatch_ss`` over the
-       five seeds at ss; ``make pi-phases`` steps the change over 16 phases 50 ps apart. The
-       drawn cell misses them (``signoff/pending``).
+       five seeds at ss; ``make pi-phases`` steps the change over 16 phases 50 ps apart;
+       ``make lane-step`` steps one segment of the lane across a quadrant boundary and back
+       under PRBS7. One period at tt still falls outside (``signoff/pending``).
    * - U3
      - The launch budget's 58 ps assumes 8 ps of span error for each interpolator, but the
        drawn cell reads a 4-code span error of 15.4 ps at ss and 16.3 to 20.8 ps over the five

@@ -1,5 +1,6 @@
 """Layout of the phase interpolator (spice/pi.sp), written to build/gds/pi.gds."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -8,13 +9,12 @@ import klayout.db as db
 # device sizes, as in spice/pi.sp (um); a device of width W with nf fingers
 # is drawn as nf gates of W / nf
 INV_WN, INV_WP = 0.42, 1.0
-# quadrant selects: one clocked stack per phase, shared by the two selects that
-# take that phase, and an enable pair for each select
-CLOCK_WN, CLOCK_WP, CLOCK_NF = 6.0, 12.0, 4
-SELECT_EN_WN, SELECT_EN_WP, SELECT_L, SELECT_NF = 6.0, 12.0, 0.15, 2
+# phase selects: a tri-state inverter for each phase, its clocked devices in
+# CLOCK_NF fingers and its enable devices in SELECT_NF
+SELECT_WN, SELECT_WP, SELECT_L, CLOCK_NF, SELECT_NF = 6.0, 12.0, 0.15, 4, 2
 MIX_L = 0.25
-MIX_UNITS = [(1.27, 3.17), (1.0, 2.5), (0.74, 1.85), (0.61, 1.53),   # wn, wp
-             (0.56, 1.41), (0.59, 1.47), (0.71, 1.78), (1.23, 3.07)]
+MIX_UNITS = [(1.19, 2.97), (0.84, 2.1), (0.64, 1.6), (0.56, 1.4),   # wn, wp
+             (0.56, 1.41), (0.64, 1.6), (0.84, 2.09), (1.31, 3.28)]
 SHARP_WN, SHARP_WP, SHARP_NF = 2.0, 5.0, 4
 STARVE_P_W, STARVE_P_L, STARVE_P_NF = 12.0, 0.5, 6
 STARVE_N_W, STARVE_N_L, STARVE_N_NF = 40.0, 0.5, 16
@@ -25,7 +25,15 @@ MIRROR_N_W, MIRROR_N_NF = 4.0, 2
 MIRROR_P_W, MIRROR_P_NF = 10.0, 4
 MIRROR_L = 0.5
 COMPLEMENT_WN, COMPLEMENT_WP, COMPLEMENT_NF = 2.0, 5.0, 2
-DECAP_P_W, DECAP_P_NF, DECAP_N_W, DECAP_N_NF, DECAP_L = 30.0, 12, 16.0, 8, 4.0
+# bus select decoders: name, NOR inputs, won, wstrong
+DECODERS = [("sx0", "piq0", "piq3", 8.0, 8.0), ("sx2", "piq1", "piq2", 8.0, 8.0),
+            ("sy1", "piq0", "piq1", 8.0, 8.0), ("sy3", "piq2", "piq3", 8.0, 8.0),
+            ("qx", "piq0", "piq2", 0.5, 4.0), ("qy", "piq1", "piq3", 0.5, 4.0)]
+DECODER_P_MAX, DECODER_N_MAX = 4.0, 4.0   # tallest decoder fingers
+SELECT_NETS = [name + suffix for name, *_ in DECODERS for suffix in ("", "b")]
+RIGHT_NETS = ["sy1", "sy1b", "sy3", "sy3b"]
+RISER_NETS = ["qx", "qxb", "qy", "qyb"]
+DECAP_P_W, DECAP_P_NF, DECAP_N_W, DECAP_N_NF, DECAP_L = 30.0, 8, 16.0, 4, 4.0
 DELAY_OUTER_WN, DELAY_OUTER_WP = 0.6, 2.5
 DELAY_MIDDLE_WN, DELAY_MIDDLE_WP, DELAY_MIDDLE_NF = 2.0, 1.0, 2
 NAND_WN, NAND_WP = 1.5, 1.0
@@ -73,6 +81,7 @@ TRACK = 0.14
 BUS_PITCH = 0.6
 BUS = 0.2
 STRAP = 1.2
+RISER_PITCH = 1.0
 
 VDD, VSS = "vddc", "vss"
 
@@ -115,6 +124,14 @@ class Drawing:
         else:
             self.rect(MET1, x, y, narrow, wide)
             self.rect(MET2, x, y, narrow, wide)
+
+    def stack(self, x, y):
+        """metal 2 up to metal 4 at one point"""
+        self.rect(MET2, x, y, 0.28, 0.37)
+        self.square(VIA2, x, y, 0.2)
+        self.rect(MET3, x, y, 0.5, 0.5)
+        self.square(VIA3, x, y, 0.2)
+        self.rect(MET4, x, y, 0.4, 0.4)
 
     def label(self, net, x, y, width, height):
         self.rect(MET2_PIN, x, y, width, height)
@@ -168,14 +185,19 @@ def nmos(drain, gate, source, width, length=LENGTH, fingers=1):
 class Row:
     """One row of columns on shared rails, with its wiring channel above."""
 
-    def __init__(self, name, columns, ports, track_order=(), lanes=None, inner=()):
+    def __init__(self, name, columns, ports, track_order=(), lanes=None, inner=(), right=(), risers=()):
         self.name = name
         self.columns = columns
         self.ports = set(ports)
         self.track_order = list(track_order)
         self.lanes = lanes or {}
         # ports reached from above at one of their pins, not from the left edge
-        self.inner = set(inner)
+        self.inner = set(inner) | set(risers)
+        # ports reached from the right edge
+        self.right = set(right)
+        # Ports reached by a metal 4 riser take the topmost tracks, which no other
+        # net's vertical crosses, so the riser's via stack can go anywhere on them.
+        self.risers = list(risers)
 
     def build(self, layout):
         cell = layout.create_cell(self.name)
@@ -447,8 +469,9 @@ class Row:
         # channel: one track for each net, every pin on a vertical to it; nets
         # grouped in track_order share a track
         groups = list(self.track_order)
-        placed_nets = {net for group in groups if group for net in group} | set(self.lanes)
+        placed_nets = {net for group in groups if group for net in group} | set(self.lanes) | set(self.risers)
         groups += [(net,) for net in sorted({net for net, _, _ in pins} - placed_nets)]
+        groups += [(net,) for net in self.risers]
         y_channel = y_vdd + RAIL / 2 + 0.6
         self.tracks = {}
         for index, group in enumerate(groups):
@@ -465,7 +488,10 @@ class Row:
                 else:
                     low, high = min(xs), max(xs)
                 if net in self.ports and net not in self.inner:
-                    low = x_left
+                    if net in self.right:
+                        high = x_right
+                    else:
+                        low = x_left
                 for other_low, other_high in spans:
                     assert high + 0.16 < other_low - 0.3 or low - 0.16 > other_high + 0.3, (self.name, group)
                 spans.append((low - 0.16, high + 0.16))
@@ -477,6 +503,7 @@ class Row:
                         draw.via1(x, y, horizontal=True)
         self.height = y_channel + len(groups) * TRACK_PITCH + 0.6
         self.pin_x = {net: sorted(x for name, x, _ in pins if name == net) for net in self.inner}
+        self.pins = pins
         self.cell = cell
         return cell
 
@@ -484,103 +511,125 @@ class Row:
 # rows
 
 def core_row():
-    # Each phase drives one clocked stack, whose inner nodes ck*_pa and ck*_na are
-    # shared by the two selects that take that phase (early k and late k - 1), so
-    # at a quadrant change both sides of the step pass the same clocked devices.
-    # The stacks sit in the early half and their inner nodes run on the channel
-    # to the late half (about 33 fF each). Each enable device is a column of its
-    # own, so a select's drain is a single contact; the P column takes its gates
-    # in the middle band, clear of the select lane.
-    def clocks():
-        columns = []
-        for index in range(4):
-            columns += [pmos(f"ck{index}_pa", f"p{index}", VDD, CLOCK_WP, SELECT_L, CLOCK_NF),
-                        nmos(f"ck{index}_na", f"p{index}", VSS, CLOCK_WN, SELECT_L, CLOCK_NF)]
-        return columns
-
-    def select(phase, index, clock):
-        return [pmos(f"{phase}_select", f"piq{index}b", f"ck{clock}_pa", SELECT_EN_WP, SELECT_L, SELECT_NF,
+    # Each select is a tri-state inverter drawn as four columns: clocked P, enable
+    # P, enable N and clocked N. Its inner nodes select*_pa and select*_na run on
+    # a short stretch of channel, and the enable columns put a single drain each
+    # on the select node. The enable P column takes its gates in the middle band,
+    # clear of the select lane.
+    def select(bus, index):
+        enable = f"s{bus}{index}"
+        return [pmos(f"select{index}_pa", f"p{index}", VDD, SELECT_WP, SELECT_L, CLOCK_NF),
+                pmos(f"{bus}_select", enable + "b", f"select{index}_pa", SELECT_WP, SELECT_L, SELECT_NF,
                      gate_band="middle"),
-                nmos(f"{phase}_select", f"piq{index}", f"ck{clock}_na", SELECT_EN_WN, SELECT_L, SELECT_NF)]
+                nmos(f"{bus}_select", enable, f"select{index}_na", SELECT_WN, SELECT_L, SELECT_NF),
+                nmos(f"select{index}_na", f"p{index}", VSS, SELECT_WN, SELECT_L, CLOCK_NF)]
 
-    def sources(phase):
-        return [pmos(f"{phase}_top", "pbias", VDD, STARVE_P_W, STARVE_P_L, STARVE_P_NF),
-                nmos(f"{phase}_bottom", "nbias", VSS, STARVE_N_W, STARVE_N_L, STARVE_N_NF)]
+    def sources(bus):
+        return [pmos(f"{bus}_top", "pbias", VDD, STARVE_P_W, STARVE_P_L, STARVE_P_NF),
+                nmos(f"{bus}_bottom", "nbias", VSS, STARVE_N_W, STARVE_N_L, STARVE_N_NF)]
 
-    def slope(phase):
-        return [pmos(phase, f"{phase}_select", f"{phase}_top", SWITCH_P_W, LENGTH, SWITCH_P_NF),
-                nmos(phase, f"{phase}_select", f"{phase}_bottom", SWITCH_N_W, LENGTH, SWITCH_N_NF),
-                pmos(phase, f"{phase}_select", VDD, KEEPER_WP, KEEPER_P_L, KEEPER_P_NF),
-                nmos(phase, f"{phase}_select", VSS, KEEPER_WN, KEEPER_N_L)]
+    def slope(bus):
+        return [pmos(bus, f"{bus}_select", f"{bus}_top", SWITCH_P_W, LENGTH, SWITCH_P_NF),
+                nmos(bus, f"{bus}_select", f"{bus}_bottom", SWITCH_N_W, LENGTH, SWITCH_N_NF),
+                pmos(bus, f"{bus}_select", VDD, KEEPER_WP, KEEPER_P_L, KEEPER_P_NF),
+                nmos(bus, f"{bus}_select", VSS, KEEPER_WN, KEEPER_N_L)]
 
-    # The eight units of one phase form a single strip in which each pair of
-    # units shares its mix drain and neighbouring pairs share a supply, so each
-    # phase puts only four drains on the mix node. Both strips run the same way.
-    def mixing(phase):
+    # The eight units of one bus form a single strip in which each pair of units
+    # shares its mix drain and neighbouring pairs share a supply, so each bus
+    # puts only four drains on the mix node. Both strips run the same way.
+    def mixing(bus):
         p_gates, p_nets, p_widths = [], [VDD], []
         n_gates, n_nets, n_widths = [], [VSS], []
         for unit, (wn, wp) in enumerate(MIX_UNITS):
-            if phase == "early":
-                on, off = (f"pit{unit}b", f"pit{unit}") if unit < 7 else (VDD, VSS)
+            if bus == "x":
+                on, off = (f"pit{unit}b", f"pit{unit}") if unit < 7 else ("qx", "qxb")
             else:
-                on, off = (f"pit{unit}", f"pit{unit}b") if unit < 7 else (VSS, VDD)
-            name = f"mix_{phase}{unit}"
+                on, off = (f"pit{unit}", f"pit{unit}b") if unit < 7 else ("qy", "qyb")
+            name = f"mix_{bus}{unit}"
             if unit % 2 == 0:
-                p_gates += [phase, off]
+                p_gates += [bus, off]
                 p_nets += [name + "_pa", "mix"]
-                n_gates += [phase, on]
+                n_gates += [bus, on]
                 n_nets += [name + "_na", "mix"]
             else:
-                p_gates += [off, phase]
+                p_gates += [off, bus]
                 p_nets += [name + "_pa", VDD]
-                n_gates += [on, phase]
+                n_gates += [on, bus]
                 n_nets += [name + "_na", VSS]
             p_widths += [wp, wp]
             n_widths += [wn, wn]
         return {"p": strip(p_gates, p_nets, p_widths, MIX_L), "n": strip(n_gates, n_nets, n_widths, MIX_L)}
 
-    # The late half mirrors the early half about the sharpening inverter, so both
-    # phases see the same wiring, and each phase's net spans only its own half.
-    # The wide current sources sit at the ends, out of the way of the select,
-    # ramp and mixing nets.
-    def half(phase, shift):
+    # The y half mirrors the x half about the sharpening inverter, so both buses
+    # see the same wiring, and each bus spans only its own half. The wide current
+    # sources sit at the ends, out of the way of the select, ramp and mixing nets.
+    def half(bus, phases):
         selects = []
-        for index in range(4):
-            selects += select(phase, index, (index + shift) % 4)
-        return sources(phase) + selects + slope(phase) + [mixing(phase)]
+        for index in phases:
+            selects += select(bus, index)
+        return sources(bus) + selects + slope(bus) + [mixing(bus)]
 
-    early, late = half("early", 0), half("late", 1)
-    early = early[:2] + clocks() + early[2:]
-    columns = early + [inverter("mix", "out", SHARP_WN, SHARP_WP, fingers=SHARP_NF)] + late[::-1]
+    x_half, y_half = half("x", (0, 2)), half("y", (1, 3))
+    columns = x_half + [inverter("mix", "out", SHARP_WN, SHARP_WP, fingers=SHARP_NF)] + y_half[::-1]
 
-    ports = ([f"p{index}" for index in range(4)] + [f"piq{index}" for index in range(4)]
-             + [f"piq{index}b" for index in range(4)] + [f"pit{index}" for index in range(7)]
-             + [f"pit{index}b" for index in range(7)] + ["pbias", "nbias", "out", VDD, VSS])
+    ports = ([f"p{index}" for index in range(4)] + SELECT_NETS
+             + [f"pit{index}" for index in range(7)] + [f"pit{index}b" for index in range(7)]
+             + ["pbias", "nbias", "out", VDD, VSS])
     # The bias lines lie between supply lines over the whole row, away from the
-    # quadrant selects, and each clock between two static nets, so no phase couples
-    # to another.
-    tracks = [("pbias",), (VDD,), ("nbias",), (VSS,), ("out",), ("early_top", "late_top"),
-              ("early_bottom", "late_bottom"), ("piq0b",)]
-    for index in range(4):
-        tracks += [(f"p{index}",), (f"piq{index}",)]
-    lanes = {"early": "middle", "late": "middle", "mix": "drains", "early_select": "upper", "late_select": "upper"}
-    return Row("pi_core", columns, ports, tracks, lanes, inner=["out"])
+    # select lines, and each clock between two static nets, so no phase couples
+    # to another. The y half's clocks and selects enter from the right, so every
+    # clock runs about as far as its twin, and they share tracks with the x half's.
+    tracks = [("pbias",), (VDD,), ("nbias",), (VSS,), ("out",), ("x_top", "y_top"), ("x_bottom", "y_bottom"),
+              ("sx0b", "sy1b"), ("p0", "p1"), ("sx0", "sy1"), ("p2", "p3"), ("sx2", "sy3"), ("sx2b", "sy3b"),
+              tuple(f"select{index}_pa" for index in range(4)), tuple(f"select{index}_na" for index in range(4))]
+    lanes = {"x": "middle", "y": "middle", "mix": "drains", "x_select": "upper", "y_select": "upper"}
+    return Row("pi_core", columns, ports, tracks, lanes, inner=["out"], right=RIGHT_NETS + ["p1", "p3"],
+               risers=RISER_NETS)
+
+
+def fingers(width, limit):
+    return max(1, math.ceil(width / limit - 1e-9))
+
+
+def decoder(name, a, b, won, wstrong):
+    # NOR2, its series P devices in groups of four fingers (b, a, a, b) around a
+    # supply contact, then the two inverters
+    wp, wn = 2 * wstrong, wstrong / 2
+    groups = fingers(wp, 2 * DECODER_P_MAX)
+    nor_out, middle = name + "_n", name + "_m"
+    gates = [b, a, a, b] * groups
+    nor = {"p": strip(gates, [nor_out] + [middle, VDD, middle, nor_out] * groups, wp / (2 * groups), LENGTH),
+           "n": strip(gates, [nor_out] + [VSS, nor_out, VSS, nor_out] * groups, wn / (2 * groups), LENGTH)}
+
+    def stage(gate, out, wn, wp):
+        count = max(fingers(wn, DECODER_N_MAX), fingers(wp, DECODER_P_MAX))
+        assert min(wn, wp) / count >= 0.42, (name, wn, wp)
+        return inverter(gate, out, wn, wp, fingers=count)
+
+    return [nor, stage(nor_out, name, wstrong, won), stage(name, name + "b", won, wstrong)]
 
 
 def control_row():
+    # The unit 7 decoders sit under the mixing units, the bus x decoders follow
+    # the complements and the bus y decoders end the row, near the right bus.
+    decoders = {settings[0]: decoder(*settings) for settings in DECODERS}
     columns = [nmos(VSS, "ibias", VSS, DECAP_N_W, DECAP_L, DECAP_N_NF),
                nmos("ibias", "ibias", VSS, MIRROR_N_W, MIRROR_L, MIRROR_N_NF),
                nmos("pbias", "ibias", VSS, MIRROR_N_W, MIRROR_L, MIRROR_N_NF),
                pmos("pbias", "pbias", VDD, MIRROR_P_W, MIRROR_L, MIRROR_P_NF),
                pmos(VDD, "pbias", VDD, DECAP_P_W, DECAP_L, DECAP_P_NF)]
-    for name in [f"piq{index}" for index in range(4)] + [f"pit{index}" for index in range(7)]:
+    columns += decoders["qx"] + decoders["qy"]
+    for name in [f"pit{index}" for index in range(7)]:
         columns.append(inverter(name, name + "b", COMPLEMENT_WN, COMPLEMENT_WP, fingers=COMPLEMENT_NF))
     columns.append(inverter("en", "enb"))
-    ports = ([f"piq{index}" for index in range(4)] + [f"piq{index}b" for index in range(4)]
+    for name in ("sx0", "sx2", "sy1", "sy3"):
+        columns += decoders[name]
+    ports = ([f"piq{index}" for index in range(4)] + SELECT_NETS
              + [f"pit{index}" for index in range(7)] + [f"pit{index}b" for index in range(7)]
              + ["en", "enb", "ibias", "pbias", VDD, VSS])
-    tracks = [("pbias",), (VDD,), ("ibias",), (VSS,)]
-    return Row("pi_control", columns, ports, tracks)
+    tracks = [("pbias",), (VDD,), ("ibias",), (VSS,),
+              tuple(settings[0] + "_n" for settings in DECODERS), tuple(settings[0] + "_m" for settings in DECODERS)]
+    return Row("pi_control", columns, ports, tracks, right=RIGHT_NETS, risers=RISER_NETS)
 
 
 def output_row():
@@ -650,38 +699,73 @@ def build(path):
 
     # mixer outputs
     (_, _, _, y_core_a), (_, _, _, y_output), (_, _, _, y_core_b) = placements[1:]
+    out_spans = []
     for y_core, net in ((y_core_a, "outa"), (y_core_b, "outb")):
         y_from = y_core + core.tracks["out"]
         y_to = y_output + output.tracks[net]
         x_from = min(core.pin_x["out"], key=lambda x: abs(x - core_out))
         x_to = min((shift + x for x in output.pin_x[net]), key=lambda x: abs(x - x_from))
         for x, y_pin in ((x_from, y_from), (x_to, y_to)):
-            draw.rect(MET2, x, y_pin, 0.28, 0.37)
-            draw.square(VIA2, x, y_pin, 0.2)
-            draw.rect(MET3, x, y_pin, 0.5, 0.5)
-            draw.square(VIA3, x, y_pin, 0.2)
-            draw.rect(MET4, x, y_pin, 0.4, 0.4)
+            draw.stack(x, y_pin)
         draw.box(MET4, min(x_from, x_to) - 0.2, y_from - 0.2, max(x_from, x_to) + 0.2, y_from + 0.2)
         draw.box(MET4, x_to - 0.2, min(y_from, y_to) - 0.2, x_to + 0.2, max(y_from, y_to) + 0.2)
+        out_spans.append((min(x_from, x_to), max(x_from, x_to)))
 
-    # Buses on the left, one vertical line for each net that leaves a row. The bias
+    # Unit 7's enables have weak drivers, so they climb straight from the control
+    # row to both mixers on metal 4, beside the mixer outputs, and keep off the
+    # buses. Each riser stands near its pins in the mixers.
+    core_pin = {net: core.pin_x[net][0] for net in RISER_NETS}
+    riser_x = {}
+    x = min(low for low, _ in out_spans) - RISER_PITCH
+    for net in sorted((net for net in RISER_NETS if core_pin[net] < core_out), key=lambda net: -core_pin[net]):
+        x = min(x, core_pin[net])
+        riser_x[net] = x
+        x -= RISER_PITCH
+    x = max(high for _, high in out_spans) + RISER_PITCH
+    for net in sorted((net for net in RISER_NETS if core_pin[net] >= core_out), key=lambda net: core_pin[net]):
+        x = max(x, core_pin[net])
+        riser_x[net] = x
+        x += RISER_PITCH
+    for net, x in riser_x.items():
+        ys = []
+        for row, names, x0, y0 in placements:
+            if net not in row.tracks:
+                continue
+            y = y0 + row.tracks[net]
+            for name, x_pin, _ in row.pins:
+                crossing = name != net and row.tracks.get(name, 0) > row.tracks[net]
+                assert not (crossing and abs(x0 + x_pin - x) < 0.4), (row.name, net, name)
+            near = min((x0 + x_pin for x_pin in row.pin_x[net]), key=lambda x_pin: abs(x_pin - x))
+            draw.box(MET1, min(near, x) - 0.16, y - TRACK / 2, max(near, x) + 0.16, y + TRACK / 2)
+            draw.via1(x, y, horizontal=True)
+            draw.stack(x, y)
+            ys.append(y)
+        draw.box(MET4, x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+
+    # Buses on both sides, one vertical line for each net that leaves a row: the
+    # y half's clocks and selects on the right, the rest on the left. The bias
     # lines are outermost, each beside a supply line that shields it from the
-    # quadrant selects.
+    # select lines, and each clock lies between two select lines.
     bias_nets = [VSS, "ibias", VDD, "pbias"]
-    bus_nets = ["piq0b", "ci", "piq0", "cq", "piq1", "cib", "piq2", "cqb", "piq3"]
+    left_nets = ["sx0b", "ci", "sx0", "cib", "sx2"]
+    right_nets = ["sy1b", "cq", "sy1", "cqb", "sy3", "sy3b"]
     for row, names, _, _ in placements:
         for net in row.tracks:
             name = names.get(net, net)
-            if net in row.ports and net not in row.inner and name not in bias_nets and name not in bus_nets:
-                bus_nets.append(name)
-    bus_nets += bias_nets
-    bus_x = [-1.0 - index * BUS_PITCH for index in range(len(bus_nets))]
-    for name, x in zip(bus_nets, bus_x):
+            if net in row.ports and net not in row.inner and name not in bias_nets + left_nets + right_nets:
+                (right_nets if net in row.right else left_nets).append(name)
+    left_nets += bias_nets
+    width = max(x0 + row.width for row, _, x0, _ in placements)
+    left_x = [-1.0 - index * BUS_PITCH for index in range(len(left_nets))]
+    right_x = [width + 1.0 + index * BUS_PITCH for index in range(len(right_nets))]
+    for name, x in zip(left_nets + right_nets, left_x + right_x):
         ys = []
         for row, names, x0, y0 in placements:
             for net, y_track in row.tracks.items():
                 if names.get(net, net) == name:
-                    draw.box(MET1, x - 0.16, y0 + y_track - TRACK / 2, x0, y0 + y_track + TRACK / 2)
+                    edge = x0 + row.width if x > width else x0
+                    draw.box(MET1, min(x, edge) - 0.16, y0 + y_track - TRACK / 2, max(x, edge) + 0.16,
+                             y0 + y_track + TRACK / 2)
                     draw.via1(x, y0 + y_track, horizontal=True)
                     ys.append(y0 + y_track)
         low, high = min(ys) - 0.5, max(ys) + 0.5
@@ -690,8 +774,8 @@ def build(path):
             draw.label(name, x, low + 0.3, BUS, 0.4)
 
     # supply straps on the right
-    width = max(x0 + row.width for row, _, x0, _ in placements)
-    strap_x = {VDD: width + 1.0, VSS: width + 1.0 + STRAP + 1.0}
+    strap_left = right_x[-1] + BUS / 2 + 1.0
+    strap_x = {VDD: strap_left + STRAP / 2, VSS: strap_left + STRAP + 1.0 + STRAP / 2}
     for net, x in strap_x.items():
         draw.box(MET2, x - STRAP / 2, -0.5, x + STRAP / 2, height + 0.5)
         draw.label(net, x, -0.2, STRAP, 0.4)
@@ -708,7 +792,7 @@ def build(path):
                 draw.box(MET1, x0 + row.width, y_track - TRACK / 2, x + 0.16, y_track + TRACK / 2)
                 draw.via1(x, y_track, horizontal=True)
 
-    draw.box(BOUNDARY, min(bus_x) - 0.5, -0.5, strap_x[VSS] + STRAP / 2 + 0.5, height + 0.5)
+    draw.box(BOUNDARY, min(left_x) - 0.5, -0.5, strap_x[VSS] + STRAP / 2 + 0.5, height + 0.5)
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))

@@ -34,7 +34,10 @@ def code_levels(code):
         raise ValueError(f"code must be an integer from 0 to {CODES - 1}, not {code!r}")
     quadrant, weight = divmod(int(code), QUADRANT_CODES)
     levels = {pin: int(index == quadrant) for index, pin in enumerate(QUADRANT_PINS)}
-    levels.update({pin: int(index < weight) for index, pin in enumerate(WEIGHT_PINS)})
+    if quadrant % 2 == 0:
+        levels.update({pin: int(index < weight) for index, pin in enumerate(WEIGHT_PINS)})
+    else:
+        levels.update({pin: int(index >= weight) for index, pin in enumerate(WEIGHT_PINS)})
     return levels
 
 
@@ -44,10 +47,16 @@ def code_from_levels(levels):
     weight = [levels[pin] for pin in WEIGHT_PINS]
     if sum(quadrant) != 1:
         return None
-    count = sum(weight)
-    if weight != [1] * count + [0] * (len(weight) - count):
+    quadrant = quadrant.index(1)
+    if quadrant % 2 == 0:
+        count = sum(weight)
+        pattern = [1] * count + [0] * (len(weight) - count)
+    else:
+        count = len(weight) - sum(weight)
+        pattern = [0] * count + [1] * (len(weight) - count)
+    if weight != pattern:
         return None
-    return QUADRANT_CODES * quadrant.index(1) + count
+    return QUADRANT_CODES * quadrant + count
 
 
 def wrap_ps(value, centre=0.0):

@@ -21,83 +21,75 @@ XNB n1 b n2 vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={wn*0.29} as={wn*0.29} 
 XNC n2 c vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends pi_nand3
 
-* One mixer: quadrant select, slope control, eight weighted units and the
-* sharpening inverter. Only the rising edge of out is used.
-.subckt pi_core p0 p1 p2 p3 piq0 piq1 piq2 piq3 piq0b piq1b piq2b piq3b
-+ pit0 pit1 pit2 pit3 pit4 pit5 pit6 pit0b pit1b pit2b pit3b pit4b pit5b pit6b
-+ pbias nbias out vddc vss
+.subckt pi_nor2 a b y vddc vss wn=0.42 wp=2
+XPA m a vddc vddc sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB y b m vddc sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XNA y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB y b vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends pi_nor2
 
-* early and late phase select
-* Each phase drives one clocked stack (12/6, the clock load of the two 6/3 stacks
-* it replaces), whose inner nodes are shared by the two selects that take that
-* phase, early k and late k - 1. Only one of them is enabled at a time, and at a
-* quadrant change both sides of the step pass the same clocked devices, so their
-* mismatch no longer steps the phase there. The enable devices load no clock and
-* are wide (12/6), so their own mismatch moves a quadrant by little.
-XCK0P ck0_pa p0 vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCK0N ck0_na p0 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XCK1P ck1_pa p1 vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCK1N ck1_na p1 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XCK2P ck2_pa p2 vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCK2N ck2_na p2 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XCK3P ck3_pa p3 vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCK3N ck3_na p3 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xearly0P early_select piq0b ck0_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xearly0N early_select piq0 ck0_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xearly1P early_select piq1b ck1_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xearly1N early_select piq1 ck1_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xearly2P early_select piq2b ck2_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xearly2N early_select piq2 ck2_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xearly3P early_select piq3b ck3_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xearly3N early_select piq3 ck3_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xlate0P late_select piq0b ck1_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xlate0N late_select piq0 ck1_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xlate1P late_select piq1b ck2_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xlate1N late_select piq1 ck2_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xlate2P late_select piq2b ck3_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xlate2N late_select piq2 ck3_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xlate3P late_select piq3b ck0_pa vddc sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xlate3N late_select piq3 ck0_na vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* OR of two controls and its complement. With won below wstrong both turn on
+* through a weak device and off through a strong one.
+.subckt pi_slowon a b y yb vddc vss won=0.5 wstrong=4
+Xnor a b y_n vddc vss pi_nor2 wn={wstrong/2} wp={2*wstrong}
+Xon y_n y vddc vss pi_inv wn={wstrong} wp={won}
+Xonb y yb vddc vss pi_inv wn={won} wp={wstrong}
+.ends pi_slowon
+
+* One mixer: phase select onto two buses, slope control, eight weighted units and
+* the sharpening inverter. Bus x carries p0 or p2 and bus y p1 or p3. Going up
+* through a quadrant the weight moves from x to y, through the next from y to x,
+* so a bus changes phase only where it carries no unit, and every code step moves
+* exactly one unit. Only the rising edge of out is used.
+.subckt pi_core p0 p1 p2 p3
++ pit0 pit1 pit2 pit3 pit4 pit5 pit6 pit0b pit1b pit2b pit3b pit4b pit5b pit6b
++ sx0 sx0b sx2 sx2b sy1 sy1b sy3 sy3b qx qxb qy qyb pbias nbias out vddc vss
+
+* phase select
+Xsel0 p0 sx0 sx0b x_select vddc vss vddc vss pi_tsinv wn=6 wp=12
+Xsel2 p2 sx2 sx2b x_select vddc vss vddc vss pi_tsinv wn=6 wp=12
+Xsel1 p1 sy1 sy1b y_select vddc vss vddc vss pi_tsinv wn=6 wp=12
+Xsel3 p3 sy3 sy3b y_select vddc vss vddc vss pi_tsinv wn=6 wp=12
 
 * slope control
 * The plain inverter beside each starved one carries most of the rising current,
 * so the ramp speeds up and slows down with the process as the mixing units do.
-XSearlyP early_top pbias vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 60 uA of the rising ramp, the part that holds in the cold
-XSearlyPI early early_select early_top vddc sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSearlyNI early early_select early_bottom vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSearlyN early_bottom nbias vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ fast fall, so the mix node is reset before the next edge
-XKearlyP early early_select vddc vddc sky130_fd_pr__pfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short, to keep the select's load small
-XKearlyN early early_select vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSlateP late_top pbias vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XSlatePI late late_select late_top vddc sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSlateNI late late_select late_bottom vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSlateN late_bottom nbias vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XKlateP late late_select vddc vddc sky130_fd_pr__pfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XKlateN late late_select vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSxP x_top pbias vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 60 uA of the rising ramp, the part that holds in the cold
+XSxPI x x_select x_top vddc sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSxNI x x_select x_bottom vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSxN x_bottom nbias vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ fast fall, so the mix node is reset before the next edge
+XKxP x x_select vddc vddc sky130_fd_pr__pfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short, to keep the select's load small
+XKxN x x_select vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSyP y_top pbias vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSyPI y y_select y_top vddc sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSyNI y y_select y_bottom vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSyN y_bottom nbias vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XKyP y y_select vddc vddc sky130_fd_pr__pfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XKyN y y_select vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * weighted mixing
-* Unit j takes the late phase while pit[j] is high. Unit 7 always takes the early
-* phase, and its late twin is held off so both phases see eight gates.
-* Early and late units fight while only one phase has risen, which shrinks the
-* first and last steps of a quadrant, so the units are graded: the outer ones
-* are widest. Unit j sets the step from code j to j + 1, unit 7 the step into
-* the next quadrant. L = 0.25 for matching.
-Xmix_early0 early pit0b pit0 mix vddc vss vddc vss pi_tsinv wn=1.27 wp=3.17 l=0.25
-Xmix_late0 late pit0 pit0b mix vddc vss vddc vss pi_tsinv wn=1.27 wp=3.17 l=0.25
-Xmix_early1 early pit1b pit1 mix vddc vss vddc vss pi_tsinv wn=1.0 wp=2.5 l=0.25
-Xmix_late1 late pit1 pit1b mix vddc vss vddc vss pi_tsinv wn=1.0 wp=2.5 l=0.25
-Xmix_early2 early pit2b pit2 mix vddc vss vddc vss pi_tsinv wn=0.74 wp=1.85 l=0.25
-Xmix_late2 late pit2 pit2b mix vddc vss vddc vss pi_tsinv wn=0.74 wp=1.85 l=0.25
-Xmix_early3 early pit3b pit3 mix vddc vss vddc vss pi_tsinv wn=0.61 wp=1.53 l=0.25
-Xmix_late3 late pit3 pit3b mix vddc vss vddc vss pi_tsinv wn=0.61 wp=1.53 l=0.25
-Xmix_early4 early pit4b pit4 mix vddc vss vddc vss pi_tsinv wn=0.56 wp=1.41 l=0.25
-Xmix_late4 late pit4 pit4b mix vddc vss vddc vss pi_tsinv wn=0.56 wp=1.41 l=0.25
-Xmix_early5 early pit5b pit5 mix vddc vss vddc vss pi_tsinv wn=0.59 wp=1.47 l=0.25
-Xmix_late5 late pit5 pit5b mix vddc vss vddc vss pi_tsinv wn=0.59 wp=1.47 l=0.25
-Xmix_early6 early pit6b pit6 mix vddc vss vddc vss pi_tsinv wn=0.71 wp=1.78 l=0.25
-Xmix_late6 late pit6 pit6b mix vddc vss vddc vss pi_tsinv wn=0.71 wp=1.78 l=0.25
-Xmix_early7 early vddc vss mix vddc vss vddc vss pi_tsinv wn=1.23 wp=3.07 l=0.25
-Xmix_late7 late vss vddc mix vddc vss vddc vss pi_tsinv wn=1.23 wp=3.07 l=0.25
+* Unit j sits on bus y while pit[j] is high. Unit 7 sits on the even quadrants'
+* bus x and the odd quadrants' bus y, so it moves at each quadrant step. Early
+* and late units fight while only one phase has risen, which shrinks the first
+* and last steps of a quadrant, so the units are graded: the outer ones are
+* widest. The step at position j of every quadrant is unit j's. L = 0.25 for
+* matching.
+Xmix_x0 x pit0b pit0 mix vddc vss vddc vss pi_tsinv wn=1.19 wp=2.97 l=0.25
+Xmix_y0 y pit0 pit0b mix vddc vss vddc vss pi_tsinv wn=1.19 wp=2.97 l=0.25
+Xmix_x1 x pit1b pit1 mix vddc vss vddc vss pi_tsinv wn=0.84 wp=2.1 l=0.25
+Xmix_y1 y pit1 pit1b mix vddc vss vddc vss pi_tsinv wn=0.84 wp=2.1 l=0.25
+Xmix_x2 x pit2b pit2 mix vddc vss vddc vss pi_tsinv wn=0.64 wp=1.6 l=0.25
+Xmix_y2 y pit2 pit2b mix vddc vss vddc vss pi_tsinv wn=0.64 wp=1.6 l=0.25
+Xmix_x3 x pit3b pit3 mix vddc vss vddc vss pi_tsinv wn=0.56 wp=1.4 l=0.25
+Xmix_y3 y pit3 pit3b mix vddc vss vddc vss pi_tsinv wn=0.56 wp=1.4 l=0.25
+Xmix_x4 x pit4b pit4 mix vddc vss vddc vss pi_tsinv wn=0.56 wp=1.41 l=0.25
+Xmix_y4 y pit4 pit4b mix vddc vss vddc vss pi_tsinv wn=0.56 wp=1.41 l=0.25
+Xmix_x5 x pit5b pit5 mix vddc vss vddc vss pi_tsinv wn=0.64 wp=1.6 l=0.25
+Xmix_y5 y pit5 pit5b mix vddc vss vddc vss pi_tsinv wn=0.64 wp=1.6 l=0.25
+Xmix_x6 x pit6b pit6 mix vddc vss vddc vss pi_tsinv wn=0.84 wp=2.09 l=0.25
+Xmix_y6 y pit6 pit6b mix vddc vss vddc vss pi_tsinv wn=0.84 wp=2.09 l=0.25
+Xmix_x7 x qx qxb mix vddc vss vddc vss pi_tsinv wn=1.31 wp=3.28 l=0.25
+Xmix_y7 y qy qyb mix vddc vss vddc vss pi_tsinv wn=1.31 wp=3.28 l=0.25
 
 * sharpening
 Xsharp mix out vddc vss pi_inv wn=2 wp=5 $ squares the slow mix ramp at ss
@@ -131,10 +123,6 @@ XCN vss ibias vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 
 * control complements
 * Each complement runs across both mixers on about 90 fF of drawn wire. With a
 * minimum inverter the extracted mixers lost an edge after every code change at ss.
-Xinv_piq0 piq0 piq0b vddc vss pi_inv wn=2 wp=5
-Xinv_piq1 piq1 piq1b vddc vss pi_inv wn=2 wp=5
-Xinv_piq2 piq2 piq2b vddc vss pi_inv wn=2 wp=5
-Xinv_piq3 piq3 piq3b vddc vss pi_inv wn=2 wp=5
 Xinv_pit0 pit0 pit0b vddc vss pi_inv wn=2 wp=5
 Xinv_pit1 pit1 pit1b vddc vss pi_inv wn=2 wp=5
 Xinv_pit2 pit2 pit2b vddc vss pi_inv wn=2 wp=5
@@ -144,15 +132,25 @@ Xinv_pit5 pit5 pit5b vddc vss pi_inv wn=2 wp=5
 Xinv_pit6 pit6 pit6b vddc vss pi_inv wn=2 wp=5
 Xinv_en en enb vddc vss pi_inv
 
+* bus selects
+* At a quadrant step unit 7 leaves a bus before that bus changes phase and joins
+* it once its ramp follows the new phase, so it never rides a wrong edge.
+Xsx0 piq0 piq3 sx0 sx0b vddc vss pi_slowon won=8 wstrong=8
+Xsx2 piq1 piq2 sx2 sx2b vddc vss pi_slowon won=8 wstrong=8
+Xsy1 piq0 piq1 sy1 sy1b vddc vss pi_slowon won=8 wstrong=8
+Xsy3 piq2 piq3 sy3 sy3b vddc vss pi_slowon won=8 wstrong=8
+Xqx piq0 piq2 qx qxb vddc vss pi_slowon won=0.5 wstrong=4 $ joins about 300 ps after a code step at ss
+Xqy piq1 piq3 qy qyb vddc vss pi_slowon won=0.5 wstrong=4
+
 * mixers
 * Core B takes the phases half a period on, so its edge is core A's moved by
 * exactly 400 ps at every code.
-XcoreA ci cq cib cqb piq0 piq1 piq2 piq3 piq0b piq1b piq2b piq3b
+XcoreA ci cq cib cqb
 + pit0 pit1 pit2 pit3 pit4 pit5 pit6 pit0b pit1b pit2b pit3b pit4b pit5b pit6b
-+ pbias ibias outa vddc vss pi_core
-XcoreB cib cqb ci cq piq0 piq1 piq2 piq3 piq0b piq1b piq2b piq3b
++ sx0 sx0b sx2 sx2b sy1 sy1b sy3 sy3b qx qxb qy qyb pbias ibias outa vddc vss pi_core
+XcoreB cib cqb ci cq
 + pit0 pit1 pit2 pit3 pit4 pit5 pit6 pit0b pit1b pit2b pit3b pit4b pit5b pit6b
-+ pbias ibias outb vddc vss pi_core
++ sx0 sx0b sx2 sx2b sy1 sy1b sy3 sy3b qx qxb qy qyb pbias ibias outb vddc vss pi_core
 
 * edge pulses
 XpulseA outa en seta_n seta vddc vss pi_pulse

@@ -23,14 +23,33 @@ def test_code_levels():
     levels = piphase.code_levels(19)
     assert [levels[f"piq{i}"] for i in range(4)] == [0, 0, 1, 0]
     assert [levels[f"pit{i}"] for i in range(7)] == [1, 1, 1, 0, 0, 0, 0]
+    levels = piphase.code_levels(9)
+    assert [levels[f"piq{i}"] for i in range(4)] == [0, 1, 0, 0]
+    assert [levels[f"pit{i}"] for i in range(7)] == [0, 1, 1, 1, 1, 1, 1]
     levels = piphase.code_levels(31)
     assert [levels[f"piq{i}"] for i in range(4)] == [0, 0, 0, 1]
-    assert [levels[f"pit{i}"] for i in range(7)] == [1] * 7
+    assert [levels[f"pit{i}"] for i in range(7)] == [0] * 7
     for code in range(32):
         assert piphase.code_from_levels(piphase.code_levels(code)) == code
     for bad in (-1, 32, 2.0):
         with pytest.raises(ValueError):
             piphase.code_levels(bad)
+
+
+def test_each_code_step_moves_one_unit():
+    for code in range(32):
+        now, following = piphase.code_levels(code), piphase.code_levels((code + 1) % 32)
+        weights = sum(now[f"pit{i}"] != following[f"pit{i}"] for i in range(7))
+        assert weights == (0 if (code + 1) % 8 == 0 else 1)
+
+
+def test_weight_runs_the_wrong_way_in_its_quadrant():
+    levels = piphase.code_levels(11)
+    assert piphase.code_from_levels(levels) == 11
+    upward = {**levels, **{f"pit{i}": int(i < 3) for i in range(7)}}
+    assert piphase.code_from_levels(upward) is None
+    downward = {**piphase.code_levels(19), **{f"pit{i}": int(i >= 3) for i in range(7)}}
+    assert piphase.code_from_levels(downward) is None
 
 
 def test_inl_ideal_is_zero():

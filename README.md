@@ -37,7 +37,7 @@ Every analog block is a transistor-level SPICE subcircuit on the SKY130 PDK, sim
 | `gearbox` | `rtl/gearbox.sv` | 20 bits at 125 MHz to 10 at 250 MHz, `word[9:0]` first, `d[0]` sent first |
 | `prbs7_chk` | `rtl/prbs7_chk.sv` | locks on seven received bits, then counts every wrong bit once, three logic cycles after its word |
 | `bb_sync` | `rtl/bb_sync.sv` | two-flop synchroniser for each `bb_k` |
-| `pi_decode` | `rtl/pi_decode.sv` | code to a one-hot quadrant `piq_k[3:0]` and a thermometer weight `pit_k[6:0]`, as `spice/pi.sp` reads them |
+| `pi_decode` | `rtl/pi_decode.sv` | code to a one-hot quadrant `piq_k[3:0]` and a thermometer weight `pit_k[6:0]`, filled from `pit_k[0]` up in the even quadrants and from `pit_k[6]` down in the odd ones, as `spice/pi.sp` reads them |
 | `post_decode` | `rtl/post_decode.sv` | POST value to the thermometer `post_k[5:0]` of the slices that `spice/sst.sp` inverts |
 | `train_seq` | `rtl/train_seq.sv` | sweep, vote, edge search and targets, with a 40 us watchdog |
 
@@ -77,15 +77,26 @@ The interpolator deck runs as four decks side by side, one for each quadrant (co
 
 `model/eye.py` builds each electrode's waveform by superposing the step response over one period of PRBS7 at the launch edges of its code, and takes the inner eye opening at the best phase with no noise, the same figure the far-end sampler takes from the transistors. The optical eye sums the three segments with their optical delays. The launch of each segment is its interpolator edge plus its path delay, for each bit parity and direction. `model/bangbang.py` turns the interpolator curve, the local CKI edge and the flop's offset into the probability that the flop reads 1 at a code, with 2 ps rms of random jitter on each clock edge (2.8 ps between the two). That jitter is an assumption, because ngspice's devices are silent in transient. The model's error rate adds the thermal noise of the 50 ohm source over the step's bandwidth (about 76 uV) and is an estimate only.
 
-The training itself is the RTL. `model/logicsim.py` runs `tx_logic` in Icarus under cocotb, with each `bb_k` drawn from the model at the code that the pins select. The model reads the code back from the `piq` and `pit` pins and refuses a pattern that is not one-hot and thermometer. The same run records the pins and the gearbox words that the transistor lane is driven from.
+The training itself is the RTL. `model/logicsim.py` runs `tx_logic` in Icarus under cocotb, with each `bb_k` drawn from the model at the code that the pins select. The model reads the code back from the `piq` and `pit` pins and refuses a pattern that is not one-hot and a thermometer filled in its quadrant's direction. The same run records the pins and the gearbox words that the transistor lane is driven from.
 
 ## Interpolator
 
-Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, and mixer B on IB, QB, I and Q, so at every code mixer B's output is mixer A's half a period later. Within a mixer, the quadrant select picks an early and a late phase, two slope stages turn them into ramps, and eight tri-state units share the mix node, seven of them switched from early to late by the thermometer weight. The units are graded in width, because early and late units fight while only one phase has risen, which would otherwise shrink the first and last steps of each quadrant. Each clock phase drives one clocked stack, shared by the two selects that take that phase (early k and late k - 1), so both sides of a quadrant change pass the same clocked devices and their mismatch does not step the phase there. Only the rising edge of each mixer is used. A short pulse at that edge drives a pair of output nodes held by weak keepers, so CKPI rises on mixer A and falls on mixer B, and its duty no longer depends on how either mixer shares its rising and falling edges.
+Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, and mixer B on IB, QB, I and Q, so at every code mixer B's output is mixer A's half a period later. Within a mixer, two selects put one phase on each of two buses (bus x carries I or IB, bus y Q or QB), two slope stages turn them into ramps, and eight tri-state units share the mix node. Going up through an even quadrant the thermometer weight moves units 0 to 6 from bus x to bus y, and going up through an odd quadrant it moves them back, which is why the logic fills `pit_k` from the top in the odd quadrants. Unit 7 sits on bus x in the even quadrants and on bus y in the odd ones. At a quadrant step the bus that changes phase carries no unit, so every code step, quadrant steps and the wrap from 31 to 0 included, moves exactly one unit and never turns an edge back. Unit 7 is switched by a NOR of two quadrant lines and an inverter pair that turns it off fast and on through a 0.5 um device, so it leaves a bus before that bus changes phase and joins one once its ramp follows the new phase. The units are graded in width, because early and late units fight while only one phase has risen, and unit j sets step j of every quadrant. Only the rising edge of each mixer is used. A short pulse at that edge drives a pair of output nodes held by weak keepers, so CKPI rises on mixer A and falls on mixer B, and its duty does not depend on how either mixer shares its rising and falling edges.
 
-The interpolator is drawn by `layout/pi.py` (21096 um2, 285 devices in LVS), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. The eight mixing units of each phase are drawn as one strip with shared drains, which keeps each mix node to about 14 fF of drawn capacitance. `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (late mixing units given the early units' enable polarity) must fail LVS. In the `.ci/run` of commit 23b89fb, `signoff run signoff/pi.toml` passed DRC, LVS, pex and `inl_extracted` (4.04 degrees at ss on the extracted netlist), caught the planted slip and ended SIGNOFF PASS in 8 minutes. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
+The interpolator is drawn by `layout/pi.py` (19704 um2), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. The eight mixing units of each bus are drawn as one strip with shared drains, which keeps each mix node to about 14 fF of drawn capacitance. Bus x's clocks and selects enter from the left and bus y's from the right, so the four clock lines carry about 34 fF each, and unit 7's enables rise on metal 4 straight from the control row to both mixers (24 to 29 fF). `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (the y halves of units 0 to 6 given the x halves' enable polarity) must fail LVS. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
 
-The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads. On the extracted netlist the `pi` bench reads 2.07, 4.04 and 2.88 degrees of INL at tt, ss and ff (ss in CI, tt and ff from `signoff sim signoff/pi.toml pi` outside it), and at ss each quadrant change drops one CKPI edge (see the design notes). Before the quadrant selects shared their clocked stacks, one of the five mismatch seeds at ss read 12.44 degrees. At ss, 1.71 V and -40 C the extracted cell gives no settled CKPI edge at 28 of the 32 codes (row `pi_inl_cold` in `signoff/pending`). The `pi` bench steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps: the drawn cell, which takes a new code at once, puts 7, 11 and 7 periods outside at tt, ss and ff (row `pi_missed_edges`). It also prints the mix nodes' swing for their worst code, which on the drawn cell reaches 0.86, 0.82 and 0.90 of the supply at the top and 0.03, 0.09 and 0.00 at the bottom at tt, ss and ff, against the goal of 0.9 and 0.1 (extracted, `signoff sim` of the `pi` bench on the tree of this change). The 4- and 8-code span errors (at most 8 ps) and the duty's range over the codes (at most 0.6% of the period) are rows at every corner and over the five seeds at ss, the launch budget's terms; the drawn cell misses all but the 8-code span at the corners, and `signoff/pending` gives each figure. A steered-current mixer with code latches inside the cell was designed on the schematic and is not drawn (design notes). The whole lane, whose clock input drives the same cell, still trains and carries 179 bits with no error at ss, 1.71 V and -40 C (one run outside CI, `doc/crossed_corners.md`), with a launch error of 0.015 UI but 27 to 34 ps of odd-even skew. The drawn CKI wiring inside the cell slows the clock input's edges to 116, 134 and 98 ps rising and 77, 98 and 59 ps falling (20 to 80%) at tt, ss and ff, from 82, 95 and 69 ps rising with the schematic, and every lane row holds with them.
+The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads. The `pi` bench steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps. It also prints the mix nodes' swing for their worst code as parts of the supply, against a goal of within 0.1 of each rail. On the extracted cell (`signoff sim signoff/lane.toml pi`, tree of this change) it reads:
+
+| Figure | tt | ss | ff | ss, 1.71 V, -40 C | ss, five seeds | tt, five seeds |
+|---|---|---|---|---|---|---|
+| INL (degrees) | 3.96 | 4.22 | 6.58 | 3.63 | 5.32 to 7.32 | 4.25 to 5.24 |
+| periods outside the window | 1 | 0 | 0 | 1 | 0 | 0 to 1 |
+| 4-code span error (ps) | 12.17 | 12.44 | 20.70 | 13.96 | 14.61 to 30.68 | 13.71 to 16.41 |
+| 8-code span error (ps) | 2.33 | 4.76 | 1.73 | 2.52 | 6.74 to 19.64 | 3.57 to 8.52 |
+| duty range over the codes (% of the period) | 0.49 | 1.35 | 0.31 | 1.50 | 1.43 to 4.22 | 0.61 to 1.65 |
+| mix node, highest and lowest (parts of the supply) | 0.904, 0.045 | 0.887, 0.178 | 0.938, 0.004 | 0.811, 0.028 | | |
+
+The cell it replaced took each new code at once with four-way quadrant selects and lost 7, 11 and 7 periods at tt, ss and ff, and gave no settled edge at 28 of the 32 codes at ss, 1.71 V and -40 C. The span errors and the duty range still miss their 8 ps and 0.6% (`signoff/pending`), and the design notes keep every attempt. `make lane-step` runs the lane with one segment stepped one code at a time across a quadrant boundary and back under PRBS7, outside CI.
 
 ## Logic implementation
 

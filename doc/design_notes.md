@@ -120,6 +120,29 @@ The late pair's on device is in triode when the mix node is already low at the l
 
 Every missed edge is at a quadrant step, where the latched code reaches the selects 150 to 200 ps after the latch opens: a step up from weight 7 lands as the old early phase rises and gives an edge about 200 ps early, and a step down from weight 0 lands after the new early select has fallen while the reset select is low, so no precharge comes and an edge is lost. Latch output inverters of 3/7.5 driven by a minimum inverter broke the latch. At ss and 95 C the reset passes two gates where the set passes one, the precharge lasts about 50 ps, and the mix node never recovers. The late pair still acts about 25 ps later than the early one for the same current at ss and -40 C, which gives the 32 ps span error there. A code latch whose window closes on a fixed phase, a two-stage latch driver, and a reset that acts on the precharge directly are the next steps. This schematic is kept on the branch `pi-redesign`, it is not drawn, and the drawn cell stays in the lane.
 
+**Weight that turns round at each quadrant, on the schematic.** Both earlier mixers selected an early and a late phase for every quadrant, so a step from code 7 to 8 handed seven units from the late to the early ramp and changed both selects at once, and any step that landed while a mixer's edge was under way turned that edge back. The mixer now has two buses instead. Bus x carries p0 or p2 and bus y p1 or p3, and the weight moves from x to y through the even quadrants and from y back to x through the odd ones. At a quadrant step the bus that changes phase carries no unit, and every code step, the quadrant steps and the wrap from 31 to 0 included, moves exactly one unit. The logic counts the thermometer up through the even quadrants and down from the top through the odd ones (`rtl/pi_decode.sv`, `model/piphase.py`), so unit j sets step j of every quadrant and keeps its grading. Unit 7 is the quadrant's own unit: it sits on bus x in the even quadrants and on bus y in the odd ones, enabled through a NOR of two quadrant lines and an inverter pair whose turn-on is weak (0.5 um) and turn-off strong (4 um), so it leaves a bus before that bus changes phase and joins one about 300 ps after the step at ss, once its ramp follows the new phase. The selects take their OR the same way, with equal devices. The piq complements are gone, and the cell has 24 more devices. Every figure below is from `signoff sim signoff/lane.toml pi --schematic`, without and with the five mismatch seeds.
+
+| Step, schematic | missed_edges tt / ss / ff / ss -40 C | inl_deg tt / ss / ff | span4_ps tt / ss / ff |
+|---|---|---|---|
+| drawn cell's schematic, before | not run / 8 / not run / 11 | not run / 3.17 / not run | not run / 11.67 / not run |
+| two buses, weight counted 0 to 7 and back (unit j sets step j and step 6 - j) | 1 / 5 / 0 / 5 | 5.67 / 4.90 / 9.03 | 20.1 / 14.0 / 36.9 |
+| the same, unit 7 joining late | 0 / 0 / 0 / 0 | 6.24 / 6.13 / 9.30 | 21.8 / 17.6 / 38.2 |
+| the same, units of equal width, a 4 um2 MIM capacitor on the mix node | 0 / 0 / 0 / 0 | 5.62 / 6.47 / 8.56 | 22.4 / 25.6 / 35.5 |
+| thermometer from the top in odd quadrants, unit j sets step j (selects with parallel enables, the 4 um2 capacitor) | 0 / 1 / 0 / 1 | 2.18 / 3.64 / 3.95 | 8.47 / 11.70 / 10.62 |
+| single-enable selects through 1 um weak devices, unit 7 through 0.42/0.8 (the 4 um2 capacitor) | 0 / 0 / 0 / 1 | 1.66 / 5.45 / 3.74 | 6.67 / 16.38 / 10.09 |
+| unit 7 through 0.5/0.15, selects through 4 um weak devices, no capacitor | 0 / 2 / 0 / 2 | 1.79 / 3.54 / 4.50 | 6.23 / 10.91 / 13.32 |
+| selects with equal devices (8 um), before the drawing | 0 / 1 / 0 / 1 | 1.82 / 3.44 / 4.52 | 6.30 / 10.69 / 13.38 |
+
+With the weight counted back down from 7 in the odd quadrants, unit j set step j going up and step 6 - j coming back, so no grading could serve both (the best a linear fit found was 21 ps of 4-code span error), and the phase curve rose steadily through each quadrant. Counting from the top restored the steps of the old grading. Through 0.42/0.8 devices unit 7 took several ns to enable fully at ss, so codes 8, 16 and 24 were measured before they had settled (INL 5.45 degrees at ss, duty range 0.65%). Slower ramps (a 1.5 um plain pull-up instead of 3 um) and a 36 and 100 um2 MIM capacitor on the mix node were tried and lost edges at ss and ss at -40 C. That schematic reads 1.85 to 2.27 degrees over the five seeds at tt, 3.08 to 4.25 at ss and 4.41 to 5.18 at ff, 4-code span errors of 7.1 to 8.1, 9.7 to 13.9 and 14.1 to 16.2 ps, and a duty range of 0.56 to 1.30% at ss. At ss and at ss, 1.71 V and -40 C one period reads 851 ps, one past the window, where the step up from 23 to 24 lands about 300 ps before mixer A's edge: unit 7 has left bus x but not yet joined bus y, so the edge runs on seven units. A faster join breaks the steps down, where unit 7 joins the bus that changes phase. Per-core code latches that take a step just after the core's own edge would leave the whole period for that hand-over, at about 150 more devices. The whole lane on this schematic at tt (`signoff sim signoff/lane.toml lane --corner tt --schematic`) trained to codes 0, 4 and 8, across a quadrant boundary, and carried 179 bits with no error at a launch error of 0.011 UI and 1.08 ps between model and transistors.
+
+**Two-bus mixer drawn.** `layout/pi.py` draws each select as a plain tri-state inverter in four columns, bus x's clocks and selects from the left edge and bus y's from a new bus on the right, and the six decoders in the control row, where the piq complements were. The cell shrank from 21096 to 19704 um2. Three things failed on the way, each judged on the extracted netlist.
+
+1. With the decoder outputs on the left bus like the old piq lines, qx and qy carried 84 to 92 fF, and their 0.5 um pull-ups took about 4.8 ns to raise them at ss, so unit 7 joined several codes late (9.82 degrees at ss, one missed edge). They now rise on metal 4 straight from the control row to both mixers (24 to 29 fF). A 1.5 um pull-up instead of 0.5 um then gave a missed edge at tt and at ss and no gain in INL, so 0.5 um stays.
+2. With every bus on the left, CQ and CQB carried 60 fF against 35 fF on CI and CIB, because bus y's selects sit at the far end of the core. The right-hand bus balances the four at about 34 fF.
+3. With the schematic's grading the extracted cell read 2.31, 8.48 and 3.72 degrees at tt, ss and ff, with no missed edge, because at ss the steps fell from 34 to 12 ps through every quadrant. Runs outside the sign-off with one group of extracted wire taken out gave 3.63 degrees at ss without the wire of x and y, 5.79 without that of the mix node and 6.79 without that of the selects. Selects of half and twice the width read 10.09 and 8.72 degrees at ss. The units were regraded from the extracted step sizes: a geometric mean over tt, ss and ff (3.19, 2.19, 1.61, 1.41, 1.43, 1.62, 2.05, 3.28 um) read 3.13, 5.96 and 5.86 degrees, but 10.34 degrees in one of the five seeds at ss; ss weighted twice (unit 7 at 3.96 um) read 6.67, 1.82 and 9.38 degrees and lost three periods at tt; the mean of the two with unit 7 kept at 3.28 um is the cell as drawn.
+
+On the drawn cell (`signoff sim signoff/lane.toml pi`) the INL is 3.96, 4.22 and 6.58 degrees at tt, ss and ff, 3.63 at ss, 1.71 V and -40 C, 4.25 to 5.24 over the five seeds at tt and 5.32 to 7.32 over those at ss. One period at tt and one at ss and -40 C fall outside the window, none at ss, ff or in any seed at ss. The 4-code span errors are 12.17, 12.44 and 20.70 ps, and the duty range 0.49, 1.35 and 0.31%. The span and duty rows stay in `signoff/pending` with these figures, beside the four-way cell's and the steered-current mixer's.
+
 ## Retiming, muxes and bang-bang flop
 
 **Mux slow and lopsided.** The first `mux2` took 170 to 190 ps, with 20 to 25 ps between main and its complement, from a weak buffer and a slow high through the pass gates. Larger gates, a ratioed buffer and stronger retime output inverters bring the mismatch under 1 ps at tt and 7.5 ps at ff.
