@@ -108,7 +108,7 @@ The `flow` bench runs it and prints the worst setup and hold slack at each corne
 
 ## Results
 
-The latest clean-clone `.ci/run`, of commit 9c09d22 on 2026-12-22 with an empty HOME and alone on the machine, passed 340 tests and exited 0 in 43.2 minutes on 8 cores (203 CPU minutes). `signoff/pi.toml` ended SIGNOFF PASS in 2.8 minutes beside the lane. `signoff/lane.toml` ended SIGNOFF OPEN: every row met except the interpolator rows added in that change, each listed in `signoff/pending`. Its rows took 40.2 minutes and its faults 2.1 minutes (7.2 before the clock input's fault moved to the `ser10` bench), and all four planted faults were caught. On its critical path the lane benches at ss, tt and ff took 17.5, 17.9 and 22.0 minutes from the start, the eight model runs ended 34.7 minutes in, and the last `pi` runs (the five seeds at ss, ss at -40 C, tt and ff) 40.4 minutes in. The model's launch error with mismatch at tt read 0.02368 and 0.04122 UI for seeds 1 and 4, as two runs before it, now that the block decks' settings no longer race (design notes). Every other transistor figure of the table below equals that run's, except the `pi` figures, which come from the new sweep (INL 4.029 degrees at ss). The figures below come from the benches of a `.ci/run` on a clean clone of commit 593b34c on 2026-12-22, with an empty HOME, alone on the machine. That run passed 309 tests, and `signoff run` ended SIGNOFF PASS for both `signoff/lane.toml` and `signoff/pi.toml`. The three planted faults of the lane and the layout fault were caught. It took 44.7 minutes on 8 cores (207 CPU minutes, against the specification's aim of 30 minutes). The lane's configuration took 37.8 minutes for its rows and 6.3 minutes for its faults, and the interpolator's configuration ran beside it in about 4 minutes. On the lane's critical path the three lane benches started together and took 15.3, 16.4 and 20.5 minutes at tt, ss and ff, and the last of the ten `pi` mismatch runs ended 38 minutes into the run. Every transistor figure equals that of the CI run of commit 23b89fb, before the logic went through the flow and the lane's supplies were split by block. A second clean-clone `.ci/run`, of commit 8ba0987 (which adds only the datasheet, plots and scripts that read the run), took 50.1 minutes (226 CPU minutes), ended SIGNOFF PASS for both configurations and gave every figure of the table again except the model's launch error at tt with mismatch seed 1, 0.015 UI against 0.024 UI (see `signoff/pending`). The datasheet (`doc/datasheet.md`) gives every row with its limit and source, and the power by block and supply, from this run. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone. Model means the Python model with parameters from block simulations of those same netlists at that corner.
+The figures below come from the latest clean-clone `.ci/run`, of commit ff923b4 on 2026-12-22 with an empty HOME and alone on the machine. It passed 365 tests and exited 0 in 43.3 minutes on 8 cores (250 CPU minutes, against the specification's aim of 30 minutes). `signoff/pi.toml` ended SIGNOFF PASS in 5.3 minutes beside the lane. `signoff/lane.toml` ended SIGNOFF OPEN: every row met except the interpolator's span, duty and missed-edge rows, each listed in `signoff/pending`. Its rows took 40.1 minutes and its faults 2.5 minutes, and all four planted faults were caught. On its critical path the lane benches at tt, ss and ff ended 17.2, 17.4 and 21.2 minutes in, the eight model runs 31.7 minutes in and the last `pi` runs (ss at -40 C, tt and ff, after the seeds at ss) 40.4 minutes in. The interpolator deck of the model and of the lane's front part now runs as four quadrant decks side by side, which took a lone lane bench at tt from about 16 to 10.9 minutes, but in the whole sign-off the eight cores are busy for most of the run, and its CPU time rose from 203 to 250 minutes, a rise not yet split by cause, so the wall time stayed at 43 minutes (`ci_time` in `signoff/pending`). The run before it, of commit 9c09d22 on the four-way interpolator, took 43.2 minutes (203 CPU minutes). The datasheet (`doc/datasheet.md`) gives every row with its limit and source, and the power by block and supply, from this run. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone. Model means the Python model with parameters from block simulations of those same netlists at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -117,38 +117,40 @@ The latest clean-clone `.ci/run`, of commit 9c09d22 on 2026-12-22 with an empty 
 | RTL checker against the far-end sampler, differences | 0 | 0 | 0 | counted as errors | transistors and RTL, `lane` |
 | Bang-bang reads wrong three codes either side of the trained edge | 0 | 0 | 0 | 0 (project row) | transistors, `lane` |
 | Swing on a run of like bits, main tap only (Vppd) | 1.79 | 1.56 | 2.06 | at least 0.8 at ss | transistors, `lane` |
-| Launch error after training, worst over segment, parity and direction (UI) | 0.019 | 0.045 | 0.026 | at most 0.15 | transistors, `lane` |
-| Power at the largest post setting (mW) | 115.3 | 95.6 | 140.2 | at most 230 at tt | transistors, `lane` |
-| of which the three output stages, on `vdda` (mW) | 71.3 | 55.5 | 91.2 | | transistors, `lane` |
+| Launch error after training, worst over segment, parity and direction (UI) | 0.022 | 0.088 | 0.021 | at most 0.15 | transistors, `lane` |
+| Power at the largest post setting (mW) | 112.8 | 93.6 | 137.3 | at most 230 at tt | transistors, `lane` |
+| of which the three output stages, on `vdda` (mW) | 71.4 | 55.6 | 91.2 | | transistors, `lane` |
 | Eye height at the electrode inputs, least (V) | 1.79 | 1.56 | 2.06 | | transistors, `lane` |
 | Model against transistors on eye height (%) | 0.01 | 0.00 | 0.02 | at most 20 | model and transistors, `lane` |
-| Model against transistors on launch (ps) | 1.13 | 0.88 | 1.04 | at most 10 (project row) | model and transistors, `lane` |
-| Edge code, trained codes of segments 1, 2, 3 | 30; 22, 26, 30 | 20; 12, 16, 20 | 6; 30, 2, 6 | | model and RTL, `lane` |
+| Model against transistors on launch (ps) | 0.95 | 4.52 | 0.19 | at most 10 (project row) | model and transistors, `lane` |
+| Edge code, trained codes of segments 1, 2, 3 | 0; 24, 28, 0 | 21; 13, 17, 21 | 7; 31, 3, 7 | | model and RTL, `lane` |
 | Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
 | Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
-| Launch error after training (UI) | 0.016 | 0.046 | 0.028 | at most 0.15 | model, `model` |
-| Launch error with mismatch, five seeds at tt (UI) | 0.024 to 0.041 | | | at most 0.15 | model, `model` |
+| Launch error after training (UI) | 0.020 | 0.099 | 0.021 | at most 0.15 | model, `model` |
+| Launch error with mismatch, five seeds at tt (UI) | 0.026 to 0.094 | | | at most 0.15 | model, `model` |
 | Wake from idle with held codes (us) | 0.010 | 0.011 | 0.010 | 1 (stretch) | model and RTL, `model` |
 | De-emphasis, post tap off (dB) | 0.003 | 0.001 | 0.007 | at most 0.2 | schematic, `driver` |
 | De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |
 | S11 at each pad to 1.25 GHz (dB) | -26.5 | | | at most -10 at tt | schematic, `rl` |
-| Interpolator INL on the extracted layout (degrees) | 2.07 | 4.04 | 2.88 | at most 9 at ss | extracted, `pi`; ss from both configurations in that run, tt and ff from `signoff sim` outside it |
-| Interpolator INL with mismatch, five seeds (degrees) | 1.82 to 3.48 | 4.18 to 6.35 | | at most 9 | extracted, `pi` |
-| Interpolator 4-code span error (ps) | 7.7; 7.2 to 11.2 with mismatch | 15.4; 16.3 to 20.8 with mismatch | 10.5 | 8 (goal) | extracted, `pi`; tt and ff without mismatch from `signoff sim` outside CI |
+| Interpolator INL on the extracted layout (degrees) | 3.96 | 4.22 | 6.58 | at most 9 at ss | extracted, `pi` |
+| Interpolator INL with mismatch, five seeds (degrees) | 4.25 to 5.24 | 5.32 to 7.32 | | at most 9 | extracted, `pi` |
+| Interpolator INL at ss, 1.71 V and -40 C (degrees) | | 3.63 | | at most 9 (project row) | extracted, `pi` |
+| CKPI periods outside 800 ps plus or minus two steps | 1 | 0; 0 over five seeds | 0 | 0 (project row, open) | extracted, `pi` |
+| Interpolator 4-code span error (ps) | 12.17 | 12.44; 14.61 to 30.68 with mismatch | 20.70 | 8 (project row, open) | extracted, `pi` |
 | Serialiser and divider loop slack (ps) | 400 | 300 | 400 | at least 150 (project row) | schematic, `ser10` |
 | Retiming setup, hold (ps) | 12.5, -4.1 | 18.0, -3.3 | 9.4, -4.9 | setup at most 50, hold -100 to 50 (project rows) | schematic, `retime` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL, `logic` |
-| Setup, hold slack of the routed logic at the kit's slow corner (ns) | 0.236, 0.398 (one run) | | | at least 0 | routed logic, `flow` |
-| Setup, hold slack of the routed logic at the kit's fast corner (ns) | 1.398, 0.101 (one run) | | | at least 0 | routed logic, `flow` |
+| Setup, hold slack of the routed logic at the kit's slow corner (ns) | 0.231, 0.422 (one run) | | | at least 0 | routed logic, `flow` |
+| Setup, hold slack of the routed logic at the kit's fast corner (ns) | 1.400, 0.103 (one run) | | | at least 0 | routed logic, `flow` |
 | Detailed-route violations of the logic | 0 (one run) | | | 0 | routed logic, `flow` |
 
 The lane deck with the post tap off checks 133 bits of PRBS7 at every electrode input after 8 start bits, and the deck at the largest post setting, which is there for the power figure, checks 46, so 179 bits a corner. That proves the data path, not a low error rate. The model's error-rate estimate, with the jitter and noise given under Model, is far below anything a simulation could count. The eye at an electrode input is nearly the whole swing, because it is the near end of a matched line, so the eye agreement says little about timing. The launch agreement compares the model's launch of segments 2 and 3 against segment 1 with the transistors', class by class.
 
 The eyes of this run at the three corners are in `doc/plots/eyes_tt.png`, `eyes_ss.png` and `eyes_ff.png`, the training trace at tt in `doc/plots/training_tt.png`, the model's bathtub at tt in `doc/plots/bathtub_tt.png` and the channel's loss in `doc/plots/channel_loss.png`, all drawn by `make plots`. The datasheet's tables are written from the run's folders by `scripts/datasheet_tables.py`.
 
-The lane's supplies are split by block group (`vddc_ckin`, `vddc_serialiser`, `vddc_interpolators`, `vddc_retime`, `vddc_predrivers` and `vdda`), all at the corner's supply, so the deck at the largest post setting prints the power of each group beside the total. At tt the output stages take 71.3 of the 115.3 mW and the interpolators 18.1 mW, and the IP spends 46 pJ a bit.
+The lane's supplies are split by block group (`vddc_ckin`, `vddc_serialiser`, `vddc_interpolators`, `vddc_retime`, `vddc_predrivers` and `vdda`), all at the corner's supply, so the deck at the largest post setting prints the power of each group beside the total. At tt the output stages take 71.4 of the 112.8 mW and the interpolators 15.7 mW, and the IP spends 45 pJ a bit.
 
-Even bits leave on CKPI's falling edge, which now comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 0.5, 2.2 and 2.5 ps at tt, -2.7, -3.1 and 0.6 ps at ss, and 3.6, 4.8 and 1.6 ps at ff, for electrodes 1, 2 and 3, so the segments differ by at most 3.7 ps against the 5 ps that the launch budget gives the duty error between segments. Before the quadrant selects shared their clocked stacks they differed by 6.3 ps at ss, and with one interpolator, long before, by up to 33 ps at ff. With device mismatch the duty still moves with the code, by up to 2.5% (20 ps) over the codes in one of five seeds at ss in the `pi` bench on the extracted cell, and the lane has no mismatch run.
+Even bits leave on CKPI's falling edge, which now comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 1.7, 3.2 and 4.3 ps at tt, -4.8, -1.9 and 2.0 ps at ss, and 4.5, 5.8 and 2.9 ps at ff, for electrodes 1, 2 and 3, so the segments differ by at most 6.8 ps (at ss) against the 5 ps that the launch budget gives the duty error between segments; the launch rows hold. Before the quadrant selects shared their clocked stacks they differed by 6.3 ps at ss, and with one interpolator, long before, by up to 33 ps at ff. With device mismatch the duty still moves with the code, by up to 4.2% (34 ps) over the codes in one of five seeds at ss in the `pi` bench on the extracted cell, and the lane has no mismatch run.
 
 Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and segment 3's Q and QB clock buffers fed from each other's clock in `ckin`, which turns that interpolator's phase curve backwards (the `ser10` bench's `ckin_quadrature` must fail, because that segment's CQ then rises three quarters of a period after CI, 400 ps off). Until this change the clock input's fault was aimed at the model bench's launch row at tt, where segment 3 still trained to a code but launched 1.04 UI off, and it cost about nine minutes of the sign-off; the quadrature row catches it in under a minute a corner.
 

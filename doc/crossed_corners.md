@@ -61,6 +61,8 @@ Schematic runs finished 2026-12-22 06:58 UTC at revision 9c09d22.
 
 ## Interpolator at slow and cold
 
+The table above and the next two paragraphs come from the four-way interpolator, the drawn cell before the two-bus one, and `make crossed` has not been run on the two-bus cell yet. On the two-bus cell the `pi` bench at `ss_cold` is a CI row (`pi_inl_cold`), and in the clean-clone `.ci/run` of commit ff923b4 it read 3.63 degrees of INL with a settled edge at every code and one period outside the window. The whole lane on the two-bus cell at `ss_cold` (`signoff sim sweeps/crossed.toml lane --corner ss_cold --samples 0`, tree of commit ff923b4) found edge code 24 on every segment, set codes 16, 20 and 24, and carried 179 PRBS7 bits at each electrode input with no error, at a launch error of 0.020 UI, a swing of 1.62 V and 93.2 mW. The model agreed with the transistors on launch within 5.22 ps, and the odd-even skew was -7.8, -10.2 and -5.6 ps at electrodes 1, 2 and 3, against 31.2, 34.1 and 27.1 ps on the four-way cell. `make lane-step` at ss on the same tree stepped segment 2 from code 17 down across the boundary to 15 and back, one code every 4 ns under PRBS7, and the lane carried 133 bits at each electrode input with no error.
+
 At `ss_cold` the `pi` bench finds no settled CKPI edge at 28 of the 32 codes on the extracted cell, so every `pi` figure there fails, and at the other crossings the cell misses the span, duty range and missed-edge rows as it does at the sign-off corners. The same cell inside the model bench's interpolator deck, driven through `ckin` and changing codes at other instants, gives a settled edge at every code at `ss_cold`, with steps of 22 to 32 ps, and the model trains and launches within the limit there.
 
 The whole lane was also run once at `ss_cold` (`signoff sim sweeps/crossed.toml lane --corner ss_cold --samples 0`, tree of commit dc1a7be): training found edge code 23 on every segment and set codes 15, 19 and 23, and the transistor lane then carried 179 PRBS7 bits at each electrode input with no error. The launch error was 0.015 UI, the swing 1.62 V, the power 94.7 mW, the bang-bang flops read right on either side of the edge, and the model agreed with the transistors on launch within 6.7 ps. The odd-even skew was 31.2, 34.1 and 27.1 ps at electrodes 1, 2 and 3, against 3 ps or less at the sign-off corners, because the drawn cell's duty drifts in the cold. So the lane carries data at this crossing with the drawn interpolator, while the interpolator's own rows stay open in `signoff/pending`.

@@ -141,7 +141,7 @@ With the weight counted back down from 7 in the odd quadrants, unit j set step j
 2. With every bus on the left, CQ and CQB carried 60 fF against 35 fF on CI and CIB, because bus y's selects sit at the far end of the core. The right-hand bus balances the four at about 34 fF.
 3. With the schematic's grading the extracted cell read 2.31, 8.48 and 3.72 degrees at tt, ss and ff, with no missed edge, because at ss the steps fell from 34 to 12 ps through every quadrant. Runs outside the sign-off with one group of extracted wire taken out gave 3.63 degrees at ss without the wire of x and y, 5.79 without that of the mix node and 6.79 without that of the selects. Selects of half and twice the width read 10.09 and 8.72 degrees at ss. The units were regraded from the extracted step sizes: a geometric mean over tt, ss and ff (3.19, 2.19, 1.61, 1.41, 1.43, 1.62, 2.05, 3.28 um) read 3.13, 5.96 and 5.86 degrees, but 10.34 degrees in one of the five seeds at ss; ss weighted twice (unit 7 at 3.96 um) read 6.67, 1.82 and 9.38 degrees and lost three periods at tt; the mean of the two with unit 7 kept at 3.28 um is the cell as drawn.
 
-On the drawn cell (`signoff sim signoff/lane.toml pi`) the INL is 3.96, 4.22 and 6.58 degrees at tt, ss and ff, 3.63 at ss, 1.71 V and -40 C, 4.25 to 5.24 over the five seeds at tt and 5.32 to 7.32 over those at ss. One period at tt and one at ss and -40 C fall outside the window, none at ss, ff or in any seed at ss. The 4-code span errors are 12.17, 12.44 and 20.70 ps, and the duty range 0.49, 1.35 and 0.31%. The span and duty rows stay in `signoff/pending` with these figures, beside the four-way cell's and the steered-current mixer's.
+On the drawn cell (`signoff sim signoff/lane.toml pi`) the INL is 3.96, 4.22 and 6.58 degrees at tt, ss and ff, 3.63 at ss, 1.71 V and -40 C, 4.25 to 5.24 over the five seeds at tt and 5.32 to 7.32 over those at ss. One period at tt and one at ss and -40 C fall outside the window, none at ss, ff or in any seed at ss. The 4-code span errors are 12.17, 12.44 and 20.70 ps, and the duty range 0.49, 1.35 and 0.31%. The span and duty rows stay in `signoff/pending` with these figures, beside the four-way cell's and the steered-current mixer's. The whole lane on this cell trained and carried 179 bits with no error at tt, ss and ff in CI and at ss, 1.71 V and -40 C outside it, where the odd-even skew fell from about 30 ps on the four-way cell to 6 to 10 ps (`doc/crossed_corners.md`). With segment 2 stepped from code 17 across the boundary to 15 and back under PRBS7 at ss (`make lane-step`), the lane carried 133 bits at each electrode input with no error.
 
 ## Retiming, muxes and bang-bang flop
 
@@ -236,3 +236,5 @@ On the drawn cell (`signoff sim signoff/lane.toml pi`) the INL is 3.96, 4.22 and
 **Interpolator deck split by quadrant.** The model's interpolator deck ran all 32 codes in one ngspice, 87 ns in 318 CPU s at tt, while the path and bang-bang decks took 35 and 19 s. It set the length of every model run (326 s at tt) and of the lane's front part, ahead of the lane decks. It now runs as four decks, one for each quadrant, each starting on the quadrant's first code with the enable rising at 0.6 ns, as code 0 did, and the reader joins the four records into the same 32-code curve. Each quadrant deck holds 1.7 GB, as the whole deck did, and takes 83 to 99 CPU s, of which about 7 s are the netlist and the operating point. The model bench runs two decks at a time and the lane's front part three, so the front part (5.3 GB) never holds more than the two lane decks that follow it (2.8 GB each), and three lane benches and a model run hold about 20 GB, as before. At tt the model run took 214 s instead of 326 s and the lane bench 10.9 minutes, with its front part done in 171 s.
 
 The trained codes and `training.json` came out identical at tt. Codes 8, 16 and 24 read 1.4 to 1.5 ps earlier than in the single deck, and the difference shrinks through each quadrant to 0.04 ps at its last code. The interpolator's phase still creeps up by about 0.15 ps a period at the end of the first code's slot, which code 0 has always shown, while a change of quadrant in the single deck left that slow settling undisturbed. So the model's launch error at tt moved from 0.01613 to 0.01468 UI, and `launch_model` in the lane at tt from 1.13 to 1.79 ps, because segment 2's code 26 reads 0.66 ps earlier. The CKI rise time moved from 116.4 to 115.8 ps, because its median pools edges that fall apart by quadrant (112 to 113 ps in quadrants 0 and 1, 117 ps in 2 and 3). With mismatch seed 1 the model's launch error read 0.02362 UI against 0.02368 in the last CI run, with the same codes, as it should when the four decks draw the same devices. Holding the first code six periods longer brings the error at codes 8 and 24 down only to 0.6 ps, at 30% more time per deck, so the holds stay as they were.
+
+**The split did not shorten the whole sign-off.** In the clean-clone `.ci/run` of commit ff923b4 the lane benches ended 17.2, 17.4 and 21.2 minutes in, about as before the split, because the three lane benches, the model runs and the `pi` runs together keep the eight cores busy, and the run took 43.3 minutes and 250 CPU minutes (43.2 and 203 before, on the four-way interpolator). The rise in CPU time has not been split by cause. CI time stays in `signoff/pending`.
