@@ -235,6 +235,28 @@ def rtl_check_mismatches(decided, sent, folder):
     return abs(int(result["errors"]) - sampler)
 
 
+def first_bit_time(first_edge):
+    """The first bit leaves the pads about 4.5 ns after the first word clock
+    edge; the sampler finds the exact latency, so a window needs only a few UI
+    of guard."""
+    return first_edge + 4.5e-9
+
+
+def check_window(first_edge, count):
+    """Time span of a deck part that holds count checked bits."""
+    first_bit = first_bit_time(first_edge)
+    return {"t0": first_bit - 2e-9, "t1": first_bit + (START_BITS + count + GUARD_BITS) * UI}
+
+
+def analysis_meta(sent, part, vdd, codes, edge_codes):
+    """What the far-end analysis needs to read one part of a lane deck."""
+    return {"ui": UI, "optical_delay": OPTICAL_DELAY, "sent": sent,
+            "electrodes": [["v(elp_1)", "v(eln_1)"], ["v(elp_2)", "v(eln_2)"], ["v(elp_3)", "v(eln_3)"]],
+            "parts": [part], "supplies": supply_meta(vdd), "rails": RAILS,
+            "start_bits": START_BITS, "codes": codes, "edge_codes": edge_codes,
+            "corner": os.environ.get("SIGNOFF_CORNER", "")}
+
+
 def bench_settings():
     """Header, netlist, run folder, supply and mismatch seed of this run, as signoff sets them."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -255,15 +277,11 @@ def main():
     trained = record["train"]
     codes = recorded_codes(record["main"]["pins"])
 
-    # The first bit leaves the pads about 4.5 ns after the first word clock
-    # edge; the sampler finds the exact latency, so the window only needs a
-    # few UI of guard.
-    first_bit = first_edge + 4.5e-9
     checked = {"main": CHECKED_BITS, "post": POST_CHECKED_BITS}
     part_words, windows = {}, {}
     for name, count in checked.items():
         part_words[name] = record[name]["words"][:word_count(count)]
-        windows[name] = {"t0": first_bit - 2e-9, "t1": first_bit + (START_BITS + count + GUARD_BITS) * UI}
+        windows[name] = check_window(first_edge, count)
 
     bang_schedule = [(0.0, record["bang_low"]["pins"]), (BANG_LOW_UNTIL, record["bang_high"]["pins"])]
     idle_words = ["* word data, steady"] + steady_words()
@@ -289,13 +307,7 @@ def main():
     errors = checker_mismatches = 0
     for name in ("main", "post"):
         sent = sent_bits(part_words[name])
-        meta = {"ui": UI, "optical_delay": OPTICAL_DELAY, "sent": sent,
-                "electrodes": [["v(elp_1)", "v(eln_1)"], ["v(elp_2)", "v(eln_2)"],
-                               ["v(elp_3)", "v(eln_3)"]],
-                "parts": [dict(name=name, **windows[name])],
-                "supplies": supply_meta(vdd), "rails": RAILS,
-                "start_bits": START_BITS, "codes": codes, "edge_codes": trained["edges"],
-                "corner": os.environ.get("SIGNOFF_CORNER", "")}
+        meta = analysis_meta(sent, dict(name=name, **windows[name]), vdd, codes, trained["edges"])
         (folder / f"{name}_meta.json").write_text(json.dumps(meta))
         part = farend.analyse_lane(farend.load_waves(folder / f"{name}_waves.txt"), meta)
         bits_by_electrode += part["bits_by_electrode"]

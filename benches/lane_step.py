@@ -2,7 +2,6 @@
 """Lane bench with one segment's code stepped across a quadrant boundary and back under PRBS7."""
 
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -60,12 +59,10 @@ def main():
     codes = lane.recorded_codes(record["main"]["pins"])
 
     # the steps start a few ns into the checked bits and end before the last
-    first_bit = first_edge + 4.5e-9
-    window = {"name": "main", "t0": first_bit - 2e-9,
-              "t1": first_bit + (lane.START_BITS + CHECKED_BITS + lane.GUARD_BITS) * lane.UI}
+    window = dict(name="main", **lane.check_window(first_edge, CHECKED_BITS))
     seg = nearest_segment(codes)
     schedule, route = step_schedule(record["main"]["pins"], seg, codes[seg - 1],
-                                    first_bit + (lane.START_BITS + 10) * lane.UI, STEP_GAP)
+                                    lane.first_bit_time(first_edge) + (lane.START_BITS + 10) * lane.UI, STEP_GAP)
     if schedule[-1][0] > window["t1"] - 10 * lane.UI:
         raise RuntimeError(f"the steps of segment {seg} do not fit in the checked bits")
 
@@ -75,11 +72,7 @@ def main():
     blocks.run_decks([deck], jobs=1)
 
     sent = lane.sent_bits(words)
-    meta = {"ui": lane.UI, "optical_delay": lane.OPTICAL_DELAY, "sent": sent,
-            "electrodes": [["v(elp_1)", "v(eln_1)"], ["v(elp_2)", "v(eln_2)"], ["v(elp_3)", "v(eln_3)"]],
-            "parts": [window], "supplies": lane.supply_meta(vdd), "rails": lane.RAILS,
-            "start_bits": lane.START_BITS, "codes": codes, "edge_codes": record["train"]["edges"],
-            "corner": os.environ.get("SIGNOFF_CORNER", "")}
+    meta = lane.analysis_meta(sent, window, vdd, codes, record["train"]["edges"])
     (folder / "main_meta.json").write_text(json.dumps(meta))
     part = farend.analyse_lane(farend.load_waves(folder / "main_waves.txt"), meta)
     mismatches = sum(lane.rtl_check_mismatches(decided, sent, folder / f"check_{k}")

@@ -213,3 +213,20 @@ def test_word_clock_edge_refuses_a_wrong_period(tmp_path, rises):
     _word_clock(tmp_path, rises)
     with pytest.raises(RuntimeError):
         lane.word_clock_edge(tmp_path, 1.8)
+
+
+def test_check_window_spans_the_start_bits_checked_bits_and_guard():
+    window = lane.check_window(10e-9, 127)
+    assert window["t0"] == pytest.approx(12.5e-9)
+    assert window["t1"] == pytest.approx(14.5e-9 + (8 + 127 + 6) * 400e-12)
+    assert lane.check_window(10e-9, 40)["t1"] < window["t1"]
+
+
+def test_analysis_meta_carries_the_part_and_codes():
+    part = {"name": "main", "t0": 1e-9, "t1": 2e-9}
+    meta = lane.analysis_meta([0, 1, 1], part, 1.8, [3, 7, 11], [11, 11, 11])
+    assert meta["parts"] == [part]
+    assert meta["sent"] == [0, 1, 1]
+    assert meta["codes"] == [3, 7, 11] and meta["edge_codes"] == [11, 11, 11]
+    assert [pair[0] for pair in meta["electrodes"]] == ["v(elp_1)", "v(elp_2)", "v(elp_3)"]
+    assert {supply["volts"] for supply in meta["supplies"]} == {1.8}
