@@ -85,7 +85,7 @@ Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, 
 
 The interpolator is drawn by `layout/pi.py` (19704 um2), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. The eight mixing units of each bus are drawn as one strip with shared drains, which keeps each mix node to about 14 fF of drawn capacitance. Bus x's clocks and selects enter from the left and bus y's from the right, so the four clock lines carry about 34 fF each, and unit 7's enables rise on metal 4 straight from the control row to both mixers (24 to 29 fF). `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (the y halves of units 0 to 6 given the x halves' enable polarity) must fail LVS. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
 
-The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads. The `pi` bench steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps. It also prints the mix nodes' swing for their worst code as parts of the supply, against a goal of within 0.1 of each rail. On the extracted cell (`signoff sim signoff/lane.toml pi`, tree of this change) it reads:
+The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads. The `pi` bench steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps. It also prints the mix nodes' swing for their worst code as parts of the supply, against a goal of within 0.1 of each rail. On the extracted cell (`signoff sim signoff/lane.toml pi` on the tree of commit ff923b4, and the same figures in that commit's clean-clone `.ci/run`) it reads:
 
 | Figure | tt | ss | ff | ss, 1.71 V, -40 C | ss, five seeds | tt, five seeds |
 |---|---|---|---|---|---|---|

@@ -120,7 +120,7 @@ The late pair's on device is in triode when the mix node is already low at the l
 
 Every missed edge is at a quadrant step, where the latched code reaches the selects 150 to 200 ps after the latch opens: a step up from weight 7 lands as the old early phase rises and gives an edge about 200 ps early, and a step down from weight 0 lands after the new early select has fallen while the reset select is low, so no precharge comes and an edge is lost. Latch output inverters of 3/7.5 driven by a minimum inverter broke the latch. At ss and 95 C the reset passes two gates where the set passes one, the precharge lasts about 50 ps, and the mix node never recovers. The late pair still acts about 25 ps later than the early one for the same current at ss and -40 C, which gives the 32 ps span error there. A code latch whose window closes on a fixed phase, a two-stage latch driver, and a reset that acts on the precharge directly are the next steps. This schematic is kept on the branch `pi-redesign`, it is not drawn, and the drawn cell stays in the lane.
 
-**Weight that turns round at each quadrant, on the schematic.** Both earlier mixers selected an early and a late phase for every quadrant, so a step from code 7 to 8 handed seven units from the late to the early ramp and changed both selects at once, and any step that landed while a mixer's edge was under way turned that edge back. The mixer now has two buses instead. Bus x carries p0 or p2 and bus y p1 or p3, and the weight moves from x to y through the even quadrants and from y back to x through the odd ones. At a quadrant step the bus that changes phase carries no unit, and every code step, the quadrant steps and the wrap from 31 to 0 included, moves exactly one unit. The logic counts the thermometer up through the even quadrants and down from the top through the odd ones (`rtl/pi_decode.sv`, `model/piphase.py`), so unit j sets step j of every quadrant and keeps its grading. Unit 7 is the quadrant's own unit: it sits on bus x in the even quadrants and on bus y in the odd ones, enabled through a NOR of two quadrant lines and an inverter pair whose turn-on is weak (0.5 um) and turn-off strong (4 um), so it leaves a bus before that bus changes phase and joins one about 300 ps after the step at ss, once its ramp follows the new phase. The selects take their OR the same way, with equal devices. The piq complements are gone, and the cell has 24 more devices. Every figure below is from `signoff sim signoff/lane.toml pi --schematic`, without and with the five mismatch seeds.
+**Weight that turns round at each quadrant, on the schematic.** Both earlier mixers selected an early and a late phase for every quadrant, so a step from code 7 to 8 handed seven units from the late to the early ramp and changed both selects at once, and any step that landed while a mixer's edge was under way turned that edge back. The mixer now has two buses instead. Bus x carries p0 or p2 and bus y p1 or p3, and the weight moves from x to y through the even quadrants and from y back to x through the odd ones. At a quadrant step the bus that changes phase carries no unit, and every code step, the quadrant steps and the wrap from 31 to 0 included, moves exactly one unit. The logic counts the thermometer up through the even quadrants and down from the top through the odd ones (`rtl/pi_decode.sv`, `model/piphase.py`), so unit j sets step j of every quadrant and keeps its grading. Unit 7 is the quadrant's own unit: it sits on bus x in the even quadrants and on bus y in the odd ones, enabled through a NOR of two quadrant lines and an inverter pair whose turn-on is weak (0.5 um) and turn-off strong (4 um), so it leaves a bus before that bus changes phase and joins one about 300 ps after the step at ss, once its ramp follows the new phase. The selects take their OR the same way, with equal devices. The piq complements are gone, and the cell has 24 more devices. Every figure below is from `signoff sim signoff/lane.toml pi --schematic`, without and with the five mismatch seeds, on working trees between commits b6850e1 and ff923b4 that held each step's `spice/pi.sp`.
 
 | Step, schematic | missed_edges tt / ss / ff / ss -40 C | inl_deg tt / ss / ff | span4_ps tt / ss / ff |
 |---|---|---|---|
@@ -141,7 +141,7 @@ With the weight counted back down from 7 in the odd quadrants, unit j set step j
 2. With every bus on the left, CQ and CQB carried 60 fF against 35 fF on CI and CIB, because bus y's selects sit at the far end of the core. The right-hand bus balances the four at about 34 fF.
 3. With the schematic's grading the extracted cell read 2.31, 8.48 and 3.72 degrees at tt, ss and ff, with no missed edge, because at ss the steps fell from 34 to 12 ps through every quadrant. Runs outside the sign-off with one group of extracted wire taken out gave 3.63 degrees at ss without the wire of x and y, 5.79 without that of the mix node and 6.79 without that of the selects. Selects of half and twice the width read 10.09 and 8.72 degrees at ss. The units were regraded from the extracted step sizes: a geometric mean over tt, ss and ff (3.19, 2.19, 1.61, 1.41, 1.43, 1.62, 2.05, 3.28 um) read 3.13, 5.96 and 5.86 degrees, but 10.34 degrees in one of the five seeds at ss; ss weighted twice (unit 7 at 3.96 um) read 6.67, 1.82 and 9.38 degrees and lost three periods at tt; the mean of the two with unit 7 kept at 3.28 um is the cell as drawn.
 
-On the drawn cell (`signoff sim signoff/lane.toml pi`) the INL is 3.96, 4.22 and 6.58 degrees at tt, ss and ff, 3.63 at ss, 1.71 V and -40 C, 4.25 to 5.24 over the five seeds at tt and 5.32 to 7.32 over those at ss. One period at tt and one at ss and -40 C fall outside the window, none at ss, ff or in any seed at ss. The 4-code span errors are 12.17, 12.44 and 20.70 ps, and the duty range 0.49, 1.35 and 0.31%. The span and duty rows stay in `signoff/pending` with these figures, beside the four-way cell's and the steered-current mixer's. The whole lane on this cell trained and carried 179 bits with no error at tt, ss and ff in CI and at ss, 1.71 V and -40 C outside it, where the odd-even skew fell from about 30 ps on the four-way cell to 6 to 10 ps (`doc/crossed_corners.md`). With segment 2 stepped from code 17 across the boundary to 15 and back under PRBS7 at ss (`make lane-step`), the lane carried 133 bits at each electrode input with no error.
+On the drawn cell (`signoff sim signoff/lane.toml pi`, extracted, tree of commit ff923b4) the INL is 3.96, 4.22 and 6.58 degrees at tt, ss and ff, 3.63 at ss, 1.71 V and -40 C, 4.25 to 5.24 over the five seeds at tt and 5.32 to 7.32 over those at ss. One period at tt and one at ss and -40 C fall outside the window, none at ss, ff or in any seed at ss. The 4-code span errors are 12.17, 12.44 and 20.70 ps, and the duty range 0.49, 1.35 and 0.31%. The span and duty rows stay in `signoff/pending` with these figures, beside the four-way cell's and the steered-current mixer's. The whole lane on this cell trained and carried 179 bits with no error at tt, ss and ff in CI and at ss, 1.71 V and -40 C outside it, where the odd-even skew fell from about 30 ps on the four-way cell to 6 to 10 ps (`doc/crossed_corners.md`). With segment 2 stepped from code 17 across the boundary to 15 and back under PRBS7 at ss (`make lane-step`), the lane carried 133 bits at each electrode input with no error.
 
 ## Retiming, muxes and bang-bang flop
 
