@@ -1,4 +1,4 @@
-Interpolator bench: phase, INL, span errors and duty over the 32 codes, and every quadrant boundary crossed both ways
+Interpolator bench: on its clock input and real loads, phase, INL, span errors and duty over the 32 codes, every quadrant boundary crossed both ways
 
 .param per=800p
 .param edge=50p
@@ -64,24 +64,50 @@ Interpolator bench: phase, INL, span errors and duty over the 32 codes, and ever
 .param down0={wrap+dip*per+shift}
 .param stop={wrap+2*dip*per+shift}
 
-* supply
+* supplies
+* The interpolator and its bias have a supply of their own, for their power.
 Vddc vddc 0 {vdd}
+Vddpi vddpi 0 {vdd}
 
 * clocks through 50 ohm
 * The complements are written as inverted pulses on the same delays, so their edges
-* fall on exactly the same time points.
-Vci src_ci 0 PULSE(0 {vdd} {start} {edge} {edge} {per/2-edge} {per})
-Vcq src_cq 0 PULSE(0 {vdd} {start+per/4} {edge} {edge} {per/2-edge} {per})
-Vcib src_cib 0 PULSE({vdd} 0 {start} {edge} {edge} {per/2-edge} {per})
-Vcqb src_cqb 0 PULSE({vdd} 0 {start+per/4} {edge} {edge} {per/2-edge} {per})
-Rci src_ci ci 50
-Rcq src_cq cq 50
-Rcib src_cib cib 50
-Rcqb src_cqb cqb 50
+* fall on exactly the same time points. Phases are taken from these sources.
+Vci ci 0 PULSE(0 {vdd} {start} {edge} {edge} {per/2-edge} {per})
+Vcq cq 0 PULSE(0 {vdd} {start+per/4} {edge} {edge} {per/2-edge} {per})
+Vcib cib 0 PULSE({vdd} 0 {start} {edge} {edge} {per/2-edge} {per})
+Vcqb cqb 0 PULSE({vdd} 0 {start+per/4} {edge} {edge} {per/2-edge} {per})
+Rci ci cki 50
+Rcq cq ckq 50
+Rcib cib ckib 50
+Rcqb cqb ckqb 50
+
+* clock input
+* The interpolator sits on segment 1's branch. Every branch carries its wire as
+* in lane.sp; the cells that the lane hangs on the other branches are left out,
+* because they reach segment 1 only through the clock input's first stages, which
+* are all here.
+Xckin cki ckq ckib ckqb ckd cks ci1 cq1 cib1 cqb1 ci2 cq2 cib2 cqb2 ci3 cq3 cib3 cqb3 vddc 0 ckin
+Cwckd ckd 0 30f
+Cwcks cks 0 30f
+Cwci1 ci1 0 30f
+Cwcq1 cq1 0 30f
+Cwcib1 cib1 0 30f
+Cwcqb1 cqb1 0 30f
+Cwci2 ci2 0 30f
+Cwcq2 cq2 0 30f
+Cwcib2 cib2 0 30f
+Cwcqb2 cqb2 0 30f
+Cwci3 ci3 0 30f
+Cwcq3 cq3 0 30f
+Cwcib3 cib3 0 30f
+Cwcqb3 cqb3 0 30f
 
 * bias
-Iref vddc iref 50u
-Xbias iref ib1 ib2 ib3 vddc 0 bias
+Iref vddpi iref 50u
+Xbias iref ib1 ib2 ib3 vddpi 0 bias
+Cwib1 ib1 0 20f
+Cwib2 ib2 0 20f
+Cwib3 ib3 0 20f
 * ib2 and ib3 each feed a diode like the one inside pi
 XD2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -156,12 +182,42 @@ Ven en 0 PWL(0 0 {start+2*per} 0 {start+2*per+edge} {vdd})
 * sweep marker, high once the bias has settled
 Vsweep sweep 0 PWL(0 0 {s0} 0 {s0+edge} {vdd})
 
-* interpolator
-Xpi ci cq cib cqb piq0 piq1 piq2 piq3 pit0 pit1 pit2 pit3 pit4 pit5 pit6 en ib1 ckpi ckpib vddc 0 pi
+* retiming data, steady
+* SE low and SO high make every mux switch at every CKPI edge.
+Vse se_src 0 0
+Rse se_src se 50
+Vso so_src 0 {vdd}
+Rso so_src so 50
+Cwse se 0 100f
+Cwso so 0 100f
 
-* load
-Cckpi ckpi 0 80f
-Cckpib ckpib 0 80f
+* interpolator
+Xpi ci1 cq1 cib1 cqb1 piq0 piq1 piq2 piq3 pit0 pit1 pit2 pit3 pit4 pit5 pit6 en ib1 ckpi ckpib vddpi 0 pi
+
+* load, as in segment.sp
+Xretime se so ckpi ckpib my myb mx mxb py pyb px pxb vddc 0 retime
+Xmain mx my ckpi ckpib main vddc 0 mux2
+Xmainb mxb myb ckpi ckpib mainb vddc 0 mux2
+Xpost px py ckpi ckpib post vddc 0 mux2
+Xpostb pxb pyb ckpi ckpib postb vddc 0 mux2
+Xbbpd ci1 cib1 ckpi bb vddc 0 bbpd
+Xbbdummy cq1 cqb1 ckpi bbdummy vddc 0 bbpd
+Cwckpi ckpi 0 20f
+Cwckpib ckpib 0 20f
+Cwmy my 0 4f
+Cwmyb myb 0 4f
+Cwmx mx 0 4f
+Cwmxb mxb 0 4f
+Cwpy py 0 4f
+Cwpyb pyb 0 4f
+Cwpx px 0 4f
+Cwpxb pxb 0 4f
+Cwmain main 0 15f
+Cwmainb mainb 0 15f
+Cwpost post 0 15f
+Cwpostb postb 0 15f
+Cwbb bb 0 5f
+Cwbbdummy bbdummy 0 5f
 
 * measure
 * No maximum step is given, because with one ngspice stopped at a clock breakpoint
@@ -173,6 +229,6 @@ Cckpib ckpib 0 80f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata pi_sweep.txt v(ci) v(ckpi) v(ckpib) v(vddc) i(Vddc) v(sweep) v(xpi.xcorea.mix) v(xpi.xcoreb.mix) v(piq0) v(piq1) v(piq2) v(piq3) v(pit0) v(pit1) v(pit2) v(pit3) v(pit4) v(pit5) v(pit6)
+wrdata pi_sweep.txt v(ci) v(ci1) v(cq1) v(cib1) v(cqb1) v(ckpi) v(ckpib) v(vddc) i(Vddc) v(vddpi) i(Vddpi) v(sweep) v(xpi.xcorea.mix) v(xpi.xcoreb.mix) v(piq0) v(piq1) v(piq2) v(piq3) v(pit0) v(pit1) v(pit2) v(pit3) v(pit4) v(pit5) v(pit6)
 .endc
 .end

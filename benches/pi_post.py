@@ -10,19 +10,22 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import piphase  # noqa: E402
+from model import farend, piphase  # noqa: E402
 
 
 def main():
     wave = Path(os.environ.get("SIGNOFF_DIR", ".")) / "pi_sweep.txt"
 
-    # The missed edges are printed ahead of the rest, so that a sweep of the
-    # change phase still reads them from a run whose codes lost their edges.
+    # The quadrature and the missed edges are printed ahead of the rest, so that
+    # a run whose codes lost their edges still reads them.
     try:
+        quadrature = piphase.quadrature_errors_ps(farend.load_waves(wave), segments=(1,))
+        print(f"quadrature_error_ps = {quadrature[1]:.2f}")
         print(f"missed_edges = {piphase.missed_edges_from_wave(wave)}")
         sweep = piphase.measure_sweep(wave)
-        power = piphase.supply_power_mw(wave)
-    except ValueError as error:
+        power = piphase.supply_power_mw(wave, supply="vddpi")
+        load_power = piphase.supply_power_mw(wave)
+    except (ValueError, KeyError) as error:
         print(f"pi_post: {error}", file=sys.stderr)
         return 1
     phases, duties = sweep["phases"], sweep["duties"]
@@ -49,8 +52,9 @@ def main():
     print(f"mix_high_frac = {sweep['mix_high_frac']:.3f}")
     print(f"mix_low_frac = {sweep['mix_low_frac']:.3f}")
 
-    # interpolator and bias block
+    # interpolator and bias, then the clock input and the CKPI loads
     print(f"power_mw = {power:.2f}")
+    print(f"load_power_mw = {load_power:.2f}")
     return 0
 
 

@@ -196,8 +196,8 @@ def _static_data(vdd):
             "Cwse se 0 100f", "Cwso so 0 100f"]
 
 
-def _clock_load(k, bang_inputs):
-    """Retiming, four muxes and the bang-bang flop on CKPI of segment k, with segment.sp's wires."""
+def _clock_load(k, bang_inputs, dummy_inputs):
+    """Retiming, four muxes, the bang-bang flop and its dummy on CKPI of segment k, with segment.sp's wires."""
     s = f"_{k}"
     lines = [f"* CKPI load of segment {k}",
              f"Xretime{s} se so ckpi{s} ckpib{s} my{s} myb{s} mx{s} mxb{s} py{s} pyb{s} px{s} pxb{s} "
@@ -207,7 +207,9 @@ def _clock_load(k, bang_inputs):
              f"Xpost{s} px{s} py{s} ckpi{s} ckpib{s} post{s} vddc 0 mux2",
              f"Xpostb{s} pxb{s} pyb{s} ckpi{s} ckpib{s} postb{s} vddc 0 mux2",
              f"Xbbpd{s} {bang_inputs} ckpi{s} bb{s} vddc 0 bbpd",
-             f"Cwckpi{s} ckpi{s} 0 20f", f"Cwckpib{s} ckpib{s} 0 20f", f"Cwbb{s} bb{s} 0 5f"]
+             f"Xbbdummy{s} {dummy_inputs} ckpi{s} bbdummy{s} vddc 0 bbpd",
+             f"Cwckpi{s} ckpi{s} 0 20f", f"Cwckpib{s} ckpib{s} 0 20f", f"Cwbb{s} bb{s} 0 5f",
+             f"Cwbbdummy{s} bbdummy{s} 0 5f"]
     lines += [f"Cw{node}{s} {node}{s} 0 4f" for node in ("my", "myb", "mx", "mxb", "py", "pyb", "px", "pxb")]
     lines += [f"Cw{node}{s} {node}{s} 0 15f" for node in ("main", "mainb", "post", "postb")]
     return lines
@@ -275,7 +277,7 @@ def interpolator_deck(folder, header, netlist, vdd, quadrant):
     for k in SEGMENTS:
         lines += [f"* interpolator of segment {k}",
                   f"Xpi_{k} ci_{k} cq_{k} cib_{k} cqb_{k} {pins} en ib_{k} ckpi_{k} ckpib_{k} vddc 0 pi"]
-        lines += _clock_load(k, f"ci_{k} cib_{k}") + [""]
+        lines += _clock_load(k, f"ci_{k} cib_{k}", f"cq_{k} cqb_{k}") + [""]
     lines += _static_data(vdd) + [""]
 
     saved = [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "bb")]
@@ -437,7 +439,7 @@ def bang_bang_deck(folder, header, netlist, vdd):
               f"{period / 2 - EDGE:.6e} {period:.6e})", ""]
     for k in SEGMENTS:
         lines += _clock_buffer(k, "slide_src", "slideb_src")
-        lines += _clock_load(k, f"ci_{k} cib_{k}") + [""]
+        lines += _clock_load(k, f"ci_{k} cib_{k}", f"cq_{k} cqb_{k}") + [""]
     lines += _static_data(vdd) + [""]
 
     saved = [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "bb")]
@@ -513,6 +515,10 @@ def path_deck(folder, header, netlist, vdd):
     stop = pair_edge(pairs) + (STEP_SPAN_UI + 2) * UI
     lines = _head("* output paths of three segments, post tap off", header, netlist,
                   ["benches/channel.sp"])
+    # With the trapezoidal rule one mismatch sample at ss stopped on a time
+    # step too small at an SST poly resistor behind the channel. Gear's rule
+    # runs it, and moves every path delay of the typical run by the same 1.7 ps.
+    lines.insert(-1, ".options method=gear")
     lines += ["* supplies", f"Vvddc vddc 0 {vdd}", f"Vvdda vdda 0 {vdd}", ""]
 
     lines += ["* CKPI clocks",
@@ -534,7 +540,7 @@ def path_deck(folder, header, netlist, vdd):
     for k in SEGMENTS:
         s = f"_{k}"
         lines += _clock_buffer(k, "ck_src", "ckb_src")
-        lines += _clock_load(k, "high low")
+        lines += _clock_load(k, "high low", "high low")
         lines += [f"* driver, pads and channel of segment {k}",
                   f"Xsst{s} main{s} mainb{s} post{s} postb{s} low low low low low low en "
                   f"padp{s} padn{s} vddc vdda 0 sst",

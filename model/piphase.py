@@ -320,25 +320,61 @@ def duty_range_pct(duties):
     return float(np.max(duties) - np.min(duties))
 
 
-def supply_power_mw(path, skip_fraction=0.1):
-    """Mean power drawn from the vddc source, the first part of the record left out.
+def supply_power_mw(path, skip_fraction=0.1, supply="vddc"):
+    """Mean power drawn from a supply's source, the first part of the record left out.
 
     The source's current is negative while it delivers power, as ngspice writes it.
     """
     waves = {name.lower(): values for name, values in farend.load_waves(path).items()}
-    missing = [name for name in ("time", "v(vddc)", "i(vddc)") if name not in waves]
+    voltage, current = f"v({supply})", f"i({supply})"
+    missing = [name for name in ("time", voltage, current) if name not in waves]
     if missing:
         raise ValueError(f"{path}: missing columns {', '.join(missing)}")
     time = waves["time"]
     kept = time >= time[0] + skip_fraction * (time[-1] - time[0])
     if np.count_nonzero(kept) < 2:
         raise ValueError(f"{path}: too short a record for the supply power")
-    power = -waves["v(vddc)"][kept] * waves["i(vddc)"][kept]
+    power = -waves[voltage][kept] * waves[current][kept]
     time = time[kept]
     mean = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0]))
     if mean <= 0:
-        raise ValueError(f"{path}: vddc delivers no power ({mean:.3e} W)")
+        raise ValueError(f"{path}: {supply} delivers no power ({mean:.3e} W)")
     return mean * 1e3
+
+
+# CQ, CIB and CQB each follow CI by this many quarters of a period.
+QUARTERS = {"cq": 1, "cib": 2, "cqb": 3}
+
+# Edges before this are dropped, while the clock input settles.
+QUADRATURE_SETTLE_S = 2e-9
+
+
+def quadrature_errors_ps(waves, segments=(1, 2, 3), settle=QUADRATURE_SETTLE_S):
+    """Per segment, the largest distance in ps of a CQ, CIB or CQB rising edge from
+    its place one, two or three quarters of a period after the CI rising edge before it.
+
+    The phases of segment k are the columns v(cik), v(cqk), v(cibk) and v(cqbk).
+    """
+    time = waves["time"]
+    vdd = float(np.max(waves["v(vddc)"]))
+    errors = {}
+    for segment in segments:
+        reference = crossings(time, waves[f"v(ci{segment})"], vdd / 2)
+        reference = reference[reference > settle]
+        if len(reference) < 3:
+            raise ValueError(f"ci{segment} has fewer than three rising edges after {settle * 1e9:.1f} ns")
+        period = float(np.median(np.diff(reference)))
+        worst = 0.0
+        for phase, quarters in QUARTERS.items():
+            edges = crossings(time, waves[f"v({phase}{segment})"], vdd / 2)
+            for start in reference[:-1]:
+                after = edges[(edges > start) & (edges <= start + period)]
+                if len(after) != 1:
+                    raise ValueError(f"{phase}{segment} has {len(after)} rising edges in the period "
+                                     f"after the ci{segment} edge at {start * 1e9:.3f} ns")
+                worst = max(worst, abs(after[0] - start - quarters * period / 4) * 1e12)
+        errors[segment] = worst
+    return errors
 
 
 def phases_from_wave(path):

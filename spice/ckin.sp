@@ -6,7 +6,7 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={wn*0.29} as={wn*0.29} 
 
 .subckt ckin_buf a y vddc vss
 Xfirst a mid vddc vss ckin_inv wn=1.5 wp=3
-Xsecond mid y vddc vss ckin_inv wn=4 wp=8 $ 30 fF of wire, two clocked select stacks with their drawn wiring and a bang-bang flop, edges of 77 to 116 ps at tt
+Xsecond mid y vddc vss ckin_inv wn=8 wp=16 $ 30 fF of wire and the drawn interpolator's input; at 4/8 its slow rise shortened the ramps' overlap at ss
 .ends ckin_buf
 
 .subckt ckin cki ckq ckib ckqb ckd cks ci1 cq1 cib1 cqb1 ci2 cq2 cib2 cqb2 ci3 cq3 cib3 cqb3 vddc vss

@@ -24,7 +24,9 @@ Xpadp padp vdda vss pad
 Xpadn padn vdda vss pad
 
 * bang-bang flop on the local CKI
+* The dummy flop gives CQ and CQB the same load and kick as CI and CIB.
 Xbbpd ci cib ckpi bb vddc_retime vss bbpd
+Xbbdummy cq cqb ckpi bbdummy vddc_retime vss bbpd
 
 * wire loads
 * CKPI runs about 150 um across retime, four muxes and the flop
@@ -47,4 +49,5 @@ Cwpostb postb vss 15f
 Cwpadp padp vss 20f
 Cwpadn padn vss 20f
 Cwbb bb vss 5f
+Cwbbdummy bbdummy vss 5f
 .ends segment

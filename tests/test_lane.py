@@ -91,7 +91,7 @@ SUPPLY_NODES = {
                               "vddc_predriver": "vddc_predrivers", "vdda": "vdda"} for k in (1, 2, 3)},
     ("segment", "Xpi"): {"vddc": "vddc_interpolator"},
     ("segment", "Xretime"): {"vddc": "vddc_retime"},
-    **{("segment", name): {"vddc": "vddc_retime"} for name in ("Xmain", "Xmainb", "Xpost", "Xpostb", "Xbbpd")},
+    **{("segment", name): {"vddc": "vddc_retime"} for name in ("Xmain", "Xmainb", "Xpost", "Xpostb", "Xbbpd", "Xbbdummy")},
     ("segment", "Xsst"): {"vddc": "vddc_predriver", "vdda": "vdda"},
     ("segment", "Xpadp"): {"vdda": "vdda"},
     ("segment", "Xpadn"): {"vdda": "vdda"},

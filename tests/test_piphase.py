@@ -309,15 +309,17 @@ MIX_NAMES = ["xpi.xcorea.mix", "xpi.xcoreb.mix"]
 
 
 def bench_wave(path, phase_of_code, revisit_shift=0.0, high_fraction=0.45, extra=(),
-               missing=(), mix_levels=None, drop_columns=(), marker=True):
+               missing=(), mix_levels=None, drop_columns=(), marker=True, input_skew=None):
     """A wrdata file like the one benches/pi.sp writes, from an ideal ckpi edge train.
 
     Codes change 700 ps after a ci rising edge, and a code's second visit is
     moved by revisit_shift ps. Rising edges numbered in missing are left out and
     extra holds times (ps) of added pulses. mix_levels(visit, mixer) gives the
     (low, high) levels of a mixer. Returns the edge train without its changes
-    and the start of each visit in ps.
+    and the start of each visit in ps. input_skew moves the interpolator's
+    input phases (ci1, cq1, cib1, cqb1) by so many ps each.
     """
+    input_skew = input_skew or {}
     period, start, ramp, step = 800.0, 100.0, 20.0, 5.0
     moment, seen, slots = -period + start + 700.0, set(), []
     marker_time = moment + SETTLE * period
@@ -357,8 +359,15 @@ def bench_wave(path, phase_of_code, revisit_shift=0.0, high_fraction=0.45, extra
     slot_index = np.searchsorted(starts, time, side="right") - 1
     code_of_time = np.array([slots[index][0] for index in slot_index])
 
-    columns = {"time": time * 1e-12, "v(ci)": ci, "v(ckpi)": ckpi, "v(ckpib)": VDD - ckpi,
+    # the interpolator's inputs, each quarter after the last with its own lag
+    inputs = {}
+    for quarter, phase in enumerate(("ci1", "cq1", "cib1", "cqb1")):
+        lag = 150.0 + quarter * period / 4 + input_skew.get(phase, 0.0)
+        inputs[f"v({phase})"] = np.interp(time - lag, *zip(*clock), left=0.0)
+
+    columns = {"time": time * 1e-12, "v(ci)": ci, **inputs, "v(ckpi)": ckpi, "v(ckpib)": VDD - ckpi,
                "v(vddc)": np.full_like(time, VDD), "i(Vddc)": np.full_like(time, -2e-3),
+               "v(vddpi)": np.full_like(time, VDD), "i(Vddpi)": np.full_like(time, -1e-3),
                "v(sweep)": np.where(time >= marker_time, VDD, 0.0) if marker else np.zeros_like(time)}
     for mixer, name in enumerate(MIX_NAMES):
         shape = ckpi / VDD if mixer == 0 else 1.0 - ckpi / VDD
@@ -557,13 +566,34 @@ def test_post_prints_every_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert pi_post.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert set(printed) == {"missed_edges", "inl_deg", "span4_ps", "span8_ps", "dnl_ps", "duty_pct",
-                            "duty_range_pct", "mix_high_frac", "mix_low_frac", "power_mw"}
+    assert set(printed) == {"quadrature_error_ps", "missed_edges", "inl_deg", "span4_ps", "span8_ps", "dnl_ps",
+                            "duty_pct", "duty_range_pct", "mix_high_frac", "mix_low_frac", "power_mw",
+                            "load_power_mw"}
+    assert float(printed["quadrature_error_ps"]) < 0.5
     assert printed["missed_edges"] == "7"
     assert float(printed["mix_high_frac"]) == pytest.approx(1.75 / VDD, abs=1e-3)
     assert float(printed["mix_low_frac"]) == pytest.approx(0.05 / VDD, abs=1e-3)
     assert float(printed["duty_pct"]) == pytest.approx(5.0, abs=0.2)
-    assert float(printed["power_mw"]) == pytest.approx(3.6, rel=1e-3)
+    assert float(printed["power_mw"]) == pytest.approx(1.8, rel=1e-3)
+    assert float(printed["load_power_mw"]) == pytest.approx(3.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("phase, skew", [("cq1", 12.0), ("cqb1", -30.0), ("cib1", 190.0)])
+def test_post_reads_the_quadrature_at_the_inputs(tmp_path, monkeypatch, capsys, phase, skew):
+    bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES, input_skew={phase: skew})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    pi_post.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["quadrature_error_ps"]) == pytest.approx(abs(skew), abs=0.5)
+
+
+def test_post_fails_without_an_input_phase(tmp_path, monkeypatch, capsys):
+    bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES, drop_columns=("v(cqb1)",))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pi_post.main() == 1
+    captured = capsys.readouterr()
+    assert "cqb1" in captured.err
+    assert "quadrature_error_ps" not in captured.out
 
 
 def test_post_fails_loudly(tmp_path, monkeypatch, capsys):

@@ -143,6 +143,22 @@ With the weight counted back down from 7 in the odd quadrants, unit j set step j
 
 On the drawn cell (`signoff sim signoff/lane.toml pi`, extracted, tree of commit ff923b4) the INL is 3.96, 4.22 and 6.58 degrees at tt, ss and ff, 3.63 at ss, 1.71 V and -40 C, 4.25 to 5.24 over the five seeds at tt and 5.32 to 7.32 over those at ss. One period at tt and one at ss and -40 C fall outside the window, none at ss, ff or in any seed at ss. The 4-code span errors are 12.17, 12.44 and 20.70 ps, and the duty range 0.49, 1.35 and 0.31%. The span and duty rows stay in `signoff/pending` with these figures, beside the four-way cell's and the steered-current mixer's. The whole lane on this cell trained and carried 179 bits with no error at tt, ss and ff in CI and at ss, 1.71 V and -40 C outside it, where the odd-even skew fell from about 30 ps on the four-way cell to 6 to 10 ps (`doc/crossed_corners.md`). With segment 2 stepped from code 17 across the boundary to 15 and back under PRBS7 at ss (`make lane-step`), the lane carried 133 bits at each electrode input with no error.
 
+**Interpolator judged on clocks that the lane never gives it.** The `pi` bench drove the drawn cell from 50 ohm sources with 50 ps edges into 80 fF, where it read 4.2 degrees at ss, while the lane drives each interpolator through a branch of `ckin` on 30 fF of wire. The bench now does what the lane does: the four bench clocks enter `ckin` through 50 ohm, the cell sits on segment 1's branch, every branch carries its 30 fF, and CKPI and CKPIB drive `retime`, four `mux2`, the bang-bang flop and a dummy flop, with the wires of `segment.sp`. On that bench the extracted cell at ss, with the branch's output stage at 4/8, read 11.73 degrees, a 4-code span error of 42.8 ps and 3 periods outside the window, and the steps of every quadrant ran 35, 37, 36, 32, 26, 19, 11 and 4 ps.
+
+`benches/pi_drive.sp` (`signoff sim sweeps/pi_drive.toml pi_drive --corner ss --samples 0`) holds codes 0 to 8 of the first quadrant with two copies of the extracted cell on the same CKPI loads, one on the clock input and one on 50 ohm sources, and writes the clock inputs, the selects, the ramps and mixer A's mix node. The mix node itself crossed half supply 24 to 27 ps later at each code on the clock input, but its lowest level rose from 0.08 V at code 0 to 0.41 V at code 4 (0.02 to 0.28 V on the sources), and the delay from its crossing to CKPI's edge grew by 35 ps over the quadrant (17 ps on the sources). That is where the steps bunch. A mixed code pulls the mix node down fully only while both ramps are high. The branch gave edges of 132 ps rising and 95 ps falling (20 to 80%) at the cell, so each select output was low for 412 ps instead of 429 ps, and the ramps, which rise slowly through their starved stage and fall fast, stayed above half supply for 319 and 308 ps instead of 342 and 329 ps. They overlapped for about 110 ps instead of 130 ps, so at the middle codes the mix node was reset before it had fallen, and the sharpener and the edge pulse fired later the more evenly the weight was split. The schematic cell keeps its faster ramps on the same branch, which is why it read 2.1 degrees there. Coupling was ruled out first: each drawn clock line carries 34 fF, mostly to the select enables, which are static within a quadrant, and less than 0.4 fF to any node that moves with the code.
+
+The branch's output stage is now 8/16, and the same deck gives these steps at ss:
+
+| `ckin_buf` stages | Steps of codes 0 to 8 (ps) | Lowest mix level, codes 0 to 8 (V) |
+|---|---|---|
+| 1.5/3, 4/8 (before) | 33.5, 36.3, 36.1, 32.2, 26.4, 19.4, 11.8, 1.7 | 0.08 to 0.41 |
+| 1.5/3, 6/12 | 31.0, 28.8, 27.6, 27.6, 26.7, 24.6, 20.4, 10.2 | 0.02 to 0.30 |
+| 1.5/3, 8/16 (kept) | 30.2, 26.8, 24.2, 24.0, 25.2, 25.8, 24.8, 15.5 | 0.00 to 0.25 |
+| 6/12, 16/32 | 30.4, 26.9, 24.4, 24.0, 25.0, 25.7, 24.7, 15.1 | 0.00 to 0.25 |
+| 1.5/3, 8/16, the other two branches each driving an interpolator on its CKPI loads | 30.2, 26.8, 24.2, 24.0, 25.2, 25.8, 24.8, 15.5 | 0.00 to 0.25 |
+
+A wider first stage gains nothing. The last row is why the `pi` bench leaves the other branches' cells out: they reach segment 1 only through the clock input's first stages, and a deck with three interpolators costs three times as much. At ss, 1.71 V and -40 C the same deck with the 8/16 stage gave steps of 23.6 to 32.1 ps with the mix node reaching the rail at every code. On the new bench (`signoff sim signoff/lane.toml pi --corner tt,ss,ff --samples 0`) the extracted cell reads 4.31, 2.55 and 6.64 degrees at tt, ss and ff, 4-code span errors of 12.4, 6.1 and 21.1 ps, single-step errors of 11.3, 6.4 and 11.5 ps, 2, 0 and 0 periods outside the window, a duty range of 0.43, 0.75 and 0.29%, and 5.02 degrees at ss, 1.71 V and -40 C. The quadrature at the cell's inputs is 2.8, 3.2 and 2.3 ps.
+
 ## Retiming, muxes and bang-bang flop
 
 **Mux slow and lopsided.** The first `mux2` took 170 to 190 ps, with 20 to 25 ps between main and its complement, from a weak buffer and a slow high through the pass gates. Larger gates, a ratioed buffer and stronger retime output inverters bring the mismatch under 1 ps at tt and 7.5 ps at ff.
