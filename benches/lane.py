@@ -257,6 +257,17 @@ def analysis_meta(sent, part, vdd, codes, edge_codes):
             "corner": os.environ.get("SIGNOFF_CORNER", "")}
 
 
+def largest_difference_ps(model, transistors):
+    """Largest magnitude of the model's figure less the transistors', over the electrodes, in ps."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.ndim != 1 or model.shape != transistors.shape or len(model) == 0:
+        raise ValueError("need one model and one transistor figure for every electrode")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise ValueError("figures must be finite")
+    return float(np.max(np.abs(model - transistors)))
+
+
 def bench_settings():
     """Header, netlist, run folder, supply and mismatch seed of this run, as signoff sets them."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -326,6 +337,9 @@ def main():
     lane_launch = dict(zip([(k, name) for k in (2, 3) for name in eye.CLASSES],
                            np.asarray(figures["launch_by_class_ui"]) * UI * 1e12))
     launch_model_ps = max(abs(model_launch[key] - lane_launch[key]) for key in lane_launch)
+    model_skews = [eye.odd_even_skew_ps(curve, path, code) for curve, path, code in zip(curves, paths, codes)]
+    lane_skews = np.asarray(figures["odd_even_skew_s"]) * 1e12
+    odd_even_model_ps = largest_difference_ps(model_skews, lane_skews)
 
     for seg in (1, 2, 3):
         print(f"edge_code_{seg} = {trained['edges'][seg - 1]}")
@@ -343,10 +357,12 @@ def main():
         print(f"power_{rail}_mw = {power:.4g}")
     print(f"eye_error_pct = {max(eye_errors):.2f}")
     print(f"launch_model_ps = {launch_model_ps:.2f}")
+    print(f"odd_even_model_ps = {odd_even_model_ps:.2f}")
     for seg in (1, 2, 3):
         print(f"eye_height_{seg}_v = {figures['eye_height_v'][seg - 1]:.4g}")
         print(f"model_eye_height_{seg}_v = {model_eyes[seg - 1]:.4g}")
-        print(f"odd_even_skew_{seg}_ps = {figures['odd_even_skew_s'][seg - 1] * 1e12:.1f}")
+        print(f"odd_even_skew_{seg}_ps = {lane_skews[seg - 1]:.1f}")
+        print(f"model_odd_even_skew_{seg}_ps = {model_skews[seg - 1]:.1f}")
     for (k, name), value in sorted(lane_launch.items()):
         print(f"launch_{k}_{name}_ps = {value:.1f}")
         print(f"model_launch_{k}_{name}_ps = {model_launch[(k, name)]:.1f}")

@@ -60,7 +60,8 @@ def wake_ns(logic_ns, curve, path, code):
     sampled half a UI after its crossing. The driver wakes at the same time,
     so the slower of the two counts.
     """
-    duty_ps = (curve["fall_ps"][code] - curve["rise_ps"][code]) % eye.PERIOD_PS
+    rise_ps, fall_ps = eye.launch_phases_ps(curve, code)
+    duty_ps = (fall_ps - rise_ps) % eye.PERIOD_PS
     even = max(path["delay_ps"]["even_rising"], path["delay_ps"]["even_falling"])
     data_ps = curve["wake_ps"] + duty_ps + even + eye.UI_PS / 2
     return logic_ns + max(data_ps, path["driver_wake_ps"]) / 1000
@@ -147,6 +148,7 @@ def main():
         if codes is not None:
             code = codes[k - 1]
             print_figure(f"eye_height_{k}_v", eye.electrode_eye(curve, path, code))
+            print_figure(f"odd_even_skew_{k}_ps", eye.odd_even_skew_ps(curve, path, code))
             print_figure(f"ber_estimate_log10_{k}", eye.electrode_ber_log10(curve, path, code, kelvin))
             print_figure(f"ber_noise_{k}_uv", 1e6 * eye.noise_rms_v(path, kelvin))
     if codes is not None:

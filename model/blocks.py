@@ -35,6 +35,14 @@ SOLVER = ".options klu"
 # every period after, and every phase in ps is taken from those instants.
 CLOCK_START = 200e-12
 
+# Launches are timed where CKPI crosses CKPIB, because the retiming flops and
+# the muxes switch on the pair. The interpolator's output pair keeps each node
+# high for about 48% of the period (at tt CKPIB falls 20 ps before CKPI rises
+# and rises 11 ps after CKPI falls), while the path deck's bench buffer makes
+# a nearly symmetric pair, so path delays taken from CKPI alone put the
+# model's even bits about 20 ps early. The bang-bang flop is clocked by CKPI
+# alone and keeps CKPI's own crossing.
+
 # interpolator decks
 # Each quadrant (codes 8q to 8q + 7) has a deck of its own, so the four run
 # side by side. A deck holds its first code from the start, with the enable
@@ -278,7 +286,7 @@ def interpolator_deck(folder, header, netlist, vdd, quadrant):
         lines += _clock_load(k, f"ci_{k} cib_{k}") + [""]
     lines += _static_data(vdd) + [""]
 
-    saved = [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "bb")]
+    saved = [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "ckpib", "bb")]
     saved += [f"v({pin})" for pin in piphase.QUADRANT_PINS]
     lines += transient(stop, saved, f"interpolator_{quadrant}.txt")
     deck = Path(folder) / f"interpolator_{quadrant}.sp"
@@ -307,12 +315,18 @@ def _swings(waves, column, vdd, path):
     return values
 
 
+def pair_crossings(time, ckpi, ckpib, rising=True):
+    """Instants at which CKPI rises above CKPIB, or falls below it."""
+    return piphase.crossings(time, np.asarray(ckpi) - np.asarray(ckpib), 0.0, rising)
+
+
 def read_quadrant(path, quadrant, vdd):
     """Per segment, what one quadrant's deck shows: CKPI rising and falling
-    phase and transistor bang-bang reading per code, the steady CKI edges, and
-    interpolator settling after the enable.
+    phase, the phases at which CKPI crosses CKPIB and transistor bang-bang
+    reading per code, the steady CKI edges, and interpolator settling after
+    the enable.
     """
-    columns = ["time"] + [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "bb")]
+    columns = ["time"] + [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "ckpib", "bb")]
     columns += [f"v({pin})" for pin in piphase.QUADRANT_PINS]
     waves = _load(path, columns)
     time = waves["time"]
@@ -329,21 +343,29 @@ def read_quadrant(path, quadrant, vdd):
     parts = []
     for k in SEGMENTS:
         ckpi = _swings(waves, f"v(ckpi_{k})", vdd, path)
+        ckpib = _swings(waves, f"v(ckpib_{k})", vdd, path)
         ci = _swings(waves, f"v(ci_{k})", vdd, path)
         bb = waves[f"v(bb_{k})"]
         rises = piphase.crossings(time, ckpi, vdd / 2)
         falls = piphase.crossings(time, ckpi, vdd / 2, rising=False)
+        pair_rises = pair_crossings(time, ckpi, ckpib)
+        pair_falls = pair_crossings(time, ckpi, ckpib, rising=False)
 
         # last edges of each code, a whole period or more after the code changed
-        rise_ps, fall_ps, bang = [], [], []
+        rise_ps, fall_ps, pair_rise_ps, pair_fall_ps, bang = [], [], [], [], []
         for code in codes:
             start, end = code_slot(code)
-            rise, fall = rises[rises < end], falls[falls < end]
-            if len(rise) == 0 or len(fall) == 0 or min(rise[-1], fall[-1]) < start + 0.95 * PERIOD:
-                raise ValueError(f"{path}: segment {k} has no settled CKPI edge at code {code}")
-            rise_ps.append(float(_phase_ps(rise[-1])))
-            fall_ps.append(float(_phase_ps(fall[-1])))
-            bang.append(int(np.interp(rise[-1] + UI, time, bb) > vdd / 2))
+            last = []
+            for edges in (rises, falls, pair_rises, pair_falls):
+                edges = edges[edges < end]
+                if len(edges) == 0 or edges[-1] < start + 0.95 * PERIOD:
+                    raise ValueError(f"{path}: segment {k} has no settled CKPI edge at code {code}")
+                last.append(edges[-1])
+            rise_ps.append(float(_phase_ps(last[0])))
+            fall_ps.append(float(_phase_ps(last[1])))
+            pair_rise_ps.append(float(_phase_ps(last[2])))
+            pair_fall_ps.append(float(_phase_ps(last[3])))
+            bang.append(int(np.interp(last[0] + UI, time, bb) > vdd / 2))
 
         steady = time > CLOCK_START + 2 * PERIOD
         ci_edges = piphase.crossings(time[steady], ci[steady], vdd / 2)
@@ -362,6 +384,7 @@ def read_quadrant(path, quadrant, vdd):
             raise ValueError(f"{path}: segment {k} interpolator has not settled after the enable")
 
         parts.append({"rise_ps": rise_ps, "fall_ps": fall_ps, "bang": bang,
+                      "pair_rise_ps": pair_rise_ps, "pair_fall_ps": pair_fall_ps,
                       "ci_phases_ps": [float(phase) for phase in _phase_ps(ci_edges)],
                       "ci_rises_ps": piphase.transition_widths_ps(time[steady], ci[steady], vdd),
                       "ci_falls_ps": piphase.transition_widths_ps(time[steady], ci[steady], vdd, rising=False),
@@ -382,10 +405,13 @@ def join_quadrants(quadrants):
     for index in range(len(SEGMENTS)):
         parts = [quadrant[index] for quadrant in quadrants]
         for quadrant, part in enumerate(parts):
-            if not len(part["rise_ps"]) == len(part["fall_ps"]) == len(part["bang"]) == piphase.QUADRANT_CODES:
+            lengths = {len(part[name]) for name in ("rise_ps", "fall_ps", "pair_rise_ps", "pair_fall_ps", "bang")}
+            if lengths != {piphase.QUADRANT_CODES}:
                 raise ValueError(f"segment {SEGMENTS[index]}: quadrant {quadrant} lacks codes")
         curves.append({"rise_ps": [phase for part in parts for phase in part["rise_ps"]],
                        "fall_ps": [phase for part in parts for phase in part["fall_ps"]],
+                       "pair_rise_ps": [phase for part in parts for phase in part["pair_rise_ps"]],
+                       "pair_fall_ps": [phase for part in parts for phase in part["pair_fall_ps"]],
                        "ci_ps": piphase.circular_mean_ps([phase for part in parts for phase in part["ci_phases_ps"]]),
                        "ci_rise_ps": float(np.median([width for part in parts for width in part["ci_rises_ps"]])),
                        "ci_fall_ps": float(np.median([width for part in parts for width in part["ci_falls_ps"]])),
@@ -399,8 +425,9 @@ def interpolator_records(folder):
 
 
 def read_interpolator(paths, vdd):
-    """Per segment: CKPI rising and falling phase per code, local CKI phase,
-    transistor bang-bang reading per code and interpolator settling after the enable.
+    """Per segment: CKPI rising and falling phase and the phases at which CKPI
+    crosses CKPIB per code, local CKI phase, transistor bang-bang reading per
+    code and interpolator settling after the enable.
 
     paths holds the records of quadrants 0 to 3 in turn. Phases are in ps
     after the bench's CKI source edge, from 0 to 800.
@@ -542,7 +569,7 @@ def path_deck(folder, header, netlist, vdd):
                   f"Cwpadp{s} padp{s} 0 20f", f"Cwpadn{s} padn{s} 0 20f",
                   f"Xch{s} padp{s} padn{s} elp{s} eln{s} channel", ""]
 
-    saved = [f"v({node}_{k})" for k in SEGMENTS for node in ("ckpi", "elp", "eln")]
+    saved = [f"v({node}_{k})" for k in SEGMENTS for node in ("ckpi", "ckpib", "elp", "eln")]
     lines += transient(stop, saved, "path.txt")
     deck = Path(folder) / "path.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -586,11 +613,12 @@ def read_path(path, vdd):
     """Per segment: path delay per class, step response, levels, wake of the driver and fit error.
 
     Delays run from the CKPI edge that launches a bit (rising for odd bits,
-    falling for even bits) to the zero crossing at the electrode input, in ps.
+    falling for even bits), where CKPI crosses CKPIB, to the zero crossing at
+    the electrode input, in ps.
     The step response is the mean of the clean rising and falling steps, each
     aligned on its own zero crossing, in volts from 0 up to the full swing.
     """
-    columns = ["time"] + [f"v({node}_{k})" for k in SEGMENTS for node in ("ckpi", "elp", "eln")]
+    columns = ["time"] + [f"v({node}_{k})" for k in SEGMENTS for node in ("ckpi", "ckpib", "elp", "eln")]
     waves = _load(path, columns)
     time = waves["time"]
     bits = np.asarray(PATTERN)
@@ -601,9 +629,10 @@ def read_path(path, vdd):
     results = []
     for k in SEGMENTS:
         ckpi = _swings(waves, f"v(ckpi_{k})", vdd, path)
+        ckpib = _swings(waves, f"v(ckpib_{k})", vdd, path)
         v = waves[f"v(elp_{k})"] - waves[f"v(eln_{k})"]
-        rises = piphase.crossings(time, ckpi, vdd / 2)
-        falls = piphase.crossings(time, ckpi, vdd / 2, rising=False)
+        rises = pair_crossings(time, ckpi, ckpib)
+        falls = pair_crossings(time, ckpi, ckpib, rising=False)
         rises = rises[rises > pair_edge(0) - UI]
         launches = launch_edges(rises, falls, count + 1)
 

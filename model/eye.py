@@ -102,15 +102,41 @@ def segment_launches(rise_ps, fall_ps, ci_ps, count):
     return np.where(n % 2 == 0, falling + (n // 2) * PERIOD_PS, rising + (n // 2 + 1) * PERIOD_PS)
 
 
+def launch_phases_ps(curve, code):
+    """Rising and falling launch edge of a code, where CKPI crosses CKPIB, as the path delays are taken."""
+    return curve["pair_rise_ps"][code], curve["pair_fall_ps"][code]
+
+
+def code_launches(curve, code, count):
+    """Launch edges of `count` bits (and one more) of a segment at a code, in ps."""
+    return segment_launches(*launch_phases_ps(curve, code), curve["ci_ps"], count)
+
+
 def launch_times_ps(curve, path, code):
     """Launch of each class for a code: the interpolator edge plus the path delay.
 
     Odd bits leave on CKPI's rising edge and even bits on its falling edge.
     """
-    edges = segment_launches(curve["rise_ps"][code], curve["fall_ps"][code], curve["ci_ps"], 1)
+    edges = code_launches(curve, code, 1)
     falling, rising = edges[0], edges[1] - PERIOD_PS
     delay = path["delay_ps"]
     return {name: (rising if name.startswith("odd") else falling) + delay[name] for name in CLASSES}
+
+
+def odd_even_skew_ps(curve, path, code):
+    """Odd-bit crossings less even-bit crossings at a code, in ps.
+
+    Each crossing is taken against its place on an even grid of UI_PS, and
+    rising and falling crossings are compared apart and averaged, as the
+    far-end sampler reads the skew from the transistors.
+    """
+    launch = launch_times_ps(curve, path, code)
+    skews = [launch[f"odd_{direction}"] - launch[f"even_{direction}"] + UI_PS
+             for direction in ("rising", "falling")]
+    skew = float(np.mean(skews))
+    if not math.isfinite(skew):
+        raise ValueError("odd-even skew is not finite")
+    return skew
 
 
 def launch_errors_ps(launches):
@@ -190,7 +216,7 @@ def inner_eye(time_ps, v, bits, judged, first_centre_ps, dt_ps=1.0):
 def electrode_wave(curve, path, code):
     """One segment's electrode waveform over PRBS7 at a code, with the judged bits and a first centre."""
     bits, judged = judged_bits()
-    launches = segment_launches(curve["rise_ps"][code], curve["fall_ps"][code], curve["ci_ps"], len(bits))
+    launches = code_launches(curve, code, len(bits))
     time, v = waveform(path, bits, launches)
     centre = launches[judged.start] + np.mean(list(path["delay_ps"].values())) + UI_PS / 2
     return time, v, bits, judged, centre
@@ -210,7 +236,7 @@ def optical_eye(curves, paths, codes):
     bits, judged = judged_bits()
     total = centre = time = None
     for k, (curve, path, code) in enumerate(zip(curves, paths, codes)):
-        launches = segment_launches(curve["rise_ps"][code], curve["fall_ps"][code], curve["ci_ps"], len(bits))
+        launches = code_launches(curve, code, len(bits))
         if k == 0:
             time = np.arange(launches[0], launches[-1] + UI_PS, 1.0)
             centre = launches[judged.start] + np.mean(list(path["delay_ps"].values())) + UI_PS / 2

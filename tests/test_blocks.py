@@ -45,8 +45,25 @@ def write_waves(path, columns, stop, step=None):
         np.savetxt(handle, np.column_stack(data), fmt="%.9e")
 
 
+# CKPIB falls PAIR_LEAD_PS before CKPI rises and rises PAIR_LAG_PS after CKPI
+# falls, as the interpolator's output pair does, with ramps long enough to
+# overlap. CKPI then crosses CKPIB half the lead before it crosses half supply
+# on the way up, and half the lag after it on the way down.
+PAIR_LEAD_PS = 20.0
+PAIR_LAG_PS = 10.0
+PAIR_RAMP = 60e-12
+
+
+def pair_waves(rises, falls):
+    """CKPI and CKPIB corner points for CKPI's half-supply crossings."""
+    ckpi = square(rises, falls, ramp=PAIR_RAMP)
+    ckpib = square([t + PAIR_LAG_PS * PS for t in falls], [t - PAIR_LEAD_PS * PS for t in rises],
+                   ramp=PAIR_RAMP, initial=VDD)
+    return ckpi, ckpib
+
+
 def quadrant_waves(path, quadrant, phases, duty_ps=10.0, ci_ps=85.0, reads=None, wake_errors=(30.0, 8.0)):
-    """CKPI, CI, the flop and the quadrant pins of three segments over one quadrant deck's code schedule.
+    """CKPI, CKPIB, CI, the flop and the quadrant pins of three segments over one quadrant deck's code schedule.
 
     Edges within 0.9 of a period of a code change are 12 ps late, and the
     first code is off by wake_errors for the first edges after the enable.
@@ -76,7 +93,7 @@ def quadrant_waves(path, quadrant, phases, duty_ps=10.0, ci_ps=85.0, reads=None,
             bang += [(times[-1] + 100 * PS, bang[-1][1]), (times[-1] + 120 * PS, level)]
         columns[f"v(ci_{k})"] = square([BASE + (ci_ps + 800 * m) * PS for m in range(40)],
                                        [BASE + (ci_ps + 400 + 800 * m) * PS for m in range(40)])
-        columns[f"v(ckpi_{k})"] = square(rises, falls)
+        columns[f"v(ckpi_{k})"], columns[f"v(ckpib_{k})"] = pair_waves(rises, falls)
         columns[f"v(bb_{k})"] = bang
     for index, pin in enumerate(piphase.QUADRANT_PINS):
         level = VDD * (index == quadrant)
@@ -183,6 +200,10 @@ def test_interpolator_curves_of_known_phases(tmp_path):
         shift = 5.0 * k
         assert curve["rise_ps"] == pytest.approx([(p + shift) % 800 for p in PHASES], abs=0.05)
         assert curve["fall_ps"] == pytest.approx([(p + shift + 410.0) % 800 for p in PHASES], abs=0.05)
+        assert curve["pair_rise_ps"] == pytest.approx([(p + shift - PAIR_LEAD_PS / 2) % 800 for p in PHASES],
+                                                      abs=0.05)
+        assert curve["pair_fall_ps"] == pytest.approx([(p + shift + 410.0 + PAIR_LAG_PS / 2) % 800
+                                                       for p in PHASES], abs=0.05)
         assert curve["ci_ps"] == pytest.approx(85.0, abs=0.05)
         assert curve["ci_rise_ps"] == pytest.approx(12.0, abs=0.2)
         assert curve["ci_fall_ps"] == pytest.approx(12.0, abs=0.2)
@@ -199,12 +220,14 @@ def test_interpolator_curves_of_known_phases(tmp_path):
 def quarter(curve, quadrant, ci_phases_ps, ci_widths_ps, wake_ps):
     codes = slice(8 * quadrant, 8 * quadrant + 8)
     return {"rise_ps": curve["rise_ps"][codes], "fall_ps": curve["fall_ps"][codes], "bang": curve["bang"][codes],
+            "pair_rise_ps": curve["pair_rise_ps"][codes], "pair_fall_ps": curve["pair_fall_ps"][codes],
             "ci_phases_ps": ci_phases_ps, "ci_rises_ps": ci_widths_ps, "ci_falls_ps": [w + 1.0 for w in ci_widths_ps],
             "wake_ps": wake_ps}
 
 
 def test_four_quadrants_join_into_the_whole_curve():
     whole = {"rise_ps": PHASES, "fall_ps": [(p + 410.0) % 800 for p in PHASES],
+             "pair_rise_ps": [(p - 10.0) % 800 for p in PHASES], "pair_fall_ps": [(p + 405.0) % 800 for p in PHASES],
              "bang": [int(13 <= code < 29) for code in range(32)]}
 
     # The CKI phases straddle 0 ps, and the pooled median of the transition
@@ -220,6 +243,8 @@ def test_four_quadrants_join_into_the_whole_curve():
     for curve in curves:
         assert curve["rise_ps"] == whole["rise_ps"]
         assert curve["fall_ps"] == whole["fall_ps"]
+        assert curve["pair_rise_ps"] == whole["pair_rise_ps"]
+        assert curve["pair_fall_ps"] == whole["pair_fall_ps"]
         assert curve["bang"] == whole["bang"]
         assert piphase.wrap_ps(curve["ci_ps"]) == pytest.approx(0.0, abs=1e-9)
         assert curve["ci_rise_ps"] == 30.0
@@ -228,13 +253,20 @@ def test_four_quadrants_join_into_the_whole_curve():
 
 
 def test_quadrants_that_do_not_add_up_fail():
-    whole = {"rise_ps": PHASES, "fall_ps": PHASES, "bang": [0] * 32}
-    segments = [[quarter(whole, quadrant, [85.0], [12.0], 1000.0) for _ in blocks.SEGMENTS] for quadrant in range(4)]
+    whole = {"rise_ps": PHASES, "fall_ps": PHASES, "pair_rise_ps": PHASES, "pair_fall_ps": PHASES, "bang": [0] * 32}
+
+    def joined(shorten=None):
+        segments = [[quarter(whole, quadrant, [85.0], [12.0], 1000.0) for _ in blocks.SEGMENTS]
+                    for quadrant in range(4)]
+        if shorten:
+            segments[2][1][shorten] = segments[2][1][shorten][:7]
+        return segments
+
     with pytest.raises(ValueError, match="4 quadrants"):
-        blocks.join_quadrants(segments[:3])
-    segments[2][1]["bang"] = segments[2][1]["bang"][:7]
-    with pytest.raises(ValueError, match="segment 2: quadrant 2 lacks codes"):
-        blocks.join_quadrants(segments)
+        blocks.join_quadrants(joined()[:3])
+    for name in ("bang", "pair_fall_ps"):
+        with pytest.raises(ValueError, match="segment 2: quadrant 2 lacks codes"):
+            blocks.join_quadrants(joined(name))
 
 
 def test_interpolator_record_that_stops_early_fails(tmp_path):
@@ -278,6 +310,16 @@ def test_quadrant_record_without_its_pins_fails(tmp_path):
     keep = [index for index, name in enumerate(names) if not name.startswith("v(piq")]
     paths[0].write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in lines) + "\n")
     with pytest.raises(ValueError, match="missing columns v\\(piq0\\)"):
+        blocks.read_interpolator(paths, VDD)
+
+
+def test_quadrant_record_without_ckpib_fails(tmp_path):
+    paths = interpolator_waves(tmp_path, PHASES)
+    lines = paths[1].read_text().splitlines()
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if name != "v(ckpib_2)"]
+    paths[1].write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in lines) + "\n")
+    with pytest.raises(ValueError, match="interpolator_1.txt: missing columns v\\(ckpib_2\\)"):
         blocks.read_interpolator(paths, VDD)
 
 
@@ -352,15 +394,18 @@ DELAYS = {"odd_rising": 300.0, "odd_falling": 310.0, "even_rising": 320.0, "even
 
 
 def path_waves(path, awake_after_ps=500.0):
-    """CKPI and electrodes of three segments, each step an 80 ps ramp at its class delay.
+    """CKPI, CKPIB and electrodes of three segments, each step an 80 ps ramp at its class delay.
 
-    Segment k's delays are DELAYS plus 5 (k - 1) ps. Each driver is parked
-    (0 V) until awake_after_ps after the enable.
+    Segment k's delays are DELAYS plus 5 (k - 1) ps after the crossings of
+    CKPI and CKPIB. Each driver is parked (0 V) until awake_after_ps after
+    the enable.
     """
     bits = np.asarray(blocks.PATTERN)
     rises = np.array([blocks.pair_edge(i) + 80 * PS for i in range(-1, len(bits) // 2 + 3)])
     falls = rises + 410 * PS
-    launches = blocks.launch_edges(rises[rises > blocks.pair_edge(0) - blocks.UI], falls, len(bits))
+    pair_rises = rises - PAIR_LEAD_PS / 2 * PS
+    pair_falls = falls + PAIR_LAG_PS / 2 * PS
+    launches = blocks.launch_edges(pair_rises[pair_rises > blocks.pair_edge(0) - blocks.UI], pair_falls, len(bits))
     on = blocks.PATH_EN_RISE + blocks.EDGE / 2 + awake_after_ps * PS
     columns = {}
     for k in blocks.SEGMENTS:
@@ -373,7 +418,7 @@ def path_waves(path, awake_after_ps=500.0):
                 v += (1.8 if bits[j] else -1.8) * np.clip((t - at + 40 * PS) / (80 * PS), 0, 1)
             return np.where(t > on, v, 0.0)
 
-        columns[f"v(ckpi_{k})"] = square(rises, falls)
+        columns[f"v(ckpi_{k})"], columns[f"v(ckpib_{k})"] = pair_waves(rises, falls)
         columns[f"v(elp_{k})"] = lambda t, f=differential: f(t) / 2
         columns[f"v(eln_{k})"] = lambda t, f=differential: -f(t) / 2
     stop = blocks.pair_edge(len(bits) // 2) + (blocks.STEP_SPAN_UI + 2) * blocks.UI
@@ -396,6 +441,25 @@ def test_path_delays_steps_and_wake_of_known_waves(tmp_path):
         first = centres[(centres > on)][0]
         expected = (first + 5.0 * k * PS - blocks.PATH_EN_RISE - blocks.EDGE / 2) / PS
         assert result["driver_wake_ps"] == pytest.approx(expected, abs=1.0)
+
+
+def test_pair_crossings_lie_between_the_two_half_supply_crossings():
+    time = np.arange(0.0, 2e-9, 1 * PS)
+    rises, falls = [400 * PS], [1184 * PS]
+    ckpi, ckpib = (np.interp(time, *zip(*points)) for points in pair_waves(rises, falls))
+    up = blocks.pair_crossings(time, ckpi, ckpib)
+    down = blocks.pair_crossings(time, ckpi, ckpib, rising=False)
+    assert up / PS == pytest.approx([400.0 - PAIR_LEAD_PS / 2], abs=0.01)
+    assert down / PS == pytest.approx([1184.0 + PAIR_LAG_PS / 2], abs=0.01)
+
+
+def test_path_record_without_ckpib_fails(tmp_path):
+    path_waves(tmp_path / "path.txt")
+    lines = (tmp_path / "path.txt").read_text().splitlines()
+    keep = [index for index, name in enumerate(lines[0].split()) if name != "v(ckpib_3)"]
+    (tmp_path / "path.txt").write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in lines) + "\n")
+    with pytest.raises(ValueError, match="missing columns v\\(ckpib_3\\)"):
+        blocks.read_path(tmp_path / "path.txt", VDD)
 
 
 def test_path_with_a_driver_that_never_wakes_fails(tmp_path):

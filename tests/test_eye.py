@@ -29,9 +29,13 @@ def ramp_path(main, post, low=-0.5, delay=None):
             "high_v": low + main + post, "delay_ps": dict(delay or DELAYS)}
 
 
-def ideal_curve(start_ps=0.0, duty_ps=0.0, ci_ps=0.0):
+def ideal_curve(start_ps=0.0, duty_ps=0.0, ci_ps=0.0, ckpi_duty_ps=None):
+    """Curve of a uniform interpolator. CKPI's own falling edge can differ from the pair's."""
     rise = [(start_ps + 25.0 * code) % 800 for code in range(32)]
-    return {"rise_ps": rise, "fall_ps": [(value + 400 + duty_ps) % 800 for value in rise], "ci_ps": ci_ps}
+    fall = [(value + 400 + duty_ps) % 800 for value in rise]
+    own = duty_ps if ckpi_duty_ps is None else ckpi_duty_ps
+    return {"rise_ps": rise, "fall_ps": [(value + 400 + own) % 800 for value in rise],
+            "pair_rise_ps": rise, "pair_fall_ps": fall, "ci_ps": ci_ps}
 
 
 def uniform_eye(path):
@@ -121,15 +125,15 @@ def test_two_edges_one_ps_apart_across_a_code_boundary_with_opposite_duty_errors
     # The CKI edges of segments 1 and 2 are 1 ps apart and straddle the phase
     # of code 10, so training finds 10 and 11 and the odd launches come 125 ps
     # apart. Duty errors of -10 and +10 ps add 20 ps to the even bits.
-    segments = [eye.segment_parameters({"bang": [], **ideal_curve(duty_ps=duty, ci_ps=ci)}, 0.0)
-                for duty, ci in ((-10.0, 249.5), (10.0, 250.5))]
+    curves = [ideal_curve(duty_ps=duty, ci_ps=ci) for duty, ci in ((-10.0, 249.5), (10.0, 250.5))]
+    segments = [eye.segment_parameters({"bang": [], **curve}, 0.0) for curve in curves]
     edges = [eye.expected_edge(segment) for segment in segments]
     assert edges == [10, 11]
     codes = [(edge + 28 + 4 * (k - 2)) % 32 for k, edge in enumerate(edges, start=1)]
     assert codes == [2, 7]
 
     path = {"delay_ps": {name: 370.0 for name in eye.CLASSES}}
-    launches = [eye.launch_times_ps(segment, path, code) for segment, code in zip(segments, codes)]
+    launches = [eye.launch_times_ps(curve, path, code) for curve, code in zip(curves, codes)]
     errors = eye.launch_errors_ps(launches)
     assert errors[(2, "odd_rising")] == pytest.approx(25.0)
     assert errors[(2, "even_falling")] == pytest.approx(45.0)
@@ -140,8 +144,8 @@ def test_two_edges_one_ps_apart_across_a_code_boundary_with_opposite_duty_errors
 
 def test_launch_keeps_the_same_bits_across_the_cki_edge():
     # segment 1 rises 20 ps before its CKI edge would wrap, segment 2 80 ps after
-    first = {"rise_ps": [780.0] * 32, "fall_ps": [380.0] * 32, "ci_ps": 100.0}
-    second = {"rise_ps": [80.0] * 32, "fall_ps": [480.0] * 32, "ci_ps": 100.0}
+    first = {"pair_rise_ps": [780.0] * 32, "pair_fall_ps": [380.0] * 32, "ci_ps": 100.0}
+    second = {"pair_rise_ps": [80.0] * 32, "pair_fall_ps": [480.0] * 32, "ci_ps": 100.0}
     path = {"delay_ps": dict(DELAYS)}
     launches = [eye.launch_times_ps(curve, path, 0) for curve in (first, second)]
     assert eye.launch_errors_ps(launches)[(2, "odd_rising")] == pytest.approx(0.0)
@@ -182,6 +186,54 @@ def test_launch_error_of_a_path_delay_difference():
     worst, where = eye.launch_error_ui(launches)
     assert worst == pytest.approx(0.1)
     assert where == (2, "odd_falling")
+
+
+def test_launches_follow_the_crossing_of_ckpi_and_ckpib():
+    # CKPI alone falls 16 ps early, but the pair crosses at half the period.
+    path = {"delay_ps": {name: 370.0 for name in eye.CLASSES}}
+    launch = eye.launch_times_ps(ideal_curve(ckpi_duty_ps=-16.0), path, 4)
+    assert launch["even_rising"] - launch["odd_rising"] == pytest.approx(400.0)
+
+
+# odd-even skew
+
+@pytest.mark.parametrize("duty, delay, skew", [
+    (0.0, {}, 0.0),
+    (10.0, {}, -10.0),
+    (-16.0, {}, 16.0),
+    (0.0, {"odd_rising": 310.0, "odd_falling": 320.0}, 15.0),
+    (0.0, {"even_falling": 340.0}, -20.0),
+    (-16.0, {"even_rising": 310.0, "even_falling": 310.0}, 6.0),
+])
+def test_odd_even_skew_of_known_duty_and_delays(duty, delay, skew):
+    # A falling edge d ps late moves the even bits d ps later, and a class
+    # delay moves its own crossings; rising and falling classes are averaged.
+    delays = {name: 300.0 for name in eye.CLASSES}
+    delays.update(delay)
+    for code in (0, 13, 31):
+        found = eye.odd_even_skew_ps(ideal_curve(start_ps=90.0, duty_ps=duty, ci_ps=40.0),
+                                     {"delay_ps": delays}, code)
+        assert found == pytest.approx(skew, abs=1e-9)
+
+
+def test_odd_even_skew_follows_the_pair_not_ckpi_alone():
+    path = {"delay_ps": {name: 300.0 for name in eye.CLASSES}}
+    assert eye.odd_even_skew_ps(ideal_curve(ckpi_duty_ps=-16.0), path, 8) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_odd_even_skew_of_garbled_input_fails():
+    path = {"delay_ps": {name: 300.0 for name in eye.CLASSES}}
+    curve = ideal_curve()
+    del curve["pair_fall_ps"]
+    with pytest.raises(KeyError):
+        eye.odd_even_skew_ps(curve, path, 3)
+    partial = {"delay_ps": {name: 300.0 for name in eye.CLASSES if name != "even_falling"}}
+    with pytest.raises(KeyError):
+        eye.odd_even_skew_ps(ideal_curve(), partial, 3)
+    broken = ideal_curve()
+    broken["pair_fall_ps"][3] = float("nan")
+    with pytest.raises(ValueError):
+        eye.odd_even_skew_ps(broken, path, 3)
 
 
 # BER estimate
@@ -447,10 +499,11 @@ def test_stuck_flagged_only_for_exactly_the_stuck_segment(result, flagged):
 
 def test_wake_takes_the_slower_of_data_and_driver():
     bench = load_bench()
-    curve = {"rise_ps": [100.0] * 32, "fall_ps": [500.0] * 32, "wake_ps": 1000.0}
+    curve = {"rise_ps": [100.0] * 32, "fall_ps": [480.0] * 32, "pair_rise_ps": [95.0] * 32,
+             "pair_fall_ps": [495.0] * 32, "wake_ps": 1000.0}
     path = {"delay_ps": {"odd_rising": 300.0, "odd_falling": 300.0, "even_rising": 360.0,
                          "even_falling": 370.0}, "driver_wake_ps": 500.0}
-    # 1000 ps to a settled edge, 400 ps to the falling edge, 370 ps of path, half a UI
+    # 1000 ps to a settled edge, 400 ps to the pair's falling edge, 370 ps of path, half a UI
     assert bench.wake_ns(8.0, curve, path, 3) == pytest.approx(8.0 + 1.97)
     path["driver_wake_ps"] = 2500.0
     assert bench.wake_ns(8.0, curve, path, 3) == pytest.approx(8.0 + 2.5)

@@ -230,3 +230,43 @@ def test_analysis_meta_carries_the_part_and_codes():
     assert meta["codes"] == [3, 7, 11] and meta["edge_codes"] == [11, 11, 11]
     assert [pair[0] for pair in meta["electrodes"]] == ["v(elp_1)", "v(elp_2)", "v(elp_3)"]
     assert {supply["volts"] for supply in meta["supplies"]} == {1.8}
+
+
+# model against transistors
+
+def test_largest_difference_of_known_skews():
+    model = [21.8, 23.5, 24.9]
+    transistors = [1.7, 3.2, 4.3]
+    assert lane.largest_difference_ps(model, transistors) == pytest.approx(20.6)
+    assert lane.largest_difference_ps(transistors, model) == pytest.approx(20.6)
+
+
+@pytest.mark.parametrize("model, transistors, worst", [
+    ([5.0, 1.0, 1.0], [1.0, 1.0, 1.0], 4.0),
+    ([1.0, 1.0, 5.0], [1.0, 1.0, 1.0], 4.0),
+    ([1.0, 1.0, 1.0], [5.0, 1.0, 1.0], 4.0),
+    ([1.0, 1.0, 1.0], [1.0, 1.0, 5.0], 4.0),
+    ([3.0, -2.0, 0.0], [1.0, 1.0, 0.5], 3.0),
+    ([-2.0, 3.0, 0.0], [1.0, 1.0, 0.5], 3.0),
+])
+def test_largest_difference_in_either_order(model, transistors, worst):
+    assert lane.largest_difference_ps(model, transistors) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("model, transistors", [
+    ([1.0, 2.0], [1.0, 2.0, 3.0]),
+    ([], []),
+    ([1.0, float("nan"), 3.0], [1.0, 2.0, 3.0]),
+    ([1.0, 2.0, 3.0], [1.0, 2.0, float("inf")]),
+    ([[1.0, 2.0, 3.0]], [[1.0, 2.0, 3.0]]),
+])
+def test_largest_difference_of_garbled_figures_fails(model, transistors):
+    with pytest.raises(ValueError):
+        lane.largest_difference_ps(model, transistors)
+
+
+def test_largest_difference_of_missing_figures_fails():
+    with pytest.raises((TypeError, ValueError)):
+        lane.largest_difference_ps([1.0, None, 3.0], [1.0, 2.0, 3.0])
+    with pytest.raises((TypeError, ValueError)):
+        lane.largest_difference_ps(None, [1.0, 2.0, 3.0])
