@@ -75,7 +75,7 @@ The model takes its parameters from three block decks simulated at the corner (`
 
 The interpolator deck runs as four decks side by side, one for each quadrant (codes 8q to 8q + 7), because a single run through all 32 codes was the longest step of the model and of the lane bench. Each starts on its quadrant's first code with the enable rising at 0.6 ns, holds it until 5.4 ns and holds each later code for three periods. The reader joins the four records into one curve of 32 codes, pools the CKI edges of all four, and takes the settling after the enable from code 0. The four decks have the same instances in the same order, so a mismatch sample draws the same devices in each (seed 1 reads the same launch error as before the split, within 0.0001 UI).
 
-`model/eye.py` builds each electrode's waveform by superposing the step response over one period of PRBS7 at the launch edges of its code, and takes the inner eye opening at the best phase with no noise, the same figure the far-end sampler takes from the transistors. The optical eye sums the three segments with their optical delays. The launch of each segment is its interpolator edge plus its path delay, for each bit parity and direction. `model/bangbang.py` turns the interpolator curve, the local CKI edge and the flop's offset into the probability that the flop reads 1 at a code, with 2 ps rms of random jitter on each clock edge (2.8 ps between the two). That jitter is an assumption, because ngspice's devices are silent in transient. The model's error rate adds the thermal noise of the 50 ohm source over the step's bandwidth (about 76 uV) and is an estimate only.
+`model/eye.py` builds each electrode's waveform by superposing the step response over one period of PRBS7 at the launch edges of its code, and takes the inner eye opening at the best phase with no noise, the same figure the far-end sampler takes from the transistors. The optical eye sums the three segments with their optical delays. The launch of each segment is its interpolator edge plus its path delay, for each bit parity and direction. Both are timed where CKPI crosses CKPIB, because the retiming flops and muxes switch on the pair, and the interpolator's output pair holds each of its nodes high for less than half the period while the output path deck's bench buffer makes a nearly symmetric pair. The bang-bang flop is clocked by CKPI alone, so its model takes CKPI's own half-supply crossing. `model/bangbang.py` turns the interpolator curve, the local CKI edge and the flop's offset into the probability that the flop reads 1 at a code, with 2 ps rms of random jitter on each clock edge (2.8 ps between the two). That jitter is an assumption, because ngspice's devices are silent in transient. The model's error rate adds the thermal noise of the 50 ohm source over the step's bandwidth (about 76 uV) and is an estimate only.
 
 The training itself is the RTL. `model/logicsim.py` runs `tx_logic` in Icarus under cocotb, with each `bb_k` drawn from the model at the code that the pins select. The model reads the code back from the `piq` and `pit` pins and refuses a pattern that is not one-hot and a thermometer filled in its quadrant's direction. The same run records the pins and the gearbox words that the transistor lane is driven from.
 
@@ -175,7 +175,7 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| `lane` | `benches/lane.py` | the model's block decks and the word clock run, training of the RTL on the model, then a short bang-bang deck and the whole lane with the recorded pins and gearbox words through ten kit flip-flops, pads and channels, as two decks side by side (post tap off, largest post setting) | `bits`, `errors`, `bang_bang_errors`, `swing_vppd`, `launch_error_ui`, `power_mw`, `eye_error_pct`, `launch_model_ps`, codes, eye heights, odd-even skews |
+| `lane` | `benches/lane.py` | the model's block decks and the word clock run, training of the RTL on the model, then a short bang-bang deck and the whole lane with the recorded pins and gearbox words through ten kit flip-flops, pads and channels, as two decks side by side (post tap off, largest post setting) | `bits`, `errors`, `bang_bang_errors`, `swing_vppd`, `launch_error_ui`, `power_mw`, `eye_error_pct`, `launch_model_ps`, `odd_even_model_ps`, codes, eye heights, odd-even skews of the model and the transistors |
 | `model` | `benches/model_bench.py` | the block decks, the model, training of the RTL on it, a training with one flop stuck, and wake | `train_us`, `stuck_flagged`, `launch_error_ui`, `wake_us`, offsets, path delays, eye heights |
 | `logic` | `benches/logic.py` | the RTL in Icarus around the bang-bang model: training cases, watchdog, pins, gearbox, registers, PRBS7 | `failures`, `reset_unknown` |
 | `flow` | `benches/flow.py` | the logic through the kit's stock OpenROAD flow (`flow/run.sh`), then timed one corner a session | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations` |

@@ -229,6 +229,18 @@ On the drawn cell (`signoff sim signoff/lane.toml pi`, extracted, tree of commit
 
 **Launch error with mismatch did not repeat.** At tt with mismatch the model's launch error read 0.041 UI for seed 4 in two clean-clone CI runs and 0.017 UI in a third, and 0.024 and 0.015 UI for seed 1, with the same trained codes (22, 26 and 30) each time. The block runner wrote `.spiceinit` into the shared deck folder again before it started each deck, so an ngspice that was still starting could find the file empty for a moment and run without `ngbehavior=hsa`. Without that setting the kit draws other mismatch for the same seed, while a typical run comes out the same, so only mismatch samples could move. Run outside CI with an empty `.spiceinit` for the interpolator deck alone, the model bench read 0.01695 UI for seed 4 and 0.01477 UI for seed 1, and with the setting 0.04122 and 0.02368 UI, which are the four CI figures. There only the interpolator curves changed, the first of them being the rising phase of segment 1 at code 0 (151.2 ps with the setting, 156.9 ps without). The runner now writes `.spiceinit` once for each folder before the first ngspice starts, replacing the file whole, and fails any run whose log lacks ngspice's note that the hs and a modes are selected. Two runs of `signoff sim signoff/lane.toml model --corner tt --samples 4` after the change wrote identical `blocks.json` and `training.json` for the typical run and every sample, with 0.02368 UI for seed 1 and 0.04122 UI for seed 4.
 
+**Model's odd bits about 20 ps behind its even bits.** The model put the odd-bit crossings 21.8, 23.5 and 24.9 ps after the even-bit ones at electrodes 1, 2 and 3 at tt, where the transistor lane read 1.7, 3.2 and 4.3 ps. The launch rows compare segments 2 and 3 with segment 1, so a skew that all three share did not show in them, but the model's eye, bathtub and optical eye carried it. The model read every CKPI edge where CKPI crosses half supply, in the interpolator deck and in the output path deck alike, and the two decks drive CKPIB differently. In the interpolator's output pair both nodes are high for less than half the period. At tt CKPI is high for 384 ps, and CKPIB falls 20 ps before CKPI rises and rises 11 ps after CKPI falls. The path deck's bench buffer makes a nearly symmetric pair, with CKPI high for 404 ps and CKPIB crossing within 1 and 8 ps of it. The muxes and the retiming flops switch on both nodes, so a delay taken from CKPI alone in the path deck does not hold for the interpolator's pair. A copy of the tt quadrant 3 deck that also wrote CKPIB and the main mux output showed this directly. There the mux output followed CKPI's rising edge by 132.6 ps and its falling edge by 148.4 ps, while in the path deck it followed them by 146 ps and by 138 to 143 ps. The interpolator's CKPI loads match those in `spice/segment.sp`, so they were not the cause.
+
+Both decks now also write CKPIB, and every launch edge and path delay is taken where CKPI crosses CKPIB. On the interpolator's pair that crossing is high for 399.8 ps at tt, and the mux output follows it by 143.1 and 142.9 ps. The bang-bang flop is clocked by CKPI alone, so the flop model and training keep CKPI's own crossing, and the trained codes did not move. The lane now prints the model's skew beside the transistors' and their largest difference (`odd_even_model`, at most 3 ps).
+
+| Corner | Codes | Transistors (ps) | Model before (ps) | Model now (ps) | `odd_even_model` (ps) | `launch_model` (ps) |
+|---|---|---|---|---|---|---|
+| tt | 24, 28, 0 | 1.71, 3.24, 4.26 | 21.81, 23.46, 24.92 | 2.19, 3.85, 5.21 | 20.66 to 0.95 | 0.95 to 0.93 |
+| ss | 13, 17, 21 | -4.76, -1.90, 2.04 | 7.48, 11.79, 14.81 | -4.02, -0.51, 2.89 | 13.69 to 1.39 | 4.52 to 3.96 |
+| ff | 31, 3, 7 | 4.49, 5.84, 2.86 | 26.48, 27.94, 25.04 | 4.90, 6.38, 3.31 | 22.18 to 0.54 | 0.19 to 0.12 |
+
+The figures come from `signoff sim signoff/lane.toml lane --corner C --samples 0 -j 1` on the tree of commit 5c270d0 (extracted interpolator, other blocks schematic). The figures before the change are the earlier reader (commit 5cab304) applied to the block records of the same runs, since the added CKPIB columns do not change the simulation. At tt a lane run on the tree of commit 5cab304 gave the same model skews and a `launch_model` of 0.95 ps. The pair's high time at the trained codes is 396.7 to 399.8 ps at tt, 398.6 to 405.5 ps at ss and 395.7 to 398.7 ps at ff, against 374.8 to 397.4 ps for CKPI alone.
+
 ## Sign-off time
 
 **Clock input's fault took a model run.** The planted swap of segment 3's Q and QB buffers was aimed at the model bench's launch row at tt, which took about nine of the sign-off's minutes after its rows. The `ser10` bench now writes the twelve segment phases at the clock input's outputs, and `benches/ser10_post.py` prints the largest distance of a CQ, CIB or CQB rising edge from its quarter of the period after CI (row `ckin_quadrature`, at most 10 ps). It reads 0.17, 0.07 and 0.07 ps at tt, ss and ff on the schematic and 400 ps with the fault, in under a minute a corner. The model's launch row at tt stays as a row.
