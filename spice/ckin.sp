@@ -5,8 +5,8 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={wn*0.29} as={wn*0.29} 
 .ends ckin_inv
 
 .subckt ckin_buf a y vddc vss
-Xfirst a mid vddc vss ckin_inv wn=1.5 wp=3
-Xsecond mid y vddc vss ckin_inv wn=8 wp=16 $ 30 fF of wire and the drawn interpolator's input; at 4/8 its slow rise shortened the ramps' overlap at ss
+Xfirst a mid vddc vss ckin_inv wn=6 wp=12 $ its mismatch moved the four phases most, so it is wide for matching
+Xsecond mid y vddc vss ckin_inv wn=16 wp=32 $ 30 fF of wire and the drawn interpolator's input; at 4/8 its slow rise shortened the ramps' overlap at ss
 .ends ckin_buf
 
 .subckt ckin cki ckq ckib ckqb ckd cks ci1 cq1 cib1 cqb1 ci2 cq2 cib2 cqb2 ci3 cq3 cib3 cqb3 vddc vss
@@ -36,10 +36,10 @@ Xcqb3 ckqb cqb3 vddc vss ckin_buf
 * input load balance
 * CKI feeds five buffers and the other phases three, so each of those gets two dummy
 * first stages. Equal pin loads keep the four phases 200 ps apart behind the 50 ohm sources.
-Xdq1 ckq dummyq1 vddc vss ckin_inv wn=1.5 wp=3
-Xdq2 ckq dummyq2 vddc vss ckin_inv wn=1.5 wp=3
-Xdib1 ckib dummyib1 vddc vss ckin_inv wn=1.5 wp=3
-Xdib2 ckib dummyib2 vddc vss ckin_inv wn=1.5 wp=3
-Xdqb1 ckqb dummyqb1 vddc vss ckin_inv wn=1.5 wp=3
-Xdqb2 ckqb dummyqb2 vddc vss ckin_inv wn=1.5 wp=3
+Xdq1 ckq dummyq1 vddc vss ckin_inv wn=6 wp=12
+Xdq2 ckq dummyq2 vddc vss ckin_inv wn=6 wp=12
+Xdib1 ckib dummyib1 vddc vss ckin_inv wn=6 wp=12
+Xdib2 ckib dummyib2 vddc vss ckin_inv wn=6 wp=12
+Xdqb1 ckqb dummyqb1 vddc vss ckin_inv wn=6 wp=12
+Xdqb2 ckqb dummyqb2 vddc vss ckin_inv wn=6 wp=12
 .ends ckin

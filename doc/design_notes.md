@@ -159,6 +159,25 @@ The branch's output stage is now 8/16, and the same deck gives these steps at ss
 
 A wider first stage gains nothing. The last row is why the `pi` bench leaves the other branches' cells out: they reach segment 1 only through the clock input's first stages, and a deck with three interpolators costs three times as much. At ss, 1.71 V and -40 C the same deck with the 8/16 stage gave steps of 23.6 to 32.1 ps with the mix node reaching the rail at every code. On the new bench (`signoff sim signoff/lane.toml pi --corner tt,ss,ff --samples 0`) the extracted cell reads 4.31, 2.55 and 6.64 degrees at tt, ss and ff, 4-code span errors of 12.4, 6.1 and 21.1 ps, single-step errors of 11.3, 6.4 and 11.5 ps, 2, 0 and 0 periods outside the window, a duty range of 0.43, 0.75 and 0.29%, and 5.02 degrees at ss, 1.71 V and -40 C. The quadrature at the cell's inputs is 2.8, 3.2 and 2.3 ps.
 
+**Mismatch of the interpolator's phase curve comes mostly from its clock branch.** With the branch at 1.5/3 and 8/16 the five seeds at ss (`signoff sim signoff/lane.toml pi --corner ss --samples 5`) read 3.49 to 4.70 degrees, 4-code span errors of 9.3 to 16.1 ps, 8-code span errors of 9.0 to 17.1 ps, single-step errors of 6.7 to 10.4 ps, a duty range of 0.68 to 4.75% and 4.4 to 5.2 ps of quadrature at the cell's inputs. The duty moved by quadrant, 46.6 to 48.3% in quadrants 0 and 1 and 48.4 to 51.4% in quadrants 2 and 3 in seed 5, which points at the phases rather than at the mixing units. The seed's deck was run again with the mismatch of one group of devices taken out (the kit's mismatch term divides by the square root of the instance parameter `mult`, which changes nothing else, so `mult=1e6` on a group removes its mismatch alone):
+
+| Mismatch taken out, seed 5 at ss, extracted cell on the 8/16 branch | span4 (ps) | span8 (ps) | single step (ps) | duty range (%) |
+|---|---|---|---|---|
+| none | 16.13 | 17.12 | 8.36 | 4.75 |
+| quadrant selects | 15.10 | 15.75 | 8.11 | 3.82 |
+| slope stages (switches, starved sources, keepers) | 14.24 | 16.40 | 7.72 | 4.83 |
+| mixing units | 12.94 | 13.80 | 7.82 | 4.61 |
+| sharpening inverters | 15.47 | 16.81 | 7.90 | 4.76 |
+| the rest of the cell (decoders, edge pulses, output pair, bias) | 17.50 | 17.79 | 9.26 | 4.85 |
+| every device of the cell | 10.61 | 11.46 | 7.32 | 3.71 |
+| the clock input's buffers | 11.15 | 9.56 | 6.77 | 2.20 |
+| the clock input's first stages only | 12.70 | 12.11 | 7.95 | 2.98 |
+| the clock input's second stages only | 14.54 | 14.43 | 7.18 | 4.21 |
+
+So the branch's first stage (1.5/3, the smallest device on the path) paid for more of the mismatch than any group inside the cell, and the mixing units for less than the stronger-branch argument assumed. The branch is now 6/12 then 16/32, and the dummy first stages that balance CKI's five loads against the other phases' three are 6/12 too. A first stage of 6/12 ahead of the 8/16 output stage was tried first, on seed 5: its sharper drive left the phases high for only 400 ps at the cell instead of 412 ps, and the cell read 8.55 degrees and a 4-code span error of 33.8 ps, because the ramps' overlap depends on the clocks' high time (the entry before). With the 16/32 output stage the clocks are high for 409 ps with 43 ps edges. On the new bench the five seeds at ss read 3.01 to 4.09 degrees, 8.8 to 13.6 ps and 9.2 to 15.7 ps of 4- and 8-code span error, 6.8 to 10.4 ps of single-step error, a duty range of 1.31 to 2.93% (10 to 23 ps, against up to 38 ps before) and 0.95 to 1.51 ps of quadrature. The typical cell reads 4.21, 2.69 and 6.70 degrees at tt, ss and ff, 12.3, 6.9 and 21.2 ps of 4-code span error, 10.6, 7.2 and 11.5 ps of single-step error, a duty range of 0.42, 1.07 and 0.30%, 2, 1 and 0 periods outside the window and 0.8 to 1.2 ps of quadrature, and 4.38 degrees at ss, 1.71 V and -40 C. The branch costs 3.6 mW more at tt (the `pi` bench's clock input and loads, 11.39 against 7.77 mW).
+
+Two changes inside the cell were tried on the same bench with the 8/16 branch, each by resizing the devices in the extracted netlist, and both were worse. The ramps' reset current halved (the starved NMOS of each slope stage at 20 instead of 40 um) should have kept the ramps high longer, but the mix node then no longer recovered between edges (its highest level fell from 0.87 to 0.67 of the supply at ss), and the cell read 7.42, 8.06 and 7.75 degrees and 6, 2 and 0 periods outside the window at ss, tt and ff. The select pull-ups at two thirds of their width did the same from the other side, and at ss 20 codes had no settled edge.
+
 ## Retiming, muxes and bang-bang flop
 
 **Mux slow and lopsided.** The first `mux2` took 170 to 190 ps, with 20 to 25 ps between main and its complement, from a weak buffer and a slow high through the pass gates. Larger gates, a ratioed buffer and stronger retime output inverters bring the mismatch under 1 ps at tt and 7.5 ps at ff.
