@@ -1,6 +1,7 @@
 """Statistical eye, launch times and flop parameters of the model."""
 
 import importlib.util
+import json
 import math
 import os
 import subprocess
@@ -140,6 +141,36 @@ def test_two_edges_one_ps_apart_across_a_code_boundary_with_opposite_duty_errors
     worst, where = eye.launch_error_ui(launches)
     assert worst == pytest.approx(45.0 / 400.0)
     assert where[1].startswith("even")
+
+
+def test_two_edges_one_ps_apart_across_the_largest_step_of_the_worst_seed():
+    # The curve with the largest step from the model run at ss with the largest
+    # launch error. Segment 2's CKI edge lies 0.5 ps after the phase of code
+    # e - 1 and segment 1's 0.5 ps before it, so they train e and e - 1, and
+    # segment 2's target lands on the code with the largest step.
+    case = json.loads((Path(__file__).resolve().parent / "cases" / "worst_seed_curve_ss.json").read_text())
+    curve, step, into = case["curve"], case["largest_step_ps"], case["into_code"]
+    rise = np.asarray(curve["rise_ps"])
+    pair = np.asarray(curve["pair_rise_ps"])
+    assert (pair[into] - pair[into - 1]) % 800 == pytest.approx(step, abs=1e-3)
+    assert step > 25.0
+
+    edge = (into - 28) % 32
+    curves = [dict(curve, ci_ps=float(rise[edge - 1]) + shift) for shift in (-0.5, 0.5)]
+    segments = [eye.segment_parameters(each, 0.0) for each in curves]
+    assert [eye.expected_edge(segment) for segment in segments] == [(edge - 1) % 32, edge]
+    codes = [(edge - 1 + 24) % 32, (edge + 28) % 32]
+    assert codes[1] == into
+
+    path = {"delay_ps": {name: 370.0 for name in eye.CLASSES}}
+    launches = [eye.launch_times_ps(each, path, code) for each, code in zip(curves, codes)]
+    errors = eye.launch_errors_ps(launches)
+    spans = (pair[codes[1]] - pair[codes[0]]) % 800
+    assert errors[(2, "odd_rising")] == pytest.approx(spans - 100.0, abs=1e-6)
+
+    # the quantisation term is the real step, and the launch limit still holds
+    worst, _ = eye.launch_error_ui(launches)
+    assert worst <= 0.15
 
 
 def test_launch_keeps_the_same_bits_across_the_cki_edge():
