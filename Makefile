@@ -97,6 +97,16 @@ pi-phases:
 		echo "change = $${change}p missed_edges = $${missed:-none}"; \
 	done | tee build/pi_phases/missed_edges.txt
 
+# the interpolator on its clock input beside one on 50 ohm sources, codes 0 to 8,
+# with its selects, ramps and mix node written out
+PI_DRIVE_CORNER ?= ss
+.PHONY: pi-drive
+pi-drive:
+	mkdir -p build/pi_drive
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim sweeps/pi_drive.toml pi_drive --corner $(PI_DRIVE_CORNER) --samples 0 \
+		--out build/pi_drive/$(PI_DRIVE_CORNER) > build/pi_drive/$(PI_DRIVE_CORNER).log 2>&1; \
+		status=$$?; cat build/pi_drive/$(PI_DRIVE_CORNER)/spec/pi_drive/*/post.log; exit $$status
+
 # the lane with one segment's code stepped across a quadrant boundary and back
 # under PRBS7, outside CI
 LANE_STEP_CORNER ?= ss

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by readers who had only the specification and the plan.
 Each fault below was shown with a failing case. R1 to R9 came from the first review, S1 to S4
 from a second reading, T1 to T5 from a review of the plan for the logic, the model, the drawn
-interpolator and the flow, made with the built netlists in hand, and U1 to U4 from a review of the
+interpolator and the flow, made with the built netlists in hand, U1 to U4 from a review of the
 operating range, the CI time and the optical PAM4 mode, made with the drawn interpolator in the
-lane. U1 belongs to the PAM4 mode, which is not built yet. The last column names the test or
+lane, and V1 to V5 from a review of the interpolator on its own clock input, made with a
+clean-clone CI run and runs outside it. U1 belongs to the PAM4 mode, which is not built yet. The last column names the test or
 run that covers the fault, or says that the part it needs is not built yet (those parts stand in
 ``signoff/pending``).
 
@@ -215,3 +216,58 @@ run that covers the fault, or says that the part it needs is not built yet (thos
      - The README records the wall time and CPU minutes of each clean-clone ``.ci/run``, split
        by configuration, with the lane's critical path at ss apart; a run over 30 minutes stands
        in ``signoff/pending`` with that split.
+   * - V1
+     - The ``pi`` bench drove the extracted cell from 50 ohm sources with 50 ps edges and read
+       4.2 degrees at ss. Driven by ``ckin`` on 30 fF of wire, as in the lane, the same cell read
+       11.5 degrees and a 4-code span error of 39 ps, the model's deck 11.9 degrees, and the
+       model's launch error over five seeds at ss reached 0.199 UI.
+     - INL and launch rows
+     - The ``pi`` bench drives the cell through ``ckin`` with the lane's wire and loads CKPI
+       with ``retime``, four ``mux2``, the bang-bang flop and its dummy, in both configurations.
+       The cause was the branch's slow rising edge, which shortened the ramps' overlap
+       (``benches/pi_drive.sp``, design notes); the branch's output stage is now 16/32. The lock
+       gained ``launch_mismatch_ss``.
+     - Rows ``pi_inl``, ``pi_inl_cold``, ``pi_inl_mismatch`` and ``pi_inl_mismatch_ss`` and the
+       span, step, duty and missed-edge rows on that bench; ``launch_mismatch_ss`` (model bench,
+       five seeds at ss); ``make pi-drive`` writes the inner nodes at codes 0 to 8 on both drives.
+   * - V2
+     - A stronger branch leaves the mismatch of the phase curve: the worst-case sum of the
+       launch budget at ss with the worst seeds' span errors and a duty spread of up to 34 ps
+       came to 63 ps against 60.
+     - Launch rows
+     - The mismatch was traced by device group on the worst seed: the clock branch's first stage
+       moved the phase curve more than any group inside the cell. The branch is now sized for
+       matching (first stage 6/12, its dummies too), which took the duty spread over five seeds
+       at ss from 38 to 23 ps and the quadrature from 5.2 to 1.5 ps. The launch budget at ss is
+       re-split from the five-seed figures in the datasheet.
+     - ``launch_mismatch_ss``; the span, step and duty rows over the five seeds at ss, which
+       still miss and stand in ``signoff/pending`` with their attempts.
+   * - V3
+     - Two segments whose CKI edges straddle a code train a code apart, and the error is the
+       real step there, not 25 ps. Steps of 40, 10, 25, 33, 40, 10, 25 and 17 ps meet every
+       earlier ``pi`` row and give 48 ps before the random and duty terms.
+     - Launch rows
+     - The budget counts quantisation as the largest real step, and the ``pi`` bench's largest
+       single-step error is a row, at most 8 ps at every corner and over the five seeds at ss.
+     - Rows ``pi_dnl`` and ``pi_dnl_mismatch_ss`` (open, ``signoff/pending``); the model case in
+       ``tests/test_eye.py`` that puts two CKI edges 1 ps apart across the largest step of the
+       worst seed's curve at ss (``tests/cases/worst_seed_curve_ss.json``).
+   * - V4
+     - 227 CPU minutes, 42 more for the five model runs at ss and 8 for the PAM4 deck, less 25
+       to 41 for one instance in the nominal block decks, take 118 to 126 minutes on two cores
+       against the 120-minute limit.
+     - CI time
+     - The README keeps a table of CPU minutes by bench from each clean-clone run and names the
+       cuts: one instance of each segment's blocks in the nominal block decks, and job counts
+       from the cores and the available memory.
+     - The README's table from the clean-clone ``.ci/run``, with ``nproc``; a total over 200 CPU
+       minutes stands in ``signoff/pending`` with the table.
+   * - V5
+     - The bang-bang flop's input gates hang on CI and CIB only and kick when CKPI rises, while
+       the ``ser10`` bench loads every phase with an equal 50 fF, so about 3 ps of quadrature
+       error at the cell went unseen.
+     - Clock input
+     - A dummy flop on CQ and CQB in every segment (``segment.sp``, and the model's decks), and
+       the quadrature taken at the cell's inputs on the lane's loads.
+     - Row ``ckin_quadrature`` on the ``pi`` bench, and the planted swap of segment 1's Q and QB
+       buffers, which that row must catch.
