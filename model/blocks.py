@@ -1,7 +1,9 @@
 """Block decks that the model takes its parameters from, and their readers."""
 
+import copy
 import math
 import os
+import re
 import subprocess
 import time
 from pathlib import Path
@@ -17,6 +19,11 @@ UI = PERIOD / 2
 EDGE = 50e-12
 CODES = piphase.CODES
 SEGMENTS = (1, 2, 3)
+
+# A nominal run's three segments are identical, so its block decks simulate
+# segment 1 alone on its real loads and the readers give its parameters to all
+# three. A mismatch sample keeps three independent instances.
+NOMINAL_SEGMENTS = (1,)
 
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa"]
@@ -85,6 +92,52 @@ def _pattern():
 PATTERN, MEASURED_FROM = _pattern()
 
 
+# nominal run or mismatch sample
+
+def mismatch_sample(header, seed):
+    """True for a mismatch sample and False for a nominal run, as signoff set them up.
+
+    signoff writes `.param MC_MM_SWITCH=1` into a sample's header and 0 into a
+    nominal run's, and sets SIGNOFF_SEED (seed here) to the sample's number for
+    a sample and empty for a nominal run. The two must agree, and anything else
+    raises, because a sample simulated as one instance would lose its mismatch.
+    """
+    try:
+        text = Path(header).read_text(errors="replace")
+    except OSError as error:
+        raise ValueError(f"cannot read the header {header}: {error}") from error
+    switches = re.findall(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\S*)\s*$", text, re.I | re.M)
+    if len(switches) != 1 or switches[0] not in ("0", "1"):
+        raise ValueError(f"{header}: expected one line .param MC_MM_SWITCH=0 or 1, found {switches or 'none'}")
+    if seed is None:
+        raise ValueError("SIGNOFF_SEED is not set, so a nominal run cannot be told from a mismatch sample")
+    seed = seed.strip()
+    if switches[0] == "1":
+        if not seed.isdigit() or int(seed) < 1:
+            raise ValueError(f"{header} turns mismatch on, but SIGNOFF_SEED is {seed!r}, not a sample number")
+        return True
+    if seed:
+        raise ValueError(f"{header} turns mismatch off, but SIGNOFF_SEED is {seed!r}")
+    return False
+
+
+def simulated_segments(header, environ=os.environ):
+    """Segments whose blocks the decks of this run simulate."""
+    return SEGMENTS if mismatch_sample(header, environ.get("SIGNOFF_SEED")) else NOMINAL_SEGMENTS
+
+
+def every_segment(readings, segments):
+    """One reading for each of SEGMENTS, from the readings of the simulated segments in turn."""
+    segments = tuple(segments)
+    if len(readings) != len(segments):
+        raise ValueError(f"{len(readings)} readings for segments {segments}")
+    if segments == SEGMENTS:
+        return list(readings)
+    if segments == NOMINAL_SEGMENTS:
+        return [copy.deepcopy(readings[0]) for _ in SEGMENTS]
+    raise ValueError(f"decks simulate segments {SEGMENTS} or {NOMINAL_SEGMENTS}, not {segments}")
+
+
 # running ngspice
 
 def write_settings(folder):
@@ -148,6 +201,11 @@ def run_decks(decks, jobs=3):
 
 
 # deck parts
+
+def _named(segments):
+    label = "segment" if len(segments) == 1 else "segments"
+    return f"{label} {', '.join(str(k) for k in segments)}"
+
 
 def _head(title, header, netlist, extra=()):
     lines = [title, f".include {header}", f".include {netlist}"]
@@ -250,19 +308,22 @@ def code_slot(code):
     return start, start + CODE_HOLD * PERIOD
 
 
-def interpolator_deck(folder, header, netlist, vdd, quadrant):
-    """Three interpolators on their real CKPI loads, stepping through the codes of one quadrant.
+def interpolator_deck(folder, header, netlist, vdd, quadrant, segments=SEGMENTS):
+    """The interpolators of segments on their real CKPI loads, stepping through the codes of one quadrant.
 
     The enable rises once at EN_RISE with the quadrant's first code held, for
-    the wake of the interpolator.
+    the wake of the interpolator. The clock input drives every branch.
     """
     codes = quadrant_codes(quadrant)
     stop = code_slot(codes[-1])[1]
-    lines = _head(f"* interpolator curves of three segments, quadrant {quadrant}", header, netlist)
+    lines = _head(f"* interpolator curves of {_named(segments)}, quadrant {quadrant}", header, netlist)
     lines += ["* supply", f"Vvddc vddc 0 {vdd}", ""]
     lines += clock_sources(vdd) + [""] + _clock_input() + [""]
     lines += ["* bias", "Iref 0 iref 50u", "Xbias iref ib_1 ib_2 ib_3 vddc 0 bias"]
-    lines += [f"Cwib_{k} ib_{k} 0 20f" for k in SEGMENTS] + [""]
+    lines += [f"Cwib_{k} ib_{k} 0 20f" for k in SEGMENTS]
+    # a bias output without its interpolator feeds a diode like the one inside pi
+    lines += [f"XDib_{k} ib_{k} ib_{k} 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+              for k in SEGMENTS if k not in segments] + [""]
 
     lines += ["* codes and enable"]
     for pin in piphase.CONTROL_PINS:
@@ -272,13 +333,13 @@ def interpolator_deck(folder, header, netlist, vdd, quadrant):
     lines += [""]
 
     pins = " ".join(piphase.CONTROL_PINS)
-    for k in SEGMENTS:
+    for k in segments:
         lines += [f"* interpolator of segment {k}",
                   f"Xpi_{k} ci_{k} cq_{k} cib_{k} cqb_{k} {pins} en ib_{k} ckpi_{k} ckpib_{k} vddc 0 pi"]
         lines += _clock_load(k, f"ci_{k} cib_{k}") + [""]
     lines += _static_data(vdd) + [""]
 
-    saved = [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "bb")]
+    saved = [f"v({node}_{k})" for k in segments for node in ("ci", "ckpi", "bb")]
     saved += [f"v({pin})" for pin in piphase.QUADRANT_PINS]
     lines += transient(stop, saved, f"interpolator_{quadrant}.txt")
     deck = Path(folder) / f"interpolator_{quadrant}.sp"
@@ -307,12 +368,12 @@ def _swings(waves, column, vdd, path):
     return values
 
 
-def read_quadrant(path, quadrant, vdd):
+def read_quadrant(path, quadrant, vdd, segments=SEGMENTS):
     """Per segment, what one quadrant's deck shows: CKPI rising and falling
     phase and transistor bang-bang reading per code, the steady CKI edges, and
     interpolator settling after the enable.
     """
-    columns = ["time"] + [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "bb")]
+    columns = ["time"] + [f"v({node}_{k})" for k in segments for node in ("ci", "ckpi", "bb")]
     columns += [f"v({pin})" for pin in piphase.QUADRANT_PINS]
     waves = _load(path, columns)
     time = waves["time"]
@@ -327,7 +388,7 @@ def read_quadrant(path, quadrant, vdd):
             raise ValueError(f"{path}: {pin} does not hold quadrant {quadrant} through the record")
 
     parts = []
-    for k in SEGMENTS:
+    for k in segments:
         ckpi = _swings(waves, f"v(ckpi_{k})", vdd, path)
         ci = _swings(waves, f"v(ci_{k})", vdd, path)
         bb = waves[f"v(bb_{k})"]
@@ -366,7 +427,7 @@ def read_quadrant(path, quadrant, vdd):
                       "ci_rises_ps": piphase.transition_widths_ps(time[steady], ci[steady], vdd),
                       "ci_falls_ps": piphase.transition_widths_ps(time[steady], ci[steady], vdd, rising=False),
                       "wake_ps": float((woken[first] - en_mid) * 1e12)})
-    return parts
+    return every_segment(parts, segments)
 
 
 def join_quadrants(quadrants):
@@ -398,7 +459,7 @@ def interpolator_records(folder):
     return [Path(folder) / f"interpolator_{quadrant}.txt" for quadrant in range(QUADRANTS)]
 
 
-def read_interpolator(paths, vdd):
+def read_interpolator(paths, vdd, segments=SEGMENTS):
     """Per segment: CKPI rising and falling phase per code, local CKI phase,
     transistor bang-bang reading per code and interpolator settling after the enable.
 
@@ -408,7 +469,7 @@ def read_interpolator(paths, vdd):
     paths = list(paths)
     if len(paths) != QUADRANTS:
         raise ValueError(f"need the records of {QUADRANTS} quadrants, not {len(paths)}")
-    return join_quadrants([read_quadrant(path, quadrant, vdd) for quadrant, path in enumerate(paths)])
+    return join_quadrants([read_quadrant(path, quadrant, vdd, segments) for quadrant, path in enumerate(paths)])
 
 
 # bang-bang offsets
@@ -418,8 +479,8 @@ def slide_time(cycle):
     return CLOCK_START + EDGE / 2 + cycle * PERIOD + (SLIDE_START_PS + cycle * SLIDE_PS) * 1e-12
 
 
-def bang_bang_deck(folder, header, netlist, vdd):
-    """Three bang-bang flops on the real clock input, clocked by a CKPI that slides SLIDE_PS a period.
+def bang_bang_deck(folder, header, netlist, vdd, segments=SEGMENTS):
+    """Bang-bang flops of segments on the real clock input, clocked by a CKPI that slides SLIDE_PS a period.
 
     Each CKPI comes from a bench clock through 50 ohm and the interpolator's
     output stages, and drives the real load of its segment.
@@ -427,7 +488,7 @@ def bang_bang_deck(folder, header, netlist, vdd):
     period = PERIOD + SLIDE_PS * 1e-12
     start = slide_time(0) - EDGE / 2
     stop = slide_time(SLIDE_CYCLES) + PERIOD / 2
-    lines = _head("* bang-bang flop offsets of three segments", header, netlist)
+    lines = _head(f"* bang-bang flop offsets of {_named(segments)}", header, netlist)
     lines += ["* supply", f"Vvddc vddc 0 {vdd}", ""]
     lines += clock_sources(vdd) + [""] + _clock_input() + [""]
     lines += ["* sliding CKPI",
@@ -435,12 +496,12 @@ def bang_bang_deck(folder, header, netlist, vdd):
               f"{period / 2 - EDGE:.6e} {period:.6e})",
               f"Vslideb slideb_src 0 PULSE({vdd} 0 {start:.6e} {EDGE:.1e} {EDGE:.1e} "
               f"{period / 2 - EDGE:.6e} {period:.6e})", ""]
-    for k in SEGMENTS:
+    for k in segments:
         lines += _clock_buffer(k, "slide_src", "slideb_src")
         lines += _clock_load(k, f"ci_{k} cib_{k}") + [""]
     lines += _static_data(vdd) + [""]
 
-    saved = [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "bb")]
+    saved = [f"v({node}_{k})" for k in segments for node in ("ci", "ckpi", "bb")]
     lines += transient(stop, saved, "bang_bang.txt")
     deck = Path(folder) / "bang_bang.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -471,13 +532,13 @@ def offset_from_reads(phases_ps, reads):
     return float((phases[last_zero] + phases[last_zero + 1]) / 2)
 
 
-def read_bang_bang(path, vdd):
+def read_bang_bang(path, vdd, segments=SEGMENTS):
     """Offset in ps of each segment's flop: it reads 1 when CKPI rises later than CKI plus this."""
-    columns = ["time"] + [f"v({node}_{k})" for k in SEGMENTS for node in ("ci", "ckpi", "bb")]
+    columns = ["time"] + [f"v({node}_{k})" for k in segments for node in ("ci", "ckpi", "bb")]
     waves = _load(path, columns)
     time = waves["time"]
     offsets = []
-    for k in SEGMENTS:
+    for k in segments:
         ckpi = _swings(waves, f"v(ckpi_{k})", vdd, path)
         ci = _swings(waves, f"v(ci_{k})", vdd, path)
         ci_edges = piphase.crossings(time, ci, vdd / 2)
@@ -492,7 +553,7 @@ def read_bang_bang(path, vdd):
             offsets.append(offset_from_reads(phases, reads))
         except ValueError as error:
             raise ValueError(f"{path}: segment {k}: {error}") from error
-    return offsets
+    return every_segment(offsets, segments)
 
 
 # output path
@@ -502,8 +563,8 @@ def pair_edge(pair):
     return CLOCK_START + EDGE / 2 + (pair + 1) * PERIOD
 
 
-def path_deck(folder, header, netlist, vdd):
-    """Retiming, muxes, SST, pads and channel of three segments with the post tap off.
+def path_deck(folder, header, netlist, vdd, segments=SEGMENTS):
+    """Retiming, muxes, SST, pads and channel of segments with the post tap off.
 
     SE and SO come from the bench through 50 ohm and change half a period
     before the CKPI edge that retimes them. The SST enable rises at
@@ -511,7 +572,7 @@ def path_deck(folder, header, netlist, vdd):
     """
     pairs = len(PATTERN) // 2
     stop = pair_edge(pairs) + (STEP_SPAN_UI + 2) * UI
-    lines = _head("* output paths of three segments, post tap off", header, netlist,
+    lines = _head(f"* output paths of {_named(segments)}, post tap off", header, netlist,
                   ["benches/channel.sp"])
     lines += ["* supplies", f"Vvddc vddc 0 {vdd}", f"Vvdda vdda 0 {vdd}", ""]
 
@@ -531,7 +592,7 @@ def path_deck(folder, header, netlist, vdd):
     lines += ["* controls", levels_pwl("en", "en", [(0.0, 0), (PATH_EN_RISE, 1)], vdd),
               "Vlow low 0 0", f"Vhigh high 0 {vdd}", ""]
 
-    for k in SEGMENTS:
+    for k in segments:
         s = f"_{k}"
         lines += _clock_buffer(k, "ck_src", "ckb_src")
         lines += _clock_load(k, "high low")
@@ -542,7 +603,7 @@ def path_deck(folder, header, netlist, vdd):
                   f"Cwpadp{s} padp{s} 0 20f", f"Cwpadn{s} padn{s} 0 20f",
                   f"Xch{s} padp{s} padn{s} elp{s} eln{s} channel", ""]
 
-    saved = [f"v({node}_{k})" for k in SEGMENTS for node in ("ckpi", "elp", "eln")]
+    saved = [f"v({node}_{k})" for k in segments for node in ("ckpi", "elp", "eln")]
     lines += transient(stop, saved, "path.txt")
     deck = Path(folder) / "path.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -582,7 +643,7 @@ def _zero_crossing(time, v, low, high, rising):
     return float(t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
 
 
-def read_path(path, vdd):
+def read_path(path, vdd, segments=SEGMENTS):
     """Per segment: path delay per class, step response, levels, wake of the driver and fit error.
 
     Delays run from the CKPI edge that launches a bit (rising for odd bits,
@@ -590,7 +651,7 @@ def read_path(path, vdd):
     The step response is the mean of the clean rising and falling steps, each
     aligned on its own zero crossing, in volts from 0 up to the full swing.
     """
-    columns = ["time"] + [f"v({node}_{k})" for k in SEGMENTS for node in ("ckpi", "elp", "eln")]
+    columns = ["time"] + [f"v({node}_{k})" for k in segments for node in ("ckpi", "elp", "eln")]
     waves = _load(path, columns)
     time = waves["time"]
     bits = np.asarray(PATTERN)
@@ -599,7 +660,7 @@ def read_path(path, vdd):
     span = np.arange(-STEP_PRE_UI * UI, STEP_SPAN_UI * UI + dt / 2, dt)
 
     results = []
-    for k in SEGMENTS:
+    for k in segments:
         ckpi = _swings(waves, f"v(ckpi_{k})", vdd, path)
         v = waves[f"v(elp_{k})"] - waves[f"v(eln_{k})"]
         rises = piphase.crossings(time, ckpi, vdd / 2)
@@ -671,26 +732,29 @@ def read_path(path, vdd):
         model = eye.superpose(result, bits, crossings, centres * 1e12)
         result["fit_error_v"] = float(np.max(np.abs(model - measured)[MEASURED_FROM:]))
         results.append(result)
-    return results
+    return every_segment(results, segments)
 
 
 def simulate(folder, header, netlist, vdd, jobs, extra=()):
     """Writes and runs the block decks, at most `jobs` at a time, and reads them.
 
     Decks already written can ride along in extra and run in the same batch.
-    Returns curves, offsets_ps and paths, one entry a segment, with the CPU
-    seconds of each deck.
+    Returns curves, offsets_ps and paths, one entry a segment, the segments
+    that the decks simulated, and the CPU seconds of each deck.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    segments = simulated_segments(header)
 
     # longest first, so that the short decks fill in behind the quadrants
-    decks = [interpolator_deck(folder, header, netlist, vdd, quadrant) for quadrant in range(QUADRANTS)]
-    decks += [path_deck(folder, header, netlist, vdd), bang_bang_deck(folder, header, netlist, vdd)]
+    decks = [interpolator_deck(folder, header, netlist, vdd, quadrant, segments) for quadrant in range(QUADRANTS)]
+    decks += [path_deck(folder, header, netlist, vdd, segments),
+              bang_bang_deck(folder, header, netlist, vdd, segments)]
     cpu = run_decks(decks + list(extra), jobs)
-    return {"curves": read_interpolator(interpolator_records(folder), vdd),
-            "offsets_ps": read_bang_bang(folder / "bang_bang.txt", vdd),
-            "paths": read_path(folder / "path.txt", vdd),
+    return {"curves": read_interpolator(interpolator_records(folder), vdd, segments),
+            "offsets_ps": read_bang_bang(folder / "bang_bang.txt", vdd, segments),
+            "paths": read_path(folder / "path.txt", vdd, segments),
+            "segments": list(segments),
             "cpu_s": cpu}
 
 

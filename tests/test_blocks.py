@@ -45,8 +45,9 @@ def write_waves(path, columns, stop, step=None):
         np.savetxt(handle, np.column_stack(data), fmt="%.9e")
 
 
-def quadrant_waves(path, quadrant, phases, duty_ps=10.0, ci_ps=85.0, reads=None, wake_errors=(30.0, 8.0)):
-    """CKPI, CI, the flop and the quadrant pins of three segments over one quadrant deck's code schedule.
+def quadrant_waves(path, quadrant, phases, duty_ps=10.0, ci_ps=85.0, reads=None, wake_errors=(30.0, 8.0),
+                   segments=blocks.SEGMENTS):
+    """CKPI, CI, the flop and the quadrant pins of segments over one quadrant deck's code schedule.
 
     Edges within 0.9 of a period of a code change are 12 ps late, and the
     first code is off by wake_errors for the first edges after the enable.
@@ -54,7 +55,7 @@ def quadrant_waves(path, quadrant, phases, duty_ps=10.0, ci_ps=85.0, reads=None,
     codes = blocks.quadrant_codes(quadrant)
     stop = blocks.code_slot(codes[-1])[1] + 0.2e-9
     columns = {}
-    for k in blocks.SEGMENTS:
+    for k in segments:
         shift = 5.0 * (k - 1)
         rises, falls, bang = [], [], [(0.0, 0.0)]
         for code in codes:
@@ -98,11 +99,11 @@ PHASES = [(100.0 + 25.0 * code + (3.0 if code % 8 == 4 else 0.0)) % 800 for code
 
 # decks
 
-def decks(tmp_path):
+def decks(tmp_path, segments=blocks.SEGMENTS):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    interpolators = [blocks.interpolator_deck(tmp_path, header, netlist, VDD, quadrant).read_text()
+    interpolators = [blocks.interpolator_deck(tmp_path, header, netlist, VDD, quadrant, segments).read_text()
                      for quadrant in range(blocks.QUADRANTS)]
-    others = [function(tmp_path, header, netlist, VDD).read_text()
+    others = [function(tmp_path, header, netlist, VDD, segments).read_text()
               for function in (blocks.bang_bang_deck, blocks.path_deck)]
     return interpolators, others, header, netlist
 
@@ -138,6 +139,94 @@ def test_decks_include_the_corner_and_every_block(tmp_path):
         assert re.search(rf"^Xch_{k} padp_{k} padn_{k} elp_{k} eln_{k} channel$", path, re.M)
     assert "channel.sp" in path
     assert re.search(r"^Rcki cki_src cki 50$", bang_bang, re.M)
+    assert not any(re.search(r"^XDib_", deck, re.M) for deck in interpolators)
+
+
+def test_nominal_decks_simulate_one_instance_on_the_whole_clock_input(tmp_path):
+    interpolators, (bang_bang, path), _, _ = decks(tmp_path, blocks.NOMINAL_SEGMENTS)
+    branches = " ".join(f"ci_{k} cq_{k} cib_{k} cqb_{k}" for k in blocks.SEGMENTS)
+    for deck in interpolators + [bang_bang, path]:
+        for k in (2, 3):
+            assert set(re.findall(rf"^(X\w+)_{k} ", deck, re.M)) <= {"XDib"}
+            assert f"_{k})" not in deck.split(".save")[1]
+        assert len(re.findall(r"^Xretime_1 ", deck, re.M)) == 1
+        assert len(re.findall(r"^X\w+_1 \S+ \S+ ckpi_1 ckpib_1 \S+ vddc 0 mux2$", deck, re.M)) == 4
+        assert len(re.findall(r"^Xbbpd_1 ", deck, re.M)) == 1
+    for deck in interpolators + [bang_bang]:
+        assert re.search(rf"^Xckin cki ckq ckib ckqb ckd cks {branches} vddc 0 ckin$", deck, re.M)
+        for k in blocks.SEGMENTS:
+            for phase in ("ci", "cq", "cib", "cqb"):
+                assert re.search(rf"^Cw{phase}_{k} {phase}_{k} 0 30f$", deck, re.M)
+    for deck in interpolators:
+        assert len(re.findall(r"^Xpi_", deck, re.M)) == 1 and re.search(r"^Xpi_1 ci_1 ", deck, re.M)
+        assert re.search(r"^Xbias iref ib_1 ib_2 ib_3 vddc 0 bias$", deck, re.M)
+        for k in blocks.SEGMENTS:
+            assert re.search(rf"^Cwib_{k} ib_{k} 0 20f$", deck, re.M)
+        assert re.findall(r"^XDib_(\d) ib_\1 ib_\1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ", deck, re.M) == ["2", "3"]
+    assert len(re.findall(r"^Xsst_", path, re.M)) == 1 and len(re.findall(r"^Xch_", path, re.M)) == 1
+
+
+# nominal run or mismatch sample
+
+def header_file(tmp_path, first_lines):
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(first_lines) + "\n.param MC_PR_SWITCH=0\n.param mismatch_factor=1\n"
+                      ".option seed=1 \n.temp 27\n.param vdd=1.8\n")
+    return header
+
+
+def test_nominal_header_and_empty_seed_are_a_nominal_run(tmp_path):
+    header = header_file(tmp_path, ["* tt", ".param MC_MM_SWITCH=0"])
+    assert blocks.mismatch_sample(header, "") is False
+    assert blocks.simulated_segments(header, {"SIGNOFF_SEED": ""}) == blocks.NOMINAL_SEGMENTS == (1,)
+
+
+@pytest.mark.parametrize("seed", ["1", "4"])
+def test_sample_header_and_its_seed_are_a_mismatch_sample(tmp_path, seed):
+    header = header_file(tmp_path, [f"* ss sample {seed}", ".param MC_MM_SWITCH=1"])
+    assert blocks.mismatch_sample(header, seed) is True
+    assert blocks.simulated_segments(header, {"SIGNOFF_SEED": seed}) == blocks.SEGMENTS == (1, 2, 3)
+
+
+@pytest.mark.parametrize("lines", [
+    ["* tt"],
+    ["* tt", ".param MC_MM_SWITCH="],
+    ["* tt", ".param MC_MM_SWITCH=2"],
+    ["* tt", ".param MC_MM_SWITCH=on"],
+    ["* tt", ".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"],
+    ["* tt", "* .param MC_MM_SWITCH=0"],
+])
+def test_garbled_header_fails(tmp_path, lines):
+    header = header_file(tmp_path, lines)
+    for seed in ("", "1"):
+        with pytest.raises(ValueError, match="MC_MM_SWITCH"):
+            blocks.mismatch_sample(header, seed)
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read the header"):
+        blocks.mismatch_sample(tmp_path / "header.spice", "")
+
+
+@pytest.mark.parametrize("switch, seed", [("0", "2"), ("1", ""), ("1", "0"), ("1", "x"), ("0", None), ("1", None)])
+def test_header_and_seed_that_disagree_fail(tmp_path, switch, seed):
+    header = header_file(tmp_path, ["* tt", f".param MC_MM_SWITCH={switch}"])
+    with pytest.raises(ValueError, match="SIGNOFF_SEED"):
+        blocks.mismatch_sample(header, seed)
+    with pytest.raises(ValueError, match="SIGNOFF_SEED"):
+        blocks.simulated_segments(header, {} if seed is None else {"SIGNOFF_SEED": seed})
+
+
+def test_one_instance_stands_for_every_segment():
+    spread = blocks.every_segment([{"offset": 1.5}], (1,))
+    assert spread == [{"offset": 1.5}] * 3
+    spread[1]["offset"] = 9.0
+    assert spread[0]["offset"] == spread[2]["offset"] == 1.5
+    assert blocks.every_segment([1.0, 2.0, 3.0], (1, 2, 3)) == [1.0, 2.0, 3.0]
+    with pytest.raises(ValueError):
+        blocks.every_segment([1.0, 2.0], (1, 2, 3))
+    with pytest.raises(ValueError):
+        blocks.every_segment([1.0, 2.0], (1, 2))
 
 
 def test_quadrant_decks_hold_every_code_once(tmp_path):
@@ -194,6 +283,22 @@ def test_interpolator_curves_of_known_phases(tmp_path):
     while first <= en_mid:
         first += blocks.PERIOD
     assert curves[0]["wake_ps"] == pytest.approx((first + 2 * blocks.PERIOD - en_mid) / PS, abs=0.05)
+
+
+def test_one_instance_curves_serve_every_segment(tmp_path):
+    paths = blocks.interpolator_records(tmp_path)
+    for quadrant, path in enumerate(paths):
+        quadrant_waves(path, quadrant, PHASES, ci_ps=85.0, segments=blocks.NOMINAL_SEGMENTS)
+    curves = blocks.read_interpolator(paths, VDD, blocks.NOMINAL_SEGMENTS)
+    assert len(curves) == 3
+    for curve in curves:
+        assert curve == curves[0]
+        assert curve["rise_ps"] == pytest.approx(PHASES, abs=0.05)
+        assert curve["ci_ps"] == pytest.approx(85.0, abs=0.05)
+
+    # a sample needs three instances in every record
+    with pytest.raises(ValueError, match="missing columns v\\(ci_2\\)"):
+        blocks.read_interpolator(paths, VDD)
 
 
 def quarter(curve, quadrant, ci_phases_ps, ci_widths_ps, wake_ps):
@@ -319,11 +424,11 @@ def test_offset_from_unordered_phases_fails():
         blocks.offset_from_reads(phases, [0] * 20 + [1] * 20)
 
 
-def test_bang_bang_offsets_of_a_sliding_clock(tmp_path):
-    ci_ps, offsets = 85.0, (-30.5, -20.5, -41.5)
+def sliding_waves(path, offsets, segments=blocks.SEGMENTS):
+    ci_ps = 85.0
     cycles = range(1, 45)
     columns = {}
-    for k, offset in zip(blocks.SEGMENTS, offsets):
+    for k, offset in zip(segments, offsets):
         rises = [BASE + (ci_ps - 100.0 + 4.0 * m + 800 * m) * PS for m in cycles]
         bang = [(0.0, 0.0)]
         for m, t in zip(cycles, rises):
@@ -333,9 +438,21 @@ def test_bang_bang_offsets_of_a_sliding_clock(tmp_path):
                                        [BASE + (ci_ps + 400 + 800 * m) * PS for m in range(50)])
         columns[f"v(ckpi_{k})"] = square(rises, [t + 400 * PS for t in rises])
         columns[f"v(bb_{k})"] = bang
-    write_waves(tmp_path / "bang_bang.txt", columns, BASE + 46 * blocks.PERIOD)
+    write_waves(path, columns, BASE + 46 * blocks.PERIOD)
+
+
+def test_bang_bang_offsets_of_a_sliding_clock(tmp_path):
+    sliding_waves(tmp_path / "bang_bang.txt", (-30.5, -20.5, -41.5))
     found = blocks.read_bang_bang(tmp_path / "bang_bang.txt", VDD)
     assert found == pytest.approx([-30.0, -22.0, -42.0], abs=0.05)
+
+
+def test_one_bang_bang_offset_serves_every_segment(tmp_path):
+    sliding_waves(tmp_path / "bang_bang.txt", (-20.5,), blocks.NOMINAL_SEGMENTS)
+    found = blocks.read_bang_bang(tmp_path / "bang_bang.txt", VDD, blocks.NOMINAL_SEGMENTS)
+    assert found == pytest.approx([-22.0] * 3, abs=0.05)
+    with pytest.raises(ValueError, match="missing columns"):
+        blocks.read_bang_bang(tmp_path / "bang_bang.txt", VDD)
 
 
 # output path reader
@@ -351,7 +468,7 @@ def test_launch_edges_follow_the_retiming():
 DELAYS = {"odd_rising": 300.0, "odd_falling": 310.0, "even_rising": 320.0, "even_falling": 330.0}
 
 
-def path_waves(path, awake_after_ps=500.0):
+def path_waves(path, awake_after_ps=500.0, segments=blocks.SEGMENTS):
     """CKPI and electrodes of three segments, each step an 80 ps ramp at its class delay.
 
     Segment k's delays are DELAYS plus 5 (k - 1) ps. Each driver is parked
@@ -363,7 +480,7 @@ def path_waves(path, awake_after_ps=500.0):
     launches = blocks.launch_edges(rises[rises > blocks.pair_edge(0) - blocks.UI], falls, len(bits))
     on = blocks.PATH_EN_RISE + blocks.EDGE / 2 + awake_after_ps * PS
     columns = {}
-    for k in blocks.SEGMENTS:
+    for k in segments:
         crossings = [(j, launches[j] + (DELAYS[eye.bit_class(bits, j)] + 5.0 * (k - 1)) * PS)
                      for j in range(1, len(bits)) if bits[j] != bits[j - 1]]
 
@@ -396,6 +513,17 @@ def test_path_delays_steps_and_wake_of_known_waves(tmp_path):
         first = centres[(centres > on)][0]
         expected = (first + 5.0 * k * PS - blocks.PATH_EN_RISE - blocks.EDGE / 2) / PS
         assert result["driver_wake_ps"] == pytest.approx(expected, abs=1.0)
+
+
+def test_one_output_path_serves_every_segment(tmp_path):
+    path_waves(tmp_path / "path.txt", segments=blocks.NOMINAL_SEGMENTS)
+    results = blocks.read_path(tmp_path / "path.txt", VDD, blocks.NOMINAL_SEGMENTS)
+    assert len(results) == 3
+    for result in results:
+        assert result == results[0]
+        assert result["delay_ps"] == pytest.approx(DELAYS, abs=0.3)
+    with pytest.raises(ValueError, match="missing columns"):
+        blocks.read_path(tmp_path / "path.txt", VDD)
 
 
 def test_path_with_a_driver_that_never_wakes_fails(tmp_path):

@@ -474,10 +474,25 @@ def test_bench_without_its_settings_fails(tmp_path):
 
 def test_bench_with_a_garbled_netlist_fails(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* empty corner\n")
+    header.write_text("* empty corner\n.param MC_MM_SWITCH=0\n")
     netlist.write_text("* no cells here\n.subckt pi a b\nR1 a b\n.ends\n")
     result = run_bench(tmp_path, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_TEMP="27", SIGNOFF_VDD="1.8")
+                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_TEMP="27", SIGNOFF_VDD="1.8", SIGNOFF_SEED="")
     assert result.returncode == 1
     assert "ngspice failed" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_bench_that_cannot_tell_a_sample_fails(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    netlist.write_text("* no cells here\n")
+    settings = dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"),
+                    SIGNOFF_TEMP="27", SIGNOFF_VDD="1.8")
+    for text, seed, message in (("* tt\n", "", "MC_MM_SWITCH"),
+                                ("* tt sample 2\n.param MC_MM_SWITCH=1\n", "", "SIGNOFF_SEED")):
+        header.write_text(text)
+        result = run_bench(tmp_path, SIGNOFF_SEED=seed, **settings)
+        assert result.returncode == 1
+        assert message in result.stderr
+        assert " = " not in result.stdout
+        assert not (tmp_path / "run" / "blocks" / "interpolator_0.sp").exists()
