@@ -50,10 +50,10 @@ bench:
 lane: setup
 	$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER)
 
-# four benches at a time, for the memory of the lane decks (see .ci/run)
+# as many benches at a time as the cores and the memory allow (see .ci/run)
 signoff:
-	$(SIGNOFF) run -j 4 signoff/lane.toml
-	$(SIGNOFF) run -j 4 signoff/pi.toml
+	$(SIGNOFF) run -j $$(scripts/signoff_jobs.sh) signoff/lane.toml
+	$(SIGNOFF) run -j $$(scripts/signoff_jobs.sh) signoff/pi.toml
 
 # eyes of each corner, the training trace and the bathtub, from the runs of a whole sign-off
 # (make signoff or .ci/run)

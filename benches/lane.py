@@ -55,12 +55,11 @@ SUPPLIES = [("ckin", "vddc", "vddc_ckin"),
             ("outputs", "vdda", "vdda")]
 RAILS = {rail: [group for group, on, _ in SUPPLIES if on == rail] for rail in ("vddc", "vdda")}
 
-# Memory sets the deck counts. A lane deck holds 2.8 GB and a quadrant of the
-# interpolator deck 1.7 GB, so the front part's three quadrants at a time
-# (5.3 GB) hold less than the two lane decks after them (5.6 GB). Three lane
-# benches and a model run (3.4 GB) then hold about 20 GB together.
-FRONT_JOBS = 3
-LANE_JOBS = 2
+# Memory and cores set the deck counts. A lane deck holds 2.8 GB, and the
+# front part's decks of one instance 0.7 GB each, so a lane bench holds at most
+# 5.6 GB. No more decks run at once than there are cores.
+FRONT_JOBS = min(3, blocks.cores())
+LANE_JOBS = min(2, blocks.cores())
 
 
 def deck_head(title, header, netlist):

@@ -16,9 +16,9 @@ from model import blocks, eye, logicsim  # noqa: E402
 STUCK_SEGMENT = 2
 STUCK_LEVEL = 0
 
-# Two quadrant decks at a time hold about 3.4 GB, which is what a model run has
-# beside three lane benches (see benches/lane.py).
-BLOCK_JOBS = 2
+# Two quadrant decks of a mismatch sample hold about 3.4 GB, what a model run
+# has beside three lane benches (see benches/lane.py), and never more decks than cores.
+BLOCK_JOBS = min(2, blocks.cores())
 
 
 def print_figure(name, value, digits=4):

@@ -148,6 +148,11 @@ def write_settings(folder):
     os.replace(spare, path)
 
 
+def cores():
+    """CPU cores this process may run on, as nproc counts them."""
+    return len(os.sched_getaffinity(0))
+
+
 def run_decks(decks, jobs=3):
     """Runs the decks, at most `jobs` at a time, each from the folder it is in.
 
