@@ -3,6 +3,7 @@
 
 import json
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -34,10 +35,12 @@ CONTROL_EDGE = 100e-12
 # Bang-bang check, in a short deck of its own: every segment sits BANG_CODES
 # below its trained edge code, then BANG_CODES above it, and its transistor
 # flop must read 0, then 1. Three codes (75 ps) clear the flop's own offset of
-# 26 to 44 ps with margin.
+# 26 to 44 ps with margin. The flops read the lower codes from 1.4, 2.3 and
+# 3.2 ns into the deck at ff, tt and ss, and the upper codes 0.8 to 1.8 ns after
+# the step, so each read comes at least 2.4 ns after its flop has settled.
 BANG_CODES = 3
-BANG_LOW_UNTIL = 8e-9
-BANG_HIGH_UNTIL = 14e-9
+BANG_LOW_UNTIL = 6e-9
+BANG_HIGH_UNTIL = 10.5e-9
 BANG_READ_BEFORE = 0.4e-9
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
@@ -264,11 +267,17 @@ def bench_settings():
             float(os.environ.get("SIGNOFF_VDD", "1.8")), int(os.environ.get("SIGNOFF_SEED", "1") or 1))
 
 
+def cpu_s(who):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     header, netlist, folder, vdd, seed = bench_settings()
 
     # front part: the model at this corner, and training on it with the real logic
     curves, offsets, paths, first_edge = front_part(folder, header, netlist, vdd)
+    front_cpu_s = cpu_s(resource.RUSAGE_CHILDREN)
     segments = [eye.segment_parameters(curve, offset) for curve, offset in zip(curves, offsets)]
     record = logicsim.lane_record(segments, folder / "logic", seed=seed, words=word_count(CHECKED_BITS),
                                   bang_codes=BANG_CODES)
@@ -292,7 +301,7 @@ def main():
     decks.append(lane_deck(folder, "bang", header, netlist, vdd, bang_schedule, idle_words, BANG_HIGH_UNTIL))
 
     # The short bang-bang deck follows the first lane deck to end.
-    blocks.run_decks(decks, jobs=LANE_JOBS)
+    deck_cpu_s = blocks.run_decks(decks, jobs=LANE_JOBS)
 
     # bang-bang reads either side of the trained edge
     bang_checks = []
@@ -349,6 +358,11 @@ def main():
     for (k, name), value in sorted(lane_launch.items()):
         print(f"launch_{k}_{name}_ps = {value:.1f}")
         print(f"model_launch_{k}_{name}_ps = {model_launch[(k, name)]:.1f}")
+
+    print(f"cpu_front_s = {front_cpu_s:.4g}")
+    for name, seconds in deck_cpu_s.items():
+        print(f"cpu_{name}_s = {seconds:.4g}")
+    print(f"cpu_s = {cpu_s(resource.RUSAGE_CHILDREN) + cpu_s(resource.RUSAGE_SELF):.4g}")
 
 
 if __name__ == "__main__":
