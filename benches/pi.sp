@@ -165,10 +165,12 @@ Cckpib ckpib 0 80f
 
 * measure
 * No maximum step is given, because with one ngspice stopped at a clock breakpoint
-* with 'timestep too small'. KLU and a 5 ps step run the sweep four times faster
-* than the default solver at 2 ps, with every phase within 0.1 ps at ss.
+* with 'timestep too small'. KLU and a 5 ps step ran the sweep four times faster
+* than the default solver at 2 ps, with every phase within 0.1 ps at ss. A 10 ps
+* step takes a third less again, and moved INL by at most 0.07 degrees and every
+* span and step error by at most 0.14 ps at tt, ss, ff and in two seeds at ss.
 .options klu
-.tran 5p {stop}
+.tran 10p {stop}
 .control
 set wr_singlescale
 set wr_vecnames
