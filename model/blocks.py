@@ -292,8 +292,9 @@ def _clock_buffer(k, source, source_b):
             f"Xkeepb{s} ckpib{s} ckpi{s} vddc 0 ckin_inv wn=0.42 wp=1"]
 
 
-def transient(stop, saved, data):
-    return ["* measure", f".save {' '.join(saved)}", f".tran 10p {stop:.6e}", ".control",
+def transient(stop, saved, data, max_step=None):
+    limit = "" if max_step is None else f" 0 {max_step:.6e}"
+    return ["* measure", f".save {' '.join(saved)}", f".tran 10p {stop:.6e}{limit}", ".control",
             "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data} {' '.join(saved)}",
             ".endc", ".end"]
 

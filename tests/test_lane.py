@@ -177,6 +177,16 @@ def test_lane_deck_drives_and_saves_each_supply(tmp_path):
         assert nodes.count("vdl") == 2 and not any(node.startswith("vdd") for node in nodes), line
 
 
+def test_only_a_deck_given_a_longer_step_takes_it(tmp_path):
+    steps = {}
+    for name, max_step in (("main", None), ("post", 40e-12)):
+        deck = lane.lane_deck(tmp_path, name, "header.spice", "netlist.spice", 1.8, schedule(),
+                              lane.steady_words(), 20e-9, max_step)
+        steps[name] = [line for line in cards(deck.read_text()) if line.startswith(".tran")]
+    assert steps == {"main": [".tran 10p 2.000000e-08"], "post": [".tran 10p 2.000000e-08 0 4.000000e-11"]}
+    assert lane.POST_MAX_STEP == pytest.approx(40e-12)
+
+
 def test_groups_add_up_to_the_lane_power():
     time = np.linspace(0, 10e-9, 101)
     waves = {"time": time}
