@@ -42,7 +42,7 @@ CONTROL_EDGE = 100e-12
 # flop must read 0, then 1. Three codes (75 ps) clear the flop's own offset of
 # 26 to 44 ps with margin. The flops read the lower codes from 1.4, 2.3 and
 # 3.2 ns into the deck at ff, tt and ss, and the upper codes 0.8 to 1.8 ns after
-# the step, so each read comes at least 2.4 ns after its flop has settled.
+# the step, so each read comes at least 2.3 ns after its flop has settled.
 BANG_CODES = 3
 BANG_LOW_UNTIL = 6e-9
 BANG_HIGH_UNTIL = 10.5e-9

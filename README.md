@@ -65,13 +65,13 @@ Odd bits leave on CKPI's rising edge, which training aligns, and even bits on it
 
 ## Model
 
-The model takes its parameters from three block decks simulated at the corner (`model/blocks.py`), each with three independent instances, so a mismatch sample differs between segments:
+The model takes its parameters from three block decks simulated at the corner (`model/blocks.py`). In a mismatch sample each deck holds three independent instances of a segment's blocks, so the segments differ. In a nominal run the three segments are identical, so each deck holds segment 1's blocks alone on their real loads, the clock input still drives every branch, and the readers give segment 1's parameters to all three. A run is a sample when the header that signoff writes sets `MC_MM_SWITCH` to 1 and `SIGNOFF_SEED` holds the sample's number. A nominal run has 0 and an empty seed, and the bench stops on anything else.
 
 | Deck | Cells | Parameters |
 |---|---|---|
-| interpolator | `ckin`, `bias`, three `pi` on their real CKPI loads, three `bbpd` | CKPI rising and falling edge per code, local CKI edge, settling after the enable |
-| bang-bang | `ckin`, three `bbpd` with a CKPI that slides 4 ps a period past CKI | offset of each flop |
-| output path | three of `retime`, four `mux2`, `sst`, pads and channel, post tap off | step response at each electrode input, delay from the CKPI edge per bit parity and direction, wake of the driver |
+| interpolator | `ckin`, `bias`, one or three `pi` on their real CKPI loads, one or three `bbpd` | CKPI rising and falling edge per code, local CKI edge, settling after the enable |
+| bang-bang | `ckin`, one or three `bbpd` with a CKPI that slides 4 ps a period past CKI | offset of each flop |
+| output path | one or three of `retime`, four `mux2`, `sst`, pads and channel, post tap off | step response at each electrode input, delay from the CKPI edge per bit parity and direction, wake of the driver |
 
 The interpolator deck runs as four decks side by side, one for each quadrant (codes 8q to 8q + 7), because a single run through all 32 codes was the longest step of the model and of the lane bench. Each starts on its quadrant's first code with the enable rising at 0.6 ns, holds it until 5.4 ns and holds each later code for three periods. The reader joins the four records into one curve of 32 codes, pools the CKI edges of all four, and takes the settling after the enable from code 0. The four decks have the same instances in the same order, so a mismatch sample draws the same devices in each (seed 1 reads the same launch error as before the split, within 0.0001 UI).
 
@@ -167,7 +167,7 @@ On a fresh machine with the SKY130 PDK (`$PDK_ROOT`) and `signoff`, two commands
 | `make lane` | runs the whole transistor lane at typical, with its block decks and training (about 11 minutes on four cores) |
 | `make test` | runs the tests |
 
-Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, four benches at a time because a lane deck holds about 2 GB of memory), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
+Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, as many benches at a time as `scripts/signoff_jobs.sh` finds cores and memory for, because a lane deck holds about 2.8 GB), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
 
 The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`).
 
@@ -185,6 +185,6 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (
 | `driver` | `benches/driver.sp` | retime, muxes, SST, pads and channel, post tap off and at six slices | `deemph_off_db`, `deemph_max_db` |
 | `rl` | `benches/rl.sp` | ac at each pad, data high, data low and idle | `s11_db` |
 
-The lane bench runs the same block decks as the model bench, and trains the RTL on the model in Icarus (`model/logicsim.py`). That run then writes CODEk to three codes below and three above each edge code, sets the trained codes with POST 0 and PRBS7 on, and then POST 6. It records the pins that the logic drives at each step and the gearbox words. A short deck of the whole lane holds the lower codes, then the upper ones, and each transistor bang-bang flop must read 0 and then 1. It runs after the first of the two data decks ends, so that no more than two lane decks are in memory at once. A mismatch counts as an error. The two data decks drive the code, post and enable pins from the record, and the word flops carry the recorded words. The far-end sampler (`model/farend.py`) aligns once on electrode 1 and checks electrodes 2 and 3 at the same bit index, 100 and 200 ps later, so a segment one UI off shows as errors. Its decisions at each electrode also go through the RTL checker, and a difference between the two counts adds to the errors. Swing, launch error and eye height come from the post-off deck and power from the other. The lane decks, the block decks and the `pi` sweep use KLU (`.options klu`), which halved the lane decks' CPU time with every figure unchanged and cut the block decks' by a third. The `pi` sweep also runs at a 5 ps step, where its INL moved by 0.001 degrees.
+The lane bench runs the same block decks as the model bench, and trains the RTL on the model in Icarus (`model/logicsim.py`). That run then writes CODEk to three codes below and three above each edge code, sets the trained codes with POST 0 and PRBS7 on, and then POST 6. It records the pins that the logic drives at each step and the gearbox words. A short deck of the whole lane holds the lower codes, then the upper ones, and each transistor bang-bang flop must read 0 and then 1. It runs after the first of the two data decks ends, so that no more than two lane decks are in memory at once. A mismatch counts as an error. The two data decks drive the code, post and enable pins from the record, and the word flops carry the recorded words. The far-end sampler (`model/farend.py`) aligns once on electrode 1 and checks electrodes 2 and 3 at the same bit index, 100 and 200 ps later, so a segment one UI off shows as errors. Its decisions at each electrode also go through the RTL checker, and a difference between the two counts adds to the errors. Swing, launch error and eye height come from the post-off deck and power from the other. The lane decks, the block decks and the `pi` sweep use KLU (`.options klu`), which halved the lane decks' CPU time with every figure unchanged and cut the block decks' by a third. The `pi` sweep also runs at a 10 ps step, where its INL moved by at most 0.07 degrees against 5 ps.
 
 A transistor run proves no low error rate: the lane compares a few hundred bits, and ngspice's devices have no noise in transient.

@@ -238,3 +238,49 @@ On the drawn cell (`signoff sim signoff/lane.toml pi`, extracted, tree of commit
 The trained codes and `training.json` came out identical at tt. Codes 8, 16 and 24 read 1.4 to 1.5 ps earlier than in the single deck, and the difference shrinks through each quadrant to 0.04 ps at its last code. The interpolator's phase still creeps up by about 0.15 ps a period at the end of the first code's slot, which code 0 has always shown, while a change of quadrant in the single deck left that slow settling undisturbed. So the model's launch error at tt moved from 0.01613 to 0.01468 UI, and `launch_model` in the lane at tt from 1.13 to 1.79 ps, because segment 2's code 26 reads 0.66 ps earlier. The CKI rise time moved from 116.4 to 115.8 ps, because its median pools edges that fall apart by quadrant (112 to 113 ps in quadrants 0 and 1, 117 ps in 2 and 3). With mismatch seed 1 the model's launch error read 0.02362 UI against 0.02368 in the last CI run, with the same codes, as it should when the four decks draw the same devices. Holding the first code six periods longer brings the error at codes 8 and 24 down only to 0.6 ps, at 30% more time per deck, so the holds stay as they were.
 
 **The split did not shorten the whole sign-off.** In the clean-clone `.ci/run` of commit ff923b4 the lane benches ended 17.2, 17.4 and 21.2 minutes in, about as before the split, because the three lane benches, the model runs and the `pi` runs together keep the eight cores busy, and the run took 43.3 minutes and 250 CPU minutes (43.2 and 203 before, on the four-way interpolator). The rise in CPU time has not been split by cause. CI time stays in `signoff/pending`.
+
+**Sign-off too long for a two-core machine.** CI may get a machine with two cores, where the whole sign-off must end within 120 minutes, so it can spend about 200 CPU minutes. Counted bench by bench, the tree of commit 5cab304 (with the five seeds of `launch_mismatch_ss`) needed about 254. Four cuts, below, bring it to about 198 with every row, seed, corner and fault kept. Each figure is the user and system time of one `signoff sim signoff/lane.toml BENCH --corner C --samples 0 -j 1` (or `--samples 2` for the seeds) under `/usr/bin/time`, which counts signoff and every ngspice and Icarus run under it, on two cores of a machine that other jobs shared. Repeats of one run differed by up to 30% (the nominal model run at ss read 171 and 116 s), and the 8-core CI run of ff923b4 spent about 19% more than these figures add up to for that tree, where every core was busy.
+
+| Bench | Runs | CPU min a run, before | after | Total before | after |
+|---|---|---|---|---|---|
+| `lane` tt, ss, ff | 1 each | 23.7, 24.1, 33.3 | 16.8, 18.3, 24.1 | 81.1 | 59.2 |
+| `model` tt, ss, ff, nominal | 1 each | 8.8, 7.6, 10.1 | 2.2, 2.8, 2.4 | 26.6 | 7.4 |
+| `model` tt and ss, mismatch seeds | 5 and 5 | 8.6 | 8.6 | 86.1 | 86.1 |
+| `pi` tt, ss, ff, ss at -40 C | 1 each | 2.9, 2.5, 3.0, 2.5 | 1.8, 1.9, 2.0, 1.9 | 11.0 | 7.5 |
+| `pi` tt and ss, mismatch seeds | 5 and 5 | 2.9, 2.5 | 1.8, 1.5 | 27.2 | 16.1 |
+| `ser10`, with the clock input's fault | 6 | 0.8 | 0.8 | 4.8 | 4.8 |
+| `retime` | 3 | 0.6 | 0.6 | 1.7 | 1.7 |
+| `driver`, with the post-tap fault | 6 | 0.5 | 0.5 | 2.9 | 2.9 |
+| `rl` tt | 1 | 0.2 | 0.2 | 0.2 | 0.2 |
+| `logic`, with the decoder fault | 2 | 0.3 | 0.3 | 0.7 | 0.7 |
+| `flow` | 1 | 8.4 | 8.4 | 8.4 | 8.4 |
+| `signoff/pi.toml` whole | 1 | 3.1 | 2.5 | 3.1 | 2.5 |
+| Total | | | | 254 | 198 |
+
+The lane before the cuts is the lane run after the first cut plus the model decks' difference, and its rows at ss and ff after the cuts take the third and fourth cuts off the first cut's runs. The `pi` seeds at tt are taken as dear as the nominal run, the faults as the unpatched benches, and the mismatch seeds of each corner from two of the five. The rest was run as it stands.
+
+1. A nominal run's three segments are identical: in the three-instance decks of the nominal model run at tt their CKPI phases agreed within 0.0003 ps. So the block decks of a nominal run now simulate segment 1 alone on its real loads, with the clock input driving all its branches and the other branches on their 30 fF of wire, and the readers give its parameters to all three segments. A bias output without its interpolator feeds a diode like the one inside `pi`. Mismatch samples keep their three instances, and their decks are the same as before but for the title line, so they draw the same devices. A run is a sample when the header that signoff writes holds `.param MC_MM_SWITCH=1` and `SIGNOFF_SEED` holds the sample's number. A nominal run has 0 and an empty seed, and anything else stops the bench. A nominal model run fell from 530, 456 and 608 CPU s at tt, ss and ff to 130, 171 and 145 s, and a quadrant deck from 1.9 to 0.7 GB. The trained codes and `training.json` came out identical at every corner, every CKPI phase within 0.004, 0.044 and 0.099 ps, the path delays within 0.013 ps, the flop offsets within 0.0001 ps and the interpolator's wake within 0.05 ps. The launch error read 0.01976, 0.09935 (0.09933 before) and 0.02053 UI. The lane on this tree (commit 9654ad5) read the same rows as the CI run of ff923b4 within the last digit, for example `launch_model` 0.95, 4.53 and 0.19 ps.
+2. The `pi` bench runs at a 10 ps step instead of 5 ps (`signoff sim signoff/lane.toml pi --corner C`, copies of the tree of 5cab304 with each step). A run costs 33 to 42% less, and no missed-edge count changed.
+
+| `pi`, 5 ps against 10 ps | tt | ss | ff | ss, -40 C | ss, seeds 1 and 2 |
+|---|---|---|---|---|---|
+| INL (degrees) | 3.955, 3.993 | 4.215, 4.225 | 6.576, 6.599 | 3.633, 3.698 | 6.962, 6.963 and 7.322, 7.319 |
+| 4-code span error (ps) | 12.17, 12.28 | 12.44, 12.49 | 20.70, 20.77 | 13.96, 14.01 | 18.54, 18.61 and 30.68, 30.61 |
+| largest step error (ps) | 9.69, 9.76 | 10.80, 10.76 | 11.47, 11.52 | 7.09, 7.23 | 10.30, 10.29 and 19.92, 19.92 |
+| duty range (%) | 0.49, 0.50 | 1.35, 1.36 | 0.31, 0.32 | 1.50, 1.50 | 4.22, 4.21 and 2.21, 2.20 |
+
+3. The lane's bang-bang deck held the lower codes for 8 ns and the upper ones for 6 ns. Its flops read the lower codes from 1.4, 2.3 and 3.2 ns at ff, tt and ss and the upper ones 0.8 to 1.8 ns after the step, so the deck now holds them to 6 and 10.5 ns and reads each at least 2.3 ns after its flop settles. The decks rerun from the lane runs' records read no error at any corner, and at ff the shorter deck took 25% fewer transient iterations (5774 against 7741) and 184 against 240 CPU s, run side by side. A lane deck spends about a minute reading and expanding the netlist before its first step (58 s at ff, with 48 s more for its operating point), which no length cut removes.
+4. The lane's deck at the largest post setting is read only for its mean power and its bit decisions, so it takes steps of up to 40 ps. Rerun from the same records, it took 12% fewer transient iterations at tt (14240 against 16192), read the same 46 bits with no error at every corner, and its power rose by 0.05, 0.06 and 0.09 mW at tt, ss and ff (0.06%). The whole lane at tt on the tree of commit 1dc2911 met every row with 112.9 mW (112.8 before) and cost 1008 CPU s, of which 133 s were the front part, 520 s the post-off deck, 245 s the post-tap deck and 100 s the bang-bang deck.
+
+Other cuts were measured and dropped, because they moved figures:
+
+| Cut | Effect |
+|---|---|
+| model's interpolator decks at a 20 ps maximum step | phases moved by up to 1.4 ps at tt, with no saving above the noise |
+| two periods a code in the interpolator decks | in the records of the nominal runs the edge a period before the last differs from it by up to 4.8 ps at tt and 17 ps at ss |
+| first code of quadrants 1 to 3 held three periods after the enable instead of six | phases moved by up to 0.5 ps at tt and code 8 by 6.7 ps at ss; an enable high from the start read the same, so the slow creep after the first code comes from the start of the deck |
+| `pi` bench dips of one period, codes 8, 16 and 24 held four periods | INL at tt 6.12 degrees against 3.96; the dips alone 5.45, because the codes after a dip still move for several periods |
+
+`.ci/run` and `make signoff` now take the lane configuration's job count from `scripts/signoff_jobs.sh`: one bench per core, as long as the available memory holds three lane benches of 5.6 GB, mismatch model runs of 3.4 GB for the rest, 2 GB for `signoff/pi.toml` beside them and 0.5 GB spare. That gives 2 on two cores with 24 GB and 4 on eight cores with 24 GB. `signoff/pi.toml` runs one job at a time. Inside the lane and model benches no more decks run at once than the cores allow.
+
+A `pi` bench that drives the cell through the clock input on its real CKPI loads, as the design review asks (V1), is estimated at about 4.5 CPU minutes a run at ss at a 5 ps step, against 2.5 for the present bench. If a 10 ps step saves it as much, its 15 runs add about 20 CPU minutes, and the total comes to about 218.
