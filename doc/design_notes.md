@@ -259,8 +259,8 @@ The trained codes and `training.json` came out identical at tt. Codes 8, 16 and 
 
 The lane before the cuts is the lane run after the first cut plus the model decks' difference, and its rows at ss and ff after the cuts take the third and fourth cuts off the first cut's runs. The `pi` seeds at tt are taken as dear as the nominal run, the faults as the unpatched benches, and the mismatch seeds of each corner from two of the five. The rest was run as it stands.
 
-1. A nominal run's three segments are identical: in the three-instance decks of the nominal model run at tt their CKPI phases agreed within 0.0003 ps. So the block decks of a nominal run now simulate segment 1 alone on its real loads, with the clock input driving all its branches and the other branches on their 30 fF of wire, and the readers give its parameters to all three segments. A bias output without its interpolator feeds a diode like the one inside `pi`. Mismatch samples keep their three instances, and their decks are the same as before but for the title line, so they draw the same devices. A run is a sample when the header that signoff writes holds `.param MC_MM_SWITCH=1` and `SIGNOFF_SEED` holds the sample's number. A nominal run has 0 and an empty seed, and anything else stops the bench. A nominal model run fell from 530, 456 and 608 CPU s at tt, ss and ff to 130, 171 and 145 s, and a quadrant deck from 1.9 to 0.7 GB. The trained codes and `training.json` came out identical at every corner, every CKPI phase within 0.004, 0.044 and 0.099 ps, the path delays within 0.013 ps, the flop offsets within 0.0001 ps and the interpolator's wake within 0.05 ps. The launch error read 0.01976, 0.09935 (0.09933 before) and 0.02053 UI. The lane on this tree (commit 9654ad5) read the same rows as the CI run of ff923b4 within the last digit, for example `launch_model` 0.95, 4.53 and 0.19 ps.
-2. The `pi` bench runs at a 10 ps step instead of 5 ps (`signoff sim signoff/lane.toml pi --corner C`, copies of the tree of 5cab304 with each step). A run costs 33 to 42% less, and no missed-edge count changed.
+1. A nominal run's three segments are identical: in the three-instance decks of the nominal model run at tt their CKPI phases agreed within 0.0003 ps. So the block decks of a nominal run now simulate segment 1 alone on its real loads, with the clock input driving all its branches and the other branches on their 30 fF of wire, and the readers give its parameters to all three segments. A bias output without its interpolator feeds a diode like the one inside `pi`. Mismatch samples keep their three instances, and their decks are the same as before but for the title line, so they draw the same devices. A run is a sample when the header that signoff writes holds `.param MC_MM_SWITCH=1` and `SIGNOFF_SEED` holds the sample's number. A nominal run has 0 and an empty seed, and anything else stops the bench. A nominal model run fell from 530, 456 and 608 CPU s at tt, ss and ff to 130, 171 and 145 s, and a quadrant deck from 1.9 to 0.7 GB. The trained codes and `training.json` came out identical at every corner, every CKPI phase within 0.004, 0.044 and 0.099 ps of before at tt, ss and ff, the path delays within 0.013 ps, the flop offsets within 0.0001 ps and the interpolator's wake within 0.05 ps. The launch error read 0.01976, 0.09935 (0.09933 before) and 0.02053 UI. The lane on this tree (commit 9654ad5) read the same rows as the CI run of ff923b4 within the last digit, for example `launch_model` 0.95, 4.53 and 0.19 ps.
+2. The `pi` bench runs at a 10 ps step instead of 5 ps (`signoff sim signoff/lane.toml pi --corner C`, copies of the tree of 5cab304 with each step). A run costs 26 to 43% less, and no missed-edge count changed.
 
 | `pi`, 5 ps against 10 ps | tt | ss | ff | ss, -40 C | ss, seeds 1 and 2 |
 |---|---|---|---|---|---|
