@@ -3,6 +3,7 @@
 
 import json
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -25,8 +26,13 @@ CHECKED_BITS = 127
 GUARD_BITS = 6
 
 # The post-tap part only sets the power row, and 40 bits of PRBS7 hold its
-# mean transition density, so it stops well before the main part.
+# mean transition density, so it stops well before the main part. Only its
+# mean power and its bit decisions are read, so its deck may take steps of up
+# to 40 ps instead of 10 ps. That took 12% off its transient iterations at tt
+# and moved its power by at most 0.09 mW (0.06%) at tt, ss and ff, with the
+# same bits and no error.
 POST_CHECKED_BITS = 40
+POST_MAX_STEP = 40e-12
 CLOCK_DELAY = 0.5e-9
 RESET_RELEASE = 2e-9
 CONTROL_EDGE = 100e-12
@@ -34,10 +40,12 @@ CONTROL_EDGE = 100e-12
 # Bang-bang check, in a short deck of its own: every segment sits BANG_CODES
 # below its trained edge code, then BANG_CODES above it, and its transistor
 # flop must read 0, then 1. Three codes (75 ps) clear the flop's own offset of
-# 26 to 44 ps with margin.
+# 26 to 44 ps with margin. The flops read the lower codes from 1.4, 2.3 and
+# 3.2 ns into the deck at ff, tt and ss, and the upper codes 0.8 to 1.8 ns after
+# the step, so each read comes at least 2.3 ns after its flop has settled.
 BANG_CODES = 3
-BANG_LOW_UNTIL = 8e-9
-BANG_HIGH_UNTIL = 14e-9
+BANG_LOW_UNTIL = 6e-9
+BANG_HIGH_UNTIL = 10.5e-9
 BANG_READ_BEFORE = 0.4e-9
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
@@ -55,12 +63,11 @@ SUPPLIES = [("ckin", "vddc", "vddc_ckin"),
             ("outputs", "vdda", "vdda")]
 RAILS = {rail: [group for group, on, _ in SUPPLIES if on == rail] for rail in ("vddc", "vdda")}
 
-# Memory sets the deck counts. A lane deck holds 2.8 GB and a quadrant of the
-# interpolator deck 1.7 GB, so the front part's three quadrants at a time
-# (5.3 GB) hold less than the two lane decks after them (5.6 GB). Three lane
-# benches and a model run (3.4 GB) then hold about 20 GB together.
-FRONT_JOBS = 3
-LANE_JOBS = 2
+# Memory and cores set the deck counts. A lane deck holds 2.8 GB, and the
+# front part's decks of one instance 0.7 GB each, so a lane bench holds at most
+# 5.6 GB. No more decks run at once than there are cores.
+FRONT_JOBS = min(3, blocks.cores())
+LANE_JOBS = min(2, blocks.cores())
 
 
 def deck_head(title, header, netlist):
@@ -183,7 +190,7 @@ def supply_meta(vdd):
     return [{"current": f"i(v{pin})", "volts": vdd, "group": group} for group, _, pin in SUPPLIES]
 
 
-def lane_deck(folder, name, header, netlist, vdd, schedule, data_sources, stop):
+def lane_deck(folder, name, header, netlist, vdd, schedule, data_sources, stop, max_step=None):
     saved = ["v(elp_1)", "v(eln_1)", "v(elp_2)", "v(eln_2)", "v(elp_3)", "v(eln_3)",
              "v(bb_1)", "v(bb_2)", "v(bb_3)"] + [supply["current"] for supply in supply_meta(vdd)]
     lines = deck_head(f"* lane at one corner, {name} part", header, netlist)
@@ -194,7 +201,7 @@ def lane_deck(folder, name, header, netlist, vdd, schedule, data_sources, stop):
     lines += logic_side(vdd) + data_sources + [""]
     lines += lane_instance(schedule, vdd) + [""]
     lines += ["* channels"] + [f"Xch{k} padp_{k} padn_{k} elp_{k} eln_{k} channel" for k in (1, 2, 3)]
-    lines += [""] + blocks.transient(stop, saved, f"{name}_waves.txt")
+    lines += [""] + blocks.transient(stop, saved, f"{name}_waves.txt", max_step)
     deck = folder / f"lane_{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -276,11 +283,17 @@ def bench_settings():
             float(os.environ.get("SIGNOFF_VDD", "1.8")), int(os.environ.get("SIGNOFF_SEED", "1") or 1))
 
 
+def cpu_s(who):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     header, netlist, folder, vdd, seed = bench_settings()
 
     # front part: the model at this corner, and training on it with the real logic
     curves, offsets, paths, first_edge = front_part(folder, header, netlist, vdd)
+    front_cpu_s = cpu_s(resource.RUSAGE_CHILDREN)
     segments = [eye.segment_parameters(curve, offset) for curve, offset in zip(curves, offsets)]
     record = logicsim.lane_record(segments, folder / "logic", seed=seed, words=word_count(CHECKED_BITS),
                                   bang_codes=BANG_CODES)
@@ -297,14 +310,14 @@ def main():
     bang_schedule = [(0.0, record["bang_low"]["pins"]), (BANG_LOW_UNTIL, record["bang_high"]["pins"])]
     idle_words = ["* word data, steady"] + steady_words()
     decks = []
-    for name in ("main", "post"):
+    for name, max_step in (("main", None), ("post", POST_MAX_STEP)):
         decks.append(lane_deck(folder, name, header, netlist, vdd, [(0.0, record[name]["pins"])],
                                word_sources(part_words[name], first_edge, vdd),
-                               windows[name]["t1"] + 2 * UI))
+                               windows[name]["t1"] + 2 * UI, max_step))
     decks.append(lane_deck(folder, "bang", header, netlist, vdd, bang_schedule, idle_words, BANG_HIGH_UNTIL))
 
     # The short bang-bang deck follows the first lane deck to end.
-    blocks.run_decks(decks, jobs=LANE_JOBS)
+    deck_cpu_s = blocks.run_decks(decks, jobs=LANE_JOBS)
 
     # bang-bang reads either side of the trained edge
     bang_checks = []
@@ -366,6 +379,11 @@ def main():
     for (k, name), value in sorted(lane_launch.items()):
         print(f"launch_{k}_{name}_ps = {value:.1f}")
         print(f"model_launch_{k}_{name}_ps = {model_launch[(k, name)]:.1f}")
+
+    print(f"cpu_front_s = {front_cpu_s:.4g}")
+    for name, seconds in deck_cpu_s.items():
+        print(f"cpu_{name}_s = {seconds:.4g}")
+    print(f"cpu_s = {cpu_s(resource.RUSAGE_CHILDREN) + cpu_s(resource.RUSAGE_SELF):.4g}")
 
 
 if __name__ == "__main__":
