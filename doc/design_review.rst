@@ -269,5 +269,6 @@ run that covers the fault, or says that the part it needs is not built yet (thos
      - Clock input
      - A dummy flop on CQ and CQB in every segment (``segment.sp``, and the model's decks), and
        the quadrature taken at the cell's inputs on the lane's loads.
-     - Row ``ckin_quadrature`` on the ``pi`` bench, and the planted swap of segment 1's Q and QB
-       buffers, which that row must catch.
+     - Row ``ckin_quadrature`` on the ``pi`` bench; row ``ckin_branch_quadrature`` on the ``ser10``
+       bench keeps the twelve branches matched on equal loads and must catch the planted swap of
+       segment 1's Q and QB buffers.
