@@ -223,8 +223,8 @@ Cwbbdummy bbdummy 0 5f
 * No maximum step is given, because with one ngspice stopped at a clock breakpoint
 * with 'timestep too small'. KLU and a 5 ps step ran the sweep four times faster
 * than the default solver at 2 ps, with every phase within 0.1 ps at ss. A 10 ps
-* step takes a third less again, and moved INL by at most 0.07 degrees and every
-* span and step error by at most 0.14 ps at tt, ss, ff and in two seeds at ss.
+* step takes a third less again, and on the clock input moved INL by at most 0.14
+* degrees and every span and step error by at most 0.3 ps at tt, ss and ff.
 .options klu
 .tran 10p {stop}
 .control

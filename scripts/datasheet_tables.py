@@ -35,7 +35,7 @@ SOURCES = {
 }
 
 # figures that set the model against the transistors
-COMPARISONS = {"lane.eye_error_pct", "lane.launch_model_ps"}
+COMPARISONS = {"lane.eye_error_pct", "lane.launch_model_ps", "lane.odd_even_model_ps"}
 
 # lane bench figures of the power table, in the order of the table
 POWER_GROUPS = [

@@ -85,18 +85,24 @@ Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, 
 
 The interpolator is drawn by `layout/pi.py` (19704 um2), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. The eight mixing units of each bus are drawn as one strip with shared drains, which keeps each mix node to about 14 fF of drawn capacitance. Bus x's clocks and selects enter from the left and bus y's from the right, so the four clock lines carry about 34 fF each, and unit 7's enables rise on metal 4 straight from the control row to both mixers (24 to 29 fF). `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (the y halves of units 0 to 6 given the x halves' enable polarity) must fail LVS. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
 
-The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads. The `pi` bench steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps. It also prints the mix nodes' swing for their worst code as parts of the supply, against a goal of within 0.1 of each rail. On the extracted cell (`signoff sim signoff/lane.toml pi` on the tree of commit ff923b4, and the same figures in that commit's clean-clone `.ci/run`) it reads:
+The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads.
+
+The interpolator is characterised on its own clock input, because an interpolator that mixes edges is only as linear as the clocks that reach it. The `pi` bench feeds the four bench clocks through 50 ohm into `ckin`, puts the cell on segment 1's branch with the lane's 30 fF of wire on every branch, and loads CKPI and CKPIB with `retime`, four `mux2`, the bang-bang flop and its dummy, with the wires of `segment.sp`, in both configurations. The cells that the lane hangs on the other branches are left out, because they reach segment 1 only through the clock input's first stages: a deck with the other two branches each driving an interpolator on its loads gave the same steps to 0.1 ps at three times the cost. The bench prints the quadrature at the cell's inputs (`ckin_quadrature`), steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps, and prints the largest single-step error (`dnl_ps`), the span errors, the duty's range over the codes and the mix nodes' swing. On the old bench, 50 ohm sources with 50 ps edges straight into the cell, the drawn cell read 4.2 degrees at ss, while on the clock input's 4/8 branch it read 11.7 degrees and its steps bunched at the end of every quadrant. The branch's slow rising edge shortened the time the two ramps stay high together, so at the middle codes the mix node was reset before it had fallen (`make pi-drive` writes the inner nodes on both drives, and the design notes give the figures). Each branch is now 6/12 then 16/32: the output stage drives the drawn input with 43 ps edges, and the first stage is wide for matching, because on the worst seed it moved the phase curve more than any group of devices inside the cell. The clock input costs 5.2 mW more at tt than with the 4/8 branch.
+
+On the extracted cell, in the clean-clone `.ci/run` of commit b82e8e5:
 
 | Figure | tt | ss | ff | ss, 1.71 V, -40 C | ss, five seeds | tt, five seeds |
 |---|---|---|---|---|---|---|
-| INL (degrees) | 3.96 | 4.22 | 6.58 | 3.63 | 5.32 to 7.32 | 4.25 to 5.24 |
-| periods outside the window | 1 | 0 | 0 | 1 | 0 | 0 to 1 |
-| 4-code span error (ps) | 12.17 | 12.44 | 20.70 | 13.96 | 14.61 to 30.68 | 13.71 to 16.41 |
-| 8-code span error (ps) | 2.33 | 4.76 | 1.73 | 2.52 | 6.74 to 19.64 | 3.57 to 8.52 |
-| duty range over the codes (% of the period) | 0.49 | 1.35 | 0.31 | 1.50 | 1.43 to 4.22 | 0.61 to 1.65 |
-| mix node, highest and lowest (parts of the supply) | 0.904, 0.045 | 0.887, 0.178 | 0.938, 0.004 | 0.811, 0.028 | | |
+| INL (degrees) | 4.21 | 2.72 | 6.56 | 4.40 | 3.02 to 4.14 | 3.92 to 5.50 |
+| quadrature at the cell's inputs (ps) | 1.41 | 0.74 | 0.94 | 1.26 | 0.96 to 1.51 | 1.58 to 2.02 |
+| periods outside the window | 2 | 1 | 0 | 2 | 0 to 1 | 1 to 2 |
+| largest single-step error (ps) | 10.48 | 7.10 | 11.21 | 8.15 | 6.88 to 10.31 | 10.25 to 11.51 |
+| 4-code span error (ps) | 12.46 | 6.99 | 20.85 | 16.21 | 8.93 to 13.74 | 12.78 to 16.64 |
+| 8-code span error (ps) | 2.60 | 3.97 | 1.81 | 2.57 | 9.23 to 15.74 | 3.12 to 8.11 |
+| duty range over the codes (% of the period) | 0.43 | 1.06 | 0.34 | 1.39 | 1.32 to 2.94 | 0.60 to 1.85 |
+| mix node, highest and lowest (parts of the supply) | 0.897, 0.038 | 0.873, 0.160 | 0.932, 0.004 | 0.790, 0.019 | | |
 
-The cell it replaced took each new code at once with four-way quadrant selects and lost 7, 11 and 7 periods at tt, ss and ff, and gave no settled edge at 28 of the 32 codes at ss, 1.71 V and -40 C. The span errors and the duty range still miss their 8 ps and 0.6% (`signoff/pending`), and the design notes keep every attempt. `make lane-step` runs the lane with one segment stepped one code at a time across a quadrant boundary and back under PRBS7, outside CI.
+The INL rows are met everywhere. The step, span, duty and missed-edge rows still miss (`signoff/pending`), and the design notes keep every attempt, those on this bench and the earlier ones on stiff clocks. The periods outside the window are 851 to 855 ps long, at a step up across a quadrant boundary that lands while unit 7 has left one bus and not yet joined the other. `make lane-step` runs the lane with one segment stepped one code at a time across a quadrant boundary and back under PRBS7, outside CI.
 
 ## Logic implementation
 
@@ -108,7 +114,7 @@ The `flow` bench runs it and prints the worst setup and hold slack at each corne
 
 ## Results
 
-The figures below come from the latest clean-clone `.ci/run`, of commit ff923b4 on 2026-12-22 with an empty HOME and alone on the machine. It passed 365 tests and exited 0 in 43.3 minutes on 8 cores (250 CPU minutes, against the specification's aim of 30 minutes). `signoff/pi.toml` ended SIGNOFF PASS in 5.3 minutes beside the lane. `signoff/lane.toml` ended SIGNOFF OPEN: every row met except the interpolator's span, duty and missed-edge rows, each listed in `signoff/pending`. Its rows took 40.1 minutes and its faults 2.5 minutes, and all four planted faults were caught. On its critical path the lane benches at tt, ss and ff ended 17.2, 17.4 and 21.2 minutes in, the eight model runs 31.7 minutes in and the last `pi` runs (ss at -40 C, tt and ff, after the seeds at ss) 40.4 minutes in. The interpolator deck of the model and of the lane's front part now runs as four quadrant decks side by side, which took a lone lane bench at tt from about 16 to 10.9 minutes, but in the whole sign-off the eight cores are busy for most of the run, and its CPU time rose from 203 to 250 minutes, a rise not yet split by cause, so the wall time stayed at 43 minutes (`ci_time` in `signoff/pending`). The run before it, of commit 9c09d22 on the four-way interpolator, took 43.2 minutes (203 CPU minutes). The datasheet (`doc/datasheet.md`) gives every row with its limit and source, and the power by block and supply, from this run. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone. Model means the Python model with parameters from block simulations of those same netlists at that corner.
+The figures below come from the latest clean-clone `.ci/run`, of commit b82e8e5 on 2026-12-23 with an empty HOME and alone on the machine (`nproc` 8, 23.5 GB available). It passed 437 tests and exited 0 in 37.4 minutes and 218 CPU minutes. `signoff/pi.toml` ended SIGNOFF PASS beside the lane. `signoff/lane.toml` ended SIGNOFF OPEN: every row met except the interpolator's step, span, duty and missed-edge rows, each listed in `signoff/pending`. Its rows took 34.2 minutes and its faults 2.5 minutes, and all four planted faults were caught. The lane benches at tt, ss and ff ended about 11, 10 and 14 minutes in, the sixteen model runs 27 minutes in and the last `pi` runs 33 minutes in. The datasheet (`doc/datasheet.md`) gives every row with its limit and source, the power by block and supply, and the launch budget at ss with mismatch, from this run. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone, driven by the clock input's schematic. Model means the Python model with parameters from block simulations of those same netlists at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -117,42 +123,63 @@ The figures below come from the latest clean-clone `.ci/run`, of commit ff923b4 
 | RTL checker against the far-end sampler, differences | 0 | 0 | 0 | counted as errors | transistors and RTL, `lane` |
 | Bang-bang reads wrong three codes either side of the trained edge | 0 | 0 | 0 | 0 (project row) | transistors, `lane` |
 | Swing on a run of like bits, main tap only (Vppd) | 1.79 | 1.56 | 2.06 | at least 0.8 at ss | transistors, `lane` |
-| Launch error after training, worst over segment, parity and direction (UI) | 0.022 | 0.088 | 0.021 | at most 0.15 | transistors, `lane` |
-| Power at the largest post setting (mW) | 112.8 | 93.6 | 137.3 | at most 230 at tt | transistors, `lane` |
-| of which the three output stages, on `vdda` (mW) | 71.4 | 55.6 | 91.2 | | transistors, `lane` |
+| Launch error after training, worst over segment, parity and direction (UI) | 0.033 | 0.014 | 0.050 | at most 0.15 | transistors, `lane` |
+| Power at the largest post setting (mW) | 118.7 | 99.3 | 143.1 | at most 230 at tt | transistors, `lane` |
+| of which the three output stages, on `vdda` (mW) | 71.3 | 55.8 | 91.1 | | transistors, `lane` |
 | Eye height at the electrode inputs, least (V) | 1.79 | 1.56 | 2.06 | | transistors, `lane` |
+| Odd-even skew at electrodes 1, 2, 3 (ps) | 0.8, 1.4, 4.3 | -1.2, -3.4, -3.4 | 3.7, 4.6, 4.0 | | transistors, `lane` |
 | Model against transistors on eye height (%) | 0.01 | 0.00 | 0.02 | at most 20 | model and transistors, `lane` |
-| Model against transistors on launch (ps) | 0.95 | 4.52 | 0.19 | at most 10 (project row) | model and transistors, `lane` |
-| Edge code, trained codes of segments 1, 2, 3 | 0; 24, 28, 0 | 21; 13, 17, 21 | 7; 31, 3, 7 | | model and RTL, `lane` |
+| Model against transistors on launch (ps) | 2.23 | 1.49 | 0.77 | at most 10 (project row) | model and transistors, `lane` |
+| Model against transistors on the odd-even skew (ps) | 1.18 | 1.57 | 1.29 | at most 3 (project row) | model and transistors, `lane` |
+| Edge code, trained codes of segments 1, 2, 3 | 1; 25, 29, 1 | 24; 16, 20, 24 | 8; 0, 4, 8 | | model and RTL, `lane` |
 | Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
 | Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
-| Launch error after training (UI) | 0.020 | 0.099 | 0.021 | at most 0.15 | model, `model` |
-| Launch error with mismatch, five seeds at tt (UI) | 0.026 to 0.094 | | | at most 0.15 | model, `model` |
+| Launch error after training (UI) | 0.029 | 0.017 | 0.049 | at most 0.15 | model, `model` |
+| Launch error with mismatch, five seeds (UI) | 0.033 to 0.087 | 0.029 to 0.092 | | at most 0.15 | model, `model` |
 | Wake from idle with held codes (us) | 0.010 | 0.011 | 0.010 | 1 (stretch) | model and RTL, `model` |
 | De-emphasis, post tap off (dB) | 0.003 | 0.001 | 0.007 | at most 0.2 | schematic, `driver` |
 | De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |
 | S11 at each pad to 1.25 GHz (dB) | -26.5 | | | at most -10 at tt | schematic, `rl` |
-| Interpolator INL on the extracted layout (degrees) | 3.96 | 4.22 | 6.58 | at most 9 at ss | extracted, `pi` |
-| Interpolator INL with mismatch, five seeds (degrees) | 4.25 to 5.24 | 5.32 to 7.32 | | at most 9 | extracted, `pi` |
-| Interpolator INL at ss, 1.71 V and -40 C (degrees) | | 3.63 | | at most 9 (project row) | extracted, `pi` |
-| CKPI periods outside 800 ps plus or minus two steps | 1 | 0; 0 over five seeds | 0 | 0 (project row, open) | extracted, `pi` |
-| Interpolator 4-code span error (ps) | 12.17 | 12.44; 14.61 to 30.68 with mismatch | 20.70 | 8 (project row, open) | extracted, `pi` |
-| Serialiser and divider loop slack (ps) | 400 | 300 | 400 | at least 150 (project row) | schematic, `ser10` |
+| Interpolator INL on its clock input (degrees) | 4.21 | 2.72 | 6.56 | at most 9 at ss | extracted, `pi` |
+| Interpolator INL with mismatch, five seeds (degrees) | 3.92 to 5.50 | 3.02 to 4.14 | | at most 9 | extracted, `pi` |
+| Interpolator INL at ss, 1.71 V and -40 C (degrees) | | 4.40 | | at most 9 (project row) | extracted, `pi` |
+| Quadrature at the interpolator's inputs (ps) | 1.41 | 0.74 | 0.94 | at most 10 (project row) | extracted, `pi` |
+| Quadrature of the twelve branches on equal loads (ps) | 0.49 | 0.24 | 0.40 | at most 10 (project row) | schematic, `ser10` |
+| Interpolator single-step and 4-code span error (ps) | 10.5, 12.5 | 7.1, 7.0 | 11.2, 20.9 | 8 (project rows, open) | extracted, `pi` |
+| Serialiser and divider loop slack (ps) | 400 | 250 | 400 | at least 150 (project row) | schematic, `ser10` |
 | Retiming setup, hold (ps) | 12.5, -4.1 | 18.0, -3.3 | 9.4, -4.9 | setup at most 50, hold -100 to 50 (project rows) | schematic, `retime` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL, `logic` |
 | Setup, hold slack of the routed logic at the kit's slow corner (ns) | 0.231, 0.422 (one run) | | | at least 0 | routed logic, `flow` |
 | Setup, hold slack of the routed logic at the kit's fast corner (ns) | 1.400, 0.103 (one run) | | | at least 0 | routed logic, `flow` |
 | Detailed-route violations of the logic | 0 (one run) | | | 0 | routed logic, `flow` |
 
-The lane deck with the post tap off checks 133 bits of PRBS7 at every electrode input after 8 start bits, and the deck at the largest post setting, which is there for the power figure, checks 46, so 179 bits a corner. That proves the data path, not a low error rate. The model's error-rate estimate, with the jitter and noise given under Model, is far below anything a simulation could count. The eye at an electrode input is nearly the whole swing, because it is the near end of a matched line, so the eye agreement says little about timing. The launch agreement compares the model's launch of segments 2 and 3 against segment 1 with the transistors', class by class.
+The lane deck with the post tap off checks 133 bits of PRBS7 at every electrode input after 8 start bits, and the deck at the largest post setting, which is there for the power figure, checks 46, so 179 bits a corner. That proves the data path, not a low error rate. The model's error-rate estimate, with the jitter and noise given under Model, is far below anything a simulation could count. The eye at an electrode input is nearly the whole swing, because it is the near end of a matched line, so the eye agreement says little about timing. The launch agreement compares the model's launch of segments 2 and 3 against segment 1 with the transistors', class by class, and the odd-even agreement each electrode's own skew.
 
 The eyes of this run at the three corners are in `doc/plots/eyes_tt.png`, `eyes_ss.png` and `eyes_ff.png`, the training trace at tt in `doc/plots/training_tt.png`, the model's bathtub at tt in `doc/plots/bathtub_tt.png` and the channel's loss in `doc/plots/channel_loss.png`, all drawn by `make plots`. The datasheet's tables are written from the run's folders by `scripts/datasheet_tables.py`.
 
-The lane's supplies are split by block group (`vddc_ckin`, `vddc_serialiser`, `vddc_interpolators`, `vddc_retime`, `vddc_predrivers` and `vdda`), all at the corner's supply, so the deck at the largest post setting prints the power of each group beside the total. At tt the output stages take 71.4 of the 112.8 mW and the interpolators 15.7 mW, and the IP spends 45 pJ a bit.
+The lane's supplies are split by block group (`vddc_ckin`, `vddc_serialiser`, `vddc_interpolators`, `vddc_retime`, `vddc_predrivers` and `vdda`), all at the corner's supply, so the deck at the largest post setting prints the power of each group beside the total. At tt the output stages take 71.3 of the 118.7 mW, the clock input 12.6 mW and the interpolators 16.0 mW, and the IP spends 47 pJ a bit. The clock input's branches, sized for the drawn interpolator and for matching, cost 5.2 mW more than the 4/8 branches of the run before (7.4 mW).
 
-Even bits leave on CKPI's falling edge, which now comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings). It reads 1.7, 3.2 and 4.3 ps at tt, -4.8, -1.9 and 2.0 ps at ss, and 4.5, 5.8 and 2.9 ps at ff, for electrodes 1, 2 and 3, so the segments differ by at most 6.8 ps (at ss) against the 5 ps that the launch budget gives the duty error between segments; the launch rows hold. Before the quadrant selects shared their clocked stacks they differed by 6.3 ps at ss, and with one interpolator, long before, by up to 33 ps at ff. With device mismatch the duty still moves with the code, by up to 4.2% (34 ps) over the codes in one of five seeds at ss in the `pi` bench on the extracted cell, and the lane has no mismatch run.
+Even bits leave on CKPI's falling edge, which comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings), and the model's as `model_odd_even_skew_K_ps`. The two agree within 1.6 ps at every corner, because the model times launches where CKPI crosses CKPIB, as the retiming and muxes switch, instead of at CKPI's own half-supply crossing, which put the model's odd bits 21 to 24 ps late. With device mismatch the duty still moves with the code, by up to 2.94% (23.5 ps) over the codes in one of five seeds at ss in the `pi` bench, and the lane has no mismatch run.
 
-Three planted faults are run by the sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and segment 3's Q and QB clock buffers fed from each other's clock in `ckin`, which turns that interpolator's phase curve backwards (the `ser10` bench's `ckin_quadrature` must fail, because that segment's CQ then rises three quarters of a period after CI, 400 ps off). Until this change the clock input's fault was aimed at the model bench's launch row at tt, where segment 3 still trained to a code but launched 1.04 UI off, and it cost about nine minutes of the sign-off; the quadrature row catches it in under a minute a corner.
+Three planted faults are run by the lane's sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), and segment 1's Q and QB clock buffers fed from each other's clock in `ckin`, which turns that interpolator's phase curve backwards (the `ser10` bench's `ckin_branch_quadrature` must fail, because that segment's CQ then rises three quarters of a period after CI, 400 ps off). The fourth, in the interpolator's layout script, must fail LVS in `signoff/pi.toml`.
+
+### CPU time
+
+CI must fit a machine with two cores, where a run must end within 120 minutes, so a whole sign-off may spend at most 200 CPU minutes. The clean-clone run of commit b82e8e5 spent 218 (user and system time of `.ci/run`, tests and builds included), so `ci_time` stands in `signoff/pending`. By bench:
+
+| Bench | Runs | CPU minutes a run | CPU minutes | How it was counted |
+|---|---|---|---|---|
+| `lane` | tt, ss, ff | 19.5, 17.4, 27.8 | 64.7 | printed by the bench in the CI run |
+| `model`, nominal | tt, ss, ff | 2.4, 2.2, 3.1 | 7.7 | printed by the bench in the CI run |
+| `model`, five seeds | tt, ss | 9.4 and 8.4 on average | 89.1 | printed by the bench in the CI run |
+| `pi` | tt, ss, ff, ss at -40 C, five seeds at tt and at ss, one in `signoff/pi.toml` | 2.5 to 2.8 | 42 | tt and ss runs of the CI's decks under `/usr/bin/time`, outside CI |
+| `ser10` | three corners, three of its fault | 0.8 | 4.8 | one run a corner outside CI |
+| `driver` | three corners, three of its fault | 0.5 | 2.9 | one run a corner outside CI |
+| `retime`, `rl`, `logic` (twice) | 3, 1, 2 | 0.2 to 0.6 | 2.6 | one run each outside CI |
+| `flow` | once | 8.4 | 8.4 | one run outside CI |
+| sum | | | 221 | |
+
+The cuts that brought it here from about 254 CPU minutes (design notes, "Sign-off time"): a nominal run's block decks simulate one instance of each segment's blocks on its real loads, because its three segments are identical, while the mismatch samples keep three; the `pi` sweep runs at a 10 ps step, which moved INL by at most 0.14 degrees and every step and span error by at most 0.3 ps on the bench on the clock input; the lane's bang-bang deck is shorter and its deck at the largest post setting takes larger steps. The `pi` bench on its clock input with its real loads costs about 0.8 CPU minutes a run more, and the clock input's planted fault is aimed at the `ser10` bench's row, which costs 0.8 minutes a corner against 2.6 on the `pi` bench. `.ci/run` takes the lane's job count from `scripts/signoff_jobs.sh`, from `nproc` and the available memory: 4 benches at a time on 8 cores with 24 GB, 2 on 2 cores, with the `pi` configuration one job at a time beside it. The largest part left is the ten model runs with mismatch (89 minutes), whose interpolator decks carry three interpolators each.
 
 Every row that is still open, and every part of the specification not built yet, is listed in `signoff/pending`.
 
@@ -167,7 +194,7 @@ On a fresh machine with the SKY130 PDK (`$PDK_ROOT`) and `signoff`, two commands
 | `make lane` | runs the whole transistor lane at typical, with its block decks and training (about 11 minutes on four cores) |
 | `make test` | runs the tests |
 
-Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, as many benches at a time as `scripts/signoff_jobs.sh` finds cores and memory for, because a lane deck holds about 2.8 GB), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
+Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, as many benches at a time as `scripts/signoff_jobs.sh` finds cores and memory for, because a lane deck holds about 2.8 GB), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, `make pi-drive` runs the interpolator on its clock input beside one on 50 ohm sources at codes 0 to 8 and prints the crossings of their selects, ramps and mix nodes, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
 
 The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`).
 
@@ -179,12 +206,12 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (
 | `model` | `benches/model_bench.py` | the block decks, the model, training of the RTL on it, a training with one flop stuck, and wake | `train_us`, `stuck_flagged`, `launch_error_ui`, `wake_us`, offsets, path delays, eye heights |
 | `logic` | `benches/logic.py` | the RTL in Icarus around the bang-bang model: training cases, watchdog, pins, gearbox, registers, PRBS7 | `failures`, `reset_unknown` |
 | `flow` | `benches/flow.py` | the logic through the kit's stock OpenROAD flow (`flow/run.sh`), then timed one corner a session | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations` |
-| `pi` | `benches/pi.sp` | the interpolator through its 32 codes, crossing every quadrant boundary both ways | `inl_deg`, `span4_ps`, `span8_ps`, `dnl_ps`, `duty_pct`, `duty_range_pct`, `missed_edges` (CKPI periods outside 800 ps plus or minus two steps), `mix_high_frac` and `mix_low_frac` (the mix nodes' swing for their worst code, in parts of the supply) |
-| `ser10` | `benches/ser10.sp` | clock input, divider and serialiser with a period scan | `t_ser_ps`, `t_ser_min_ps`, `loop_slack_ps`, `quadrature_error_ps` (a segment's CQ, CIB or CQB edge against its quarter of the period after CI) |
+| `pi` | `benches/pi.sp` | the interpolator on segment 1's branch of `ckin`, with the lane's wire and CKPI loads, through its 32 codes, crossing every quadrant boundary both ways | `quadrature_error_ps` (at the cell's inputs), `inl_deg`, `span4_ps`, `span8_ps`, `dnl_ps`, `duty_pct`, `duty_range_pct`, `missed_edges` (CKPI periods outside 800 ps plus or minus two steps), `mix_high_frac` and `mix_low_frac` (the mix nodes' swing for their worst code, in parts of the supply), `power_mw` (interpolator and bias), `load_power_mw` (clock input and loads) |
+| `ser10` | `benches/ser10.sp` | clock input, divider and serialiser with a period scan | `t_ser_ps`, `t_ser_min_ps`, `loop_slack_ps`, `quadrature_error_ps` (a segment's CQ, CIB or CQB edge against its quarter of the period after CI, every branch on an equal 50 fF) |
 | `retime` | `benches/retime.sp` | retiming flops with the data edge swept against CKPI | `setup_ps`, `hold_ps`, `clk_to_mux_ps` |
 | `driver` | `benches/driver.sp` | retime, muxes, SST, pads and channel, post tap off and at six slices | `deemph_off_db`, `deemph_max_db` |
 | `rl` | `benches/rl.sp` | ac at each pad, data high, data low and idle | `s11_db` |
 
-The lane bench runs the same block decks as the model bench, and trains the RTL on the model in Icarus (`model/logicsim.py`). That run then writes CODEk to three codes below and three above each edge code, sets the trained codes with POST 0 and PRBS7 on, and then POST 6. It records the pins that the logic drives at each step and the gearbox words. A short deck of the whole lane holds the lower codes, then the upper ones, and each transistor bang-bang flop must read 0 and then 1. It runs after the first of the two data decks ends, so that no more than two lane decks are in memory at once. A mismatch counts as an error. The two data decks drive the code, post and enable pins from the record, and the word flops carry the recorded words. The far-end sampler (`model/farend.py`) aligns once on electrode 1 and checks electrodes 2 and 3 at the same bit index, 100 and 200 ps later, so a segment one UI off shows as errors. Its decisions at each electrode also go through the RTL checker, and a difference between the two counts adds to the errors. Swing, launch error and eye height come from the post-off deck and power from the other. The lane decks, the block decks and the `pi` sweep use KLU (`.options klu`), which halved the lane decks' CPU time with every figure unchanged and cut the block decks' by a third. The `pi` sweep also runs at a 10 ps step, where its INL moved by at most 0.07 degrees against 5 ps.
+The lane bench runs the same block decks as the model bench, and trains the RTL on the model in Icarus (`model/logicsim.py`). That run then writes CODEk to three codes below and three above each edge code, sets the trained codes with POST 0 and PRBS7 on, and then POST 6. It records the pins that the logic drives at each step and the gearbox words. A short deck of the whole lane holds the lower codes, then the upper ones, and each transistor bang-bang flop must read 0 and then 1. It runs after the first of the two data decks ends, so that no more than two lane decks are in memory at once. A mismatch counts as an error. The two data decks drive the code, post and enable pins from the record, and the word flops carry the recorded words. The far-end sampler (`model/farend.py`) aligns once on electrode 1 and checks electrodes 2 and 3 at the same bit index, 100 and 200 ps later, so a segment one UI off shows as errors. Its decisions at each electrode also go through the RTL checker, and a difference between the two counts adds to the errors. Swing, launch error and eye height come from the post-off deck and power from the other. The lane decks, the block decks and the `pi` sweep use KLU (`.options klu`), which halved the lane decks' CPU time with every figure unchanged and cut the block decks' by a third. The `pi` sweep also runs at a 10 ps step, where its INL moved by at most 0.14 degrees against 5 ps.
 
 A transistor run proves no low error rate: the lane compares a few hundred bits, and ngspice's devices have no noise in transient.

@@ -12,19 +12,19 @@ Every figure is from transistor-level simulation in ngspice, of the schematics a
 |---|---|---|
 | `ser10` | `ckin`, `div5`, `ser10` | latest and earliest output delay (t_ser), loop slack |
 | `retime` | `retime`, `mux2` | setup, hold, clock to mux output |
-| `pi` | `pi` (extracted), `bias` | INL, 4- and 8-code span errors, DNL, duty error and its range over the codes, CKPI periods outside the window |
+| `pi` | `pi` (extracted) on `ckin` with the lane's loads, `bias` | INL, quadrature at its inputs, 4- and 8-code span errors, largest step error, duty error and its range over the codes, CKPI periods outside the window |
 | `driver` | `retime`, `mux2`, `sst`, `pad`, channel | de-emphasis with the post tap off and at six slices |
 | `rl` | `sst`, `pad` | S11 at each pad up to 1.25 GHz |
-| `model` | every cell, three instances of each segment's blocks | bang-bang offsets, training time, stuck flag, launch error (model) |
+| `model` | every cell, one instance of each segment's blocks (no mismatch) | bang-bang offsets, training time, stuck flag, launch error (model) |
 
-The bang-bang flops (`bbpd`) are covered by the `model` bench, whose block decks hold three flops with a clock sliding past CKI (their offsets), three interpolators on their real loads driven by `ckin`, and three output paths, and which then trains the RTL on the model built from them. Its figures come from the model, with parameters from transistor simulation at the crossing.
+The bang-bang flops (`bbpd`) are covered by the `model` bench, whose block decks hold a flop with a clock sliding past CKI (its offset), an interpolator on its real loads driven by `ckin`, and an output path, and which then trains the RTL on the model built from them. Its figures come from the model, with parameters from transistor simulation at the crossing.
 
 A figure is "met" or "missed" against the project's row or the specification's limit. The return loss limit is set at typical and the INL limit at the slow corner, and the crossings are held to the same numbers. A figure without a row is marked "no row" and is shown for comparison. Note that `signoff sim` exits with 1 when a row is missed, so that exit alone does not fail a corner. A figure is marked "failed" when it is missing or unreadable, when signoff kept no row values for its bench, or when the corner was not run or exited non-zero with nothing missed. The target then exits non-zero after writing the table.
 
 ## Results
 
 <!-- crossed table start -->
-Schematic runs finished 2026-12-22 06:58 UTC at revision 9c09d22.
+Schematic runs finished 2026-12-23 02:52 UTC at revision b82e8e5.
 
 | Corner | Process, supply, temperature, passives | signoff exit |
 |---|---|---|
@@ -35,42 +35,40 @@ Schematic runs finished 2026-12-22 06:58 UTC at revision 9c09d22.
 
 | Bench | Figure | Row and limit | `ss_cold` | `ff_hot_low_vdd` | `ss_rc_low` | `ff_rc_high` |
 |---|---|---|---|---|---|---|
-| `ser10` | `t_ser_ps` | none | 347.97, no row | 266.692, no row | 348.147, no row | 208.535, no row |
-| `ser10` | `t_ser_min_ps` | none | 326.174, no row | 251.49, no row | 328.41, no row | 195.34, no row |
-| `ser10` | `loop_slack_ps` | ser10_slack: at least 150 | 250, met | 400, met | 300, met | 400, met |
+| `ser10` | `t_ser_ps` | none | 329.46, no row | 256.126, no row | 332.61, no row | 199.851, no row |
+| `ser10` | `t_ser_min_ps` | none | 307.934, no row | 240.67, no row | 312.852, no row | 186.358, no row |
+| `ser10` | `loop_slack_ps` | ser10_slack: at least 150 | 250, met | 400, met | 250, met | 400, met |
 | `retime` | `setup_ps` | retime_window: at most 50 | 17.887, met | 14.868, met | 17.952, met | 9.398, met |
 | `retime` | `hold_ps` | retime_hold: at least -100 and at most 50 | -4.789, met | -1.741, met | -3.264, met | -4.899, met |
 | `retime` | `clk_to_mux_ps` | none | 188.759, no row | 139.736, no row | 184.693, no row | 115.484, no row |
-| `pi` | `inl_deg` | pi_inl: at most 9 | none, failed (no value in values.csv) | 2.916, met | 4.029, met | 2.905, met |
-| `pi` | `span4_ps` | pi_span4: at most 8 | none, failed (no value in values.csv) | 12.28, missed | 15.27, missed | 10.51, missed |
-| `pi` | `span8_ps` | pi_span8: at most 8 | none, failed (no value in values.csv) | 3.72, met | 5.99, met | 2.45, met |
-| `pi` | `dnl_ps` | none | none, failed (not printed) | 5.25, no row | 7.41, no row | 9, no row |
-| `pi` | `duty_pct` | none | none, failed (not printed) | 1.64, no row | 2.21, no row | 5.12, no row |
-| `pi` | `duty_range_pct` | pi_duty_range: at most 0.6 | none, failed (no value in values.csv) | 0.13, met | 0.85, missed | 1.99, missed |
-| `pi` | `missed_edges` | pi_missed_edges: at most 0 | none, failed (no value in values.csv) | 7, missed | 11, missed | 7, missed |
+| `pi` | `inl_deg` | pi_inl: at most 9 | 4.395, met | 2.854, met | 2.717, met | 6.563, met |
+| `pi` | `span4_ps` | pi_span4: at most 8 | 16.21, missed | 9.83, missed | 6.99, met | 20.85, missed |
+| `pi` | `span8_ps` | pi_span8: at most 8 | 2.57, met | 2.76, met | 3.97, met | 1.81, met |
+| `pi` | `dnl_ps` | pi_dnl: at most 8 | 8.15, missed | 6.43, met | 7.1, met | 11.21, missed |
+| `pi` | `duty_pct` | none | 7.43, no row | 1.64, no row | 1.45, no row | 3.15, no row |
+| `pi` | `duty_range_pct` | pi_duty_range: at most 0.6 | 1.39, missed | 0.38, met | 1.06, missed | 0.34, met |
+| `pi` | `missed_edges` | pi_missed_edges: at most 0 | 2, missed | 1, missed | 1, missed | 0, met |
 | `driver` | `deemph_off_db` | deemph_off: at most 0.2 | 0.011, met | 0, met | 0.002, met | 0.005, met |
 | `driver` | `deemph_max_db` | deemph_max: at least 6 | 11.992, met | 11.975, met | 11.925, met | 12.024, met |
 | `rl` | `s11_db` | s11: at most -10 | -20.9051, met | -26.1702, met | -26.5533, met | -23.2769, met |
-| `model` | `offset_1_ps` | none | -36.53, no row | -30.73, no row | -44.57, no row | -21.12, no row |
-| `model` | `offset_2_ps` | none | -36.53, no row | -30.73, no row | -44.57, no row | -21.12, no row |
-| `model` | `offset_3_ps` | none | -36.53, no row | -30.73, no row | -44.57, no row | -21.12, no row |
+| `model` | `offset_1_ps` | none | -28.21, no row | -27.49, no row | -36.36, no row | -13.23, no row |
+| `model` | `offset_2_ps` | none | -28.21, no row | -27.49, no row | -36.36, no row | -13.23, no row |
+| `model` | `offset_3_ps` | none | -28.21, no row | -27.49, no row | -36.36, no row | -13.23, no row |
 | `model` | `train_us` | train_time: at most 40 | 15.41, met | 15.41, met | 15.41, met | 15.41, met |
 | `model` | `stuck_flagged` | train_stuck: at least 1 | 1, met | 1, met | 1, met | 1, met |
-| `model` | `launch_error_ui` | launch_trained_tt: at most 0.15 | 0.01172, met | 0.01625, met | 0.04587, met | 0.02809, met |
+| `model` | `launch_error_ui` | launch_trained_tt: at most 0.15 | 0.02479, met | 0.02171, met | 0.0174, met | 0.04851, met |
 <!-- crossed table end -->
 
 ## Interpolator at slow and cold
 
-The table above and the next two paragraphs come from the four-way interpolator, the drawn cell before the two-bus one, and `make crossed` has not been run on the two-bus cell yet. On the two-bus cell the `pi` bench at `ss_cold` is a CI row (`pi_inl_cold`), and in the clean-clone `.ci/run` of commit ff923b4 it read 3.63 degrees of INL with a settled edge at every code and one period outside the window. The whole lane on the two-bus cell at `ss_cold` (`signoff sim sweeps/crossed.toml lane --corner ss_cold --samples 0`, tree of commit ff923b4) found edge code 24 on every segment, set codes 16, 20 and 24, and carried 179 PRBS7 bits at each electrode input with no error, at a launch error of 0.020 UI, a swing of 1.62 V and 93.2 mW. The model agreed with the transistors on launch within 5.22 ps, and the odd-even skew was -7.8, -10.2 and -5.6 ps at electrodes 1, 2 and 3, against 31.2, 34.1 and 27.1 ps on the four-way cell. `make lane-step` at ss on the same tree stepped segment 2 from code 17 down across the boundary to 15 and back, one code every 4 ns under PRBS7, and the lane carried 133 bits at each electrode input with no error.
+The table comes from the two-bus interpolator on the `pi` bench that drives it through `ckin` with the lane's loads, at revision b82e8e5. At `ss_cold` the cell reads 4.40 degrees of INL with a settled edge at every code, and misses the span, step, duty and missed-edge rows as it does at the sign-off corners. The `pi_inl_cold` row also runs at each crossing's process at 1.71 V and -40 C, and at ff there it reads 8.56 degrees, a 4-code span error of 27.7 ps and a largest step error of 15.3 ps, the least margin to the INL limit of any point run. The four-way cell before it gave no settled edge at 28 of the 32 codes at `ss_cold`.
 
-At `ss_cold` the `pi` bench finds no settled CKPI edge at 28 of the 32 codes on the extracted cell, so every `pi` figure there fails, and at the other crossings the cell misses the span, duty range and missed-edge rows as it does at the sign-off corners. The same cell inside the model bench's interpolator deck, driven through `ckin` and changing codes at other instants, gives a settled edge at every code at `ss_cold`, with steps of 22 to 32 ps, and the model trains and launches within the limit there.
-
-The whole lane was also run once at `ss_cold` (`signoff sim sweeps/crossed.toml lane --corner ss_cold --samples 0`, tree of commit dc1a7be): training found edge code 23 on every segment and set codes 15, 19 and 23, and the transistor lane then carried 179 PRBS7 bits at each electrode input with no error. The launch error was 0.015 UI, the swing 1.62 V, the power 94.7 mW, the bang-bang flops read right on either side of the edge, and the model agreed with the transistors on launch within 6.7 ps. The odd-even skew was 31.2, 34.1 and 27.1 ps at electrodes 1, 2 and 3, against 3 ps or less at the sign-off corners, because the drawn cell's duty drifts in the cold. So the lane carries data at this crossing with the drawn interpolator, while the interpolator's own rows stay open in `signoff/pending`.
+The whole lane was run once at `ss_cold` (`signoff sim sweeps/crossed.toml lane --corner ss_cold --samples 0`, tree of commit b82e8e5). Training found edge code 26 on every segment and set codes 18, 22 and 26, and the transistor lane carried 181 PRBS7 bits at each electrode input with no error, a launch error of 0.083 UI, 1.62 V of swing, 98.3 mW and no wrong bang-bang read. Two rows that hold at the sign-off corners miss there: the model against the transistors on launch (`launch_model`, 23.3 ps against 10) and on the odd-even skew (`odd_even_model`, 33.6 ps against 3). The transistors put the odd bits 32.9, 9.8 and 31.5 ps after the even bits at electrodes 1, 2 and 3, where the model puts them 0.6 to 2.6 ps before. On the two-bus cell with the 4/8 clock branch the same run read -7.8, -10.2 and -5.6 ps. In the cold the interpolator's CKPI rises 38 ps after it crosses CKPIB and falls 26 ps before, against about 20 ps at the sign-off corners, and the model, which times launches at the crossing, no longer follows where the retiming and muxes switch. It stands in `signoff/pending` (`model_cold`).
 
 Before the interpolator was drawn, its schematic read 12.54 degrees of INL at `ss_cold`, because in the cold the mixing units' pull-down outgrows their pull-up (95 against 59 uA at mid-supply, against 74 and 73 uA at 95 C), which no bias current can mend. The mixing stage's redesign is in the design notes.
 
 ## Other crossings
 
-At `ff_hot_low_vdd` the serialiser is slower than at ff (t_ser 267 ps against 209 ps) but far from the ss value of 348 ps, and the retiming window common to ss and ff does not narrow. At `ss_cold` t_ser and the retiming setup stay within a fraction of a picosecond of their ss values, and the loop slack drops from 300 to 250 ps against its row of 150 ps.
+At `ff_hot_low_vdd` the serialiser is slower than at ff (t_ser 256 ps against 200 ps) but far from the ss value of 333 ps, and the retiming window common to ss and ff does not narrow. At `ss_cold` t_ser and the retiming setup stay within a few picoseconds of their ss values, and the loop slack is 250 ps, as at ss, against its row of 150 ps.
 
 Only `sst` and `pad` contain kit resistors and capacitors, so `ser10`, `retime` and `pi` give exactly their ss and ff figures at `ss_rc_low` and `ff_rc_high`. The driver moves. Low resistors at ss improve S11 from -19.5 dB to -26.6 dB, high resistors at ff improve it from -18.9 dB to -23.3 dB, and de-emphasis at six slices stays between 11.9 and 12.1 dB.

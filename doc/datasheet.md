@@ -93,18 +93,19 @@ Sources: "transistors" is transistor-level simulation of the hand-written netlis
 | PRBS7 bit errors at 2.5 Gb/s over the three electrode inputs (transistors, extracted interpolator) | `prbs_errors` | 0 | 0 | 0 | at most 0 bits | transistors, extracted interpolator |
 | PRBS7 bits compared at each electrode input, the least of the three (transistors, extracted interpolator) | `prbs_bits` | 179 | 179 | 179 | at least 127 bits | transistors, extracted interpolator |
 | differential peak-to-peak at each electrode input on a run of like bits, main tap only, the least of the three (transistors) | `swing` |  | 1.564 |  | at least 0.8 V | transistors, extracted interpolator |
-| launch error of segments 2 and 3 from their targets relative to segment 1 after training, on rising and falling crossings of the same bits, the largest magnitude (transistors) | `launch` | 0.0218 | 0.08839 | 0.02083 | at most 0.15 UI | transistors, extracted interpolator |
-| analog and clock supply power of the IP while carrying PRBS7 at the largest post-tap setting (transistors) | `power` | 112.8 |  |  | at most 230 mW | transistors, extracted interpolator |
+| launch error of segments 2 and 3 from their targets relative to segment 1 after training, on rising and falling crossings of the same bits, the largest magnitude (transistors) | `launch` | 0.03348 | 0.0138 | 0.05043 | at most 0.15 UI | transistors, extracted interpolator |
+| analog and clock supply power of the IP while carrying PRBS7 at the largest post-tap setting (transistors) | `power` | 118.7 |  |  | at most 230 mW | transistors, extracted interpolator |
 | model against transistors on eye height at each electrode input, the largest error | `eye_agreement` | 0.01 | 0 | 0.02 | at most 20 % | model against transistors |
 | post-tap de-emphasis with every slice on the main tap, magnitude (transistors) | `deemph_off` | 0.003 | 0.001 | 0.007 | at most 0.2 dB | schematic |
 | post-tap de-emphasis at the largest post-tap setting (transistors) | `deemph_max` | 12 | 11.97 | 12 | at least 6 dB | schematic |
 | return loss at each pad up to 1.25 GHz, untrimmed, the worst of both pads, both data states and idle (transistors) | `s11` | -26.48 |  |  | at most -10 dB | schematic |
-| interpolator INL in degrees of the 800 ps period (extracted) | `pi_inl` |  | 4.215 |  | at most 9 deg | extracted |
-| interpolator INL with device mismatch, fixed seeds | `pi_inl_mismatch` | 5.235 (4.253 to 5.235, 5 samples) |  |  | at most 9 deg | extracted |
+| interpolator INL in degrees of the 800 ps period (extracted) | `pi_inl` |  | 2.717 |  | at most 9 deg | extracted |
+| interpolator INL with device mismatch, fixed seeds | `pi_inl_mismatch` | 5.502 (3.917 to 5.502, 5 samples) |  |  | at most 9 deg | extracted |
 | training from reset to done (model, blocks simulated at the corner) | `train_time` | 15.41 | 15.41 | 15.41 | at most 40 us | model, blocks simulated |
 | 1 when a segment whose bang-bang flop never changes state is reported failed (model) | `train_stuck` | 1 | 1 | 1 | at least 1 flag | model, blocks simulated |
-| launch error after training with device mismatch, fixed seeds (model, blocks simulated) | `launch_mismatch` | 0.09449 (0.02595 to 0.09449, 5 samples) |  |  | at most 0.15 UI | model, blocks simulated |
-| wake from idle with held codes to error-free data (model) | `wake` | 0.01028 | 0.01143 | 0.01001 | at most 1 us (stretch) | model, blocks simulated |
+| launch error after training with device mismatch, fixed seeds (model, blocks simulated) | `launch_mismatch` | 0.08683 (0.03256 to 0.08683, 5 samples) |  |  | at most 0.15 UI | model, blocks simulated |
+| launch error after training with device mismatch at the slow corner, fixed seeds (model, blocks simulated) | `launch_mismatch_ss` |  | 0.09249 (0.02894 to 0.09249, 5 samples) |  | at most 0.15 UI | model, blocks simulated |
+| wake from idle with held codes to error-free data (model) | `wake` | 0.01023 | 0.01135 | 0.009968 | at most 1 us (stretch) | model, blocks simulated |
 | failed checks of the logic's self-checking bench around the model, the case where calibration can't succeed included | `logic_bench` | 0 (one run) |  |  | at most 0 tests | RTL |
 | output bits unknown after reset in Icarus | `logic_reset` | 0 (one run) |  |  | at most 0 bits | RTL |
 | setup slack of the routed logic at the kit's slow corner with a 5% derate | `flow_setup_slow` | 0.2309 (one run) |  |  | at least 0 ns | routed logic |
@@ -112,61 +113,65 @@ Sources: "transistors" is transistor-level simulation of the hand-written netlis
 | setup slack of the routed logic at the kit's fast corner with a 5% derate | `flow_setup_fast` | 1.4 (one run) |  |  | at least 0 ns | routed logic |
 | hold slack of the routed logic at the kit's fast corner with a 5% derate | `flow_hold_fast` | 0.1034 (one run) |  |  | at least 0 ns | routed logic |
 | detailed-route violations of the routed logic | `flow_route` | 0 (one run) |  |  | at most 0 violations | routed logic |
-| shortest period at which div5 and ser10 still serialise correctly, taken from the 800 ps period (schematic) | `ser10_slack` | 400 | 300 | 400 | at least 150 ps | schematic |
-| largest distance of a segment's CQ, CIB or CQB rising edge from its quarter of the period after CI, at the interpolator inputs (schematic) | `ckin_quadrature` | 0.07 | 0.07 | 0.17 | at most 10 ps | schematic |
+| shortest period at which div5 and ser10 still serialise correctly, taken from the 800 ps period (schematic) | `ser10_slack` | 400 | 250 | 400 | at least 150 ps | schematic |
+| largest distance of a segment's CQ, CIB or CQB rising edge from its quarter of the period after CI, every branch on an equal load, so the twelve segment branches stay matched (schematic) | `ckin_branch_quadrature` | 0.49 | 0.24 | 0.4 | at most 10 ps | schematic |
+| largest distance of CQ, CIB or CQB's rising edge from its quarter of the period after CI, at the interpolator's inputs on the lane's loads | `ckin_quadrature` | 1.41 | 0.74 | 0.94 | at most 10 ps | extracted |
 | setup time of the retiming flops, the worse of the two (schematic) | `retime_window` | 12.5 | 17.95 | 9.398 | at most 50 ps | schematic |
 | hold time of the retiming flops, the worse of the two (schematic) | `retime_hold` | -4.079 | -3.264 | -4.899 | at least -100 and at most 50 ps | schematic |
 | transistor bang-bang flops read 0 three codes below and 1 three codes above the edge code, in the lane (transistors) | `bang_bang_read` | 0 | 0 | 0 | at most 0 reads | transistors, extracted interpolator |
-| model against transistors on the launch of segments 2 and 3 relative to segment 1, worst over parity and direction, on the trained codes | `launch_model` | 0.95 | 4.52 | 0.19 | at most 10 ps | model against transistors |
-| interpolator INL with device mismatch at the slow corner, fixed seeds | `pi_inl_mismatch_ss` |  | 7.322 (5.317 to 7.322, 5 samples) |  | at most 9 deg | extracted |
-| interpolator INL at slow transistors, 1.71 V and -40 C, the crossing the range allows with the least margin (extracted) | `pi_inl_cold` |  | 3.633 |  | at most 9 deg | extracted |
-| CKPI periods outside 800 ps plus or minus two steps while the code steps across every quadrant boundary both ways (extracted) | `pi_missed_edges` | 1 | 0 | 0 | at most 0 periods | extracted |
-| CKPI periods outside 800 ps plus or minus two steps, with device mismatch at the slow corner, fixed seeds (extracted) | `pi_missed_edges_mismatch_ss` |  | 0 (0 to 0, 5 samples) |  | at most 0 periods | extracted |
-| largest error of a 4-code span of the interpolator, the launch budget's term (extracted) | `pi_span4` | 12.17 | 12.44 | 20.7 | at most 8 ps | extracted |
-| largest error of a 4-code span with device mismatch at the slow corner, fixed seeds (extracted) | `pi_span4_mismatch_ss` |  | 30.68 (14.61 to 30.68, 5 samples) |  | at most 8 ps | extracted |
-| largest error of an 8-code span of the interpolator, the launch budget's term (extracted) | `pi_span8` | 2.33 | 4.76 | 1.73 | at most 8 ps | extracted |
-| largest error of an 8-code span with device mismatch at the slow corner, fixed seeds (extracted) | `pi_span8_mismatch_ss` |  | 19.64 (6.74 to 19.64, 5 samples) |  | at most 8 ps | extracted |
-| range of CKPI's duty over the 32 codes, in percent of the period, which moves the even-bit launches (extracted) | `pi_duty_range` | 0.49 | 1.35 | 0.31 | at most 0.6 % | extracted |
-| range of CKPI's duty over the 32 codes with device mismatch at the slow corner, fixed seeds (extracted) | `pi_duty_range_mismatch_ss` |  | 4.22 (1.43 to 4.22, 5 samples) |  | at most 0.6 % | extracted |
-| launch error after training at typical without mismatch (model, blocks simulated) | `launch_trained_tt` | 0.01976 |  |  | at most 0.15 UI | model, blocks simulated |
-| interpolator INL in degrees of the 800 ps period, on the extracted layout | `inl_extracted` |  | 4.215 |  | at most 9 deg | extracted |
+| model against transistors on the launch of segments 2 and 3 relative to segment 1, worst over parity and direction, on the trained codes | `launch_model` | 2.23 | 1.49 | 0.77 | at most 10 ps | model against transistors |
+| model against transistors on the odd-even skew at each electrode input, the largest difference over the three, on the trained codes | `odd_even_model` | 1.18 | 1.57 | 1.29 | at most 3 ps | model against transistors |
+| interpolator INL with device mismatch at the slow corner, fixed seeds | `pi_inl_mismatch_ss` |  | 4.143 (3.019 to 4.143, 5 samples) |  | at most 9 deg | extracted |
+| interpolator INL at slow transistors, 1.71 V and -40 C, the crossing the range allows with the least margin (extracted) | `pi_inl_cold` |  | 4.395 |  | at most 9 deg | extracted |
+| CKPI periods outside 800 ps plus or minus two steps while the code steps across every quadrant boundary both ways (extracted) | `pi_missed_edges` | 2 | 1 | 0 | at most 0 periods | extracted |
+| CKPI periods outside 800 ps plus or minus two steps, with device mismatch at the slow corner, fixed seeds (extracted) | `pi_missed_edges_mismatch_ss` |  | 1 (0 to 1, 5 samples) |  | at most 0 periods | extracted |
+| largest error of a 4-code span of the interpolator, the launch budget's term (extracted) | `pi_span4` | 12.46 | 6.99 | 20.85 | at most 8 ps | extracted |
+| largest error of a 4-code span with device mismatch at the slow corner, fixed seeds (extracted) | `pi_span4_mismatch_ss` |  | 13.74 (8.93 to 13.74, 5 samples) |  | at most 8 ps | extracted |
+| largest error of an 8-code span of the interpolator, the launch budget's term (extracted) | `pi_span8` | 2.6 | 3.97 | 1.81 | at most 8 ps | extracted |
+| largest error of an 8-code span with device mismatch at the slow corner, fixed seeds (extracted) | `pi_span8_mismatch_ss` |  | 15.74 (9.23 to 15.74, 5 samples) |  | at most 8 ps | extracted |
+| largest error of a single code step of the interpolator, the quantisation term of the launch budget (extracted) | `pi_dnl` | 10.48 | 7.1 | 11.21 | at most 8 ps | extracted |
+| largest error of a single code step with device mismatch at the slow corner, fixed seeds (extracted) | `pi_dnl_mismatch_ss` |  | 10.31 (6.88 to 10.31, 5 samples) |  | at most 8 ps | extracted |
+| range of CKPI's duty over the 32 codes, in percent of the period, which moves the even-bit launches (extracted) | `pi_duty_range` | 0.43 | 1.06 | 0.34 | at most 0.6 % | extracted |
+| range of CKPI's duty over the 32 codes with device mismatch at the slow corner, fixed seeds (extracted) | `pi_duty_range_mismatch_ss` |  | 2.94 (1.32 to 2.94, 5 samples) |  | at most 0.6 % | extracted |
+| launch error after training at typical without mismatch (model, blocks simulated) | `launch_trained_tt` | 0.02946 |  |  | at most 0.15 UI | model, blocks simulated |
+| interpolator INL in degrees of the 800 ps period, on the extracted layout | `inl_extracted` |  | 2.717 |  | at most 9 deg | extracted |
 
-Figures from the clean-clone .ci/run of commit ff923b4.
+Figures from the clean-clone .ci/run of commit b82e8e5.
 <!-- end of generated table -->
 
 The lane carries 133 bits of PRBS7 at every electrode input with the post tap off and 46 at the largest post setting, so 179 bits a corner. That proves the data path, not a low error rate, and ngspice's devices have no noise in transient. An error rate comes only from the model (the bathtub below) and is an estimate.
 
 ## Power
 
-The lane's deck at the largest post setting (six slices of each side on the post tap) feeds each group of blocks from its own source, at the corner's supply, and the power of each is averaged over the same bits of PRBS7 as the total. At tt the IP takes 115.3 mW to carry 2.5 Gb/s, 46 pJ a bit, and the output stages take 62% of it. The bench's kit flip-flops and clock buffers that stand for the logic are on a supply of their own and are not counted.
+The lane's deck at the largest post setting (six slices of each side on the post tap) feeds each group of blocks from its own source, at the corner's supply, and the power of each is averaged over the same bits of PRBS7 as the total. At tt the IP takes 118.7 mW to carry 2.5 Gb/s, 47 pJ a bit, and the output stages take 60% of it. The clock input's branches are sized for the drawn interpolator's input and for matching (first stage 6/12, output stage 16/32), which costs 5.2 mW at tt against the 4/8 branch before. The bench's kit flip-flops and clock buffers that stand for the logic are on a supply of their own and are not counted.
 
 <!-- generated by scripts/datasheet_tables.py: power -->
 | Block | Supply | tt (mW) | ss (mW) | ff (mW) |
 |---|---|---|---|---|
-| clock input and distribution (`ckin`) | `vddc_ckin` | 7.4 | 6.7 | 8.1 |
+| clock input and distribution (`ckin`) | `vddc_ckin` | 12.6 | 11.6 | 13.6 |
 | serialiser and divider (`ser10`, `div5`) | `vddc_serialiser` | 1.4 | 1.3 | 1.6 |
-| interpolators and bias (three `pi`, `bias`) | `vddc_interpolators` | 15.7 | 13.8 | 17.4 |
-| retiming, muxes and bang-bang flops (three segments) | `vddc_retime` | 4.3 | 4.1 | 4.8 |
-| SST predrivers (three segments) | `vddc_predrivers` | 12.7 | 12.1 | 14.3 |
-| SST output stages and pads (three segments) | `vdda` | 71.4 | 55.5 | 91.2 |
-| sum | the five `vddc_` pins | 41.5 | 38.0 | 46.2 |
-| sum | `vdda` | 71.4 | 55.5 | 91.2 |
-| total (`power_mw`) | every pin | 112.8 | 93.6 | 137.3 |
+| interpolators and bias (three `pi`, `bias`) | `vddc_interpolators` | 16.0 | 14.2 | 17.5 |
+| retiming, muxes and bang-bang flops (three segments) | `vddc_retime` | 4.6 | 4.4 | 5.1 |
+| SST predrivers (three segments) | `vddc_predrivers` | 12.7 | 12.0 | 14.3 |
+| SST output stages and pads (three segments) | `vdda` | 71.3 | 55.8 | 91.1 |
+| sum | the five `vddc_` pins | 47.3 | 43.5 | 52.0 |
+| sum | `vdda` | 71.3 | 55.8 | 91.1 |
+| total (`power_mw`) | every pin | 118.7 | 99.3 | 143.1 |
 
-Figures from the clean-clone .ci/run of commit ff923b4.
+Figures from the clean-clone .ci/run of commit b82e8e5.
 <!-- end of generated table -->
 
 ## Logic
 
 | Figure | Value | Source |
 |---|---|---|
-| instances, of which flops | 2402, 275 in the run of commit 593b34c, not counted in the run of commit ff923b4 | routed logic |
+| instances, of which flops | 2402, 275 in the run of commit 593b34c, not counted in later runs | routed logic |
 | cell area (um2) | 20377 | routed logic |
 | setup, hold slack at the slow corner, `ss_100C_1v60` (ns) | 0.231, 0.422 | routed logic |
 | setup, hold slack at the fast corner, `ff_n40C_1v95` (ns) | 1.400, 0.103 | routed logic |
 | detailed-route violations | 0 | routed logic |
 
-These come from the `flow` bench in the same run as the tables above, which took 4.8 minutes. The slack includes a 5% derate, early and late, on every cell and net.
+These come from the `flow` bench in the same run as the tables above. The slack includes a 5% derate, early and late, on every cell and net.
 
 The logic clock is CKW divided by two in a kit flop, so the logic has two clocks. The word crosses from the logic clock into CKW at the CKW edge on which the logic clock rises, which gives it a whole logic period. Each corner is timed in its own session, because the flow's multi-corner session gives the divided clock the slow corner's latency at the fast corner too.
 
@@ -182,24 +187,37 @@ The logic clock is CKW divided by two in a kit flop, so the logic has two clocks
 | ![training at tt](plots/training_tt.png) | training of the RTL on the model at tt, codes and majorities | `scripts/plot_training.py` |
 | ![interpolator layout](plots/pi_layout.png) | the interpolator's layout, 19704 um2, DRC and LVS clean in the same run | `scripts/plot_layout.py` |
 
-The bathtub assumes 2 ps rms of random jitter on each clock edge and the thermal noise of the 50 ohm source over the step's bandwidth (76 uV rms at tt). At tt it is 350, 349 and 347 ps wide at 1e-12 at electrodes 1, 2 and 3, of the 400 ps UI. Its error rate is an estimate from the model, far below anything a simulation could count. Every plot of a simulation was drawn by `make plots` from the runs of the clean-clone `.ci/run` of commit ff923b4, and the channel's loss from the committed channel model.
+The bathtub assumes 2 ps rms of random jitter on each clock edge and the thermal noise of the 50 ohm source over the step's bandwidth (76 uV rms at tt). At tt it is 372, 370 and 368 ps wide at 1e-12 at electrodes 1, 2 and 3, of the 400 ps UI, now that the model times its launches where CKPI crosses CKPIB as the retiming does. Its error rate is an estimate from the model, far below anything a simulation could count. Every plot of a simulation was drawn by `make plots` from the runs of the clean-clone `.ci/run` of commit b82e8e5, and the channel's loss from the committed channel model.
+
+## Launch budget at the slow corner with mismatch
+
+The launch error of segment 2 or 3 against segment 1 is the sum of the terms below. The budget column is the architecture's, and the other is what the five fixed mismatch seeds at ss read on the `pi` bench, which drives the extracted interpolator through its own clock input with the lane's loads, in the clean-clone `.ci/run` of commit b82e8e5.
+
+| Term | Budget (ps) | Five seeds at ss (ps) |
+|---|---|---|
+| edge quantisation, the largest real step, because two segments' CKI edges can straddle a code | 25 | 25 + 10.3 (`pi_dnl_mismatch_ss`) |
+| span error of segment 2 or 3 over its 4- or 0-code span | 8 | 13.7 (`pi_span4_mismatch_ss`) |
+| span error of segment 1 over its 8-code span | 8 | 15.7 (`pi_span8_mismatch_ss`) |
+| random terms: branch skew, bang-bang offset, path (root sum of squares) | 12 | 12, with the quadrature at the cell's inputs under 1.6 ps |
+| CKPI duty between segments | 5 | up to 23.5 (`pi_duty_range_mismatch_ss`, 2.94% over the codes) |
+| worst-case sum (limit 60) | 58 | 100 |
+
+Taken worst case, the measured terms do not close the budget, and the span, step and duty rows stand open in `signoff/pending`. The terms do not add at their worst at the trained codes: the model, trained by the RTL on block decks of the same extracted cell with the same seeds, reads a launch error of 0.029 to 0.092 UI (12 to 37 ps) at ss (`launch_mismatch_ss`) and 0.033 to 0.087 UI at tt (`launch_mismatch`), and a case that puts two CKI edges 1 ps apart across the largest step of the worst seed's curve reads 0.064 UI (`tests/test_eye.py`). The term that pays for mismatch is the clock branch's matching. Traced on the worst seed, the branch's first stage moved the phase curve more than any group of devices inside the interpolator, and with the branch at 6/12 and 16/32 the duty spread over the five seeds fell from 38 to 23 ps and the quadrature from 5.2 to 1.5 ps (design notes).
 
 ## Known limits and open items
 
 Every item below is listed in `signoff/pending`, which CI prints, and none is hidden by an eased limit.
 
-**A quadrant step can still push one CKPI period out of the window.** The `pi` bench steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps: 1, 0 and 0 at tt, ss and ff on the extracted cell, none over five seeds at ss, and 1 at ss, 1.71 V and -40 C (`pi_missed_edges`). Every code step moves one mixing unit, but at a quadrant step unit 7 leaves one bus before it joins the other, and an edge that falls in that gap runs on seven units, and that period reads at most 855 ps. No edge is lost. Training waits after each step, and the lane's data decks start on settled codes.
+**A quadrant step can still push a CKPI period out of the window.** The `pi` bench drives the cell through its clock input with the lane's loads, steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps: 2, 1 and 0 at tt, ss and ff on the extracted cell, and 0 to 1 over five seeds at ss (`pi_missed_edges`). Every code step moves one mixing unit, but at a step up across a quadrant boundary unit 7 leaves one bus before it joins the other, and an edge that falls in that gap runs on seven units, and that period reads 851 to 855 ps. No edge is lost. Training waits after each step, and the lane's data decks start on settled codes.
 
-**The interpolator's span errors and duty range are over their goals.** The launch budget gives each interpolator 8 ps of error over the 4- and 8-code spans and 0.6% of the period for its duty's range over the codes. The extracted cell reads 12.2, 12.4 and 20.7 ps at tt, ss and ff for the 4-code span (14.6 to 30.7 ps over five seeds at ss) and a duty range of 0.49, 1.35 and 0.31%. The units' grading trades ss against ff. The lane's trained launch error meets the 0.15 UI limit at every corner (0.088 UI at ss), and the model's launch error with mismatch at tt reaches 0.094 UI in one of five seeds. The attempts and their figures are in the design notes.
+**The interpolator's span, step and duty errors are over their goals.** The extracted cell on its clock input reads 4-code span errors of 12.5, 7.0 and 20.9 ps at tt, ss and ff, single-step errors of 10.5, 7.1 and 11.2 ps and a duty range of 0.43, 1.06 and 0.34% of the period, against 8 ps, 8 ps and 0.6%, and over five seeds at ss 8.9 to 13.7 ps, 9.2 to 15.7 ps of 8-code span error, 6.9 to 10.3 ps and 1.32 to 2.94%. The mixing leans to the early phase at the fast corner and to the late one at the slow corner, so the units' grading trades one against the other. The launch rows hold at every corner (above). The attempts and their figures are in the design notes.
 
-**The model's duty differs from the lane's.** The model puts the odd-bit crossings 21 to 24 ps after the even-bit ones at tt, where the transistor lane reads 0.5 to 2.5 ps. The launch rows compare segments 2 and 3 against segment 1, so a skew common to the three segments does not show in them, and the bathtub's left wall may sit about 20 ps too far in (`model_odd_even`).
-
-**Crossed corners.** The crossings of process, supply, temperature and passives that the range allows (`make crossed`) were last run with the short benches and the model bench on the four-way interpolator this cell replaced. On the two-bus cell the `pi` bench at ss, 1.71 V and -40 C is a CI row (`pi_inl_cold`, 3.63 degrees), and the whole lane there trained and carried 179 PRBS7 bits at each electrode input with no error (one run outside CI). The results are in `doc/crossed_corners.md`.
+**Crossed corners.** The crossings of process, supply, temperature and passives that the range allows (`make crossed`) were run on the interpolator on its clock input at revision b82e8e5 (`doc/crossed_corners.md`). Every row that holds at the sign-off corners holds there, and the interpolator's span, step, duty and missed-edge rows miss as they do at the sign-off corners. The lowest INL margin is at ff, 1.71 V and -40 C (8.56 degrees). The whole lane at ss, 1.71 V and -40 C carried 181 PRBS7 bits at each electrode input with no error and a launch error of 0.083 UI, but there the transistors put the odd bits up to 33 ps after the even bits and the model misses them by 33.6 ps on the odd-even skew and 23.3 ps on launch (`model_cold`).
 
 **Short transistor runs.** The lane checks 179 bits of PRBS7 at each electrode input a corner, with no device noise and no mismatch, so it proves the data path, not an error rate. The return loss is simulated at tt only, as the specification sets it.
 
 **The logic's parasitics.** The routed logic is timed with the parasitics that OpenRCX extracts with the flow platform's one set of rules, at both corners.
 
-**CI time.** The clean-clone `.ci/run` of commit 9c09d22 took 43.2 minutes on 8 cores (203 CPU minutes) against the 30 minutes that the specification aims at (`ci_time`).
+**CI time.** The clean-clone `.ci/run` of commit b82e8e5 took 37.4 minutes on 8 cores and 218 CPU minutes, against the 30 minutes that the specification aims at and the 200 CPU minutes that let a 2-core machine finish within 120 minutes (`ci_time`, with the table of CPU minutes by bench in the README).
 
 **Not built yet.** The optical PAM4 mode (two weighted segments, 5 Gb/s) is not built.

@@ -276,6 +276,10 @@ Both decks now also write CKPIB, and every launch edge and path delay is taken w
 
 The figures come from `signoff sim signoff/lane.toml lane --corner C --samples 0 -j 1` on the tree of commit 5c270d0 (extracted interpolator, other blocks schematic). The figures before the change are the earlier reader (commit 5cab304) applied to the block records of the same runs, since the added CKPIB columns do not change the simulation. At tt a lane run on the tree of commit 5cab304 gave the same model skews and a `launch_model` of 0.95 ps. The pair's high time at the trained codes is 396.7 to 399.8 ps at tt, 398.6 to 405.5 ps at ss and 395.7 to 398.7 ps at ff, against 374.8 to 397.4 ps for CKPI alone.
 
+**Output path deck stopped on one mismatch sample.** With the dummy flop on every CKPI, the model bench at ss stopped in sample 3 on "timestep too small" at an SST poly resistor node behind the channel, 2.4 ns into the output path deck, with and without KLU. The dummy's devices shift the kit's mismatch draws of every device after them, so the SST of that sample drew new mismatch. Gear's integration runs the deck, and on the typical run at ss it moves every path delay by the same 1.7 ps, which the launch, a difference between segments, does not see. The path deck now uses Gear's rule, and the sample reads a launch error of 0.070 UI.
+
+**Model against the lane at ss, 1.71 V and -40 C.** The lane run once outside CI at that crossing on revision b82e8e5 carried every bit, but the transistors put the odd bits 32.9, 9.8 and 31.5 ps after the even bits at electrodes 1, 2 and 3 (codes 18, 22 and 26), while the model put them 0.6 to 2.6 ps before, so `odd_even_model` read 33.6 ps and `launch_model` 23.3 ps. With the 4/8 clock branch the same run had read -7.8, -10.2 and -5.6 ps. The model's interpolator deck at that crossing shows CKPI rising 38 ps after it crosses CKPIB and falling 26 ps before, about twice the asymmetry of the sign-off corners, so the crossing of the pair, where the model times every launch, is no longer where the retiming and muxes switch. Why segment 2 differs from the other two was not found. It stays open in `signoff/pending` (`model_cold`).
+
 ## Sign-off time
 
 **Clock input's fault took a model run.** The planted swap of segment 3's Q and QB buffers was aimed at the model bench's launch row at tt, which took about nine of the sign-off's minutes after its rows. The `ser10` bench now writes the twelve segment phases at the clock input's outputs, and `benches/ser10_post.py` prints the largest distance of a CQ, CIB or CQB rising edge from its quarter of the period after CI (row `ckin_quadrature`, at most 10 ps). It reads 0.17, 0.07 and 0.07 ps at tt, ss and ff on the schematic and 400 ps with the fault, in under a minute a corner. The model's launch row at tt stays as a row.
@@ -331,3 +335,6 @@ Other cuts were measured and dropped, because they moved figures:
 `.ci/run` and `make signoff` now take the lane configuration's job count from `scripts/signoff_jobs.sh`: one bench per core, as long as the available memory holds three lane benches of 5.6 GB, mismatch model runs of 3.4 GB for the rest, 2 GB for `signoff/pi.toml` beside them and 0.5 GB spare. That gives 2 on two cores with 24 GB and 4 on eight cores with 24 GB. `signoff/pi.toml` runs one job at a time. Inside the lane and model benches no more decks run at once than the cores allow.
 
 A `pi` bench that drives the cell through the clock input on its real CKPI loads, as the design review asks (V1), is estimated at about 4.5 CPU minutes a run at ss at a 5 ps step, against 2.5 for the present bench. If a 10 ps step saves it as much, its 15 runs add about 20 CPU minutes, and the total comes to about 218.
+
+**Interpolator bench on its clock input, in CI.** The clean-clone `.ci/run` of commit b82e8e5 took 37.4 minutes on 8 cores and 218 CPU minutes (user and system time of the whole run), against about 254 before the cuts above. The `pi` bench with `ckin` and its real CKPI loads costs 2.75 and 2.52 CPU minutes a run at tt and ss (its CI decks run again under `/usr/bin/time`), about 0.8 more than the bench on 50 ohm sources, over 16 runs. The clock input's planted swap was aimed at the `pi` bench's quadrature row at first, which would have cost 2.6 CPU minutes at each of three corners; it is aimed at the `ser10` bench's row on the twelve branches instead, 0.8 minutes a corner. The ten model runs with mismatch take 89 of the 218 minutes, and every cut tried on their interpolator decks (fewer periods a code, a later first code, a 20 ps step) moved the phases by more than the launch rows can spare, so `ci_time` stays open.
+
