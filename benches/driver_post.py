@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.farend import deemphasis_db, load_waves  # noqa: E402
+from sim.farend import deemphasis_db, load_waves  # noqa: E402
 
 UI = 400e-12
 

@@ -13,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import bangbang, blocks, eye, farend, logicsim, piphase  # noqa: E402
+from model import bangbang, eye, piphase  # noqa: E402
+from sim import blocks, farend, logicsim  # noqa: E402
 
 UI = 400e-12
 PERIOD = 2 * UI

@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
-from model import blocks, eye, farend, logicsim, piphase  # noqa: E402
+from model import eye, piphase  # noqa: E402
+from sim import blocks, farend, logicsim  # noqa: E402
 
 CHECKED_BITS = 127
 STEP_GAP = 4e-9

@@ -15,7 +15,8 @@ import cocotb  # noqa: E402
 import numpy as np  # noqa: E402
 from cocotb.triggers import FallingEdge, RisingEdge  # noqa: E402
 
-from model import bangbang, logicsim, piphase, prbs  # noqa: E402
+from model import bangbang, piphase, prbs  # noqa: E402
+from sim import logicsim  # noqa: E402
 
 CODES = piphase.CODES
 PERIOD_PS = piphase.PERIOD_PS

@@ -11,7 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, eye, logicsim, piphase  # noqa: E402
+from model import eye, piphase  # noqa: E402
+from sim import blocks, logicsim  # noqa: E402
 
 STUCK_SEGMENT = 2
 STUCK_LEVEL = 0

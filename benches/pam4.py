@@ -15,7 +15,8 @@ for entry in (str(ROOT), str(BENCHES)):
         sys.path.insert(0, entry)
 
 import lane  # noqa: E402
-from model import blocks, eye, farend, logicsim  # noqa: E402
+from model import eye  # noqa: E402
+from sim import blocks, farend, logicsim  # noqa: E402
 
 UI = lane.UI
 CHECKED_SYMBOLS = 127

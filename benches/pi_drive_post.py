@@ -11,7 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import farend, piphase  # noqa: E402
+from model import piphase  # noqa: E402
+from sim import farend  # noqa: E402
 
 PERIOD = 800e-12
 START = 100e-12

@@ -10,7 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import farend, piphase  # noqa: E402
+from model import piphase  # noqa: E402
+from sim import farend, pisweep  # noqa: E402
 
 
 def main():
@@ -19,12 +20,12 @@ def main():
     # The quadrature and the missed edges are printed ahead of the rest, so that
     # a run whose codes lost their edges still reads them.
     try:
-        quadrature = piphase.quadrature_errors_ps(farend.load_waves(wave), segments=(1,))
+        quadrature = pisweep.quadrature_errors_ps(farend.load_waves(wave), segments=(1,))
         print(f"quadrature_error_ps = {quadrature[1]:.2f}")
-        print(f"missed_edges = {piphase.missed_edges_from_wave(wave)}")
-        sweep = piphase.measure_sweep(wave)
-        power = piphase.supply_power_mw(wave, supply="vddpi")
-        load_power = piphase.supply_power_mw(wave)
+        print(f"missed_edges = {pisweep.missed_edges_from_wave(wave)}")
+        sweep = pisweep.measure_sweep(wave)
+        power = pisweep.supply_power_mw(wave, supply="vddpi")
+        load_power = pisweep.supply_power_mw(wave)
     except (ValueError, KeyError) as error:
         print(f"pi_post: {error}", file=sys.stderr)
         return 1

@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.farend import load_waves  # noqa: E402
-from model.piphase import crossings, quadrature_errors_ps  # noqa: E402
+from model.piphase import crossings  # noqa: E402
+from sim.farend import load_waves  # noqa: E402
+from sim.pisweep import quadrature_errors_ps  # noqa: E402
 
 # Two words are read after the load, as the deck reads serialiser A's.
 CHECKED_BITS = 10

@@ -27,7 +27,7 @@ run that covers the fault, or says that the part it needs is not built yet (thos
      - Quantisation budgeted as a full step, a 10 ps goal on the 4- and 8-code span error, random
        terms as a root sum of squares, duty error between segments held to 5 ps (52 ps in all).
      - ``lane.launch_error_ui`` at every corner, the worst over segment, bit parity and direction
-       of the crossings of the same bits (``model/farend.py``, ``tests/test_farend.py``);
+       of the crossings of the same bits (``sim/farend.py``, ``tests/test_farend.py``);
        ``span4_ps`` and ``span8_ps`` printed by the ``pi`` bench; the ``launch_mismatch`` row of
        the ``model`` bench over five seeds; the model case of two edges 1 ps apart across a code
        boundary with opposite duty errors in ``tests/test_eye.py``.
@@ -64,7 +64,7 @@ run that covers the fault, or says that the part it needs is not built yet (thos
      - ``d[0]`` is sent first, SE carries the even bits, and the lane's word flops are fed the
        gearbox words of the run that trained the codes.
      - The lane's word flops carry the gearbox words recorded in the Icarus run that trained the
-       codes (``model/logicsim.py`` ``lane_record``), and the PRBS rows at every corner check them;
+       codes (``sim/logicsim.py`` ``lane_record``), and the PRBS rows at every corner check them;
        the ``logic`` bench case ``gearbox`` checks the order.
    * - R6
      - A post tap two UI late gave 16, 16, 4, 4 units after a step, which a transition-over-steady
@@ -114,7 +114,7 @@ run that covers the fault, or says that the part it needs is not built yet (thos
      - Launch rows with mismatch
      - The model bench's decks hold three instances of every block a segment owns (interpolator
        on its real load, bang-bang flop, output path), so each seed differs between segments.
-     - ``launch_mismatch`` row (``model`` bench, five seeds, ``model/blocks.py``).
+     - ``launch_mismatch`` row (``model`` bench, five seeds, ``sim/blocks.py``).
    * - S3
      - Rows meant for the extracted interpolator could be met by its schematic.
      - Extracted rows
@@ -203,7 +203,7 @@ run that covers the fault, or says that the part it needs is not built yet (thos
        joins it after. The code latches at a safe phase of the output are not built.
      - The ``pi`` bench steps across every quadrant boundary in both directions, with the
        downward steps at a second clock phase, and counts every CKPI period outside 800 ps plus
-       or minus two steps (``missed_edges``, ``model/piphase.py``, ``tests/test_piphase.py``);
+       or minus two steps (``missed_edges``, ``model/piphase.py``, ``tests/test_piphase.py`` and ``sim/pisweep.py``);
        rows ``pi_missed_edges`` at every corner and ``pi_missed_edges_mismatch_ss`` over the
        five seeds at ss; ``make pi-phases`` steps the change over 16 phases 50 ps apart;
        ``make lane-step`` steps one segment of the lane across a quadrant boundary and back

@@ -1,1 +1,1 @@
-"""Behavioural model and measurements of the modulator driver lane."""
+"""Behavioural model of the modulator driver lane."""

@@ -1,17 +1,14 @@
-"""Interpolator phase against code, read from the waveforms of the pi bench."""
+"""Interpolator phase against code: the code pins, edge crossings, INL and span errors."""
 
 import numpy as np
 
-from model import farend
-
 PERIOD_PS = 800.0
-CODES = 32
-STEP_PS = PERIOD_PS / CODES
-QUADRANT_CODES = 8
 
-# The first edges after a code change are dropped, because the mixing node
-# still carries the previous code's waveform for about one period.
-SETTLE_EDGES = 2
+CODES = 32
+
+STEP_PS = PERIOD_PS / CODES
+
+QUADRANT_CODES = 8
 
 # A gap this long between ckpi rising edges counts as missed edges.
 MISSED_GAP_PS = 1.5 * PERIOD_PS
@@ -20,11 +17,10 @@ MISSED_GAP_PS = 1.5 * PERIOD_PS
 # edge. A good interpolator moves by one step at a one-code change.
 PERIOD_WINDOW_PS = 2 * STEP_PS
 
-# mixing nodes of the two cores, as the pi bench names them
-MIX_NODES = ["xpi.xcorea.mix", "xpi.xcoreb.mix"]
-
 QUADRANT_PINS = [f"piq{index}" for index in range(4)]
+
 WEIGHT_PINS = [f"pit{index}" for index in range(QUADRANT_CODES - 1)]
+
 CONTROL_PINS = QUADRANT_PINS + WEIGHT_PINS
 
 
@@ -65,27 +61,6 @@ def wrap_ps(value, centre=0.0):
         - PERIOD_PS / 2 + centre
 
 
-def read_wave(path, extra=()):
-    """Columns of a wrdata file, with v(...) names taken down to the node name."""
-    waves = farend.load_waves(path)
-    columns = {name.lower()[2:-1] if name.lower().startswith("v(") and name.endswith(")")
-               else name.lower(): values for name, values in waves.items()}
-    needed = ["time", "ci", "ckpi"] + CONTROL_PINS + list(extra)
-
-    # inner nets of an extracted cell are flat, as in xpi.xcorea_mix
-    for name in needed:
-        top, _, inner = name.partition(".")
-        flat = f"{top}.{inner.replace('.', '_')}"
-        if inner and name not in columns and flat in columns:
-            columns[name] = columns[flat]
-    missing = [name for name in needed if name not in columns]
-    if missing:
-        raise ValueError(f"{path}: missing columns {', '.join(missing)}")
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise ValueError(f"{path}: time is not increasing")
-    return columns
-
-
 def crossings(time, values, level, rising=True):
     """Times at which values cross level, linearly interpolated."""
     above = values >= level
@@ -95,31 +70,6 @@ def crossings(time, values, level, rising=True):
         index = np.nonzero(above[:-1] & ~above[1:])[0]
     fraction = (level - values[index]) / (values[index + 1] - values[index])
     return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def transition_ps(time, values, vdd, rising=True):
-    """Median 20 to 80% transition time in ps of the rising or falling edges."""
-    return float(np.median(transition_widths_ps(time, values, vdd, rising)))
-
-
-def transition_widths_ps(time, values, vdd, rising=True):
-    """20 to 80% transition time in ps of each whole rising or falling edge."""
-    low, high = 0.2 * vdd, 0.8 * vdd
-    if rising:
-        starts, ends = crossings(time, values, low), crossings(time, values, high)
-    else:
-        starts, ends = crossings(time, values, high, rising=False), crossings(time, values, low, rising=False)
-
-    # each edge ends before the next one starts
-    widths = []
-    for index, start in enumerate(starts):
-        following = ends[ends > start]
-        limit = starts[index + 1] if index + 1 < len(starts) else np.inf
-        if len(following) and following[0] < limit:
-            widths.append(following[0] - start)
-    if not widths:
-        raise ValueError("no whole transition between 20 and 80% of the supply")
-    return [float(width * 1e12) for width in widths]
 
 
 def circular_mean_ps(values):
@@ -150,236 +100,12 @@ def periods_off_window(rises, window_ps=PERIOD_WINDOW_PS):
     return int(np.count_nonzero(np.abs(periods - PERIOD_PS) > window_ps))
 
 
-def mix_swing(time, waves, windows, supply):
-    """Lowest top and highest bottom of the waves over the windows, as fractions of
-    the supply.
-
-    Each window should span one clock period, so that it holds a whole cycle of
-    every wave.
-    """
-    time = np.asarray(time, dtype=float)
-    if not supply > 0:
-        raise ValueError(f"supply must be positive, not {supply!r}")
-    if not windows:
-        raise ValueError("no window to take the mix swing over")
-    tops, bottoms = [], []
-    for wave in waves:
-        wave = np.asarray(wave, dtype=float)
-        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
-            raise ValueError("a mix wave does not match the time column")
-        for begin, end in windows:
-            inside = (time > begin) & (time <= end)
-            if np.count_nonzero(inside) < 2:
-                raise ValueError(f"no samples of a mix wave between {begin:.1f} and {end:.1f}")
-            tops.append(np.max(wave[inside]))
-            bottoms.append(np.min(wave[inside]))
-    if not tops:
-        raise ValueError("no mix wave")
-    return float(min(tops) / supply), float(max(bottoms) / supply)
-
-
-def _edge_codes(time, columns, edges, supply):
-    """Code at each edge, None while a control pin is between levels."""
-    codes = []
-    for edge in edges:
-        levels = {}
-        for pin in CONTROL_PINS:
-            value = np.interp(edge, time, columns[pin])
-            if value > 0.8 * supply:
-                levels[pin] = 1
-            elif value < 0.2 * supply:
-                levels[pin] = 0
-            else:
-                break
-        codes.append(code_from_levels(levels) if len(levels) == len(CONTROL_PINS) else None)
-    return codes
-
-
-def _first_settled(codes):
-    """Indices of the settled edges of the first run of each code.
-
-    Edges taken while the controls move belong to no code. The first
-    SETTLE_EDGES edges of a run are dropped even when such an edge comes before
-    them, because that edge was launched on the previous code.
-    """
-    runs = {}
-    start = 0
-    while start < len(codes):
-        code = codes[start]
-        stop = start
-        while stop < len(codes) and codes[stop] == code:
-            stop += 1
-        if code is not None and code not in runs:
-            runs[code] = list(range(start + SETTLE_EDGES, stop))
-        start = stop
-    return runs
-
-
-def _sweep(columns, path, begin=-np.inf):
-    """Edges, and phase and duty cycle of each code's first visit, from the edges
-    after begin (ps)."""
-    time = columns["time"] * 1e12
-    supply = np.max(columns["ci"])
-    if supply - np.min(columns["ci"]) < 0.5 * supply:
-        raise ValueError(f"{path}: ci does not swing")
-
-    ci_rises = crossings(time, columns["ci"], supply / 2)
-    ckpi = columns["ckpi"]
-    ckpi_level = (np.max(ckpi) + np.min(ckpi)) / 2
-    rises = crossings(time, ckpi, ckpi_level)
-    falls = crossings(time, ckpi, ckpi_level, rising=False)
-    if len(ci_rises) < 2 or len(rises) < 2 or np.max(ckpi) - np.min(ckpi) < 0.5 * supply:
-        raise ValueError(f"{path}: ckpi or ci has no edges")
-    rises = rises[rises >= begin]
-    falls = falls[falls >= begin]
-
-    # Each settled rising edge is measured from the ci rising edge before it, and
-    # its high time runs to the next falling edge if the code still holds there.
-    # The clock period is exact, so the high time is taken over 800 ps.
-    rise_codes = _edge_codes(time, columns, rises, supply)
-    fall_codes = _edge_codes(time, columns, falls, supply)
-    phases, duties, windows = {}, {}, {}
-    for code, kept in _first_settled(rise_codes).items():
-        phase_list, duty_list = [], []
-        for index in kept:
-            earlier = ci_rises[ci_rises <= rises[index]]
-            if len(earlier) == 0:
-                continue
-            phase_list.append(rises[index] - earlier[-1])
-            after = np.nonzero(falls > rises[index])[0]
-            if len(after) == 0:
-                continue
-            fall = after[0]
-            next_rise = rises[index + 1] if index + 1 < len(rises) else np.inf
-            if falls[fall] < next_rise and fall_codes[fall] == code:
-                duty_list.append(100.0 * (falls[fall] - rises[index]) / PERIOD_PS)
-        if phase_list:
-            phases[code] = circular_mean_ps(phase_list)
-            duties[code] = float(np.mean(duty_list)) if duty_list else None
-            windows[code] = [(rises[index] - PERIOD_PS, rises[index]) for index in kept]
-
-    missing = [code for code in range(CODES) if code not in phases]
-    if missing:
-        raise ValueError(f"{path}: no settled ckpi edge for codes {missing}")
-    return {"time": time, "supply": supply, "rises": rises,
-            "phases": [phases[code] for code in range(CODES)],
-            "duties": [duties[code] for code in range(CODES)],
-            "windows": [windows[code] for code in range(CODES)]}
-
-
-def measure_wave(path):
-    """Phase in ps (0 to 800) and ckpi duty cycle in % for each of the 32 codes,
-    and the number of ckpi edges missed anywhere in the record.
-
-    A code visited more than once is measured on its first visit.
-    """
-    sweep = _sweep(read_wave(path), path)
-    return sweep["phases"], sweep["duties"], missed_edges(sweep["rises"])
-
-
-def _sweep_start(columns, path):
-    """Time in ps at which the sweep marker rises."""
-    time = columns["time"] * 1e12
-    marker = columns["sweep"]
-    supply = np.max(columns["ci"])
-    if marker[0] > 0.5 * supply or np.max(marker) < 0.5 * supply:
-        raise ValueError(f"{path}: the sweep marker does not rise")
-    return float(crossings(time, marker, 0.5 * supply)[0])
-
-
-def missed_edges_from_wave(path):
-    """ckpi periods off the window from the sweep marker on."""
-    columns = read_wave(path, ["sweep"])
-    begin = _sweep_start(columns, path)
-    time = columns["time"] * 1e12
-    ckpi = columns["ckpi"]
-    if np.max(ckpi) - np.min(ckpi) < 0.5 * np.max(columns["ci"]):
-        raise ValueError(f"{path}: ckpi does not swing")
-    rises = crossings(time, ckpi, (np.max(ckpi) + np.min(ckpi)) / 2)
-    return periods_off_window(rises[rises >= begin])
-
-
-def measure_sweep(path):
-    """Figures of the pi bench from the sweep marker on: phase and duty cycle of
-    each code's first visit, ckpi periods off the window and the mix swing."""
-    columns = read_wave(path, ["sweep", "vddc"] + MIX_NODES)
-    sweep = _sweep(columns, path, _sweep_start(columns, path))
-    supply = float(np.median(columns["vddc"]))
-    windows = [window for code_windows in sweep["windows"] for window in code_windows]
-    high, low = mix_swing(sweep["time"], [columns[node] for node in MIX_NODES], windows, supply)
-    return {"phases": sweep["phases"], "duties": sweep["duties"],
-            "missed_edges": periods_off_window(sweep["rises"]),
-            "mix_high_frac": high, "mix_low_frac": low}
-
-
 def duty_range_pct(duties):
     """Spread of the ckpi duty cycle over the codes, highest less lowest, in %."""
     duties = np.asarray(duties, dtype=float)
     if duties.shape != (CODES,) or not np.all(np.isfinite(duties)):
         raise ValueError(f"expected {CODES} finite duty cycles")
     return float(np.max(duties) - np.min(duties))
-
-
-def supply_power_mw(path, skip_fraction=0.1, supply="vddc"):
-    """Mean power drawn from a supply's source, the first part of the record left out.
-
-    The source's current is negative while it delivers power, as ngspice writes it.
-    """
-    waves = {name.lower(): values for name, values in farend.load_waves(path).items()}
-    voltage, current = f"v({supply})", f"i({supply})"
-    missing = [name for name in ("time", voltage, current) if name not in waves]
-    if missing:
-        raise ValueError(f"{path}: missing columns {', '.join(missing)}")
-    time = waves["time"]
-    kept = time >= time[0] + skip_fraction * (time[-1] - time[0])
-    if np.count_nonzero(kept) < 2:
-        raise ValueError(f"{path}: too short a record for the supply power")
-    power = -waves[voltage][kept] * waves[current][kept]
-    time = time[kept]
-    mean = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0]))
-    if mean <= 0:
-        raise ValueError(f"{path}: {supply} delivers no power ({mean:.3e} W)")
-    return mean * 1e3
-
-
-# CQ, CIB and CQB each follow CI by this many quarters of a period.
-QUARTERS = {"cq": 1, "cib": 2, "cqb": 3}
-
-# Edges before this are dropped, while the clock input settles.
-QUADRATURE_SETTLE_S = 2e-9
-
-
-def quadrature_errors_ps(waves, segments=(1, 2, 3), settle=QUADRATURE_SETTLE_S):
-    """Per segment, the largest distance in ps of a CQ, CIB or CQB rising edge from
-    its place one, two or three quarters of a period after the CI rising edge before it.
-
-    The phases of segment k are the columns v(cik), v(cqk), v(cibk) and v(cqbk).
-    """
-    time = waves["time"]
-    vdd = float(np.max(waves["v(vddc)"]))
-    errors = {}
-    for segment in segments:
-        reference = crossings(time, waves[f"v(ci{segment})"], vdd / 2)
-        reference = reference[reference > settle]
-        if len(reference) < 3:
-            raise ValueError(f"ci{segment} has fewer than three rising edges after {settle * 1e9:.1f} ns")
-        period = float(np.median(np.diff(reference)))
-        worst = 0.0
-        for phase, quarters in QUARTERS.items():
-            edges = crossings(time, waves[f"v({phase}{segment})"], vdd / 2)
-            for start in reference[:-1]:
-                after = edges[(edges > start) & (edges <= start + period)]
-                if len(after) != 1:
-                    raise ValueError(f"{phase}{segment} has {len(after)} rising edges in the period "
-                                     f"after the ci{segment} edge at {start * 1e9:.3f} ns")
-                worst = max(worst, abs(after[0] - start - quarters * period / 4) * 1e12)
-        errors[segment] = worst
-    return errors
-
-
-def phases_from_wave(path):
-    """The 32 phases in ps of the ckpi rising edge after the ci rising edge."""
-    return measure_wave(path)[0]
 
 
 def _check_phases(phases):

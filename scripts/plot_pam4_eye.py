@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import farend  # noqa: E402
+from sim import farend  # noqa: E402
 
 
 def main():

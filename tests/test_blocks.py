@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, eye, piphase
+from model import eye, piphase
+from sim import blocks
 
 VDD = 1.8
 BASE = blocks.CLOCK_START + blocks.EDGE / 2

@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.farend import (LAUNCH_CLASSES, analyse_lane, deemphasis_db, group_power_mw, level_mismatches,
-                          load_waves, mean_power_mw)
 from model.prbs import prbs7
+from sim.farend import (LAUNCH_CLASSES, analyse_lane, deemphasis_db, group_power_mw, level_mismatches,
+                          load_waves, mean_power_mw)
 
 UI = 400e-12
 OPTICAL = 100e-12

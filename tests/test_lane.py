@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import farend, piphase, prbs
+from model import piphase, prbs
+from sim import farend
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 

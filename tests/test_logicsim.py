@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from model import bangbang, logicsim, piphase, prbs
+from model import bangbang, piphase, prbs
+from sim import logicsim
 
 CASES = Path(__file__).resolve().parent / "cases"
 IDEAL_RISE = [25.0 * code + 12.5 for code in range(32)]

@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from model import farend, optical
+from model import optical
 from model.prbs import prbs7
+from sim import farend
 
 UI = 400.0
 DELAY = 100.0

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import eye, farend, piphase
+from model import eye, piphase
+from sim import farend, pisweep
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -463,8 +464,8 @@ def read_quadrant(path, quadrant, vdd, segments=SEGMENTS):
         parts.append({"rise_ps": rise_ps, "fall_ps": fall_ps, "bang": bang,
                       "pair_rise_ps": pair_rise_ps, "pair_fall_ps": pair_fall_ps,
                       "ci_phases_ps": [float(phase) for phase in _phase_ps(ci_edges)],
-                      "ci_rises_ps": piphase.transition_widths_ps(time[steady], ci[steady], vdd),
-                      "ci_falls_ps": piphase.transition_widths_ps(time[steady], ci[steady], vdd, rising=False),
+                      "ci_rises_ps": pisweep.transition_widths_ps(time[steady], ci[steady], vdd),
+                      "ci_falls_ps": pisweep.transition_widths_ps(time[steady], ci[steady], vdd, rising=False),
                       "wake_ps": float((woken[first] - en_mid) * 1e12)})
     return every_segment(parts, segments)
 

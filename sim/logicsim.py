@@ -69,7 +69,7 @@ def rtl_sources():
     return sources
 
 
-def simulate(folder, job, toplevel=TOPLEVEL, sources=None, module="model.logicsim",
+def simulate(folder, job, toplevel=TOPLEVEL, sources=None, module="sim.logicsim",
              python_path=()):
     """Build the RTL in folder, run one cocotb module on it with the job, return its result.
 

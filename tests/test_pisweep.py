@@ -1,0 +1,481 @@
+"""Tests of the interpolator phase measurement on pi bench waveforms."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import piphase
+from sim import pisweep
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import pi_post  # noqa: E402
+
+VDD = 1.8
+IDEAL = [(37.0 + 25.0 * code) % 800.0 for code in range(32)]
+
+
+def write_wave(path, phase_of_code, hold_periods=5, high_fraction=0.5, skip=None, drop=()):
+    """A wrdata-like file with ideal ramps: ci, ckpi and the control pins.
+
+    Pulses of ckpi whose index (counted from the clock start) is in drop are left out.
+    """
+    period, edge, supply = 800e-12, 20e-12, 1.8
+    names = ["ci", "ckpi", "ckpib"] + piphase.CONTROL_PINS
+    times, rows = [], []
+    step = 5e-12
+    total = 32 * hold_periods
+    for index in range(int(total * period / step)):
+        time = index * step
+        cycle = int(time // period)
+        code = min(cycle // hold_periods, 31)
+        levels = piphase.code_levels(code)
+
+        def square(delay, fraction):
+            phase = (time - delay) % period
+            high = fraction * period
+            if phase < edge:
+                return supply * phase / edge
+            if phase < high:
+                return supply
+            if phase < high + edge:
+                return supply * (1 - (phase - high) / edge)
+            return 0.0
+
+        ci = square(100e-12, 0.5)
+        delay = 100e-12 + phase_of_code[code] * 1e-12
+        if skip is not None and code == skip or int((time - delay) // period) in drop:
+            ckpi = 0.0
+        else:
+            ckpi = square(100e-12 + phase_of_code[code] * 1e-12 - edge / 2 + edge / 2,
+                          high_fraction)
+        row = [ci, ckpi, supply - ckpi] + [supply * levels[name] for name in piphase.CONTROL_PINS]
+        times.append(time)
+        rows.append(row)
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(f"v({name})" for name in names) + "\n")
+        for time, row in zip(times, rows):
+            handle.write(f" {time:.8e} " + " ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_wave_with_known_edges(tmp_path):
+    wanted = [(100.0 + 23.0 * code + (7.0 if code == 5 else 0.0)) % 800.0 for code in range(32)]
+    path = tmp_path / "pi_sweep.txt"
+    write_wave(path, wanted, high_fraction=0.45)
+    phases, duties, missed = pisweep.measure_wave(path)
+    assert missed == 0
+    assert np.allclose(piphase.wrap_ps(np.array(phases) - wanted), 0.0, atol=0.5)
+    assert all(0.0 <= phase < 800.0 for phase in phases)
+    assert np.allclose(duties, 45.0, atol=0.2)
+    assert pisweep.phases_from_wave(path) == pytest.approx(phases)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        pisweep.phases_from_wave(tmp_path / "absent.txt")
+
+
+def test_empty_file(tmp_path):
+    path = tmp_path / "pi_sweep.txt"
+    path.write_text("")
+    with pytest.raises(ValueError):
+        pisweep.phases_from_wave(path)
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "pi_sweep.txt"
+    path.write_text(" time v(ci) v(ckpi)\n 0 0 oops\n 1e-12 1.8 0\n")
+    with pytest.raises(ValueError):
+        pisweep.phases_from_wave(path)
+    path.write_text(" time v(ci)\n 0 0\n 1e-12 1.8\n")
+    with pytest.raises(ValueError):
+        pisweep.phases_from_wave(path)
+
+
+def test_code_without_edge(tmp_path):
+    path = tmp_path / "pi_sweep.txt"
+    write_wave(path, IDEAL, hold_periods=4, skip=17)
+    with pytest.raises(ValueError, match="17"):
+        pisweep.phases_from_wave(path)
+
+
+def write_supply(path, current_of_time, supply=1.8, names=("time", "v(vddc)", "i(vddc)")):
+    times = np.linspace(0.0, 10e-9, 1001)
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for time in times:
+            handle.write(f" {time:.8e} {supply:.6e} {current_of_time(time):.6e}\n")
+
+
+def test_supply_power_known_answer(tmp_path):
+    path = tmp_path / "supply.txt"
+    write_supply(path, lambda time: -1e-3)
+    assert pisweep.supply_power_mw(path) == pytest.approx(1.8)
+
+    # ngspice keeps the source's own spelling in the header
+    write_supply(path, lambda time: -1e-3, names=("time", "v(vddc)", "i(Vddc)"))
+    assert pisweep.supply_power_mw(path) == pytest.approx(1.8)
+
+    # 3 mA during the first tenth is left out, 1 mA after it is kept
+    write_supply(path, lambda time: -3e-3 if time < 0.99e-9 else -1e-3)
+    assert pisweep.supply_power_mw(path) == pytest.approx(1.8, rel=1e-3)
+
+    # a current that steps from 1 to 2 mA halfway through the kept part
+    write_supply(path, lambda time: -1e-3 if time < 5.5e-9 else -2e-3)
+    assert pisweep.supply_power_mw(path) == pytest.approx(1.8 * 1.5, rel=2e-3)
+
+
+def test_supply_power_rejects_wrong_sign_and_missing_column(tmp_path):
+    path = tmp_path / "supply.txt"
+    write_supply(path, lambda time: 1e-3)
+    with pytest.raises(ValueError, match="no power"):
+        pisweep.supply_power_mw(path)
+    write_supply(path, lambda time: -1e-3, names=("time", "v(vddc)", "i(vdda)"))
+    with pytest.raises(ValueError, match="i\\(vddc\\)"):
+        pisweep.supply_power_mw(path)
+    path.write_text(" time v(vddc) i(vddc)\n 0 1.8 -1e-3\n 1e-12 1.8 oops\n")
+    with pytest.raises(ValueError):
+        pisweep.supply_power_mw(path)
+
+
+def test_missed_pulses(tmp_path):
+    # Pulse 45 is the first of code 9, inside the settling time, and pulse 102
+    # is the third of code 20, after it. Both are counted, and neither moves
+    # a phase or a duty cycle.
+    wanted = [(100.0 + 23.0 * code) % 800.0 for code in range(32)]
+    path = tmp_path / "pi_sweep.txt"
+    write_wave(path, wanted, high_fraction=0.45, drop={45, 102})
+    phases, duties, missed = pisweep.measure_wave(path)
+    assert missed == 2
+    assert np.allclose(piphase.wrap_ps(np.array(phases) - wanted), 0.0, atol=0.5)
+    assert np.allclose(duties, 45.0, atol=0.2)
+
+    # two pulses in a row
+    write_wave(path, wanted, high_fraction=0.45, drop={103, 104})
+    assert pisweep.measure_wave(path)[2] == 2
+
+
+def trapezoid(rise_ps, fall_ps, periods=6):
+    """A 1.25 GHz clock with linear edges of the given full widths."""
+    points = [(0.0, 0.0)]
+    for m in range(periods):
+        start = (100.0 + 800.0 * m) * 1e-12
+        points += [(start, 0.0), (start + rise_ps * 1e-12, VDD),
+                   (start + 400e-12, VDD), (start + (400.0 + fall_ps) * 1e-12, 0.0)]
+    time = np.arange(0.0, periods * 800e-12, 0.5e-12)
+    t, v = zip(*points)
+    return time, np.interp(time, t, v)
+
+
+def test_transition_known_answer_both_orders():
+    time, values = trapezoid(100.0, 40.0)
+    assert pisweep.transition_ps(time, values, VDD) == pytest.approx(60.0, abs=0.5)
+    assert pisweep.transition_ps(time, values, VDD, rising=False) == pytest.approx(24.0, abs=0.5)
+    time, values = trapezoid(40.0, 100.0)
+    assert pisweep.transition_ps(time, values, VDD) == pytest.approx(24.0, abs=0.5)
+    assert pisweep.transition_ps(time, values, VDD, rising=False) == pytest.approx(60.0, abs=0.5)
+
+
+def test_transition_without_swing_fails():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    with pytest.raises(ValueError):
+        pisweep.transition_ps(time, np.full_like(time, 0.5 * VDD), VDD)
+    with pytest.raises(ValueError):
+        pisweep.transition_ps(time, 0.5 * VDD + 0.1 * np.sin(2e10 * time), VDD)
+
+
+# The bench's code sequence: codes 0 to 31 held for PERIODS each (QUADRANT for
+# 8, 16 and 24), with short visits across every quadrant boundary, after SETTLE
+# periods of code 0.
+PERIODS, QUADRANT, DIP, SETTLE = 4, 6, 2, 5
+
+BENCH_SEQUENCE = [(0, PERIODS)]
+
+for _code in range(1, 32):
+    BENCH_SEQUENCE.append((_code, QUADRANT if _code % 8 == 0 else PERIODS))
+    if _code % 8 == 0:
+        BENCH_SEQUENCE += [(_code - 1, DIP), (_code, DIP)]
+
+BENCH_SEQUENCE += [(0, DIP), (31, DIP)]
+
+MIX_NAMES = ["xpi.xcorea.mix", "xpi.xcoreb.mix"]
+
+
+def bench_wave(path, phase_of_code, revisit_shift=0.0, high_fraction=0.45, extra=(),
+               missing=(), mix_levels=None, drop_columns=(), marker=True, input_skew=None):
+    """A wrdata file like the one benches/pi.sp writes, from an ideal ckpi edge train.
+
+    Codes change 700 ps after a ci rising edge, and a code's second visit is
+    moved by revisit_shift ps. Rising edges numbered in missing are left out and
+    extra holds times (ps) of added pulses. mix_levels(visit, mixer) gives the
+    (low, high) levels of a mixer. Returns the edge train without its changes
+    and the start of each visit in ps. input_skew moves the interpolator's
+    input phases (ci1, cq1, cib1, cqb1) by so many ps each.
+    """
+    input_skew = input_skew or {}
+    period, start, ramp, step = 800.0, 100.0, 20.0, 5.0
+    moment, seen, slots = -period + start + 700.0, set(), []
+    marker_time = moment + SETTLE * period
+    for visit, (code, periods) in enumerate(BENCH_SEQUENCE):
+        slots.append((code, 0.0 if visit == 0 else moment + SETTLE * period,
+                      revisit_shift if code in seen else 0.0, visit))
+        seen.add(code)
+        moment += periods * period
+    stop = moment + SETTLE * period
+    starts = [slot[1] for slot in slots]
+
+    def slot_at(time):
+        return slots[int(np.searchsorted(starts, time, side="right")) - 1]
+
+    # Each edge takes the phase of the visit under way half a period before it.
+    phase = phase_of_code[0]
+    train = [start + phase]
+    while train[-1] < stop - 2 * period:
+        code, _, shift, _ = slot_at(train[-1] + period / 2)
+        wanted = phase_of_code[code] + shift
+        train.append(train[-1] + period + float(piphase.wrap_ps(wanted - phase)))
+        phase = wanted
+    rises = sorted([rise for index, rise in enumerate(train) if index not in missing] + list(extra))
+    falls = [rise + (100.0 if rise in extra else high_fraction * period) for rise in rises]
+
+    time = np.arange(0.0, stop, step)
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, VDD),
+                   (fall - ramp / 2, VDD), (fall + ramp / 2, 0.0)]
+    ckpi = np.interp(time, *zip(*points))
+    clock = [(0.0, 0.0)]
+    for edge in np.arange(start, stop, period):
+        clock += [(edge - ramp / 2, 0.0), (edge + ramp / 2, VDD),
+                  (edge + period / 2 - ramp / 2, VDD), (edge + period / 2 + ramp / 2, 0.0)]
+    ci = np.interp(time, *zip(*clock))
+    slot_index = np.searchsorted(starts, time, side="right") - 1
+    code_of_time = np.array([slots[index][0] for index in slot_index])
+
+    # the interpolator's inputs, each quarter after the last with its own lag
+    inputs = {}
+    for quarter, phase in enumerate(("ci1", "cq1", "cib1", "cqb1")):
+        lag = 150.0 + quarter * period / 4 + input_skew.get(phase, 0.0)
+        inputs[f"v({phase})"] = np.interp(time - lag, *zip(*clock), left=0.0)
+
+    columns = {"time": time * 1e-12, "v(ci)": ci, **inputs, "v(ckpi)": ckpi, "v(ckpib)": VDD - ckpi,
+               "v(vddc)": np.full_like(time, VDD), "i(Vddc)": np.full_like(time, -2e-3),
+               "v(vddpi)": np.full_like(time, VDD), "i(Vddpi)": np.full_like(time, -1e-3),
+               "v(sweep)": np.where(time >= marker_time, VDD, 0.0) if marker else np.zeros_like(time)}
+    for mixer, name in enumerate(MIX_NAMES):
+        shape = ckpi / VDD if mixer == 0 else 1.0 - ckpi / VDD
+        levels = np.array([mix_levels(visit, mixer) if mix_levels else (0.05, 1.75)
+                           for visit in range(len(slots))])[slot_index]
+        columns[f"v({name})"] = levels[:, 0] + (levels[:, 1] - levels[:, 0]) * shape
+    for pin in piphase.CONTROL_PINS:
+        levels = np.array([piphase.code_levels(code)[pin] for code in range(32)])
+        columns[f"v({pin})"] = VDD * levels[code_of_time]
+    names = [name for name in columns if name not in drop_columns]
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, fmt="%.6e", header=" ".join(names), comments=" ")
+    return train, starts
+
+
+def visit_edges(train, starts, visit):
+    """Indices of the edges of the train within one visit."""
+    end = starts[visit + 1] if visit + 1 < len(starts) else np.inf
+    return [index for index, rise in enumerate(train) if starts[visit] <= rise < end]
+
+
+def first_visit(code):
+    return [visit for visit, (visited, _) in enumerate(BENCH_SEQUENCE) if visited == code][0]
+
+
+BENCH_PHASES = [(40.0 + 25.0 * code + (6.0 if code == 13 else 0.0)) % 800.0 for code in range(32)]
+
+
+def test_mix_swing_known_answer_both_orders():
+    time = np.arange(0.0, 3200.0, 5.0)
+    clock = ((time % 800.0) < 400.0).astype(float)
+    low_top = 0.1 + 1.4 * clock
+    high_bottom = 0.3 + 1.45 * (1.0 - clock)
+    windows = [(0.0, 800.0), (800.0, 1600.0), (1600.0, 2400.0)]
+    for waves in ([low_top, high_bottom], [high_bottom, low_top]):
+        high, low = pisweep.mix_swing(time, waves, windows, VDD)
+        assert high == pytest.approx(1.5 / VDD)
+        assert low == pytest.approx(0.3 / VDD)
+
+    # the worst window is picked, wherever it lies
+    sagging = 0.05 + 1.7 * clock
+    sagging[(time > 1600.0) & (time <= 2400.0)] *= 0.5
+    for waves in ([sagging, low_top], [low_top, sagging]):
+        assert pisweep.mix_swing(time, waves, windows, VDD)[0] == pytest.approx(0.875 / VDD)
+        assert pisweep.mix_swing(time, waves, windows[:2], VDD)[0] == pytest.approx(1.5 / VDD)
+
+
+def test_mix_swing_rejects_bad_input():
+    time = np.arange(0.0, 1600.0, 5.0)
+    wave = np.ones_like(time)
+    with pytest.raises(ValueError):
+        pisweep.mix_swing(time, [wave], [], VDD)
+    with pytest.raises(ValueError):
+        pisweep.mix_swing(time, [wave], [(2000.0, 2800.0)], VDD)
+    with pytest.raises(ValueError):
+        pisweep.mix_swing(time, [wave[:-1]], [(0.0, 800.0)], VDD)
+    with pytest.raises(ValueError):
+        pisweep.mix_swing(time, [wave], [(0.0, 800.0)], 0.0)
+    with pytest.raises(ValueError):
+        pisweep.mix_swing(time, [], [(0.0, 800.0)], VDD)
+
+
+def test_bench_sequence_known_figures(tmp_path):
+    # The second visits are 100 ps late, so a period is off the window where a
+    # pair of them begins (8 7, 16 15, 24 23 and 31 0) and where it ends (8 9,
+    # 16 17 and 24 25, the record stops on the last). The phases are those of
+    # the first visits.
+    path = tmp_path / "pi_sweep.txt"
+    bench_wave(path, BENCH_PHASES, revisit_shift=100.0)
+    sweep = pisweep.measure_sweep(path)
+    assert np.allclose(piphase.wrap_ps(np.array(sweep["phases"]) - BENCH_PHASES), 0.0, atol=0.5)
+    assert np.allclose(sweep["duties"], 45.0, atol=0.2)
+    assert sweep["missed_edges"] == 7
+    assert pisweep.missed_edges_from_wave(path) == 7
+    assert sweep["mix_high_frac"] == pytest.approx(1.75 / VDD, abs=1e-3)
+    assert sweep["mix_low_frac"] == pytest.approx(0.05 / VDD, abs=1e-3)
+
+    # the extracted cell's flat names for the mixing nodes
+    text = path.read_text().replace("xcorea.mix", "xcorea_mix").replace("xcoreb.mix", "xcoreb_mix")
+    path.write_text(text)
+    assert pisweep.measure_sweep(path)["mix_high_frac"] == pytest.approx(1.75 / VDD, abs=1e-3)
+
+    # one-code steps everywhere keep every period inside the window
+    bench_wave(path, BENCH_PHASES)
+    assert pisweep.measure_sweep(path)["missed_edges"] == 0
+    assert pisweep.missed_edges_from_wave(path) == 0
+
+
+def test_bench_missed_and_extra_edges(tmp_path):
+    # One rising edge is lost in code 20 after settling, and a spurious pulse
+    # comes among the settling edges of code 3, so neither moves a phase.
+    path = tmp_path / "pi_sweep.txt"
+    train, starts = bench_wave(path, BENCH_PHASES)
+    lost = visit_edges(train, starts, first_visit(20))[2]
+    spurious = train[visit_edges(train, starts, first_visit(3))[0]] + 300.0
+    bench_wave(path, BENCH_PHASES, missing={lost}, extra=[spurious])
+    assert pisweep.missed_edges_from_wave(path) == 3
+    sweep = pisweep.measure_sweep(path)
+    assert sweep["missed_edges"] == 3
+    assert np.allclose(piphase.wrap_ps(np.array(sweep["phases"]) - BENCH_PHASES), 0.0, atol=0.5)
+
+
+def test_bench_edges_before_the_marker_are_left_out(tmp_path):
+    path = tmp_path / "pi_sweep.txt"
+    bench_wave(path, BENCH_PHASES, missing={1, 2})
+    assert pisweep.missed_edges_from_wave(path) == 0
+    assert pisweep.measure_sweep(path)["missed_edges"] == 0
+
+
+def test_bench_mix_swing_worst_in_both_orders(tmp_path):
+    # Visit 13 (code 12) has mixer A's top at 1.5 V and visit 22 (code 20)
+    # mixer B's bottom at 0.3 V. Deeper faults on a second visit (visit 9,
+    # code 7) are not part of the upward sweep and are left out.
+    visit_12, visit_20 = first_visit(12), first_visit(20)
+    revisit_7 = [visit for visit, (code, _) in enumerate(BENCH_SEQUENCE) if code == 7][1]
+    path = tmp_path / "pi_sweep.txt"
+    for sagging in (0, 1):
+        def levels(visit, mixer):
+            if visit == revisit_7:
+                return (0.6, 1.0)
+            if visit == visit_12 and mixer == sagging:
+                return (0.05, 1.5)
+            if visit == visit_20 and mixer != sagging:
+                return (0.3, 1.75)
+            return (0.05, 1.75)
+        bench_wave(path, BENCH_PHASES, mix_levels=levels)
+        sweep = pisweep.measure_sweep(path)
+        assert sweep["mix_high_frac"] == pytest.approx(1.5 / VDD, abs=1e-3)
+        assert sweep["mix_low_frac"] == pytest.approx(0.3 / VDD, abs=1e-3)
+
+
+def test_bench_wave_missing_or_garbled(tmp_path):
+    path = tmp_path / "pi_sweep.txt"
+    for column in ("v(xpi.xcorea.mix)", "v(xpi.xcoreb.mix)", "v(sweep)", "v(vddc)", "v(pit3)"):
+        bench_wave(path, BENCH_PHASES, drop_columns=(column,))
+        with pytest.raises(ValueError, match=column[2:-1].replace(".", "\\.")):
+            pisweep.measure_sweep(path)
+
+    # a marker that never rises
+    bench_wave(path, BENCH_PHASES, marker=False)
+    with pytest.raises(ValueError, match="marker"):
+        pisweep.measure_sweep(path)
+    with pytest.raises(ValueError, match="marker"):
+        pisweep.missed_edges_from_wave(path)
+
+    # a number that does not parse
+    bench_wave(path, BENCH_PHASES)
+    lines = path.read_text().splitlines()
+    lines[400] = lines[400].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        pisweep.measure_sweep(path)
+    with pytest.raises(ValueError):
+        pisweep.missed_edges_from_wave(path)
+
+
+def test_bench_code_without_settled_edge(tmp_path):
+    # code 17 loses the two edges left after settling
+    path = tmp_path / "pi_sweep.txt"
+    train, starts = bench_wave(path, BENCH_PHASES)
+    edges = visit_edges(train, starts, first_visit(17))
+    assert len(edges) == PERIODS
+    bench_wave(path, BENCH_PHASES, missing=set(edges[2:]))
+    with pytest.raises(ValueError, match="17"):
+        pisweep.measure_sweep(path)
+
+
+def test_post_prints_every_figure(tmp_path, monkeypatch, capsys):
+    bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES, revisit_shift=100.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pi_post.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert set(printed) == {"quadrature_error_ps", "missed_edges", "inl_deg", "span4_ps", "span8_ps", "dnl_ps",
+                            "duty_pct", "duty_range_pct", "mix_high_frac", "mix_low_frac", "power_mw",
+                            "load_power_mw"}
+    assert float(printed["quadrature_error_ps"]) < 0.5
+    assert printed["missed_edges"] == "7"
+    assert float(printed["mix_high_frac"]) == pytest.approx(1.75 / VDD, abs=1e-3)
+    assert float(printed["mix_low_frac"]) == pytest.approx(0.05 / VDD, abs=1e-3)
+    assert float(printed["duty_pct"]) == pytest.approx(5.0, abs=0.2)
+    assert float(printed["power_mw"]) == pytest.approx(1.8, rel=1e-3)
+    assert float(printed["load_power_mw"]) == pytest.approx(3.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("phase, skew", [("cq1", 12.0), ("cqb1", -30.0), ("cib1", 190.0)])
+def test_post_reads_the_quadrature_at_the_inputs(tmp_path, monkeypatch, capsys, phase, skew):
+    bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES, input_skew={phase: skew})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    pi_post.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["quadrature_error_ps"]) == pytest.approx(abs(skew), abs=0.5)
+
+
+def test_post_fails_without_an_input_phase(tmp_path, monkeypatch, capsys):
+    bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES, drop_columns=("v(cqb1)",))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pi_post.main() == 1
+    captured = capsys.readouterr()
+    assert "cqb1" in captured.err
+    assert "quadrature_error_ps" not in captured.out
+
+
+def test_post_fails_loudly(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pi_post.main() == 1
+    assert capsys.readouterr().err.startswith("pi_post:")
+
+    bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES, drop_columns=("v(xpi.xcoreb.mix)",))
+    assert pi_post.main() == 1
+    assert "xpi.xcoreb.mix" in capsys.readouterr().err
+
+    train, starts = bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES)
+    bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES,
+               missing=set(visit_edges(train, starts, first_visit(9))[2:]))
+    assert pi_post.main() == 1
+    assert "9" in capsys.readouterr().err

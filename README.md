@@ -69,7 +69,7 @@ Odd bits leave on CKPI's rising edge, which training aligns, and even bits on it
 
 ## Model
 
-The model takes its parameters from three block decks simulated at the corner (`model/blocks.py`). In a mismatch sample each deck holds three independent instances of a segment's blocks, so the segments differ. In a nominal run the three segments are identical, so each deck holds segment 1's blocks alone on their real loads, the clock input still drives every branch, and the readers give segment 1's parameters to all three. A run is a sample when the header that signoff writes sets `MC_MM_SWITCH` to 1 and `SIGNOFF_SEED` holds the sample's number. A nominal run has 0 and an empty seed, and the bench stops on anything else.
+The model takes its parameters from three block decks simulated at the corner (`sim/blocks.py`). In a mismatch sample each deck holds three independent instances of a segment's blocks, so the segments differ. In a nominal run the three segments are identical, so each deck holds segment 1's blocks alone on their real loads, the clock input still drives every branch, and the readers give segment 1's parameters to all three. A run is a sample when the header that signoff writes sets `MC_MM_SWITCH` to 1 and `SIGNOFF_SEED` holds the sample's number. A nominal run has 0 and an empty seed, and the bench stops on anything else.
 
 | Deck | Cells | Parameters |
 |---|---|---|
@@ -81,7 +81,7 @@ The interpolator deck runs as four decks side by side, one for each quadrant (co
 
 `model/eye.py` builds each electrode's waveform by superposing the step response over one period of PRBS7 at the launch edges of its code, and takes the inner eye opening at the best phase with no noise, the same figure the far-end sampler takes from the transistors. The optical eye sums the three segments with their optical delays. The launch of each segment is its interpolator edge plus its path delay, for each bit parity and direction. Both are timed where CKPI crosses CKPIB, because the retiming flops and muxes switch on the pair, and the interpolator's output pair holds each of its nodes high for less than half the period while the output path deck's bench buffer makes a nearly symmetric pair. The bang-bang flop is clocked by CKPI alone, so its model takes CKPI's own half-supply crossing. `model/bangbang.py` turns the interpolator curve, the local CKI edge and the flop's offset into the probability that the flop reads 1 at a code, with 2 ps rms of random jitter on each clock edge (2.8 ps between the two). That jitter is an assumption, because ngspice's devices are silent in transient. The model's error rate adds the thermal noise of the 50 ohm source over the step's bandwidth (about 76 uV) and is an estimate only.
 
-The training itself is the RTL. `model/logicsim.py` runs `tx_logic` in Icarus under cocotb, with each `bb_k` drawn from the model at the code that the pins select. The model reads the code back from the `piq` and `pit` pins and refuses a pattern that is not one-hot and a thermometer filled in its quadrant's direction. The same run records the pins and the gearbox words that the transistor lane is driven from.
+The training itself is the RTL. `sim/logicsim.py` runs `tx_logic` in Icarus under cocotb, with each `bb_k` drawn from the model at the code that the pins select. The model reads the code back from the `piq` and `pit` pins and refuses a pattern that is not one-hot and a thermometer filled in its quadrant's direction. The same run records the pins and the gearbox words that the transistor lane is driven from.
 
 ## Interpolator
 
@@ -235,6 +235,23 @@ The last row is the rest of the run's total, because those benches print no CPU 
 
 Every row that is still open, and every part of the specification not built yet, is listed in `signoff/pending`.
 
+## Folders
+
+| Folder | What it holds |
+|---|---|
+| `spice/` | the hand-written subcircuits, one block a file, and the segment and lane that connect them |
+| `rtl/` | the synthesisable SystemVerilog of the logic |
+| `layout/` | the klayout.db script of each drawn block |
+| `model/` | the model as equations: channel fit, eye by superposition, bang-bang flop, interpolator phase against code, optical sum and PRBS7 |
+| `sim/` | what runs simulators and measures their waveforms: the block decks and their readers (`blocks.py`), the RTL under cocotb (`logicsim.py`), the far-end sampler and power readers (`farend.py`) and the `pi` bench's sweep reader (`pisweep.py`) |
+| `benches/` | the ngspice decks and the scripts of each bench that signoff runs |
+| `signoff/` | the sign-off configurations, the locked limits and `pending` |
+| `sweeps/` | configurations of the longer runs outside CI, which make targets start |
+| `flow/` | the OpenROAD flow script, its settings and the constraints |
+| `scripts/` | plots, the datasheet tables and the CI job count |
+| `tests/` | the tests, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `doc/` | the datasheet, design notes, design review, crossed corners and plots |
+
 ## Running it
 
 The project needs the `signoff` command, the sign-off tool of this flow. It is not part of this repository. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which is not a sign-off.
@@ -265,6 +282,6 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (
 | `driver` | `benches/driver.sp` | retime, muxes, SST, pads and channel, post tap off and at six slices | `deemph_off_db`, `deemph_max_db` |
 | `rl` | `benches/rl.sp` | ac at each pad, data high, data low and idle | `s11_db` |
 
-The lane bench runs the same block decks as the model bench, and trains the RTL on the model in Icarus (`model/logicsim.py`). That run then writes CODEk to three codes below and three above each edge code, sets the trained codes with POST 0 and PRBS7 on, and then POST 6. It records the pins that the logic drives at each step and the gearbox words. A short deck of the whole lane holds the lower codes, then the upper ones, and each transistor bang-bang flop must read 0 and then 1. It runs after the first of the two data decks ends, so that no more than two lane decks are in memory at once. A mismatch counts as an error. The two data decks drive the code, post and enable pins from the record, and the word flops carry the recorded words. The far-end sampler (`model/farend.py`) aligns once on electrode 1 and checks electrodes 2 and 3 at the same bit index, 100 and 200 ps later, so a segment one UI off shows as errors. Its decisions at each electrode also go through the RTL checker, and a difference between the two counts adds to the errors. Swing, launch error and eye height come from the post-off deck and power from the other. The lane decks, the block decks and the `pi` sweep use KLU (`.options klu`), which halved the lane decks' CPU time with every figure unchanged and cut the block decks' by a third. The `pi` sweep also runs at a 10 ps step, where its INL moved by at most 0.14 degrees against 5 ps.
+The lane bench runs the same block decks as the model bench, and trains the RTL on the model in Icarus (`sim/logicsim.py`). That run then writes CODEk to three codes below and three above each edge code, sets the trained codes with POST 0 and PRBS7 on, and then POST 6. It records the pins that the logic drives at each step and the gearbox words. A short deck of the whole lane holds the lower codes, then the upper ones, and each transistor bang-bang flop must read 0 and then 1. It runs after the first of the two data decks ends, so that no more than two lane decks are in memory at once. A mismatch counts as an error. The two data decks drive the code, post and enable pins from the record, and the word flops carry the recorded words. The far-end sampler (`sim/farend.py`) aligns once on electrode 1 and checks electrodes 2 and 3 at the same bit index, 100 and 200 ps later, so a segment one UI off shows as errors. Its decisions at each electrode also go through the RTL checker, and a difference between the two counts adds to the errors. Swing, launch error and eye height come from the post-off deck and power from the other. The lane decks, the block decks and the `pi` sweep use KLU (`.options klu`), which halved the lane decks' CPU time with every figure unchanged and cut the block decks' by a third. The `pi` sweep also runs at a 10 ps step, where its INL moved by at most 0.14 degrees against 5 ps.
 
 A transistor run proves no low error rate: the lane compares a few hundred bits, and ngspice's devices have no noise in transient.
