@@ -6,8 +6,10 @@ Each fault below was shown with a failing case. R1 to R9 came from the first rev
 from a second reading, T1 to T5 from a review of the plan for the logic, the model, the drawn
 interpolator and the flow, made with the built netlists in hand, U1 to U4 from a review of the
 operating range, the CI time and the optical PAM4 mode, made with the drawn interpolator in the
-lane, and V1 to V5 from a review of the interpolator on its own clock input, made with a
-clean-clone CI run and runs outside it. The last column names the test or
+lane, V1 to V5 from a review of the interpolator on its own clock input, made with a
+clean-clone CI run and runs outside it, and W1 to W5 from a review of the plan for the cold end
+of the range, the light along the electrode and the drawn driver, made by reading and hand
+arithmetic. The last column names the test or
 run that covers the fault, or says that the part it needs is not built yet (those parts stand in
 ``signoff/pending``).
 
@@ -288,3 +290,54 @@ run that covers the fault, or says that the part it needs is not built yet (thos
      - Row ``ckin_quadrature`` on the ``pi`` bench; row ``ckin_branch_quadrature`` on the ``ser10``
        bench keeps the twelve branches matched on equal loads and must catch the planted swap of
        segment 1's Q and QB buffers.
+   * - W1
+     - Segments 1 and 2 see the same CKI edge and segment 2's curve sits slightly early, so
+       e2 = e1 + 1 and segment 2 launches at the CKI edge less its 3-code span. An 8-code span
+       8 ps long beside a 3-code span of 59 ps meets every span row yet spaces the launches
+       149 ps apart, and with the random and duty terms the launch error is 66 ps (0.165 UI).
+     - Launch rows
+     - The 3- and 7-code span errors are held to 8 ps beside the 4- and 8-code ones, so the
+       budget's 25 + 8 + 8 ps holds for every straddle.
+     - Project rows on the ``pi`` bench's 3- and 7-code span errors at every corner and over
+       the five seeds at ss. Not built yet: the bench prints only the 4- and 8-code spans, and
+       the rows come with the interpolator over the whole range.
+   * - W2
+     - Two cores hold 240 CPU minutes in 120 minutes at perfect packing, and one tree read 237
+       and 321 CPU minutes in two clean-clone runs. A tree at 180 on the first kind of run reads
+       about 244 on the second, and the drawn driver adds about a quarter to every lane deck.
+     - CI time
+     - A clean-clone run spends at most 160 CPU minutes, and the drawn driver's deck cost is
+       measured and paid for within it. Every bench prints its own CPU time.
+     - The README's table of CPU minutes by bench from each clean-clone ``.ci/run``, with
+       ``nproc`` and the wall time; ``ci_time`` stands in ``signoff/pending`` while the total is
+       over 160 CPU minutes or the wall time over 30 minutes on 8 cores.
+   * - W3
+     - ``post_tap_polarity`` swaps ``post`` and ``postb`` in ``spice/sst.sp`` with no build step.
+       Once ``sst`` has its layout key the driver bench simulates the drawn cell, which the patch
+       never touches, so either the bench cannot run (a crash is no catch) or it reads about
+       12 dB and nothing is caught.
+     - Faults
+     - Plant the swap in a block that stays schematic (the retiming flops' post outputs, for
+       example), or patch the layout script and the schematic together with a build step.
+     - The moved fault caught by ``deemph_max`` in the first sign-off with the drawn driver.
+       Not built yet: the driver is not drawn, and the fault still patches ``spice/sst.sp``,
+       which every bench simulates today.
+   * - W4
+     - Each side of ``spice/sst.sp`` holds six single slices and one slice instance with ten of
+       every device on one set of inner nets. Ten drawn slices have ten sets of inner nets, so
+       the layout keeps about 63 nets and 135 devices a side more than the schematic and LVS
+       fails.
+     - LVS
+     - The schematic writes the ten main slices as ten instances of one slice, which simulates
+       the same.
+     - LVS of ``signoff/sst.toml``, and the lane's rows unchanged at tt on the rewritten
+       schematic before the layout lands. Not built yet: the schematic still uses one instance
+       with ten of each device.
+   * - W5
+     - Runs outside CI read two CKPI periods outside the window at ss, tt and ff at 1.71 V and
+       -40 C and at ss at 1.89 V. The cold rows hold INL, span, step and duty, so a cell that
+       meets them but still stretches an edge at a quadrant crossing in the cold passes CI.
+     - Interpolator
+     - Each cold row's bench run also holds ``missed_edges`` at most 0.
+     - The missed-edge rows at ss, tt and ff at 1.71 V and -40 C. Not built yet: the cold rows at
+       tt and ff and the missed-edge rows come with the interpolator over the whole range.
