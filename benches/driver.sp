@@ -90,5 +90,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata driver_off.txt v(ep_off) v(en_off)
 wrdata driver_max.txt v(ep_max) v(en_max)
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -9,6 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sim.blocks import cpu_s  # noqa: E402
+
 CORNERS = ("slow", "fast")
 ROUTE_LOG = "logs/sky130hd/tx_logic/base/5_2_route.json"
 ROUTE_KEY = "detailedroute__route__drc_errors"
@@ -70,6 +74,7 @@ def main():
     subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(work)], check=True)
     for name, value in figures(work).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {cpu_s():.4g}")
     return 0
 
 

@@ -304,11 +304,6 @@ def bench_settings():
             float(os.environ.get("SIGNOFF_VDD", "1.8")), int(os.environ.get("SIGNOFF_SEED", "1") or 1))
 
 
-def cpu_s(who):
-    usage = resource.getrusage(who)
-    return usage.ru_utime + usage.ru_stime
-
-
 def parse_options(arguments):
     """The lane's option: --segment3-offset N runs only the main data deck, with
     segment 3 N codes off its trained code (modulo 32)."""
@@ -394,7 +389,7 @@ def print_cpu(front_cpu_s, deck_cpu_s):
     print(f"cpu_front_s = {front_cpu_s:.4g}")
     for name, seconds in deck_cpu_s.items():
         print(f"cpu_{name}_s = {seconds:.4g}")
-    print(f"cpu_s = {cpu_s(resource.RUSAGE_CHILDREN) + cpu_s(resource.RUSAGE_SELF):.4g}")
+    print(f"cpu_s = {blocks.cpu_s():.4g}")
 
 
 def main():
@@ -403,7 +398,7 @@ def main():
 
     # front part: the model at this corner, and training on it with the real logic
     curves, offsets, paths, first_edge = front_part(folder, header, netlist, vdd)
-    front_cpu_s = cpu_s(resource.RUSAGE_CHILDREN)
+    front_cpu_s = blocks.cpu_s(resource.RUSAGE_CHILDREN)
     segments = [eye.segment_parameters(curve, offset) for curve, offset in zip(curves, offsets)]
     record = logicsim.lane_record(segments, folder / "logic", seed=seed, words=word_count(CHECKED_BITS),
                                   bang_codes=BANG_CODES)

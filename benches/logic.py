@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 from cocotb.triggers import FallingEdge, RisingEdge  # noqa: E402
 
 from model import bangbang, piphase, prbs  # noqa: E402
-from sim import logicsim  # noqa: E402
+from sim import blocks, logicsim  # noqa: E402
 
 CODES = piphase.CODES
 PERIOD_PS = piphase.PERIOD_PS
@@ -733,6 +733,7 @@ def main():
     print(f"failures = {sum(1 for _, misses in outcomes if misses)}")
     if reset is not None:
         print(f"reset_unknown = {reset['unknown']}")
+    print(f"cpu_s = {blocks.cpu_s():.4g}")
     return 1 if undecided else 0
 
 

@@ -4,7 +4,6 @@
 import copy
 import json
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -179,9 +178,7 @@ def main():
 
     for name, seconds in front["cpu_s"].items():
         print_figure(f"cpu_{name}_s", seconds)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print_figure("cpu_s", children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime)
+    print_figure("cpu_s", blocks.cpu_s())
     return 0
 
 

@@ -40,7 +40,7 @@ def main():
 
     # front part and training, as in the NRZ lane
     curves, offsets, paths, first_edge = lane.front_part(folder, header, netlist, vdd)
-    front_cpu_s = lane.cpu_s(resource.RUSAGE_CHILDREN)
+    front_cpu_s = blocks.cpu_s(resource.RUSAGE_CHILDREN)
     segments = [eye.segment_parameters(curve, offset) for curve, offset in zip(curves, offsets)]
     words = lane.word_count(CHECKED_SYMBOLS)
     record = logicsim.pam4_record(segments, folder / "logic", seed=seed, words=words)

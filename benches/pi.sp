@@ -234,5 +234,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata pi_sweep.txt v(ci) v(ci1) v(cq1) v(cib1) v(cqb1) v(ckpi) v(ckpib) v(vddc) i(Vddc) v(vddpi) i(Vddpi) v(sweep) v(xpi.xcorea.mix) v(xpi.xcoreb.mix) v(piq0) v(piq1) v(piq2) v(piq3) v(pit0) v(pit1) v(pit2) v(pit3) v(pit4) v(pit5) v(pit6)
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -137,5 +137,6 @@ let clk_to_mux_ps = clk_to_mux*1e12
 echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
 echo "clk_to_mux_ps = $&clk_to_mux_ps"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -84,5 +84,6 @@ if next > worst
   let worst = next
 end
 echo "s11_db = $&worst"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -200,6 +200,7 @@ if $lastpass gt 0
 else
   echo "ser10 fails at the 800 ps period, no loop slack"
 end
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 
 .end

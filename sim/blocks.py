@@ -4,6 +4,7 @@ import copy
 import math
 import os
 import re
+import resource
 import subprocess
 import time
 from pathlib import Path
@@ -160,6 +161,14 @@ def write_settings(folder):
 def cores():
     """CPU cores this process may run on, as nproc counts them."""
     return len(os.sched_getaffinity(0))
+
+
+def cpu_s(who=None):
+    """User and system CPU seconds of this process and every child it has waited for, or of who alone."""
+    if who is not None:
+        usage = resource.getrusage(who)
+        return usage.ru_utime + usage.ru_stime
+    return cpu_s(resource.RUSAGE_SELF) + cpu_s(resource.RUSAGE_CHILDREN)
 
 
 def run_decks(decks, jobs=3):
