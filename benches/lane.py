@@ -50,8 +50,14 @@ BANG_LOW_UNTIL = 6e-9
 BANG_HIGH_UNTIL = 10.5e-9
 BANG_READ_BEFORE = 0.4e-9
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# The logic side takes four of the library's 437 cells. ngspice spends about
+# 13 s of each lane deck's set-up on the other definitions, so every deck
+# includes a copy of these four alone.
+KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_8",
+             "sky130_fd_sc_hd__dfxtp_1"]
 
 
 CONTROL_PINS = piphase.CONTROL_PINS + [f"post{i}" for i in range(6)] + ["en"]
@@ -72,14 +78,53 @@ FRONT_JOBS = min(3, blocks.cores())
 LANE_JOBS = min(2, blocks.cores())
 
 
-def deck_head(title, header, netlist):
+def library_cells(text, names):
+    """The .subckt definitions of names from a SPICE library, in the library's order."""
+    wanted = {name.lower() for name in names}
+    found, kept, inside = set(), [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if inside:
+                raise ValueError(f"{words[1] if len(words) > 1 else '.subckt'} starts inside another subckt")
+            inside = len(words) > 1 and words[1].lower() in wanted
+            if inside:
+                found.add(words[1].lower())
+        if inside:
+            kept.append(line)
+            if words and words[0].lower() == ".ends":
+                inside = False
+    missing = sorted(wanted - found)
+    if missing:
+        raise ValueError(f"the library has no {', '.join(missing)}")
+    if inside:
+        raise ValueError("the library ends inside a subckt")
+    return "\n".join(kept) + "\n"
+
+
+def kit_cells(folder, library=KIT_LIBRARY):
+    """Copy of the kit cells that the logic side uses, in the deck folder."""
+    path = Path(folder) / "kit_cells.spice"
+    try:
+        text = Path(library).read_text(errors="replace")
+    except OSError as error:
+        raise RuntimeError(f"cannot read the kit's cell library: {error}") from error
+
+    # replaced whole, because a deck written later may share the folder with one that runs
+    spare = path.with_name(f"kit_cells.{os.getpid()}.spice")
+    spare.write_text(f"* {', '.join(KIT_CELLS)} from {library}\n" + library_cells(text, KIT_CELLS))
+    os.replace(spare, path)
+    return path
+
+
+def deck_head(title, header, netlist, folder):
     return [title,
             f".include {header}",
             f".include {netlist}",
             f".include {ROOT / 'spice/segment.sp'}",
             f".include {ROOT / 'spice/lane.sp'}",
             f".include {ROOT / 'benches/channel.sp'}",
-            f".include {KIT_CELLS}",
+            f".include {kit_cells(folder)}",
             blocks.SOLVER,
             ""]
 
@@ -162,7 +207,7 @@ def sent_bits(words):
 
 def word_clock_deck(header, netlist, folder, vdd):
     """A short run of ckin and div5 with the kit clock tree and word flops."""
-    lines = deck_head("* word clock timing", header, netlist)
+    lines = deck_head("* word clock timing", header, netlist, folder)
     lines += blocks.clock_sources(vdd, CLOCK_DELAY)
     lines += ["* divider", blocks.levels_pwl("rst", "rst_div", [(0.0, 1), (RESET_RELEASE, 0)], vdd, edge=CONTROL_EDGE),
               f"Vvddc vddc 0 {vdd}",
@@ -214,7 +259,7 @@ def lane_deck(folder, name, header, netlist, vdd, schedule, data_sources, stop, 
         data_b = ["* word data of serialiser B, held at zero"] + steady_words("db")
     saved = ["v(elp_1)", "v(eln_1)", "v(elp_2)", "v(eln_2)", "v(elp_3)", "v(eln_3)",
              "v(bb_1)", "v(bb_2)", "v(bb_3)"] + [supply["current"] for supply in supply_meta(vdd)]
-    lines = deck_head(f"* lane at one corner, {name} part", header, netlist)
+    lines = deck_head(f"* lane at one corner, {name} part", header, netlist, folder)
     lines += ["* supplies"] + [f"V{pin} {pin} 0 {vdd}" for _, _, pin in SUPPLIES] + [""]
     lines += blocks.clock_sources(vdd, CLOCK_DELAY)
     lines += ["* reference current and divider reset", "Iref 0 iref 50u",

@@ -420,3 +420,46 @@ def test_clock_input_loads_every_phase_equally_and_gates_only_b():
     assert loads == {"cki": 6, "ckq": 6, "ckib": 6, "ckqb": 6}
     assert (instance("ckin", "Xcks")["en"], instance("ckin", "Xcksb")["en"]) == ("vddc", "pam4")
     assert {instance("ckin", name)["y"] for name in ("Xcks", "Xcksb")} == {"cks", "cksb"}
+
+
+LIBRARY = """* a small library
+.subckt cell_a a y vdd vss
+M1 y a vss vss nfet W=1 L=0.15
+.ends
+.SUBCKT cell_b a y vdd vss
+M1 y a vdd vdd pfet W=2 L=0.15
+.ENDS
+.subckt cell_c a y vdd vss
+.ends
+"""
+
+
+def test_library_cells_keep_only_the_named_definitions():
+    text = lane.library_cells(LIBRARY, ["cell_c", "CELL_B"])
+    assert text.splitlines() == [".SUBCKT cell_b a y vdd vss", "M1 y a vdd vdd pfet W=2 L=0.15", ".ENDS",
+                                 ".subckt cell_c a y vdd vss", ".ends"]
+
+
+def test_library_cells_refuse_a_missing_cell():
+    with pytest.raises(ValueError, match="cell_d"):
+        lane.library_cells(LIBRARY, ["cell_a", "cell_d"])
+
+
+@pytest.mark.parametrize("text", [".subckt cell_a a y\nM1 y a 0 0 nfet\n",
+                                  ".subckt cell_a a y\n.subckt cell_b a y\n.ends\n.ends\n"])
+def test_library_cells_refuse_an_unended_definition(text):
+    with pytest.raises(ValueError):
+        lane.library_cells(text, ["cell_a"])
+
+
+def test_kit_cells_of_a_missing_library_fail(tmp_path):
+    with pytest.raises(RuntimeError):
+        lane.kit_cells(tmp_path, library=tmp_path / "absent.spice")
+
+
+def test_lane_decks_include_the_kit_cells_alone(tmp_path):
+    library = tmp_path / "library.spice"
+    library.write_text("\n".join(f".subckt {name} a y\n.ends" for name in lane.KIT_CELLS + ["other_cell"]) + "\n")
+    copy = lane.kit_cells(tmp_path, library=library).read_text()
+    assert all(f".subckt {name} " in copy for name in lane.KIT_CELLS)
+    assert "other_cell" not in copy
