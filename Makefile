@@ -59,7 +59,7 @@ signoff:
 # (make signoff or .ci/run)
 LANE_RUNS ?= build/signoff/lane/spec/lane
 MODEL_RUNS ?= build/signoff/lane/spec/model
-PAM4_RUNS ?= build/signoff/lane/spec/pam4
+PAM4_RUNS ?= $(LANE_RUNS)
 
 plots:
 	$(PYTHON) scripts/plot_channel.py
@@ -142,6 +142,6 @@ PAM4_CORNERS ?= ss,ff
 .PHONY: pam4-corners
 pam4-corners:
 	mkdir -p build/pam4
-	OMP_NUM_THREADS=1 $(SIGNOFF) sim signoff/lane.toml pam4 --corner $(PAM4_CORNERS) --samples 0 -j 2 \
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim sweeps/pam4_corners.toml pam4 --corner $(PAM4_CORNERS) --samples 0 -j 2 \
 		--out build/pam4/runs > build/pam4/pam4.log 2>&1; \
 		status=$$?; cat build/pam4/pam4.log; exit $$status

@@ -50,6 +50,10 @@ BANG_LOW_UNTIL = 6e-9
 BANG_HIGH_UNTIL = 10.5e-9
 BANG_READ_BEFORE = 0.4e-9
 
+# PAM4 deck: 127 symbols at 2.5 GBd after the same start bits
+PAM4_CHECKED_SYMBOLS = 127
+PAM4_BIT_RATE = 2 / UI
+
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -350,13 +354,20 @@ def bench_settings():
 
 
 def parse_options(arguments):
-    """The lane's option: --segment3-offset N runs only the main data deck, with
-    segment 3 N codes off its trained code (modulo 32)."""
+    """The lane's options: --segment3-offset N runs only the main data deck, with
+    segment 3 N codes off its trained code (modulo 32), and --pam4-at CORNERS
+    adds the PAM4 deck at the corners named, comma-separated."""
     parser = argparse.ArgumentParser(prog="lane.py")
     parser.add_argument("--segment3-offset", type=int, default=None, metavar="N")
+    parser.add_argument("--pam4-at", default="", metavar="CORNERS")
     options = parser.parse_args(arguments)
     if options.segment3_offset is not None and options.segment3_offset % piphase.CODES == 0:
         parser.error("--segment3-offset must move the code")
+    options.pam4_at = [corner for corner in options.pam4_at.split(",") if corner]
+    if any(not corner.replace("_", "").isalnum() for corner in options.pam4_at):
+        parser.error(f"--pam4-at takes corner names separated by commas, not {','.join(options.pam4_at)!r}")
+    if options.pam4_at and options.segment3_offset is not None:
+        parser.error("--pam4-at and --segment3-offset do not go together")
     return options
 
 
@@ -429,6 +440,75 @@ def offset_run(folder, header, netlist, vdd, record, first_edge, curves, paths, 
     return deck_cpu_s
 
 
+def symbol_bits(words, words_b):
+    """Data bits of the sent PAM4 symbols, MSB then LSB, from the words of serialisers A and B.
+
+    A carries the MSB and B the MSB xor LSB, so LSB = A xor B.
+    """
+    stream_a = np.asarray(sent_bits(words))
+    stream_b = np.asarray(sent_bits(words_b))
+    if stream_a.shape != stream_b.shape:
+        raise ValueError("serialisers A and B need the same count of words")
+    return np.stack((stream_a, stream_a ^ stream_b), axis=1).ravel().tolist()
+
+
+def pam4_part(folder, header, netlist, vdd, segments, seed, first_edge):
+    """The RTL's PAM4 record on the model, and the lane deck in PAM4 mode that it drives."""
+    record = logicsim.pam4_record(segments, folder / "logic_pam4", seed=seed,
+                                  words=word_count(PAM4_CHECKED_SYMBOLS))
+    (folder / "logic_pam4_record.json").write_text(json.dumps(record))
+    part = record["pam4"]
+    window = check_window(first_edge, PAM4_CHECKED_SYMBOLS)
+    deck = lane_deck(folder, "pam4", header, netlist, vdd, [(0.0, part["pins"])],
+                     word_sources(part["words"], first_edge, vdd), window["t1"] + 2 * UI,
+                     pam4=1, data_b=word_sources(part["words_b"], first_edge, vdd, bus="db"))
+    return record, window, deck
+
+
+def pam4_figures(folder, record, window, vdd, curves, paths):
+    """Errors, eyes, levels, RLM and power of the PAM4 deck from the light, beside the model's eye."""
+    part = record["pam4"]
+    codes = recorded_codes(part["pins"])
+    sent = symbol_bits(part["words"], part["words_b"])
+    meta = analysis_meta(sent, dict(name="main", **window), vdd, codes, record["train"]["edges"])
+    (folder / "pam4_meta.json").write_text(json.dumps(meta))
+    waves = farend.load_waves(folder / "pam4_waves.txt")
+    found = farend.analyse_pam4(waves, meta)
+    mismatches = rtl_check_mismatches(found["decided"], sent, folder / "check_pam4",
+                                      check=logicsim.check_bits_pam4)
+    power_mw = farend.mean_power_mw(waves, meta["supplies"], [(window["t0"], window["t1"])])
+    by_group, by_rail = farend.group_power_mw(waves, meta["supplies"], [(window["t0"], window["t1"])],
+                                              meta["rails"])
+    model = eye.pam4_eye(curves, paths, codes)
+    return {"codes": codes, "found": found, "mismatches": mismatches, "power_mw": power_mw,
+            "by_group": by_group, "by_rail": by_rail, "model": model,
+            "eye_error_pct": agreement_pct(model["eye_v"], found["pam4_eye_v"])}
+
+
+def print_pam4(figures):
+    found = figures["found"]
+    print(f"pam4_symbols = {found['symbols']}")
+    print(f"pam4_bits = {found['bits']}")
+    print(f"pam4_symbol_errors = {found['symbol_errors']}")
+    print(f"pam4_errors = {found['bit_errors'] + figures['mismatches']}")
+    print(f"pam4_checker_mismatches = {figures['mismatches']}")
+    for k, height in enumerate(found["pam4_eyes_v"], start=1):
+        print(f"pam4_eye_{k}_v = {height:.4g}")
+    print(f"pam4_eye_v = {found['pam4_eye_v']:.4g}")
+    for level, mean in enumerate(found["level_means_v"]):
+        print(f"pam4_level_{level}_v = {mean:.4g}")
+    print(f"pam4_rlm = {found['pam4_rlm']:.4f}")
+    print(f"model_pam4_eye_v = {figures['model']['eye_v']:.4g}")
+    print(f"model_pam4_rlm = {figures['model']['rlm']:.4f}")
+    print(f"pam4_eye_error_pct = {figures['eye_error_pct']:.2f}")
+    print(f"pam4_power_mw = {figures['power_mw']:.4g}")
+    for group, power in figures["by_group"].items():
+        print(f"pam4_power_{group}_mw = {power:.4g}")
+    for rail, power in figures["by_rail"].items():
+        print(f"pam4_power_{rail}_mw = {power:.4g}")
+    print(f"pam4_energy_pj = {figures['power_mw'] * 1e-3 / PAM4_BIT_RATE * 1e12:.4g}")
+
+
 def print_cpu(front_cpu_s, deck_cpu_s):
     """CPU seconds of the front part, of each lane deck and of the whole bench."""
     print(f"cpu_front_s = {front_cpu_s:.4g}")
@@ -470,8 +550,21 @@ def main():
                                windows[name]["t1"] + 2 * UI, max_step))
     decks.append(lane_deck(folder, "bang", header, netlist, vdd, bang_schedule, idle_words, BANG_HIGH_UNTIL))
 
-    # The short bang-bang deck follows the first lane deck to end.
+    # The PAM4 deck shares this front part and training, and the RTL trains
+    # the same codes for it.
+    pam4_run = pam4 = None
+    if os.environ.get("SIGNOFF_CORNER", "") in options.pam4_at:
+        pam4_run = pam4_part(folder, header, netlist, vdd, segments, seed, first_edge)
+        pam4_codes = recorded_codes(pam4_run[0]["pam4"]["pins"])
+        if pam4_codes != codes:
+            raise RuntimeError(f"the PAM4 record trained {pam4_codes}, not {codes}")
+        decks.append(pam4_run[2])
+
+    # The short bang-bang deck follows the first lane deck to end, and the
+    # PAM4 deck the next, so no more than two lane decks are in memory at once.
     deck_cpu_s = blocks.run_decks(decks, jobs=LANE_JOBS)
+    if pam4_run is not None:
+        pam4 = pam4_figures(folder, pam4_run[0], pam4_run[1], vdd, curves, paths)
 
     # bang-bang reads either side of the trained edge
     bang_checks = []
@@ -540,6 +633,8 @@ def main():
         print(f"launch_{k}_{name}_ps = {value:.1f}")
         print(f"model_launch_{k}_{name}_ps = {model_launch[(k, name)]:.1f}")
     print_optical(optical)
+    if pam4 is not None:
+        print_pam4(pam4)
 
     print_cpu(front_cpu_s, deck_cpu_s)
 

@@ -24,7 +24,6 @@ CONFIGURATIONS = ("lane", "pi")
 # where each bench's figures come from
 SOURCES = {
     "lane": "transistors, extracted interpolator",
-    "pam4": "transistors, extracted interpolator",
     "model": "model, blocks simulated",
     "pi": "extracted",
     "driver": "schematic",
@@ -37,7 +36,7 @@ SOURCES = {
 
 # figures that set the model against the transistors
 COMPARISONS = {"lane.eye_error_pct", "lane.launch_model_ps", "lane.odd_even_model_ps",
-               "lane.optical_error_pct", "pam4.pam4_eye_error_pct"}
+               "lane.optical_error_pct", "lane.pam4_eye_error_pct"}
 
 # lane bench figures of the power table, in the order of the table
 POWER_GROUPS = [

@@ -289,7 +289,14 @@ def test_largest_difference_of_missing_figures_fails():
 # segment 3 off its trained code, and the optical agreement
 
 def test_no_option_runs_the_whole_lane():
-    assert lane.parse_options([]).segment3_offset is None
+    options = lane.parse_options([])
+    assert options.segment3_offset is None
+    assert options.pam4_at == []
+
+
+@pytest.mark.parametrize("text, corners", [("tt", ["tt"]), ("ss,ff", ["ss", "ff"]), ("ss_cold,", ["ss_cold"])])
+def test_pam4_at_option(text, corners):
+    assert lane.parse_options(["--pam4-at", text]).pam4_at == corners
 
 
 @pytest.mark.parametrize("text, offset", [("2", 2), ("-2", -2), ("5", 5)])
@@ -298,7 +305,8 @@ def test_segment3_offset_option(text, offset):
 
 
 @pytest.mark.parametrize("arguments", [["--segment3-offset", "two"], ["--segment3-offset", "0"],
-                                       ["--segment3-offset", "32"], ["--segment3-offset"], ["--offset", "2"]])
+                                       ["--segment3-offset", "32"], ["--segment3-offset"], ["--offset", "2"],
+                                       ["--pam4-at", "tt;ss"], ["--pam4-at", "tt", "--segment3-offset", "2"]])
 def test_garbled_option_is_refused(arguments):
     with pytest.raises(SystemExit):
         lane.parse_options(arguments)

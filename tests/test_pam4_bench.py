@@ -7,7 +7,7 @@ from model import optical, prbs
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import pam4  # noqa: E402
+import lane  # noqa: E402
 
 
 def words_of(bits):
@@ -19,7 +19,7 @@ def test_symbol_bits_undo_the_gray_coding():
     # (MSB, LSB) = 10, 11, 01, 00
     stream_a = [1, 1, 0, 0] + [0] * 6
     stream_b = [1, 0, 1, 0] + [0] * 6
-    bits = pam4.symbol_bits(words_of(stream_a), words_of(stream_b))
+    bits = lane.symbol_bits(words_of(stream_a), words_of(stream_b))
     assert bits[:8] == [1, 0, 1, 1, 0, 1, 0, 0]
     assert len(bits) == 20
 
@@ -28,11 +28,11 @@ def test_symbol_bits_give_back_prbs_sent_as_two_streams():
     sent = [int(bit) for bit in prbs.prbs7(80)]
     msb, lsb = sent[0::2], sent[1::2]
     stream_b = [m ^ l for m, l in zip(msb, lsb)]
-    assert pam4.symbol_bits(words_of(msb), words_of(stream_b)) == sent
+    assert lane.symbol_bits(words_of(msb), words_of(stream_b)) == sent
     levels = optical.gray_levels(msb, lsb)
     assert list(levels[:4]) == [2 * a + b for a, b in zip(msb[:4], stream_b[:4])]
 
 
 def test_symbol_bits_need_as_many_words_of_b_as_of_a():
     with pytest.raises(ValueError):
-        pam4.symbol_bits([1, 2, 3], [1, 2])
+        lane.symbol_bits([1, 2, 3], [1, 2])
