@@ -75,9 +75,9 @@ SUPPLIES = [("ckin", "vddc", "vddc_ckin"),
             ("outputs", "vdda", "vdda")]
 RAILS = {rail: [group for group, on, _ in SUPPLIES if on == rail] for rail in ("vddc", "vdda")}
 
-# Memory and cores set the deck counts. A lane deck holds 2.8 GB, and the
-# front part's decks of one instance 0.7 GB each, so a lane bench holds at most
-# 5.6 GB. No more decks run at once than there are cores.
+# Memory and cores set the deck counts. A lane deck holds 3.5 GB, and the
+# front part's decks of one instance 0.76 GB each, so a lane bench holds at
+# most 7 GB. No more decks run at once than there are cores.
 FRONT_JOBS = min(3, blocks.cores())
 LANE_JOBS = min(2, blocks.cores())
 

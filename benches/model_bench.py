@@ -19,7 +19,7 @@ STUCK_LEVEL = 0
 # segment 3 this many codes late and early, against its trained code
 OFFSET_CODES = 2
 
-# Two quadrant decks of a mismatch sample hold about 3.4 GB, what a model run
+# Two quadrant decks of a mismatch sample hold about 4.1 GB, what a model run
 # has beside three lane benches (see benches/lane.py), and never more decks than cores.
 BLOCK_JOBS = min(2, blocks.cores())
 

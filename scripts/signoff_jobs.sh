@@ -3,13 +3,13 @@
 # machine, or for CORES and AVAILABLE_MB when given
 set -euo pipefail
 
-# Peak memory in MB. A lane bench holds two lane decks of 2.8 GB, and any other
-# bench of the lane at most two quadrant decks of a mismatch sample, 1.7 GB
-# each, or the PAM4 bench's one lane deck. The lane bench runs at three
-# corners, so at most three of them hold 5.6 GB at once. signoff/pi.toml runs
-# beside, one job at a time.
-lane_bench=5600
-other_bench=3400
+# Peak memory in MB. A lane bench holds two lane decks of 3.5 GB (resident,
+# measured at tt), and any other bench of the lane at most two quadrant decks
+# of a mismatch sample, 2.0 GB each. The lane bench runs at three corners, so
+# at most three of them hold 7 GB at once. signoff/pi.toml runs beside, one
+# job at a time.
+lane_bench=7000
+other_bench=4100
 lane_corners=3
 beside=2000
 spare=512

@@ -15,12 +15,12 @@ def jobs(*arguments):
 
 @pytest.mark.parametrize("cores, available_mb, expected", [
     (2, 24000, 2),
-    (8, 23600, 4),
+    (8, 23600, 3),
     (8, 64000, 8),
     (1, 64000, 1),
     (4, 12000, 1),
-    (4, 13712, 2),
-    (4, 13711, 1),
+    (4, 16512, 2),
+    (4, 16511, 1),
 ])
 def test_jobs_follow_cores_and_memory(cores, available_mb, expected):
     result = jobs(cores, available_mb)
@@ -29,8 +29,8 @@ def test_jobs_follow_cores_and_memory(cores, available_mb, expected):
 
 
 def test_too_little_memory_for_one_lane_bench_fails():
-    result = jobs(8, 8111)
-    assert result.returncode != 0 and "needs 8112 MB" in result.stderr
+    result = jobs(8, 9511)
+    assert result.returncode != 0 and "needs 9512 MB" in result.stderr
     assert result.stdout == ""
 
 
