@@ -121,7 +121,7 @@ With `pam4` set (`CTRL` bit 4) the three equal segments make an optical DAC. Lig
 
 Serialiser B is a second `ser10` on the same LD with its own CKI branch. The branches of A and B are the same gated buffer in `ckin` (its first stage, then a NAND2 with the 16/32 inverter's drive), with A's enable tied high and B's on `pam4`, so they match in delay and load and B's clock is held in NRZ mode. Every segment has the same static select (`sel2`) at its retiming inputs. Segments 1 and 2 are tied to A and segment 3 follows `pam4`, so both trunks drive three selects on about 100 fF of wire. In NRZ mode A feeds all three segments as before, B's word flops are held at zero, and every NRZ row is met as before. The select adds about 70, 90 and 50 ps to the data path at tt, ss and ff (a scratch deck of the select on its loads), inside the retiming window. Training, the interpolators, the retiming, the post tap, the drivers and the 100 ps targets are the same in both modes. The logic takes a 40-bit word in PAM4 mode, symbol i with its MSB in `tx_word[2i]` and its LSB in `tx_word[2i+1]`, and splits it into the two 20-bit streams for two gearboxes. The PRBS7 generator and checker run on the 40-bit word.
 
-The `pam4` bench runs the whole transistor lane in PAM4 mode. Its front part and training are the lane bench's, then the RTL (`logicsim.pam4_record`) sets the trained codes with the post tap off, sets `pam4` and PRBS7, and records both serialisers' words and the pins. One deck drives the lane with them. The far end sums the three electrode inputs along the light, aligns on electrode 1 against stream A, places three slicers at the midpoints of the four level means at the one phase that maximises the smallest eye, decodes each symbol and feeds the bits to the RTL checker in PAM4 mode. A difference between the checker's count and the slicers' adds to the errors. It prints the three eye heights, the smallest as `pam4_eye_v`, the level means and `pam4_rlm`, the level separation mismatch ratio as IEEE 802.3 clause 120D defines it for PAM4 transmitters (no compliance is claimed). In CI the bench runs at tt only. `make pam4-corners` runs the same deck at ss and ff outside CI. The model's PAM4 eye comes from the same pulse responses at every corner (`model` bench).
+At tt the lane bench also runs the whole transistor lane in PAM4 mode, on its own front part and training (`--pam4-at tt`). The RTL (`logicsim.pam4_record`) sets the trained codes with the post tap off, sets `pam4` and PRBS7, and records both serialisers' words and the pins. One deck drives the lane with them. The far end sums the three electrode inputs along the light, aligns on electrode 1 against stream A, places three slicers at the midpoints of the four level means at the one phase that maximises the smallest eye, decodes each symbol and feeds the bits to the RTL checker in PAM4 mode. A difference between the checker's count and the slicers' adds to the errors. It prints the three eye heights, the smallest as `pam4_eye_v`, the level means and `pam4_rlm`, the level separation mismatch ratio as IEEE 802.3 clause 120D defines it for PAM4 transmitters (no compliance is claimed). In CI the PAM4 deck runs at tt only. `make pam4-corners` runs the same deck at ss and ff outside CI, through `benches/pam4.py`, which is the lane bench's front part and the PAM4 deck alone. The model's PAM4 eye comes from the same pulse responses at every corner (`model` bench).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -271,9 +271,8 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| `lane` | `benches/lane.py` | the model's block decks and the word clock run, training of the RTL on the model, then a short bang-bang deck and the whole lane with the recorded pins and gearbox words through ten kit flip-flops, pads and channels, as two decks side by side (post tap off, largest post setting) | `bits`, `errors`, `bang_bang_errors`, `swing_vppd`, `launch_error_ui`, `power_mw`, `eye_error_pct`, `launch_model_ps`, `odd_even_model_ps`, `optical_eye_v`, `optical_width_ps`, `optical_error_pct`, `power_post_off_mw`, codes, eye heights, odd-even skews of the model and the transistors |
+| `lane` | `benches/lane.py` | the model's block decks and the word clock run, training of the RTL on the model, then a short bang-bang deck and the whole lane with the recorded pins and gearbox words through ten kit flip-flops, pads and channels, as two decks side by side (post tap off, largest post setting), and at tt the lane in PAM4 mode on both serialisers' words from the RTL, its optical sum sliced at three levels and checked by the RTL checker | `bits`, `errors`, `bang_bang_errors`, `swing_vppd`, `launch_error_ui`, `power_mw`, `eye_error_pct`, `launch_model_ps`, `odd_even_model_ps`, `optical_eye_v`, `optical_width_ps`, `optical_error_pct`, `power_post_off_mw`, codes, eye heights, odd-even skews of the model and the transistors, and at tt `pam4_errors`, `pam4_bits`, `pam4_eye_K_v`, `pam4_eye_v`, `pam4_rlm`, `pam4_eye_error_pct`, `pam4_power_mw`, `pam4_energy_pj` |
 | `model` | `benches/model_bench.py` | the block decks, the model, training of the RTL on it, a training with one flop stuck, and wake | `train_us`, `stuck_flagged`, `launch_error_ui`, `wake_us`, offsets, path delays, eye heights, `optical_eye_v` and `optical_width_ps` (trained and with segment 3 two codes late and early), `pam4_eye_v`, `pam4_rlm` |
-| `pam4` | `benches/pam4.py` | the lane bench's front part and training, then the whole lane in PAM4 mode on the trained codes, both serialisers' words from the RTL, the optical sum sliced at three levels and checked by the RTL checker | `pam4_errors`, `pam4_bits`, `pam4_eye_K_v`, `pam4_eye_v`, `pam4_rlm`, `pam4_eye_error_pct`, `pam4_power_mw`, `pam4_energy_pj` |
 | `logic` | `benches/logic.py` | the RTL in Icarus around the bang-bang model: training cases, watchdog, pins, gearbox, registers, PRBS7 | `failures`, `reset_unknown` |
 | `flow` | `benches/flow.py` | the logic through the kit's stock OpenROAD flow (`flow/run.sh`), then timed one corner a session | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations` |
 | `pi` | `benches/pi.sp` | the interpolator on segment 1's branch of `ckin`, with the lane's wire and CKPI loads, through its 32 codes, crossing every quadrant boundary both ways | `quadrature_error_ps` (at the cell's inputs), `inl_deg`, `span4_ps`, `span8_ps`, `dnl_ps`, `duty_pct`, `duty_range_pct`, `missed_edges` (CKPI periods outside 800 ps plus or minus two steps), `mix_high_frac` and `mix_low_frac` (the mix nodes' swing for their worst code, in parts of the supply), `power_mw` (interpolator and bias), `load_power_mw` (clock input and loads) |
