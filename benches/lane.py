@@ -485,6 +485,14 @@ def pam4_figures(folder, record, window, vdd, curves, paths):
             "eye_error_pct": agreement_pct(model["eye_v"], found["pam4_eye_v"])}
 
 
+def print_power_split(prefix, by_group, by_rail):
+    """Power of each block group and each rail, with prefix ahead of each name."""
+    for group, power in by_group.items():
+        print(f"{prefix}power_{group}_mw = {power:.4g}")
+    for rail, power in by_rail.items():
+        print(f"{prefix}power_{rail}_mw = {power:.4g}")
+
+
 def print_pam4(figures):
     found = figures["found"]
     print(f"pam4_symbols = {found['symbols']}")
@@ -502,10 +510,7 @@ def print_pam4(figures):
     print(f"model_pam4_rlm = {figures['model']['rlm']:.4f}")
     print(f"pam4_eye_error_pct = {figures['eye_error_pct']:.2f}")
     print(f"pam4_power_mw = {figures['power_mw']:.4g}")
-    for group, power in figures["by_group"].items():
-        print(f"pam4_power_{group}_mw = {power:.4g}")
-    for rail, power in figures["by_rail"].items():
-        print(f"pam4_power_{rail}_mw = {power:.4g}")
+    print_power_split("pam4_", figures["by_group"], figures["by_rail"])
     print(f"pam4_energy_pj = {figures['power_mw'] * 1e-3 / PAM4_BIT_RATE * 1e12:.4g}")
 
 
@@ -617,10 +622,7 @@ def main():
     for name in ("swing_vppd", "launch_error_ui", "power_mw"):
         print(f"{name} = {figures[name]:.4g}")
     print(f"power_post_off_mw = {post_off_mw:.4g}")
-    for group, power in figures["power_by_group_mw"].items():
-        print(f"power_{group}_mw = {power:.4g}")
-    for rail, power in figures["power_by_rail_mw"].items():
-        print(f"power_{rail}_mw = {power:.4g}")
+    print_power_split("", figures["power_by_group_mw"], figures["power_by_rail_mw"])
     print(f"eye_error_pct = {max(eye_errors):.2f}")
     print(f"launch_model_ps = {launch_model_ps:.2f}")
     print(f"odd_even_model_ps = {odd_even_model_ps:.2f}")

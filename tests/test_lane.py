@@ -471,3 +471,9 @@ def test_lane_decks_include_the_kit_cells_alone(tmp_path):
     copy = lane.kit_cells(tmp_path, library=library).read_text()
     assert all(f".subckt {name} " in copy for name in lane.KIT_CELLS)
     assert "other_cell" not in copy
+
+
+def test_power_split_names_each_group_and_rail(capsys):
+    lane.print_power_split("pam4_", {"ckin": 13.29, "outputs": 70.57}, {"vddc": 49.15})
+    assert capsys.readouterr().out.splitlines() == ["pam4_power_ckin_mw = 13.29", "pam4_power_outputs_mw = 70.57",
+                                                    "pam4_power_vddc_mw = 49.15"]
