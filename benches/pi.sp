@@ -227,8 +227,7 @@ Cwbbdummy bbdummy 0 5f
 * than the default solver at 2 ps, with every phase within 0.1 ps at ss. A 10 ps
 * step takes a third less again, and on the clock input moved INL by at most 0.14
 * degrees and every span and step error by at most 0.3 ps at tt, ss and ff.
-* Bypass skips devices whose terminal voltages have not moved, as in the lane's decks.
-.options klu bypass=1
+.options klu
 .tran 10p {stop}
 .control
 set wr_singlescale

@@ -37,11 +37,8 @@ SETTINGS_NOTE = "compatibility modes selected: hs a"
 
 # KLU runs these decks about 1.5 times faster than ngspice's default solver.
 # A latch may then start in its other state, so every reader skips the
-# first clocks after reset or enable. Bypass skips a device whose terminal
-# voltages moved less than the tolerances since its last evaluation, which
-# took 14 to 15% off a quadrant deck of a mismatch sample and a lane deck and
-# moved their CKPI and electrode crossings by at most 0.3 ps.
-SOLVER = ".options klu bypass=1"
+# first clocks after reset or enable.
+SOLVER = ".options klu"
 
 # The bench's CKI source crosses half supply at CLOCK_START + EDGE / 2 and
 # every period after, and every phase in ps is taken from those instants.
