@@ -162,7 +162,7 @@ The `flow` bench runs it and prints the worst setup and hold slack at each corne
 
 ## Results
 
-The figures below come from the latest clean-clone `.ci/run`, of commit 6b6cd2d on 2026-12-23 with an empty HOME and alone on the machine (`nproc` 8, 23.5 GB available). It passed 583 tests and exited 0 in 64.4 minutes and 321 CPU minutes. `signoff/pi.toml` ended SIGNOFF PASS beside the lane. `signoff/lane.toml` ended SIGNOFF OPEN: every row met except the interpolator's step, span, duty and missed-edge rows, each listed in `signoff/pending`. Its rows took 58.3 minutes and its faults 5.1 minutes, and all five planted faults were caught. The lane benches at tt, ss and ff ended about 16, 14 and 22 minutes in, the model runs 39 minutes in and the last `pi` runs 47 minutes in. The PAM4 bench started only 45 minutes in and ended 58 minutes in, which set the wall time. The datasheet (`doc/datasheet.md`) gives every row with its limit and source, the power by block and supply in both modes, and the launch budget at ss with mismatch, from this run. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone, driven by the clock input's schematic. Model means the Python model with parameters from block simulations of those same netlists at that corner.
+The figures below come from the latest clean-clone `.ci/run`, of commit 6241087 on 2026-12-23 with an empty HOME and alone on the machine (`nproc` 8, 23.5 GB available). It passed 610 tests and exited 0 in 72.2 minutes and 320.8 CPU minutes. `signoff/pi.toml` ended SIGNOFF PASS beside the lane. `signoff/lane.toml` ended SIGNOFF OPEN: every row met except the interpolator's step, span, duty and missed-edge rows, each listed in `signoff/pending`, and all five planted faults were caught. Every row's figure at every corner and sample equals that of the clean-clone run of commit 6b6cd2d, before the model was split from its runners and before the cuts under CPU time, so the figures quoted from that run still stand. The datasheet (`doc/datasheet.md`) gives every row with its limit and source, the power by block and supply in both modes, and the launch budget at ss with mismatch, from this run. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone, driven by the clock input's schematic. Model means the Python model with parameters from block simulations of those same netlists at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -220,18 +220,26 @@ Four planted faults are run by the lane's sign-off, each as a patch on a copy of
 
 ### CPU time
 
-CI must fit a machine with two cores, where a run must end within 120 minutes, so a whole sign-off may spend at most 200 CPU minutes. The clean-clone run of commit 6b6cd2d spent 321 (user and system time of `.ci/run`, tests and builds included), against 218 for commit b82e8e5 before the PAM4 mode, so `ci_time` stands in `signoff/pending`. By bench, as each bench prints its own CPU time in the CI run:
+CI may get a machine with two cores, where a run must end within 120 minutes. Two cores hold 240 CPU minutes in that time at perfect packing, and one tree's CPU time has moved by a third from one clean-clone run to the next here, so a whole run may spend at most 160 CPU minutes. `.ci/run` times each of its steps and prints the table below from the CPU seconds that every bench run prints (`cpu_s`, `scripts/cpu_table.py`), so the rows add up to the run's total. The row of signoff's own work is the rest of a configuration's time: netlisting, DRC, LVS and extraction, and the deck benches' post scripts. The clean-clone run of commit 6241087 spent 320.8 CPU minutes and 72.2 minutes on 8 cores, so `ci_time` stays in `signoff/pending`.
 
-| Bench | Runs | CPU minutes a run | CPU minutes | Run of b82e8e5 |
-|---|---|---|---|---|
-| `lane` | tt, ss, ff | 27.9, 24.7, 40.6 | 93.2 | 64.7 |
-| `pam4` | tt | 15.2 | 15.2 | |
-| `model`, nominal | tt, ss, ff | 4.6, 4.0, 4.8 | 13.3 | 7.7 |
-| `model`, five seeds | tt, ss | 12.4 and 11.4 on average | 118.6 | 89.1 |
-| `pi`, `ser10`, `driver`, `retime`, `rl`, `logic`, `flow`, `signoff/pi.toml`, the faults, the tests and the builds | | | 80.7 | 56.5 |
-| sum | | | 321 | 218 |
+| Part | Runs | CPU minutes |
+|---|---|---|
+| `lane`, with the PAM4 deck at tt | tt, ss, ff | 108.3 (42.9, 25.4 and 40.0) |
+| `model`, nominal | tt, ss, ff | 9.9 |
+| `model`, five seeds | tt, ss | 119.4 (12.1 to 12.4 a seed at tt, 11.1 to 11.9 at ss) |
+| `pi` | tt, ss, ff, ss at -40 C, five seeds at tt and at ss | 49.8 |
+| `flow` | once | 10.9 |
+| `ser10`, `driver`, `retime`, `rl`, `logic` | every corner | 9.8 |
+| faults: `ser10` three times, `driver` three times, `logic` twice | | 7.1 |
+| signoff's own work and post scripts in `signoff/lane.toml` | | 0.7 |
+| `signoff/pi.toml`: the `pi` bench at ss, and DRC, LVS and extraction | | 3.4 |
+| tests | | 1.6 |
+| system packages, build and layout | | 0.0 |
+| total | | 320.8 |
 
-The last row is the rest of the run's total, because those benches print no CPU time of their own. The PAM4 bench costs 15 CPU minutes at tt, its front part (3.2) and its one lane deck. The lane and model decks cost about a third more than in the run of b82e8e5, since serialiser B, its clock branch and the six selects joined them. Their operating point now needs gmin stepping, and a lane run at tt outside CI on the same machine load read 16% more on its data decks and 38% more on its short bang-bang deck than the tree before (design notes, "Second serialiser and segment selects"). No cut has paid for either yet. The earlier cuts, which brought the run from about 254 to 218 CPU minutes, are in the design notes ("Sign-off time"): one instance of each segment's blocks in the nominal block decks, a 10 ps step in the `pi` sweep, a shorter bang-bang deck and larger steps in the deck at the largest post setting. `.ci/run` takes the lane's job count from `scripts/signoff_jobs.sh`, from `nproc` and the available memory: 4 benches at a time on 8 cores with 24 GB, 2 on 2 cores, with the `pi` configuration one job at a time beside it. The PAM4 bench started 45 minutes into the run, after the model runs, and its end set the wall time of 64.4 minutes.
+The run of commit 6b6cd2d spent 321 CPU minutes on the same benches with the PAM4 deck in a bench of its own, and a run of the tree in between, with device bypass in every deck, 232.5 before it stopped at ff. The CPU time of the same decks moves by a third between runs here, so the table says where the time goes more than what a cut saved. The ten mismatch samples of the model take 37% of the run and the lane 34%. A sample spends 86% of its time in its four interpolator decks, each 22 ns of three segments on their loads, at about 7 CPU s a simulated ns (design notes, "Sign-off time", with every deck kind at tt and ss).
+
+The cuts of this tree keep every figure to its printed digits: the lane decks include the four kit cells that the logic side uses instead of the whole library (14 s off each lane deck's set-up), and the PAM4 deck runs in the lane bench at tt, on its front part and training. Device bypass took 14 to 15% off the interpolator and lane decks with every crossing within 0.3 ps at tt, but at ff the interpolator never settled after its enable, so it was dropped. `.ci/run` takes the lane's job count from `scripts/signoff_jobs.sh`, from `nproc` and the memory that the lane decks (3.5 GB) and the mismatch quadrant decks (2.0 GB) measure: 3 benches at a time on 8 cores with 24 GB, 2 on 2 cores, with `signoff/pi.toml` one job at a time beside them. With 3 benches instead of 4 the run took 72.2 minutes instead of 64.4.
 
 Every row that is still open, and every part of the specification not built yet, is listed in `signoff/pending`.
 
@@ -260,10 +268,10 @@ On a fresh machine with the SKY130 PDK (`$PDK_ROOT`) and `signoff`, two commands
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the whole transistor lane at typical, with its block decks and training (about 16 minutes on four cores) |
+| `make lane` | runs the whole transistor lane at typical, with its block decks, training and the PAM4 deck (about 43 CPU minutes, 25 minutes on four cores) |
 | `make test` | runs the tests |
 
-Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, as many benches at a time as `scripts/signoff_jobs.sh` finds cores and memory for, because a lane deck holds about 2.8 GB), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, `make pi-drive` runs the interpolator on its clock input beside one on 50 ohm sources at codes 0 to 8 and prints the crossings of their selects, ramps and mix nodes, `make pam4-corners` runs the PAM4 bench at ss and ff into `build/pam4`, `make optical-offsets` runs the lane's main deck at tt with segment 3 two codes late and two codes early and `make optical-plot` draws their optical eyes, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
+Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, as many benches at a time as `scripts/signoff_jobs.sh` finds cores and memory for, because a lane deck holds about 3.5 GB), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, `make pi-drive` runs the interpolator on its clock input beside one on 50 ohm sources at codes 0 to 8 and prints the crossings of their selects, ramps and mix nodes, `make pam4-corners` runs the PAM4 bench at ss and ff into `build/pam4`, `make optical-offsets` runs the lane's main deck at tt with segment 3 two codes late and two codes early and `make optical-plot` draws their optical eyes, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
 
 The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`).
 

@@ -146,7 +146,7 @@ Sources: "transistors" is transistor-level simulation of the hand-written netlis
 | model against transistors on the smallest of the three optical PAM4 eyes, trained codes | `pam4_agreement` | 0.07 |  |  | at most 20 % | model against transistors |
 | interpolator INL in degrees of the 800 ps period, on the extracted layout | `inl_extracted` |  | 2.708 |  | at most 9 deg | extracted |
 
-Figures from the clean-clone .ci/run of commit 6b6cd2d.
+Figures from the clean-clone .ci/run of commit 6241087.
 <!-- end of generated table -->
 
 The lane carries 133 bits of PRBS7 at every electrode input with the post tap off and 46 at the largest post setting, so 179 bits a corner. That proves the data path, not a low error rate, and ngspice's devices have no noise in transient. An error rate comes only from the model (the bathtub below) and is an estimate.
@@ -168,7 +168,7 @@ The lane's deck at the largest post setting (six slices of each side on the post
 | sum | `vdda` | 70.6 | 55.8 | 91.1 |
 | total (`power_mw`) | every pin | 119.7 | 100.4 | 144.4 |
 
-Figures from the clean-clone .ci/run of commit 6b6cd2d.
+Figures from the clean-clone .ci/run of commit 6241087.
 <!-- end of generated table -->
 
 ## Optical PAM4 mode
@@ -254,7 +254,7 @@ Every item below is listed in `signoff/pending`, which CI prints, and none is hi
 
 **The logic's parasitics.** The routed logic is timed with the parasitics that OpenRCX extracts with the flow platform's one set of rules, at both corners.
 
-**CI time.** The clean-clone `.ci/run` of commit 6b6cd2d took 64.4 minutes on 8 cores and 321 CPU minutes, against the 30 minutes that the specification aims at and the 200 CPU minutes that let a 2-core machine finish within 120 minutes (`ci_time`, with the table of CPU minutes by bench in the README). Serialiser B, its clock branch and the selects made the lane and model decks about a third dearer, and the PAM4 bench adds 15 CPU minutes, which no cut has paid for yet.
+**CI time.** The clean-clone `.ci/run` of commit 6241087 took 72.2 minutes on 8 cores and 320.8 CPU minutes, against the 30 minutes that the specification aims at and the 160 CPU minutes that keep a 2-core machine within 120 minutes when a run costs a third more than another (`ci_time`, with the table of CPU minutes by bench in the README). The ten mismatch samples of the model take 119 of those minutes and the lane 108, and the cuts so far keep every figure but pay for little.
 
 **PAM4 on transistors at tt only in CI.** The PAM4 deck runs at tt in CI and at ss and ff as `make pam4-corners`, recorded above. No PAM4 run has mismatch, so the RLM near 1 says the segments' swings match without mismatch, not with it.
 

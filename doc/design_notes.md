@@ -338,6 +338,41 @@ A `pi` bench that drives the cell through the clock input on its real CKPI loads
 
 **Interpolator bench on its clock input, in CI.** The clean-clone `.ci/run` of commit b82e8e5 took 37.4 minutes on 8 cores and 218 CPU minutes (user and system time of the whole run), against about 254 before the cuts above. The `pi` bench with `ckin` and its real CKPI loads costs 2.75 and 2.52 CPU minutes a run at tt and ss (its CI decks run again under `/usr/bin/time`), about 0.8 more than the bench on 50 ohm sources, over 16 runs. The clock input's planted swap was aimed at the `pi` bench's quadrature row at first, which would have cost 2.6 CPU minutes at each of three corners; it is aimed at the `ser10` bench's row on the twelve branches instead, 0.8 minutes a corner. The ten model runs with mismatch take 89 of the 218 minutes, and every cut tried on their interpolator decks (fewer periods a code, a later first code, a 20 ps step) moved the phases by more than the launch rows can spare, so `ci_time` stays open.
 
+**Where the time goes with serialiser B.** Before the cuts below, we ran the lane at tt and ss and the model at tt with two mismatch samples (`signoff sim signoff/lane.toml lane --corner tt,ss` and `model --corner tt --samples 2`, tree of commit dd5cdc3, side by side on the 8-core machine) and took each deck's CPU seconds from the benches' prints. The model at ss without mismatch comes from `model --corner ss`, the mismatch samples at ss from the clean-clone `.ci/run` of commit 6241087, whose block decks are the same, the PAM4 deck from its bench on the tree of commit d491629 and the `pi` sweep from the clean-clone run of commit b82e8e5.
+
+| Deck | Simulated (ns) | tt (CPU s) | tt (CPU s a ns) | ss (CPU s) | ss (CPU s a ns) |
+|---|---|---|---|---|---|
+| quadrant deck, one segment | 22.2 | 38 to 49 | 1.7 to 2.2 | 43 to 67 | 1.9 to 3.0 |
+| quadrant deck, three segments (mismatch sample) | 22.2 | 155 to 206 | 7.0 to 9.3 | 137 to 165 | 6.2 to 7.4 |
+| output path deck, one segment | 19.8 | 13 | 0.66 | 13 | 0.63 |
+| output path deck, three segments | 19.8 | 56 to 61 | 2.8 to 3.1 | 53 to 64 | 2.7 to 3.2 |
+| bang-bang deck, one segment | 32.7 | 13 | 0.39 | 13 | 0.40 |
+| bang-bang deck, three segments | 32.7 | 37 to 42 | 1.1 to 1.3 | 34 to 39 | 1.0 to 1.2 |
+| lane, post tap off | 64.4 | 798 | 12.4 | 725 | 11.2 |
+| lane, largest post setting (40 ps steps) | 29.6 | 389 | 13.2 | 338 | 11.3 |
+| lane, bang-bang check | 10.5 | 179 | 17.0 | 179 | 17.1 |
+| lane in PAM4 mode | 64.4 | 836 | 13.0 | | |
+| `pi` sweep | 124.4 | 165 | 1.33 | 151 | 1.22 |
+
+A mismatch sample spends 86% of its time in its four quadrant decks, 8% in the path deck, 5% in the bang-bang deck and the rest in Icarus (samples 1 and 2 at tt: 735 and 735 CPU s in the first run, 879 and 778 s in a second beside other runs). One quadrant deck of sample 1, run again alone, took 157 s: 11 s to read and expand the netlist, 2.4 s for the operating point and 147 s of transient. The transient took 3022 time points for 22.2 ns, so the 10 ps step bounds most of them, and 4.2 Newton iterations a point, 112 s of which went to evaluating the devices. A sample's quadrant deck costs about 3.5 times a one-segment deck for three times the segment devices, likely because each segment's own edges cut the step for the whole deck.
+
+A lane deck spends about a minute before its first time step. Its bang-bang deck stopped after 20 ps took 72 CPU s alone, of which ngspice put 67 s in subcircuit and parameter expansion, against 7 s for a quadrant deck of three segments with half as many lines. Including the kit's whole standard-cell library cost 13 s of it, although the lane takes four of its 437 cells.
+
+**Operating point since serialiser B.** The same short lane deck needed 353 iterations and 8.1 s for its operating point, with ngspice's dynamic gmin stepping. With serialiser B taken out and its SE and SO tied low through 1 kohm, it needed 158 iterations and 3.5 s and no gmin stepping. B's shift register sits on a held clock in NRZ mode, so its latches have no preferred state at time zero, and the direct Newton iteration does not settle them within its 100 iterations. The block decks have no serialiser and already needed gmin stepping for their latches (a quadrant deck's operating point takes 2.4 s). The operating point costs under 1% of a lane deck, so it was left as it is. B's cells also add about 15% to every lane deck's transient, as measured before.
+
+**Cuts.** Each cut is a commit of its own.
+
+1. The lane decks and the word clock deck include a copy of the four kit cells that the logic side uses instead of the whole library (commit 26b3c3d). A lane deck's set-up fell from 75 to 61 CPU s (the short deck above, alone), about 14 s for each of the ten lane decks and four word clock decks of a sign-off. The devices and their order are unchanged, and the short deck's operating point came out identical to the last digit printed.
+2. The lane bench runs the PAM4 deck at tt on its own front part and training, and the PAM4 bench, which ran the same block decks and training again, is left to `make pam4-corners` (commit 5b81efd). That saves one front part, about 190 to 230 CPU s. The PAM4 record trains the same codes as the NRZ record, and the bench stops if it does not.
+
+**Device bypass stopped the interpolator from settling at ff.** Bypass skips evaluating a device whose terminal voltages moved less than the tolerances since its last evaluation. Alone, it took 14% off the first 8 ns of a quadrant deck of sample 1 at tt (56 against 66 CPU s, every CKPI crossing within 0.22 ps) and 15% off the first 25 ns of the lane deck at tt (344 against 403 s, every electrode crossing within 0.28 ps). Run side by side with the tree before it, the model at tt took 199 s against 220 s without mismatch and 742 and 687 s against 879 and 778 s for seeds 1 and 2, with launch errors of 0.02940, 0.02759 and 0.05481 UI against 0.02961, 0.02778 and 0.05485 UI, and the lane at tt read every figure within 0.1 ps of the run before. So every block, lane and `pi` deck took it (commit 755a45b). In the clean-clone `.ci/run` of commit 54b22e4, though, the quadrant 0 deck at ff stopped the model bench and the lane's front part alike: after the enable CKPI rose at phases of 611, 661, 693 and 715 ps, still moving by 20 to 50 ps a period at the end of code 0's slot, where without bypass it has settled within 5 ps. Which devices bypass held there was not traced. Bypass was taken out again (commit 6241087), because a saving that changes what a deck computes at one corner cannot be trusted at the others. That run took 232.5 CPU minutes and 53.0 minutes on 8 cores, with the lane and model runs at ff stopped early.
+
+Two more were measured on the first 8 ns of the same quadrant deck and left out, because they move the phases for little saving: a 20 ps maximum step (10% less, CKPI crossings moved by up to 0.94 ps) and a looser truncation tolerance (`trtol=14`, 7% less, 0.27 ps). `reltol=2e-3` saved 5%. Gear integration cost 19% more.
+
+**Sign-off time after the cuts.** The clean-clone `.ci/run` of commit 6241087, with the two kept cuts and the job count from measured memory, exited 0 in 72.2 minutes and 320.8 CPU minutes on 8 cores, against 64.4 and 321 for commit 6b6cd2d. Every row's figure at every corner and sample came out as in that run, the launch errors of the ten samples included (0.01823 to 0.08812 UI at tt and 0.02456 to 0.1165 UI at ss, seeds 1 and 2 at tt 0.02778 and 0.05485 UI as in the runs above), so the model's move out of its runners and the cuts changed no result. In this run the lane decks at tt cost 842 CPU s (main), 403 s (largest post), 218 s (bang-bang) and 881 s (PAM4), against 798, 389, 179 and 836 s before, and the `pi` runs 49.8 CPU minutes against 34.4 in the run with bypass, so the savings of the kept cuts are smaller than what the same decks move between runs here. `ci_time` stays open.
+
+**Lane decks larger than the job count assumed.** A lane deck holds 3.5 GB resident and a quadrant deck of a mismatch sample 2.0 GB, where `scripts/signoff_jobs.sh` counted 2.8 and 1.7 GB. With four benches at once on 24 GB, three lane benches and a model sample could ask for 26 GB. During the measurements above, two lane benches, two model runs and four lane decks run alone, side by side, ran the machine out of memory and the kernel ended five decks. The job count now takes the measured figures, which gives three benches at a time on 8 cores with 24 GB and still two on 2 cores.
+
 ## PAM4 mode logic
 
 **Mode pin read before its edge.** The first Gray-mapping case of the logic bench read `pam4` on the clock edge that loads its flop, where cocotb still shows the value from before the edge, so the pin seemed to stay at 1 after the write back to NRZ. The bench now reads the pin at the falling edge after that clock edge, as the pin case reads the segment pins.
