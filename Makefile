@@ -145,3 +145,24 @@ pam4-corners:
 	OMP_NUM_THREADS=1 $(SIGNOFF) sim sweeps/pam4_corners.toml pam4 --corner $(PAM4_CORNERS) --samples 0 -j 2 \
 		--out build/pam4/runs > build/pam4/pam4.log 2>&1; \
 		status=$$?; cat build/pam4/pam4.log; exit $$status
+
+# the whole lane at 1.71 V and -40 C at ss, tt and ff, outside CI, each in its
+# own folder under build/cold_lane; a lane bench holds up to 7 GB
+COLD_CORNERS ?= ss_cold tt_cold ff_cold
+COLD_JOBS ?= 2
+COLD_FIGURES = bits errors launch_error_ui launch_model_ps odd_even_model_ps pad_skew_ps zero_dwell_ps \
+	odd_even_skew_1_ps odd_even_skew_2_ps odd_even_skew_3_ps \
+	model_odd_even_skew_1_ps model_odd_even_skew_2_ps model_odd_even_skew_3_ps swing_vppd power_mw
+.PHONY: cold-lane
+cold-lane:
+	mkdir -p build/cold_lane
+	printf '%s\n' $(COLD_CORNERS) | xargs -P $(COLD_JOBS) -I '{}' sh -c \
+		'OMP_NUM_THREADS=1 $(SIGNOFF) sim sweeps/cold_lane.toml lane --corner {} --samples 0 -j 1 \
+			--out build/cold_lane/{} > build/cold_lane/{}.log 2>&1; echo $$? > build/cold_lane/{}.rc'
+	@for corner in $(COLD_CORNERS); do \
+		echo "$$corner exit $$(cat build/cold_lane/$$corner.rc)"; \
+		for figure in $(COLD_FIGURES); do \
+			value=$$(sed -n "s/^$$figure = //p" build/cold_lane/$$corner/spec/lane/$$corner/command.log 2>/dev/null); \
+			echo "  $$figure = $${value:-none}"; \
+		done; \
+	done | tee build/cold_lane/summary.txt

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sim.farend import deemphasis_db, load_waves  # noqa: E402
+from sim.farend import deemphasis_db, load_waves, pad_figures  # noqa: E402
 
 UI = 400e-12
 
@@ -15,12 +15,17 @@ UI = 400e-12
 BITS = "0000111000011110001111100000111000111100001110000011110000"
 
 
-def read_wave(path):
+def read_pads(path):
     waves = load_waves(path)
     names = [name for name in waves if name != "time"]
     if len(names) != 2:
         raise ValueError(f"{path}: expected time and two electrode nodes, got {list(waves)}")
-    return waves["time"], waves[names[0]] - waves[names[1]]
+    return waves["time"], waves[names[0]], waves[names[1]]
+
+
+def read_wave(path):
+    t, positive, negative = read_pads(path)
+    return t, positive - negative
 
 
 def first_centre(t, v, bits):
@@ -45,12 +50,24 @@ def deemphasis(path):
     return ones_db + zeros_db
 
 
+def pads(path):
+    """Skew of the two electrode nodes and dwell of their difference near zero, in ps."""
+    t, positive, negative = read_pads(path)
+    bits = np.array([b == "1" for b in BITS])
+    instants = first_centre(t, positive - negative, bits) + np.arange(len(bits)) * UI
+    skews, dwell = pad_figures(t, positive, negative, instants, bits, np.ones(len(bits), dtype=bool))
+    return max(skews.values(), key=abs), dwell
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     post_off = deemphasis(folder / "driver_off.txt")
     post_max = deemphasis(folder / "driver_max.txt")
     print(f"deemph_off_db = {max(abs(x) for x in post_off):.3f}")
     print(f"deemph_max_db = {min(post_max):.3f}")
+    skew, dwell = pads(folder / "driver_off.txt")
+    print(f"pad_skew_ps = {skew:.2f}")
+    print(f"zero_dwell_ps = {dwell:.2f}")
 
 
 if __name__ == "__main__":

@@ -427,6 +427,7 @@ def offset_run(folder, header, netlist, vdd, record, first_edge, curves, paths, 
     (folder / "main_meta.json").write_text(json.dumps(meta))
     waves = farend.load_waves(folder / "main_waves.txt")
     part = farend.analyse_lane(waves, meta)
+    pads = farend.analyse_pads(waves, meta)
     optical = optical_figures(waves, meta, curves, paths, codes)
 
     print(f"segment3_offset = {offset}")
@@ -436,6 +437,8 @@ def offset_run(folder, header, netlist, vdd, record, first_edge, curves, paths, 
     print(f"bits = {part['bits']}")
     print(f"errors = {part['errors']}")
     print(f"launch_error_ui = {part['launch_error_ui']:.4g}")
+    print(f"pad_skew_ps = {pads['pad_skew_ps']:.2f}")
+    print(f"zero_dwell_ps = {pads['zero_dwell_ps']:.2f}")
     print_optical(optical)
     return deck_cpu_s
 
@@ -589,6 +592,7 @@ def main():
         part = farend.analyse_lane(waves, meta)
         if name == "main":
             optical = optical_figures(waves, meta, curves, paths, codes)
+            pads = farend.analyse_pads(waves, meta)
             # beside the PAM4 deck's, which also runs with the post tap off
             post_off_mw = farend.mean_power_mw(waves, meta["supplies"], [(windows[name]["t0"], windows[name]["t1"])])
         bits_by_electrode += part["bits_by_electrode"]
@@ -626,11 +630,15 @@ def main():
     print(f"eye_error_pct = {max(eye_errors):.2f}")
     print(f"launch_model_ps = {launch_model_ps:.2f}")
     print(f"odd_even_model_ps = {odd_even_model_ps:.2f}")
+    print(f"pad_skew_ps = {pads['pad_skew_ps']:.2f}")
+    print(f"zero_dwell_ps = {pads['zero_dwell_ps']:.2f}")
     for seg in (1, 2, 3):
         print(f"eye_height_{seg}_v = {figures['eye_height_v'][seg - 1]:.4g}")
         print(f"model_eye_height_{seg}_v = {model_eyes[seg - 1]:.4g}")
         print(f"odd_even_skew_{seg}_ps = {lane_skews[seg - 1]:.1f}")
         print(f"model_odd_even_skew_{seg}_ps = {model_skews[seg - 1]:.1f}")
+        print(f"pad_skew_{seg}_ps = {pads['pad_skew_by_electrode_ps'][seg - 1]:.1f}")
+        print(f"zero_dwell_{seg}_ps = {pads['zero_dwell_by_electrode_ps'][seg - 1]:.1f}")
     for (k, name), value in sorted(lane_launch.items()):
         print(f"launch_{k}_{name}_ps = {value:.1f}")
         print(f"model_launch_{k}_{name}_ps = {model_launch[(k, name)]:.1f}")

@@ -18,6 +18,14 @@ LOCAL_SEARCH_UI = 16
 # its falling edge, so the interpolator's duty error moves the even classes.
 LAUNCH_CLASSES = (("odd", "rising"), ("odd", "falling"), ("even", "rising"), ("even", "falling"))
 
+# pad figures
+ZERO_BAND = 0.1
+DIRECTIONS = ((True, "rising"), (False, "falling"))
+
+# A pad that carries under a fifth of its pair's swing is refused as stuck,
+# because its crossings of its own mid level would be noise.
+STUCK_PAD_SHARE = 0.2
+
 
 # waveform files
 
@@ -227,11 +235,17 @@ def _align(time, v, sent, ui, windows, start_bits, near=None):
     return reference + shift
 
 
-def _crossing(time, v, low, high, rising):
-    """Zero crossing of v between two instants in one direction, nearest their middle."""
+def _segment(time, v, low, high):
+    """Samples of v from one instant to another, with v interpolated at both."""
     first, last = np.searchsorted(time, [low, high], side="right")
     t = np.concatenate(([low], time[first:last], [high]))
     y = np.concatenate(([np.interp(low, time, v)], v[first:last], [np.interp(high, time, v)]))
+    return t, y
+
+
+def _crossing(time, v, low, high, rising):
+    """Zero crossing of v between two instants in one direction, nearest their middle."""
+    t, y = _segment(time, v, low, high)
     above = y > 0
     if rising:
         index = np.flatnonzero(~above[:-1] & above[1:])
@@ -242,6 +256,29 @@ def _crossing(time, v, low, high, rising):
     t0, t1, y0, y1 = t[index], t[index + 1], y[index], y[index + 1]
     crossings = t0 - y0 * (t1 - t0) / (y1 - y0)
     return crossings[np.argmin(np.abs(crossings - (low + high) / 2))]
+
+
+def _dwell(time, v, low, high, limit):
+    """Time between two instants that v spends within +-limit, taking v as linear between samples."""
+    t, y = _segment(time, v, low, high)
+    bottom, top = np.minimum(y[:-1], y[1:]), np.maximum(y[:-1], y[1:])
+    inside = np.clip(np.minimum(top, limit) - np.maximum(bottom, -limit), 0, None)
+    span = top - bottom
+    flat = span == 0
+    share = np.where(flat, np.abs(y[:-1]) < limit, inside / np.where(flat, 1, span))
+    return float(np.sum(share * np.diff(t)))
+
+
+def _transitions(sent, mask):
+    """Bits j that differ from bit j - 1, where both bits are compared."""
+    after = np.arange(1, len(sent))
+    return after[(sent[1:] != sent[:-1]) & mask[1:] & mask[:-1]].tolist()
+
+
+def _levels(time, v, instants, bits):
+    """Medians of v at the instants of the ones and of the zeros."""
+    samples = np.interp(instants, time, v)
+    return float(np.median(samples[bits])), float(np.median(samples[~bits]))
 
 
 def _runs(bits):
@@ -464,9 +501,7 @@ def analyse_lane(waves, meta):
     for k, v in enumerate(electrodes):
         instants, mask = main_sets[k]
         found = {}
-        for j in range(1, count):
-            if sent[j] == sent[j - 1] or not (mask[j - 1] and mask[j]):
-                continue
+        for j in _transitions(sent, mask):
             crossing = _crossing(time, v, instants[j - 1], instants[j], bool(sent[j]))
             if crossing is not None:
                 found[j] = crossing
@@ -522,6 +557,91 @@ def analyse_lane(waves, meta):
         "eye_height_v": eyes,
     })
     return figures
+
+
+def pad_figures(time, positive, negative, instants, bits, mask):
+    """Skew of one pad pair by data direction, and the median dwell of its difference near zero.
+
+    instants are the bit centres of bits, and mask marks those compared. A
+    pad's mid level lies half-way between its medians at the centres of
+    ones and of zeros. A transition's skew is where the falling pad crosses
+    its mid level less where the rising pad crosses its own, so a rising pad
+    ahead reads positive, and each direction of the data gets its mean. The
+    dwell is the time between a transition's two bit centres that the
+    difference spends within ZERO_BAND of its amplitude of zero.
+    """
+    edges = _transitions(bits, mask)
+    for rising, direction in DIRECTIONS:
+        if not any(bits[j] == rising for j in edges):
+            raise ValueError(f"no {direction} transition")
+
+    # levels
+    v = positive - negative
+    one, zero = _levels(time, v, instants[mask], bits[mask])
+    amplitude = (one - zero) / 2
+    if not amplitude > 0:
+        raise ValueError("the pair has no two levels")
+    pads = []
+    for pad, sign, name in ((positive, 1, "positive"), (negative, -1, "negative")):
+        pad_one, pad_zero = _levels(time, pad, instants[mask], bits[mask])
+        if sign * (pad_one - pad_zero) < STUCK_PAD_SHARE * 2 * amplitude:
+            raise ValueError(f"the {name} pad has no two levels")
+        pads.append(pad - (pad_one + pad_zero) / 2)
+
+    # crossings and dwell
+    by_direction = {direction: [] for _, direction in DIRECTIONS}
+    dwell = []
+    for j in edges:
+        low, high = instants[j - 1], instants[j]
+        rising = bool(bits[j])
+        ahead = _crossing(time, pads[0], low, high, rising)
+        behind = _crossing(time, pads[1], low, high, not rising)
+        if ahead is not None and behind is not None:
+            by_direction["rising" if rising else "falling"].append(behind - ahead if rising else ahead - behind)
+        dwell.append(_dwell(time, v, low, high, ZERO_BAND * amplitude))
+
+    for direction, values in by_direction.items():
+        if not values:
+            raise ValueError(f"the pads cross on no {direction} transition")
+    skews = {direction: float(np.mean(values)) * 1e12 for direction, values in by_direction.items()}
+    return skews, float(np.median(dwell)) * 1e12
+
+
+def analyse_pads(waves, meta):
+    """Pad skew and zero dwell of each electrode over the main part, from pad_figures.
+
+    Transitions, alignment and bit instants are those of analyse_lane's
+    launch crossings. `pad_skew_by_direction_ps` holds each electrode's mean
+    skew over rising and over falling data, `pad_skew_by_electrode_ps` the
+    one of the two with the larger magnitude, and `pad_skew_ps` the largest
+    magnitude of them all. `zero_dwell_ps` is the largest of the electrodes'
+    median dwells.
+    """
+    ui, optical_delay, sent, start_bits, main, post, time, electrodes = _lane_inputs(waves, meta)
+    if not main:
+        raise ValueError("no main part")
+    reference = _align(time, electrodes[0], sent, ui, main + post, start_bits)
+    own = _own_references(time, electrodes, sent, ui, main + post, start_bits, reference, optical_delay)
+
+    skews, dwells = [], []
+    for k, (positive, negative) in enumerate(_field(meta, "electrodes")):
+        instants, mask = _compared(own[k], ui, len(sent), main, time, start_bits)
+        try:
+            skew, dwell = pad_figures(time, _column(waves, positive), _column(waves, negative),
+                                      instants, sent, mask)
+        except ValueError as error:
+            raise ValueError(f"electrode {k + 1}, main part: {error}") from error
+        skews.append(skew)
+        dwells.append(dwell)
+
+    by_electrode = [max(means.values(), key=abs) for means in skews]
+    return {
+        "pad_skew_ps": max(abs(value) for value in by_electrode),
+        "pad_skew_by_direction_ps": skews,
+        "pad_skew_by_electrode_ps": by_electrode,
+        "zero_dwell_ps": max(dwells),
+        "zero_dwell_by_electrode_ps": dwells,
+    }
 
 
 # optical sum

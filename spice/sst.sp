@@ -12,24 +12,30 @@ Xpb y b x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2
 .ends sst_nor2
 
 * y = not (a and sa or b and sb), data next to the output on the nfet side
+* The pull-up (one pfet, then two in parallel) is sized to the two-high nfet
+* stack, so y rises and falls alike at tt.
 .subckt sst_aoi a sa b sb y vdd vss slices=1
-Xna y a xa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m={slices}
-Xnsa xa sa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m={slices}
-Xnb y b xb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m={slices}
-Xnsb xb sb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m={slices}
-Xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={slices}
-Xpsa mid sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={slices}
-Xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={slices}
-Xpsb y sb mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={slices}
+Xna y a xa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98 m={slices}
+Xnsa xa sa vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98 m={slices}
+Xnb y b xb vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98 m={slices}
+Xnsb xb sb vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98 m={slices}
+Xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 m={slices}
+Xpsa mid sa vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 m={slices}
+Xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 m={slices}
+Xpsb y sb mid vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 m={slices}
 .ends sst_aoi
 
 * one slice, out follows d with sa high, p with sb high, and is parked low with both low
 * ngspice drops an instance m= below the first subcircuit level, so the multiplier
 * is passed down as the slices parameter and set on every device instead.
 .subckt sst_slice d sa p sb out vddc vdda vss slices=1
+* Each pad's edge passes two nfet-driven and two pfet-driven stages in either
+* direction. Their order differs, so the pads' skew tracks the corners only
+* while the select gate and the second buffer together take as long as the
+* first buffer and the output. Hence the small first buffer and the large second.
 Xsel d sa p sb n1 vddc vss sst_aoi slices={slices} $ small, sixteen of these load each data input
-Xbuf1 n1 n2 vddc vss sst_inv wn=1 wp=2 slices={slices}
-Xbuf2 n2 n3 vddc vss sst_inv wn=3 wp=6 slices={slices}
+Xbuf1 n1 n2 vddc vss sst_inv wn=0.7 wp=1.6 slices={slices} $ slow on purpose, see above
+Xbuf2 n2 n3 vddc vss sst_inv wn=4 wp=11 slices={slices} $ fast into the output gates, pfet for equal edges
 Xout n3 n4 vdda vss sst_inv wn=7 wp=24 slices={slices} $ about 120 ohm on at tt, so the poly sets most of the 800 ohm
 Xr n4 out vss sky130_fd_pr__res_high_po w=1.41 l=1.75 m={slices} $ about 680 ohm with its head, wide for matching
 .ends sst_slice

@@ -78,3 +78,51 @@ def test_missing_and_garbled_files_fail(tmp_path):
     garbled.write_text("time v(ep) v(en)\n0 0.9 0.9\n1e-12 nonsense 0.9\n")
     with pytest.raises(ValueError):
         driver_post.deemphasis(garbled)
+
+
+def _write_pads(path, levels, lead, delay=1.3e-9, edge=40e-12):
+    """Each electrode node with its own edges: the rising one leads the falling one by lead."""
+    time = np.arange(0, delay + (len(levels) + 4) * UI, 1e-12)
+    columns = []
+    for sign in (1, -1):
+        knots_t, knots_v = [0.0], [sign * levels[0] / 2]
+        for index, level in enumerate(levels):
+            target = sign * level / 2
+            if target == knots_v[-1]:
+                continue
+            start = delay + index * UI + (-lead / 2 if target > knots_v[-1] else lead / 2)
+            knots_t += [start, start + edge]
+            knots_v += [knots_v[-1], target]
+        columns.append(0.9 + np.interp(time, knots_t, knots_v))
+    with open(path, "w") as handle:
+        handle.write("time v(ep) v(en)\n")
+        for row in zip(time, *columns):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("lead", [0.0, 30e-12, -30e-12, 60e-12])
+def test_pad_skew_reads_the_lead_with_its_sign(tmp_path, lead):
+    path = tmp_path / "wave.txt"
+    _write_pads(path, _levels(slices=0), lead)
+    skew, _ = driver_post.pads(path)
+    assert skew == pytest.approx(lead * 1e12, abs=1.0)
+
+
+@pytest.mark.parametrize("lead, dwell", [(0.0, 4.0), (60e-12, 28.0)])
+def test_zero_dwell_of_linear_edges(tmp_path, lead, dwell):
+    # Each node carries half the swing in 40 ps, so the difference spends 4 ps
+    # in the band, plus the gap between the two edges once they part.
+    path = tmp_path / "wave.txt"
+    _write_pads(path, _levels(slices=0), lead)
+    _, found = driver_post.pads(path)
+    assert found == pytest.approx(dwell, abs=0.5)
+
+
+def test_pads_refuse_a_flat_node(tmp_path):
+    path = tmp_path / "wave.txt"
+    _write_pads(path, _levels(slices=0), 0.0)
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    path.write_text("\n".join([lines[0]] + [f"{t} {p} 0.9" for t, p, _ in rows]) + "\n")
+    with pytest.raises(ValueError, match="no two levels"):
+        driver_post.pads(path)

@@ -1,12 +1,13 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from model.prbs import prbs7
-from sim.farend import (LAUNCH_CLASSES, analyse_lane, deemphasis_db, group_power_mw, level_mismatches,
-                          load_waves, mean_power_mw)
+from sim.farend import (LAUNCH_CLASSES, analyse_lane, analyse_pads, deemphasis_db, group_power_mw,
+                        level_mismatches, load_waves, mean_power_mw)
 
 UI = 400e-12
 OPTICAL = 100e-12
@@ -53,10 +54,18 @@ def nrz(time, bits, start, amplitude=0.5, post=0.0, post_delay=1, post_from=0,
 
 
 def lane(sent=None, shifts=(0, 0, 0), amplitudes=(0.5, 0.5, 0.5), flips=((), (), ()),
-         rise=(0, 0, 0), fall=(0, 0, 0), vdda_ma=(-10.0, -20.0), vddc_ma=-5.0, odd=(0, 0, 0)):
-    """Waveforms and meta of a three-electrode run with a main and a post part."""
+         rise=(0, 0, 0), fall=(0, 0, 0), vdda_ma=(-10.0, -20.0), vddc_ma=-5.0, odd=(0, 0, 0),
+         rise_lead=(0, 0, 0), fall_lead=(0, 0, 0), commons=None):
+    """Waveforms and meta of a three-electrode run with a main and a post part.
+
+    On rising data transitions the rising pad crosses rise_lead ahead of the
+    falling pad, and on falling ones fall_lead ahead, each pad moving half
+    of it. commons gives the (p, n) common levels of each electrode.
+    """
     if sent is None:
         sent = prbs7(400)
+    if commons is None:
+        commons = [(0.9 + 0.1 * k,) * 2 for k in range(3)]
     time = np.arange(0, RECORD, STEP)
     post_from = int(round((POST[0] - START) / UI))
     waves = {"time": time}
@@ -64,12 +73,14 @@ def lane(sent=None, shifts=(0, 0, 0), amplitudes=(0.5, 0.5, 0.5), flips=((), (),
         bits = np.array(sent, dtype=int)
         for j in flips[k]:
             bits[j] ^= 1
-        v = nrz(time, bits, START + k * OPTICAL + shifts[k], amplitudes[k],
-                post=6 / 16, post_from=post_from, rise_shift=rise[k], fall_shift=fall[k],
-                odd_shift=odd[k])
-        common = 0.9 + 0.1 * k
-        waves[f"v(e{k + 1}p)"] = common + v / 2
-        waves[f"v(e{k + 1}n)"] = common - v / 2
+        edges = dict(amplitude=amplitudes[k], post=6 / 16, post_from=post_from, odd_shift=odd[k])
+        start = START + k * OPTICAL + shifts[k]
+        positive = nrz(time, bits, start, rise_shift=rise[k] - rise_lead[k] / 2,
+                       fall_shift=fall[k] + fall_lead[k] / 2, **edges)
+        negative = nrz(time, bits, start, rise_shift=rise[k] + rise_lead[k] / 2,
+                       fall_shift=fall[k] - fall_lead[k] / 2, **edges)
+        waves[f"v(e{k + 1}p)"] = commons[k][0] + positive / 2
+        waves[f"v(e{k + 1}n)"] = commons[k][1] - negative / 2
     waves["i(vdda)"] = np.where(time < POST[0], vdda_ma[0], vdda_ma[1]) * 1e-3
     waves["i(vddc)"] = np.full_like(time, vddc_ma * 1e-3)
     meta = {
@@ -568,3 +579,145 @@ def test_odd_even_skew_per_electrode():
 def test_odd_even_skew_is_not_a_launch_error_of_rising_against_falling():
     figures = analyse_lane(*lane(rise=(0, 0, 20e-12)))
     assert figures["odd_even_skew_s"] == pytest.approx([0.0, 0.0, 0.0], abs=1.5e-12)
+
+
+# pad skew
+
+def leads(rising, falling=None):
+    """Leads of the rising pad on each electrode, the same in both directions unless falling is given."""
+    return {"rise_lead": rising, "fall_lead": rising if falling is None else falling}
+
+
+def test_pads_in_step_read_no_skew():
+    pads = analyse_pads(*lane())
+    for means in pads["pad_skew_by_direction_ps"]:
+        assert means == pytest.approx({"rising": 0.0, "falling": 0.0}, abs=1.0)
+    assert pads["pad_skew_ps"] < 1.0
+
+
+@pytest.mark.parametrize("lead", [40e-12, -40e-12])
+def test_pad_skew_reads_the_lead_with_its_sign(lead):
+    pads = analyse_pads(*lane(**leads((0, lead, 0))))
+    signed = lead * 1e12
+    assert pads["pad_skew_by_direction_ps"][1] == pytest.approx({"rising": signed, "falling": signed}, abs=1.0)
+    assert pads["pad_skew_by_electrode_ps"] == pytest.approx([0.0, signed, 0.0], abs=1.0)
+    assert pads["pad_skew_ps"] == pytest.approx(40.0, abs=1.0)
+
+
+@pytest.mark.parametrize("lead, expected", [
+    ((0, 25e-12, -45e-12), [0.0, 25.0, -45.0]),
+    ((0, -45e-12, 25e-12), [0.0, -45.0, 25.0]),
+    ((45e-12, 0, 25e-12), [45.0, 0.0, 25.0]),
+])
+def test_pad_skew_worst_of_electrodes(lead, expected):
+    pads = analyse_pads(*lane(**leads(lead)))
+    assert pads["pad_skew_by_electrode_ps"] == pytest.approx(expected, abs=1.0)
+    assert pads["pad_skew_ps"] == pytest.approx(45.0, abs=1.0)
+
+
+@pytest.mark.parametrize("rising, falling, worst", [
+    (20e-12, -35e-12, -35.0),
+    (-35e-12, 20e-12, -35.0),
+    (35e-12, -20e-12, 35.0),
+])
+def test_pad_skew_worst_of_directions(rising, falling, worst):
+    pads = analyse_pads(*lane(**leads((0, 0, rising), (0, 0, falling))))
+    assert pads["pad_skew_by_direction_ps"][2] == pytest.approx(
+        {"rising": rising * 1e12, "falling": falling * 1e12}, abs=1.0)
+    assert pads["pad_skew_by_electrode_ps"][2] == pytest.approx(worst, abs=1.0)
+    assert pads["pad_skew_ps"] == pytest.approx(abs(worst), abs=1.0)
+
+
+@pytest.mark.parametrize("lead", [0.0, 40e-12])
+def test_pad_skew_of_unequal_common_levels(lead):
+    # A mid level of 0.9 V, or of either pad, taken for both pads would put
+    # electrode 2 20 ps off.
+    commons = [(1.0, 0.8), (1.1, 0.9), (0.85, 1.05)]
+    pads = analyse_pads(*lane(commons=commons, **leads((lead, lead, lead))))
+    for means in pads["pad_skew_by_direction_ps"]:
+        assert means == pytest.approx({"rising": lead * 1e12, "falling": lead * 1e12}, abs=1.0)
+
+
+# zero dwell
+
+def test_zero_dwell_of_a_linear_edge():
+    pads = analyse_pads(*lane(amplitudes=(0.5, 0.25, 0.4)))
+    assert pads["zero_dwell_by_electrode_ps"] == pytest.approx([0.1 * RAMP * 1e12] * 3, abs=0.2)
+    assert pads["zero_dwell_ps"] == pytest.approx(5.0, abs=0.2)
+
+
+# Each pad moves half of the differential over RAMP. Pads further apart than
+# RAMP hold the differential at zero for lead - RAMP, and on either side the
+# later pad alone takes 0.1 RAMP to leave the band: lead - 0.8 RAMP in all.
+# Under 0.9 RAMP of lead both pads still move through the band together, so
+# the dwell stays at 0.1 RAMP.
+@pytest.mark.parametrize("lead, dwell", [(0.0, 5.0), (30e-12, 5.0), (80e-12, 40.0), (100e-12, 60.0),
+                                         (-80e-12, 40.0)])
+def test_zero_dwell_grows_with_pad_skew(lead, dwell):
+    pads = analyse_pads(*lane(**leads((0, lead, 0))))
+    assert pads["zero_dwell_by_electrode_ps"] == pytest.approx([5.0, dwell, 5.0], abs=0.2)
+    assert pads["zero_dwell_ps"] == pytest.approx(dwell, abs=0.2)
+
+
+@pytest.mark.parametrize("lead, expected", [
+    ((80e-12, 0, 100e-12), [40.0, 5.0, 60.0]),
+    ((100e-12, 80e-12, 0), [60.0, 40.0, 5.0]),
+])
+def test_zero_dwell_worst_of_electrodes(lead, expected):
+    pads = analyse_pads(*lane(**leads(lead)))
+    assert pads["zero_dwell_by_electrode_ps"] == pytest.approx(expected, abs=0.2)
+    assert pads["zero_dwell_ps"] == pytest.approx(60.0, abs=0.2)
+
+
+# bad pad input
+
+@pytest.mark.parametrize("column", ["v(e2n)", "v(e3p)"])
+def test_pads_missing_column_raises(column):
+    waves, meta = lane()
+    del waves[column]
+    with pytest.raises(ValueError, match=re.escape(column)):
+        analyse_pads(waves, meta)
+
+
+@pytest.mark.parametrize("column, common", [("v(e1n)", 0.9), ("v(e3p)", 1.1)])
+def test_flat_pad_raises(column, common):
+    waves, meta = lane()
+    waves[column] = np.full_like(waves["time"], common)
+    assert analyse_lane(waves, meta)["errors"] == 0
+    with pytest.raises(ValueError, match="no two levels"):
+        analyse_pads(waves, meta)
+
+
+def test_main_part_with_one_direction_raises():
+    waves, meta = lane()
+    sent = meta["sent"]
+    falling = next(j for j in range(70, 190) if sent[j - 3:j + 3] == [1, 1, 1, 0, 0, 0])
+    main = (START + (falling - 3) * UI, START + (falling + 3) * UI)
+    meta["parts"][0] = {"name": "main", "t0": main[0], "t1": main[1]}
+    with pytest.raises(ValueError, match="no rising transition"):
+        analyse_pads(waves, meta)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("ui", None),
+    ("sent", None),
+    ("parts", None),
+    ("start_bits", None),
+    ("electrodes", None),
+    ("optical_delay", None),
+    ("ui", -UI),
+    ("sent", [2] * 400),
+    ("start_bits", -1),
+    ("electrodes", [["v(e1p)", "v(e1n)"]]),
+    ("electrodes", [["v(e1p)", "v(e1n)", "v(e2p)"]] * 3),
+    ("parts", [{"name": "post", "t0": POST[0], "t1": POST[1]}]),
+    ("parts", [{"name": "main", "t0": MAIN[1], "t1": MAIN[0]}]),
+])
+def test_pads_refuse_garbled_meta(key, value):
+    waves, meta = lane()
+    if value is None:
+        del meta[key]
+    else:
+        meta[key] = value
+    with pytest.raises(ValueError):
+        analyse_pads(waves, meta)
