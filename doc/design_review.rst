@@ -7,9 +7,10 @@ from a second reading, T1 to T5 from a review of the plan for the logic, the mod
 interpolator and the flow, made with the built netlists in hand, U1 to U4 from a review of the
 operating range, the CI time and the optical PAM4 mode, made with the drawn interpolator in the
 lane, V1 to V5 from a review of the interpolator on its own clock input, made with a
-clean-clone CI run and runs outside it, and W1 to W5 from a review of the plan for the cold end
+clean-clone CI run and runs outside it, W1 to W5 from a review of the plan for the cold end
 of the range, the light along the electrode and the drawn driver, made by reading and hand
-arithmetic. The last column names the test or
+arithmetic, and W6 from reading the lane's waveforms pad by pad at the same review. The last
+column names the test or
 run that covers the fault, or says that the part it needs is not built yet (those parts stand in
 ``signoff/pending``).
 
@@ -341,3 +342,18 @@ run that covers the fault, or says that the part it needs is not built yet (thos
      - Each cold row's bench run also holds ``missed_edges`` at most 0.
      - The missed-edge rows at ss, tt and ff at 1.71 V and -40 C. Not built yet: the cold rows at
        tt and ff and the missed-edge rows come with the interpolator over the whole range.
+   * - W6
+     - At tt the rising pad of every electrode crosses its mid level 58 to 61 ps before the
+       falling pad (46 to 68 ps at the sign-off corners, 108 to 113 ps at ss, 1.71 V and -40 C),
+       so both pads sit high together and the common mode jumps by about 0.45 V at each
+       transition. In the cold the differential dwells within 10% of zero for a median of 61 ps.
+       Every row is taken on the differential crossing, so none sees it.
+     - Driver
+     - The slice's select gate and predriver chain are sized so that the pad's rising and falling
+       delays match, and so that the stages driven by nfets and by pfets take equal time on
+       either edge, which keeps the match at every corner and in the cold (design notes, driver).
+     - Project row ``pad_skew`` on the lane's ``pad_skew_ps`` at most 10 ps at every corner, with
+       ``zero_dwell_ps`` printed beside it (``sim/farend.py`` ``pad_figures``,
+       ``tests/test_farend.py``); the ``driver`` bench prints both at every corner;
+       ``make cold-lane`` records the lane at ss, tt and ff at 1.71 V and -40 C
+       (``doc/crossed_corners.md``).

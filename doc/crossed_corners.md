@@ -63,9 +63,30 @@ Schematic runs finished 2026-12-23 02:52 UTC at revision b82e8e5.
 
 The table comes from the two-bus interpolator on the `pi` bench that drives it through `ckin` with the lane's loads, at revision b82e8e5. At `ss_cold` the cell reads 4.40 degrees of INL with a settled edge at every code, and misses the span, step, duty and missed-edge rows as it does at the sign-off corners. The `pi_inl_cold` row also runs at each crossing's process at 1.71 V and -40 C, and at ff there it reads 8.56 degrees, a 4-code span error of 27.7 ps and a largest step error of 15.3 ps, the least margin to the INL limit of any point run. The four-way cell before it gave no settled edge at 28 of the 32 codes at `ss_cold`.
 
-The whole lane was run once at `ss_cold` (`signoff sim sweeps/crossed.toml lane --corner ss_cold --samples 0`, tree of commit b82e8e5). Training found edge code 26 on every segment and set codes 18, 22 and 26, and the transistor lane carried 181 PRBS7 bits at each electrode input with no error, a launch error of 0.083 UI, 1.62 V of swing, 98.3 mW and no wrong bang-bang read. Two rows that hold at the sign-off corners miss there: the model against the transistors on launch (`launch_model`, 23.3 ps against 10) and on the odd-even skew (`odd_even_model`, 33.6 ps against 3). The transistors put the odd bits 32.9, 9.8 and 31.5 ps after the even bits at electrodes 1, 2 and 3, where the model puts them 0.6 to 2.6 ps before. On the two-bus cell with the 4/8 clock branch the same run read -7.8, -10.2 and -5.6 ps. In the cold the interpolator's CKPI rises 38 ps after it crosses CKPIB and falls 26 ps before, against about 20 ps at the sign-off corners, and the model, which times launches at the crossing, no longer follows where the retiming and muxes switch. It stands in `signoff/pending` (`model_cold`).
+The whole lane was run once at `ss_cold` (`signoff sim sweeps/crossed.toml lane --corner ss_cold --samples 0`, tree of commit b82e8e5). Training found edge code 26 on every segment and set codes 18, 22 and 26, and the transistor lane carried 181 PRBS7 bits at each electrode input with no error, a launch error of 0.083 UI, 1.62 V of swing, 98.3 mW and no wrong bang-bang read. Two rows that hold at the sign-off corners miss there: the model against the transistors on launch (`launch_model`, 23.3 ps against 10) and on the odd-even skew (`odd_even_model`, 33.6 ps against 3). The transistors put the odd bits 32.9, 9.8 and 31.5 ps after the even bits at electrodes 1, 2 and 3, where the model puts them 0.6 to 2.6 ps before. On the two-bus cell with the 4/8 clock branch the same run read -7.8, -10.2 and -5.6 ps. In the cold the interpolator's CKPI rises 38 ps after it crosses CKPIB and falls 26 ps before, against about 20 ps at the sign-off corners, and the model, which times launches at the crossing, no longer follows where the retiming and muxes switch. It stands in `signoff/pending` (`model_cold`). With the balanced SST slice most of that skew went, as the next section shows.
 
 Before the interpolator was drawn, its schematic read 12.54 degrees of INL at `ss_cold`, because in the cold the mixing units' pull-down outgrows their pull-up (95 against 59 uA at mid-supply, against 74 and 73 uA at 95 C), which no bias current can mend. The mixing stage's redesign is in the design notes.
+
+## The lane at 1.71 V and -40 C
+
+`make cold-lane` runs the whole lane bench once at each process at the lowest supply and the coldest temperature (`sweeps/cold_lane.toml`, each process with its sign-off passives), two corners at a time, and prints the figures below from each run's bench log into `build/cold_lane/summary.txt`. Each run trains the RTL on the model at that point and then drives the transistor lane with the trained codes, as CI does at the sign-off corners. It ran on 2026-12-23 on the tree of commit cabc6ee, the first with the balanced SST slice, in 35 minutes of wall time for the three corners, beside a lane run at tt.
+
+| Figure | `ss_cold` | `tt_cold` | `ff_cold` | Row at the sign-off corners |
+|---|---|---|---|---|
+| Edge code; trained codes of segments 1, 2, 3 | 26; 18, 22, 26 | 31; 23, 27, 31 | 4; 28, 0, 4 | |
+| PRBS7 bits compared at each electrode input, errors | 180, 0 | 179, 0 | 179, 0 | at least 127, 0 |
+| Launch error (UI) | 0.028 | 0.019 | 0.069 | at most 0.15 |
+| Pads' skew (ps) | 30.46 | 12.09 | 6.08 | at most 10 (`pad_skew`) |
+| Differential's dwell within 10% of zero, median (ps) | 4.70 | 3.89 | 3.54 | |
+| Odd-even skew at electrodes 1, 2, 3, transistors (ps) | -2.8, -5.3, -3.7 | 0.0, 0.6, 2.6 | 1.9, 4.7, 4.4 | |
+| Odd-even skew at electrodes 1, 2, 3, model (ps) | 2.7, 0.7, 1.1 | 3.2, 3.4, 5.5 | 4.4, 7.3, 7.2 | |
+| Model against transistors on launch (ps) | 1.17 | 0.23 | 2.10 | at most 10 (`launch_model`) |
+| Model against transistors on the odd-even skew (ps) | 5.97 | 3.21 | 2.85 | at most 3 (`odd_even_model`) |
+| Swing (Vppd), power at the largest post setting (mW) | 1.62, 102.5 | 1.72, 108.8 | 1.85, 117.7 | |
+
+Every bit was carried at the three points. The skew between the pads of an electrode fell from 108 to 113 ps at `ss_cold` and 76 to 80 ps at `tt_cold`, as read on the lane of commit dd5cdc3 before the slice was balanced, to 30 and 12 ps. The slice itself now parts the pads by 1.1, -1.7 and -5.4 ps at these points on the `driver` bench, whose muxes are switched by an ideal complementary clock pair. The rest comes from the muxes. The interpolator's CKPI and CKPIB cross below half supply in the cold, so for a moment both transmission gates' pfets conduct, a high passes at once and a low waits for the late nfet. On a copy of the `driver` deck, run outside the tree, with CK rising 15 ps late and falling 15 ps early and CKB falling 15 ps early and rising 55 ps late, the rising pad led by 16 to 40 ps at tt, ff and `ss_cold` alike, against 2.3 ps or less with the clocks as the bench has them. The pads' skew in the cold therefore waits for an output pair that crosses at half supply, the interpolator work, and stands in `signoff/pending` as `pad_skew_cold`.
+
+The odd-even skew at `ss_cold` fell from 32.9, 9.8 and 31.5 ps, read on the tree of commit b82e8e5 before the slice was balanced, to -2.8, -5.3 and -3.7 ps, and the model's miss on it from 33.6 to 5.97 ps. Most of the odd-even skew in the cold therefore came with the pads' skew. The model still misses its row by 3.0 ps at `ss_cold` and 0.2 ps at `tt_cold`, and the transistors and the model put the odd bits on opposite sides of the even bits at `ss_cold`. At `ff_cold` segment 2 launches 25 to 28 ps late, the launch error of 0.069 UI, where the interpolator's 4-code span error is largest.
 
 ## Other crossings
 
