@@ -271,7 +271,7 @@ On a fresh machine with the SKY130 PDK (`$PDK_ROOT`) and `signoff`, two commands
 | `make lane` | runs the whole transistor lane at typical, with its block decks, training and the PAM4 deck (about 43 CPU minutes, 25 minutes on four cores) |
 | `make test` | runs the tests |
 
-Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, as many benches at a time as `scripts/signoff_jobs.sh` finds cores and memory for, because a lane deck holds about 3.5 GB), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, `make pi-drive` runs the interpolator on its clock input beside one on 50 ohm sources at codes 0 to 8 and prints the crossings of their selects, ramps and mix nodes, `make pam4-corners` runs the PAM4 bench at ss and ff into `build/pam4`, `make optical-offsets` runs the lane's main deck at tt with segment 3 two codes late and two codes early and `make optical-plot` draws their optical eyes, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
+Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, as many benches at a time as `scripts/signoff_jobs.sh` finds cores and memory for, because a lane deck holds about 3.5 GB), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, `make pi-drive` runs the interpolator on its clock input beside one on 50 ohm sources at codes 0 to 8 and prints the crossings of their selects, ramps and mix nodes, `make pam4-corners` runs the PAM4 bench at ss and ff into `build/pam4`, `make cold-lane` runs the whole lane at ss, tt and ff at 1.71 V and -40 C into `build/cold_lane` and prints its launch, odd-even and pad figures, `make optical-offsets` runs the lane's main deck at tt with segment 3 two codes late and two codes early and `make optical-plot` draws their optical eyes, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
 
 The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`).
 
@@ -279,14 +279,14 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| `lane` | `benches/lane.py` | the model's block decks and the word clock run, training of the RTL on the model, then a short bang-bang deck and the whole lane with the recorded pins and gearbox words through ten kit flip-flops, pads and channels, as two decks side by side (post tap off, largest post setting), and at tt the lane in PAM4 mode on both serialisers' words from the RTL, its optical sum sliced at three levels and checked by the RTL checker | `bits`, `errors`, `bang_bang_errors`, `swing_vppd`, `launch_error_ui`, `power_mw`, `eye_error_pct`, `launch_model_ps`, `odd_even_model_ps`, `optical_eye_v`, `optical_width_ps`, `optical_error_pct`, `power_post_off_mw`, codes, eye heights, odd-even skews of the model and the transistors, and at tt `pam4_errors`, `pam4_bits`, `pam4_eye_K_v`, `pam4_eye_v`, `pam4_rlm`, `pam4_eye_error_pct`, `pam4_power_mw`, `pam4_energy_pj` |
+| `lane` | `benches/lane.py` | the model's block decks and the word clock run, training of the RTL on the model, then a short bang-bang deck and the whole lane with the recorded pins and gearbox words through ten kit flip-flops, pads and channels, as two decks side by side (post tap off, largest post setting), and at tt the lane in PAM4 mode on both serialisers' words from the RTL, its optical sum sliced at three levels and checked by the RTL checker | `bits`, `errors`, `bang_bang_errors`, `swing_vppd`, `launch_error_ui`, `power_mw`, `eye_error_pct`, `launch_model_ps`, `odd_even_model_ps`, `pad_skew_ps`, `zero_dwell_ps`, `optical_eye_v`, `optical_width_ps`, `optical_error_pct`, `power_post_off_mw`, codes, eye heights, odd-even skews of the model and the transistors, and at tt `pam4_errors`, `pam4_bits`, `pam4_eye_K_v`, `pam4_eye_v`, `pam4_rlm`, `pam4_eye_error_pct`, `pam4_power_mw`, `pam4_energy_pj` |
 | `model` | `benches/model_bench.py` | the block decks, the model, training of the RTL on it, a training with one flop stuck, and wake | `train_us`, `stuck_flagged`, `launch_error_ui`, `wake_us`, offsets, path delays, eye heights, `optical_eye_v` and `optical_width_ps` (trained and with segment 3 two codes late and early), `pam4_eye_v`, `pam4_rlm` |
 | `logic` | `benches/logic.py` | the RTL in Icarus around the bang-bang model: training cases, watchdog, pins, gearbox, registers, PRBS7 | `failures`, `reset_unknown` |
 | `flow` | `benches/flow.py` | the logic through the kit's stock OpenROAD flow (`flow/run.sh`), then timed one corner a session | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations` |
 | `pi` | `benches/pi.sp` | the interpolator on segment 1's branch of `ckin`, with the lane's wire and CKPI loads, through its 32 codes, crossing every quadrant boundary both ways | `quadrature_error_ps` (at the cell's inputs), `inl_deg`, `span4_ps`, `span8_ps`, `dnl_ps`, `duty_pct`, `duty_range_pct`, `missed_edges` (CKPI periods outside 800 ps plus or minus two steps), `mix_high_frac` and `mix_low_frac` (the mix nodes' swing for their worst code, in parts of the supply), `power_mw` (interpolator and bias), `load_power_mw` (clock input and loads) |
 | `ser10` | `benches/ser10.sp` | clock input, divider and both serialisers with a period scan, serialiser B run and then held | `t_ser_ps`, `t_ser_min_ps`, `loop_slack_ps`, `quadrature_error_ps` (a segment's CQ, CIB or CQB edge against its quarter of the period after CI, every branch on an equal 50 fF), `ser10b_errors`, `ser10b_held_edges` |
 | `retime` | `benches/retime.sp` | retiming flops with the data edge swept against CKPI | `setup_ps`, `hold_ps`, `clk_to_mux_ps` |
-| `driver` | `benches/driver.sp` | retime, muxes, SST, pads and channel, post tap off and at six slices | `deemph_off_db`, `deemph_max_db` |
+| `driver` | `benches/driver.sp` | retime, muxes, SST, pads and channel, post tap off and at six slices | `deemph_off_db`, `deemph_max_db`, `pad_skew_ps` and `zero_dwell_ps` (post tap off) |
 | `rl` | `benches/rl.sp` | ac at each pad, data high, data low and idle | `s11_db` |
 
 The lane bench runs the same block decks as the model bench, and trains the RTL on the model in Icarus (`sim/logicsim.py`). That run then writes CODEk to three codes below and three above each edge code, sets the trained codes with POST 0 and PRBS7 on, and then POST 6. It records the pins that the logic drives at each step and the gearbox words. A short deck of the whole lane holds the lower codes, then the upper ones, and each transistor bang-bang flop must read 0 and then 1. It runs after the first of the two data decks ends, so that no more than two lane decks are in memory at once. A mismatch counts as an error. The two data decks drive the code, post and enable pins from the record, and the word flops carry the recorded words. The far-end sampler (`sim/farend.py`) aligns once on electrode 1 and checks electrodes 2 and 3 at the same bit index, 100 and 200 ps later, so a segment one UI off shows as errors. Its decisions at each electrode also go through the RTL checker, and a difference between the two counts adds to the errors. Swing, launch error and eye height come from the post-off deck and power from the other. The lane decks, the block decks and the `pi` sweep use KLU (`.options klu`), which halved the lane decks' CPU time with every figure unchanged and cut the block decks' by a third. The `pi` sweep also runs at a 10 ps step, where its INL moved by at most 0.14 degrees against 5 ps.
