@@ -127,26 +127,26 @@ At tt the lane bench also runs the whole transistor lane in PAM4 mode, on its ow
 |---|---|---|---|---|---|
 | Trained codes of segments 1, 2, 3 | 25, 29, 1 | 16, 20, 24 | 0, 4, 8 | | model and RTL |
 | Bit errors of the optical sum, three slicers, RTL checker | 0 | 0 | 0 | 0 at tt (project row) | transistors, `pam4` |
-| Symbols, bits compared | 134, 268 | 134, 268 | 133, 266 | at least 254 bits at tt (project row) | transistors, `pam4` |
-| Three eyes, lowest first (V) | 1.790, 1.789, 1.790 | 1.564, 1.564, 1.564 | 2.056, 2.055, 2.055 | | transistors, `pam4` |
-| Level means (V) | -2.687, -0.896, 0.896, 2.688 | -2.347, -0.782, 0.782, 2.347 | -3.091, -1.030, 1.031, 3.091 | | transistors, `pam4` |
-| RLM | 0.9999 | 1.0000 | 0.9998 | at least 0.95 at tt (project row) | transistors, `pam4` |
-| RLM | 0.9999 | 0.9999 | 0.9998 | at least 0.95 (project row) | model, `model` |
-| Model against transistors on the smallest eye (%) | 0.07 | 0.00 | 0.02 | at most 20 at tt (project row) | model and transistors, `pam4` |
-| Power with the post tap off (mW) | 99.2 | 86.3 | 113.6 | | transistors, `pam4` |
-| Energy a bit at 5 Gb/s (pJ) | 19.8 | 17.3 | 22.7 | | transistors, `pam4` |
+| Symbols, bits compared | 133, 266 | 134, 268 | 133, 266 | at least 254 bits at tt (project row) | transistors, `pam4` |
+| Three eyes, lowest first (V) | 1.79, 1.79, 1.79 | 1.564, 1.564, 1.564 | 2.056, 2.055, 2.055 | | transistors, `pam4` |
+| Level means (V) | -2.686, -0.895, 0.895, 2.686 | -2.347, -0.782, 0.782, 2.347 | -3.091, -1.030, 1.031, 3.091 | | transistors, `pam4` |
+| RLM | 1.0000 | 1.0000 | 0.9998 | at least 0.95 at tt (project row) | transistors, `pam4` |
+| RLM | 1.000 | 1.000 | 1.000 | at least 0.95 (project row) | model, `model` |
+| Model against transistors on the smallest eye (%) | 0.00 | 0.00 | 0.02 | at most 20 at tt (project row) | model and transistors, `pam4` |
+| Power with the post tap off (mW) | 101.4 | 86.3 | 113.6 | | transistors, `pam4` |
+| Energy a bit at 5 Gb/s (pJ) | 20.3 | 17.3 | 22.7 | | transistors, `pam4` |
 
-The tt column comes from the clean-clone `.ci/run` of commit 6b6cd2d, and the ss and ff columns from `make pam4-corners` on the tree of commit d66a7bb (the same deck, outside CI; the two commits after it only share code between the benches). Each deck compares 133 or 134 symbols after 8 start symbols with no error, which proves the data path in PAM4 mode, not an error rate. The three segments of a run without mismatch are identical, so their swings match and the RLM reads 1 to within 0.0002. A swing mismatch between the segments lowers it: the model with device mismatch reads 0.987 to 0.997 over the five seeds at tt and at ss, and no transistor PAM4 run has mismatch. The eyes at the electrode inputs are nearly square, so each of the three optical eyes is nearly the whole step between two levels, and the model agrees within 0.1%. `doc/plots/eyes_pam4_tt.png` shows the optical eye of the CI run at tt, drawn by `scripts/plot_pam4_eye.py` (`make plots`).
+The tt column comes from the clean-clone `.ci/run` of commit 6ef3c36, and the ss and ff columns from `make pam4-corners` on the tree of commit d66a7bb (the same deck, outside CI), which still had the SST slice from before its predrivers were balanced, so their power is about 2 mW low against the present slice. `make pam4-corners` was not run again. Each deck compares 133 or 134 symbols after 8 start symbols with no error, which proves the data path in PAM4 mode, not an error rate. The three segments of a run without mismatch are identical, so their swings match and the RLM reads 1 to within 0.0002. A swing mismatch between the segments lowers it: the model with device mismatch reads 0.987 to 0.997 over the five seeds at tt and at ss, and no transistor PAM4 run has mismatch. The eyes at the electrode inputs are nearly square, so each of the three optical eyes is nearly the whole step between two levels, and the model agrees within 0.1%. `doc/plots/eyes_pam4_tt.png` shows the optical eye of the CI run at tt, drawn by `scripts/plot_pam4_eye.py` (`make plots`).
 
 ### Power and energy a bit in both modes
 
 | Mode | Bit rate | Power at tt, post tap off (mW) | Energy a bit (pJ) | Source |
 |---|---|---|---|---|
-| NRZ | 2.5 Gb/s | 96.8 | 38.7 | transistors, `lane` (`power_post_off_mw`) |
-| NRZ, largest post setting | 2.5 Gb/s | 119.7 | 47.9 | transistors, `lane` (`power_mw`, row `power`) |
-| PAM4 | 5 Gb/s | 99.2 | 19.8 | transistors, `pam4` (`pam4_power_mw`) |
+| NRZ | 2.5 Gb/s | 99.0 | 39.6 | transistors, `lane` (`power_post_off_mw`) |
+| NRZ, largest post setting | 2.5 Gb/s | 122.7 | 49.1 | transistors, `lane` (`power_mw`, row `power`) |
+| PAM4 | 5 Gb/s | 101.4 | 20.3 | transistors, `pam4` (`pam4_power_mw`) |
 
-PAM4 carries twice the bits at the same symbol rate. At tt it costs 2.4 mW more than NRZ with the post tap off, of which 1.1 mW is serialiser B's clock and shift register and 0.6 mW its clock branch, so its energy a bit is about half of NRZ's. The output stages draw the same 48.9 mW in both modes, because stream A, stream B and the NRZ data are each PRBS7 and change state on about half the bits.
+PAM4 carries twice the bits at the same symbol rate. At tt it costs 2.4 mW more than NRZ with the post tap off, of which 1.1 mW is serialiser B's clock and shift register and 0.6 mW its clock branch, so its energy a bit is about half of NRZ's. The output stages draw the same 49.2 mW in both modes, because stream A, stream B and the NRZ data are each PRBS7 and change state on about half the bits.
 
 ### What training buys in the light
 
@@ -162,7 +162,7 @@ The `flow` bench runs it and prints the worst setup and hold slack at each corne
 
 ## Results
 
-The figures below come from the latest clean-clone `.ci/run`, of commit 6241087 on 2026-12-23 with an empty HOME and alone on the machine (`nproc` 8, 23.5 GB available). It passed 610 tests and exited 0 in 72.2 minutes and 320.8 CPU minutes. `signoff/pi.toml` ended SIGNOFF PASS beside the lane. `signoff/lane.toml` ended SIGNOFF OPEN: every row met except the interpolator's step, span, duty and missed-edge rows, each listed in `signoff/pending`, and all five planted faults were caught. Every row's figure at every corner and sample equals that of the clean-clone run of commit 6b6cd2d, before the model was split from its runners and before the cuts under CPU time, so the figures quoted from that run still stand. The datasheet (`doc/datasheet.md`) gives every row with its limit and source, the power by block and supply in both modes, and the launch budget at ss with mismatch, from this run. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone, driven by the clock input's schematic. Model means the Python model with parameters from block simulations of those same netlists at that corner.
+The figures below come from the latest clean-clone `.ci/run`, of commit 6ef3c36 on 2026-12-24 with an empty HOME and alone on the machine (`nproc` 8, 23.5 GB available). It passed 654 tests and exited 0 in 75.5 minutes and 330.7 CPU minutes. `signoff/pi.toml` ended SIGNOFF PASS beside the lane. `signoff/lane.toml` ended SIGNOFF OPEN: every row met except the interpolator's step, span, duty and missed-edge rows, each listed in `signoff/pending`, and all five planted faults were caught. This is the first run with the SST slice whose predrivers are balanced so that the two pads of an electrode switch together (design notes, driver). The interpolator's, serialiser's and retiming figures equal those of the run before, of commit 6241087, because no cell of their benches changed. The lane's and the model's figures moved by the slice's added delay and power. The datasheet (`doc/datasheet.md`) gives every row with its limit and source, the power by block and supply in both modes, and the launch budget at ss with mismatch, from this run. The lane and the model use the codes that the RTL training found on the model at each corner, and the lane's word flops carry the gearbox words of that same Icarus run. Transistors means transistor-level simulation of the hand-written netlists with estimated wire loads and of the interpolator's extracted netlist. Schematic means the hand-written netlists alone, and extracted the interpolator's extracted netlist alone, driven by the clock input's schematic. Model means the Python model with parameters from block simulations of those same netlists at that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -171,25 +171,27 @@ The figures below come from the latest clean-clone `.ci/run`, of commit 6241087 
 | RTL checker against the far-end sampler, differences | 0 | 0 | 0 | counted as errors | transistors and RTL, `lane` |
 | Bang-bang reads wrong three codes either side of the trained edge | 0 | 0 | 0 | 0 (project row) | transistors, `lane` |
 | Swing on a run of like bits, main tap only (Vppd) | 1.79 | 1.56 | 2.06 | at least 0.8 at ss | transistors, `lane` |
-| Launch error after training, worst over segment, parity and direction (UI) | 0.034 | 0.014 | 0.050 | at most 0.15 | transistors, `lane` |
-| Power at the largest post setting (mW) | 119.7 | 100.4 | 144.4 | at most 230 at tt | transistors, `lane` |
-| of which the three output stages, on `vdda` (mW) | 70.6 | 55.8 | 91.1 | | transistors, `lane` |
-| Power with the post tap off (mW) | 96.8 | 84.0 | 111.1 | | transistors, `lane` |
+| Launch error after training, worst over segment, parity and direction (UI) | 0.032 | 0.015 | 0.049 | at most 0.15 | transistors, `lane` |
+| Power at the largest post setting (mW) | 122.7 | 103.3 | 147.4 | at most 230 at tt | transistors, `lane` |
+| of which the three output stages, on `vdda` (mW) | 71.5 | 56.7 | 92.0 | | transistors, `lane` |
+| Power with the post tap off (mW) | 99.0 | 86.1 | 113.4 | | transistors, `lane` |
 | Eye height at the electrode inputs, least (V) | 1.79 | 1.56 | 2.06 | | transistors, `lane` |
-| Optical NRZ eye, the three electrode inputs summed along the light, height (V) and width (ps) | 5.372, 397.0 | 4.693, 395.4 | 6.177, 395.5 | | transistors, `lane` |
-| Model against transistors on the optical eye height (%) | 0.01 | 0.00 | 0.02 | at most 20 (project row) | model and transistors, `lane` |
-| Odd-even skew at electrodes 1, 2, 3 (ps) | 0.8, 1.3, 4.3 | -1.1, -3.5, -3.5 | 3.5, 4.3, 3.9 | | transistors, `lane` |
-| Model against transistors on eye height (%) | 0.01 | 0.00 | 0.02 | at most 20 | model and transistors, `lane` |
-| Model against transistors on launch (ps) | 2.41 | 1.57 | 0.55 | at most 10 (project row) | model and transistors, `lane` |
-| Model against transistors on the odd-even skew (ps) | 1.32 | 1.62 | 1.18 | at most 3 (project row) | model and transistors, `lane` |
+| Optical NRZ eye, the three electrode inputs summed along the light, height (V) and width (ps) | 5.371, 396.6 | 4.693, 395.7 | 6.175, 395.8 | | transistors, `lane` |
+| Model against transistors on the optical eye height (%) | 0.01 | 0.00 | 0.01 | at most 20 (project row) | model and transistors, `lane` |
+| Odd-even skew at electrodes 1, 2, 3 (ps) | 0.8, 2.2, 4.5 | 0.0, -3.3, -2.3 | 3.5, 4.1, 3.7 |
+| Skew between the two pads of an electrode input, worst (ps) | 5.13 | 6.40 | 4.11 | at most 10 (project row) | transistors, `lane` |
+| Differential within 10% of zero at a transition, median, worst electrode (ps) | 3.80 | 4.41 | 3.22 | | transistors, `lane` | | transistors, `lane` |
+| Model against transistors on eye height (%) | 0.01 | 0.00 | 0.01 | at most 20 | model and transistors, `lane` |
+| Model against transistors on launch (ps) | 1.09 | 1.07 | 0.32 | at most 10 (project row) | model and transistors, `lane` |
+| Model against transistors on the odd-even skew (ps) | 1.04 | 1.22 | 1.09 | at most 3 (project row) | model and transistors, `lane` |
 | Edge code, trained codes of segments 1, 2, 3 | 1; 25, 29, 1 | 24; 16, 20, 24 | 8; 0, 4, 8 | | model and RTL, `lane` |
 | Training time from reset (us) | 15.41 | 15.41 | 15.41 | at most 40 | model and RTL, `model` |
 | Stuck flop flagged, others trained | 1 | 1 | 1 | 1 | model and RTL, `model` |
 | Launch error after training (UI) | 0.030 | 0.017 | 0.049 | at most 0.15 | model, `model` |
-| Launch error with mismatch, five seeds (UI) | 0.018 to 0.088 | 0.025 to 0.117 | | at most 0.15 | model, `model` |
+| Launch error with mismatch, five seeds (UI) | 0.027 to 0.087 | 0.030 to 0.123 | | at most 0.15 | model, `model` |
 | Wake from idle with held codes (us) | 0.010 | 0.011 | 0.010 | 1 (stretch) | model and RTL, `model` |
-| De-emphasis, post tap off (dB) | 0.003 | 0.001 | 0.007 | at most 0.2 | schematic, `driver` |
-| De-emphasis, six slices (dB) | 12.00 | 11.97 | 12.00 | at least 6 | schematic, `driver` |
+| De-emphasis, post tap off (dB) | 0.000 | 0.000 | 0.000 | at most 0.2 | schematic, `driver` |
+| De-emphasis, six slices (dB) | 12.00 | 12.00 | 12.01 | at least 6 | schematic, `driver` |
 | S11 at each pad to 1.25 GHz (dB) | -26.5 | | | at most -10 at tt | schematic, `rl` |
 | Interpolator INL on its clock input (degrees) | 4.23 | 2.71 | 6.61 | at most 9 at ss | extracted, `pi` |
 | Interpolator INL with mismatch, five seeds (degrees) | 4.02 to 5.14 | 3.62 to 4.79 | | at most 9 | extracted, `pi` |
@@ -203,41 +205,43 @@ The figures below come from the latest clean-clone `.ci/run`, of commit 6241087 
 | Setup, hold slack of the routed logic at the kit's slow corner (ns) | 0.158, 0.381 (one run) | | | at least 0 | routed logic, `flow` |
 | Setup, hold slack of the routed logic at the kit's fast corner (ns) | 1.352, 0.144 (one run) | | | at least 0 | routed logic, `flow` |
 | Detailed-route violations of the logic | 0 (one run) | | | 0 | routed logic, `flow` |
-| PAM4 bit errors of the optical sum, bits compared | 0, 268 | | | 0, at least 254 at tt (project rows) | transistors, `pam4` |
-| PAM4 RLM | 0.9999 | | | at least 0.95 at tt (project row) | transistors, `pam4` |
-| PAM4 RLM | 0.9999 | 0.9999 | 0.9998 | at least 0.95 (project row) | model, `model` |
-| Model against transistors on the smallest PAM4 eye (%) | 0.07 | | | at most 20 at tt (project row) | model and transistors, `pam4` |
+| PAM4 bit errors of the optical sum, bits compared | 0, 266 | | | 0, at least 254 at tt (project rows) | transistors, `pam4` |
+| PAM4 RLM | 1.0000 | | | at least 0.95 at tt (project row) | transistors, `pam4` |
+| PAM4 RLM | 1.000 | 1.000 | 1.000 | at least 0.95 (project row) | model, `model` |
+| Model against transistors on the smallest PAM4 eye (%) | 0.00 | | | at most 20 at tt (project row) | model and transistors, `pam4` |
 
 The lane deck with the post tap off checks 133 bits of PRBS7 at every electrode input after 8 start bits, and the deck at the largest post setting, which is there for the power figure, checks 46, so 179 bits a corner. That proves the data path, not a low error rate. The model's error-rate estimate, with the jitter and noise given under Model, is far below anything a simulation could count. The eye at an electrode input is nearly the whole swing, because it is the near end of a matched line, so the eye agreement says little about timing. The launch agreement compares the model's launch of segments 2 and 3 against segment 1 with the transistors', class by class, and the odd-even agreement each electrode's own skew.
 
 The eyes of this run at the three corners are in `doc/plots/eyes_tt.png`, `eyes_ss.png` and `eyes_ff.png`, the optical PAM4 eye at tt in `doc/plots/eyes_pam4_tt.png`, the optical NRZ eye at tt beside the two offset runs in `doc/plots/eyes_optical_tt.png`, the training trace at tt in `doc/plots/training_tt.png`, the model's bathtub at tt in `doc/plots/bathtub_tt.png` and the channel's loss in `doc/plots/channel_loss.png`, all drawn by `make plots`. The datasheet's tables are written from the run's folders by `scripts/datasheet_tables.py`.
 
-The lane's supplies are split by block group (`vddc_ckin`, `vddc_serialiser`, `vddc_interpolators`, `vddc_retime`, `vddc_predrivers` and `vdda`), all at the corner's supply, so the deck at the largest post setting prints the power of each group beside the total. At tt the output stages take 70.6 of the 119.7 mW, the clock input 13.3 mW and the interpolators 16.0 mW, and the IP spends 47.9 pJ a bit. The clock input's branches, sized for the drawn interpolator and for matching, cost 5.2 mW more than 4/8 branches would, and serialiser B's held branch, its flops and the six selects about 1.1 mW in NRZ mode. The power in the PAM4 mode and the energy a bit of both modes are under Optical PAM4 mode above.
+The lane's supplies are split by block group (`vddc_ckin`, `vddc_serialiser`, `vddc_interpolators`, `vddc_retime`, `vddc_predrivers` and `vdda`), all at the corner's supply, so the deck at the largest post setting prints the power of each group beside the total. At tt the output stages take 71.5 of the 122.7 mW, the clock input 13.3 mW, the interpolators 16.0 mW and the predrivers 15.1 mW, and the IP spends 49.1 pJ a bit. The predrivers took 13.1 mW before they were balanced for the pads' skew. The clock input's branches, sized for the drawn interpolator and for matching, cost 5.2 mW more than 4/8 branches would, and serialiser B's held branch, its flops and the six selects about 1.1 mW in NRZ mode. The power in the PAM4 mode and the energy a bit of both modes are under Optical PAM4 mode above.
 
-Even bits leave on CKPI's falling edge, which comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings), and the model's as `model_odd_even_skew_K_ps`. The two agree within 1.6 ps at every corner, because the model times launches where CKPI crosses CKPIB, as the retiming and muxes switch, instead of at CKPI's own half-supply crossing, which put the model's odd bits 21 to 24 ps late. With device mismatch the duty still moves with the code, by up to 2.94% (23.5 ps) over the codes in one of five seeds at ss in the `pi` bench, and the lane has no mismatch run.
+Even bits leave on CKPI's falling edge, which comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings), and the model's as `model_odd_even_skew_K_ps`. The two agree within 1.3 ps at every corner, because the model times launches where CKPI crosses CKPIB, as the retiming and muxes switch, instead of at CKPI's own half-supply crossing, which put the model's odd bits 21 to 24 ps late. With device mismatch the duty still moves with the code, by up to 2.94% (23.5 ps) over the codes in one of five seeds at ss in the `pi` bench, and the lane has no mismatch run.
+
+The lane also reads each electrode input pad by pad. `pad_skew_ps` is the largest mean distance between the two pads' crossings of their own mid levels, over the three electrodes and both data directions, and `zero_dwell_ps` the largest median time a transition of the differential spends within 10% of its amplitude around zero. For example, a pair whose rising pad crosses 55 ps before its falling pad holds both pads high for about that long at every transition, so the common mode jumps and the differential lingers near zero. That was the driver before its predrivers were balanced (about 55 ps and 17 ps at tt on the `driver` bench). The clean-clone run reads 5.13, 6.40 and 4.11 ps of skew and 3.80, 4.41 and 3.22 ps of dwell at tt, ss and ff. At 1.71 V and -40 C the lane reads 30.5, 12.1 and 6.1 ps of skew at ss, tt and ff (`make cold-lane`, `doc/crossed_corners.md`), because there the interpolator's CKPI and CKPIB cross below half supply and the muxes pass a high before a low. That stands in `signoff/pending` (`pad_skew_cold`).
 
 Four planted faults are run by the lane's sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), the LSB sent to serialiser B without its Gray coding in PAM4 mode (`logic_bench` must fail, on its Gray-mapping, mode-change and symbol-error cases), and segment 1's Q and QB clock buffers fed from each other's clock in `ckin`, which turns that interpolator's phase curve backwards (the `ser10` bench's `ckin_branch_quadrature` must fail, because that segment's CQ then rises three quarters of a period after CI, 400 ps off). The fifth, in the interpolator's layout script, must fail LVS in `signoff/pi.toml`.
 
 ### CPU time
 
-CI may get a machine with two cores, where a run must end within 120 minutes. Two cores hold 240 CPU minutes in that time at perfect packing, and one tree's CPU time has moved by a third from one clean-clone run to the next here, so a whole run may spend at most 160 CPU minutes. `.ci/run` times each of its steps and prints the table below from the CPU seconds that every bench run prints (`cpu_s`, `scripts/cpu_table.py`), so the rows add up to the run's total. The row of signoff's own work is the rest of a configuration's time: netlisting, DRC, LVS and extraction, and the deck benches' post scripts. The clean-clone run of commit 6241087 spent 320.8 CPU minutes and 72.2 minutes on 8 cores, so `ci_time` stays in `signoff/pending`.
+CI may get a machine with two cores, where a run must end within 120 minutes. Two cores hold 240 CPU minutes in that time at perfect packing, and one tree's CPU time has moved by a third from one clean-clone run to the next here, so a whole run may spend at most 160 CPU minutes. `.ci/run` times each of its steps and prints the table below from the CPU seconds that every bench run prints (`cpu_s`, `scripts/cpu_table.py`), so the rows add up to the run's total. The row of signoff's own work is the rest of a configuration's time: netlisting, DRC, LVS and extraction, and the deck benches' post scripts. The clean-clone run of commit 6ef3c36 spent 330.7 CPU minutes and 75.5 minutes on 8 cores, so `ci_time` stays in `signoff/pending`.
 
 | Part | Runs | CPU minutes |
 |---|---|---|
-| `lane`, with the PAM4 deck at tt | tt, ss, ff | 108.3 (42.9, 25.4 and 40.0) |
-| `model`, nominal | tt, ss, ff | 9.9 |
-| `model`, five seeds | tt, ss | 119.4 (12.1 to 12.4 a seed at tt, 11.1 to 11.9 at ss) |
-| `pi` | tt, ss, ff, ss at -40 C, five seeds at tt and at ss | 49.8 |
-| `flow` | once | 10.9 |
+| `lane`, with the PAM4 deck at tt | tt, ss, ff | 103.2 (41.2, 24.1 and 38.0) |
+| `model`, nominal | tt, ss, ff | 9.4 |
+| `model`, five seeds | tt, ss | 129.1 (12.5 to 13.9 a seed at tt, 11.8 to 13.3 at ss) |
+| `pi` | tt, ss, ff, ss at -40 C, five seeds at tt and at ss | 54.9 |
+| `flow` | once | 10.2 |
 | `ser10`, `driver`, `retime`, `rl`, `logic` | every corner | 9.8 |
-| faults: `ser10` three times, `driver` three times, `logic` twice | | 7.1 |
-| signoff's own work and post scripts in `signoff/lane.toml` | | 0.7 |
+| faults: `ser10` three times, `driver` three times, `logic` twice | | 8.5 |
+| signoff's own work and post scripts in `signoff/lane.toml` | | 0.8 |
 | `signoff/pi.toml`: the `pi` bench at ss, and DRC, LVS and extraction | | 3.4 |
-| tests | | 1.6 |
+| tests | | 1.5 |
 | system packages, build and layout | | 0.0 |
-| total | | 320.8 |
+| total | | 330.7 |
 
-The run of commit 6b6cd2d spent 321 CPU minutes on the same benches with the PAM4 deck in a bench of its own, and a run of the tree in between, with device bypass in every deck, 232.5 before it stopped at ff. The CPU time of the same decks moves by a third between runs here, so the table says where the time goes more than what a cut saved. The ten mismatch samples of the model take 37% of the run and the lane 34%. A sample spends 86% of its time in its four interpolator decks, each 22 ns of three segments on their loads, at about 7 CPU s a simulated ns (design notes, "Sign-off time", with every deck kind at tt and ss).
+The run of commit 6241087 spent 320.8 CPU minutes on the same decks, 9.9 fewer, although the balanced slice adds no device and no deck. The mismatch samples took 9.7 minutes more and the `pi` runs, which hold no slice, 5.1 more, while the lane took 5.1 fewer. A sample spends most of its time in interpolator decks without the slice, so the difference is mostly the run-to-run spread of this host. The run of commit 6b6cd2d spent 321 CPU minutes with the PAM4 deck in a bench of its own, and a run of the tree in between, with device bypass in every deck, 232.5 before it stopped at ff. The CPU time of the same decks moves by a third between runs here, so the table says where the time goes more than what a cut saved. The ten mismatch samples of the model take 39% of the run and the lane 31%. A sample spends 86% of its time in its four interpolator decks, each 22 ns of three segments on their loads, at about 7 CPU s a simulated ns (design notes, "Sign-off time", with every deck kind at tt and ss).
 
 The cuts of this tree keep every figure to its printed digits: the lane decks include the four kit cells that the logic side uses instead of the whole library (14 s off each lane deck's set-up), and the PAM4 deck runs in the lane bench at tt, on its front part and training. Device bypass took 14 to 15% off the interpolator and lane decks with every crossing within 0.3 ps at tt, but at ff the interpolator never settled after its enable, so it was dropped. `.ci/run` takes the lane's job count from `scripts/signoff_jobs.sh`, from `nproc` and the memory that the lane decks (3.5 GB) and the mismatch quadrant decks (2.0 GB) measure: 3 benches at a time on 8 cores with 24 GB, 2 on 2 cores, with `signoff/pi.toml` one job at a time beside them. With 3 benches instead of 4 the run took 72.2 minutes instead of 64.4.
 

@@ -83,6 +83,8 @@ For example, a segment whose flop reads 1 from code 22 to code 7 has its 0-to-1 
 
 **Post tap.** `POSTk` sets how many of the 16 slices on each side carry the inverted post tap, one UI late. With n slices the de-emphasis is 20 log(16 / (16 - 2n)), 12 dB at the largest setting of 6.
 
+**Pads.** The two pads of an electrode switch together, so the common mode stays put at each transition. Each slice's select gate and predrivers are sized so that its rising and falling delays match over the corners. The lane reads the distance between the two pads' crossings of their own mid levels at the electrode inputs (`pad_skew_ps`) as 5.13, 6.40 and 4.11 ps at tt, ss and ff, against 10 ps, and the differential spends a median of 3.2 to 4.4 ps of each transition within 10% of zero (`zero_dwell_ps`), in the clean-clone `.ci/run` of commit 6ef3c36. Before the predrivers were balanced the pads parted by about 55 ps at tt.
+
 ## Electrical characteristics
 
 Conditions: tt is typical transistors at 1.8 V and 27 C, ss is slow transistors at 1.71 V and 95 C with resistors and capacitors high, and ff is fast transistors at 1.89 V and -40 C with them low. Rows with samples are run with device mismatch at fixed seeds and show the worst sample and the range. The logic bench and the flow run once, with no transistor corner. The flow's own corners are the kit's Liberty `ss_100C_1v60` (slow) and `ff_n40C_1v95` (fast).
@@ -97,19 +99,19 @@ Sources: "transistors" is transistor-level simulation of the hand-written netlis
 | PRBS7 bit errors at 2.5 Gb/s over the three electrode inputs (transistors, extracted interpolator) | `prbs_errors` | 0 | 0 | 0 | at most 0 bits | transistors, extracted interpolator |
 | PRBS7 bits compared at each electrode input, the least of the three (transistors, extracted interpolator) | `prbs_bits` | 179 | 179 | 179 | at least 127 bits | transistors, extracted interpolator |
 | differential peak-to-peak at each electrode input on a run of like bits, main tap only, the least of the three (transistors) | `swing` |  | 1.564 |  | at least 0.8 V | transistors, extracted interpolator |
-| launch error of segments 2 and 3 from their targets relative to segment 1 after training, on rising and falling crossings of the same bits, the largest magnitude (transistors) | `launch` | 0.03365 | 0.0135 | 0.05019 | at most 0.15 UI | transistors, extracted interpolator |
-| analog and clock supply power of the IP while carrying PRBS7 at the largest post-tap setting (transistors) | `power` | 119.7 |  |  | at most 230 mW | transistors, extracted interpolator |
-| model against transistors on eye height at each electrode input, the largest error | `eye_agreement` | 0.01 | 0 | 0.02 | at most 20 % | model against transistors |
-| post-tap de-emphasis with every slice on the main tap, magnitude (transistors) | `deemph_off` | 0.003 | 0.001 | 0.007 | at most 0.2 dB | schematic |
-| post-tap de-emphasis at the largest post-tap setting (transistors) | `deemph_max` | 12 | 11.97 | 12 | at least 6 dB | schematic |
-| return loss at each pad up to 1.25 GHz, untrimmed, the worst of both pads, both data states and idle (transistors) | `s11` | -26.48 |  |  | at most -10 dB | schematic |
+| launch error of segments 2 and 3 from their targets relative to segment 1 after training, on rising and falling crossings of the same bits, the largest magnitude (transistors) | `launch` | 0.03234 | 0.01471 | 0.04934 | at most 0.15 UI | transistors, extracted interpolator |
+| analog and clock supply power of the IP while carrying PRBS7 at the largest post-tap setting (transistors) | `power` | 122.7 |  |  | at most 230 mW | transistors, extracted interpolator |
+| model against transistors on eye height at each electrode input, the largest error | `eye_agreement` | 0.01 | 0 | 0.01 | at most 20 % | model against transistors |
+| post-tap de-emphasis with every slice on the main tap, magnitude (transistors) | `deemph_off` | 0 | 0 | 0 | at most 0.2 dB | schematic |
+| post-tap de-emphasis at the largest post-tap setting (transistors) | `deemph_max` | 12 | 12 | 12.01 | at least 6 dB | schematic |
+| return loss at each pad up to 1.25 GHz, untrimmed, the worst of both pads, both data states and idle (transistors) | `s11` | -26.49 |  |  | at most -10 dB | schematic |
 | interpolator INL in degrees of the 800 ps period (extracted) | `pi_inl` |  | 2.708 |  | at most 9 deg | extracted |
 | interpolator INL with device mismatch, fixed seeds | `pi_inl_mismatch` | 5.142 (4.017 to 5.142, 5 samples) |  |  | at most 9 deg | extracted |
 | training from reset to done (model, blocks simulated at the corner) | `train_time` | 15.41 | 15.41 | 15.41 | at most 40 us | model, blocks simulated |
 | 1 when a segment whose bang-bang flop never changes state is reported failed (model) | `train_stuck` | 1 | 1 | 1 | at least 1 flag | model, blocks simulated |
-| launch error after training with device mismatch, fixed seeds (model, blocks simulated) | `launch_mismatch` | 0.08812 (0.01823 to 0.08812, 5 samples) |  |  | at most 0.15 UI | model, blocks simulated |
-| launch error after training with device mismatch at the slow corner, fixed seeds (model, blocks simulated) | `launch_mismatch_ss` |  | 0.1165 (0.02456 to 0.1165, 5 samples) |  | at most 0.15 UI | model, blocks simulated |
-| wake from idle with held codes to error-free data (model) | `wake` | 0.01023 | 0.01135 | 0.00997 | at most 1 us (stretch) | model, blocks simulated |
+| launch error after training with device mismatch, fixed seeds (model, blocks simulated) | `launch_mismatch` | 0.08728 (0.02709 to 0.08728, 5 samples) |  |  | at most 0.15 UI | model, blocks simulated |
+| launch error after training with device mismatch at the slow corner, fixed seeds (model, blocks simulated) | `launch_mismatch_ss` |  | 0.123 (0.03039 to 0.123, 5 samples) |  | at most 0.15 UI | model, blocks simulated |
+| wake from idle with held codes to error-free data (model) | `wake` | 0.01026 | 0.0114 | 0.009987 | at most 1 us (stretch) | model, blocks simulated |
 | failed checks of the logic's self-checking bench around the model, the case where calibration can't succeed included | `logic_bench` | 0 (one run) |  |  | at most 0 tests | RTL |
 | output bits unknown after reset in Icarus | `logic_reset` | 0 (one run) |  |  | at most 0 bits | RTL |
 | setup slack of the routed logic at the kit's slow corner with a 5% derate | `flow_setup_slow` | 0.1582 (one run) |  |  | at least 0 ns | routed logic |
@@ -123,10 +125,11 @@ Sources: "transistors" is transistor-level simulation of the hand-written netlis
 | setup time of the retiming flops, the worse of the two (schematic) | `retime_window` | 12.5 | 17.95 | 9.398 | at most 50 ps | schematic |
 | hold time of the retiming flops, the worse of the two (schematic) | `retime_hold` | -4.079 | -3.264 | -4.899 | at least -100 and at most 50 ps | schematic |
 | transistor bang-bang flops read 0 three codes below and 1 three codes above the edge code, in the lane (transistors) | `bang_bang_read` | 0 | 0 | 0 | at most 0 reads | transistors, extracted interpolator |
-| model against transistors on the launch of segments 2 and 3 relative to segment 1, worst over parity and direction, on the trained codes | `launch_model` | 2.41 | 1.57 | 0.55 | at most 10 ps | model against transistors |
-| model against transistors on the odd-even skew at each electrode input, the largest difference over the three, on the trained codes | `odd_even_model` | 1.32 | 1.62 | 1.18 | at most 3 ps | model against transistors |
-| model against transistors on the optical eye height, NRZ, trained codes | `optical_agreement` | 0.01 | 0 | 0.02 | at most 20 % | model against transistors |
-| level separation mismatch ratio of the optical PAM4 eye, segments 1 and 2 on the MSB and segment 3 on the Gray-coded LSB, as IEEE 802.3 clause 120D defines it, no compliance claimed (model) | `pam4_rlm_model` | 0.9999 | 0.9999 | 0.9998 | at least 0.95 ratio | model, blocks simulated |
+| model against transistors on the launch of segments 2 and 3 relative to segment 1, worst over parity and direction, on the trained codes | `launch_model` | 1.09 | 1.07 | 0.32 | at most 10 ps | model against transistors |
+| model against transistors on the odd-even skew at each electrode input, the largest difference over the three, on the trained codes | `odd_even_model` | 1.04 | 1.22 | 1.09 | at most 3 ps | model against transistors |
+| largest mean distance between the two pads' crossings of their own mid levels at an electrode input, over the three electrodes and both data directions, post tap off (transistors) | `pad_skew` | 5.13 | 6.4 | 4.11 | at most 10 ps | transistors, extracted interpolator |
+| model against transistors on the optical eye height, NRZ, trained codes | `optical_agreement` | 0.01 | 0 | 0.01 | at most 20 % | model against transistors |
+| level separation mismatch ratio of the optical PAM4 eye, segments 1 and 2 on the MSB and segment 3 on the Gray-coded LSB, as IEEE 802.3 clause 120D defines it, no compliance claimed (model) | `pam4_rlm_model` | 1 | 1 | 1 | at least 0.95 ratio | model, blocks simulated |
 | interpolator INL with device mismatch at the slow corner, fixed seeds | `pi_inl_mismatch_ss` |  | 4.786 (3.621 to 4.786, 5 samples) |  | at most 9 deg | extracted |
 | interpolator INL at slow transistors, 1.71 V and -40 C, the crossing the range allows with the least margin (extracted) | `pi_inl_cold` |  | 4.462 |  | at most 9 deg | extracted |
 | CKPI periods outside 800 ps plus or minus two steps while the code steps across every quadrant boundary both ways (extracted) | `pi_missed_edges` | 2 | 1 | 0 | at most 0 periods | extracted |
@@ -141,34 +144,34 @@ Sources: "transistors" is transistor-level simulation of the hand-written netlis
 | range of CKPI's duty over the 32 codes with device mismatch at the slow corner, fixed seeds (extracted) | `pi_duty_range_mismatch_ss` |  | 2.44 (1.43 to 2.44, 5 samples) |  | at most 0.6 % | extracted |
 | launch error after training at typical without mismatch (model, blocks simulated) | `launch_trained_tt` | 0.02961 |  |  | at most 0.15 UI | model, blocks simulated |
 | PRBS7 bit errors of the optical PAM4 sum, three slicers at the midpoints of the levels, decoded and checked by the RTL checker (transistors) | `pam4_errors` | 0 |  |  | at most 0 bits | transistors, extracted interpolator |
-| bits compared in the optical PAM4 sum, two a symbol (transistors) | `pam4_bits` | 268 |  |  | at least 254 bits | transistors, extracted interpolator |
-| level separation mismatch ratio of the optical PAM4 sum, as defined for PAM4 transmitters in IEEE 802.3 clause 120D, no compliance claimed (transistors) | `pam4_rlm` | 0.9999 |  |  | at least 0.95 ratio | transistors, extracted interpolator |
-| model against transistors on the smallest of the three optical PAM4 eyes, trained codes | `pam4_agreement` | 0.07 |  |  | at most 20 % | model against transistors |
+| bits compared in the optical PAM4 sum, two a symbol (transistors) | `pam4_bits` | 266 |  |  | at least 254 bits | transistors, extracted interpolator |
+| level separation mismatch ratio of the optical PAM4 sum, as defined for PAM4 transmitters in IEEE 802.3 clause 120D, no compliance claimed (transistors) | `pam4_rlm` | 1 |  |  | at least 0.95 ratio | transistors, extracted interpolator |
+| model against transistors on the smallest of the three optical PAM4 eyes, trained codes | `pam4_agreement` | 0 |  |  | at most 20 % | model against transistors |
 | interpolator INL in degrees of the 800 ps period, on the extracted layout | `inl_extracted` |  | 2.708 |  | at most 9 deg | extracted |
 
-Figures from the clean-clone .ci/run of commit 6241087.
+Figures from clean-clone .ci/run of commit 6ef3c36.
 <!-- end of generated table -->
 
 The lane carries 133 bits of PRBS7 at every electrode input with the post tap off and 46 at the largest post setting, so 179 bits a corner. That proves the data path, not a low error rate, and ngspice's devices have no noise in transient. An error rate comes only from the model (the bathtub below) and is an estimate.
 
 ## Power
 
-The lane's deck at the largest post setting (six slices of each side on the post tap) feeds each group of blocks from its own source, at the corner's supply, and the power of each is averaged over the same bits of PRBS7 as the total. At tt the IP takes 119.7 mW to carry 2.5 Gb/s, 47.9 pJ a bit, and the output stages take 59% of it. The serialiser row holds both serialisers, B's clock held in NRZ mode. Power in the PAM4 mode is under Optical PAM4 mode below. The clock input's branches are sized for the drawn interpolator's input and for matching (first stage 6/12, output stage 16/32), which costs 5.2 mW at tt against the 4/8 branch before. The bench's kit flip-flops and clock buffers that stand for the logic are on a supply of their own and are not counted.
+The lane's deck at the largest post setting (six slices of each side on the post tap) feeds each group of blocks from its own source, at the corner's supply, and the power of each is averaged over the same bits of PRBS7 as the total. At tt the IP takes 122.7 mW to carry 2.5 Gb/s, 49.1 pJ a bit, and the output stages take 58% of it. The serialiser row holds both serialisers, B's clock held in NRZ mode. Power in the PAM4 mode is under Optical PAM4 mode below. The clock input's branches are sized for the drawn interpolator's input and for matching (first stage 6/12, output stage 16/32), which costs 5.2 mW at tt against the 4/8 branch before. The bench's kit flip-flops and clock buffers that stand for the logic are on a supply of their own and are not counted.
 
 <!-- generated by scripts/datasheet_tables.py: power -->
 | Block | Supply | tt (mW) | ss (mW) | ff (mW) |
 |---|---|---|---|---|
 | clock input and distribution (`ckin`) | `vddc_ckin` | 13.3 | 12.2 | 14.3 |
-| serialiser and divider (`ser10`, `div5`) | `vddc_serialiser` | 1.5 | 1.4 | 1.7 |
+| serialiser and divider (`ser10`, `div5`) | `vddc_serialiser` | 1.6 | 1.4 | 1.7 |
 | interpolators and bias (three `pi`, `bias`) | `vddc_interpolators` | 16.0 | 14.2 | 17.5 |
-| retiming, muxes and bang-bang flops (three segments) | `vddc_retime` | 5.1 | 4.7 | 5.5 |
-| SST predrivers (three segments) | `vddc_predrivers` | 13.1 | 12.0 | 14.3 |
-| SST output stages and pads (three segments) | `vdda` | 70.6 | 55.8 | 91.1 |
-| sum | the five `vddc_` pins | 49.1 | 44.6 | 53.3 |
-| sum | `vdda` | 70.6 | 55.8 | 91.1 |
-| total (`power_mw`) | every pin | 119.7 | 100.4 | 144.4 |
+| retiming, muxes and bang-bang flops (three segments) | `vddc_retime` | 5.2 | 4.8 | 5.5 |
+| SST predrivers (three segments) | `vddc_predrivers` | 15.1 | 13.9 | 16.4 |
+| SST output stages and pads (three segments) | `vdda` | 71.5 | 56.7 | 92.0 |
+| sum | the five `vddc_` pins | 51.2 | 46.5 | 55.5 |
+| sum | `vdda` | 71.5 | 56.7 | 92.0 |
+| total (`power_mw`) | every pin | 122.7 | 103.3 | 147.4 |
 
-Figures from the clean-clone .ci/run of commit 6241087.
+Figures from clean-clone .ci/run of commit 6ef3c36.
 <!-- end of generated table -->
 
 ## Optical PAM4 mode
@@ -177,21 +180,21 @@ With `pam4` set, segments 1 and 2 carry serialiser A's MSB stream and segment 3 
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| bit errors, symbols compared | 0 of 134 | 0 of 134 | 0 of 133 | 0, at least 254 bits at tt | transistors, extracted interpolator |
-| three eyes, lowest first (V) | 1.790, 1.789, 1.790 | 1.564, 1.564, 1.564 | 2.056, 2.055, 2.055 | | transistors, extracted interpolator |
-| RLM | 0.9999 | 1.0000 | 0.9998 | at least 0.95 at tt | transistors, extracted interpolator |
-| RLM | 0.9999 | 0.9999 | 0.9998 | at least 0.95 | model, blocks simulated |
-| model against transistors on the smallest eye (%) | 0.07 | 0.00 | 0.02 | at most 20 at tt | model against transistors |
-| power with the post tap off (mW) | 99.2 | 86.3 | 113.6 | | transistors, extracted interpolator |
-| energy a bit at 5 Gb/s (pJ) | 19.8 | 17.3 | 22.7 | | transistors, extracted interpolator |
+| bit errors, symbols compared | 0 of 133 | 0 of 134 | 0 of 133 | 0, at least 254 bits at tt | transistors, extracted interpolator |
+| three eyes, lowest first (V) | 1.79, 1.79, 1.79 | 1.564, 1.564, 1.564 | 2.056, 2.055, 2.055 | | transistors, extracted interpolator |
+| RLM | 1.0000 | 1.0000 | 0.9998 | at least 0.95 at tt | transistors, extracted interpolator |
+| RLM | 1.000 | 1.000 | 1.000 | at least 0.95 | model, blocks simulated |
+| model against transistors on the smallest eye (%) | 0.00 | 0.00 | 0.02 | at most 20 at tt | model against transistors |
+| power with the post tap off (mW) | 101.4 | 86.3 | 113.6 | | transistors, extracted interpolator |
+| energy a bit at 5 Gb/s (pJ) | 20.3 | 17.3 | 22.7 | | transistors, extracted interpolator |
 
-The tt column is from the clean-clone `.ci/run` of commit 6b6cd2d and the ss and ff columns from `make pam4-corners` on the tree of commit d66a7bb (the two commits after it only share code between the benches), which CI leaves out to keep its time. The runs have no mismatch, so the three segments' swings match and the RLM reads 1 within 0.0002. The model with device mismatch reads 0.987 to 0.997 over the five seeds at tt and at ss. Each run compares about 130 symbols, which proves the data path in PAM4 mode, not an error rate.
+The tt column is from the clean-clone `.ci/run` of commit 6ef3c36 and the ss and ff columns from `make pam4-corners` on the tree of commit d66a7bb, which CI leaves out to keep its time. That tree had the SST slice from before its predrivers were balanced, which cost about 2 mW less, and the target was not run again. The runs have no mismatch, so the three segments' swings match and the RLM reads 1 within 0.0002. The model with device mismatch reads 0.987 to 0.997 over the five seeds at tt and at ss. Each run compares about 130 symbols, which proves the data path in PAM4 mode, not an error rate.
 
 | Mode | Bit rate | Power at tt (mW) | Energy a bit (pJ) |
 |---|---|---|---|
-| NRZ, post tap off | 2.5 Gb/s | 96.8 | 38.7 |
-| NRZ, largest post setting | 2.5 Gb/s | 119.7 | 47.9 |
-| PAM4, post tap off | 5 Gb/s | 99.2 | 19.8 |
+| NRZ, post tap off | 2.5 Gb/s | 99.0 | 39.6 |
+| NRZ, largest post setting | 2.5 Gb/s | 122.7 | 49.1 |
+| PAM4, post tap off | 5 Gb/s | 101.4 | 20.3 |
 
 In NRZ mode serialiser B's clock is held and its word is zero. Its branch, its held flops and the six selects cost about 1.1 mW at tt against the lane without them.
 
@@ -238,7 +241,7 @@ The launch error of segment 2 or 3 against segment 1 is the sum of the terms bel
 | CKPI duty between segments | 5 | up to 19.5 (`pi_duty_range_mismatch_ss`, 2.44% over the codes) |
 | worst-case sum (limit 60) | 58 | 102 |
 
-Taken worst case, the measured terms do not close the budget, and the span, step and duty rows stand open in `signoff/pending`. The terms do not add at their worst at the trained codes: the model, trained by the RTL on block decks of the same extracted cell with the same seeds, reads a launch error of 0.025 to 0.117 UI (10 to 47 ps) at ss (`launch_mismatch_ss`) and 0.018 to 0.088 UI at tt (`launch_mismatch`). The clock input gained serialiser B's branch and three dummy stages, so the fixed seeds now draw other devices than in the run of commit b82e8e5, where the same rows read 0.029 to 0.092 and 0.033 to 0.087 UI. A case that puts two CKI edges 1 ps apart across the largest step of the worst seed's curve reads 0.064 UI (`tests/test_eye.py`). The term that pays for mismatch is the clock branch's matching. Traced on the worst seed, the branch's first stage moved the phase curve more than any group of devices inside the interpolator, and with the branch at 6/12 and 16/32 the duty spread over the five seeds fell from 38 to 23 ps and the quadrature from 5.2 to 1.5 ps (design notes).
+Taken worst case, the measured terms do not close the budget, and the span, step and duty rows stand open in `signoff/pending`. The terms do not add at their worst at the trained codes: the model, trained by the RTL on block decks of the same extracted cell with the same seeds, reads a launch error of 0.030 to 0.123 UI (12 to 49 ps) at ss (`launch_mismatch_ss`) and 0.027 to 0.087 UI at tt (`launch_mismatch`) in the clean-clone `.ci/run` of commit 6ef3c36, against 0.025 to 0.117 and 0.018 to 0.088 UI before the SST slice's predrivers were balanced. The model's path decks hold the slice, whose new sizes change both the path's delay and its mismatch draws. The clock input gained serialiser B's branch and three dummy stages, so the fixed seeds now draw other devices than in the run of commit b82e8e5, where the same rows read 0.029 to 0.092 and 0.033 to 0.087 UI. A case that puts two CKI edges 1 ps apart across the largest step of the worst seed's curve reads 0.064 UI (`tests/test_eye.py`). The term that pays for mismatch is the clock branch's matching. Traced on the worst seed, the branch's first stage moved the phase curve more than any group of devices inside the interpolator, and with the branch at 6/12 and 16/32 the duty spread over the five seeds fell from 38 to 23 ps and the quadrature from 5.2 to 1.5 ps (design notes).
 
 ## Known limits and open items
 
@@ -248,13 +251,13 @@ Every item below is listed in `signoff/pending`, which CI prints, and none is hi
 
 **The interpolator's span, step and duty errors are over their goals.** The extracted cell on its clock input reads 4-code span errors of 12.5, 6.9 and 21.1 ps at tt, ss and ff, single-step errors of 10.5, 7.0 and 11.3 ps and a duty range of 0.43, 1.06 and 0.33% of the period, against 8 ps, 8 ps and 0.6%, and over five seeds at ss 8.6 to 17.7 ps, 6.3 to 14.6 ps of 8-code span error, 7.0 to 13.1 ps and 1.43 to 2.44%. The mixing leans to the early phase at the fast corner and to the late one at the slow corner, so the units' grading trades one against the other. The launch rows hold at every corner (above). The attempts and their figures are in the design notes.
 
-**Crossed corners.** The crossings of process, supply, temperature and passives that the range allows (`make crossed`) were run on the interpolator on its clock input at revision b82e8e5 (`doc/crossed_corners.md`). Every row that holds at the sign-off corners holds there, and the interpolator's span, step, duty and missed-edge rows miss as they do at the sign-off corners. The lowest INL margin is at ff, 1.71 V and -40 C (8.56 degrees). The whole lane at ss, 1.71 V and -40 C carried 181 PRBS7 bits at each electrode input with no error and a launch error of 0.083 UI, but there the transistors put the odd bits up to 33 ps after the even bits and the model misses them by 33.6 ps on the odd-even skew and 23.3 ps on launch (`model_cold`).
+**Crossed corners.** The crossings of process, supply, temperature and passives that the range allows (`make crossed`) were run on the interpolator on its clock input at revision b82e8e5 (`doc/crossed_corners.md`). Every row that holds at the sign-off corners holds there, and the interpolator's span, step, duty and missed-edge rows miss as they do at the sign-off corners. The lowest INL margin is at ff, 1.71 V and -40 C (8.56 degrees). The whole lane at ss, tt and ff at 1.71 V and -40 C (`make cold-lane`, tree of commit cabc6ee) carried every bit with no error, with launch errors of 0.028, 0.019 and 0.069 UI. The model follows the transistors there within 2.1 ps on launch, but misses the odd-even skew by 5.97 and 3.21 ps at ss and tt against 3 (`model_cold`). The pads of an electrode part by 30.5 and 12.1 ps at ss and tt there, against 10 at the sign-off corners, because the interpolator's output pair crosses below half supply in the cold and the muxes' transmission gates then pass a high early (`pad_skew_cold`).
 
 **Short transistor runs.** The lane checks 179 bits of PRBS7 at each electrode input a corner, with no device noise and no mismatch, so it proves the data path, not an error rate. The return loss is simulated at tt only, as the specification sets it.
 
 **The logic's parasitics.** The routed logic is timed with the parasitics that OpenRCX extracts with the flow platform's one set of rules, at both corners.
 
-**CI time.** The clean-clone `.ci/run` of commit 6241087 took 72.2 minutes on 8 cores and 320.8 CPU minutes, against the 30 minutes that the specification aims at and the 160 CPU minutes that keep a 2-core machine within 120 minutes when a run costs a third more than another (`ci_time`, with the table of CPU minutes by bench in the README). The ten mismatch samples of the model take 119 of those minutes and the lane 108, and the cuts so far keep every figure but pay for little.
+**CI time.** The clean-clone `.ci/run` of commit 6ef3c36 took 75.5 minutes on 8 cores and 330.7 CPU minutes, against the 30 minutes that the specification aims at and the 160 CPU minutes that keep a 2-core machine within 120 minutes when a run costs a third more than another (`ci_time`, with the table of CPU minutes by bench in the README). The ten mismatch samples of the model take 129 of those minutes and the lane 103, and the cuts so far keep every figure but pay for little.
 
 **PAM4 on transistors at tt only in CI.** The PAM4 deck runs at tt in CI and at ss and ff as `make pam4-corners`, recorded above. No PAM4 run has mismatch, so the RLM near 1 says the segments' swings match without mismatch, not with it.
 
