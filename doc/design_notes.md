@@ -196,7 +196,7 @@ Two changes inside the cell were tried on the same bench with the 8/16 branch, e
 
 **Output resistance too high.** The first sizing gave 57 and 52 ohm at tt. A wider output PMOS and a shorter poly resistor give 52 and 50 ohm.
 
-**Pads switching 55 ps apart.** Read pad by pad in the lane, the rising pad of every electrode crossed its mid level about 55 ps before the falling one at tt, so both pads sat high together at each transition and the differential lingered near zero for 17 ps (54.8 ps and 17.0 ps on the `driver` bench's post-off copy, as `driver_post.py` now reads them). On a copy of the `driver` deck with one main slice's nodes written out, run outside the tree, the muxes were symmetric and the slice was not: from a rising `main`, the select gate's output fell after 58 ps, the first buffer's rose 59 ps later, the second buffer's fell 50 ps later and the pad rose 16 ps later, 183 ps in all. From a falling `main` the same stages took 95, 63, 65 and 15 ps, 238 ps in all. The select gate's pull-up (one 1 um pfet, then two in parallel) was weaker than its stack of two 0.84 um nfets, and the second buffer's 6 um pfet was weaker than its 3 um nfet against the 31 um of output gates.
+**Pads switching 55 ps apart.** Read pad by pad in the lane, the rising pad of every electrode crossed its mid level 58 to 61 ps before the falling one at tt, so both pads sat high together at each transition and the differential lingered near zero for 17 ps (54.8 ps and 17.0 ps on the `driver` bench's post-off copy, as `driver_post.py` now reads them). On a copy of the `driver` deck with one main slice's nodes written out, run outside the tree, the muxes were symmetric and the slice was not: from a rising `main`, the select gate's output fell after 58 ps, the first buffer's rose 59 ps later, the second buffer's fell 50 ps later and the pad rose 16 ps later, 183 ps in all. From a falling `main` the same stages took 95, 63, 65 and 15 ps, 238 ps in all. The select gate's pull-up (one 1 um pfet, then two in parallel) was weaker than its stack of two 0.84 um nfets, and the second buffer's 6 um pfet was weaker than its 3 um nfet against the 31 um of output gates.
 
 Balancing each stage alone is not enough, because the nfet-to-pfet ratio moves with the corner. A pad's rising edge passes an nfet-driven select gate, a pfet-driven first buffer, an nfet-driven second buffer and a pfet-driven output stage, and its falling edge the same stages with the other device driving. So the skew follows the corner unless the select gate and the second buffer together take as long as the first buffer and the output stage. In the old chain they took 133 ps against 83. A first sizing with each stage balanced at tt (gate 0.7/1.3 um, buffers unchanged, second buffer's pfet at 8 um) read -0.2 ps at tt but -11 ps at ss and 0 at ff on that copy of the deck, which showed the effect. The fix makes the select gate faster with a lighter load, the first buffer slower (0.7/1.6 um driving 15 um) and the second buffer faster (4/11 um), so the chain reads 72, 97, 54 and 16 ps rising and 76, 90, 61 and 14 ps falling at tt (on the same copy). The `driver` bench now prints the pads' skew and the dwell at zero on its post-off copy: 1.60, -2.79 and -2.19 ps at tt, ss and ff, and 1.14, -1.73 and -5.36 ps at ss, tt and ff at 1.71 V and -40 C (`signoff sim sweeps/cold_lane.toml driver`), with the dwell at 3.2 to 4.1 ps everywhere (rising pad ahead counted positive). The slice's output stage and resistor are unchanged, so the output resistance, swing, de-emphasis and return loss stay as they were (`driver` at tt, ss and ff: 12.00, 12.00 and 12.01 dB at six slices; `rl` at tt: -26.5 dB). The chain costs more power, from the first buffer's slower edge into the wider second buffer. The lane at tt in the clean-clone `.ci/run` of commit 6ef3c36 reads 15.1 mW on the predrivers' supply against 13.1 in that of commit 6241087, 122.7 mW in all at the largest post setting against 119.7, and 99.0 mW with the post tap off against 96.8. Its pads part by 5.13, 6.40 and 4.11 ps at tt, ss and ff, with the differential within 10% of zero for a median of 3.2 to 4.4 ps of each transition.
 
