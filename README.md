@@ -224,7 +224,7 @@ Four planted faults are run by the lane's sign-off, each as a patch on a copy of
 
 ### CPU time
 
-CI may get a machine with two cores, where a run must end within 120 minutes. Two cores hold 240 CPU minutes in that time at perfect packing, and one tree's CPU time has moved by a third from one clean-clone run to the next here, so a whole run may spend at most 160 CPU minutes. `.ci/run` times each of its steps and prints the table below from the CPU seconds that every bench run prints (`cpu_s`, `scripts/cpu_table.py`), so the rows add up to the run's total. The row of signoff's own work is the rest of a configuration's time: netlisting, DRC, LVS and extraction, and the deck benches' post scripts. The clean-clone run of commit 6ef3c36 spent 330.7 CPU minutes and 75.5 minutes on 8 cores, so `ci_time` stays in `signoff/pending`.
+CI may get a machine with two cores, where a run must end within 120 minutes. Two cores hold 240 CPU minutes in that time at perfect packing, and one tree's CPU time has moved by a third from one clean-clone run to the next here, so a whole run may spend at most 160 CPU minutes. `.ci/run` times each of its steps and prints the table below from the CPU seconds that every bench run prints (`cpu_s`, `scripts/cpu_table.py`), so the rows add up to the run's total. The row of signoff's own work is the rest of a configuration's time: netlisting, DRC, LVS and extraction, and the deck benches' post scripts. The clean-clone run of commit 6ef3c36 spent 330.7 CPU minutes and 75.5 minutes on 8 cores (`nproc` 8), against the specification's aim of 30 minutes and those 160 CPU minutes, so `ci_time` stays in `signoff/pending`.
 
 | Part | Runs | CPU minutes |
 |---|---|---|
