@@ -26,6 +26,7 @@ def main():
         sweep = pisweep.measure_sweep(wave)
         power = pisweep.supply_power_mw(wave, supply="vddpi")
         load_power = pisweep.supply_power_mw(wave)
+        pair_cross = pisweep.pair_cross_pct(wave)
     except (ValueError, KeyError) as error:
         print(f"pi_post: {error}", file=sys.stderr)
         return 1
@@ -41,13 +42,21 @@ def main():
     # INL against a line of exactly 25 ps per code with its offset fitted,
     # circular, so that the 32 codes cover the 800 ps period
     print(f"inl_deg = {piphase.inl_deg(phases):.3f}")
+
+    # Two segments whose CKI edges straddle a code train spans of 3 and 8 or of
+    # 4 and 7 codes, so the launch budget holds all four.
+    print(f"span3_ps = {np.max(np.abs(piphase.span_errors_ps(phases, 3))):.2f}")
     print(f"span4_ps = {np.max(np.abs(piphase.span_errors_ps(phases, 4))):.2f}")
+    print(f"span7_ps = {np.max(np.abs(piphase.span_errors_ps(phases, 7))):.2f}")
     print(f"span8_ps = {np.max(np.abs(piphase.span_errors_ps(phases, 8))):.2f}")
     print(f"dnl_ps = {np.max(np.abs(piphase.span_errors_ps(phases, 1))):.2f}")
     print(f"duty_pct = {np.max(np.abs(np.asarray(duties) - 50.0)):.2f}")
 
     # the spread over the codes is what moves the even bits between segments
     print(f"duty_range_pct = {piphase.duty_range_pct(duties):.2f}")
+
+    # crossing of ckpi with ckpib against half the supply
+    print(f"pair_cross_pct = {pair_cross:.2f}")
 
     # worst swing of the two mixing nodes over the upward sweep
     print(f"mix_high_frac = {sweep['mix_high_frac']:.3f}")

@@ -222,6 +222,44 @@ def measure_sweep(path):
             "mix_high_frac": high, "mix_low_frac": low}
 
 
+def pair_crossings_v(time, ckpi, ckpib, supply):
+    """Voltage at every crossing of CKPI with CKPIB, interpolated linearly between samples."""
+    time, ckpi, ckpib = (np.asarray(values, dtype=float) for values in (time, ckpi, ckpib))
+    if not (np.isfinite(supply) and supply > 0):
+        raise ValueError(f"supply must be positive, not {supply!r}")
+    if time.ndim != 1 or len(time) < 2 or ckpi.shape != time.shape or ckpib.shape != time.shape:
+        raise ValueError("ckpi and ckpib need one sample for each time")
+    if not (np.all(np.isfinite(ckpi)) and np.all(np.isfinite(ckpib)) and np.all(np.diff(time) > 0)):
+        raise ValueError("ckpi and ckpib must be finite on a rising time grid")
+    for name, wave in (("ckpi", ckpi), ("ckpib", ckpib)):
+        if np.max(wave) - np.min(wave) < 0.5 * supply:
+            raise ValueError(f"{name} does not swing")
+
+    # A sample where the two meet ends the crossing, so that a crossing landing
+    # on a sample is counted once.
+    difference = ckpi - ckpib
+    before, after = difference[:-1], difference[1:]
+    index = np.nonzero(((before < 0) & (after >= 0)) | ((before > 0) & (after <= 0)))[0]
+    if len(index) == 0:
+        raise ValueError("ckpi and ckpib never cross")
+    fraction = difference[index] / (difference[index] - difference[index + 1])
+    return ckpi[index] + fraction * (ckpi[index + 1] - ckpi[index])
+
+
+def pair_cross_pct(path):
+    """Largest distance of a CKPI and CKPIB crossing from half the supply, in % of
+    the supply, from the sweep marker on."""
+    columns = read_wave(path, ["ckpib", "sweep", "vddc"])
+    begin = _sweep_start(columns, path)
+    supply = float(np.median(columns["vddc"]))
+    kept = columns["time"] * 1e12 >= begin
+    try:
+        levels = pair_crossings_v(columns["time"][kept], columns["ckpi"][kept], columns["ckpib"][kept], supply)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+    return float(np.max(np.abs(levels - supply / 2)) / supply * 100.0)
+
+
 def supply_power_mw(path, skip_fraction=0.1, supply="vddc"):
     """Mean power drawn from a supply's source, the first part of the record left out.
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import eye, prbs
+from model import eye, piphase, prbs
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "model_bench.py"
 
@@ -198,6 +198,68 @@ def test_two_edges_one_ps_apart_across_a_code_boundary_with_opposite_duty_errors
     worst, where = eye.launch_error_ui(launches)
     assert worst == pytest.approx(45.0 / 400.0)
     assert where[1].startswith("even")
+
+
+def moved_code_curve(code, shift_ps):
+    """Uniform curve with every edge of one code moved by shift_ps."""
+    curve = ideal_curve()
+    moved = {key: list(curve[key]) for key in ("rise_ps", "fall_ps", "pair_rise_ps", "pair_fall_ps")}
+    for values in moved.values():
+        values[code] = (values[code] + shift_ps) % 800
+    return moved
+
+
+def straddle_launches(curve, cki_ps):
+    """Trained edges, target codes and launches of three segments on one curve."""
+    curves = [dict(curve, ci_ps=ci) for ci in cki_ps]
+    edges = [eye.expected_edge(eye.segment_parameters(each, 0.0)) for each in curves]
+    codes = [(edge + 28 + 4 * (k - 2)) % 32 for k, edge in enumerate(edges, start=1)]
+    path = {"delay_ps": {name: 370.0 for name in eye.CLASSES}}
+    return edges, codes, [eye.launch_times_ps(each, path, code) for each, code in zip(curves, codes)]
+
+
+def test_three_code_span_of_a_straddle_with_its_own_error():
+    # Segment 2's CKI edge is 1 ps earlier than those of segments 1 and 3, and
+    # they straddle the phase of code 10 at 250 ps. Segments 1 and 3 train 11
+    # and segment 2 trains 10, so the targets are 3, 6 and 11 and segment 2 is
+    # 3 codes after segment 1. Code 6 is 7 ps early, so that span is
+    # 3 x 25 - 7 = 68 ps and segment 2 launches 68 - 100 = -32 ps off. Segment 3
+    # is 8 whole codes after segment 1, 200 - 200 = 0 ps off.
+    curve = moved_code_curve(6, -7.0)
+    assert piphase.span_errors_ps(curve["pair_rise_ps"], 3)[3] == pytest.approx(-7.0)
+    edges, codes, launches = straddle_launches(curve, (250.5, 249.5, 250.5))
+    assert edges == [11, 10, 11]
+    assert codes == [3, 6, 11]
+
+    errors = eye.launch_errors_ps(launches)
+    for name in eye.CLASSES:
+        assert errors[(2, name)] == pytest.approx(-32.0)
+        assert errors[(3, name)] == pytest.approx(0.0)
+    worst, where = eye.launch_error_ui(launches)
+    assert worst == pytest.approx(32.0 / 400.0)
+    assert where[0] == 2
+
+
+def test_seven_code_span_of_a_straddle_with_its_own_error():
+    # Code 10 is 6 ps late, at 256 ps. Segment 3's CKI edge lies 0.5 ps before
+    # it and those of segments 1 and 2 0.5 ps after it, so segments 1 and 2
+    # train 11 and segment 3 trains 10. The targets are 3, 7 and 10: segment 2
+    # is 4 whole codes after segment 1, 100 - 100 = 0 ps off, and segment 3 is 7
+    # codes after it. That span is 7 x 25 + 6 = 181 ps, so segment 3 launches
+    # 181 - 200 = -19 ps off.
+    curve = moved_code_curve(10, 6.0)
+    assert piphase.span_errors_ps(curve["pair_rise_ps"], 7)[3] == pytest.approx(6.0)
+    edges, codes, launches = straddle_launches(curve, (256.5, 256.5, 255.5))
+    assert edges == [11, 11, 10]
+    assert codes == [3, 7, 10]
+
+    errors = eye.launch_errors_ps(launches)
+    for name in eye.CLASSES:
+        assert errors[(2, name)] == pytest.approx(0.0)
+        assert errors[(3, name)] == pytest.approx(-19.0)
+    worst, where = eye.launch_error_ui(launches)
+    assert worst == pytest.approx(19.0 / 400.0)
+    assert where[0] == 3
 
 
 def test_two_edges_one_ps_apart_across_the_largest_step_of_the_worst_seed():

@@ -204,7 +204,7 @@ MIX_NAMES = ["xpi.xcorea.mix", "xpi.xcoreb.mix"]
 
 
 def bench_wave(path, phase_of_code, revisit_shift=0.0, high_fraction=0.45, extra=(),
-               missing=(), mix_levels=None, drop_columns=(), marker=True, input_skew=None):
+               missing=(), mix_levels=None, drop_columns=(), marker=True, input_skew=None, ckpib_lag=None):
     """A wrdata file like the one benches/pi.sp writes, from an ideal ckpi edge train.
 
     Codes change 700 ps after a ci rising edge, and a code's second visit is
@@ -212,7 +212,9 @@ def bench_wave(path, phase_of_code, revisit_shift=0.0, high_fraction=0.45, extra
     extra holds times (ps) of added pulses. mix_levels(visit, mixer) gives the
     (low, high) levels of a mixer. Returns the edge train without its changes
     and the start of each visit in ps. input_skew moves the interpolator's
-    input phases (ci1, cq1, cib1, cqb1) by so many ps each.
+    input phases (ci1, cq1, cib1, cqb1) by so many ps each. ckpib_lag(edge,
+    rising) gives how many ps CKPIB's opposite edge follows a CKPI edge at
+    edge ps. Without it CKPIB mirrors CKPI.
     """
     input_skew = input_skew or {}
     period, start, ramp, step = 800.0, 100.0, 20.0, 5.0
@@ -246,6 +248,15 @@ def bench_wave(path, phase_of_code, revisit_shift=0.0, high_fraction=0.45, extra
         points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, VDD),
                    (fall - ramp / 2, VDD), (fall + ramp / 2, 0.0)]
     ckpi = np.interp(time, *zip(*points))
+    if ckpib_lag is None:
+        ckpib = VDD - ckpi
+    else:
+        opposite = [(0.0, VDD)]
+        for rise, fall in zip(rises, falls):
+            falling, rising = rise + ckpib_lag(rise, True), fall + ckpib_lag(fall, False)
+            opposite += [(falling - ramp / 2, VDD), (falling + ramp / 2, 0.0),
+                         (rising - ramp / 2, 0.0), (rising + ramp / 2, VDD)]
+        ckpib = np.interp(time, *zip(*opposite))
     clock = [(0.0, 0.0)]
     for edge in np.arange(start, stop, period):
         clock += [(edge - ramp / 2, 0.0), (edge + ramp / 2, VDD),
@@ -260,7 +271,7 @@ def bench_wave(path, phase_of_code, revisit_shift=0.0, high_fraction=0.45, extra
         lag = 150.0 + quarter * period / 4 + input_skew.get(phase, 0.0)
         inputs[f"v({phase})"] = np.interp(time - lag, *zip(*clock), left=0.0)
 
-    columns = {"time": time * 1e-12, "v(ci)": ci, **inputs, "v(ckpi)": ckpi, "v(ckpib)": VDD - ckpi,
+    columns = {"time": time * 1e-12, "v(ci)": ci, **inputs, "v(ckpi)": ckpi, "v(ckpib)": ckpib,
                "v(vddc)": np.full_like(time, VDD), "i(Vddc)": np.full_like(time, -2e-3),
                "v(vddpi)": np.full_like(time, VDD), "i(Vddpi)": np.full_like(time, -1e-3),
                "v(sweep)": np.where(time >= marker_time, VDD, 0.0) if marker else np.zeros_like(time)}
@@ -394,6 +405,12 @@ def test_bench_mix_swing_worst_in_both_orders(tmp_path):
         assert sweep["mix_low_frac"] == pytest.approx(0.3 / VDD, abs=1e-3)
 
 
+def garble_line(path, number):
+    lines = path.read_text().splitlines()
+    lines[number] = lines[number].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_bench_wave_missing_or_garbled(tmp_path):
     path = tmp_path / "pi_sweep.txt"
     for column in ("v(xpi.xcorea.mix)", "v(xpi.xcoreb.mix)", "v(sweep)", "v(vddc)", "v(pit3)"):
@@ -410,9 +427,7 @@ def test_bench_wave_missing_or_garbled(tmp_path):
 
     # a number that does not parse
     bench_wave(path, BENCH_PHASES)
-    lines = path.read_text().splitlines()
-    lines[400] = lines[400].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble_line(path, 400)
     with pytest.raises(ValueError):
         pisweep.measure_sweep(path)
     with pytest.raises(ValueError):
@@ -430,21 +445,153 @@ def test_bench_code_without_settled_edge(tmp_path):
         pisweep.measure_sweep(path)
 
 
+def pair_ramps(ckpib_points):
+    """CKPI rising over 100 to 200 ps and falling over 500 to 600 ps on a 1 ps
+    grid, and CKPIB through the given (ps, V) points."""
+    time = np.arange(0.0, 800.0, 1.0)
+    ckpi = np.interp(time, [100.0, 200.0, 500.0, 600.0], [0.0, VDD, VDD, 0.0])
+    return time * 1e-12, ckpi, np.interp(time, *zip(*ckpib_points))
+
+
+def test_pair_crossings_known_answer():
+    # CKPIB falls 20 ps after CKPI rises and rises 30 ps after it falls. They
+    # meet where 1.8 (t - 100) / 100 = 1.8 (220 - t) / 100, at 160 ps and 1.08 V,
+    # and where 1.8 (600 - t) / 100 = 1.8 (t - 530) / 100, at 565 ps and 0.63 V.
+    time, ckpi, ckpib = pair_ramps([(120.0, VDD), (220.0, 0.0), (530.0, 0.0), (630.0, VDD)])
+    assert pisweep.pair_crossings_v(time, ckpi, ckpib, VDD) == pytest.approx([1.08, 0.63])
+    assert pisweep.pair_crossings_v(time, ckpib, ckpi, VDD) == pytest.approx([1.08, 0.63])
+
+    # a mirrored pair meets on a sample, at 150 and 550 ps, and counts once each
+    time, ckpi, ckpib = pair_ramps([(100.0, VDD), (200.0, 0.0), (500.0, 0.0), (600.0, VDD)])
+    assert pisweep.pair_crossings_v(time, ckpi, ckpib, VDD) == pytest.approx([0.9, 0.9])
+
+
+def test_pair_crossings_of_bad_input_fail():
+    time, ckpi, ckpib = pair_ramps([(120.0, VDD), (220.0, 0.0), (530.0, 0.0), (630.0, VDD)])
+    for supply in (0.0, -VDD, float("nan")):
+        with pytest.raises(ValueError, match="supply"):
+            pisweep.pair_crossings_v(time, ckpi, ckpib, supply)
+    with pytest.raises(ValueError):
+        pisweep.pair_crossings_v(time, ckpi, ckpib[:-1], VDD)
+    with pytest.raises(ValueError):
+        pisweep.pair_crossings_v(time[:1], ckpi[:1], ckpib[:1], VDD)
+    with pytest.raises(ValueError):
+        pisweep.pair_crossings_v(time, ckpi, np.where(time > 300e-12, np.nan, ckpib), VDD)
+    with pytest.raises(ValueError):
+        pisweep.pair_crossings_v(time[::-1], ckpi, ckpib, VDD)
+    with pytest.raises(ValueError, match="never cross"):
+        pisweep.pair_crossings_v(time, 0.5 * ckpi, 0.5 * ckpi + 0.2, VDD)
+    with pytest.raises(ValueError, match="ckpib does not swing"):
+        pisweep.pair_crossings_v(time, ckpi, np.full_like(ckpi, 0.5 * VDD), VDD)
+
+
+# The sweep marker rises SETTLE periods into the record.
+MARKER_PS = SETTLE * 800.0
+
+
+def test_bench_pair_crossing_known_answer(tmp_path):
+    # With 20 ps ramps, CKPIB's edge d ps behind CKPI's meets it at u = d / 2
+    # into CKPI's ramp, at (1/2 + d / 40) of the supply on a rising CKPI edge
+    # and (1/2 - d / 40) on a falling one. Before the marker d is 16 ps, 40 %
+    # off, and after it 4 ps, 10 % off.
+    path = tmp_path / "pi_sweep.txt"
+    bench_wave(path, BENCH_PHASES, ckpib_lag=lambda edge, rising: 16.0 if edge < MARKER_PS else 4.0)
+    assert pisweep.pair_cross_pct(path) == pytest.approx(10.0, abs=1e-3)
+
+    # a mirrored pair crosses at half the supply
+    bench_wave(path, BENCH_PHASES)
+    assert pisweep.pair_cross_pct(path) == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(6.0, -2.0), (-2.0, 6.0), (-6.0, 2.0), (2.0, -6.0)])
+def test_bench_pair_crossing_worst_in_both_orders(tmp_path, first, second):
+    # A lag of 6 ps is 15 % off and one of 2 ps is 5 % off, either sign.
+    # Before the marker every edge is 40 % off.
+    path = tmp_path / "pi_sweep.txt"
+    bench_wave(path, BENCH_PHASES, ckpib_lag=lambda edge, rising: 16.0 if edge < MARKER_PS
+               else first if rising else second)
+    assert pisweep.pair_cross_pct(path) == pytest.approx(15.0, abs=1e-3)
+
+    # the same lags on the first visits of codes 3 and 27, the rest mirrored
+    train, starts = bench_wave(path, BENCH_PHASES)
+    early, late = first_visit(3), first_visit(27)
+
+    def lag(edge, rising):
+        if edge < MARKER_PS:
+            return 16.0
+        if starts[early] <= edge < starts[early + 1]:
+            return first
+        if starts[late] <= edge < starts[late + 1]:
+            return second
+        return 0.0
+
+    bench_wave(path, BENCH_PHASES, ckpib_lag=lag)
+    assert pisweep.pair_cross_pct(path) == pytest.approx(15.0, abs=1e-3)
+
+
+def test_bench_pair_crossing_missing_or_garbled(tmp_path):
+    path = tmp_path / "pi_sweep.txt"
+    for column in ("v(ckpib)", "v(vddc)", "v(sweep)"):
+        bench_wave(path, BENCH_PHASES, drop_columns=(column,))
+        with pytest.raises(ValueError, match=column[2:-1]):
+            pisweep.pair_cross_pct(path)
+
+    bench_wave(path, BENCH_PHASES, marker=False)
+    with pytest.raises(ValueError, match="marker"):
+        pisweep.pair_cross_pct(path)
+
+    # CKPIB stuck low
+    bench_wave(path, BENCH_PHASES)
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("v(ckpib)")
+    for number, line in enumerate(lines[1:], start=1):
+        values = line.split()
+        values[column] = "0.0"
+        lines[number] = " ".join(values)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="ckpib"):
+        pisweep.pair_cross_pct(path)
+
+    bench_wave(path, BENCH_PHASES)
+    garble_line(path, 400)
+    with pytest.raises(ValueError):
+        pisweep.pair_cross_pct(path)
+
+
 def test_post_prints_every_figure(tmp_path, monkeypatch, capsys):
     bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES, revisit_shift=100.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert pi_post.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert set(printed) == {"quadrature_error_ps", "missed_edges", "inl_deg", "span4_ps", "span8_ps", "dnl_ps",
-                            "duty_pct", "duty_range_pct", "mix_high_frac", "mix_low_frac", "power_mw",
-                            "load_power_mw"}
+    assert set(printed) == {"quadrature_error_ps", "missed_edges", "inl_deg", "span3_ps", "span4_ps", "span7_ps",
+                            "span8_ps", "dnl_ps", "duty_pct", "duty_range_pct", "pair_cross_pct", "mix_high_frac",
+                            "mix_low_frac", "power_mw", "load_power_mw"}
     assert float(printed["quadrature_error_ps"]) < 0.5
     assert printed["missed_edges"] == "7"
     assert float(printed["mix_high_frac"]) == pytest.approx(1.75 / VDD, abs=1e-3)
     assert float(printed["mix_low_frac"]) == pytest.approx(0.05 / VDD, abs=1e-3)
     assert float(printed["duty_pct"]) == pytest.approx(5.0, abs=0.2)
+    assert float(printed["pair_cross_pct"]) == pytest.approx(0.0, abs=0.01)
     assert float(printed["power_mw"]) == pytest.approx(1.8, rel=1e-3)
     assert float(printed["load_power_mw"]) == pytest.approx(3.6, rel=1e-3)
+
+
+def test_post_prints_each_span_and_the_pair_crossing(tmp_path, monkeypatch, capsys):
+    # Each code is 1 ps later per code within its quadrant, so a quadrant's
+    # steps are 26 ps and the step into the next one is 18 ps. A span of n codes
+    # within a quadrant is n ps too long and one across a boundary 8 - n ps too
+    # short, so the 3-, 4-, 7- and 8-code spans are off by at most 5, 4, 7 and 0 ps.
+    # CKPIB 6 ps behind CKPI meets it 15 % of the supply off half.
+    sawtooth = [(40.0 + 25.0 * code + code % 8) % 800.0 for code in range(32)]
+    assert np.max(np.abs(piphase.span_errors_ps(sawtooth, 3))) == pytest.approx(5.0)
+    bench_wave(tmp_path / "pi_sweep.txt", sawtooth, ckpib_lag=lambda edge, rising: 6.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pi_post.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    spans = {name: float(printed[name]) for name in ("span3_ps", "span4_ps", "span7_ps", "span8_ps")}
+    assert spans == pytest.approx({"span3_ps": 5.0, "span4_ps": 4.0, "span7_ps": 7.0, "span8_ps": 0.0}, abs=0.05)
+    assert float(printed["pair_cross_pct"]) == pytest.approx(15.0, abs=0.01)
 
 
 @pytest.mark.parametrize("phase, skew", [("cq1", 12.0), ("cqb1", -30.0), ("cib1", 190.0)])
@@ -473,6 +620,12 @@ def test_post_fails_loudly(tmp_path, monkeypatch, capsys):
     bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES, drop_columns=("v(xpi.xcoreb.mix)",))
     assert pi_post.main() == 1
     assert "xpi.xcoreb.mix" in capsys.readouterr().err
+
+    bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES, drop_columns=("v(ckpib)",))
+    assert pi_post.main() == 1
+    captured = capsys.readouterr()
+    assert "ckpib" in captured.err
+    assert "pair_cross_pct" not in captured.out
 
     train, starts = bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES)
     bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES,

@@ -287,7 +287,7 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (
 | `model` | `benches/model_bench.py` | the block decks, the model, training of the RTL on it, a training with one flop stuck, and wake | `train_us`, `stuck_flagged`, `launch_error_ui`, `wake_us`, offsets, path delays, eye heights, `optical_eye_v` and `optical_width_ps` (trained and with segment 3 two codes late and early), `pam4_eye_v`, `pam4_rlm` |
 | `logic` | `benches/logic.py` | the RTL in Icarus around the bang-bang model: training cases, watchdog, pins, gearbox, registers, PRBS7 | `failures`, `reset_unknown` |
 | `flow` | `benches/flow.py` | the logic through the kit's stock OpenROAD flow (`flow/run.sh`), then timed one corner a session | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `route_violations` |
-| `pi` | `benches/pi.sp` | the interpolator on segment 1's branch of `ckin`, with the lane's wire and CKPI loads, through its 32 codes, crossing every quadrant boundary both ways | `quadrature_error_ps` (at the cell's inputs), `inl_deg`, `span4_ps`, `span8_ps`, `dnl_ps`, `duty_pct`, `duty_range_pct`, `missed_edges` (CKPI periods outside 800 ps plus or minus two steps), `mix_high_frac` and `mix_low_frac` (the mix nodes' swing for their worst code, in parts of the supply), `power_mw` (interpolator and bias), `load_power_mw` (clock input and loads) |
+| `pi` | `benches/pi.sp` | the interpolator on segment 1's branch of `ckin`, with the lane's wire and CKPI loads, through its 32 codes, crossing every quadrant boundary both ways | `quadrature_error_ps` (at the cell's inputs), `inl_deg`, `span3_ps`, `span4_ps`, `span7_ps`, `span8_ps`, `dnl_ps`, `duty_pct`, `duty_range_pct`, `pair_cross_pct` (the largest distance from half supply of a crossing of CKPI with CKPIB, in percent of the supply), `missed_edges` (CKPI periods outside 800 ps plus or minus two steps), `mix_high_frac` and `mix_low_frac` (the mix nodes' swing for their worst code, in parts of the supply), `power_mw` (interpolator and bias), `load_power_mw` (clock input and loads) |
 | `ser10` | `benches/ser10.sp` | clock input, divider and both serialisers with a period scan, serialiser B run and then held | `t_ser_ps`, `t_ser_min_ps`, `loop_slack_ps`, `quadrature_error_ps` (a segment's CQ, CIB or CQB edge against its quarter of the period after CI, every branch on an equal 50 fF), `ser10b_errors`, `ser10b_held_edges` |
 | `retime` | `benches/retime.sp` | retiming flops with the data edge swept against CKPI | `setup_ps`, `hold_ps`, `clk_to_mux_ps` |
 | `driver` | `benches/driver.sp` | retime, muxes, SST, pads and channel, post tap off and at six slices | `deemph_off_db`, `deemph_max_db`, `pad_skew_ps` and `zero_dwell_ps` (post tap off) |
