@@ -178,17 +178,22 @@ So the branch's first stage (1.5/3, the smallest device on the path) paid for mo
 
 Two changes inside the cell were tried on the same bench with the 8/16 branch, each by resizing the devices in the extracted netlist, and both were worse. The ramps' reset current halved (the starved NMOS of each slope stage at 20 instead of 40 um) should have kept the ramps high longer, but the mix node then no longer recovered between edges (its highest level fell from 0.87 to 0.67 of the supply at ss), and the cell read 7.42, 8.06 and 7.75 degrees and 6, 2 and 0 periods outside the window at ss, tt and ff. The select pull-ups at two thirds of their width did the same from the other side, and at ss 20 codes had no settled edge.
 
-**A current-integrating mixer for the cold end of the range.** The drawn cell mixes with units that have a pull-up and a pull-down, and the early and late units fight while only one phase has risen, so the phase of the mix node rests on the ratio of PMOS to NMOS drive. That ratio moves with temperature and supply (95 against 59 uA at mid-supply in the cold), which is why the cell reads 7.6 and 8.6 degrees at tt and ff at 1.71 V and -40 C. The replacement being designed integrates instead. Each mixer precharges its mix node to the rail while both of its phases are low, and each of eight equal units then discharges it with one unit current from the moment its bus rises. With w units on the late bus, the charge taken by the time t after the early edge is I (8 t - 200 ps w), as long as both phases have started, so the node crosses any threshold at t = C dV / 8I + w x 25 ps. The step is a ratio of like NMOS currents and does not depend on the threshold, the supply or the P/N ratio, and every code crosses on the same slope, so the stage that follows adds the same delay at every code. The hand numbers at 1.71 V and -40 C: 8 units of 26 uA on 50 to 70 fF fall at 3 to 4 V/ns, so from 1.71 V the node is still above 1.0 V when the late phase arrives 200 ps in with one unit late, and crosses 0.6 V about 280 to 320 ps after the early edge. The early bus's window lasts until the late bus falls (an OR of the two, chosen by the quadrant signal that already moves unit 7), so both buses draw until 600 ps after the early edge, and the precharge has the remaining 200 ps. The logic's pins, the quadrant walk of unit 7 and mixer B on the rotated phases stay as they are.
+**A current-integrating mixer for the cold end of the range.** The drawn cell mixes with units that have a pull-up and a pull-down, and the early and late units fight while only one phase has risen, so the phase of the mix node rests on the ratio of PMOS to NMOS drive. That ratio moves with temperature and supply (95 against 59 uA at mid-supply in the cold), which is why the cell reads 7.6 and 8.6 degrees at tt and ff at 1.71 V and -40 C. The replacement being designed integrates instead. Each mixer's mix node starts at the rail, and each of eight equal units then discharges it with one unit current from the moment its window opens. With w units on the late bus, the charge taken by the time t after the early phase's edge is I (8 t - 200 ps w), as long as both phases have started, so the node crosses any threshold at t = C dV / 8I + w x 25 ps. The step is a ratio of like NMOS currents and does not depend on the threshold, the supply or the P/N ratio, and every code crosses on the same trajectory, so the stages that follow add the same delay at every code. The hand numbers at 1.71 V and -40 C: eight units of 25 to 30 uA on 70 to 90 fF fall at 2.5 to 3.5 V/ns, so with one unit late the node is still near 1.2 V when the late phase arrives 200 ps in, above the 0.8 V at which each unit's steering nfet leaves saturation, and it crosses 0.9 V 250 to 300 ps after the units open. The early bus's window lasts until the late phase falls, so both buses draw until 600 ps after the early edge. The logic's pins, the quadrant walk of unit 7 and mixer B on the rotated phases stay as they are.
 
-Three forms of the unit were simulated on the `pi` bench with the schematic (`signoff sim signoff/lane.toml pi --schematic --samples 0`, run outside the tree on commit 13614d5 with the draft cell in place of `spice/pi.sp`) and on short copies of that deck that write the inner nodes:
+These forms were simulated on the `pi` bench with the schematic (`signoff sim signoff/lane.toml pi --schematic --samples 0`, run outside the tree on commit 13614d5 with a draft cell in place of `spice/pi.sp`) and on 12 ns copies of that deck that write the inner nodes. Each step below mended what the one before it showed.
 
-| Unit | What the simulation showed | Figures (schematic) |
-|---|---|---|
-| unit current source below its two window switches | each start dumps the charge of the switches' inner nodes, sitting at 0 V, into mix, a 0.55 V step at the early edge | steps of 10 to 34 ps within a quadrant at tt, 14.1 degrees |
-| source on mix, switches below it | the source's own node floats up while it is off, and the eight sources' gate charge moves `ibias` by 33 mV at each start, a third of the unit current | not swept |
-| source always on, steered into mix or into vddc by its window | linear at the mix node (steps of 25.9 and 25.3 ps at codes 0 to 2 at tt), but the first two steps of each quadrant at the output read 33 and 28 ps | 5.72 degrees and a 4-code span error of 14.5 ps at tt, 4.48 degrees, 11.1 ps, a single-step error of 7.95 ps and a duty range of 0.44% at ff, 1.71 V and -40 C, against 8.61 degrees and 27.8 ps for the drawn cell there; at ss no settled edge at the last two codes of each quadrant |
+| Form | What the simulation showed |
+|---|---|
+| current source below its two window switches | each start dumps the charge of the switches' inner nodes, sitting at 0 V, into mix, a 0.55 V step at the early edge; steps of 10 to 34 ps within a quadrant at tt, 14.1 degrees |
+| source on mix, switches below it | the source's own node floats up while it is off, and the eight sources' gate charge moved `ibias` by 33 mV at each start, a third of the unit current |
+| source always on, steered into mix or into vddc, a steering branch for each bus in every unit | steps of 25.9 and 25.3 ps at the mix node at tt, but the branch of the bus that a unit is not on still joins mix when its window opens; 5.72 degrees and a 4-code span error of 14.5 ps at tt, 4.48 degrees and 11.1 ps at ff, 1.71 V and -40 C |
+| one steering pair for each unit, its window from one gate of its selects and both buses | that gate answered one bus 23 ps later than the other, through the inner node of its series nfets, which would move alternate quadrants |
+| the window gate split into like halves for the two buses | the two buses open within 1.5 ps of 200 ps apart at tt; 2.74 degrees, 4-code span error 11.1 ps, 8-code 8.4 ps and largest step error 10.3 ps at ff, 1.71 V and -40 C (against 8.61 degrees and 27.8 ps for the drawn cell there), but the odd quadrants 100 ps late at tt, 1.71 V and -40 C and no settled edge in whole quadrants at ss, where the slow selects cut the precharge short |
+| buffered selects, a precharge from the unbuffered ones, and a steering nfet for each half | the precharge completes at ss, but the last one or two codes of each quadrant give no settled edge at tt and ss, and ff at 1.71 V and -40 C reads 10.0 degrees with steps of 20 to 52 ps |
 
-The steered form is the one to carry on. At ss the units started four gate delays after the select, so the crossing of the last codes came after the next precharge had begun; taking the window straight from its gate (two delays, with the dump side a delay later so a unit changes over make-before-break) moved the units' start 65 ps earlier at tt. Two causes of the large first steps were found and are not yet mended. Every unit has a branch on each bus, and the branch of the bus a unit is not on still joins mix through its window switch when that window opens, carrying its node from the dump level to mix. Eight such branches open at the late edge, where mix's level depends on the code, so the shared charge changes with the code. Each unit needs its own window, for example from a gate that takes its select and both windows, so that an unused branch never touches mix. The other cause is the shared `ibias`: mixer B's units start about when mixer A crosses, and moved `ibias` by up to 15 mV around the crossing while the output stages take 100 ps to answer a 4 V/ns ramp. Each mixer needs its own filtered bias and a faster threshold stage. Then the cell is redrawn, and the rows at tt and ff at 1.71 V and -40 C, the duty row and the 3- and 7-code span rows come with it. Until then the lane keeps the drawn cell, whose cold figures stand in `signoff/pending`.
+The last row is a timing limit, not a mismatch. The units open and shut a fixed number of gate delays after the phases (four here), the mix node is precharged in the 200 ps while both phases are low, and the latest crossing, C dV / 8I + 175 ps after the units open plus the time the threshold stage needs to answer, must come before the precharge starts. The precharge must also let go before the units open. With one precharge signal from the gap, which lets go two stages ahead of the units and so also starts two stages ahead of them, that leaves C dV / 8I between about 240 ps (the late units must be fully on at the first step) and 425 ps less two stages and the threshold stage's 50 to 150 ps, which was empty at tt and ss on the draft. Three ways round it were tried and none closed it. A precharge gate that starts from the buffered phases and lets go from the selects leaves only about 100 ps of precharge at ss. A latch set by the crossing, which precharges from then until the gap, needs a set path well under 100 ps on a 3 V/ns ramp and a release ahead of the next opening, and the draft's latch, slower than both, let the precharge overlap the next opening (steps of 15 to 22 ps at tt). Skewing the select buffers to hold the windows open 100 ps longer slowed their rising edge so much that the gap vanished. The working drafts are kept on the branch `integrating-pi`.
+
+Other things the drafts showed and the next form must keep: the selects' rising output (pfet-driven) is slower than their falling one, which shortens the gap by 60 to 100 ps at ss unless each select drives only a buffer; the window gates' own gate charge couples into mix through the steering nfets, and because only the early units' gates move at the early edge the coupling changes by about 1 to 3 ps a code; one mixer's crossing kicks the bias line that the other one integrates on, so each mixer has its own line behind a 2 kOhm nfet and 1 pF; and with the output pair unchanged, CKPI and CKPIB crossed 36% of the supply away from half supply at ff, 1.71 V and -40 C on the last draft (11% on the one before). The lane keeps the drawn cell until a form meets the rows at every corner and at the cold points, and the rows of that cell (the cold points at tt and ff, duty, and the 3- and 7-code spans) come with it.
 
 The `pi` bench now also prints the 3- and 7-code span errors (`span3_ps`, `span7_ps`), which the launch budget holds beside the 4- and 8-code ones, and where CKPI crosses CKPIB (`pair_cross_pct`, the largest distance of a crossing from half supply, in percent of the supply).
 
