@@ -191,7 +191,7 @@ These forms were simulated on the `pi` bench with the schematic (`signoff sim si
 | the window gate split into like halves for the two buses | the two buses open within 1.5 ps of 200 ps apart at tt; 2.74 degrees, 4-code span error 11.1 ps, 8-code 8.4 ps and largest step error 10.3 ps at ff, 1.71 V and -40 C (against 8.61 degrees and 27.8 ps for the drawn cell there), but the odd quadrants 100 ps late at tt, 1.71 V and -40 C and no settled edge in whole quadrants at ss, where the slow selects cut the precharge short |
 | buffered selects, a precharge from the unbuffered ones, and a steering nfet for each half | the precharge completes at ss, but the last one or two codes of each quadrant give no settled edge at tt and ss, and ff at 1.71 V and -40 C reads 10.0 degrees with steps of 20 to 52 ps |
 
-The last row is a timing limit, not a mismatch. The units open and shut a fixed number of gate delays after the phases (four here), the mix node is precharged in the 200 ps while both phases are low, and the latest crossing, C dV / 8I + 175 ps after the units open plus the time the threshold stage needs to answer, must come before the precharge starts. The precharge must also let go before the units open. With one precharge signal from the gap, which lets go two stages ahead of the units and so also starts two stages ahead of them, that leaves C dV / 8I between about 240 ps (the late units must be fully on at the first step) and 425 ps less two stages and the threshold stage's 50 to 150 ps, which was empty at tt and ss on the draft. Three ways round it were tried and none closed it. A precharge gate that starts from the buffered phases and lets go from the selects leaves only about 100 ps of precharge at ss. A latch set by the crossing, which precharges from then until the gap, needs a set path well under 100 ps on a 3 V/ns ramp and a release ahead of the next opening, and the draft's latch, slower than both, let the precharge overlap the next opening (steps of 15 to 22 ps at tt). Skewing the select buffers to hold the windows open 100 ps longer slowed their rising edge so much that the gap vanished. The working drafts are kept on the branch `integrating-pi`.
+The last row is a timing limit, not a mismatch. The units open and shut a fixed number of gate delays after the phases (four here), the mix node is precharged in the 200 ps while both phases are low, and the latest crossing, C dV / 8I + 175 ps after the units open plus the time the threshold stage needs to answer, must come before the precharge starts. The precharge must also let go before the units open. With one precharge signal from the gap, which lets go two stages ahead of the units and so also starts two stages ahead of them, that leaves C dV / 8I between about 240 ps (the late units must be fully on at the first step) and 425 ps less two stages and the threshold stage's 50 to 150 ps, which was empty at tt and ss on the draft. Three ways round it were tried and none closed it. A precharge gate that starts from the buffered phases and lets go from the selects leaves only about 100 ps of precharge at ss. A latch set by the crossing, which precharges from then until the gap, needs a set path well under 100 ps on a 3 V/ns ramp and a release ahead of the next opening. The first latch, slower than both, let the precharge overlap the next opening (steps of 15 to 22 ps at tt). With a regenerative pull-down that speeds the threshold stage, a precharge cut from the gap and a reset assist, the set path still took 200 to 250 ps from the crossing to the precharge, and the bench found no settled edge at codes 3 to 7 of each quadrant at tt and at any code at ss. Skewing the select buffers to hold the windows open 100 ps longer slowed their rising edge so much that the gap vanished. The working drafts are kept on the branch `integrating-pi`.
 
 Other things the drafts showed and the next form must keep: the selects' rising output (pfet-driven) is slower than their falling one, which shortens the gap by 60 to 100 ps at ss unless each select drives only a buffer; the window gates' own gate charge couples into mix through the steering nfets, and because only the early units' gates move at the early edge the coupling changes by about 1 to 3 ps a code; one mixer's crossing kicks the bias line that the other one integrates on, so each mixer has its own line behind a 2 kOhm nfet and 1 pF; and with the output pair unchanged, CKPI and CKPIB crossed 36% of the supply away from half supply at ff, 1.71 V and -40 C on the last draft (11% on the one before). The lane keeps the drawn cell until a form meets the rows at every corner and at the cold points, and the rows of that cell (the cold points at tt and ff, duty, and the 3- and 7-code spans) come with it.
 
