@@ -224,22 +224,23 @@ Four planted faults are run by the lane's sign-off, each as a patch on a copy of
 
 ### CPU time
 
-CI may get a machine with two cores, where a run must end within 120 minutes. Two cores hold 240 CPU minutes in that time at perfect packing, and one tree's CPU time has moved by a third from one clean-clone run to the next here, so a whole run may spend at most 160 CPU minutes. `.ci/run` times each of its steps and prints the table below from the CPU seconds that every bench run prints (`cpu_s`, `scripts/cpu_table.py`), so the rows add up to the run's total. The row of signoff's own work is the rest of a configuration's time: netlisting, DRC, LVS and extraction, and the deck benches' post scripts. The clean-clone run of commit 6ef3c36 spent 330.7 CPU minutes and 75.5 minutes on 8 cores (`nproc` 8), against the specification's aim of 30 minutes and those 160 CPU minutes, so `ci_time` stays in `signoff/pending`.
+CI may get a machine with two cores, where a run must end within 120 minutes. Two cores hold 240 CPU minutes in that time at perfect packing, and one tree's CPU time has moved by a third from one clean-clone run to the next here, so a whole run may spend at most 160 CPU minutes. `.ci/run` times each of its steps and prints the table below from the CPU seconds that every bench run prints (`cpu_s`, `scripts/cpu_table.py`), so the rows add up to the run's total. The row of signoff's own work is the rest of a configuration's time: netlisting, DRC, LVS and extraction, and the deck benches' post scripts. The clean-clone run of commit 5c1c534 spent 315.8 CPU minutes and 70.8 minutes on 8 cores (`nproc` 8), against the specification's aim of 30 minutes and those 160 CPU minutes, so `ci_time` stays in `signoff/pending`.
 
 | Part | Runs | CPU minutes |
 |---|---|---|
-| `lane`, with the PAM4 deck at tt | tt, ss, ff | 103.2 (41.2, 24.1 and 38.0) |
-| `model`, nominal | tt, ss, ff | 9.4 |
-| `model`, five seeds | tt, ss | 129.1 (12.5 to 13.9 a seed at tt, 11.8 to 13.3 at ss) |
-| `pi` | tt, ss, ff, ss at -40 C, five seeds at tt and at ss | 54.9 |
-| `flow` | once | 10.2 |
-| `ser10`, `driver`, `retime`, `rl`, `logic` | every corner | 9.8 |
-| faults: `ser10` three times, `driver` three times, `logic` twice | | 8.5 |
-| signoff's own work and post scripts in `signoff/lane.toml` | | 0.8 |
-| `signoff/pi.toml`: the `pi` bench at ss, and DRC, LVS and extraction | | 3.4 |
-| tests | | 1.5 |
+| `lane`, with the PAM4 deck at tt | tt, ss, ff | 113.6 |
+| `model`, nominal and ten mismatch samples | tt, ss, ff; five seeds at tt and at ss | 123.3 |
+| `pi` | tt, ss, ff, ss at -40 C, five seeds at tt and at ss | 47.3 |
+| `flow` | once | 9.5 |
+| `ser10`, `driver`, `retime`, `rl`, `logic` | every corner | 9.4 |
+| faults: `ser10` three times, `driver` three times, `logic` twice | | 6.8 |
+| signoff's own work and post scripts in `signoff/lane.toml` | | 0.7 |
+| `signoff/pi.toml`: the `pi` bench at ss, and DRC, LVS and extraction | | 3.5 |
+| tests | | 1.9 |
 | system packages, build and layout | | 0.0 |
-| total | | 330.7 |
+| total | | 315.8 |
+
+The run of commit 6ef3c36 spent 330.7 CPU minutes and 75.5 minutes on the same decks: 103.2 in the lane (41.2, 24.1 and 38.0 at tt, ss and ff), 138.5 in the model (129.1 in the ten samples) and 54.9 in the `pi` runs. The two runs differ by commits that touch only the `pi` bench's post script and documents, so the 14.9 minutes between them are this host's spread from run to run.
 
 The run of commit 6241087 spent 320.8 CPU minutes on the same decks, 9.9 fewer, although the balanced slice adds no device and no deck. The mismatch samples took 9.7 minutes more and the `pi` runs, which hold no slice, 5.1 more, while the lane took 5.1 fewer. A sample spends most of its time in interpolator decks without the slice, so the difference is mostly the run-to-run spread of this host. The run of commit 6b6cd2d spent 321 CPU minutes with the PAM4 deck in a bench of its own, and a run of the tree in between, with device bypass in every deck, 232.5 before it stopped at ff. The CPU time of the same decks moves by a third between runs here, so the table says where the time goes more than what a cut saved. The ten mismatch samples of the model take 39% of the run and the lane 31%. A sample spends 86% of its time in its four interpolator decks, each 22 ns of three segments on their loads, at about 7 CPU s a simulated ns (design notes, "Sign-off time", with every deck kind at tt and ss).
 

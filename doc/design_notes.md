@@ -197,6 +197,25 @@ Other things the drafts showed and the next form must keep: the selects' rising 
 
 The `pi` bench now also prints the 3- and 7-code span errors (`span3_ps`, `span7_ps`), which the launch budget holds beside the 4- and 8-code ones, and where CKPI crosses CKPIB (`pair_cross_pct`, the largest distance of a crossing from half supply, in percent of the supply).
 
+### A current-mode form of the integrating mixer (schematic drafts, not in the lane)
+
+The precharged forms above could not fit a precharge, a ramp and a detection into the 200 ps between a mixer's edges at every corner. A current-mode form needs no precharge. Four NMOS pairs hang on one pair of output nodes, their gates on the clock phases as they come (CI and CIB, CIB and CI, CQ and CQB, CQB and CQ), so every phase sees the same load at every code and no select sits in the clock path. Eight equal unit currents (W = 1, L = 0.5, 12.5 uA each, mirrored from the cell's 50 uA diode) are each steered into one pair's tail by one of four switches, whose gates are NOR2s of the unit's weight bit and the bus select, so a code step moves one unit and a quadrant step moves unit 7 alone. The outputs carry PMOS triode loads (W = 0.6, L = 0.2, about 7.6 kOhm at 100 uA, so the common mode sits 0.4 V below the supply) and an NMOS capacitor each. Hand numbers: with the load's time constant well above the 200 ps between two phases, each pair's share of the output is a ramp, and the weighted sum of two ramps crosses zero in proportion to the weights, which are ratios of like NMOS currents. A time constant of about 800 ps keeps the sum of a switching edge of 40 ps within 3.5 ps of a straight line (a Python sum of two filtered square waves), but shrinks the swing to a fifth of I R; the drafts used about 300 ps and 0.37 V of differential swing at code 0.
+
+The output pair comes from two mirror amplifiers with swapped inputs, then inverter stages whose two halves are cross-coupled by inverters of a third to a half of their width. Each cross-coupled stage takes the two halves' edges to their average, so it divides the first amplifier's rise-fall difference (54 ps at ss, 1.71 V and 95 C) by two to three. The last stage's own P-to-N difference is not divided, so an uncoupled stage with the driver's fanout comes before the driver, with the opposite edge.
+
+Static-code decks (each code held for 12 periods, through `ckin` with the lane's loads, schematic, nominal devices; not the `pi` bench's sweep):
+
+| Point | INL (deg) | 4-code span error (ps) | largest step error (ps) | CKPI duty, distance from 50% (%) | power (mW) |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 5.66 | 16.8 | 8.7 | -0.51 to 0.62 | 2.13 |
+| ss, 1.71 V, 95 C | 5.65 | 17.4 | 8.8 | 2.02 to 3.05 | 2.47 |
+| ff, 1.89 V, -40 C | 6.38 | 22.4 | 9.7 | -0.56 to 0.79 | 2.73 |
+| ss, 1.71 V, -40 C | 5.88 | 14.6 | 10.4 | -0.12 to 2.88 | 1.91 |
+| tt, 1.71 V, -40 C | 5.33 | 14.6 | 9.2 | -0.67 to 1.04 | 1.97 |
+| ff, 1.71 V, -40 C | 6.12 | 21.1 | 9.8 | -1.15 to 0.14 | 2.03 |
+
+(The INL and span columns are of the draft before the uncoupled stage, which moves only the duty; its duty is in the rows at ss, 1.71 V and 95 C and at ff, 1.89 V and -40 C. The cold rows are of the draft with the mirror amplifiers and two coupled stages.) Every code gave an edge at every point, and the step pattern within a quadrant is the same at every point, 34, 32, 27, 24, 23, 22, 20 and 18 ps within 3 ps, so it comes from the load's time constant and not from a drive ratio. Grading the units to that curve, or a longer time constant, is the next step for INL and span. The duty is not yet held: the final stages' P-to-N difference moves the duty by about 2.5% between ss at 95 C and ff at -40 C, so a fixed sizing cannot keep 1% at both. A duty-cycle loop that compares CKPI's and CKPIB's averages through like filters, or a first stage whose rise and fall match by construction, is what is left to try, then the drawing. Found on the way: with one unit's select lines swapped, the quadrants held 9 and 7 units instead of 8, which showed as a differential swing that rose towards the end of each quadrant; and decks of four periods a code measured the output before the integrating load had settled after the enable, which looked like a quadrant-dependent INL of 20 degrees.
+
 ## Retiming, muxes and bang-bang flop
 
 **Mux slow and lopsided.** The first `mux2` took 170 to 190 ps, with 20 to 25 ps between main and its complement, from a weak buffer and a slow high through the pass gates. Larger gates, a ratioed buffer and stronger retime output inverters bring the mismatch under 1 ps at tt and 7.5 ps at ff.
