@@ -240,9 +240,9 @@ CI may get a machine with two cores, where a run must end within 120 minutes. Tw
 | system packages, build and layout | | 0.0 |
 | total | | 315.8 |
 
-The run of commit 6ef3c36 spent 330.7 CPU minutes and 75.5 minutes on the same decks: 103.2 in the lane (41.2, 24.1 and 38.0 at tt, ss and ff), 138.5 in the model (129.1 in the ten samples) and 54.9 in the `pi` runs. The two runs differ by commits that touch only the `pi` bench's post script and documents, so the 14.9 minutes between them are this host's spread from run to run.
+The run of commit 6ef3c36 spent 330.7 CPU minutes and 75.5 minutes on the same decks: 103.2 in the lane (41.2, 24.1 and 38.0 at tt, ss and ff), 138.5 in the model (129.1 in the ten samples) and 54.9 in the `pi` runs. The commits between the two runs change no deck and no cell, only the `pi` bench's post script, its reader in `sim/pisweep.py`, tests and documents, so the 14.9 minutes between them are this host's spread from run to run.
 
-The run of commit 6241087 spent 320.8 CPU minutes on the same decks, 9.9 fewer, although the balanced slice adds no device and no deck. The mismatch samples took 9.7 minutes more and the `pi` runs, which hold no slice, 5.1 more, while the lane took 5.1 fewer. A sample spends most of its time in interpolator decks without the slice, so the difference is mostly the run-to-run spread of this host. The run of commit 6b6cd2d spent 321 CPU minutes with the PAM4 deck in a bench of its own, and a run of the tree in between, with device bypass in every deck, 232.5 before it stopped at ff. The CPU time of the same decks moves by a third between runs here, so the table says where the time goes more than what a cut saved. The ten mismatch samples of the model take 39% of the run and the lane 31%. A sample spends 86% of its time in its four interpolator decks, each 22 ns of three segments on their loads, at about 7 CPU s a simulated ns (design notes, "Sign-off time", with every deck kind at tt and ss).
+The run of commit 6241087 spent 320.8 CPU minutes on the same decks, 9.9 fewer, although the balanced slice adds no device and no deck. The mismatch samples took 9.7 minutes more and the `pi` runs, which hold no slice, 5.1 more, while the lane took 5.1 fewer. A sample spends most of its time in interpolator decks without the slice, so the difference is mostly the run-to-run spread of this host. The run of commit 6b6cd2d spent 321 CPU minutes with the PAM4 deck in a bench of its own, and a run of the tree in between, with device bypass in every deck, 232.5 before it stopped at ff. The CPU time of the same decks moves by a third between runs here, so the table says where the time goes more than what a cut saved. In the run of commit 6ef3c36 the ten mismatch samples of the model took 39% of the run and the lane 31%. A sample spends 86% of its time in its four interpolator decks, each 22 ns of three segments on their loads, at about 7 CPU s a simulated ns (design notes, "Sign-off time", with every deck kind at tt and ss).
 
 The cuts of this tree keep every figure to its printed digits: the lane decks include the four kit cells that the logic side uses instead of the whole library (14 s off each lane deck's set-up), and the PAM4 deck runs in the lane bench at tt, on its front part and training. Device bypass took 14 to 15% off the interpolator and lane decks with every crossing within 0.3 ps at tt, but at ff the interpolator never settled after its enable, so it was dropped. `.ci/run` takes the lane's job count from `scripts/signoff_jobs.sh`, from `nproc` and the memory that the lane decks (3.5 GB) and the mismatch quadrant decks (2.0 GB) measure: 3 benches at a time on 8 cores with 24 GB, 2 on 2 cores, with `signoff/pi.toml` one job at a time beside them. With 3 benches instead of 4 the run took 72.2 minutes instead of 64.4.
 

@@ -203,7 +203,7 @@ The precharged forms above could not fit a precharge, a ramp and a detection int
 
 The output pair comes from two mirror amplifiers with swapped inputs, then inverter stages whose two halves are cross-coupled by inverters of a third to a half of their width. Each cross-coupled stage takes the two halves' edges to their average, so it divides the first amplifier's rise-fall difference (54 ps at ss, 1.71 V and 95 C) by two to three. The last stage's own P-to-N difference is not divided, so an uncoupled stage with the driver's fanout comes before the driver, with the opposite edge.
 
-Static-code decks (each code held for 12 periods, through `ckin` with the lane's loads, schematic, nominal devices; not the `pi` bench's sweep):
+Static-code decks (each code held for 12 periods, through `ckin` with the lane's loads, schematic, nominal devices; not the `pi` bench's sweep; run with `drafts/pi_static_codes.py` of the branch `integrating-pi`, commit a2eab20):
 
 | Point | INL (deg) | 4-code span error (ps) | largest step error (ps) | CKPI duty, distance from 50% (%) | power (mW) |
 |---|---|---|---|---|---|
