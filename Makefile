@@ -166,3 +166,24 @@ cold-lane:
 			echo "  $$figure = $${value:-none}"; \
 		done; \
 	done | tee build/cold_lane/summary.txt
+
+# the current-mode interpolator on the pi bench over the whole range, outside
+# CI: each run is name:bench:corner:samples, one ngspice thread and one folder
+# under build/pi_cm a run; the present cell's pi bench gives its supply shift
+PI_CM_JOBS ?= 8
+PI_CM_RUNS = ss_seeds:pi_cm:ss:5 tt:pi_cm:tt:0 ss:pi_cm:ss:0 ff:pi_cm:ff:0 ss_cold:pi_cm:ss_cold:0 \
+	ss_cold_high:pi_cm:ss_cold_high:0 tt_cold:pi_cm:tt_cold:0 ff_cold:pi_cm:ff_cold:0 \
+	ff_hot_low:pi_cm:ff_hot_low:0 ss_iref40:pi_cm:ss_iref40:0 ss_iref60:pi_cm:ss_iref60:0 \
+	ff_iref40:pi_cm:ff_iref40:0 ff_iref60:pi_cm:ff_iref60:0 \
+	tt_enable:pi_cm:tt_enable:0 tt_hold2:pi_cm_hold:tt_hold2:0 tt_hold3:pi_cm_hold:tt_hold3:0 \
+	ss_hold2:pi_cm_hold:ss_hold2:0 ss_hold3:pi_cm_hold:ss_hold3:0 tt_vdd178:pi_cm:tt_vdd178:0 \
+	tt_vdd182:pi_cm:tt_vdd182:0 present_vdd178:pi:tt_vdd178:0 present_vdd182:pi:tt_vdd182:0
+.PHONY: pi-cm
+pi-cm: layout
+	rm -rf build/pi_cm
+	mkdir -p build/pi_cm
+	printf '%s\n' $(PI_CM_RUNS) | xargs -P $(PI_CM_JOBS) -I '{}' sh -c \
+		'set -- $$(echo {} | tr : " "); \
+		OMP_NUM_THREADS=1 $(SIGNOFF) sim sweeps/pi_cm.toml $$2 --corner $$3 --samples $$4 -j 1 \
+			--out build/pi_cm/$$1 > build/pi_cm/$$1.log 2>&1; echo $$? > build/pi_cm/$$1.rc'
+	$(PYTHON) scripts/pi_cm_table.py build/pi_cm doc/pi_cm_table.md

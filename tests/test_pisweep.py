@@ -1,5 +1,7 @@
 """Tests of the interpolator phase measurement on pi bench waveforms."""
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pi_post  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 IDEAL = [(37.0 + 25.0 * code) % 800.0 for code in range(32)]
 
@@ -202,9 +205,13 @@ BENCH_SEQUENCE += [(0, DIP), (31, DIP)]
 
 MIX_NAMES = ["xpi.xcorea.mix", "xpi.xcoreb.mix"]
 
+# The enable rises two periods after the first ci rising edge.
+ENABLE_PS = 100.0 + 2 * 800.0
+
 
 def bench_wave(path, phase_of_code, revisit_shift=0.0, high_fraction=0.45, extra=(),
-               missing=(), mix_levels=None, drop_columns=(), marker=True, input_skew=None, ckpib_lag=None):
+               missing=(), mix_levels=None, drop_columns=(), marker=True, input_skew=None, ckpib_lag=None,
+               current_mode=False, amplitude=None, high_of_edge=None, sequence=None):
     """A wrdata file like the one benches/pi.sp writes, from an ideal ckpi edge train.
 
     Codes change 700 ps after a ci rising edge, and a code's second visit is
@@ -215,12 +222,18 @@ def bench_wave(path, phase_of_code, revisit_shift=0.0, high_fraction=0.45, extra
     input phases (ci1, cq1, cib1, cqb1) by so many ps each. ckpib_lag(edge,
     rising) gives how many ps CKPIB's opposite edge follows a CKPI edge at
     edge ps. Without it CKPIB mirrors CKPI.
+
+    With current_mode the mixing nodes give way to the enable and the summing
+    nodes, whose difference is a sine in phase with the visit's code of
+    amplitude(visit) volts, 0.3 V without it. high_of_edge(rise) gives the high
+    time in ps of the pulse rising at rise ps. sequence replaces BENCH_SEQUENCE.
     """
     input_skew = input_skew or {}
+    sequence = sequence or BENCH_SEQUENCE
     period, start, ramp, step = 800.0, 100.0, 20.0, 5.0
     moment, seen, slots = -period + start + 700.0, set(), []
     marker_time = moment + SETTLE * period
-    for visit, (code, periods) in enumerate(BENCH_SEQUENCE):
+    for visit, (code, periods) in enumerate(sequence):
         slots.append((code, 0.0 if visit == 0 else moment + SETTLE * period,
                       revisit_shift if code in seen else 0.0, visit))
         seen.add(code)
@@ -240,7 +253,8 @@ def bench_wave(path, phase_of_code, revisit_shift=0.0, high_fraction=0.45, extra
         train.append(train[-1] + period + float(piphase.wrap_ps(wanted - phase)))
         phase = wanted
     rises = sorted([rise for index, rise in enumerate(train) if index not in missing] + list(extra))
-    falls = [rise + (100.0 if rise in extra else high_fraction * period) for rise in rises]
+    falls = [rise + (100.0 if rise in extra else high_of_edge(rise) if high_of_edge else high_fraction * period)
+             for rise in rises]
 
     time = np.arange(0.0, stop, step)
     points = [(0.0, 0.0)]
@@ -275,11 +289,19 @@ def bench_wave(path, phase_of_code, revisit_shift=0.0, high_fraction=0.45, extra
                "v(vddc)": np.full_like(time, VDD), "i(Vddc)": np.full_like(time, -2e-3),
                "v(vddpi)": np.full_like(time, VDD), "i(Vddpi)": np.full_like(time, -1e-3),
                "v(sweep)": np.where(time >= marker_time, VDD, 0.0) if marker else np.zeros_like(time)}
-    for mixer, name in enumerate(MIX_NAMES):
-        shape = ckpi / VDD if mixer == 0 else 1.0 - ckpi / VDD
-        levels = np.array([mix_levels(visit, mixer) if mix_levels else (0.05, 1.75)
-                           for visit in range(len(slots))])[slot_index]
-        columns[f"v({name})"] = levels[:, 0] + (levels[:, 1] - levels[:, 0]) * shape
+    if current_mode:
+        columns["v(en)"] = np.interp(time, [ENABLE_PS - ramp / 2, ENABLE_PS + ramp / 2], [0.0, VDD])
+        amplitudes = np.array([amplitude(visit) if amplitude else 0.3 for visit in range(len(slots))])
+        phases = np.asarray(phase_of_code, dtype=float)[code_of_time]
+        difference = amplitudes[slot_index] * np.sin(2 * np.pi * (time - start - phases) / period)
+        columns["v(xpi.sump)"] = VDD / 2 + difference / 2
+        columns["v(xpi.sumn)"] = VDD / 2 - difference / 2
+    else:
+        for mixer, name in enumerate(MIX_NAMES):
+            shape = ckpi / VDD if mixer == 0 else 1.0 - ckpi / VDD
+            levels = np.array([mix_levels(visit, mixer) if mix_levels else (0.05, 1.75)
+                               for visit in range(len(slots))])[slot_index]
+            columns[f"v({name})"] = levels[:, 0] + (levels[:, 1] - levels[:, 0]) * shape
     for pin in piphase.CONTROL_PINS:
         levels = np.array([piphase.code_levels(code)[pin] for code in range(32)])
         columns[f"v({pin})"] = VDD * levels[code_of_time]
@@ -632,3 +654,364 @@ def test_post_fails_loudly(tmp_path, monkeypatch, capsys):
                missing=set(visit_edges(train, starts, first_visit(9))[2:]))
     assert pi_post.main() == 1
     assert "9" in capsys.readouterr().err
+
+
+# current-mode cell
+
+def sine(amplitude, delay=100.25, periods=2):
+    """A differential sine of the clock period on a 1 ps grid, rising through zero at delay ps."""
+    time = np.arange(0.0, periods * 800.0, 1.0)
+    return time, amplitude * np.sin(2 * np.pi * (time - delay) / 800.0)
+
+
+def test_zero_crossings_known_answer():
+    # 200 mV of sine rises through zero at 100.25 and 900.25 ps and falls at
+    # 500.25 and 1300.25 ps, at 2 pi 0.2 / 800 V/ps either way
+    time, wave = sine(0.2)
+    times, slopes = pisweep.zero_crossings(time, wave)
+    steepest = 2 * np.pi * 0.2 / 800.0
+    assert times == pytest.approx([100.25, 500.25, 900.25, 1300.25], abs=0.01)
+    assert slopes == pytest.approx([steepest, -steepest, steepest, -steepest], rel=1e-3)
+
+    flat = pisweep.zero_crossings(time, wave + 0.3)
+    assert len(flat[0]) == 0 and len(flat[1]) == 0
+
+
+def test_half_swing_takes_the_smallest_window():
+    # periods that start at a zero crossing, so that a period can be scaled alone
+    time, wave = sine(0.2, delay=0.25)
+    windows = [(0.0, 800.0), (800.0, 1600.0)]
+    assert pisweep.half_swing(time, wave, windows) == pytest.approx(0.2, rel=1e-3)
+
+    # the second period at half the amplitude, then the first
+    for small in (0, 1):
+        shrunk = np.where((time >= 800.0) == bool(small), 0.5 * wave, wave)
+        assert pisweep.half_swing(time, shrunk, windows) == pytest.approx(0.1, rel=1e-3)
+        assert pisweep.half_swing(time, shrunk, windows[1 - small:2 - small]) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_crossing_slope_takes_the_slower_edge_in_both_orders():
+    time, wave = sine(0.2)
+    assert pisweep.crossing_slope(time, wave, [(0.0, 1600.0)]) == pytest.approx(2 * np.pi * 0.2 / 800.0, rel=1e-3)
+
+    # -0.2 to 0.2 V over 100 ps one way and over 200 ps the other: 4 and 2 mV/ps
+    time = np.arange(0.0, 1600.0, 1.0)
+    fast_rise = np.interp(time, [100.0, 200.0, 400.0, 600.0, 900.0, 1000.0, 1200.0, 1400.0],
+                          [-0.2, 0.2, 0.2, -0.2, -0.2, 0.2, 0.2, -0.2])
+    fast_fall = -fast_rise
+    for wave in (fast_rise, fast_fall):
+        assert pisweep.crossing_slope(time, wave, [(0.0, 1600.0)]) == pytest.approx(0.002, rel=1e-6)
+
+    # only the crossings inside the windows count
+    with pytest.raises(ValueError, match="no rising or no falling"):
+        pisweep.crossing_slope(time, fast_rise, [(0.0, 400.0)])
+
+
+def test_current_mode_functions_reject_bad_input():
+    time, wave = sine(0.2)
+    windows = [(0.0, 800.0)]
+    for call in (pisweep.half_swing, pisweep.crossing_slope):
+        with pytest.raises(ValueError):
+            call(time, wave[:-1], windows)
+        with pytest.raises(ValueError):
+            call(time, np.where(time > 300.0, np.nan, wave), windows)
+        with pytest.raises(ValueError):
+            call(time[::-1], wave, windows)
+        with pytest.raises(ValueError):
+            call(time, wave, [])
+    with pytest.raises(ValueError, match="no samples"):
+        pisweep.half_swing(time, wave, [(2000.0, 2800.0)])
+    with pytest.raises(ValueError):
+        pisweep.crossing_slope(time, wave + 0.3, windows)
+    with pytest.raises(ValueError):
+        pisweep.zero_crossings(time, wave[:-1])
+
+
+def summing_amplitudes(small, smaller):
+    """Volts of each visit: code 12's first visit at small, code 20's at smaller,
+    and a smaller one still on code 7's second visit, which is not measured."""
+    revisit_7 = [visit for visit, (code, _) in enumerate(BENCH_SEQUENCE) if code == 7][1]
+    levels = {first_visit(12): small, first_visit(20): smaller, revisit_7: 0.05}
+    return lambda visit: levels.get(visit, 0.3)
+
+
+@pytest.mark.parametrize("small, smaller", [(0.2, 0.1), (0.1, 0.2)])
+def test_summing_known_answer_both_orders(tmp_path, small, smaller):
+    path = tmp_path / "pi_sweep.txt"
+    bench_wave(path, BENCH_PHASES, current_mode=True, amplitude=summing_amplitudes(small, smaller))
+    amplitudes, slopes = pisweep.measure_summing(path)
+    wanted = np.full(32, 0.3)
+    wanted[12], wanted[20] = small, smaller
+    assert amplitudes == pytest.approx(1e3 * wanted, rel=1e-3)
+    assert slopes == pytest.approx(1e3 * 2 * np.pi * wanted / 800.0, rel=2e-3)
+
+
+def test_summing_missing_or_garbled(tmp_path):
+    path = tmp_path / "pi_sweep.txt"
+    with pytest.raises(ValueError):
+        pisweep.measure_summing(path)
+
+    for column in ("v(xpi.sump)", "v(xpi.sumn)", "v(sweep)"):
+        bench_wave(path, BENCH_PHASES, current_mode=True, drop_columns=(column,))
+        with pytest.raises(ValueError, match=column[2:-1].replace(".", "\\.")):
+            pisweep.measure_summing(path)
+
+    # code 12 without a swing never crosses zero
+    bench_wave(path, BENCH_PHASES, current_mode=True, amplitude=summing_amplitudes(0.0, 0.3))
+    with pytest.raises(ValueError, match="code 12"):
+        pisweep.measure_summing(path)
+
+    bench_wave(path, BENCH_PHASES, current_mode=True)
+    lines = path.read_text().splitlines()
+    lines[400] = " ".join(lines[400].split()[:-1] + ["nan"])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        pisweep.measure_summing(path)
+
+
+def test_sweep_with_and_without_the_mixing_nodes(tmp_path):
+    path = tmp_path / "pi_sweep.txt"
+    bench_wave(path, BENCH_PHASES, current_mode=True)
+    sweep = pisweep.measure_sweep(path, mix=False)
+    assert "mix_high_frac" not in sweep
+    assert np.allclose(piphase.wrap_ps(np.array(sweep["phases"]) - BENCH_PHASES), 0.0, atol=0.5)
+    assert np.allclose(sweep["duties"], 45.0, atol=0.2)
+    with pytest.raises(ValueError, match="xpi\\.xcorea\\.mix"):
+        pisweep.measure_sweep(path, mix=True)
+
+    bench_wave(path, BENCH_PHASES, mix_levels=lambda visit, mixer: (0.2, 1.6))
+    assert pisweep.measure_sweep(path, mix=True)["mix_high_frac"] == pytest.approx(1.6 / VDD, abs=1e-3)
+    assert "mix_low_frac" not in pisweep.measure_sweep(path, mix=False)
+
+
+def enable_pulses(first, last, measured=None):
+    """High time in ps of each pulse: 40 % before the enable, first % for the
+    first pulse after it, measured % for the third after the sweep marker (the
+    first that the sweep measures), last % for the others up to the change to
+    code 1 and 45 % after it."""
+    marker = -800.0 + 100.0 + 700.0 + SETTLE * 800.0
+    def high_of_edge(rise):
+        if rise < ENABLE_PS:
+            return 320.0
+        if rise < ENABLE_PS + 800.0:
+            return first * 8.0
+        if measured is not None and marker + 1600.0 < rise <= marker + 2400.0:
+            return measured * 8.0
+        return last * 8.0 if rise < 7200.0 else 360.0
+    return high_of_edge
+
+
+@pytest.mark.parametrize("first, measured, last", [(52.0, 50.6, 50.0), (50.0, 51.0, 52.0)])
+def test_enable_duty_known_answer_both_orders(tmp_path, first, measured, last):
+    path = tmp_path / "pi_sweep.txt"
+    bench_wave(path, BENCH_PHASES, current_mode=True, high_of_edge=enable_pulses(first, last, measured))
+    assert pisweep.enable_duty_from_wave(path) == pytest.approx((first, measured, last), abs=0.01)
+
+    bench_wave(path, BENCH_PHASES, current_mode=True, high_of_edge=enable_pulses(first, last))
+    assert pisweep.enable_duty_from_wave(path) == pytest.approx((first, last, last), abs=0.01)
+
+
+def test_enable_duty_from_a_later_start():
+    time = np.arange(0.0, 8000.0, 5.0)
+    clock = VDD * ((time - 100.0) % 800.0 < np.where(time < 3000.0, 420.0, 400.0))
+    enable = VDD * (time > 1000.0)
+    step = VDD * (time > 7000.0)
+    assert pisweep.enable_duty_pct(time, enable, clock, [step], VDD) == pytest.approx((52.5, 50.0))
+    assert pisweep.enable_duty_pct(time, enable, clock, [step], VDD, begin=2000.0) == pytest.approx((52.5, 50.0))
+    assert pisweep.enable_duty_pct(time, enable, clock, [step], VDD, begin=2000.0, skip=1) \
+        == pytest.approx((50.0, 50.0))
+    with pytest.raises(ValueError, match="pass over"):
+        pisweep.enable_duty_pct(time, enable, clock, [step], VDD, skip=-1)
+    with pytest.raises(ValueError, match="no whole ckpi pulse"):
+        pisweep.enable_duty_pct(time, enable, clock, [step], VDD, skip=20)
+
+
+def test_enable_duty_of_bad_input_fails(tmp_path):
+    time = np.arange(0.0, 4000.0, 5.0)
+    clock = VDD * ((time - 100.0) % 800.0 < 400.0)
+    enable = VDD * (time > 1000.0)
+    low, step = np.zeros_like(time), VDD * (time > 3000.0)
+    assert pisweep.enable_duty_pct(time, enable, clock, [low, step], VDD) == pytest.approx((50.0, 50.0))
+    with pytest.raises(ValueError, match="enable"):
+        pisweep.enable_duty_pct(time, np.zeros_like(time), clock, [low, step], VDD)
+    with pytest.raises(ValueError, match="no control pin moves"):
+        pisweep.enable_duty_pct(time, enable, clock, [low], VDD)
+    with pytest.raises(ValueError, match="between levels"):
+        pisweep.enable_duty_pct(time, enable, clock, [step, np.full_like(time, VDD / 2)], VDD)
+    with pytest.raises(ValueError, match="no whole ckpi pulse"):
+        pisweep.enable_duty_pct(time, enable, clock, [VDD * (time > 1200.0)], VDD)
+    with pytest.raises(ValueError):
+        pisweep.enable_duty_pct(time, enable, clock[:-1], [step], VDD)
+    with pytest.raises(ValueError, match="supply"):
+        pisweep.enable_duty_pct(time, enable, clock, [step], float("nan"))
+
+    path = tmp_path / "pi_sweep.txt"
+    bench_wave(path, BENCH_PHASES)
+    with pytest.raises(ValueError, match="missing columns en"):
+        pisweep.enable_duty_from_wave(path)
+
+
+def test_last_edges_known_answer():
+    # Code c holds three pulses from cycle 3c, rising 10 + 20c ps after the ci
+    # edge and 1 ps later each, high for 300, 310 and 320 ps. The odd codes
+    # change within the last pulse, so their last whole pulse is the second.
+    ci_rises = 800.0 * np.arange(96)
+    rises, rise_codes, falls, fall_codes = [], [], [], []
+    for code in range(32):
+        for pulse in range(3):
+            rise = 800.0 * (3 * code + pulse) + 10.0 + 20.0 * code + pulse
+            rises.append(rise)
+            falls.append(rise + 300.0 + 10.0 * pulse)
+            rise_codes.append(code)
+            fall_codes.append(code + 1 if pulse == 2 and code % 2 else code)
+    phases, fall_times = pisweep.last_edges_ps(ci_rises, rises, rise_codes, falls, fall_codes)
+    assert phases == pytest.approx([12.0 + 20.0 * code for code in range(32)])
+    assert fall_times == pytest.approx([(321.0 if code % 2 else 332.0) + 20.0 * code for code in range(32)])
+
+    with pytest.raises(ValueError, match="one code"):
+        pisweep.last_edges_ps(ci_rises, rises, rise_codes[:-1], falls, fall_codes)
+    with pytest.raises(ValueError, match="31"):
+        pisweep.last_edges_ps(ci_rises, rises, rise_codes, falls, fall_codes[:-3] + [None] * 3)
+
+
+def test_hold_edges_from_bench_wave(tmp_path):
+    # The last pulse of each visit is 20 ps longer. It ends under its own code
+    # when it falls before the code changes, 700 ps after a ci edge, and
+    # otherwise the pulse before it is taken.
+    path = tmp_path / "pi_sweep.txt"
+    train, starts = bench_wave(path, BENCH_PHASES)
+    last = {train[visit_edges(train, starts, visit)[-1]] for visit in range(len(starts))}
+    bench_wave(path, BENCH_PHASES, high_of_edge=lambda rise: 380.0 if rise in last else 360.0)
+    phases, falls = pisweep.hold_edges_from_wave(path)
+    assert np.allclose(phases, BENCH_PHASES, atol=0.01)
+    change = [(700.0 - phase) % 800.0 for phase in BENCH_PHASES]
+    assert np.allclose(falls, [phase + (380.0 if 380.0 < after else 360.0)
+                               for phase, after in zip(BENCH_PHASES, change)], atol=0.01)
+
+    bench_wave(path, BENCH_PHASES, drop_columns=("v(pit6)",))
+    with pytest.raises(ValueError, match="pit6"):
+        pisweep.hold_edges_from_wave(path)
+
+
+@pytest.mark.parametrize("periods", [(2, 3), (3, 2)])
+def test_hold_difference_of_bench_waves_both_orders(tmp_path, periods):
+    # Code 5 is 1.5 ps early and code 22 0.7 ps late in the run of three
+    # periods. Code 0 comes back at the end, so that code 31 holds its time.
+    moved = list(BENCH_PHASES)
+    moved[5] -= 1.5
+    moved[22] += 0.7
+    edges = []
+    for hold in periods:
+        path = tmp_path / f"hold{hold}.txt"
+        sequence = [(code, hold) for code in range(32)] + [(0, hold)]
+        bench_wave(path, moved if hold == 3 else BENCH_PHASES, sequence=sequence)
+        edges.append(pisweep.hold_edges_from_wave(path))
+    assert pisweep.hold_difference_ps(edges[0][0], edges[1][0]) == pytest.approx(1.5, abs=0.01)
+    assert pisweep.hold_difference_ps(edges[0][1], edges[1][1]) == pytest.approx(1.5, abs=0.01)
+
+
+def test_hold_difference_known_answer():
+    first = np.array(BENCH_PHASES)
+    second = first.copy()
+    second[5] += 0.8
+    second[9] -= 1.5
+    assert pisweep.hold_difference_ps(first, second) == pytest.approx(1.5)
+    assert pisweep.hold_difference_ps(second, first) == pytest.approx(1.5)
+
+    # across the end of the period
+    first[3], second[3] = 799.0, 2.0
+    assert pisweep.hold_difference_ps(first, second) == pytest.approx(3.0)
+    assert pisweep.hold_difference_ps(second, first) == pytest.approx(3.0)
+
+    for bad in (first[:-1], np.where(np.arange(32) == 4, np.nan, first), ["x"] * 32):
+        with pytest.raises(ValueError):
+            pisweep.hold_difference_ps(bad, second)
+        with pytest.raises(ValueError):
+            pisweep.hold_difference_ps(second, bad)
+
+
+def test_supply_shift_known_answer_and_sign():
+    # 2 ps later at the higher supply on every code but code 7, 4 ps earlier
+    low = np.array(BENCH_PHASES)
+    high = low + 2.0
+    high[7] = low[7] - 4.0
+    mean, largest = pisweep.supply_shift_ps_per_mv(low, high, 40.0)
+    assert mean == pytest.approx((31 * 2.0 - 4.0) / 32 / 40.0)
+    assert largest == pytest.approx(0.1)
+
+    # later at the lower supply
+    mean, largest = pisweep.supply_shift_ps_per_mv(high, low, 40.0)
+    assert mean == pytest.approx(-(31 * 2.0 - 4.0) / 32 / 40.0)
+    assert largest == pytest.approx(0.1)
+
+    # across the end of the period, and over 20 mV
+    low[3], high[3] = 799.0, 1.0
+    assert pisweep.supply_shift_ps_per_mv(low, high, 20.0)[0] == pytest.approx((30 * 2.0 - 4.0 + 2.0) / 32 / 20.0)
+
+    for step in (0.0, -40.0, float("nan")):
+        with pytest.raises(ValueError, match="step"):
+            pisweep.supply_shift_ps_per_mv(low, high, step)
+    with pytest.raises(ValueError):
+        pisweep.supply_shift_ps_per_mv(low[:-1], high, 40.0)
+    with pytest.raises(ValueError):
+        pisweep.supply_shift_ps_per_mv(low, np.where(np.arange(32) == 4, np.inf, high), 40.0)
+
+
+def run_post(folder, *options):
+    """pi_post as signoff runs it, and its printed figures and per-code lines."""
+    made = subprocess.run([sys.executable, str(ROOT / "benches" / "pi_post.py"), *options],
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, cwd=ROOT,
+                          capture_output=True, text=True)
+    lines = made.stdout.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    lists = {name: [float(value) for value in values.split()]
+             for name, values in (line.split(": ") for line in lines if ": " in line)}
+    return made, figures, lists
+
+
+@pytest.mark.parametrize("small, smaller", [(0.2, 0.1), (0.1, 0.2)])
+def test_post_current_mode_prints_the_summing_nodes(tmp_path, small, smaller):
+    bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES, current_mode=True,
+               amplitude=summing_amplitudes(small, smaller), high_of_edge=enable_pulses(50.3, 50.0, 50.2))
+    made, figures, lists = run_post(tmp_path, "--current-mode")
+    assert made.returncode == 0, made.stderr
+    assert len(lists["amplitude_by_code_mv"]) == 32 and len(lists["slope_by_code_mv_ps"]) == 32
+    assert lists["amplitude_by_code_mv"][12] == pytest.approx(1e3 * small, abs=0.2)
+    assert lists["amplitude_by_code_mv"][20] == pytest.approx(1e3 * smaller, abs=0.2)
+    assert float(figures["amplitude_mv"]) == pytest.approx(100.0, abs=0.2)
+    assert float(figures["crossing_slope_mv_ps"]) == pytest.approx(2 * np.pi * 100.0 / 800.0, rel=2e-3)
+    assert float(figures["enable_duty_first_pct"]) == pytest.approx(50.3, abs=0.01)
+    assert float(figures["enable_duty_measured_pct"]) == pytest.approx(50.2, abs=0.01)
+    assert float(figures["enable_duty_last_pct"]) == pytest.approx(50.0, abs=0.01)
+    assert float(figures["enable_duty_shift_pct"]) == pytest.approx(-0.2, abs=0.01)
+    assert "mix_high_frac" not in figures
+    assert {"inl_deg", "duty_pct", "power_mw"} <= set(figures)
+
+
+def test_post_holds_prints_the_last_edges(tmp_path):
+    bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES)
+    made, figures, lists = run_post(tmp_path, "--holds")
+    assert made.returncode == 0, made.stderr
+    assert set(figures) == {"quadrature_error_ps", "missed_edges"}
+    assert set(lists) == {"last_phases_ps", "last_falls_ps"}
+    assert np.allclose(lists["last_phases_ps"], BENCH_PHASES, atol=0.01)
+    assert np.allclose(lists["last_falls_ps"], np.array(BENCH_PHASES) + 360.0, atol=0.01)
+
+
+def test_post_default_keeps_the_mix_swing(tmp_path):
+    bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES, mix_levels=lambda visit, mixer: (0.2, 1.6))
+    made, figures, lists = run_post(tmp_path)
+    assert made.returncode == 0, made.stderr
+    assert float(figures["mix_high_frac"]) == pytest.approx(1.6 / VDD, abs=1e-3)
+    assert "amplitude_mv" not in figures and "last_phases_ps" not in lists
+
+
+@pytest.mark.parametrize("options", [(), ("--current-mode",), ("--holds",)])
+def test_post_garbled_wave_fails(tmp_path, options):
+    path = tmp_path / "pi_sweep.txt"
+    bench_wave(path, BENCH_PHASES, current_mode=True)
+    garble_line(path, 400)
+    made, figures, lists = run_post(tmp_path, *options)
+    assert made.returncode != 0
+    assert made.stderr.startswith("pi_post:")
+    assert not figures and not lists
