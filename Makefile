@@ -177,7 +177,7 @@ PI_CM_RUNS = ss_seeds:pi_cm:ss:5 tt:pi_cm:tt:0 ss:pi_cm:ss:0 ff:pi_cm:ff:0 ss_co
 	ff_iref40:pi_cm:ff_iref40:0 ff_iref60:pi_cm:ff_iref60:0 \
 	tt_enable:pi_cm:tt_enable:0 tt_hold2:pi_cm_hold:tt_hold2:0 tt_hold3:pi_cm_hold:tt_hold3:0 \
 	ss_hold2:pi_cm_hold:ss_hold2:0 ss_hold3:pi_cm_hold:ss_hold3:0 tt_vdd178:pi_cm:tt_vdd178:0 \
-	tt_vdd182:pi_cm:tt_vdd182:0 present_vdd178:pi:tt_vdd178:0 present_vdd182:pi:tt_vdd182:0
+	tt_vdd182:pi_cm:tt_vdd182:0 present_vdd178:pi_present:tt_vdd178:0 present_vdd182:pi_present:tt_vdd182:0
 .PHONY: pi-cm
 pi-cm: layout
 	rm -rf build/pi_cm

@@ -27,7 +27,10 @@ def main(argv=()):
                         help="the last ckpi edges of each code's first run")
     options = parser.parse_args(argv)
     wave = Path(os.environ.get("SIGNOFF_DIR", ".")) / "pi_sweep.txt"
-    sweep_figures = options.current_mode or not options.holds
+    # Runs of two periods a code keep no settled edge, so they print their last
+    # edges alone.
+    sweep_figures = not options.holds
+    summing_figures = options.current_mode and not options.holds
 
     # The quadrature and the missed edges are printed ahead of the rest, so that
     # a run whose codes lost their edges still reads them.
@@ -40,7 +43,7 @@ def main(argv=()):
             power = pisweep.supply_power_mw(wave, supply="vddpi")
             load_power = pisweep.supply_power_mw(wave)
             pair_cross = pisweep.pair_cross_pct(wave)
-        if options.current_mode:
+        if summing_figures:
             amplitudes, slopes = pisweep.measure_summing(wave)
             enable_first, enable_measured, enable_last = pisweep.enable_duty_from_wave(wave)
         if options.holds:
@@ -86,7 +89,7 @@ def main(argv=()):
         print(f"power_mw = {power:.2f}")
         print(f"load_power_mw = {load_power:.2f}")
 
-    if options.current_mode:
+    if summing_figures:
         # summing nodes, each code at its smallest settled cycle
         print(codes_line("amplitude_by_code_mv", amplitudes, 1))
         print(f"amplitude_mv = {min(amplitudes):.1f}")

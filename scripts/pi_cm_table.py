@@ -22,7 +22,7 @@ GOALS = {"inl_deg": 4.5, "dnl_ps": 8.0, "span3_ps": 8.0, "span4_ps": 8.0, "span7
 # The present cell's bench has no summing nodes, and a post run with --holds
 # alone prints the missed edges and no sweep figure, so neither is held to
 # the figures it cannot print.
-PRESENT_BENCH = "pi"
+PRESENT_BENCH = "pi_present"
 SUMMING_FIGURES = {"amplitude_mv", "crossing_slope_mv_ps"}
 HOLDS_FIGURES = {"missed_edges"}
 

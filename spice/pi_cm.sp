@@ -15,7 +15,7 @@ XNB y b vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={wn*0.29} as={wn*0.29} 
 * One unit current, steered into the tail of one of the four pairs. Each switch
 * is on while both inputs of its NOR are low, and exactly one is at any code.
 .subckt picm_unit a0 b0 a1 b1 a2 b2 a3 b3 tail0 tail1 tail2 tail3 ibias vddc vss w=4
-XS ud ibias vss vss sky130_fd_pr__nfet_01v8 W={w} L=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} $ L = 1 for matching; 25 uA at w = 4
+XS ud ibias vss vss sky130_fd_pr__nfet_01v8 W={w} L=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} $ L = 1 for matching; 6.25 uA per um from the 50 uA diode
 Xg0 a0 b0 g0 vddc vss picm_nor2
 Xg1 a1 b1 g1 vddc vss picm_nor2
 Xg2 a2 b2 g2 vddc vss picm_nor2
@@ -28,7 +28,7 @@ XW3 tail3 g3 ud vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * Pair whose tail current goes to outn while p is high and to outp while pb is high
 .subckt picm_pair p pb tail outp outn vss
-XA outn p tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switches within about 0.2 V of the clocks' crossing at 200 uA
+XA outn p tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short for a fast switch, wide enough for a whole 300 uA tail
 XB outp pb tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends picm_pair
 
@@ -60,17 +60,19 @@ Xsx2 piq1 piq2 sx2b vddc vss picm_nor2
 Xsy1 piq0 piq1 sy1b vddc vss picm_nor2
 Xsy3 piq2 piq3 sy3b vddc vss picm_nor2
 
-* unit currents
+* unit currents, 300 uA in all
 * Unit j sits on bus y while pit[j] is high and on bus x while it is low, and
-* unit 7 on the phase of the quadrant, so every code step moves one unit.
-Xu0 pit0 sx0b pitb0 sy1b pit0 sx2b pitb0 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=3.72
-Xu1 pit1 sx0b pitb1 sy1b pit1 sx2b pitb1 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=3.56
-Xu2 pit2 sx0b pitb2 sy1b pit2 sx2b pitb2 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=3.47
-Xu3 pit3 sx0b pitb3 sy1b pit3 sx2b pitb3 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=3.64
-Xu4 pit4 sx0b pitb4 sy1b pit4 sx2b pitb4 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=3.91
-Xu5 pit5 sx0b pitb5 sy1b pit5 sx2b pitb5 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=4.16
-Xu6 pit6 sx0b pitb6 sy1b pit6 sx2b pitb6 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=4.52
-Xu7 piqb0 vss piqb1 vss piqb2 vss piqb3 vss tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=5.03
+* unit 7 on the phase of the quadrant, so every code step moves one unit. The
+* widths follow the cell's own phase curve at tt, taken a fifth of the way
+* towards its curve at ss, so that the span errors at ss and ff come out alike.
+Xu0 pit0 sx0b pitb0 sy1b pit0 sx2b pitb0 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=5.73
+Xu1 pit1 sx0b pitb1 sy1b pit1 sx2b pitb1 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=4.92
+Xu2 pit2 sx0b pitb2 sy1b pit2 sx2b pitb2 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=4.86
+Xu3 pit3 sx0b pitb3 sy1b pit3 sx2b pitb3 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=5.15
+Xu4 pit4 sx0b pitb4 sy1b pit4 sx2b pitb4 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=5.81
+Xu5 pit5 sx0b pitb5 sy1b pit5 sx2b pitb5 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=6.45
+Xu6 pit6 sx0b pitb6 sy1b pit6 sx2b pitb6 sy3b tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=7.09
+Xu7 piqb0 vss piqb1 vss piqb2 vss piqb3 vss tail0 tail1 tail2 tail3 ibias vddc vss picm_unit w=8.01
 
 * mixing pairs
 * Every phase drives one gate of two pairs, so the clock input sees the same
@@ -82,10 +84,13 @@ Xpair2 cib ci tail2 sump sumn vss picm_pair
 Xpair3 cqb cq tail3 sump sumn vss picm_pair
 
 * summing loads
-XRp vddc sump vss sky130_fd_pr__res_high_po w=5.73 l=62 $ 3.5 kOhm, wide and long so the pair matches within 0.3 %
-XRn vddc sumn vss sky130_fd_pr__res_high_po w=5.73 l=62
-XCp sump vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ with the converter's gates, tau near 400 ps
-XCn sumn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* The capacitors are nfet gates, not MIM. Their oxide thickens at ss while the
+* poly sheet rises, so tau spreads over the corners less than with a MIM
+* capacitor, which moves with the resistor.
+XRp vddc sump vss sky130_fd_pr__res_high_po w=5.73 l=49.6 $ 2.8 kOhm, wide and long so the pair matches within 0.3 %
+XRn vddc sumn vss sky130_fd_pr__res_high_po w=5.73 l=49.6
+XCAPp vss sump vss vss sky130_fd_pr__nfet_01v8 W=4 L=1.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 57 fF; with the preamplifier's gates, tau near 270 ps
+XCAPn vss sumn vss vss sky130_fd_pr__nfet_01v8 W=4 L=1.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preamplifier
 * A linear stage ahead of the converter raises the crossing slope about four
@@ -136,9 +141,12 @@ Xan2 b1 b2 vddc vss picm_inv wn=2 wp=5
 Xtie2 a2 b2 vddc vss picm_inv wn=1 wp=2.5
 Xtie2b b2 a2 vddc vss picm_inv wn=1 wp=2.5
 
-* drivers, 80 fF of load each
-Xdrv b2 ckpi vddc vss picm_inv wn=5 wp=12.5
-Xdrvb a2 ckpib vddc vss picm_inv wn=4 wp=10
-Xkeep ckpi ckpib vddc vss picm_inv wn=0.84 wp=2
-Xkeepb ckpib ckpi vddc vss picm_inv wn=0.84 wp=2
+* drivers
+* CKPI also clocks the two bang-bang flops, so its driver is larger than
+* CKPIB's. The cross-coupled pair holds the two outputs' crossing near half
+* supply.
+Xdrv b2 ckpi vddc vss picm_inv wn=6.5 wp=18.4
+Xdrvb a2 ckpib vddc vss picm_inv wn=4 wp=11.6
+Xkeep ckpi ckpib vddc vss picm_inv wn=1.5 wp=4.2
+Xkeepb ckpib ckpi vddc vss picm_inv wn=1.5 wp=4.2
 .ends pi_cm

@@ -62,7 +62,7 @@ def write_runs(runs, supply_shift=2.0, enable=(50.3, 50.25), **changes):
     rising edges by 0.3 and -0.2 ps and a falling one by -0.4 ps, and the higher
     supply the current-mode phases by supply_shift ps and the present ones by -1 ps."""
     write_run(runs, "tt", sweep_log(**changes))
-    write_run(runs, "present", sweep_log(summing=False), bench="pi", corner="tt")
+    write_run(runs, "present", sweep_log(summing=False), bench="pi_present", corner="tt")
     write_run(runs, "tt_enable", sweep_log(enable=enable))
     for process in ("tt", "ss"):
         write_run(runs, f"{process}_hold2", holds_log(), bench="pi_cm_hold")
@@ -70,8 +70,8 @@ def write_runs(runs, supply_shift=2.0, enable=(50.3, 50.25), **changes):
                   bench="pi_cm_hold")
     write_run(runs, "tt_vdd178", sweep_log())
     write_run(runs, "tt_vdd182", sweep_log([phase + supply_shift for phase in PHASES]))
-    write_run(runs, "present_vdd178", sweep_log(summing=False), bench="pi", corner="tt_vdd178")
-    write_run(runs, "present_vdd182", sweep_log([phase - 1.0 for phase in PHASES], summing=False), bench="pi",
+    write_run(runs, "present_vdd178", sweep_log(summing=False), bench="pi_present", corner="tt_vdd178")
+    write_run(runs, "present_vdd182", sweep_log([phase - 1.0 for phase in PHASES], summing=False), bench="pi_present",
               corner="tt_vdd182")
 
 
@@ -107,7 +107,7 @@ def test_passing_runs(tmp_path):
     assert points["`tt`"]["inl_deg"] == "3.2"
     assert points["`tt`"]["amplitude_mv"] == "212.5"
     assert points["`tt`"]["Misses"] == "none"
-    assert points["`present`"]["Bench"] == "`pi`"
+    assert points["`present`"]["Bench"] == "`pi_present`"
     assert points["`present`"]["amplitude_mv"] == "n/a"
     assert points["`present`"]["Misses"] == "none"
     assert points["`tt_hold2`"]["inl_deg"] == "n/a"

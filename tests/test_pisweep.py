@@ -998,6 +998,19 @@ def test_post_holds_prints_the_last_edges(tmp_path):
     assert np.allclose(lists["last_falls_ps"], np.array(BENCH_PHASES) + 360.0, atol=0.01)
 
 
+def test_post_holds_of_two_periods_on_the_current_mode_cell(tmp_path):
+    sequence = [(code, 2) for code in range(32)] + [(0, 2)]
+    bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES, current_mode=True, sequence=sequence)
+    made, figures, lists = run_post(tmp_path, "--current-mode", "--holds")
+    assert made.returncode == 0, made.stderr
+    assert set(figures) == {"quadrature_error_ps", "missed_edges"}
+    assert np.allclose(lists["last_phases_ps"], BENCH_PHASES, atol=0.01)
+
+    made, figures, lists = run_post(tmp_path, "--current-mode")
+    assert made.returncode != 0
+    assert "no settled ckpi edge" in made.stderr
+
+
 def test_post_default_keeps_the_mix_swing(tmp_path):
     bench_wave(tmp_path / "pi_sweep.txt", BENCH_PHASES, mix_levels=lambda visit, mixer: (0.2, 1.6))
     made, figures, lists = run_post(tmp_path)

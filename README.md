@@ -276,7 +276,7 @@ On a fresh machine with the SKY130 PDK (`$PDK_ROOT`) and `signoff`, two commands
 | `make lane` | runs the whole transistor lane at typical, with its block decks, training and the PAM4 deck (about 43 CPU minutes, 25 minutes on four cores) |
 | `make test` | runs the tests |
 
-Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, as many benches at a time as `scripts/signoff_jobs.sh` finds cores and memory for, because a lane deck holds about 3.5 GB), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, `make pi-drive` runs the interpolator on its clock input beside one on 50 ohm sources at codes 0 to 8 and prints the crossings of their selects, ramps and mix nodes, `make pam4-corners` runs the PAM4 bench at ss and ff into `build/pam4`, `make cold-lane` runs the whole lane at ss, tt and ff at 1.71 V and -40 C into `build/cold_lane` and prints its launch, odd-even and pad figures, `make optical-offsets` runs the lane's main deck at tt with segment 3 two codes late and two codes early and `make optical-plot` draws their optical eyes, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
+Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, as many benches at a time as `scripts/signoff_jobs.sh` finds cores and memory for, because a lane deck holds about 3.5 GB), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, `make pi-drive` runs the interpolator on its clock input beside one on 50 ohm sources at codes 0 to 8 and prints the crossings of their selects, ramps and mix nodes, `make pam4-corners` runs the PAM4 bench at ss and ff into `build/pam4`, `make cold-lane` runs the whole lane at ss, tt and ff at 1.71 V and -40 C into `build/cold_lane` and prints its launch, odd-even and pad figures, `make pi-cm` runs the current-mode interpolator (`spice/pi_cm.sp`, not yet in the lane) on the `pi` bench at the eight points of the cold-end table, with the reference at 40 and 60 uA, over five seeds at ss, with code 0 held after the enable, with two and three periods a code and at 1.78 and 1.82 V, one run a folder under `build/pi_cm`, and writes `doc/pi_cm_table.md`, `make optical-offsets` runs the lane's main deck at tt with segment 3 two codes late and two codes early and `make optical-plot` draws their optical eyes, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
 
 The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`).
 

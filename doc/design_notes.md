@@ -191,19 +191,19 @@ These forms were simulated on the `pi` bench with the schematic (`signoff sim si
 | the window gate split into like halves for the two buses | the two buses open within 1.5 ps of 200 ps apart at tt; 2.74 degrees, 4-code span error 11.1 ps, 8-code 8.4 ps and largest step error 10.3 ps at ff, 1.71 V and -40 C (against 8.61 degrees and 27.8 ps for the drawn cell there), but the odd quadrants 100 ps late at tt, 1.71 V and -40 C and no settled edge in whole quadrants at ss, where the slow selects cut the precharge short |
 | buffered selects, a precharge from the unbuffered ones, and a steering nfet for each half | the precharge completes at ss, but the last one or two codes of each quadrant give no settled edge at tt and ss, and ff at 1.71 V and -40 C reads 10.0 degrees with steps of 20 to 52 ps |
 
-The last row is a timing limit, not a mismatch. The units open and shut a fixed number of gate delays after the phases (four here), the mix node is precharged in the 200 ps while both phases are low, and the latest crossing, C dV / 8I + 175 ps after the units open plus the time the threshold stage needs to answer, must come before the precharge starts. The precharge must also let go before the units open. With one precharge signal from the gap, which lets go two stages ahead of the units and so also starts two stages ahead of them, that leaves C dV / 8I between about 240 ps (the late units must be fully on at the first step) and 425 ps less two stages and the threshold stage's 50 to 150 ps, which was empty at tt and ss on the draft. Three ways round it were tried and none closed it. A precharge gate that starts from the buffered phases and lets go from the selects leaves only about 100 ps of precharge at ss. A latch set by the crossing, which precharges from then until the gap, needs a set path well under 100 ps on a 3 V/ns ramp and a release ahead of the next opening. The first latch, slower than both, let the precharge overlap the next opening (steps of 15 to 22 ps at tt). With a regenerative pull-down that speeds the threshold stage, a precharge cut from the gap and a reset assist, the set path still took 200 to 250 ps from the crossing to the precharge, and the bench found no settled edge at codes 3 to 7 of each quadrant at tt and at any code at ss. Skewing the select buffers to hold the windows open 100 ps longer slowed their rising edge so much that the gap vanished. The working drafts are kept on the branch `integrating-pi`.
+The last row is a timing limit, not a mismatch. The units open and shut a fixed number of gate delays after the phases (four here), the mix node is precharged in the 200 ps while both phases are low, and the latest crossing, C dV / 8I + 175 ps after the units open plus the time the threshold stage needs to answer, must come before the precharge starts. The precharge must also let go before the units open. With one precharge signal from the gap, which lets go two stages ahead of the units and so also starts two stages ahead of them, that leaves C dV / 8I between about 240 ps (the late units must be fully on at the first step) and 425 ps less two stages and the threshold stage's 50 to 150 ps, which was empty at tt and ss on the draft. Three ways round it were tried and none closed it. A precharge gate that starts from the buffered phases and lets go from the selects leaves only about 100 ps of precharge at ss. A latch set by the crossing, which precharges from then until the gap, needs a set path well under 100 ps on a 3 V/ns ramp and a release ahead of the next opening. The first latch, slower than both, let the precharge overlap the next opening (steps of 15 to 22 ps at tt). With a regenerative pull-down that speeds the threshold stage, a precharge cut from the gap and a reset assist, the set path still took 200 to 250 ps from the crossing to the precharge, and the bench found no settled edge at codes 3 to 7 of each quadrant at tt and at any code at ss. Skewing the select buffers to hold the windows open 100 ps longer slowed their rising edge so much that the gap vanished. These drafts were not kept in the tree, so their figures cannot be rebuilt from it.
 
 Other things the drafts showed and the next form must keep: the selects' rising output (pfet-driven) is slower than their falling one, which shortens the gap by 60 to 100 ps at ss unless each select drives only a buffer; the window gates' own gate charge couples into mix through the steering nfets, and because only the early units' gates move at the early edge the coupling changes by about 1 to 3 ps a code; one mixer's crossing kicks the bias line that the other one integrates on, so each mixer has its own line behind a 2 kOhm nfet and 1 pF; and with the output pair unchanged, CKPI and CKPIB crossed 36% of the supply away from half supply at ff, 1.71 V and -40 C on the last draft (11% on the one before). The lane keeps the drawn cell until a form meets the rows at every corner and at the cold points, and the rows of that cell (the cold points at tt and ff, duty, and the 3- and 7-code spans) come with it.
 
 The `pi` bench now also prints the 3- and 7-code span errors (`span3_ps`, `span7_ps`), which the launch budget holds beside the 4- and 8-code ones, and where CKPI crosses CKPIB (`pair_cross_pct`, the largest distance of a crossing from half supply, in percent of the supply).
 
-### A current-mode form of the integrating mixer (schematic drafts, not in the lane)
+### Current-mode drafts (schematic, not kept)
 
 The precharged forms above could not fit a precharge, a ramp and a detection into the 200 ps between a mixer's edges at every corner. A current-mode form needs no precharge. Four NMOS pairs hang on one pair of output nodes, their gates on the clock phases as they come (CI and CIB, CIB and CI, CQ and CQB, CQB and CQ), so every phase sees the same load at every code and no select sits in the clock path. Eight equal unit currents (W = 1, L = 0.5, 12.5 uA each, mirrored from the cell's 50 uA diode) are each steered into one pair's tail by one of four switches, whose gates are NOR2s of the unit's weight bit and the bus select, so a code step moves one unit and a quadrant step moves unit 7 alone. The outputs carry PMOS triode loads (W = 0.6, L = 0.2, about 7.6 kOhm at 100 uA, so the common mode sits 0.4 V below the supply) and an NMOS capacitor each. Hand numbers: with the load's time constant well above the 200 ps between two phases, each pair's share of the output is a ramp, and the weighted sum of two ramps crosses zero in proportion to the weights, which are ratios of like NMOS currents. A time constant of about 800 ps keeps the sum of a switching edge of 40 ps within 3.5 ps of a straight line (a Python sum of two filtered square waves), but shrinks the swing to a fifth of I R; the drafts used about 300 ps and 0.37 V of differential swing at code 0.
 
 The output pair comes from two mirror amplifiers with swapped inputs, then inverter stages whose two halves are cross-coupled by inverters of a third to a half of their width. Each cross-coupled stage takes the two halves' edges to their average, so it divides the first amplifier's rise-fall difference (54 ps at ss, 1.71 V and 95 C) by two to three. The last stage's own P-to-N difference is not divided, so an uncoupled stage with the driver's fanout comes before the driver, with the opposite edge.
 
-Static-code decks (each code held for 12 periods, through `ckin` with the lane's loads, schematic, nominal devices; not the `pi` bench's sweep; run with `drafts/pi_static_codes.py` of the branch `integrating-pi`, commit a2eab20):
+Static-code decks (each code held for 12 periods, through `ckin` with the lane's loads, schematic, nominal devices; not the `pi` bench's sweep). Neither these decks nor the draft cells were kept in the tree, so the figures below cannot be rebuilt from it. The cell that replaced them is in the next section.
 
 | Point | INL (deg) | 4-code span error (ps) | largest step error (ps) | CKPI duty, distance from 50% (%) | power (mW) |
 |---|---|---|---|---|---|
@@ -215,6 +215,47 @@ Static-code decks (each code held for 12 periods, through `ckin` with the lane's
 | ff, 1.71 V, -40 C | 6.12 | 21.1 | 9.8 | -1.15 to 0.14 | 2.03 |
 
 (The INL and span columns are of the draft before the uncoupled stage, which moves only the duty; its duty is in the rows at ss, 1.71 V and 95 C and at ff, 1.89 V and -40 C. The cold rows are of the draft with the mirror amplifiers and two coupled stages.) Every code gave an edge at every point, and the step pattern within a quadrant is the same at every point, 34, 32, 27, 24, 23, 22, 20 and 18 ps within 3 ps, so it comes from the load's time constant and not from a drive ratio. Grading the units to that curve, or a longer time constant, is the next step for INL and span. The duty is not yet held: the final stages' P-to-N difference moves the duty by about 2.5% between ss at 95 C and ff at -40 C, so a fixed sizing cannot keep 1% at both. A duty-cycle loop that compares CKPI's and CKPIB's averages through like filters, or a first stage whose rise and fall match by construction, is what is left to try, then the drawing. Found on the way: with one unit's select lines swapped, the quadrants held 9 and 7 units instead of 8, which showed as a differential swing that rose towards the end of each quadrant; and decks of four periods a code measured the output before the integrating load had settled after the enable, which looked like a quadrant-dependent INL of 20 degrees.
+
+### The current-mode interpolator (`spice/pi_cm.sp`, schematic, not yet in the lane)
+
+The current-mode cell is built beside the lane's cell, with exactly its pins, so that the `pi` bench takes it by a name change (`benches/pi_cm.sp` shares the deck body `benches/pi_bench.inc` with `benches/pi.sp`). Four NMOS pairs share one pair of summing nodes, their gates on CI and CIB, CQ and CQB, CIB and CI, and CQB and CQ as `ckin` gives them. Eight unit currents, mirrored from the 50 uA reference, are each steered into one pair's tail by the existing decode, unit 7 at the quadrant step. A linear preamplifier and a mirror converter take the summing nodes' difference to a rail-to-rail pair, and two inverter stages tied across by half-width inverters drive CKPI and CKPIB. Both edges of CKPI come from the same units, loads and stages, so no second mixer and no duty loop is used.
+
+| Block | Devices | Size and reason |
+|---|---|---|
+| Units | one nfet a unit, L = 1, steered by four switches driven by NOR2 of the weight bit and the bus select | W from 4.86 to 8.01 um, 48 um in all, so 300 uA from the reference at 6.25 uA per um; graded as below |
+| Pairs | four nfet pairs, W = 4, L = 0.15 | short for a fast switch, wide enough for a whole 300 uA tail |
+| Loads | `res_high_po`, w = 5.73, l = 49.6; nfet gate capacitor, W = 4, L = 1.7 | 2.8 kOhm and 57 fF a side; tau about 270 ps with the preamplifier's gates |
+| Preamplifier | nfet pair W = 12, L = 0.5 on 200 uA, `res_high_po` loads of 4 kOhm | raises the crossing slope about four times, offset as below |
+| Converter | nfet pair W = 4, L = 0.3 on 200 uA, pfet mirrors W = 6, L = 0.15 | each output pulled up through one mirror and down through two, so its two edges carry the same current |
+| Output | two stages, 0.84/2.5 and 2/6, tied by inverters of half their width; drivers 6.5/18.4 (CKPI) and 4/11.6 (CKPIB); cross-coupled keepers 1.5/4.2 | CKPI also clocks the two bang-bang flops, so its driver is larger; the keepers hold the outputs' crossing near half supply |
+
+Hand numbers, written before each change was simulated:
+
+- Time constant. The summing node carries the 57 fF gate capacitor, the preamplifier's gate (6 um2, about 33 fF in saturation) and the pairs' drains and the resistor's own capacitance, about 100 fF in all. With 2.8 kOhm (317 Ohm a square over 8.7 squares, plus the heads) tau is about 280 ps. The bench agrees: at code 0 one pair switches its whole current, the slope at the crossing is I / C, and 3.1 mV/ps at 300 uA gives C = 97 fF and tau = 270 ps at tt.
+- Spread of tau. The kit's poly resistor moves by 12.5% with the sign-off passives and by 0.05% per kelvin, and the MIM capacitor by 11.5% with them, in the same direction. A gate capacitor moves the other way, its oxide 3.7% thicker at ss and thinner at ff. With the gate capacitor tau spans about 0.88 to 1.12 of typical from ff at -40 C to ss at 95 C, against about 0.75 to 1.30 with the MIM capacitor of attempts 1 to 4.
+- Memory. The load is never reset, so a step error decays by exp(-400 ps / tau), 0.23 at 270 ps, from one half period to the next. The first period after a code step therefore moves by more than the step (up to 46 ps for a 25 ps step at ss on attempt 5), which the missed-edge window of 50 ps must hold.
+- Grading (X1). Attempt 2 ran equal units and read mean steps of 26.7, 28.4, 29.1, 26.6, 24.9, 23.5, 21.5 and 19.4 ps by position in the quadrant. Unit j's width was set to 4 um times 25 ps over its step, then scaled to the same total, which inverts that cumulative curve to first order (3.72 to 5.03 um, attempt 3). Each later grading inverted the curve of the run before it in the same way. The curve changes with tau and with the current, so the final widths take the curve of attempt 9 at tt and move a fifth of the way towards its curve at ss, g = g_tt^0.8 g_ss^0.2, which a first-order sum of each point's steps showed to balance the span errors at ss with 40 uA and at ff with 60 uA.
+- Offset (X2). The kit's nfet mismatch coefficient is 3.36 mV um, so the preamplifier pair (6 um2 a side) gives 1.9 mV sigma. The loads differ by 0.30% sigma (0.21% each from the kit's body coefficient over 284 um2), 1.3 mV on the 0.42 V that they drop. The converter's pair (1.2 um2) gives 4.3 mV, a quarter of it at the input. Together about 2.6 mV sigma, which at the worst crossing slope of 2 mV/ps moves an edge by 1.3 ps and the duty by 0.3% sigma.
+- Duty (X3). The differential crossing has both edges through the same devices. Where CKPI crosses half supply then depends on how its driver's pfet and nfet share the load, which the keepers and the tied halves hold close.
+
+Each attempt below was run with `signoff sim sweeps/pi_cm.toml pi_cm --corner POINT --samples 0 -j 1` on that attempt's cell in a copy of the tree (schematic, nominal devices, 10 ps step). The worst figure over the points run is given with its point.
+
+| Attempt | Change | Points | Worst figures | What it showed |
+|---|---|---|---|---|
+| 1 | equal units of 12.5 uA, converter of W = 6, L = 1 on 100 uA, no preamplifier | tt | INL 13.98 deg, 1-code 20.5 ps, 4-code span 50.7 ps, duty range 9.72%, 16 missed edges | the converter slewed at about 6 mV/ps, so its delay followed each code's input slope |
+| 2 | preamplifier, converter of W = 4, L = 0.3 on 200 uA | tt | INL 3.28 deg, 3- and 4-code span 11.44 and 11.46 ps, 1-code 6.05 ps, duty range 0.65%, CKPI-CKPIB crossing 6.82%, 3.25 mW | the steps fall from 29.1 to 19.4 ps through a quadrant, the load's curve |
+| 3 | units graded to attempt 2's curve, drivers 5/12.5 and 4/10, keepers 0.84/2 | tt, ss, ff, the five cold points | tt: INL 0.73 deg, spans under 2.2 ps, duty range 0.61%, 3.32 mW; 4-code span 10.17 ps at ff, duty range 1.30% at ss, crossing 9.86% at ff, -40 C, one missed edge at ss and at ss, -40 C | tau moves the curve between ss and ff; a 3 to 5 mV offset of the summing nodes at ss; CKPIB's edges lead CKPI's, whose load is larger |
+| 4 | loads 3.5 to 2.8 kOhm, drivers 6.5/17.5 and 4/11, keepers 1.5/4 | the eight points | 4-code span 13.13 ps at ff, duty range 0.81% at ss, -40 C, duty 1.06% and crossing 5.71% at ff, -40 C, no missed edge | the shorter tau holds the code steps within the window at ss, and the sized drivers bring the crossing from 9.86 to 5.71% |
+| 5 | gate capacitors for the MIM capacitors | six points | 4-code span 11.16 ps at ff, duty range 0.74% at ss, -40 C | tau spreads less, the span error at ff falls by 2 ps |
+| 6 | widths that minimise the largest span error of a first-order sum over the six points | the eight points | 4-code span 8.66 ps at ss, 1-code 6.27 ps, one missed edge at ss and at ss, -40 C | the widths zigzag (unit 7 grew to 5.74 um), so the quadrant step overshoots; dropped |
+| 7 | attempt 5's widths regraded to its tt curve, driver pfets 5% wider | five points | 4-code span 8.33 ps at ss and 8.02 ps at ff, one missed edge at ss, duty 1.0% at ss | balanced over tau but not over the current |
+| 8 | attempt 7 with every unit 1.25 times wider (250 uA) | eleven points | 4-code span 9.32 ps at ss with 40 uA, one missed edge and duty range 0.71% there | a larger current steepens the crossing and moves the curve towards that of ff |
+| 9 | every unit 1.5 times wider (300 uA) | eight points | 4-code span 11.16 ps at ff with 60 uA, 9.80 ps at ff; every other goal met | the ss points meet every goal, the ff points read the current's shift of the curve |
+| 10 | attempt 9 regraded a fifth of the way from its tt curve towards its ss curve | the twelve points | 4-code span 9.27 ps at ff with 60 uA, 8.96 ps at ss with 40 uA, 8.76 ps at ff; every other goal met at every point | the cell in `spice/pi_cm.sp` |
+
+Runs beside the attempts, on attempt 3's or 4's cell at ss: the summing nodes' offset of attempt 3 is not numerical (a 2 ps step read the same duty range, 0.77%), is mostly gone with ideal 26 ps input phases in place of `ckin`'s (0.3 mV at the one-pair codes against 3 to 5 mV, duty range 0.54%), and about half of it comes from the bang-bang flops' kickback on CI1, CIB1, CQ1 and CQB1 at CKPI's edges (with the flops fed from ideal phases, 0.5 to 2.7 mV). The cell's answer is a steeper crossing, which attempts 8 to 10 give. Drivers of equal size with a pfet-to-nfet ratio of 3 in every stage (two runs at four points on attempt 3) moved the crossing at ff, -40 C from 9.86 to 10.47 and 11.37%, because CKPI's heavier load, not the ratio, parted the two outputs.
+
+The goal of 8 ps on the 3- and 4-code spans is missed at three of the twelve points after ten attempts, by up to 1.3 ps. The cause is the curve's spread, which a fixed grading cannot follow: tau spans about 0.88 to 1.12 of typical over the sign-off passives, and the current, 20% either side with the reference, moves the curve as far again through the converter's slope-dependent delay. The best cell is attempt 10, and the next item starts from it.
 
 ## Retiming, muxes and bang-bang flop
 
