@@ -9,8 +9,9 @@ operating range, the CI time and the optical PAM4 mode, made with the drawn inte
 lane, V1 to V5 from a review of the interpolator on its own clock input, made with a
 clean-clone CI run and runs outside it, W1 to W5 from a review of the plan for the cold end
 of the range, the light along the electrode and the drawn driver, made by reading and hand
-arithmetic, and W6 from reading the lane's waveforms pad by pad at the same review. The last
-column names the test or
+arithmetic, W6 from reading the lane's waveforms pad by pad at the same review, and X1 to X5
+from a review of the current-mode interpolator, made by hand in first-order models of the
+mixer. The last column names the test or
 run that covers the fault, or says that the part it needs is not built yet (those parts stand in
 ``signoff/pending``).
 
@@ -357,3 +358,56 @@ run that covers the fault, or says that the part it needs is not built yet (thos
        ``tests/test_farend.py``); the ``driver`` bench prints both at every corner;
        ``make cold-lane`` records the lane at ss, tt and ff at 1.71 V and -40 C
        (``doc/crossed_corners.md``).
+   * - X1
+     - Only 200 ps pass between the late edge of one transition and the early edge of the next,
+       so the current-mode mixer's output never settles, and units graded by the settled
+       model's ratio still leave a 9 ps step error and 9 ps of 3- and 4-code span error. A load
+       biased to hold I R would move tau with the reference current.
+     - Interpolator
+     - The units are graded to the cell's simulated curve, and the loads are the kit's poly
+       resistors on gate capacitors, so tau follows only their spread (design notes, the
+       current-mode interpolator).
+     - ``make pi-cm`` records ``dnl_ps`` and the 3-, 4-, 7- and 8-code span errors at the eight
+       points, with the reference at 40 and 60 uA at ss and ff and over five seeds at ss
+       (``doc/pi_cm_table.md``). The 3- and 4-code spans miss 8 ps at ff, at ff with 60 uA, at
+       ss with 40 uA and at two of the five seeds.
+   * - X2
+     - An offset at the mixer output moves the falling edge against the rising one, which
+       training does not align. The drafts' triode loads gave about 8 mV sigma, 18 ps between
+       the worst pair of segments over five seeds against the budget's 5 ps duty line.
+     - Launch budget
+     - Poly resistor loads, a preamplifier of 6 um2 a side and a crossing of at least 1.2 mV/ps,
+       about 2.6 mV sigma in all by hand.
+     - CKPI's duty printed per seed over the five seeds at ss beside its range
+       (``make pi-cm``, run ``ss_seeds``). It misses 1% at all five seeds (1.01 to 3.82%), from
+       the summing nodes, the converter's mirrors and the output stage together (design notes).
+       Not built yet: ``launch_mismatch_ss`` on its worst parity class comes with the cell in the
+       lane.
+   * - X3
+     - A duty loop's filters start 1.8 V apart at every enable and need 15 to 150 ns to settle,
+       longer than the decks read code 0 after the enable.
+     - Interpolator, CPU
+     - No duty loop. Both edges of CKPI come from the same units, loads and stages.
+     - Run ``tt_enable`` of ``make pi-cm`` holds code 0 for 40.7 ns after the enable and prints
+       the duty of the first measured pulse and of the last (``enable_duty_shift_pct``,
+       ``sim/pisweep.py`` ``enable_duty_from_wave``, ``tests/test_pisweep.py``).
+   * - X4
+     - The mixer's load is never reset, so with two-period holds the last edge of a code is
+       still off, and the cell's device count was counted before its decks were measured.
+     - CPU
+     - The decks keep three periods a code until a recorded run shows two agreeing within
+       0.5 ps, and no CPU saving is counted before the cell's decks are timed.
+     - Runs ``tt_hold2``, ``tt_hold3``, ``ss_hold2`` and ``ss_hold3`` of ``make pi-cm``
+       (``doc/pi_cm_table.md``, Holds): two periods differ from three by up to 7.5 ps at tt and
+       12.2 ps at ss, so the decks keep three. Not built yet: the CPU table of the cell's decks
+       comes with its clean-clone run in the lane.
+   * - X5
+     - The ``pi`` bench writes the two-mixer cell's mix nodes, so a run on the one-mixer cell
+       stops at ``wrdata``, and its mix-node swing goal cannot be met by a current-mode output.
+     - Bench
+     - The bench writes the new cell's summing nodes and output pair (``xpi.sump``,
+       ``xpi.sumn``, ``xpi.ampp``, ``xpi.ampn``), and for this cell the swing goal gives way to
+       the differential amplitude and the crossing slope at every code.
+     - ``benches/pi_cm.sp`` and ``benches/pi_post.py --current-mode`` print
+       ``amplitude_by_code_mv`` and ``slope_by_code_mv_ps`` (``tests/test_pisweep.py``); every
+       run of ``make pi-cm`` prints both for every code.

@@ -227,15 +227,15 @@ The current-mode cell is built beside the lane's cell, with exactly its pins, so
 | Loads | `res_high_po`, w = 5.73, l = 49.6; nfet gate capacitor, W = 4, L = 1.7 | 2.8 kOhm and 57 fF a side; tau about 270 ps with the preamplifier's gates |
 | Preamplifier | nfet pair W = 12, L = 0.5 on 200 uA, `res_high_po` loads of 4 kOhm | raises the crossing slope about four times, offset as below |
 | Converter | nfet pair W = 4, L = 0.3 on 200 uA, pfet mirrors W = 6, L = 0.15 | each output pulled up through one mirror and down through two, so its two edges carry the same current |
-| Output | two stages, 0.84/2.5 and 2/6, tied by inverters of half their width; drivers 6.5/18.4 (CKPI) and 4/11.6 (CKPIB); cross-coupled keepers 1.5/4.2 | CKPI also clocks the two bang-bang flops, so its driver is larger; the keepers hold the outputs' crossing near half supply |
+| Output | two stages, 0.84/2 and 2/5, tied by inverters of half their width; drivers 6.5/18.4 (CKPI) and 4/11.6 (CKPIB); cross-coupled keepers 1.5/4.2 | CKPI also clocks the two bang-bang flops, so its driver is larger; the keepers hold the outputs' crossing near half supply |
 
-Hand numbers, written before each change was simulated:
+Hand numbers:
 
 - Time constant. The summing node carries the 57 fF gate capacitor, the preamplifier's gate (6 um2, about 33 fF in saturation) and the pairs' drains and the resistor's own capacitance, about 100 fF in all. With 2.8 kOhm (317 Ohm a square over 8.7 squares, plus the heads) tau is about 280 ps. The bench agrees: at code 0 one pair switches its whole current, the slope at the crossing is I / C, and 3.1 mV/ps at 300 uA gives C = 97 fF and tau = 270 ps at tt.
 - Spread of tau. The kit's poly resistor moves by 12.5% with the sign-off passives and by 0.05% per kelvin, and the MIM capacitor by 11.5% with them, in the same direction. A gate capacitor moves the other way, its oxide 3.7% thicker at ss and thinner at ff. With the gate capacitor tau spans about 0.88 to 1.12 of typical from ff at -40 C to ss at 95 C, against about 0.75 to 1.30 with the MIM capacitor of attempts 1 to 4.
 - Memory. The load is never reset, so a step error decays by exp(-400 ps / tau), 0.23 at 270 ps, from one half period to the next. The first period after a code step therefore moves by more than the step (up to 46 ps for a 25 ps step at ss on attempt 5), which the missed-edge window of 50 ps must hold.
 - Grading (X1). Attempt 2 ran equal units and read mean steps of 26.7, 28.4, 29.1, 26.6, 24.9, 23.5, 21.5 and 19.4 ps by position in the quadrant. Unit j's width was set to 4 um times 25 ps over its step, then scaled to the same total, which inverts that cumulative curve to first order (3.72 to 5.03 um, attempt 3). Each later grading inverted the curve of the run before it in the same way. The curve changes with tau and with the current, so the final widths take the curve of attempt 9 at tt and move a fifth of the way towards its curve at ss, g = g_tt^0.8 g_ss^0.2, which a first-order sum of each point's steps showed to balance the span errors at ss with 40 uA and at ff with 60 uA.
-- Offset (X2). The kit's nfet mismatch coefficient is 3.36 mV um, so the preamplifier pair (6 um2 a side) gives 1.9 mV sigma. The loads differ by 0.30% sigma (0.21% each from the kit's body coefficient over 284 um2), 1.3 mV on the 0.42 V that they drop. The converter's pair (1.2 um2) gives 4.3 mV, a quarter of it at the input. Together about 2.6 mV sigma, which at the worst crossing slope of 2 mV/ps moves an edge by 1.3 ps and the duty by 0.3% sigma.
+- Offset (X2). The kit's nfet mismatch coefficient is 3.36 mV um, so the preamplifier pair (6 um2 a side) gives 1.9 mV sigma. The loads differ by 0.30% sigma (0.21% each from the kit's body coefficient over 284 um2), 1.3 mV on the 0.42 V that they drop at tt. The converter's pair (1.2 um2) gives 4.3 mV, a quarter of it at the input. Together about 2.6 mV sigma, which at the crossing slope of 2 mV/ps at tt moves an edge by 1.3 ps and the duty by 0.3% sigma (twice that at the 1.3 mV/ps of ff with 40 uA). The seeds showed more than this, as below.
 - Duty (X3). The differential crossing has both edges through the same devices. Where CKPI crosses half supply then depends on how its driver's pfet and nfet share the load, which the keepers and the tied halves hold close.
 
 Each attempt below was run with `signoff sim sweeps/pi_cm.toml pi_cm --corner POINT --samples 0 -j 1` on that attempt's cell in a copy of the tree (schematic, nominal devices, 10 ps step). The worst figure over the points run is given with its point.
@@ -244,7 +244,7 @@ Each attempt below was run with `signoff sim sweeps/pi_cm.toml pi_cm --corner PO
 |---|---|---|---|---|
 | 1 | equal units of 12.5 uA, converter of W = 6, L = 1 on 100 uA, no preamplifier | tt | INL 13.98 deg, 1-code 20.5 ps, 4-code span 50.7 ps, duty range 9.72%, 16 missed edges | the converter slewed at about 6 mV/ps, so its delay followed each code's input slope |
 | 2 | preamplifier, converter of W = 4, L = 0.3 on 200 uA | tt | INL 3.28 deg, 3- and 4-code span 11.44 and 11.46 ps, 1-code 6.05 ps, duty range 0.65%, CKPI-CKPIB crossing 6.82%, 3.25 mW | the steps fall from 29.1 to 19.4 ps through a quadrant, the load's curve |
-| 3 | units graded to attempt 2's curve, drivers 5/12.5 and 4/10, keepers 0.84/2 | tt, ss, ff, the five cold points | tt: INL 0.73 deg, spans under 2.2 ps, duty range 0.61%, 3.32 mW; 4-code span 10.17 ps at ff, duty range 1.30% at ss, crossing 9.86% at ff, -40 C, one missed edge at ss and at ss, -40 C | tau moves the curve between ss and ff; a 3 to 5 mV offset of the summing nodes at ss; CKPIB's edges lead CKPI's, whose load is larger |
+| 3 | units graded to attempt 2's curve, drivers 5/12.5 and 4/10, keepers 0.84/2 | tt, ss, ff and four cold points | tt: INL 0.73 deg, spans under 2.2 ps, duty range 0.61%, 3.32 mW; 4-code span 10.17 ps at ff, duty range 1.30% at ss, crossing 9.86% at ff, -40 C, one missed edge at ss and at ss, -40 C | tau moves the curve between ss and ff; a 3 to 5 mV offset of the summing nodes at ss; CKPIB's edges lead CKPI's, whose load is larger |
 | 4 | loads 3.5 to 2.8 kOhm, drivers 6.5/17.5 and 4/11, keepers 1.5/4 | the eight points | 4-code span 13.13 ps at ff, duty range 0.81% at ss, -40 C, duty 1.06% and crossing 5.71% at ff, -40 C, no missed edge | the shorter tau holds the code steps within the window at ss, and the sized drivers bring the crossing from 9.86 to 5.71% |
 | 5 | gate capacitors for the MIM capacitors | six points | 4-code span 11.16 ps at ff, duty range 0.74% at ss, -40 C | tau spreads less, the span error at ff falls by 2 ps |
 | 6 | widths that minimise the largest span error of a first-order sum over the six points | the eight points | 4-code span 8.66 ps at ss, 1-code 6.27 ps, one missed edge at ss and at ss, -40 C | the widths zigzag (unit 7 grew to 5.74 um), so the quadrant step overshoots; dropped |
@@ -253,9 +253,68 @@ Each attempt below was run with `signoff sim sweeps/pi_cm.toml pi_cm --corner PO
 | 9 | every unit 1.5 times wider (300 uA) | eight points | 4-code span 11.16 ps at ff with 60 uA, 9.80 ps at ff; every other goal met | the ss points meet every goal, the ff points read the current's shift of the curve |
 | 10 | attempt 9 regraded a fifth of the way from its tt curve towards its ss curve | the twelve points | 4-code span 9.27 ps at ff with 60 uA, 8.96 ps at ss with 40 uA, 8.76 ps at ff; every other goal met at every point | the cell in `spice/pi_cm.sp` |
 
-Runs beside the attempts, on attempt 3's or 4's cell at ss: the summing nodes' offset of attempt 3 is not numerical (a 2 ps step read the same duty range, 0.77%), is mostly gone with ideal 26 ps input phases in place of `ckin`'s (0.3 mV at the one-pair codes against 3 to 5 mV, duty range 0.54%), and about half of it comes from the bang-bang flops' kickback on CI1, CIB1, CQ1 and CQB1 at CKPI's edges (with the flops fed from ideal phases, 0.5 to 2.7 mV). The cell's answer is a steeper crossing, which attempts 8 to 10 give. Drivers of equal size with a pfet-to-nfet ratio of 3 in every stage (two runs at four points on attempt 3) moved the crossing at ff, -40 C from 9.86 to 10.47 and 11.37%, because CKPI's heavier load, not the ratio, parted the two outputs.
+Runs beside the attempts: the summing nodes' offset at ss (attempt 4's cell) is not numerical (a 2 ps step read the same duty range, 0.77%), is mostly gone with ideal 26 ps input phases in place of `ckin`'s (0.2 to 0.3 mV at the one-pair codes against 2.9 to 4.9 mV, duty range 0.54%), and about half of it comes from the bang-bang flops' kickback on CI1, CIB1, CQ1 and CQB1 at CKPI's edges (with the flops fed from ideal phases, 0.5 to 2.7 mV). The cell's answer is a steeper crossing, which attempts 8 to 10 give. Drivers of equal size with a pfet-to-nfet ratio of 3 in every stage (two runs at four points on attempt 3) moved the crossing at ff, -40 C from 9.86 to 10.47 and 11.37%, because CKPI's heavier load, not the ratio, parted the two outputs.
 
-The goal of 8 ps on the 3- and 4-code spans is missed at three of the twelve points after ten attempts, by up to 1.3 ps. The cause is the curve's spread, which a fixed grading cannot follow: tau spans about 0.88 to 1.12 of typical over the sign-off passives, and the current, 20% either side with the reference, moves the curve as far again through the converter's slope-dependent delay. The best cell is attempt 10, and the next item starts from it.
+The goal of 8 ps on the 3- and 4-code spans is missed at three of the twelve points after ten attempts, by up to 1.3 ps, and at two of the five seeds at ss (up to 9.60 ps). The cause is the curve's spread, which a fixed grading cannot follow: tau spans about 0.88 to 1.12 of typical over the sign-off passives, and the current, 20% either side with the reference, moves the curve as far again through the converter's slope-dependent delay. The best cell is attempt 10, and the next item starts from it.
+
+`make pi-cm` on commit 3b16fd1 (the cell of attempt 10, schematic, one ngspice thread a run) wrote `doc/pi_cm_table.md`, generated by `scripts/pi_cm_table.py`. Its points, with every miss against the goals of this cell:
+
+| Run | Bench | Point | Exit | inl_deg | dnl_ps | span3_ps | span4_ps | span7_ps | span8_ps | duty_pct | duty_range_pct | pair_cross_pct | missed_edges | amplitude_mv | crossing_slope_mv_ps | power_mw | Misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| goal | | | 0 | ≤ 4.5 | ≤ 8 | ≤ 8 | ≤ 8 | ≤ 8 | ≤ 8 | ≤ 1 | ≤ 0.6 | ≤ 5 | ≤ 0 |  |  |  | |
+| `ff` | `pi_cm` | `ff` | 0 | 2.327 | 3.73 | 8.22 | 8.76 | 4.15 | 0.79 | 0.57 | 0.29 | 2.6 | 0 | 343.6 | 1.568 | 4.1 | span3_ps, span4_ps |
+| `ff_cold` | `pi_cm` | `ff_cold` | 0 | 2.036 | 3.47 | 6.89 | 7.01 | 3.95 | 1.01 | 0.88 | 0.36 | 4.64 | 0 | 328 | 1.573 | 3.36 | none |
+| `ff_hot_low` | `pi_cm` | `ff_hot_low` | 0 | 1.263 | 1.7 | 3.9 | 4.6 | 2.23 | 1.02 | 0.51 | 0.28 | 3.59 | 0 | 328.9 | 1.565 | 3.55 | none |
+| `ff_iref40` | `pi_cm` | `ff_iref40` | 0 | 1.893 | 3.12 | 7.1 | 6.94 | 3.56 | 0.78 | 0.49 | 0.25 | 2.36 | 0 | 287.6 | 1.279 | 3.66 | none |
+| `ff_iref60` | `pi_cm` | `ff_iref60` | 0 | 2.483 | 4.26 | 9.27 | 9.27 | 4.9 | 0.78 | 0.69 | 0.36 | 2.81 | 0 | 398.2 | 1.816 | 4.53 | span3_ps, span4_ps |
+| `present_vdd178` | `pi_present` | `tt_vdd178` | 0 | 4.398 | 10.56 | 15.45 | 12.8 | 10.94 | 2.6 | 2.55 | 0.48 | 10.3 | 2 | n/a | n/a | 5.71 | dnl_ps, span3_ps, span4_ps, span7_ps, duty_pct, pair_cross_pct, missed_edges |
+| `present_vdd182` | `pi_present` | `tt_vdd182` | 0 | 4.068 | 10.7 | 14.36 | 12.09 | 11.15 | 2.59 | 2.43 | 0.41 | 10 | 2 | n/a | n/a | 6.01 | dnl_ps, span3_ps, span4_ps, span7_ps, duty_pct, pair_cross_pct, missed_edges |
+| `ss` | `pi_cm` | `ss` | 0 | 1.591 | 2.35 | 5.86 | 6.2 | 3.02 | 1.82 | 0.77 | 0.54 | 3.73 | 0 | 335.6 | 2.123 | 3.38 | none |
+| `ss_cold` | `pi_cm` | `ss_cold` | 0 | 0.72 | 1.28 | 1.9 | 2.22 | 2.57 | 2.06 | 0.44 | 0.59 | 3.54 | 0 | 354.3 | 2.148 | 3.28 | none |
+| `ss_cold_high` | `pi_cm` | `ss_cold_high` | 0 | 0.64 | 1.74 | 1.77 | 2.27 | 2.67 | 1.83 | 0.27 | 0.54 | 1.84 | 0 | 367.9 | 2.176 | 3.97 | none |
+| `ss_hold2` | `pi_cm_hold` | `ss_hold2` | 0 | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | 0 | n/a | n/a | n/a | none |
+| `ss_hold3` | `pi_cm_hold` | `ss_hold3` | 0 | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | 0 | n/a | n/a | n/a | none |
+| `ss_iref40` | `pi_cm` | `ss_iref40` | 0 | 2.154 | 3.19 | 7.72 | 8.96 | 3.92 | 2.02 | 0.87 | 0.59 | 3.74 | 0 | 289.4 | 1.79 | 3.03 | span4_ps |
+| `ss_iref60` | `pi_cm` | `ss_iref60` | 0 | 1.414 | 2.25 | 4.58 | 5.27 | 2.99 | 1.52 | 0.68 | 0.49 | 3.78 | 0 | 366.2 | 2.358 | 3.68 | none |
+| `ss_seeds` | `pi_cm` | `ss_sample_1` | 0 | 2.038 | 2.68 | 6.3 | 7.09 | 4.34 | 3.24 | 2.22 | 0.93 | 3.64 | 0 | 330.7 | 2.094 | 3.36 | duty_pct, duty_range_pct |
+| `ss_seeds` | `pi_cm` | `ss_sample_2` | 0 | 1.783 | 2.5 | 5.47 | 6.35 | 3.4 | 1.14 | 3.82 | 0.33 | 3.65 | 0 | 337.8 | 2.153 | 3.38 | duty_pct |
+| `ss_seeds` | `pi_cm` | `ss_sample_3` | 0 | 2.895 | 3.11 | 7.91 | 9.6 | 6.74 | 5.42 | 1.39 | 1.39 | 3.19 | 0 | 322.8 | 2.014 | 3.3 | span4_ps, duty_pct, duty_range_pct |
+| `ss_seeds` | `pi_cm` | `ss_sample_4` | 0 | 3.094 | 3.31 | 8.72 | 9.29 | 7.09 | 5.86 | 1.01 | 1.62 | 4.83 | 0 | 331.8 | 2.117 | 3.37 | span3_ps, span4_ps, duty_pct, duty_range_pct |
+| `ss_seeds` | `pi_cm` | `ss_sample_5` | 0 | 2.393 | 3.18 | 7.29 | 7.78 | 5.81 | 5.26 | 2.32 | 1.47 | 2.73 | 0 | 334.8 | 2.128 | 3.38 | duty_pct, duty_range_pct |
+| `tt` | `pi_cm` | `tt` | 0 | 0.573 | 0.7 | 1.5 | 1.62 | 1.4 | 1.25 | 0.36 | 0.33 | 2.17 | 0 | 342.3 | 2.028 | 3.72 | none |
+| `tt_cold` | `pi_cm` | `tt_cold` | 0 | 1.316 | 1.76 | 3.81 | 4.11 | 2.44 | 1.27 | 0.43 | 0.3 | 2.79 | 0 | 346.9 | 2.042 | 3.31 | none |
+| `tt_enable` | `pi_cm` | `tt_enable` | 0 | 0.572 | 0.69 | 1.48 | 1.61 | 1.4 | 1.26 | 0.36 | 0.33 | 2.17 | 0 | 342.3 | 2.027 | 3.72 | none |
+| `tt_hold2` | `pi_cm_hold` | `tt_hold2` | 0 | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | 0 | n/a | n/a | n/a | none |
+| `tt_hold3` | `pi_cm_hold` | `tt_hold3` | 0 | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a | 0 | n/a | n/a | n/a | none |
+| `tt_vdd178` | `pi_cm` | `tt_vdd178` | 0 | 0.609 | 0.73 | 1.77 | 1.83 | 1.42 | 1.18 | 0.34 | 0.32 | 2.11 | 0 | 340.9 | 2.023 | 3.64 | none |
+| `tt_vdd182` | `pi_cm` | `tt_vdd182` | 0 | 0.608 | 0.65 | 1.64 | 1.63 | 1.62 | 1.4 | 0.4 | 0.4 | 2.27 | 0 | 343.7 | 2.035 | 3.8 | none |
+
+The enable run holds code 0 for 40.7 ns after the enable. The first pulse after the enable reads 50.038%, because the summing nodes still settle from the simulator's operating point, and the first pulse that the sweep measures and the last before the code change both read 50.096%, a shift of 0.000% (X3). Two periods a code against three differ by up to 7.39 ps on the rising edges and 7.51 ps on the falling ones at tt, and 12.16 and 12.07 ps at ss (X4). The cause is the deck's timing, not a slow settling: the controls change 700 ps after a CI edge, so for a code whose CKPI edge comes later in the period than that, the first edge of its run was launched before the change, and with two periods the last edge is the first one launched on the new code. That edge overshoots by the load's memory (3 to 11 ps after a 25 ps step at tt), and the next one is within 1 ps. So the decks keep three periods a code. From 1.78 to 1.82 V CKPI moves by -0.243 ps/mV on the new cell and by -0.708 ps/mV on the present one (extracted, the same deck and post, runs `present_vdd178` and `present_vdd182`). The power at tt is 3.72 mW, against 5.2 mW for the present cell in the plan and 5.86 mW on its extracted netlist on this bench (`signoff sim signoff/pi.toml pi --corner tt` on commit 4a5289b).
+
+With device mismatch the cell misses its duty goals. Over the five seeds at ss, CKPI's duty is 1.01 to 3.82% from 50% (goal 1) and its range over the codes 0.33 to 1.62% (goal 0.6), and the 4-code span reaches 9.60 ps. The summing nodes, the preamplifier, the converter's mirrors and the output stage were written out for the same five draws (code 0, the pulses from 6 to 9 ns, nominal ss beside them):
+
+| Run | Summing nodes (%) | Preamplifier (%) | Converter inputs (%) | Converter outputs (%) | CKPI (%) |
+|---|---|---|---|---|---|
+| nominal | 49.72 | 49.84 | 49.83 | 49.95 | 50.43 |
+| seed 1 | 49.84 | 50.16 | 50.20 | 50.27 | 51.44 |
+| seed 2 | 50.14 | 50.41 | 50.85 | 52.42 | 53.82 |
+| seed 3 | 49.94 | 50.30 | 50.33 | 50.55 | 50.63 |
+| seed 4 | 48.70 | 49.03 | 48.47 | 48.30 | 49.13 |
+| seed 5 | 49.59 | 50.01 | 49.73 | 50.21 | 51.01 |
+
+So the error comes from three places at once: the summing nodes (seed 4, -1.0% against nominal), the converter's mirrors (seed 2, +1.5% beyond nominal) and the output stage (up to +0.9% beyond nominal). Each attempt below changed one of them and ran the five seeds at ss (`signoff sim sweeps/pi_cm.toml pi_cm --corner ss --samples 5`):
+
+| Attempt | Change | Duty, distance from 50% (%) | Duty range (%) | 4-code span (ps) |
+|---|---|---|---|---|
+| 10 | the cell in the tree | 1.01 to 3.82 | 0.33 to 1.62 | 6.35 to 9.60 |
+| 11 | converter mirrors at twice the width and length | 2.08 to 4.62 | 0.79 to 2.66 | 3.72 to 9.38 |
+| 12 | every converter device twice as wide, 400 uA | 0.95 to 2.84 | 0.38 to 1.66 | 8.68 to 11.84 |
+| 13 | every converter device three times as wide, 600 uA | 1.14 to 2.68 | 0.49 to 1.79 | 10.85 to 14.42 |
+| 14 | preamplifier pair W = 24, L = 1 | 1.90 to 5.34 | 1.64 to 4.33 | 31.63 to 34.20 |
+| 15 | converter pair W = 8, L = 0.6 | 1.25 to 4.70 | 0.62 to 2.09 | 13.78 to 17.31 |
+| 16 | preamplifier loads of 16 times the area | 1.47 to 4.86 | 0.86 to 2.14 | 12.82 to 17.89 |
+
+Larger mirrors add capacitance on the converter's outputs, whose delay is C V / 2 I, so they did not help. A wider converter helps the duty a little but moves the phase curve, which would need grading again, and every slower preamplifier or converter moved the spans far off. The duty with mismatch therefore stays missed, with 1.01 to 3.82% as the best figure, and the next item must meet it in the lane, where training aligns only the rising edge. A falling-edge trim that training sets, which the review of this cell names, is the remedy left to try.
 
 ## Retiming, muxes and bang-bang flop
 
