@@ -5,6 +5,8 @@ Interpolator bench: on its clock input and real loads, phase, INL, span errors a
 * interpolator
 Xpi ci1 cq1 cib1 cqb1 piq0 piq1 piq2 piq3 pit0 pit1 pit2 pit3 pit4 pit5 pit6 en ib1 ckpi ckpib vddpi 0 pi
 
+.include pi_load.inc
+
 .control
 set wr_singlescale
 set wr_vecnames

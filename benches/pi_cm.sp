@@ -1,6 +1,7 @@
 Current-mode interpolator bench: the pi bench's clocks, sweep and loads on the current-mode cell, with its summing nodes and output pair written out
 
 .include pi_bench.inc
+.include pi_load.inc
 
 * interpolator
 Xpi ci1 cq1 cib1 cqb1 piq0 piq1 piq2 piq3 pit0 pit1 pit2 pit3 pit4 pit5 pit6 en ib1 ckpi ckpib vddpi 0 pi_cm
