@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from crossed_table import FIGURE_LINE, printed_value  # noqa: E402
+from crossed_table import FIGURE_LINE, printed_value, run_status  # noqa: E402
 from sim.pisweep import hold_difference_ps, supply_shift_ps_per_mv  # noqa: E402
 
 # points table, figures in column order with their goals (at most)
@@ -87,12 +87,10 @@ def run_names(runs):
 
 def exit_status(runs, name):
     """Exit status text of a run and what failed, or None when it exited 0."""
-    path = runs / f"{name}.rc"
-    if not path.is_file():
+    code, problem = run_status(runs, name)
+    if problem == "not run":
         return "none", "no exit status"
-    try:
-        code = int(path.read_text().strip())
-    except ValueError:
+    if problem:
         return "unreadable", "unreadable exit status"
     return str(code), None if code == 0 else f"signoff exited with {code}"
 

@@ -136,6 +136,19 @@ def _first_settled(codes):
     return {code: list(range(start + SETTLE_EDGES, stop)) for code, (start, stop) in _first_runs(codes).items()}
 
 
+def _pulse_fall(rises, falls, fall_codes, index, code):
+    """Falling edge (ps) of the pulse that rises at rises[index], if it falls
+    before the next rising edge and while code still holds, else None."""
+    after = np.nonzero(falls > rises[index])[0]
+    if len(after) == 0:
+        return None
+    fall = after[0]
+    next_rise = rises[index + 1] if index + 1 < len(rises) else np.inf
+    if falls[fall] < next_rise and fall_codes[fall] == code:
+        return falls[fall]
+    return None
+
+
 def _edges(columns, path):
     """Time in ps, supply, and the ci rising edges and ckpi rising and falling edges in ps."""
     time = columns["time"] * 1e12
@@ -173,13 +186,9 @@ def _sweep(columns, path, begin=-np.inf):
             if len(earlier) == 0:
                 continue
             phase_list.append(rises[index] - earlier[-1])
-            after = np.nonzero(falls > rises[index])[0]
-            if len(after) == 0:
-                continue
-            fall = after[0]
-            next_rise = rises[index + 1] if index + 1 < len(rises) else np.inf
-            if falls[fall] < next_rise and fall_codes[fall] == code:
-                duty_list.append(100.0 * (falls[fall] - rises[index]) / PERIOD_PS)
+            fall = _pulse_fall(rises, falls, fall_codes, index, code)
+            if fall is not None:
+                duty_list.append(100.0 * (fall - rises[index]) / PERIOD_PS)
         if phase_list:
             phases[code] = circular_mean_ps(phase_list)
             duties[code] = float(np.mean(duty_list)) if duty_list else None
@@ -507,10 +516,9 @@ def last_edges_ps(ci_rises, rises, rise_codes, falls, fall_codes):
                 break
             if code not in phases:
                 phases[code] = float(rises[index] - earlier[-1])
-            after = np.nonzero(falls > rises[index])[0]
-            next_rise = rises[index + 1] if index + 1 < len(rises) else np.inf
-            if len(after) and falls[after[0]] < next_rise and fall_codes[after[0]] == code:
-                fall_times[code] = float(falls[after[0]] - earlier[-1])
+            fall = _pulse_fall(rises, falls, fall_codes, index, code)
+            if fall is not None:
+                fall_times[code] = float(fall - earlier[-1])
                 break
     missing = [code for code in range(CODES) if code not in phases or code not in fall_times]
     if missing:
