@@ -240,6 +240,8 @@ CI may get a machine with two cores, where a run must end within 120 minutes. Tw
 | system packages, build and layout | | 0.0 |
 | total | | 315.8 |
 
+The latest clean-clone run, of commit 45950b9 on 2026-12-25 with an empty HOME (`nproc` 8, 23.5 GB available), passed 711 tests and exited 0 in 65.4 minutes and 290.8 CPU minutes: the lane 92.5, the model 127.9, the `pi` runs 39.4 and 2.4 in `signoff/pi.toml`, the flow 9.8, the short benches and the faults 15.8, signoff's own work 0.9 and the tests 2.1. Its open `pi` rows read the figures that `signoff/pending` records, and no cell of a signed-off deck changed; the current-mode interpolator (`make pi-cm`) runs outside CI. It stays above the 30 minutes and the 160 CPU minutes, so `ci_time` stays pending.
+
 The run of commit 6ef3c36 spent 330.7 CPU minutes and 75.5 minutes on the same decks: 103.2 in the lane (41.2, 24.1 and 38.0 at tt, ss and ff), 138.5 in the model (129.1 in the ten samples) and 54.9 in the `pi` runs. The commits between the two runs change no deck and no cell, only the `pi` bench's post script, its reader in `sim/pisweep.py`, tests and documents, so the 14.9 minutes between them are this host's spread from run to run.
 
 The run of commit 6241087 spent 320.8 CPU minutes on the same decks, 9.9 fewer, although the balanced slice adds no device and no deck. The mismatch samples took 9.7 minutes more and the `pi` runs, which hold no slice, 5.1 more, while the lane took 5.1 fewer. A sample spends most of its time in interpolator decks without the slice, so the difference is mostly the run-to-run spread of this host. The run of commit 6b6cd2d spent 321 CPU minutes with the PAM4 deck in a bench of its own, and a run of the tree in between, with device bypass in every deck, 232.5 before it stopped at ff. The CPU time of the same decks moves by a third between runs here, so the table says where the time goes more than what a cut saved. In the run of commit 6ef3c36 the ten mismatch samples of the model took 39% of the run and the lane 31%. A sample spends 86% of its time in its four interpolator decks, each 22 ns of three segments on their loads, at about 7 CPU s a simulated ns (design notes, "Sign-off time", with every deck kind at tt and ss).
