@@ -33,10 +33,12 @@ build:
 channel:
 	$(PYTHON) -m model.channel --write benches/channel.sp
 
-# interpolator layout
+# interpolator layout, and the current-mode interpolator's drawing beside it,
+# which no configuration in signoff/ reads (make pi-cm-drawn checks it)
 layout:
 	mkdir -p build/gds
 	$${PYTHON_EXE:-python3} layout/pi.py build/gds/pi.gds
+	$${PYTHON_EXE:-python3} layout/pi_cm.py build/gds/pi_cm.gds
 
 # the logic through the kit's stock OpenROAD flow, timed at its slow and fast
 # corners, in build/flow
@@ -187,3 +189,27 @@ pi-cm: layout
 		OMP_NUM_THREADS=1 $(SIGNOFF) sim sweeps/pi_cm.toml $$2 --corner $$3 --samples $$4 -j 1 \
 			--out build/pi_cm/$$1 > build/pi_cm/$$1.log 2>&1; echo $$? > build/pi_cm/$$1.rc'
 	$(PYTHON) scripts/pi_cm_table.py build/pi_cm doc/pi_cm_table.md
+
+# the drawn current-mode interpolator, outside CI: its layout, then its DRC, LVS,
+# extraction and planted slip, and the pi bench on its extracted netlist at tt,
+# ss and ff and at 1.71 V and -40 C on each, in build/pi_cm_drawn
+.PHONY: pi-cm-gds pi-cm-drawn
+pi-cm-gds:
+	mkdir -p build/gds
+	$${PYTHON_EXE:-python3} layout/pi_cm.py build/gds/pi_cm.gds
+
+PI_CM_DRAWN_JOBS ?= 6
+pi-cm-drawn: pi-cm-gds
+	rm -rf build/pi_cm_drawn
+	mkdir -p build/pi_cm_drawn
+	OMP_NUM_THREADS=1 $(SIGNOFF) run sweeps/pi_cm_drawn.toml --only drc,lvs,pex,faults -j 2 \
+		--out build/pi_cm_drawn/layout > build/pi_cm_drawn/layout.log 2>&1; echo $$? > build/pi_cm_drawn/layout.rc
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim sweeps/pi_cm_drawn.toml pi_cm --corner tt,ss,ff,tt_cold,ss_cold,ff_cold \
+		--samples 0 -j $(PI_CM_DRAWN_JOBS) --out build/pi_cm_drawn/runs > build/pi_cm_drawn/runs.log 2>&1; \
+		echo $$? > build/pi_cm_drawn/runs.rc
+	@tail -n 12 build/pi_cm_drawn/layout.log
+	@{ echo "pi bench exit $$(cat build/pi_cm_drawn/runs.rc)"; \
+		for log in build/pi_cm_drawn/runs/spec/pi_cm/*/post.log; do \
+			echo "  $$log"; \
+			grep -E '^(missed_edges|inl_deg|span[3478]_ps|dnl_ps|duty_pct|duty_range_pct) = ' $$log | sed 's/^/    /'; \
+		done; } | tee build/pi_cm_drawn/summary.txt

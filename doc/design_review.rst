@@ -300,9 +300,11 @@ run that covers the fault, or says that the part it needs is not built yet (thos
      - Launch rows
      - The 3- and 7-code span errors are held to 8 ps beside the 4- and 8-code ones, so the
        budget's 25 + 8 + 8 ps holds for every straddle.
-     - Project rows on the ``pi`` bench's 3- and 7-code span errors at every corner and over
-       the five seeds at ss. Not built yet: the bench prints only the 4- and 8-code spans, and
-       the rows come with the interpolator over the whole range.
+     - Project rows ``pi_span3`` and ``pi_span7`` on the ``pi`` bench at every corner and
+       ``pi_span3_mismatch_ss`` and ``pi_span7_mismatch_ss`` over the five seeds at ss
+       (``signoff/lane.toml``). They miss on the two-mixer cell (14.90, 7.41 and 19.53 ps and
+       10.99, 8.13 and 11.85 ps at tt, ss and ff) and stand in ``signoff/pending``; the
+       current-mode cell, whose spans they were written for, is drawn but not yet in the lane.
    * - W2
      - Two cores hold 240 CPU minutes in 120 minutes at perfect packing, and one tree read 237
        and 321 CPU minutes in two clean-clone runs. A tree at 180 on the first kind of run reads
@@ -341,8 +343,10 @@ run that covers the fault, or says that the part it needs is not built yet (thos
        meets them but still stretches an edge at a quadrant crossing in the cold passes CI.
      - Interpolator
      - Each cold row's bench run also holds ``missed_edges`` at most 0.
-     - The missed-edge rows at ss, tt and ff at 1.71 V and -40 C. Not built yet: the cold rows at
-       tt and ff and the missed-edge rows come with the interpolator over the whole range.
+     - Row ``pi_missed_edges_cold`` on the ``pi`` bench at ss, tt and ff at 1.71 V and -40 C,
+       on the same runs as ``pi_inl_cold``, now at all three, and ``pi_duty_cold``. The two-mixer
+       cell meets the INL there (7.55, 4.46 and 8.61 degrees at tt, ss and ff) but misses two
+       periods at each, so the row stands in ``signoff/pending``.
    * - W6
      - At tt the rising pad of every electrode crosses its mid level 58 to 61 ps before the
        falling pad (46 to 68 ps at the sign-off corners, 108 to 113 ps at ss, 1.71 V and -40 C),
@@ -399,8 +403,10 @@ run that covers the fault, or says that the part it needs is not built yet (thos
        0.5 ps, and no CPU saving is counted before the cell's decks are timed.
      - Runs ``tt_hold2``, ``tt_hold3``, ``ss_hold2`` and ``ss_hold3`` of ``make pi-cm``
        (``doc/pi_cm_table.md``, Holds): two periods differ from three by up to 7.5 ps at tt and
-       12.2 ps at ss, so the decks keep three. Not built yet: the CPU table of the cell's decks
-       comes with its clean-clone run in the lane.
+       12.2 ps at ss, so the decks keep three, and ``make pi-cm-drawn`` runs the drawn cell on
+       the same deck. Not built yet: the CPU table of the cell's decks comes with its clean-clone
+       run in the lane, which waits for its extracted figures (``signoff/pending``,
+       ``pi_current_mode``).
    * - X5
      - The ``pi`` bench writes the two-mixer cell's mix nodes, so a run on the one-mixer cell
        stops at ``wrdata``, and its mix-node swing goal cannot be met by a current-mode output.

@@ -89,6 +89,8 @@ Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, 
 
 The interpolator is drawn by `layout/pi.py` (19704 um2), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. The eight mixing units of each bus are drawn as one strip with shared drains, which keeps each mix node to about 14 fF of drawn capacitance. Bus x's clocks and selects enter from the left and bus y's from the right, so the four clock lines carry about 34 fF each, and unit 7's enables rise on metal 4 straight from the control row to both mixers (24 to 29 fF). `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (the y halves of units 0 to 6 given the x halves' enable polarity) must fail LVS. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
 
+The current-mode interpolator (`spice/pi_cm.sp`) is drawn too, by `layout/pi_cm.py` (15267 um2, `doc/plots/pi_cm_layout.png`), with its 32 switches in one block under the four pairs and its output chain in the middle of its row. `make pi-cm-drawn` checks it with the kit's decks, LVS against `spice/pi_cm.sp`, extraction and its own planted slip (`sweeps/pi_cm_drawn.toml`, outside CI), all of which pass, and runs the `pi` bench on its extracted netlist. It is not yet the lane's cell: extracted, it misses 2, 8 and 1 edges at tt, ss and ff with spans up to 39.6 ps at ss, and in the lane it misses the model's launch by 53 ps and the pads' skew by 13 ps at ss, where the two-mixer cell meets both (design notes, The current-mode interpolator drawn; `signoff/pending`, `pi_current_mode`).
+
 The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads.
 
 The interpolator is characterised on its own clock input, because an interpolator that mixes edges is only as linear as the clocks that reach it. The `pi` bench feeds the four bench clocks through 50 ohm into `ckin`, puts the cell on segment 1's branch with the lane's 30 fF of wire on every branch, and loads CKPI and CKPIB with `retime`, four `mux2`, the bang-bang flop and its dummy, with the wires of `segment.sp`, in both configurations. The cells that the lane hangs on the other branches are left out, because they reach segment 1 only through the clock input's first stages: a deck with the other two branches each driving an interpolator on its loads gave the same steps to 0.1 ps at three times the cost. The bench prints the quadrature at the cell's inputs (`ckin_quadrature`), steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps, and prints the largest single-step error (`dnl_ps`), the span errors, the duty's range over the codes and the mix nodes' swing. On the old bench, 50 ohm sources with 50 ps edges straight into the cell, the drawn cell read 4.2 degrees at ss, while on the clock input's 4/8 branch it read 11.7 degrees and its steps bunched at the end of every quadrant. The branch's slow rising edge shortened the time the two ramps stay high together, so at the middle codes the mix node was reset before it had fallen (`make pi-drive` writes the inner nodes on both drives, and the design notes give the figures). Each branch is now 6/12 then 16/32: the output stage drives the drawn input with 43 ps edges, and the first stage is wide for matching, because on the worst seed it moved the phase curve more than any group of devices inside the cell. The clock input costs 5.2 mW more at tt than with the 4/8 branch.
@@ -218,7 +220,7 @@ The lane's supplies are split by block group (`vddc_ckin`, `vddc_serialiser`, `v
 
 Even bits leave on CKPI's falling edge, which comes from the second mixer's rising edge. The lane prints the odd-even skew of each electrode as `odd_even_skew_K_ps` (odd-bit crossings less even-bit crossings), and the model's as `model_odd_even_skew_K_ps`. The two agree within 1.3 ps at every corner, because the model times launches where CKPI crosses CKPIB, as the retiming and muxes switch, instead of at CKPI's own half-supply crossing, which put the model's odd bits 21 to 24 ps late. With device mismatch the duty still moves with the code, by up to 2.94% (23.5 ps) over the codes in one of five seeds at ss in the `pi` bench, and the lane has no mismatch run.
 
-The lane also reads each electrode input pad by pad. `pad_skew_ps` is the largest mean distance between the two pads' crossings of their own mid levels, over the three electrodes and both data directions, and `zero_dwell_ps` the largest median time a transition of the differential spends within 10% of its amplitude around zero. For example, a pair whose rising pad crosses 55 ps before its falling pad holds both pads high for about that long at every transition, so the common mode jumps and the differential lingers near zero. That was the driver before its predrivers were balanced (about 55 ps and 17 ps at tt on the `driver` bench). The clean-clone run reads 5.13, 6.40 and 4.11 ps of skew and 3.80, 4.41 and 3.22 ps of dwell at tt, ss and ff. At 1.71 V and -40 C the lane reads 30.5, 12.1 and 6.1 ps of skew at ss, tt and ff (`make cold-lane`, `doc/crossed_corners.md`), because there the interpolator's CKPI and CKPIB cross below half supply and the muxes pass a high before a low. That stands in `signoff/pending` (`pad_skew_cold`).
+The lane also reads each electrode input pad by pad. `pad_skew_ps` is the largest mean distance between the two pads' crossings of their own mid levels, over the three electrodes and both data directions, and `zero_dwell_ps` the largest median time a transition of the differential spends within 10% of its amplitude around zero. For example, a pair whose rising pad crosses 55 ps before its falling pad holds both pads high for about that long at every transition, so the common mode jumps and the differential lingers near zero. That was the driver before its predrivers were balanced (about 55 ps and 17 ps at tt on the `driver` bench). The clean-clone run reads 5.13, 6.40 and 4.11 ps of skew and 3.80, 4.41 and 3.22 ps of dwell at tt, ss and ff. At 1.71 V and -40 C the lane reads 30.5, 12.1 and 6.1 ps of skew at ss, tt and ff (`make cold-lane`, `doc/crossed_corners.md`), because there the interpolator's CKPI and CKPIB cross below half supply and the muxes pass a high before a low. That stands in `signoff/pending` (`pad_skew_cold`). With device mismatch the pads part further: the row `pad_skew_mismatch_ss` holds the `driver` bench's skew over the five locked seeds at ss within 10 ps as a magnitude. Each driver device now sets the kit's `mult` beside `m`, since the kit scales mismatch by 1/sqrt(l w mult) and a ten-slice device with `m` alone drew one slice's mismatch; the five seeds then read -6.67, 1.27, 7.24, -3.80 and -3.81 ps (schematic driver, `signoff sim signoff/lane.toml driver --corner ss --samples 5`, against -7.80 to 14.61 ps before).
 
 Four planted faults are run by the lane's sign-off, each as a patch on a copy of the project: swapped post-tap inputs of the SST slices (`deemph_max` must fail), a weight decoder one step off in the logic (`logic_bench` must fail), the LSB sent to serialiser B without its Gray coding in PAM4 mode (`logic_bench` must fail, on its Gray-mapping, mode-change and symbol-error cases), and segment 1's Q and QB clock buffers fed from each other's clock in `ckin`, which turns that interpolator's phase curve backwards (the `ser10` bench's `ckin_branch_quadrature` must fail, because that segment's CQ then rises three quarters of a period after CI, 400 ps off). The fifth, in the interpolator's layout script, must fail LVS in `signoff/pi.toml`.
 
@@ -278,7 +280,7 @@ On a fresh machine with the SKY130 PDK (`$PDK_ROOT`) and `signoff`, two commands
 | `make lane` | runs the whole transistor lane at typical, with its block decks, training and the PAM4 deck (about 43 CPU minutes, 25 minutes on four cores) |
 | `make test` | runs the tests |
 
-Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, as many benches at a time as `scripts/signoff_jobs.sh` finds cores and memory for, because a lane deck holds about 3.5 GB), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, `make pi-drive` runs the interpolator on its clock input beside one on 50 ohm sources at codes 0 to 8 and prints the crossings of their selects, ramps and mix nodes, `make pam4-corners` runs the PAM4 bench at ss and ff into `build/pam4`, `make cold-lane` runs the whole lane at ss, tt and ff at 1.71 V and -40 C into `build/cold_lane` and prints its launch, odd-even and pad figures, `make pi-cm` runs the current-mode interpolator (`spice/pi_cm.sp`, not yet in the lane) on the `pi` bench at the eight points of the cold-end table, with the reference at 40 and 60 uA, over five seeds at ss, with code 0 held after the enable, with two and three periods a code and at 1.78 and 1.82 V, one run a folder under `build/pi_cm`, and writes `doc/pi_cm_table.md`, `make optical-offsets` runs the lane's main deck at tt with segment 3 two codes late and two codes early and `make optical-plot` draws their optical eyes, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
+Other targets: `make bench BENCH=pi CORNER=ss` runs one bench at one corner, `make flow` runs the logic through the OpenROAD flow into `build/flow` (`$FLOW_HOME` must hold the flow), `make build` makes the generated channel netlist again and compares it with the committed one, `make layout` draws the interpolator into `build/gds/pi.gds` and the current-mode one into `build/gds/pi_cm.gds` (with `$PYTHON_EXE`, which has the `klayout` module), `make signoff` runs the whole sign-off of `signoff/lane.toml` and `signoff/pi.toml` (every bench at every corner and the planted faults, as many benches at a time as `scripts/signoff_jobs.sh` finds cores and memory for, because a lane deck holds about 3.5 GB), `make crossed` runs the short benches and the model bench at the crossed corners and rewrites `doc/crossed_corners.md`, `make pi-drive` runs the interpolator on its clock input beside one on 50 ohm sources at codes 0 to 8 and prints the crossings of their selects, ramps and mix nodes, `make pam4-corners` runs the PAM4 bench at ss and ff into `build/pam4`, `make cold-lane` runs the whole lane at ss, tt and ff at 1.71 V and -40 C into `build/cold_lane` and prints its launch, odd-even and pad figures, `make pi-cm` runs the current-mode interpolator (`spice/pi_cm.sp`, not yet in the lane) on the `pi` bench at the eight points of the cold-end table, with the reference at 40 and 60 uA, over five seeds at ss, with code 0 held after the enable, with two and three periods a code and at 1.78 and 1.82 V, one run a folder under `build/pi_cm`, and writes `doc/pi_cm_table.md`, `make pi-cm-drawn` draws the current-mode interpolator, runs its DRC, LVS, extraction and planted slip and the `pi` bench on its extracted netlist at tt, ss and ff and at 1.71 V and -40 C on each, into `build/pi_cm_drawn`, `make optical-offsets` runs the lane's main deck at tt with segment 3 two codes late and two codes early and `make optical-plot` draws their optical eyes, and `make plots` redraws the plots in `doc/plots/`. `.ci/run` installs what it needs, runs the tests, the build and the layout, then the whole sign-off of every configuration in `signoff/` side by side, and prints the open items. Magic and Netgen must be on the path for the interpolator's DRC and LVS.
 
 The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`).
 

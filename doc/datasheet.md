@@ -83,7 +83,7 @@ For example, a segment whose flop reads 1 from code 22 to code 7 has its 0-to-1 
 
 **Post tap.** `POSTk` sets how many of the 16 slices on each side carry the inverted post tap, one UI late. With n slices the de-emphasis is 20 log(16 / (16 - 2n)), 12 dB at the largest setting of 6.
 
-**Pads.** The two pads of an electrode switch together, so the common mode stays put at each transition. Each slice's select gate and predrivers are sized so that its rising and falling delays match over the corners. The lane reads the distance between the two pads' crossings of their own mid levels at the electrode inputs (`pad_skew_ps`) as 5.13, 6.40 and 4.11 ps at tt, ss and ff, against 10 ps, and the differential spends a median of 3.2 to 4.4 ps of each transition within 10% of zero (`zero_dwell_ps`), in the clean-clone `.ci/run` of commit 6ef3c36. Before the predrivers were balanced the pads parted by about 55 ps at tt.
+**Pads.** The two pads of an electrode switch together, so the common mode stays put at each transition. Each slice's select gate and predrivers are sized so that its rising and falling delays match over the corners. The lane reads the distance between the two pads' crossings of their own mid levels at the electrode inputs (`pad_skew_ps`) as 5.13, 6.40 and 4.11 ps at tt, ss and ff, against 10 ps, and the differential spends a median of 3.2 to 4.4 ps of each transition within 10% of zero (`zero_dwell_ps`), in the clean-clone `.ci/run` of commit 6ef3c36. Before the predrivers were balanced the pads parted by about 55 ps at tt. With device mismatch at ss the `driver` bench's five locked seeds read -6.67 to 7.24 ps (row `pad_skew_mismatch_ss`, at most 10 ps as a magnitude; schematic driver, `signoff sim signoff/lane.toml driver --corner ss --samples 5` on the tree of the commit that adds the row).
 
 ## Electrical characteristics
 
@@ -225,6 +225,7 @@ The logic clock is CKW divided by two in a kit flop, so the logic has two clocks
 | ![optical eyes at tt](plots/eyes_optical_tt.png) | NRZ optical eye (the three electrode inputs summed along the light) at tt, trained and with segment 3 two codes late and early (transistors) | `scripts/plot_optical_eyes.py` |
 | ![PAM4 eye at tt](plots/eyes_pam4_tt.png) | optical PAM4 eye at tt with its three slicers (transistors) | `scripts/plot_pam4_eye.py` |
 | ![interpolator layout](plots/pi_layout.png) | the interpolator's layout, 19704 um2, DRC and LVS clean in the same run | `scripts/plot_layout.py` |
+| ![current-mode interpolator layout](plots/pi_cm_layout.png) | the current-mode interpolator's layout, 15267 um2, DRC and LVS clean (`make pi-cm-drawn`), not yet in the lane | `scripts/plot_layout.py` |
 
 The bathtub assumes 2 ps rms of random jitter on each clock edge and the thermal noise of the 50 ohm source over the step's bandwidth (76 uV rms at tt). At tt it is 372, 370 and 368 ps wide at 1e-12 at electrodes 1, 2 and 3, of the 400 ps UI, now that the model times its launches where CKPI crosses CKPIB as the retiming does. Its error rate is an estimate from the model, far below anything a simulation could count. Every plot of a simulation was drawn by `make plots` from the runs of the clean-clone `.ci/run` of commit 6b6cd2d, except the optical eyes with segment 3 off its code, which come from `make optical-offsets` on the tree of commit 7f558e0 and were drawn beside the CI run's trained lane by `make optical-plot`. The channel's loss comes from the committed channel model.
 

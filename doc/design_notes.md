@@ -318,6 +318,38 @@ So the error comes from three places at once: the summing nodes (seed 4, -1.0% a
 
 Larger mirrors add capacitance on the converter's outputs, whose delay is C V / 2 I, so they did not help. A wider converter helps the duty a little but moves the phase curve, which would need grading again, and every slower preamplifier or converter moved the spans far off. The duty with mismatch therefore stays missed, with 1.01 to 3.82% as the best figure, and it must be met before the cell goes into the lane, where training aligns only the rising edge. A falling-edge trim that training sets, which the review of this cell names, is the remedy left to try.
 
+### The current-mode interpolator drawn
+
+**First drawing lost its edges.** The first `layout/pi.py` for this cell (14513 um2) passed DRC, LVS and extraction, but on the `pi` bench (`signoff sim signoff/lane.toml pi --corner tt,ss,ff --samples 0`, extracted) CKPI missed edges at most codes at tt and ss and at both cold points of tt and ss, and at ff it read 22.9 degrees, 60 ps of 8-code span and 12.3% of duty. The schematic's figures assume only the devices' own capacitance, and the drawing added it in three places. The tails carried 52 to 60 fF each, because every unit's switches sat beside its own source along the whole units row, so each tail ran the row's length, 14 to 20 fF of it to its neighbours. A tail is the pairs' common source and moves at every clock edge, so its charge is taken from the pairs, by an amount that depends on how many units the tail carries. The output chain's nets carried 16 to 20 fF (a1, b1, a2, b2, 4.7 fF of it from a1 to b1) and ampp and ampn 14 fF, because the conversion row was mirrored about its middle while the ties, keepers and mirror crossings join its two halves. With that load the 0.84/2 first stage no longer flipped the pair held by its 0.42/1 tie while ampp swung only 0.27 to 1.68 V, and CKPI stopped. The bias line also coupled 7.0 fF to CI and 6.9 fF to tail 0.
+
+The extracted netlist at tt, with chosen wiring capacitors scaled and the sweep run again (`ngspice` on the bench's own deck, scratch copies outside the tree), gave:
+
+| Wiring changed in the extracted netlist | Missed edges | INL (degrees) | Span errors (ps) | Duty, distance from 50% (%) |
+|---|---|---|---|---|
+| none | 33 | codes without an edge | | |
+| bias line's coupling moved to ground, summing capacitors 38 fF | 25 | codes without an edge | | |
+| output chain's nets at 0.3 | 0 | 11.38 | 22.0 to 29.9 | 7.13 |
+| the same, and the couplings of the bias line and summing nodes moved to ground | 0 | 5.72 | 19.4 to 20.1 | 4.67 |
+| the same, and the tails at 0.2 and the units' drains at 0.3 | 1 | 3.24 | 6.6 to 8.9 | 2.43 |
+| tails at 0.2 and couplings moved to ground, output chain as drawn | 14 | 15.71 | 57.2 to 65.8 | 8.10 |
+
+So the cell is redrawn with the 32 switches in one block under the pairs, the units' drains carrying the distance from the sources, and the whole output chain together in the middle of its row.
+
+**Second drawing keeps its edges at tt and ff but not at ss, and stays beside the product.** The redrawn cell, now `layout/pi_cm.py` (15267 um2; DRC, LVS, extraction and the planted slip `layout_cm_switch_gate` pass, `make pi-cm-drawn`), puts the 32 switches in one block under the pairs, the four tails meeting it near their pairs, and the output chain in the middle of the conversion row. Its tails carry 13.8 to 18.1 fF, the units' drains 8.6 to 9.1 fF, a1 to b2 9.5 to 13.8 fF (2.3 fF from a1 to b1), ampp and ampn 7.7 fF, CKPI and CKPIB 23.0 and 18.3 fF, the summing nodes 18.3 and 17.6 fF, and the bias line couples at most 0.9 fF to a clock. On the `pi` bench with this drawing as the lane's `pi` cell (the same deck, extracted, working tree of commit b331c1f with the cell renamed, one run a point) it read:
+
+| Point | Missed edges | INL (degrees) | Span errors 3, 4, 7, 8 codes (ps) | DNL (ps) | Duty, distance from 50% (%) | Duty range (%) |
+|---|---|---|---|---|---|---|
+| tt | 2 | 5.29 | 13.97, 17.03, 12.71, 11.12 | 6.05 | 2.49 | 3.78 |
+| ss | 8 | 10.61 | 28.70, 26.73, 39.62, 32.82 | 24.44 | 5.51 | 10.17 |
+| ff | 1 | 5.44 | 12.64, 13.78, 11.47, 10.80 | 6.09 | 2.07 | 3.49 |
+| tt, 1.71 V, -40 C | 3 | 5.72 | 16.39, 16.55, 13.48, 12.53 | 10.95 | 2.85 | 4.19 |
+| ss, 1.71 V, -40 C | 14 | code 7 gave no settled falling edge | | | | |
+| ff, 1.71 V, -40 C | 0 | 4.69 | 10.66, 12.45, 9.85, 10.68 | 4.80 | 2.16 | 3.67 |
+
+The schematic on the same bench at ss reads 0 missed edges, 1.59 degrees and spans of 1.82 to 6.20 ps (`signoff sim signoff/lane.toml pi --corner ss --schematic`, same tree). The missed edges at tt are quadrant steps (codes 7 to 8 and 15 to 16) whose first period is 741 to 747 ps, a jump of about 55 ps that the next period takes back, and at ss also periods of 874 ps within a code and one lost pulse. The summing nodes' own crossings show where it starts: after a one-code step at ss their rising crossing moves 26 ps at once, while the falling crossing moves 11, 9 and 2 ps over three periods (20, 2 and 0 ps on the schematic), and the converter's output then jumps 47 ps and takes 14 ps back. The extracted converter also takes 350 ps from the summing nodes to its output at ss against 218 ps on the schematic, 129 ps of it in the preamplifier, whose 4 kOhm loads now see 15.7 fF of wiring on ap and an. A chain that slow turns each code's change of amplitude and slope into delay.
+
+Scratch copies of the extracted netlist at ss, each run again on the bench's deck, show that no single node carries it: with no wiring on ap and an, 5 missed edges and spans of 16.4 to 25.0 ps; with none on x1, x2, ct, fp and fn, 4 and 11.2 to 19.7 ps; with none on the summing nodes and the preamplifier's tail, 8 and 16.5 to 20.8 ps; without the ties between a1 and b1 and between a2 and b2, 7 and 22.8 to 33.5 ps. The lane with this drawing (`signoff sim signoff/lane.toml lane --corner tt,ss,ff --samples 0`, same tree, with the path decks' CKPI buffer resized to the cell's output stages) carried all 179 bits at each corner with launch errors of 0.025, 0.025 and 0.014 UI at tt, ss and ff, but the model's launch missed the transistors' by 53.16 ps at ss (row `launch_model`, at most 10; 6.30 and 8.32 at tt and ff), the odd-even skew by 7.47, 70.23 and 4.83 ps (row `odd_even_model`, at most 3), and the pads parted by 13.09 ps at ss (row `pad_skew`, at most 10), rows that the two-mixer cell meets. So the cell needs a faster preamplifier and converter, or a summing time constant that hides the chain's delay, before a third drawing, and the two-mixer cell, whose extracted spans at ss are 3.9 to 8.1 ps, stays the product. The new rows of the interpolator (INL and missed edges at 1.71 V and -40 C at every corner, the duty at every corner and in the cold, the 3- and 7-code spans) are judged on the two-mixer cell meanwhile and stand in `signoff/pending` where they miss.
+
 ## Retiming, muxes and bang-bang flop
 
 **Mux slow and lopsided.** The first `mux2` took 170 to 190 ps, with 20 to 25 ps between main and its complement, from a weak buffer and a slow high through the pass gates. Larger gates, a ratioed buffer and stronger retime output inverters bring the mismatch under 1 ps at tt and 7.5 ps at ff.
@@ -341,6 +373,8 @@ Larger mirrors add capacitance on the converter's outputs, whose delay is C V / 
 Balancing each stage alone is not enough, because the nfet-to-pfet ratio moves with the corner. A pad's rising edge passes an nfet-driven select gate, a pfet-driven first buffer, an nfet-driven second buffer and a pfet-driven output stage, and its falling edge the same stages with the other device driving. So the skew follows the corner unless the select gate and the second buffer together take as long as the first buffer and the output stage. In the old chain they took 133 ps against 83. A first sizing with each stage balanced at tt (gate 0.7/1.3 um, buffers unchanged, second buffer's pfet at 8 um) read -0.2 ps at tt but -11 ps at ss and 0 at ff on that copy of the deck, which showed the effect. The fix makes the select gate faster with a lighter load, the first buffer slower (0.7/1.6 um driving 15 um) and the second buffer faster (4/11 um), so the chain reads 72, 97, 54 and 16 ps rising and 76, 90, 61 and 14 ps falling at tt (on the same copy). The `driver` bench now prints the pads' skew and the dwell at zero on its post-off copy: 1.60, -2.79 and -2.19 ps at tt, ss and ff, and 1.14, -1.73 and -5.36 ps at ss, tt and ff at 1.71 V and -40 C (`signoff sim sweeps/cold_lane.toml driver`), with the dwell at 3.2 to 4.1 ps everywhere (rising pad ahead counted positive). The slice's output stage and resistor are unchanged, so the output resistance, swing, de-emphasis and return loss stay as they were (`driver` at tt, ss and ff: 12.00, 12.00 and 12.01 dB at six slices; `rl` at tt: -26.5 dB). The chain costs more power, from the first buffer's slower edge into the wider second buffer. The lane at tt in the clean-clone `.ci/run` of commit 6ef3c36 reads 15.1 mW on the predrivers' supply against 13.1 in that of commit 6241087, 122.7 mW in all at the largest post setting against 119.7, and 99.0 mW with the post tap off against 96.8. Its pads part by 5.13, 6.40 and 4.11 ps at tt, ss and ff, with the differential within 10% of zero for a median of 3.2 to 4.4 ps of each transition.
 
 **Pads apart in the cold, from the muxes.** The lane at 1.71 V and -40 C still parts the pads by 30 ps at ss and 12 ps at tt (`make cold-lane`), while the `driver` bench, whose muxes see an ideal complementary clock pair, reads 1.1 and -1.7 ps there. Each `mux2` switches with CKPI on its nfets and CKPIB on its pfets. Where the pair crosses below half supply both transmission gates' pfets conduct for a moment, so a high passes at once and a low waits for the late nfet, and the rising pad leads. A copy of the `driver` deck with such a clock pair, run outside the tree, shows it at tt, ff and ss at -40 C alike (16 to 40 ps). The interpolator's output pair crosses low in the cold, so this waits for the pair to cross at half supply, and stands in `signoff/pending` as `pad_skew_cold`.
+
+**Pads apart with mismatch, from one draw for ten slices.** On the `driver` bench at ss over the five locked seeds (`signoff sim signoff/lane.toml driver --corner ss --samples 5`, schematic) the pads parted by -7.80, 4.03, 14.61, -7.15 and -4.06 ps against the 10 ps of the row `pad_skew_mismatch_ss`. The kit scales each device's mismatch by 1/sqrt(l w mult), and `mult` is a parameter of its own, apart from the instance's `m`. The slice set `m` alone, so the ten main slices of each pad drew the mismatch of one device of a slice's size, about three times that of ten slices in parallel. Every device of the driver now takes `mult` equal to `m`. The same run then read -6.67, 1.27, 7.24, -3.80 and -3.81 ps, and the nominal -2.79 ps did not move.
 
 ## Channel
 
