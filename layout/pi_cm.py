@@ -21,18 +21,18 @@ SWITCH_W = 1.0
 DIODE_W, DIODE_L, DIODE_NF = 4.0, 0.5, 2
 DECAP_W, DECAP_L, DECAP_NF = 16.0, 4.0, 4
 PAIR_W = 4.0
-LOAD_W, LOAD_L = 4.0, 1.7
+LOAD_W, LOAD_L = 4.0, 0.8
 PRE_W, PRE_L, PRE_NF = 12.0, 0.5, 4
-PRE_TAIL_W, PRE_TAIL_NF = 16.0, 4
+PRE_TAIL_W, PRE_TAIL_NF = 32.0, 8
 CONV_W, CONV_L, CONV_NF = 4.0, 0.3, 2
-CONV_TAIL_W, CONV_TAIL_NF = 16.0, 8
+CONV_TAIL_W, CONV_TAIL_NF = 32.0, 16
 MIRROR_P_W, MIRROR_P_NF = 6.0, 2
 MIRROR_N_W = 2.0
 IDLE_W = 1.0
 
 # res_high_po: body (l, w) and the length of poly beyond the body at each end
 SUM_LOAD = (49.6, 5.73)
-PRE_LOAD = (17.5, 1.41)
+PRE_LOAD = (8.75, 1.41)
 HEAD = 2.2
 
 # layers (GDS layer, datatype)
@@ -772,14 +772,18 @@ def build(path):
         _, x0, _ = placements[row.name]
         return [x0 + x for x in row.pin_x[net]]
 
+    def clear(row, net, x):
+        """True when no other net's pin vertical, rising past the net's track,
+        lies too near x for a via there"""
+        _, x0, _ = placements[row.name]
+        return all(name == net or row.tracks.get(name, 0) <= row.tracks[net] or abs(x0 + x_pin - x) >= 0.45
+                   for name, x_pin, _ in row.pins)
+
     def reach(row, net, x, count=1):
         """carries a net's track to x and puts a via on it there"""
         y_track = track(row, net)
         near = min(pins(row, net), key=lambda x_pin: abs(x_pin - x))
-        _, x0, _ = placements[row.name]
-        for name, x_pin, _ in row.pins:
-            above = row.tracks.get(name, 0) > row.tracks[net]
-            assert name == net or not (above and abs(x0 + x_pin - x) < 0.45), (row.name, net, name)
+        assert clear(row, net, x), (row.name, net, x)
         draw.box(MET1, min(near, x) - 0.16, y_track - TRACK / 2, max(near, x) + 0.16, y_track + TRACK / 2)
         draw.via1(x, y_track, horizontal=True, count=count)
         return y_track
@@ -811,11 +815,13 @@ def build(path):
         draw.box(MET2, head[0] - 0.14, head[1], head[0] + 0.14, y_sum + y_pin)
 
     # Each tail climbs from its pair's track to the nearest of its own drains
-    # in the switch block, on metal 2 past the units row's ground rail.
+    # in the switch block whose vertical clears the summing row's pins, on
+    # metal 2 past the units row's ground rail.
     _, x_units, y_units = placements[units.name]
     for net in TAILS:
         x_pair = pins(summing, net)[0]
-        x, y_pin = min(((x_units + x, y_units + y) for name, x, y in units.pins if name == net),
+        x, y_pin = min(((x_units + x, y_units + y) for name, x, y in units.pins
+                        if name == net and clear(summing, net, x_units + x)),
                        key=lambda pin: abs(pin[0] - x_pair))
         y_track = reach(summing, net, x, count=2)
         draw.box(MET2, x - 0.1, y_track, x + 0.1, y_pin)

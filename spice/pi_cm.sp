@@ -89,8 +89,8 @@ Xpair3 cqb cq tail3 sump sumn vss picm_pair
 * capacitor, which moves with the resistor.
 XRp vddc sump vss sky130_fd_pr__res_high_po w=5.73 l=49.6 $ 2.8 kOhm, wide and long so the pair matches within 0.3 %
 XRn vddc sumn vss sky130_fd_pr__res_high_po w=5.73 l=49.6
-XCAPp vss sump vss vss sky130_fd_pr__nfet_01v8 W=4 L=1.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 57 fF; with the preamplifier's gates, tau near 270 ps
-XCAPn vss sumn vss vss sky130_fd_pr__nfet_01v8 W=4 L=1.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCAPp vss sump vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 27 fF; with the preamplifier's gates and the drawn wiring's 18 fF, tau near 270 ps
+XCAPn vss sumn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preamplifier
 * A linear stage ahead of the converter raises the crossing slope about four
@@ -98,9 +98,9 @@ XCAPn vss sumn vss vss sky130_fd_pr__nfet_01v8 W=4 L=1.7 ad=1.16 as=1.16 pd=8.58
 * its delay no longer follows the summing nodes' slope.
 XA1 an sump pt vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6 um2, offset about 1.9 mV sigma
 XA2 ap sumn pt vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XAT pt ibias vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 200 uA
-XRAp vddc ap vss sky130_fd_pr__res_high_po w=1.41 l=17.5 $ 4 kOhm, 0.4 V drop
-XRAn vddc an vss sky130_fd_pr__res_high_po w=1.41 l=17.5
+XAT pt ibias vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 400 uA, so the loads can halve against the drawn wiring on ap and an
+XRAp vddc ap vss sky130_fd_pr__res_high_po w=1.41 l=8.75 $ 2 kOhm, 0.4 V drop
+XRAn vddc an vss sky130_fd_pr__res_high_po w=1.41 l=8.75
 
 * converter
 * The input pair's current is mirrored once to pull an output up and twice to
@@ -109,7 +109,7 @@ XRAn vddc an vss sky130_fd_pr__res_high_po w=1.41 l=17.5
 * swing rail to rail.
 XC1 x1 ap ct vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4.3 mV sigma, a quarter of it at the input
 XC2 x2 an ct vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCT ct ibias vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 200 uA
+XCT ct ibias vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 400 uA, so the mirrors and outputs keep pace with the drawn wiring
 XD1 x1 x1 vddc vddc sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short, so the mirror poles sit near 25 ps
 XD2 x2 x2 vddc vddc sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XUP ampp x1 vddc vddc sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -335,7 +335,7 @@ The extracted netlist at tt, with chosen wiring capacitors scaled and the sweep 
 
 So the cell is redrawn with the 32 switches in one block under the pairs, the units' drains carrying the distance from the sources, and the whole output chain together in the middle of its row.
 
-**Second drawing keeps its edges at tt and ff but not at ss, and stays beside the product.** The redrawn cell, now `layout/pi_cm.py` (15267 um2; DRC, LVS, extraction and the planted slip `layout_cm_switch_gate` pass, `make pi-cm-drawn`), puts the 32 switches in one block under the pairs, the four tails meeting it near their pairs, and the output chain in the middle of the conversion row. Its tails carry 13.8 to 18.1 fF, the units' drains 8.6 to 9.1 fF, a1 to b2 9.5 to 13.8 fF (2.3 fF from a1 to b1), ampp and ampn 7.7 fF, CKPI and CKPIB 23.0 and 18.3 fF, the summing nodes 18.3 and 17.6 fF, and the bias line couples at most 0.9 fF to a clock. On the `pi` bench with this drawing as the lane's `pi` cell (the same deck, extracted, working tree of commit b331c1f with the cell renamed, one run a point) it read:
+**Second drawing keeps its edges at tt and ff but not at ss, and stays beside the product.** The redrawn cell, the first version of `layout/pi_cm.py` (15267 um2; DRC, LVS, extraction and the planted slip `layout_cm_switch_gate` pass), puts the 32 switches in one block under the pairs, the four tails meeting it near their pairs, and the output chain in the middle of the conversion row. Its tails carry 13.8 to 18.1 fF, the units' drains 8.6 to 9.1 fF, a1 to b2 9.5 to 13.8 fF (2.3 fF from a1 to b1), ampp and ampn 7.7 fF, CKPI and CKPIB 23.0 and 18.3 fF, the summing nodes 18.3 and 17.6 fF, and the bias line couples at most 0.9 fF to a clock. On the `pi` bench with this drawing as the lane's `pi` cell (the same deck, extracted, working tree of commit b331c1f with the cell renamed, one run a point) it read:
 
 | Point | Missed edges | INL (degrees) | Span errors 3, 4, 7, 8 codes (ps) | DNL (ps) | Duty, distance from 50% (%) | Duty range (%) |
 |---|---|---|---|---|---|---|
@@ -348,7 +348,31 @@ So the cell is redrawn with the 32 switches in one block under the pairs, the un
 
 The schematic on the same bench at ss reads 0 missed edges, 1.59 degrees and spans of 1.82 to 6.20 ps (`signoff sim signoff/lane.toml pi --corner ss --schematic`, same tree). The missed edges at tt are quadrant steps (codes 7 to 8 and 15 to 16) whose first period is 741 to 747 ps, a jump of about 55 ps that the next period takes back, and at ss also periods of 874 ps within a code and one lost pulse. The summing nodes' own crossings show where it starts: after a one-code step at ss their rising crossing moves 26 ps at once, while the falling crossing moves 11, 9 and 2 ps over three periods (20, 2 and 0 ps on the schematic), and the converter's output then jumps 47 ps and takes 14 ps back. The extracted converter also takes 350 ps from the summing nodes to its output at ss against 218 ps on the schematic, 129 ps of it in the preamplifier, whose 4 kOhm loads now see 15.7 fF of wiring on ap and an. A chain that slow turns each code's change of amplitude and slope into delay.
 
-Scratch copies of the extracted netlist at ss, each run again on the bench's deck, show that no single node carries it: with no wiring on ap and an, 5 missed edges and spans of 16.4 to 25.0 ps; with none on x1, x2, ct, fp and fn, 4 and 11.2 to 19.7 ps; with none on the summing nodes and the preamplifier's tail, 8 and 16.5 to 20.8 ps; without the ties between a1 and b1 and between a2 and b2, 7 and 22.8 to 33.5 ps. The lane with this drawing (`signoff sim signoff/lane.toml lane --corner tt,ss,ff --samples 0`, same tree, with the path decks' CKPI buffer resized to the cell's output stages) carried all 179 bits at each corner with launch errors of 0.025, 0.025 and 0.014 UI at tt, ss and ff, but the model's launch missed the transistors' by 53.16 ps at ss (row `launch_model`, at most 10; 6.30 and 8.32 at tt and ff), the odd-even skew by 7.47, 70.23 and 4.83 ps (row `odd_even_model`, at most 3), and the pads parted by 13.09 ps at ss (row `pad_skew`, at most 10), rows that the two-mixer cell meets. So the cell needs a faster preamplifier and converter, or a summing time constant that hides the chain's delay, before a third drawing, and the two-mixer cell, whose extracted spans at ss are 3.9 to 8.1 ps, stays the product. The new rows of the interpolator (INL and missed edges at 1.71 V and -40 C at every corner, the duty at every corner and in the cold, the 3- and 7-code spans) are judged on the two-mixer cell meanwhile and stand in `signoff/pending` where they miss.
+Scratch copies of the extracted netlist at ss, each run again on the bench's deck, show that no single node carries it: with no wiring on ap and an, 5 missed edges and spans of 16.4 to 25.0 ps; with none on x1, x2, ct, fp and fn, 4 and 11.2 to 19.7 ps; with none on the summing nodes and the preamplifier's tail, 8 and 16.5 to 20.8 ps; without the ties between a1 and b1 and between a2 and b2, 7 and 22.8 to 33.5 ps. The lane with this drawing (`signoff sim signoff/lane.toml lane --corner tt,ss,ff --samples 0`, same tree, with the path decks' CKPI buffer resized to the cell's output stages) carried all 179 bits at each corner with launch errors of 0.025, 0.025 and 0.014 UI at tt, ss and ff, but the model's launch missed the transistors' by 53.16 ps at ss (row `launch_model`, at most 10; 6.30 and 8.32 at tt and ff), the odd-even skew by 7.47, 70.23 and 4.83 ps (row `odd_even_model`, at most 3), and the pads parted by 13.09 ps at ss (row `pad_skew`, at most 10), rows that the two-mixer cell meets. So the cell needs a faster preamplifier and converter, or a summing time constant that hides the chain's delay.
+
+**Third attempt: the converter chain at twice the current, the summing capacitors cut by the wiring.** Scratch copies of the extracted netlist at ss, with the preamplifier's tail and loads, the converter's tail and the summing capacitors edited, read:
+
+| Change to the second drawing's extracted netlist at ss | Missed edges | INL (degrees) | Span errors 3, 4, 7, 8 codes (ps) | Duty from 50% (%) |
+|---|---|---|---|---|
+| preamplifier at 300 uA on 2.7 kOhm | 8 | 7.46 | 21.76, 19.40, 28.43, 22.57 | 4.42 |
+| the same, and the converter at 300 uA | 4 | 5.04 | 16.16, 19.30, 14.48, 14.82 | 3.27 |
+| the same, and summing capacitors of 40 fF | 3 | 4.31 | 14.69, 16.24, 11.88, 11.69 | 2.90 |
+| preamplifier at 400 uA on 2 kOhm, converter at 400 uA, summing capacitors of 40 fF | 3 | 4.43 | 13.94, 14.28, 12.66, 12.20 | 2.89 |
+| the same with summing capacitors of 27 fF | 1 | 3.85 | 12.34, 12.27, 9.76, 10.14 | 2.66 |
+| the same, eight periods a code instead of four | 1 | 3.08 | 10.28, 11.74, 6.19, 3.74 | 2.10 |
+
+The last two rows show that a third of the error at four periods a code is a code not yet settled, while the 3- and 4-code spans are the phase curve's bow: at ss the steps grow from 21 to 28 ps through a quadrant and at ff they shrink from 29 to 19 ps, so one grading cannot flatten both. The fifth row is now the schematic (`doc/pi_cm_table.md` and the tables above keep the sizes before it; `spice/pi_cm.sp`: preamplifier and converter tails of 32/0.5 for 400 uA each, loads of 8.75 by 1.41 um for 2 kOhm, summing capacitors of 4/0.8) and the drawing (`layout/pi_cm.py`, where each tail's climb to the switch block now takes the nearest drain whose vertical clears the summing row's pins). The commands of `make pi-cm-drawn` on it (working tree of the commit that brings it, with run folders outside the tree) read:
+
+| Point | Missed edges | INL (degrees) | Span errors 3, 4, 7, 8 codes (ps) | DNL (ps) | Duty from 50% (%) | Duty range (%) | Cell power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 2.71 | 8.02, 7.87, 5.81, 3.77 | 3.84 | 1.69 | 1.59 | 5.31 |
+| ss | 1 | 3.64 | 11.96, 12.49, 9.99, 9.67 | 7.00 | 2.57 | 2.03 | 4.71 |
+| ff | 0 | 4.12 | 14.65, 14.61, 8.01, 4.02 | 6.96 | 0.83 | 1.60 | 5.89 |
+| tt, 1.71 V, -40 C | 0 | 2.77 | 10.63, 10.31, 6.77, 3.28 | 4.98 | 0.95 | 1.54 | 4.70 |
+| ss, 1.71 V, -40 C | 1 | 3.11 | 6.99, 7.28, 8.36, 9.05 | 10.45 | 1.07 | 1.91 | 4.58 |
+| ff, 1.71 V, -40 C | 0 | 3.76 | 13.17, 13.09, 8.04, 3.35 | 7.10 | 0.85 | 1.46 | 4.83 |
+
+Against the two-mixer cell's extracted figures on the same bench (2, 1 and 0 missed edges, 4.23, 2.71 and 6.61 degrees, 4-code spans of 12.45, 6.92 and 21.06 ps and DNL of 10.54, 6.98 and 11.25 ps at tt, ss and ff, and 2 missed edges at each cold point), the third drawing gains at tt, ff and in the cold, but at ss its 8-code span reads 9.67 ps where the two-mixer cell meets the row `pi_span8` with 3.94, and its duty moves by 1.6 to 2.0% over the codes against 0.33 to 1.06. Over the five locked seeds at ss (`signoff sim sweeps/pi_cm_drawn.toml pi_cm --corner ss --samples 5`, same tree) it reads 2 to 4 missed edges, 3.41 to 5.60 degrees, 4-code spans of 12.16 to 17.58 ps, 8-code spans of 8.47 to 18.16 ps and duty 3.05 to 7.04% from 50%, where the two-mixer cell reads 8.61 to 17.67 and 6.29 to 14.63 ps of span in the clean-clone runs. In the lane at ss (`signoff sim signoff/lane.toml lane --corner ss --samples 0` on a scratch copy of the tree with this drawing as the `pi` cell and the path decks' CKPI buffer resized to its output stages) it carries all 179 bits with a launch error of 0.020 UI, and the model's launch and odd-even skew come within 15.11 and 15.78 ps of the transistors' where the second drawing left 53.16 and 70.23 ps, but both still miss (rows `launch_model` and `odd_even_model`, at most 10 and 3 ps), and the pads part by 13.45 ps (row `pad_skew`, at most 10; the two-mixer cell reads 6.40 there). A met row may not be missed, so the two-mixer cell stays the product until the current-mode cell settles within the bench's four periods a code at ss and its bow is shared between ss and ff. The new rows of the interpolator (INL and missed edges at 1.71 V and -40 C at every corner, the duty at every corner and in the cold, the 3- and 7-code spans) are judged on the two-mixer cell meanwhile and stand in `signoff/pending` where they miss.
 
 ## Retiming, muxes and bang-bang flop
 
