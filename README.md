@@ -89,7 +89,7 @@ Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, 
 
 The interpolator is drawn by `layout/pi.py` (19704 um2), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. The eight mixing units of each bus are drawn as one strip with shared drains, which keeps each mix node to about 14 fF of drawn capacitance. Bus x's clocks and selects enter from the left and bus y's from the right, so the four clock lines carry about 34 fF each, and unit 7's enables rise on metal 4 straight from the control row to both mixers (24 to 29 fF). `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (the y halves of units 0 to 6 given the x halves' enable polarity) must fail LVS. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
 
-The current-mode interpolator (`spice/pi_cm.sp`) is drawn too, by `layout/pi_cm.py` (15267 um2, `doc/plots/pi_cm_layout.png`), with its 32 switches in one block under the four pairs and its output chain in the middle of its row. `make pi-cm-drawn` checks it with the kit's decks, LVS against `spice/pi_cm.sp`, extraction and its own planted slip (`sweeps/pi_cm_drawn.toml`, outside CI), all of which pass, and runs the `pi` bench on its extracted netlist. It is not yet the lane's cell. Its third attempt, with the preamplifier and converter at 400 uA each and the summing capacitors cut by the drawn wiring, reads 0, 1 and 0 missed edges, 2.71, 3.64 and 4.12 degrees and 4-code spans of 7.87, 12.49 and 14.61 ps at tt, ss and ff on its extracted netlist, better than the two-mixer cell at tt, ff and in the cold, but its 8-code span at ss reads 9.67 ps against the 8 ps that the two-mixer cell meets, and in the lane at ss the model's launch and odd-even skew miss the transistors' by 15.1 and 15.8 ps and the pads part by 13.5 ps, rows that the two-mixer cell meets (design notes, The current-mode interpolator drawn; `signoff/pending`, `pi_current_mode`).
+The current-mode interpolator (`spice/pi_cm.sp`) is drawn too, by `layout/pi_cm.py` (15267 um2, `doc/plots/pi_cm_layout.png`), with its 32 switches in one block under the four pairs and its output chain in the middle of its row. `make pi-cm-drawn` checks it with the kit's decks, LVS against `spice/pi_cm.sp`, extraction and its own planted slip (`sweeps/pi_cm_drawn.toml`, outside CI), all of which pass, and runs the `pi` bench on its extracted netlist. It is not yet the lane's cell. Its third attempt, with the preamplifier and converter at 400 uA each and the summing capacitors cut by the drawn wiring, reads 0, 1 and 0 missed edges, 2.71, 3.64 and 4.12 degrees and 4-code spans of 7.87, 12.49 and 14.61 ps at tt, ss and ff on its extracted netlist, fewer missed edges, less INL and shorter 4-code spans than the two-mixer cell at tt and ff, but its 8-code span at ss reads 9.67 ps against the 8 ps that the two-mixer cell meets, and in the lane at ss the model's launch and odd-even skew miss the transistors' by 15.1 and 15.8 ps and the pads part by 13.5 ps, rows that the two-mixer cell meets (design notes, The current-mode interpolator drawn; `signoff/pending`, `pi_current_mode`).
 
 The lane simulates the interpolator's extracted netlist. `signoff/lane.toml` gives `pi` its layout key, so every lane bench, the model's block decks and the lane's `pi` rows use the netlist that Magic extracts from `build/gds/pi.gds`, with wiring capacitance, while the other blocks are schematics with estimated wire loads.
 
@@ -242,9 +242,23 @@ CI may get a machine with two cores, where a run must end within 120 minutes. Tw
 | system packages, build and layout | | 0.0 |
 | total | | 315.8 |
 
-The latest clean-clone run, of commit a44746c on 2026-12-25 with an empty HOME (`nproc` 8), passed 711 tests and exited 0 in 93.7 minutes and 281.2 CPU minutes: the lane 96.8, the model 112.0, the `pi` runs 41.3 (now 16, with the cold points at tt and ff that `pi_inl_cold`, `pi_missed_edges_cold` and `pi_duty_cold` read) and 3.3 in `signoff/pi.toml`, the flow 8.5, the short benches and the faults 15.9, signoff's own work 0.9 and the tests 2.2. Other runs (the current-mode interpolator's benches and a lane at ss) shared the host while it ran, so it started with 21.2 GB available and took two lane benches at a time instead of three, which set the longer wall time. Its open `pi` rows read the figures that `signoff/pending` records; the drawn current-mode interpolator (`make pi-cm-drawn`) runs outside CI. It stays above the 30 minutes and the 160 CPU minutes, so `ci_time` stays pending. The run before it, of commit 45950b9, took 65.4 minutes and 290.8 CPU minutes with three lane benches at a time.
+The latest clean-clone run, of commit 4dfc6b4 on 2026-12-25 with an empty HOME (`nproc` 8, 23.5 GB available, three lane benches at a time), passed 711 tests and exited 0 in 57.4 minutes and 247.9 CPU minutes: the lane 76.7, the model 100.7, the `pi` runs 41.3 (now 16, with the cold points at tt and ff that `pi_inl_cold`, `pi_missed_edges_cold` and `pi_duty_cold` read) and 2.2 in `signoff/pi.toml`, the flow 8.6, the short benches and the faults 16.0, signoff's own work 0.8 and the tests 1.8. Its open `pi` rows read the figures that `signoff/pending` records; the drawn current-mode interpolator (`make pi-cm-drawn`) runs outside CI. The two cold points at tt and ff add two `pi` runs of 3.32 and 2.93 CPU minutes, and no cut pays for them yet. It stays above the 30 minutes and the 160 CPU minutes, so `ci_time` stays pending. The run of commit a44746c, whose decks are the same, took 93.7 minutes and 281.2 CPU minutes while other runs shared the host and left room for two lane benches at a time, and the run of commit 45950b9 took 65.4 minutes and 290.8 CPU minutes.
 
-The run of commit 6ef3c36 spent 330.7 CPU minutes and 75.5 minutes on the same decks: 103.2 in the lane (41.2, 24.1 and 38.0 at tt, ss and ff), 138.5 in the model (129.1 in the ten samples) and 54.9 in the `pi` runs. The commits between the two runs change no deck and no cell, only the `pi` bench's post script, its reader in `sim/pisweep.py`, tests and documents, so the 14.9 minutes between them are this host's spread from run to run.
+| Part, run of commit 4dfc6b4 | Runs | CPU minutes |
+|---|---|---|
+| `lane`, with the PAM4 deck at tt | tt, ss, ff | 76.7 |
+| `model`, nominal and ten mismatch samples | tt, ss, ff; five seeds at tt and at ss | 100.7 |
+| `pi` | tt, ss, ff, each at 1.71 V and -40 C too, five seeds at tt and at ss | 41.3 |
+| `flow` | once | 8.6 |
+| `ser10`, `driver`, `retime`, `rl`, `logic` | every corner, and `driver` over five seeds at ss | 9.7 |
+| faults: `ser10` three times, `driver` three times, `logic` twice | | 6.3 |
+| signoff's own work and post scripts in `signoff/lane.toml` | | 0.6 |
+| `signoff/pi.toml`: the `pi` bench at ss, and DRC, LVS and extraction | | 2.4 |
+| tests | | 1.8 |
+| system packages, build and layout | | 0.0 |
+| total | | 247.9 |
+
+The run of commit 6ef3c36 spent 330.7 CPU minutes and 75.5 minutes on the decks of commit 5c1c534: 103.2 in the lane (41.2, 24.1 and 38.0 at tt, ss and ff), 138.5 in the model (129.1 in the ten samples) and 54.9 in the `pi` runs. The commits between the two runs change no deck and no cell, only the `pi` bench's post script, its reader in `sim/pisweep.py`, tests and documents, so the 14.9 minutes between them are this host's spread from run to run.
 
 The run of commit 6241087 spent 320.8 CPU minutes on the same decks, 9.9 fewer, although the balanced slice adds no device and no deck. The mismatch samples took 9.7 minutes more and the `pi` runs, which hold no slice, 5.1 more, while the lane took 5.1 fewer. A sample spends most of its time in interpolator decks without the slice, so the difference is mostly the run-to-run spread of this host. The run of commit 6b6cd2d spent 321 CPU minutes with the PAM4 deck in a bench of its own, and a run of the tree in between, with device bypass in every deck, 232.5 before it stopped at ff. The CPU time of the same decks moves by a third between runs here, so the table says where the time goes more than what a cut saved. In the run of commit 6ef3c36 the ten mismatch samples of the model took 39% of the run and the lane 31%. A sample spends 86% of its time in its four interpolator decks, each 22 ns of three segments on their loads, at about 7 CPU s a simulated ns (design notes, "Sign-off time", with every deck kind at tt and ss).
 
