@@ -374,7 +374,7 @@ The last two rows show that a third of the error at four periods a code is a cod
 
 Against the two-mixer cell's extracted figures on the same bench (2, 1 and 0 missed edges, 4.23, 2.71 and 6.61 degrees, 4-code spans of 12.45, 6.92 and 21.06 ps and DNL of 10.54, 6.98 and 11.25 ps at tt, ss and ff, and 2 missed edges at each cold point), the third drawing misses fewer edges, with less INL and DNL and shorter 3- and 4-code spans, at tt and ff, and misses none at the cold points of tt and ff, but at ss its 8-code span reads 9.67 ps where the two-mixer cell meets the row `pi_span8` with 3.94, and its duty moves by 1.6 to 2.0% over the codes against 0.33 to 1.06. Over the five locked seeds at ss (`signoff sim sweeps/pi_cm_drawn.toml pi_cm --corner ss --samples 5`, same tree) it reads 2 to 4 missed edges, 3.41 to 5.60 degrees, 4-code spans of 12.16 to 17.58 ps, 8-code spans of 8.47 to 18.16 ps and duty 3.05 to 7.04% from 50%, where the two-mixer cell reads 8.61 to 17.67 and 6.29 to 14.63 ps of span in the clean-clone runs. In the lane at ss (`signoff sim signoff/lane.toml lane --corner ss --samples 0` on a scratch copy of the tree with this drawing as the `pi` cell and the path decks' CKPI buffer resized to its output stages) it carries all 179 bits with a launch error of 0.020 UI, and the model's launch and odd-even skew come within 15.11 and 15.78 ps of the transistors' where the second drawing left 53.16 and 70.23 ps, but both still miss (rows `launch_model` and `odd_even_model`, at most 10 and 3 ps), and the pads part by 13.45 ps (row `pad_skew`, at most 10; the two-mixer cell reads 6.40 there). A met row may not be missed, so the two-mixer cell stays the product until the current-mode cell settles within the bench's four periods a code at ss and its bow is shared between ss and ff.
 
-Where the slow settling at ss comes from was looked at on the third drawing's extracted deck at ss, with the inner nodes written out and averaged over each clock period around the step from code 4 to 5 (scratch copy, one run). The moving unit's drain falls by 284 mV averaged over the period of the step and is back within 30 mV a period later, so for a moment its current has no switch to flow through, and the summing nodes' average rises by 32 and 55 mV in that period. The preamplifier's output ap then takes three periods to settle (-47, -25, -9 and -7 mV), which is the duty of the summing nodes' difference settling, while the two tails that carry no unit in the quadrant drift by 10 to 40 mV over the following periods. The bias line moves by about 1 mV, and a bias decoupling four times larger or smaller left the figures within 1 ps. A bleed of 6 or 12 uA from every tail, so that no tail floats, made it worse at ss (3 missed edges both times, 4-code spans of 14.27 and 15.46 ps). The step itself is what to mend next: a decode that closes the new switch before it opens the old one, so the unit's drain never falls. The new rows of the interpolator (INL and missed edges at 1.71 V and -40 C at every corner, the duty at every corner and in the cold, the 3- and 7-code spans) are judged on the two-mixer cell meanwhile and stand in `signoff/pending` where they miss.
+Where the slow settling at ss comes from was looked at on the third drawing's extracted deck at ss, with the inner nodes written out and averaged over each clock period around the step from code 5 to 6, where unit 5 moves (scratch copy, one run). The moving unit's drain falls by 284 mV averaged over the period of the step and comes within 4 mV of its new level a period later, so for a moment its current has no switch to flow through, and the summing nodes' average rises by 32 and 55 mV in that period. The preamplifier's output ap then takes three periods to settle (-47, -25, -9 and -7 mV), which is the duty of the summing nodes' difference settling, while the two tails that carry no unit in the quadrant drift by 10 to 40 mV over the following periods. The bias line moves by about 1 mV, and a bias decoupling four times larger or smaller left the figures within 1 ps. A bleed of 6 or 12 uA from every tail, so that no tail floats, made it worse at ss (3 missed edges both times, 4-code spans of 14.27 and 15.46 ps). The step itself is what to mend next: a decode that closes the new switch before it opens the old one, so the unit's drain never falls. The new rows of the interpolator (INL and missed edges at 1.71 V and -40 C at every corner, the duty at every corner and in the cold, the 3- and 7-code spans) are judged on the two-mixer cell meanwhile and stand in `signoff/pending` where they miss.
 
 ## Retiming, muxes and bang-bang flop
 
