@@ -35,10 +35,9 @@ channel:
 
 # interpolator layout, and the current-mode interpolator's drawing beside it,
 # which no configuration in signoff/ reads (make pi-cm-drawn checks it)
-layout:
+layout: pi-cm-gds
 	mkdir -p build/gds
 	$${PYTHON_EXE:-python3} layout/pi.py build/gds/pi.gds
-	$${PYTHON_EXE:-python3} layout/pi_cm.py build/gds/pi_cm.gds
 
 # the logic through the kit's stock OpenROAD flow, timed at its slow and fast
 # corners, in build/flow

@@ -166,7 +166,7 @@ def nmos(drain, gate, source, width, length=LENGTH, fingers=1):
 class Row:
     """One row of columns on shared rails, with its wiring channel above."""
 
-    def __init__(self, name, columns, ports, track_order=(), inner=(), right=(), risers=(), top=(), axis=0,
+    def __init__(self, name, columns, ports, track_order=(), inner=(), right=(), axis=0,
                  wide=(), heights=(0.42, 0.42)):
         self.name = name
         # the column whose centre lines up with the cell's axis, or two columns
@@ -180,14 +180,9 @@ class Row:
         self.ports = set(ports)
         self.track_order = list(track_order)
         # ports reached from above at one of their pins, not from the left edge
-        self.inner = set(inner) | set(risers)
+        self.inner = set(inner)
         # ports reached from the right edge
         self.right = set(right)
-        # Ports reached by a metal 3 riser take the topmost tracks but those in
-        # top, so few other nets' verticals cross them.
-        self.risers = list(risers)
-        # nets on the topmost tracks, above the risers
-        self.top = list(top)
 
     def build(self, layout):
         cell = layout.create_cell(self.name)
@@ -436,10 +431,8 @@ class Row:
         # channel: one track for each net, every pin on a vertical to it; nets
         # grouped in track_order share a track
         groups = list(self.track_order)
-        placed_nets = {net for group in groups for net in group} | set(self.risers) | set(self.top)
+        placed_nets = {net for group in groups for net in group}
         groups += [(net,) for net in sorted({net for net, _, _ in pins} - placed_nets)]
-        groups += [(net,) for net in self.risers]
-        groups += [(net,) for net in self.top]
         y_channel = y_vdd + RAIL / 2 + 0.6
         self.tracks = {}
         self.supply_tracks = []
@@ -480,7 +473,7 @@ class Row:
                         draw.box(MET1, first, y - 0.13, second, y + 0.13)
                         draw.box(MET2, first, y - 0.13, second, y + 0.13)
         self.height = y_channel + len(groups) * TRACK_PITCH + 0.6
-        self.pin_x = {net: sorted(x for name, x, _ in pins if name == net) for net in self.inner | set(self.top)}
+        self.pin_x = {net: sorted(x for name, x, _ in pins if name == net) for net in self.inner}
         self.pins = pins
         self.cell = cell
         return cell
