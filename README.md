@@ -85,7 +85,7 @@ The training itself is the RTL. `sim/logicsim.py` runs `tx_logic` in Icarus unde
 
 ## Interpolator
 
-Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, and mixer B on IB, QB, I and Q, so at every code mixer B's output is mixer A's half a period later. Within a mixer, two selects put one phase on each of two buses (bus x carries I or IB, bus y Q or QB), two slope stages turn them into ramps, and eight tri-state units share the mix node. Going up through an even quadrant the thermometer weight moves units 0 to 6 from bus x to bus y, and going up through an odd quadrant it moves them back, which is why the logic fills `pit_k` from the top in the odd quadrants. Unit 7 sits on bus x in the even quadrants and on bus y in the odd ones. At a quadrant step the bus that changes phase carries no unit, so every code step, quadrant steps and the wrap from 31 to 0 included, moves exactly one unit and never turns an edge back. Unit 7 is switched by a NOR of two quadrant lines and an inverter pair that turns it off fast and on through a 0.5 um device, so it leaves a bus before that bus changes phase and joins one once its ramp follows the new phase. The units are graded in width, because early and late units fight while only one phase has risen, and unit j sets step j of every quadrant. Only the rising edge of each mixer is used. A short pulse at that edge drives a pair of output nodes held by weak keepers, so CKPI rises on mixer A and falls on mixer B, and its duty does not depend on how either mixer shares its rising and falling edges.
+Each interpolator holds two identical mixers. Mixer A works on I, Q, IB and QB, and mixer B on IB, QB, I and Q, so at every code mixer B's output is mixer A's half a period later. Within a mixer, two selects put one phase on each of two buses (bus x carries I or IB, bus y Q or QB), two slope stages turn them into ramps, and eight tri-state units share the mix node. Going up through an even quadrant the thermometer weight moves units 0 to 6 from bus x to bus y, and going up through an odd quadrant it moves them back, which is why the logic fills `pit_k` from the top in the odd quadrants. Unit 7 sits on bus x in the even quadrants and on bus y in the odd ones. At a quadrant step the bus that changes phase carries no unit, so every code step, quadrant steps and the wrap from 31 to 0 included, moves exactly one unit and never turns an edge back when the quadrant lines switch together. Unit 7 is switched by a NOR of two quadrant lines and an inverter pair that turns it off fast and on through a 0.5 um device, so it leaves a bus before that bus changes phase and joins one once its ramp follows the new phase. The units are graded in width, because early and late units fight while only one phase has risen, and unit j sets step j of every quadrant. Only the rising edge of each mixer is used. A short pulse at that edge drives a pair of output nodes held by weak keepers, so CKPI rises on mixer A and falls on mixer B, and its duty does not depend on how either mixer shares its rising and falling edges.
 
 The interpolator is drawn by `layout/pi.py` (19704 um2), a klayout.db script that places the kit's transistors as columns of P over N on shared rails and wires them (`make layout` writes `build/gds/pi.gds`). The two mixers are one cell placed twice, with the output stage between them, so both mixer outputs run similar lengths. The eight mixing units of each bus are drawn as one strip with shared drains, which keeps each mix node to about 14 fF of drawn capacitance. Bus x's clocks and selects enter from the left and bus y's from the right, so the four clock lines carry about 34 fF each, and unit 7's enables rise on metal 4 straight from the control row to both mixers (24 to 29 fF). `signoff/pi.toml`, of kind analog, checks the cell with the kit's KLayout deck and Magic's full rules, matches the extracted netlist against `spice/pi.sp` and simulates the `pi` bench on the extracted netlist at ss, with the bias mirrors taken from their schematic. A planted slip in the script (the y halves of units 0 to 6 given the x halves' enable polarity) must fail LVS. `doc/plots/pi_layout.png` is drawn by `scripts/plot_layout.py`.
 
@@ -108,7 +108,7 @@ On the extracted cell, in the clean-clone `.ci/run` of commit 6b6cd2d (the clock
 | duty range over the codes (% of the period) | 0.43 | 1.06 | 0.33 | 1.37 | 1.43 to 2.44 | 0.65 to 1.70 |
 | mix node, highest and lowest (parts of the supply) | 0.897, 0.038 | 0.873, 0.160 | 0.931, 0.004 | 0.789, 0.019 | | |
 
-The INL rows are met everywhere. The step, span, duty and missed-edge rows still miss (`signoff/pending`), and the design notes keep every attempt, those on this bench and the earlier ones on stiff clocks. The periods outside the window are 851 to 855 ps long, at a step up across a quadrant boundary that lands while unit 7 has left one bus and not yet joined the other. `make lane-step` runs the lane with one segment stepped one code at a time across a quadrant boundary and back under PRBS7, outside CI.
+The INL rows are met everywhere. The step, span, duty and missed-edge rows still miss (`signoff/pending`), and the design notes keep every attempt, those on this bench and the earlier ones on stiff clocks. On ideal code sources the periods outside the window are 851 to 855 ps long, at a step up across a quadrant boundary that lands while unit 7 has left one bus and not yet joined the other. When logic cells drive the code pins, a quadrant step can lose a whole edge, and the step from 31 to 0 fails this way at ff. `make lane-step` runs the lane with one segment stepped one code at a time across a quadrant boundary and back under PRBS7, outside CI.
 
 ## Optical PAM4 mode
 

@@ -73,7 +73,7 @@ Registers are 16 bits wide and written and read on the logic clock.
 
 **Reset.** Hold `rst_n` low while the clocks run, and release `rst_div` so that `div5` starts CKW. The logic leaves reset two CKW edges after `rst_n` rises, and the logic clock starts on the CKW edge after that. After reset every segment is on (`en_k` high) at code 0 with the post tap off, and the PRBS generator is off, so `tx_word` goes out.
 
-**Training.** A write of `train_start` sweeps each segment in turn through codes 0 to 31. After each step the sequencer waits four logic cycles and takes `votes` synchronised samples of `bb_k`, and the majority is 1 when more than half of them are 1. The 32 majorities are searched circularly. The edge code e_k is the code of the single 0-to-1 pair, which marks the CKI rising edge at that segment, and the segment fails (`fail[k-1]`) unless there is exactly one 0-to-1 pair and one 1-to-0 pair, 12 to 20 codes apart. A passing segment gets the code t_k = e_k + centre + spacing (k - 2) modulo 32. The reset values put segments 1, 2 and 3 at 600, 700 and 800 ps after the CKI edge, inside the retiming window common to the slow and fast corners (366 to 1000 ps), and 100 ps apart. Training takes 32 x 20 x 8 ns = 5.1 us a segment at 16 votes, 15.4 us for three, whether a segment fails or not. `train_busy` is set meanwhile, and `train_done` at the end. A watchdog ends training after 40 us with `timeout` set and `train_done` clear, which only a votes field above 48 can reach. A failed segment keeps its code, and a code can also be written by hand in `CODE1` to `CODE3`.
+**Training.** A write of `train_start` sweeps each segment in turn through codes 0 to 31. After each step the sequencer waits four logic cycles and takes `votes` synchronised samples of `bb_k`, and the majority is 1 when more than half of them are 1. The 32 majorities are searched circularly. The edge code e_k is the code of the single 0-to-1 pair, which marks the CKI rising edge at that segment, and the segment fails (`fail[k-1]`) unless there is exactly one 0-to-1 pair and one 1-to-0 pair, 12 to 20 codes apart. A passing segment gets the code t_k = e_k + centre + spacing (k - 2) modulo 32. The reset values put segments 1, 2 and 3 at 600, 700 and 800 ps after the CKI edge, inside the retiming window common to the slow and fast corners (366 to 1000 ps), and 100 ps apart. Training takes 32 x 20 x 8 ns = 5.1 us a segment at 16 votes, 15.4 us for three, whether a segment fails or not. `train_busy` is set meanwhile, and `train_done` at the end. A watchdog ends training after 40 us with `timeout` set and `train_done` clear, which only a votes field above 48 can reach. A failed segment keeps its code, and a code can also be written by hand in `CODE1` to `CODE3` while no data is in use.
 
 For example, a segment whose flop reads 1 from code 22 to code 7 has its 0-to-1 pair at e = 22 and its 1-to-0 pair at code 8, 18 codes later, so it passes. Segment 1 then gets 22 + 28 - 4 = 46, that is code 14.
 
@@ -132,7 +132,7 @@ Sources: "transistors" is transistor-level simulation of the hand-written netlis
 | level separation mismatch ratio of the optical PAM4 eye, segments 1 and 2 on the MSB and segment 3 on the Gray-coded LSB, as IEEE 802.3 clause 120D defines it, no compliance claimed (model) | `pam4_rlm_model` | 1 | 1 | 1 | at least 0.95 ratio | model, blocks simulated |
 | interpolator INL with device mismatch at the slow corner, fixed seeds | `pi_inl_mismatch_ss` |  | 4.786 (3.621 to 4.786, 5 samples) |  | at most 9 deg | extracted |
 | interpolator INL at slow transistors, 1.71 V and -40 C, the crossing the range allows with the least margin (extracted) | `pi_inl_cold` |  | 4.462 |  | at most 9 deg | extracted |
-| CKPI periods outside 800 ps plus or minus two steps while the code steps across every quadrant boundary both ways (extracted) | `pi_missed_edges` | 2 | 1 | 0 | at most 0 periods | extracted |
+| CKPI periods outside 800 ps plus or minus two steps while the code steps across every quadrant boundary both ways (code pins from ideal sources switched together, extracted) | `pi_missed_edges` | 2 | 1 | 0 | at most 0 periods | extracted |
 | CKPI periods outside 800 ps plus or minus two steps, with device mismatch at the slow corner, fixed seeds (extracted) | `pi_missed_edges_mismatch_ss` |  | 1 (0 to 1, 5 samples) |  | at most 0 periods | extracted |
 | largest error of a 4-code span of the interpolator, the launch budget's term (extracted) | `pi_span4` | 12.45 | 6.92 | 21.06 | at most 8 ps | extracted |
 | largest error of a 4-code span with device mismatch at the slow corner, fixed seeds (extracted) | `pi_span4_mismatch_ss` |  | 17.67 (8.61 to 17.67, 5 samples) |  | at most 8 ps | extracted |
@@ -248,7 +248,7 @@ Taken worst case, the measured terms do not close the budget, and the span, step
 
 Every item below is listed in `signoff/pending`, which CI prints, and none is hidden by an eased limit.
 
-**A quadrant step can still push a CKPI period out of the window.** The `pi` bench drives the cell through its clock input with the lane's loads, steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps: 2, 1 and 0 at tt, ss and ff on the extracted cell, and 0 to 1 over five seeds at ss (`pi_missed_edges`). Every code step moves one mixing unit, but at a step up across a quadrant boundary unit 7 leaves one bus before it joins the other, and an edge that falls in that gap runs on seven units, and that period reads 851 to 855 ps. No edge is lost. Training waits after each step, and the lane's data decks start on settled codes.
+**A quadrant step can still push a CKPI period out of the window.** The `pi` bench drives the cell through its clock input with the lane's loads, steps across every quadrant boundary both ways and counts every CKPI period outside 800 ps plus or minus two steps: 2, 1 and 0 at tt, ss and ff on the extracted cell, and 0 to 1 over five seeds at ss (`pi_missed_edges`). Every code step moves one mixing unit, but at a step up across a quadrant boundary unit 7 leaves one bus before it joins the other, and an edge that falls in that gap runs on seven units. On the bench's ideal code sources that period reads 851 to 855 ps. When logic cells drive the code pins, the rising quadrant line lags the falling one, and a quadrant step can lose a whole CKPI edge. The step from code 31 to 0 fails this way at ff. Change codes only while no data is in use. Training waits after each step, and the lane's data decks start on settled codes.
 
 **The interpolator's span, step and duty errors are over their goals.** The extracted cell on its clock input reads 4-code span errors of 12.5, 6.9 and 21.1 ps at tt, ss and ff, single-step errors of 10.5, 7.0 and 11.3 ps and a duty range of 0.43, 1.06 and 0.33% of the period, against 8 ps, 8 ps and 0.6%, and over five seeds at ss 8.6 to 17.7 ps, 6.3 to 14.6 ps of 8-code span error, 7.0 to 13.1 ps and 1.43 to 2.44%. The mixing leans to the early phase at the fast corner and to the late one at the slow corner, so the units' grading trades one against the other. The launch rows hold at every corner (above). The attempts and their figures are in the design notes.
 
